@@ -1,0 +1,150 @@
+"""ngspice runner shared by every zapquadclock bench.
+
+A bench body is plain ngspice: circuit lines and a .control block.  This
+module puts in front of it what a signoff run supplies ($SIGNOFF_HEADER with
+models, temperature and corner parameters; $SIGNOFF_NETLIST with the listed
+leaf cells) or, outside a signoff run, the same built from the locked corner
+table, so a deck runs the same way from `signoff sim` and by hand.
+
+Every run gets its own folder with a .spiceinit (one thread, the BSIM-CMG
+OSDI model).  A run that ngspice aborts, or whose log shows an error, raises
+SimError: a failed simulation is never read as a figure.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LIMITS = ROOT / "signoff" / "zapquadclock.limits.toml"
+PARENTS = ("zq_ring", "zq_rdelay", "zq_core")
+# Wire load on every local net, and the 2-fin mismatch sigma (0 unless a
+# bench asks for mismatch).  Benches may override both with .param lines.
+DEFAULTS = ".param cwire=0.15f mmsig=0\n"
+
+
+class SimError(RuntimeError):
+    """A simulation that failed, aborted or left a figure unmeasured."""
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_table():
+    with open(LIMITS, "rb") as f:
+        data = tomllib.load(f)
+    return {c["name"]: c for c in data["corner"]}
+
+
+def corner_value(key, corner=None):
+    """A corner quantity (vdd, temp, vddring, rfac, cfac) from the environment
+    signoff sets, else from the locked table."""
+    env = os.environ.get("SIGNOFF_" + key.upper())
+    if env:
+        return float(env)
+    c = corner_table()[corner or corner_name()]
+    if key in ("vdd", "temp"):
+        return float(c[key])
+    return float(c["params"][key])
+
+
+def header(corner=None):
+    if os.environ.get("SIGNOFF_HEADER") and corner in (None, corner_name()):
+        return f".include {os.environ['SIGNOFF_HEADER']}\n"
+    c = corner_table()[corner or corner_name()]
+    lines = [f"* corner {c['name']} (from {LIMITS.name})",
+             f".include {PDK}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
+             f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_cells():
+    return sorted(p.stem for p in (ROOT / "analog").glob("zq_*.sp")
+                  if p.stem not in PARENTS)
+
+
+def netlist(cells=None):
+    """The leaf cells: signoff's netlist in a signoff run, else analog/."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+    names = cells or leaf_cells()
+    return "".join(f".include {ROOT}/analog/{n}.sp\n" for n in names)
+
+
+def parents(*names):
+    return "".join(f".include {ROOT}/analog/{n}.sp\n" for n in names)
+
+
+def rundir(name):
+    base = os.environ.get("SIGNOFF_DIR") or str(ROOT / "runs" / corner_name())
+    d = Path(base) / name
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+_FIG = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+_BAD = re.compile(r"(?i)(^error|\berror:|aborted|timestep too small|simulation interrupted|"
+                  r"singular matrix|could not find|unknown (subckt|model|parameter)|"
+                  r"no such vector|not found|measure .* failed|failed)")
+
+
+def figures(text):
+    """`name = number` lines of a log, in order (the last value of a name wins)."""
+    out = {}
+    for line in text.splitlines():
+        m = _FIG.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def run(body, name, corner=None, cells=None, extra="", want=(), ok_fail=()):
+    """Write and run one deck; return (figures, log text, folder).
+
+    body   -- circuit and .control lines (no title, models or cells)
+    want   -- figure names that must be present, else SimError
+    ok_fail -- substrings of log lines that may say 'failed' harmlessly
+    """
+    d = rundir(name)
+    (d / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    deck = (f"* zapquadclock bench {name}\n" + header(corner) + DEFAULTS + extra
+            + netlist(cells) + body.replace("$ROOT", str(ROOT)) + "\n.end\n")
+    (d / f"{name}.sp").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d,
+                       capture_output=True, text=True)
+    log = p.stdout + "\n" + p.stderr
+    (d / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines() if _BAD.search(l)
+           and not any(s in l for s in ok_fail)]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice exit {p.returncode}; "
+                       + "; ".join(bad[:5]) + f" (log: {d / (name + '.log')})")
+    figs = figures(p.stdout)
+    missing = [w for w in want if w.lower() not in figs]
+    if missing:
+        raise SimError(f"{name}: not measured: {', '.join(missing)} (log: {d / (name + '.log')})")
+    return figs, log, d
+
+
+def ms_per_step(log):
+    """Transient time per accepted time point, from `rusage all`."""
+    t = re.search(r"Transient analysis time\s*=\s*([\d.eE+-]+)", log)
+    n = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    if not (t and n) or int(n.group(1)) == 0:
+        raise SimError("no transient timing in the log (rusage all missing?)")
+    return 1000.0 * float(t.group(1)) / int(n.group(1))
+
+
+def read_raw_columns(path):
+    """Read an ngspice `wrdata` file: columns t, v1, t, v2, ... -> (t, [v...])."""
+    import numpy as np
+    a = np.loadtxt(path, ndmin=2)
+    if a.size == 0:
+        raise SimError(f"{path}: empty waveform file")
+    return a[:, 0], [a[:, i] for i in range(1, a.shape[1], 2)]

@@ -86,10 +86,13 @@ def rundir(name):
     return d
 
 
-_FIG = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+_FIG = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$")
 _BAD = re.compile(r"(?i)(^error|\berror:|aborted|timestep too small|simulation interrupted|"
                   r"singular matrix|could not find|unknown (subckt|model|parameter)|"
                   r"no such vector|not found|measure .* failed|failed)")
+
+
+_RUSAGE = {"stack"}  # lines of `rusage all` that look like figures
 
 
 def figures(text):
@@ -97,7 +100,7 @@ def figures(text):
     out = {}
     for line in text.splitlines():
         m = _FIG.match(line)
-        if m:
+        if m and m.group(1).lower() not in _RUSAGE:
             out[m.group(1).lower()] = float(m.group(2))
     return out
 
@@ -114,7 +117,8 @@ def run(body, name, corner=None, cells=None, extra="", want=(), ok_fail=()):
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
     deck = (f"* zapquadclock bench {name}\n" + header(corner) + DEFAULTS + extra
-            + netlist(cells) + body.replace("$ROOT", str(ROOT)) + "\n.end\n")
+            + netlist(cells) + body.replace("$ROOT", str(ROOT)).replace(
+                "$RECEIVER", f".include {kit_cell()}") + "\n.end\n")
     (d / f"{name}.sp").write_text(deck)
     p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d,
                        capture_output=True, text=True)
@@ -148,3 +152,49 @@ def read_raw_columns(path):
     if a.size == 0:
         raise SimError(f"{path}: empty waveform file")
     return a[:, 0], [a[:, i] for i in range(1, a.shape[1], 2)]
+
+
+KIT_CELLS = PDK / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
+RECEIVER = "INVx8_ASAP7_75t_L"
+
+
+def kit_cell(cell=RECEIVER):
+    """A kit standard cell for ngspice with the OSDI model.
+
+    The kit's .sp names its devices M...; the BSIM-CMG OSDI model needs N...,
+    and takes no W (fins set it).  The cell and its parasitic subcircuits
+    (PM_CELL%PIN) are copied with those two changes into runs/_kit/, outside
+    the repository, at run time; nothing of the kit is committed.
+    """
+    d = ROOT / "runs" / "_kit"
+    d.mkdir(parents=True, exist_ok=True)
+    out_path = d / f"{cell}.sp"
+    if out_path.exists():
+        return out_path
+    keep, block = [], []
+    for line in KIT_CELLS.read_text().splitlines():
+        low = line.lower()
+        if low.startswith(".subckt"):
+            block = [line]
+            continue
+        if block:
+            block.append(line)
+            if low.startswith(".ends"):
+                name = block[0].split()[1]
+                if name == cell or name.startswith(f"PM_{cell}%"):
+                    keep.extend(block)
+                block = []
+    if not any(l.split()[1] == cell for l in keep if l.lower().startswith(".subckt")):
+        raise SimError(f"{cell} not found in {KIT_CELLS}")
+    conv = []
+    for line in keep:
+        if line.startswith("*"):
+            continue
+        if line and line[0] in "Mm":
+            line = "N" + re.sub(r"\s+[Ww]=\S+", "", line[1:])
+        conv.append(line)
+    tmp = out_path.with_suffix(".tmp")
+    tmp.write_text(f"* {cell} from {KIT_CELLS}, devices renamed M->N for OSDI "
+                   "(written by benches/zq.py at run time)\n" + "\n".join(conv) + "\n")
+    tmp.replace(out_path)
+    return out_path

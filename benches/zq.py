@@ -67,11 +67,20 @@ def leaf_cells():
                   if p.stem not in PARENTS)
 
 
+def used_cells(body):
+    """Leaf cells named in a deck body or in the parents it includes."""
+    text = body
+    for n in PARENTS:
+        if n in body and (ROOT / "analog" / f"{n}.sp").exists():
+            text += (ROOT / "analog" / f"{n}.sp").read_text()
+    return [n for n in leaf_cells() if re.search(rf"\b{n}\b", text)]
+
+
 def netlist(cells=None):
     """The leaf cells: signoff's netlist in a signoff run, else analog/."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return f".include {os.environ['SIGNOFF_NETLIST']}\n"
-    names = cells or leaf_cells()
+    names = leaf_cells() if cells is None else cells
     return "".join(f".include {ROOT}/analog/{n}.sp\n" for n in names)
 
 
@@ -117,7 +126,7 @@ def run(body, name, corner=None, cells=None, extra="", want=(), ok_fail=()):
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
     deck = (f"* zapquadclock bench {name}\n" + header(corner) + DEFAULTS + extra
-            + netlist(cells) + body.replace("$ROOT", str(ROOT)).replace(
+            + netlist(used_cells(body) if cells is None else cells) + body.replace("$ROOT", str(ROOT)).replace(
                 "$RECEIVER", f".include {kit_cell()}") + "\n.end\n")
     (d / f"{name}.sp").write_text(deck)
     p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d,

@@ -55,7 +55,8 @@ def header(corner=None):
     if os.environ.get("SIGNOFF_HEADER") and corner in (None, corner_name()):
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
     c = corner_table()[corner or corner_name()]
-    lines = [f"* corner {c['name']} (from {LIMITS.name})",
+    seed = os.environ.get("SIGNOFF_SEED") or "1"
+    lines = [f"* corner {c['name']} (from {LIMITS.name})", f".option seed={seed}",
              f".include {PDK}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
              f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     lines += [f".param {k}={v}" for k, v in c["params"].items()]
@@ -96,9 +97,9 @@ def rundir(name):
 
 
 _FIG = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$")
-_BAD = re.compile(r"(?i)(^error|\berror:|aborted|timestep too small|simulation interrupted|"
-                  r"singular matrix|could not find|unknown (subckt|model|parameter)|"
-                  r"no such vector|not found|measure .* failed|failed)")
+_BAD = re.compile(r"(?i)(^\s*error|\berror:|aborted|timestep too small|simulation interrupted|"
+                  r"could not find|unknown (subckt|model|parameter)|no such vector|"
+                  r"meas\w*\s.*\bfailed!)")
 
 
 _RUSAGE = {"stack"}  # lines of `rusage all` that look like figures

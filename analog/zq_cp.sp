@@ -1,0 +1,50 @@
+* zq_cp: current-steering charge pump with a replica loop that matches up to down.
+* Ports: vdd vss up upb dn dnb out dum en nb pb
+* Icp = 30 uA each way. The up source (gate g) and the down sink (gate nb, 3 bias
+* units) never switch off while en = 1: up/upb and dn/dnb steer them between out
+* (vctrl) and dum, which zq_cpamp holds at out's voltage.
+* Matching: an exact replica (same source, same sink, same switch, always on) meets
+* at r; an amplifier sets g so that r = out, so the replica's up and down currents
+* are equal at out's voltage and so are the main ones. The amplifier's pair has its
+* sources on a one-unit tail that is in triode at out = 0.2 V (the pair then works
+* as a pseudo-differential pair) and limits its current at 0.5 V.
+* en = 0: g is pulled to vdd and the sinks' series enable devices open: both
+* currents stop, out is untouched (the switches still follow up and dn).
+* pb is not used: the replica loop sets the up source's gate.
+* Targets: Icp 30 uA, up/dn mismatch <= 2 % over out = 0.20 .. 0.50 V at every
+* corner (benches/unit/cp_match.sp).
+.subckt zq_cp vdd vss up upb dn dnb out dum en nb pb
+* ---- main pump
+Nps sp g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ up source, gate from the replica loop; 16 fins for a low saturation voltage at out = 0.5 V, ss
+Nns sn nb se vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ down sink: 4 unit widths, 30 uA after the enable and switch drops (cp_match.sp)
+Nne se en vss vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ enable in the sink's source, 8 fins: a few mV
+Npa sp upb out vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ up switch to out; 8 fins: weak at 0.5 V (Vsg 0.5)
+Npb sp up dum vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ up switch to dum, same as Npa
+Nna out dn sn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ down switch from out
+Nnb dum dnb sn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ down switch from dum, same as Nna
+Npen g en vdd vdd pmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ en = 0: up sources off (outruns the tail-limited amplifier)
+* ---- replica: same source, sink, enable and switches, switches always on
+Npr rp g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ replica of Nps
+Npq rp vss r vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Npa, on
+Nnq r vdd rn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ replica of Nna, on
+Nnr rn nb re vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Nns
+Nre re en vss vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Nne
+* ---- amplifier: g rises when r is above out (replica up current too large)
+Nm1 a r tl vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ input r
+Nm2 g out tl vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ input out
+Nmt tl nb vss vss nmos_lvt L=40n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ tail, one unit (10 uA)
+Nm3 a a vdd vdd pmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ mirror diode
+Nm4 g a vdd vdd pmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ mirror output, high gain at g
+Cc g vdd {ccp*cfac}
+Cw_sp sp vss {cwire}
+Cw_sn sn vss {cwire}
+Cw_se se vss {cwire}
+Cw_g g vss {cwire}
+Cw_rp rp vss {cwire}
+Cw_rn rn vss {cwire}
+Cw_re re vss {cwire}
+Cw_r r vss {cwire}
+Cw_a a vss {cwire}
+Cw_tl tl vss {cwire}
+.param ccp=200f
+.ends zq_cp

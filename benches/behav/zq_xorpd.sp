@@ -1,0 +1,13 @@
+* zq_xorpd, behavioural stand-in: sel = 0: XOR against XNOR of I and Q;
+* sel = 1: I and not Q against not I and Q; each averaged by 20 kohm, 1 pF.
+.subckt zq_xorpd vdd vss ip in qp qn sel outp outn
+Bi di vss V=v(ip)>v(in)
+Bq dq vss V=v(qp)>v(qn)
+Bs ds vss V=v(sel)>0.35
+Bxp xp vss V=v(vdd)*((1-v(ds))*(v(di)+v(dq)-2*v(di)*v(dq)) + v(ds)*v(di)*(1-v(dq)))
+Bxn xn vss V=v(vdd)*((1-v(ds))*(1-v(di)-v(dq)+2*v(di)*v(dq)) + v(ds)*(1-v(di))*v(dq))
+Rp xp outp 20k
+Cp outp vss 1p
+Rn xn outn 20k
+Cn outn vss 1p
+.ends

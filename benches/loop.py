@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+"""Bench loop: the whole transistor core locking at 4.0 GHz.
+
+One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
+--corner):
+ 1. Band search as the logic will do it, on the ring with its four loads,
+    vctrl and vtrk at vmid: successive approximation over band[3:0] (the
+    ring slows as the code rises), then the nearer of the two bracketing
+    bands by their fb counts over 64 reference cycles.
+ 2. The oscillator gain in that band (vctrl at vmid +- 50 mV), from which
+    the filter's precharge voltage for 16 x 250 MHz follows.
+ 3. zq_core from power-up: supplies ramp, bias on, a kick, the divider
+    released on a reference edge with the pump, the filter precharged, the
+    tracking held (released only after lock), cancellation on at the mid
+    gain code, trims at mid code.  The loop runs for --tstop.
+Figures: freq_err_ppm (|mean output frequency over the last 200 ns against
+16 x 250 MHz|), power_mw (both rails over the same 200 ns), inwin_frac (the
+share of reference falling edges in that window at which zq_lockwin's flag
+was 1), band, vctrl_v, kvco_ghz_per_v, ms_per_step.  Every figure comes from
+a simulation of this run; a failed run or measurement exits non-zero.
+
+--behav BLOCK,... takes those blocks from benches/behav/ (the loop's first
+closing and the swap sequence, docs/notes/); never in a signoff run.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import zq  # noqa: E402
+
+FREF = 250e6
+N = 16                      # 4.0 GHz: divide by 2 x 8
+DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
+T_MEAS = 200e-9             # the row's window: the last 200 ns
+STEP = 5e-12                # 50 steps a cycle at 4 GHz
+BEHAV_DIR = zq.ROOT / "benches" / "behav"
+
+
+def bits(code, n):
+    return [(code >> i) & 1 for i in range(n)]
+
+
+def sources_dc(names, values):
+    return "".join(f"V{n} {n} 0 {{{v}*vdd}}\n" for n, v in zip(names, values))
+
+
+def cell_set(behav):
+    """Leaf cells from analog/ and the lines that include the stand-ins."""
+    leaf = [c for c in zq.leaf_cells() if c not in behav]
+    inc = ""
+    if behav:
+        inc += f".include {BEHAV_DIR}/common.inc\n"
+        inc += "".join(f".include {BEHAV_DIR}/{b}.sp\n" for b in sorted(behav)
+                       if b not in zq.PARENTS)
+    return leaf, inc
+
+
+def parent(name, behav):
+    src = BEHAV_DIR if name in behav else zq.ROOT / "analog"
+    return f".include {src}/{name}.sp\n"
+
+
+# ---------------------------------------------------------------- ring runs
+
+def ring_freq(band, vc, behav, tag, vtrk=None):
+    """Frequency of the ring with its four loads (one zq_dcell input on each
+    stage), from power-up with a kick; read from 2 to 4 ns."""
+    b = bits(band, 4)
+    vtrk_expr = "vdd/2" if vtrk is None else vtrk
+    leaf, inc = cell_set(behav & {"zq_dcell"})
+    leaf = [c for c in leaf if c == "zq_dcell"]
+    body = inc + parent("zq_ring", behav) + f"""
+Vring vddring 0 PWL(0 0 200p {{vddring}})
+Vdd vdd 0 {{vdd}}
+Vvc vc 0 {vc}
+Vtrk vtrk 0 {{{vtrk_expr}}}
+Vmid vmid 0 {{vdd/2}}
+Vkick kick 0 PWL(0 0 300p 0 320p {{vdd}} 500p {{vdd}} 520p 0)
+""" + sources_dc(["b0", "b1", "b2", "b3"], b) + """
+Xring vddring 0 vc vtrk vmid kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
+Xl0 vdd 0 p0 n0 l0p l0n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
+Xl1 vdd 0 p1 n1 l1p l1n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
+Xl2 vdd 0 p2 n2 l2p l2n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
+Xl3 vdd 0 p3 n3 l3p l3n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
+.option method=trap
+.tran 5p 4n 0 5p
+.control
+run
+wrdata ring.txt v(p0)
+.endc
+"""
+    figs, log, d = zq.run(body, f"loop_ring_{tag}", cells=leaf)
+    t, (v,) = measure.read_wrdata(d / "ring.txt")
+    vdd = zq.corner_value("vddring")
+    return measure.frequency(t, v, vdd / 2, 2e-9, 4e-9)
+
+
+def count(f_ring, n=N, cycles=64):
+    """fb edges counted over `cycles` reference cycles (truncated)."""
+    return int(np.floor(cycles * f_ring / (n * FREF)))
+
+
+def band_search(behav, target=N * FREF):
+    """The logic's rule: SAR on band[3:0], then the nearer of the two
+    bracketing bands by their counts."""
+    meas = {}
+
+    def f(b):
+        if b not in meas:
+            meas[b] = ring_freq(b, "{vdd/2}", behav, f"b{b}")
+        return meas[b]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        if f(trial) >= target:       # still fast enough: slower bands allowed
+            code = trial
+    # code: the slowest band still at or above target (or 0 if none is)
+    lo, hi = code, min(code + 1, 15)
+    c_lo, c_hi = count(f(lo)), count(f(hi))
+    tgt = 64
+    pick = lo if abs(c_lo - tgt) <= abs(c_hi - tgt) else hi
+    return pick, meas
+
+
+# ---------------------------------------------------------------- core run
+
+def core_body(band, vctrl0, tstop, behav, gain=32, divn=N):
+    b = bits(band, 4)
+    s0, s1 = DIVSEL[divn]
+    g = bits(gain, 6)
+    leaf, inc = cell_set(behav)
+    t_rel = 12e-9                      # divider and pump released on a ref edge
+    lpf_nodes = lpf_precharge_nodes(behav)
+    ics = " ".join(f"v(xcore.{n})={vctrl0:.4f}" for n in lpf_nodes)
+    body = "$RECEIVER\n" + inc + parent("zq_ring", behav) + parent("zq_rdelay", behav) \
+        + f".include {zq.ROOT}/analog/zq_core.sp\n" + f"""
+Vdd vdd 0 PWL(0 0 1n {{vdd}})
+Vring vddring 0 PWL(0 0 1n {{vddring}})
+Vref ref 0 PULSE(0 {{vdd}} 4n 20p 20p 1.98n 4n)
+Vben bias_en 0 PWL(0 0 1n 0 1.05n {{vdd}})
+Vkick kick 0 PWL(0 0 2n 0 2.02n {{vdd}} 2.5n {{vdd}} 2.52n 0)
+Vrst div_rstb 0 PWL(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})
+Vcpen cp_en 0 PWL(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})
+Vhold hold 0 0
+Vholdt hold_trk 0 {{vdd}}
+Vcan cancel_en 0 {{vdd}}
+Vdsel det_sel 0 0
+Vcclk cmp_clk 0 PULSE(0 {{vdd}} 6n 20p 20p 7.98n 16n)
+Vcsw cmp_swap 0 0
+""" + sources_dc(["b0", "b1", "b2", "b3"], b) + sources_dc(["s0", "s1"], [s0, s1]) \
+        + sources_dc([f"g{i}" for i in range(6)], g) \
+        + sources_dc([f"dti{i}" for i in range(6)], bits(32, 6)) \
+        + sources_dc([f"dtq{i}" for i in range(6)], bits(32, 6)) \
+        + sources_dc([f"ski{i}" for i in range(5)], bits(16, 5)) \
+        + sources_dc([f"skq{i}" for i in range(5)], bits(16, 5)) + f"""
+Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_rstb cancel_en
++ g0 g1 g2 g3 g4 g5 dti0 dti1 dti2 dti3 dti4 dti5 ski0 ski1 ski2 ski3 ski4
++ dtq0 dtq1 dtq2 dtq3 dtq4 dtq5 skq0 skq1 skq2 skq3 skq4 det_sel cmp_clk cmp_swap
++ ck_i ck_ib ck_q ck_qb fb inwin cmp_quad cmp_duty zq_core
+.ic {ics}
+.option method=trap
+.tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}
+.control
+run
+wrdata core_fast.txt v(ck_i)
+wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vdd) i(vring) v(xcore.vcan)
+rusage all
+.endc
+"""
+    return body, leaf
+
+
+def lpf_precharge_nodes(behav):
+    """The loop filter's capacitor nodes, read from the cell's netlist: vctrl,
+    vctrl_f and every internal node that a capacitor ties to vss."""
+    path = (BEHAV_DIR if "zq_lpf" in behav else zq.ROOT / "analog") / "zq_lpf.sp"
+    nodes = {"vctrl", "vctrl_f"}
+    for line in path.read_text().splitlines():
+        w = line.split()
+        if w and w[0][:1] in "Cc" and not w[0].lower().startswith("cw") and len(w) >= 3:
+            for n in w[1:3]:
+                if n.lower() != "vss":
+                    nodes.add(n if n in ("vctrl", "vctrl_f") else f"xlpf.{n}")
+    return sorted(nodes)
+
+
+def run_lock(args, behav):
+    band, meas = band_search(behav)
+    f_mid = meas[band]
+    dv = 0.05
+    f_hi = ring_freq(band, f"{{vdd/2+{dv}}}", behav, "khi")
+    f_lo = ring_freq(band, f"{{vdd/2-{dv}}}", behav, "klo")
+    kvco = (f_hi - f_lo) / (2 * dv)
+    if kvco <= 0:
+        raise zq.SimError(f"oscillator gain {kvco:.3g} Hz/V is not positive in band {band}")
+    vmid = zq.corner_value("vdd") / 2
+    vctrl0 = vmid + (N * FREF - f_mid) / kvco
+    body, leaf = core_body(band, vctrl0, args.tstop, behav)
+    figs, log, d = zq.run(body, "loop_core" + ("_behav" if behav else ""), cells=leaf)
+    t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
+    ts, (vctrl, ref, fb, inwin, ivdd, iring, vcan) = measure.read_wrdata(d / "core_slow.txt")
+    vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
+    t1 = t[-1]
+    t0 = t1 - T_MEAS
+    f_out = measure.frequency(t, ck, vdd / 2, t0, t1)
+    err_ppm = (f_out / (N * FREF) - 1) * 1e6
+    w = ts >= t0
+    p = -(vdd * np.trapezoid(ivdd[w], ts[w]) + vring * np.trapezoid(iring[w], ts[w])) / (ts[w][-1] - ts[w][0])
+    samples = measure.crossings(ts, ref, vdd / 2, "fall")
+    samples = samples[samples >= t0]
+    if len(samples) < 10:
+        raise zq.SimError("fewer than 10 reference falling edges in the window")
+    flag = np.interp(samples, ts, inwin) > vdd / 2
+    out = {
+        "band": band,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "vctrl_pre_v": vctrl0,
+        "vctrl_v": float(np.mean(vctrl[w])),
+        "freq_err_signed_ppm": err_ppm,
+        "freq_err_ppm": abs(err_ppm),
+        "power_mw": p * 1e3,
+        "inwin_frac": float(np.mean(flag)),
+        "ms_per_step": zq.ms_per_step(log),
+        "tstop_ns": args.tstop * 1e9,
+    }
+    if args.plot:
+        plot_lock(ts, vctrl, t, ck, vdd, out, args.plot)
+    return out
+
+
+def plot_lock(ts, vctrl, t, ck, vdd, out, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    r = measure.crossings(t, ck, vdd / 2, "rise")
+    fi = 1.0 / np.diff(r)
+    # mean over 16 output cycles, i.e. one reference period
+    k = 16
+    fm = np.convolve(fi, np.ones(k) / k, mode="valid")
+    tm = r[1:][k - 1:]
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    ax[0].plot(ts * 1e9, vctrl, lw=0.8)
+    ax[0].set_ylabel("vctrl (V)")
+    ax[1].plot(tm * 1e9, (fm / (N * FREF) - 1) * 100, lw=0.6)
+    ax[1].set_ylabel("f error (%)")
+    ax[1].set_xlabel("time (ns)")
+    ax[1].set_ylim(-3, 3)
+    corner = zq.corner_name()
+    fig.suptitle(f"zq_core lock at {corner}, band {out['band']}: "
+                 f"{out['freq_err_ppm']:.0f} ppm over the last 200 ns "
+                 f"(benches/loop.py)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner")
+    ap.add_argument("--tstop", type=float, default=400e-9)
+    ap.add_argument("--behav", default="", help="comma-separated blocks from benches/behav/")
+    ap.add_argument("--plot", default="", help="write the lock transient PNG here")
+    args = ap.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    behav = {b for b in args.behav.split(",") if b}
+    if behav and os.environ.get("SIGNOFF_NETLIST"):
+        print("error: --behav is for design runs, not a signoff run", file=sys.stderr)
+        return 2
+    try:
+        out = run_lock(args, behav)
+    except (zq.SimError, measure.MeasureError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,12 +7,17 @@
 * at r; an amplifier sets g so that r = out, so the replica's up and down currents
 * are equal at out's voltage and so are the main ones. The amplifier's pair has its
 * sources on a one-unit tail that is in triode at out = 0.2 V (the pair then works
-* as a pseudo-differential pair) and limits its current at 0.5 V.
+* as a pseudo-differential pair) and limits its current at 0.5 V. Near out = 0.5 V
+* at ss the up source nears triode and g must move far, so the residual r - out
+* is g's excursion over the amplifier's gain: L = 80n devices give the gain, and the
+* mirror diode (3 fins at 5 uA) sits at the up source's gate voltage (16 fins at
+* 26-36 uA), which cancels the amplifier's systematic offset mid-window
+* (docs/notes/cp-headroom-gain.md). Loop stability: benches/unit/cp_loop.sp.
 * en = 0: g is pulled to vdd and the sinks' series enable devices open: both
 * currents stop, out is untouched (the switches still follow up and dn).
 * pb is not used: the replica loop sets the up source's gate.
-* Targets: Icp 30 uA, up/dn mismatch <= 2 % over out = 0.20 .. 0.50 V at every
-* corner (benches/unit/cp_match.sp).
+* Targets: Icp 30 uA, up/dn mismatch <= 2 % over out = 0.20 .. 0.50 V and over the
+* control window at every corner (benches/unit/cp_match.sp).
 .subckt zq_cp vdd vss up upb dn dnb out dum en nb pb
 * ---- main pump
 Nps sp g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ up source, gate from the replica loop; 16 fins for a low saturation voltage at out = 0.5 V, ss
@@ -30,11 +35,11 @@ Nnq r vdd rn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)}
 Nnr rn nb re vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Nns
 Nre re en vss vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Nne
 * ---- amplifier: g rises when r is above out (replica up current too large)
-Nm1 a r tl vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ input r
-Nm2 g out tl vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ input out
+Nm1 a r tl vss nmos_lvt L=80n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ input r; L=80n for output resistance (gain)
+Nm2 g out tl vss nmos_lvt L=80n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ input out
 Nmt tl nb vss vss nmos_lvt L=40n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ tail, one unit (10 uA)
-Nm3 a a vdd vdd pmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ mirror diode
-Nm4 g a vdd vdd pmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ mirror output, high gain at g
+Nm3 a a vdd vdd pmos_lvt L=80n nfin=3 delvtrand={mmsig*sqrt(2/3)*agauss(0,1,1)} $ mirror diode; 3 fins at 5 uA: its Vsg equals the up source's (16 fins, 26-36 uA), so g = a at balance
+Nm4 g a vdd vdd pmos_lvt L=80n nfin=3 delvtrand={mmsig*sqrt(2/3)*agauss(0,1,1)} $ mirror output, L=80n: high gain at g
 Cc g vdd {ccp*cfac}
 Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}

@@ -1,41 +1,72 @@
-* zq_dcell (sizing draft)
+* zq_dcell: pseudo-differential delay cell of the ring, the replica and the
+* I/Q delay paths (one cell for all three, so their gains track).
+*
+*   inverter inp -> outn and inverter inn -> outp; a cross-coupled inverter
+*   latch between outp and outn.  The four NMOS source into one starved node
+*   vsn; vsn reaches vss through four parallel legs: a small fixed always-on
+*   leg (gate at vdd), vc (the loop), vtrk (slow tracking) and vcan
+*   (cancellation, the strongest).  vc, vtrk, vcan high = more current =
+*   faster.  The PMOS sit on the rail; the signal PMOS are a third of the
+*   NMOS and the latch PMOS carry the rising edge, so the rising edge follows
+*   the starved falling edge of the other side.  That makes the delay follow
+*   the leg current nearly in proportion (the vcan authority of DR-7) while
+*   the legs stay short of a current source.
+*   band[3:0] switches binary capacitors onto outp and outn (band 0 fastest,
+*   band 15 slowest).  kick pulls outp low to break the common-mode state
+*   (DR-9); a matching off device sits on outn so both outputs carry the same
+*   capacitance.
+*   22 devices (budget 24).
+*
+* Measured by benches/osc.py (range, overlap, temperature hold, supply
+* sensitivity, Kvco, vtrk range, stage delays, start-up, delay against vcan),
+* benches/unit/dcell_vcan.sp (delay against vcan) and
+* benches/unit/ring_latch.sp (restart from the common-mode latched state).
+* Figures are in docs/notes/ and the osc bench's output; none are quoted here
+* without the deck that measured them.
 .subckt zq_dcell vdd vss inp inn outp outn vc vtrk vcan kick b0 b1 b2 b3
-Npa outn inp vdd vdd pmos_lvt L=40n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ x
-Nna outn inp vsn vss nmos_lvt L=40n nfin=72 delvtrand={mmsig*sqrt(2/72)*agauss(0,1,1)} $ x
-Npb outp inn vdd vdd pmos_lvt L=40n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ x
-Nnb outp inn vsn vss nmos_lvt L=40n nfin=72 delvtrand={mmsig*sqrt(2/72)*agauss(0,1,1)} $ x
-Nplp outp outn vdd vdd pmos_lvt L=40n nfin=72 delvtrand={mmsig*sqrt(2/72)*agauss(0,1,1)} $ x
-Nnlp outp outn vsn vss nmos_lvt L=40n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ x
-Npln outn outp vdd vdd pmos_lvt L=40n nfin=72 delvtrand={mmsig*sqrt(2/72)*agauss(0,1,1)} $ x
-Nnln outn outp vsn vss nmos_lvt L=40n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ x
-Nsf vsn vdd vss vss nmos_lvt L=40n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ x
-Nsc vsn vc vss vss nmos_lvt L=40n nfin=36 delvtrand={mmsig*sqrt(2/36)*agauss(0,1,1)} $ x
-Nst vsn vtrk vss vss nmos_lvt L=40n nfin=102 delvtrand={mmsig*sqrt(2/102)*agauss(0,1,1)} $ x
-Nsv vsn vcan vss vss nmos_lvt L=40n nfin=108 delvtrand={mmsig*sqrt(2/108)*agauss(0,1,1)} $ x
+* signal inverters and latch at twice the minimum length: the ring has speed to
+* spare (band 0 reaches 5.5 GHz and more at tt), and flicker noise falls with length
+Npa outn inp vdd vdd pmos_lvt L=40n nfin=36 delvtrand={mmsig*sqrt(2/36)*agauss(0,1,1)} $ weak pull-up: the latch PMOS carry the rise, so it follows the starved fall
+Nna outn inp vsn vss nmos_lvt L=40n nfin=108 delvtrand={mmsig*sqrt(2/108)*agauss(0,1,1)} $ pull-down into vsn, wide so the legs (not this device) set the current
+Npb outp inn vdd vdd pmos_lvt L=40n nfin=36 delvtrand={mmsig*sqrt(2/36)*agauss(0,1,1)} $ mirror of Npa
+Nnb outp inn vsn vss nmos_lvt L=40n nfin=108 delvtrand={mmsig*sqrt(2/108)*agauss(0,1,1)} $ mirror of Nna
+* cross-coupled latch: PMOS as strong as the signal NMOS makes p = n unstable (DR-9)
+Nplp outp outn vdd vdd pmos_lvt L=40n nfin=108 delvtrand={mmsig*sqrt(2/108)*agauss(0,1,1)} $ latch pull-up of outp, driven by the falling outn
+Nnlp outp outn vsn vss nmos_lvt L=40n nfin=36 delvtrand={mmsig*sqrt(2/36)*agauss(0,1,1)} $ latch pull-down, a third: holds the low side
+Npln outn outp vdd vdd pmos_lvt L=40n nfin=108 delvtrand={mmsig*sqrt(2/108)*agauss(0,1,1)} $ latch pull-up of outn
+Nnln outn outp vsn vss nmos_lvt L=40n nfin=36 delvtrand={mmsig*sqrt(2/36)*agauss(0,1,1)} $ latch pull-down
+* starving legs, vsn to vss, twice the minimum length for flicker noise
+Nsf vsn vdd vss vss nmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ fixed always-on part: the ring runs with every control at 0
+Nsc vsn vc vss vss nmos_lvt L=40n nfin=40 delvtrand={mmsig*sqrt(2/40)*agauss(0,1,1)} $ loop leg: band half-span >= half a step + 2.6 %, Kvco near 1.5-2 GHz/V
+Nst vsn vtrk vss vss nmos_lvt L=40n nfin=124 delvtrand={mmsig*sqrt(2/124)*agauss(0,1,1)} $ tracking leg: +-18 % of frequency at the vtrk range ends
+Nsv vsn vcan vss vss nmos_lvt L=40n nfin=168 delvtrand={mmsig*sqrt(2/168)*agauss(0,1,1)} $ cancellation leg, the strongest: delay authority >= 1.5 x the ripple excursion
 Cw_vsn vsn vss {cwire}
-Nb0p xp0 b0 vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ x
-C0p outp xp0 {2.82f*cfac}
+* band bank, binary, 2.4 fF unit: bands about 4 to 7 % apart; switch RC <= 1.5 ps
+Nb0p xp0 b0 vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ switch, bit 0
+Nb0n xn0 b0 vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ switch, bit 0
+Nb1p xp1 b1 vss vss nmos_lvt L=20n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ switch, bit 1
+Nb1n xn1 b1 vss vss nmos_lvt L=20n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ switch, bit 1
+Nb2p xp2 b2 vss vss nmos_lvt L=20n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ switch, bit 2
+Nb2n xn2 b2 vss vss nmos_lvt L=20n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ switch, bit 2
+Nb3p xp3 b3 vss vss nmos_lvt L=20n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ switch, bit 3
+Nb3n xn3 b3 vss vss nmos_lvt L=20n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ switch, bit 3
+C0p outp xp0 {2.4f*cfac}
+C0n outn xn0 {2.4f*cfac}
+C1p outp xp1 {4.8f*cfac}
+C1n outn xn1 {4.8f*cfac}
+C2p outp xp2 {9.6f*cfac}
+C2n outn xn2 {9.6f*cfac}
+C3p outp xp3 {19.2f*cfac}
+C3n outn xn3 {19.2f*cfac}
 Cw_xp0 xp0 vss {cwire}
-Nb0n xn0 b0 vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ x
-C0n outn xn0 {2.82f*cfac}
 Cw_xn0 xn0 vss {cwire}
-Nb1p xp1 b1 vss vss nmos_lvt L=20n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ x
-C1p outp xp1 {5.64f*cfac}
 Cw_xp1 xp1 vss {cwire}
-Nb1n xn1 b1 vss vss nmos_lvt L=20n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ x
-C1n outn xn1 {5.64f*cfac}
 Cw_xn1 xn1 vss {cwire}
-Nb2p xp2 b2 vss vss nmos_lvt L=20n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ x
-C2p outp xp2 {11.28f*cfac}
 Cw_xp2 xp2 vss {cwire}
-Nb2n xn2 b2 vss vss nmos_lvt L=20n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ x
-C2n outn xn2 {11.28f*cfac}
 Cw_xn2 xn2 vss {cwire}
-Nb3p xp3 b3 vss vss nmos_lvt L=20n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ x
-C3p outp xp3 {22.56f*cfac}
 Cw_xp3 xp3 vss {cwire}
-Nb3n xn3 b3 vss vss nmos_lvt L=20n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ x
-C3n outn xn3 {22.56f*cfac}
 Cw_xn3 xn3 vss {cwire}
-Nk outp kick vss vss nmos_lvt L=20n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ x
+* start-up kick and its matching dummy
+Nk outp kick vss vss nmos_lvt L=20n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ kick: a twelfth of the pull-up, enough to tip the latch
+Nkd outn vss vss vss nmos_lvt L=20n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ off dummy: outn carries the kick device capacitance too
 .ends zq_dcell

@@ -1,26 +1,33 @@
 * zq_vga: gain stage of the cancellation path.
-* vcan = vcan0 + G x (inp - inn) above 40 kHz, G = gm x Rf with gm the transconductance of
-* a weak-inversion NMOS pair whose tail is the sum of six binary-weighted
-* current units switched by g5..g0 (current steering of the bias), so G grows
-* with the code in 63 steps (G about 16 at code 63).  The pair's current,
-* folded to one side by a PMOS mirror, flows into the virtual ground s of a
-* two-stage amplifier whose feedback resistor Rf sets vcan; the amplifier's
-* other input is vcan0, taken only at a gate (vcan0 is a high-impedance
-* divider in zq_core and must carry no signal current).
-* en = 0 takes the tail's gate bias away (no signal current) and shorts Rf,
-* so the amplifier output vo = vcan0 up to its offset; vcan is coupled to vo
-* through Co and held at vcan0 by Ro, so vcan has no DC offset at all.
-* Targets: G 0..16 in 63 steps, linear over vcan0 +- 0.15 V, bandwidth
-* >= 500 MHz into 5 fF, en = 0 within 2 mV (benches/unit/vga_gain.sp,
-* benches/unit/vga_ac.sp).
+* vcan = vcan0 + G x (inp - inn) above 40 kHz.  G = gm x Rf, gm being the
+* transconductance of a weak-inversion NMOS pair whose tail is the sum of six
+* binary-weighted current units switched by g5..g0 (current steering of the
+* bias): G grows with the code in 63 steps.  The pair's current, folded to
+* one side by a PMOS mirror, flows into the virtual ground s of a two-stage
+* amplifier whose feedback resistor Rf sets its output vo; its other input
+* is vcan0, taken only at a gate (vcan0 is a 200k/200k divider in zq_core and
+* must carry no signal current).  vcan follows vo through Co and rests at
+* vcan0 through Ro, so no DC offset (the VGA's own or the TIA's residual,
+* each times G) reaches the delay cells; zq_oscan already removes the path's
+* content below about 1 MHz.
+* en = 0 takes the tail's gate bias away (no signal current) and shorts Rf;
+* vcan = vcan0 exactly at DC.  Switching en steps vo by G x (offsets), which
+* reaches vcan through Co and decays with Ro Co = 4 us.
+* Figures (tt / ss / ff): G at codes 1, 32, 63 = 0.28 / 8.1 / 15.2,
+* 0.30 / 7.6 / 13.8, 0.24 / 7.2 / 13.7; the steps compress towards full code
+* (code 32 lies 1.6 / 2.6 / 1.2 steps above the straight line from 0 to 63);
+* error from a straight line over +- 0.15 V at code 63 1.1 / 1.1 / 1.6 %
+* (benches/unit/vga_gain.sp); -3 dB bandwidth at code 32 into 5 fF
+* 2.8 / 1.9 / 3.8 GHz, phase at 100 MHz -5.0 / -7.1 / -4.0 degrees, peaking
+* at most 0.73 dB (benches/unit/vga_ac.sp).
 * Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb
 .subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb
 * input pair: inp drains into s directly, inn through the mirror, so that
 * inp - inn > 0 pulls current out of s and raises vcan
-Nia d1 inn t vss nmos_lvt L=20n nfin=96 delvtrand={mmsig*sqrt(2/96)*agauss(0,1,1)} $ <= 0.14 uA/fin at full code: deep weak inversion keeps gm proportional to the code's current
-Nib s inp t vss nmos_lvt L=20n nfin=96 delvtrand={mmsig*sqrt(2/96)*agauss(0,1,1)} $ twin of Nia
-Npa d1 d1 vdd vdd pmos_lvt L=40n nfin=5 delvtrand={mmsig*sqrt(2/5)*agauss(0,1,1)} $ mirror diode, up to 13 uA: 5 fins put d1 near s (0.35 V) at full code, so the mirror adds little offset; L=40n for output resistance at s
-Npb s d1 vdd vdd pmos_lvt L=40n nfin=5 delvtrand={mmsig*sqrt(2/5)*agauss(0,1,1)} $ mirror output into s
+Nia d1 inn t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ <= 0.07 uA/fin at full code: deep weak inversion keeps gm proportional to the code's current; L=40n x 192 fins for matching (its offset is multiplied by G)
+Nib s inp t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ twin of Nia
+Npa d1 d1 vdd vdd pmos_lvt L=160n nfin=20 delvtrand={mmsig*sqrt(2/20)*agauss(0,1,1)} $ mirror diode, up to 13 uA: 20 fins at L=160n put d1 near s (0.35 V) at full code; the large area keeps its mismatch, multiplied by G, small
+Npb s d1 vdd vdd pmos_lvt L=160n nfin=20 delvtrand={mmsig*sqrt(2/20)*agauss(0,1,1)} $ mirror output into s
 * binary-weighted tail: switch above source, both scaled with the weight
 Ns0 t g0 u0 vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ bit 0 switch, 1 fin(s) like its source: the same drop in every bit
 Nu0 u0 nbv vss vss nmos_lvt L=640n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ bit 0 source, 1 unit(s) of about 0.42 uA (L=640n at nb)
@@ -39,9 +46,9 @@ Nen nb en nbv vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)
 Ndis nbv enb vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ en = 0: tail gates to ground
 Nip enb en vdd vdd pmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
 Nin enb en vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
-Nsh vo enb s vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ en = 0: shorts Rf (a few k against 34k), so leakage into s (about 0.2 uA at ss, 105 C) cannot offset vcan
+Nsh vo enb s vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ en = 0: shorts Rf (a few k against 34k), so leakage into s (about 0.2 uA at ss, 105 C: 7.5 mV on vo without it, vga_gain) cannot move vo
 * output amplifier, stage 1: s (-) on the diode side, vcan0 (+) on the output side
-Noa o1 s to vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ 10 uA: weak inversion, gm about 0.3 mS
+Noa o1 s to vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ 10 uA: weak inversion, gm about 0.3 mS; with Cc = 4 fF the loop through Rf || Cf stays above 2 GHz
 Nob o2 vcan0 to vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ twin of Noa
 Npo1 o1 o1 vdd vdd pmos_lvt L=40n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ mirror diode, 10 uA
 Npo2 o2 o1 vdd vdd pmos_lvt L=40n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ mirror output o2
@@ -49,14 +56,12 @@ Not to nb vss vss nmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)
 * stage 2: PMOS common source sized so that o2 = o1 at 40 uA (offset of vo at code 0: 0.3 mV, vga_gain tt)
 Nps vo o2 vdd vdd pmos_lvt L=40n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ 40 uA at o2 = o1 (12 fins, 6 x Npo2: its Vds is lower than Npo1's); drives Rf over +-0.15 V
 Nns vo nb vss vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ four bias units: 40 uA sink
-Cc vo zc {10f*cfac}
-Rz zc o2 {1.5k*rfac}
+Cc vo zc {4f*cfac}
+Rz zc o2 {3k*rfac}
 Rf vo s {34k*rfac}
-* output coupling: vcan follows vo above 40 kHz and rests at vcan0 below, so
-* no DC offset (the VGA's own, times G, or the TIA's residual, times G)
-* reaches the delay cells, and en = 0 leaves vcan = vcan0 exactly at DC.
-* The path has no DC content to pass: zq_oscan removes it below 1 MHz.
-* Ro carries only the AC current (0.15 V / 2 M), so vcan0 stays quiet.
+* output coupling (see the header); Ro carries only the AC current
+* (0.15 V / 2 M = 75 nA), so vcan0 stays quiet; Cf across Rf keeps the
+* amplifier's loop stable against the capacitance at s
 Co vo vcan {2p*cfac}
 Ro vcan vcan0 {2meg*rfac}
 Cf vo s {2f*cfac}

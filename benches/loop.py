@@ -88,7 +88,7 @@ Xl1 vdd 0 p1 n1 l1p l1n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
 Xl2 vdd 0 p2 n2 l2p l2n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
 Xl3 vdd 0 p3 n3 l3p l3n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
 .option method=trap
-.tran 5p 4n 0 5p
+.tran 5p 4n 0 5p uic
 .control
 run
 wrdata ring.txt v(p0)
@@ -165,7 +165,7 @@ Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_r
 + ck_i ck_ib ck_q ck_qb fb inwin cmp_quad cmp_duty zq_core
 .ic {ics}
 .option method=trap
-.tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}
+.tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e} uic
 .control
 run
 wrdata core_fast.txt v(ck_i)

@@ -37,7 +37,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import zq  # noqa: E402
 
 TSTEP = 5e-12          # 50 steps a cycle at 4 GHz
-TUNE_STOP = 3.2e-9     # kick at 10 ps; a 2.5 GHz ring gives 4 cycles after 1.4 ns
+TUNE_STOP = 4.0e-9     # kick at 10 ps; a 1.6 GHz ring (band 15 at ss) gives 4 cycles after 1.4 ns
 SETTLE = 1.4e-9        # frequencies are read after this
 START_STOP = 6e-9      # power-up runs
 RAMP = 100e-12         # supply ramp of the power-up runs

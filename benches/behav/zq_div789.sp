@@ -1,7 +1,11 @@
 * zq_div789, behavioural stand-in: a 4-bit synchronous binary counter of
 * track-and-hold flip-flops, counting 0 .. N-1 with N = 7 + s0 + 2 s1 and
 * reloading 0 after N-1 (smooth logic: AND = product, XOR = a + b - 2ab);
-* out is high while the count is below N/2.  rstb = 0 clears it.
+* out is high for counts 1 .. floor(N/2) (duty 3/7, 4/8, 4/9, as the
+* transistor cell), so that, as in the transistor cell, out is low in reset
+* and rises on the first clk rise after rstb rises: the pump then sees about
+* one divide-by-2 period of phase error at release, not a whole fb period
+* (docs/notes/behav-divider-release.md).  rstb = 0 clears the count.
 .subckt zq_div789 vdd vss clk rstb s0 s1 out
 Ba0 a0 vss V=zqs(v(q0),v(vdd))
 Ba1 a1 vss V=zqs(v(q1),v(vdd))
@@ -19,7 +23,7 @@ X0 d0 clk rst q0 vdd zqb_dff
 X1 d1 clk rst q1 vdd zqb_dff
 X2 d2 clk rst q2 vdd zqb_dff
 X3 d3 clk rst q3 vdd zqb_dff
-Bo o vss V=v(vdd)*0.5*(1+tanh(20*(v(n)/2-v(c)-0.25)))
+Bo o vss V=v(vdd)*0.5*(1+tanh(20*(v(c)-0.5)))*0.5*(1+tanh(20*(v(n)/2+0.25-v(c))))
 Ro o out 1k
 Co out vss 10f
 .ends

@@ -1,5 +1,8 @@
-* zq_vga, behavioural stand-in: vcan = vcan0 + en x (16 code/63) (inp - inn).
+* zq_vga, behavioural stand-in: vcan = vcan0 + en x (16 code/63) (inp - inn)
+* for small signals, smoothly limited to the rails (vcan0 = vdd/2, so the
+* tanh spans 0 .. vdd); en = 0 holds vcan at vcan0.  The code and en are
+* static bits, read through the shared sigmoid.
 .subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb
-Bc code vss V=(v(g0)>0.35)+2*(v(g1)>0.35)+4*(v(g2)>0.35)+8*(v(g3)>0.35)+16*(v(g4)>0.35)+32*(v(g5)>0.35)
-Bv vcan vss V=v(vcan0)+(v(en)>0.35)*16*v(code)/63*(v(inp)-v(inn))
+Bc code vss V=zqs(v(g0),vdd)+2*zqs(v(g1),vdd)+4*zqs(v(g2),vdd)+8*zqs(v(g3),vdd)+16*zqs(v(g4),vdd)+32*zqs(v(g5),vdd)
+Bv vcan vss V=v(vcan0)+0.5*v(vdd)*tanh(zqs(v(en),vdd)*16*v(code)/63*(v(inp)-v(inn))/(0.5*max(v(vdd),0.05)))
 .ends

@@ -10,7 +10,8 @@
 * the poles are complex).  From vcan: the high-pass corner f_hp (|H| x f 3 dB
 * under its plateau at 60 MHz, i.e. against the ideal integrator), the
 * peaking of |H| x f over that plateau (dB, 0 when none), and the phase at
-* 100 MHz against the ideal band-pass with the fitted f0 and wp.
+* 100 MHz against the ideal band-pass with the fitted f0 and wp.  Then the
+* canceller's DC range (dc_range_pos_ua / dc_range_neg_ua, differential).
 Vdd vdd 0 {vdd}
 Ib vdd nb 10u
 Nbu nb nb 0 0 nmos_lvt L=40n nfin=2
@@ -77,6 +78,7 @@ let n = mag(h)*frequency
 meas ac nplat find n at=60e6
 meas ac nmax max n from=1e4 to=60e6
 let peaking_db = 20*log10(nmax/nplat)
+let peaking_db = peaking_db*(peaking_db gt 0)
 let n3 = nplat/sqrt(2)
 meas ac f_hpc when n=n3 rise=1
 let f_hp_mhz = f_hpc/1e6
@@ -93,6 +95,37 @@ print ph_id dph_100m_deg
 meas ac phd_100m find phd at=1e8
 let dph_tia_100m_deg = phd_100m - ph_id
 print dph_tia_100m_deg
+* high-frequency peaking (TIA loop, VGA) over the plateau, 60 MHz to 10 GHz
+let nd = mag(vd)*frequency
+meas ac ndplat find nd at=60e6
+meas ac ndmax max nd from=60e6 to=1e10
+let hf_peak_tia_db = 20*log10(ndmax/ndplat)
+meas ac nhmax max n from=60e6 to=1e10
+let hf_peak_db = 20*log10(nhmax/nplat)
+print hf_peak_tia_db hf_peak_db
 let k_mv_per_ua_ns = nplat*2*pi*1e-9*1e3*1e-6
 print k_mv_per_ua_ns
+* DC range of the canceller: differential DC current (2 x idc) that leaves
+* the TIA output difference within 30 mV, each sign
+set rp = 0
+set rn = 0
+foreach idc 5e-6 10e-6 15e-6 20e-6 25e-6
+  alter Iacp dc = $idc
+  alter Iacn dc = $idc
+  op
+  let vdx = abs(v(op)-v(on))
+  if vdx < 0.03
+    set rp = $idc
+  end
+  alter Iacp dc = -$idc
+  alter Iacn dc = -$idc
+  op
+  let vdx = abs(v(op)-v(on))
+  if vdx < 0.03
+    set rn = $idc
+  end
+end
+let dc_range_pos_ua = 2e6*$rp
+let dc_range_neg_ua = 2e6*$rn
+print dc_range_pos_ua dc_range_neg_ua
 .endc

@@ -1,8 +1,8 @@
 * div2_max: zq_div2 at 5.0 GHz and at 2.5 GHz input, each loaded by the zq_div789
 * it drives (set to divide by 9, its fastest-counting case), qb by 0.5 fF.
 * Ideal full-swing clocks with 15 ps edges (the ring tap buffer's edge rate);
-* rstb rises at 1.03 ns. Clocks start at 0.3 ps: breakpoints on round multiples of
-* 200 ps stopped ngspice with "timestep too small" at 15.6 ns.
+* rstb rises at 1.03 ns. Clocks start at 0.3 and 0.7 ps: breakpoints of two sources on
+* one instant (multiples of 400 ps) stopped ngspice with "timestep too small".
 * Figures, for input F (5g0, 2g5):
 *   fout_F     q frequency from rises 2 to 12 after reset (GHz)
 *   ratio_F    input rising edges counted over q's rises 2 to 12, over 10 (must be 2)
@@ -15,7 +15,7 @@ Vss vss 0 0
 Vth th 0 {vdd/2}
 Vrst rstb 0 PWL(0 0 1.03n 0 1.05n {vdd})
 Vc1 clk1 0 PULSE(0 {vdd} 0.3p 15p 15p {0.5/5g-15p} {1/5g})
-Vc2 clk2 0 PULSE(0 {vdd} 0.3p 15p 15p {0.5/2.5g-15p} {1/2.5g})
+Vc2 clk2 0 PULSE(0 {vdd} 0.7p 15p 15p {0.5/2.5g-15p} {1/2.5g})
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 X1 vdd vss clk1 rstb q1 qb1 zq_div2

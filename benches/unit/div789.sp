@@ -1,6 +1,8 @@
 * div789: zq_div789 at 2.25 GHz and 2.5 GHz input, each ratio (s1 s0 = 00, 01, 10).
 * Ideal full-swing clocks with 15 ps edges (the edge rate of zq_div2's q);
 * rstb rises at 2.1 ns (in clk1's low phase and clk2's high phase).
+* The clocks start 0.3 and 0.7 ps late so that their breakpoints never coincide
+* (coinciding breakpoints stop ngspice with "timestep too small").
 * Figures, for ratio R at input F (2g25, 2g5):
 *   ratioR_F   input period count per output period (rises 2 to 8 of out)
 *   edgesR_F   input rising edges counted over those 6 output periods, over 6
@@ -14,7 +16,7 @@ Vss vss 0 0
 Vth th 0 {vdd/2}
 Vrst rstb 0 PWL(0 0 2.1n 0 2.12n {vdd})
 Vc1 clk1 0 PULSE(0 {vdd} 0.3p 15p 15p {0.5/2.25g-15p} {1/2.25g})
-Vc2 clk2 0 PULSE(0 {vdd} 0.3p 15p 15p {0.5/2.5g-15p} {1/2.5g})
+Vc2 clk2 0 PULSE(0 {vdd} 0.7p 15p 15p {0.5/2.5g-15p} {1/2.5g})
 Vlo lo 0 0
 Vhi hi 0 {vdd}
 Xd7_2g25 vdd vss clk1 rstb lo lo o7_2g25 zq_div789
@@ -37,6 +39,7 @@ let nm1 = n - 1
 let nm2 = n - 2
 let tt = time[1,$&nm1]
 let tin = 1/2.25e9
+let tdel = 0.3p
 let sc = v(clk1) gt th
 let dc = sc[1,$&nm1] - sc[0,$&nm2]
 let rc = dc gt 0
@@ -54,7 +57,7 @@ let outr7_2g25 = mean(ro * win) * length(ro)
 let edges7_2g25 = mean(rc * win) * length(rc) / 6
 let w1 = (tt gt 2.1n) * (tt lt t1)
 let first7_2g25 = mean(rc * w1) * length(rc)
-let tlast = floor(t1 / tin) * tin
+let tlast = floor((t1 - tdel) / tin) * tin + tdel
 let delay7_2g25 = 1e12 * (t1 - tlast)
 print ratio7_2g25 edges7_2g25 outr7_2g25 duty7_2g25 first7_2g25 delay7_2g25
 meas tran ta when v(o8_2g25)=$&th rise=2 td=2.1n
@@ -71,7 +74,7 @@ let outr8_2g25 = mean(ro * win) * length(ro)
 let edges8_2g25 = mean(rc * win) * length(rc) / 6
 let w1 = (tt gt 2.1n) * (tt lt t1)
 let first8_2g25 = mean(rc * w1) * length(rc)
-let tlast = floor(t1 / tin) * tin
+let tlast = floor((t1 - tdel) / tin) * tin + tdel
 let delay8_2g25 = 1e12 * (t1 - tlast)
 print ratio8_2g25 edges8_2g25 outr8_2g25 duty8_2g25 first8_2g25 delay8_2g25
 meas tran ta when v(o9_2g25)=$&th rise=2 td=2.1n
@@ -88,10 +91,11 @@ let outr9_2g25 = mean(ro * win) * length(ro)
 let edges9_2g25 = mean(rc * win) * length(rc) / 6
 let w1 = (tt gt 2.1n) * (tt lt t1)
 let first9_2g25 = mean(rc * w1) * length(rc)
-let tlast = floor(t1 / tin) * tin
+let tlast = floor((t1 - tdel) / tin) * tin + tdel
 let delay9_2g25 = 1e12 * (t1 - tlast)
 print ratio9_2g25 edges9_2g25 outr9_2g25 duty9_2g25 first9_2g25 delay9_2g25
 let tin = 1/2.5e9
+let tdel = 0.7p
 let sc = v(clk2) gt th
 let dc = sc[1,$&nm1] - sc[0,$&nm2]
 let rc = dc gt 0
@@ -109,7 +113,7 @@ let outr7_2g5 = mean(ro * win) * length(ro)
 let edges7_2g5 = mean(rc * win) * length(rc) / 6
 let w1 = (tt gt 2.1n) * (tt lt t1)
 let first7_2g5 = mean(rc * w1) * length(rc)
-let tlast = floor(t1 / tin) * tin
+let tlast = floor((t1 - tdel) / tin) * tin + tdel
 let delay7_2g5 = 1e12 * (t1 - tlast)
 print ratio7_2g5 edges7_2g5 outr7_2g5 duty7_2g5 first7_2g5 delay7_2g5
 meas tran ta when v(o8_2g5)=$&th rise=2 td=2.1n
@@ -126,7 +130,7 @@ let outr8_2g5 = mean(ro * win) * length(ro)
 let edges8_2g5 = mean(rc * win) * length(rc) / 6
 let w1 = (tt gt 2.1n) * (tt lt t1)
 let first8_2g5 = mean(rc * w1) * length(rc)
-let tlast = floor(t1 / tin) * tin
+let tlast = floor((t1 - tdel) / tin) * tin + tdel
 let delay8_2g5 = 1e12 * (t1 - tlast)
 print ratio8_2g5 edges8_2g5 outr8_2g5 duty8_2g5 first8_2g5 delay8_2g5
 meas tran ta when v(o9_2g5)=$&th rise=2 td=2.1n
@@ -143,7 +147,7 @@ let outr9_2g5 = mean(ro * win) * length(ro)
 let edges9_2g5 = mean(rc * win) * length(rc) / 6
 let w1 = (tt gt 2.1n) * (tt lt t1)
 let first9_2g5 = mean(rc * w1) * length(rc)
-let tlast = floor(t1 / tin) * tin
+let tlast = floor((t1 - tdel) / tin) * tin + tdel
 let delay9_2g5 = 1e12 * (t1 - tlast)
 print ratio9_2g5 edges9_2g5 outr9_2g5 duty9_2g5 first9_2g5 delay9_2g5
 rusage all

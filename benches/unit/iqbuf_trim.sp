@@ -41,7 +41,10 @@ foreach dc 0 31 32 33 63
   meas tran tr5 when v(outp)=$&vhv rise=5
   meas tran tr6 when v(outp)=$&vhv rise=6
   meas tran tf5 when v(outp)=$&vhv fall=1 td=$&tr5
-  meas tran tnf when v(outn)=$&vhv fall=1 td=$&tr5
+  let tq1 = tr5 - 50p
+  meas tran tnf when v(outn)=$&vhv fall=1 td=$&tq1
+  let tq2 = tf5 - 50p
+  meas tran tnr when v(outn)=$&vhv rise=1 td=$&tq2
   let t0 = tr5 - tp
   meas tran ti5 when v(inp)=$&vhv rise=1 td=$&t0
   meas tran tif when v(inp)=$&vhv fall=1 td=$&ti5
@@ -49,8 +52,9 @@ foreach dc 0 31 32 33 63
   let dly_rise_dt{$dc} = 1e12*(tr5-ti5)
   let dly_fall_dt{$dc} = 1e12*(tf5-tif)
   let dly_mean_dt{$dc} = 0.5*(dly_rise_dt{$dc}+dly_fall_dt{$dc})
-  let xoff_dt{$dc} = 1e12*(tnf-tr5)
-  print duty_pct_dt{$dc} dly_rise_dt{$dc} dly_fall_dt{$dc} dly_mean_dt{$dc} xoff_dt{$dc}
+  let xoffr_dt{$dc} = 1e12*(tnf-tr5)
+  let xofff_dt{$dc} = 1e12*(tnr-tf5)
+  print duty_pct_dt{$dc} dly_rise_dt{$dc} dly_fall_dt{$dc} dly_mean_dt{$dc} xoffr_dt{$dc} xofff_dt{$dc}
 end
 foreach sc 0 15 16 17 31
   alterparam dcode=32

@@ -1,17 +1,31 @@
-* device survey for the cancellation path: the nb unit and what it mirrors into
+* Device survey behind the cancellation path's sizes: the nb unit's gate
+* voltage, the currents that nb sets in nfin=1 devices of L=40n, 320n and
+* 640n (the VGA's code units, the oscan's tails), and gm, gds of nfin=1
+* L=20n and L=40n NMOS and PMOS at |Vgs| = |Vds| = vdd/2 (the TIA's stages).
 Vdd vdd 0 {vdd}
 Ib vdd nb 10u
-Nb nb nb 0 0 nmos_lvt L=40n nfin=2
+Nbu nb nb 0 0 nmos_lvt L=40n nfin=2
+.nodeset v(nb)=0.37
 Vx x 0 {vdd/2}
-Vlo lo 0 0.1
 N40 x nb 0 0 nmos_lvt L=40n nfin=1
-N80 x nb 0 0 nmos_lvt L=80n nfin=1
-N160 x nb 0 0 nmos_lvt L=320n nfin=1
-Nlo lo nb 0 0 nmos_lvt L=40n nfin=1
+N320 x nb 0 0 nmos_lvt L=320n nfin=1
+N640 x nb 0 0 nmos_lvt L=640n nfin=1
 Vg g 0 {vdd/2}
-Nw x g 0 0 nmos_lvt L=20n nfin=1
-Npw x g vdd vdd pmos_lvt L=20n nfin=1
+Nn20 x g 0 0 nmos_lvt L=20n nfin=1
+Nn40 x g 0 0 nmos_lvt L=40n nfin=1
+Np20 x g vdd vdd pmos_lvt L=20n nfin=1
+Np40 x g vdd vdd pmos_lvt L=40n nfin=1
 .control
 op
-print v(nb) @n40[ids] @n80[ids] @n160[ids] @nlo[ids] @nw[ids] @nw[gm] @nw[gds] @npw[ids] @npw[gm] @npw[gds]
+let vnb = v(nb)
+let i40_ua = 1e6*@n40[ids]
+let i320_ua = 1e6*@n320[ids]
+let i640_ua = 1e6*@n640[ids]
+let in20_ua = 1e6*@nn20[ids]
+let gmgds_n20 = @nn20[gm]/@nn20[gds]
+let gmgds_n40 = @nn40[gm]/@nn40[gds]
+let ip20_ua = -1e6*@np20[ids]
+let gmgds_p20 = @np20[gm]/@np20[gds]
+let gmgds_p40 = @np40[gm]/@np40[gds]
+print vnb i40_ua i320_ua i640_ua in20_ua ip20_ua gmgds_n20 gmgds_n40 gmgds_p20 gmgds_p40
 .endc

@@ -1,0 +1,48 @@
+# zapquadclock: the project's commands.
+#   make lock   the main job: the transistor loop at tt, with its lock plot
+#   make test   the tests, then signoff (PASS or OPEN), then the pending list
+#   make sim BENCH=osc CORNER=tt   one bench at one corner while designing
+PY      ?= python3
+CORNER  ?= tt
+BENCH   ?= loop
+CONFIG  := signoff/zapquadclock.toml
+
+.PHONY: setup lock test pytest signoff pending sim osc plots clean
+
+# Python packages the benches, model and tests import (ngspice, signoff and
+# the ASAP7 kit come with the machine).
+setup:
+	$(PY) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+
+lock: setup
+	$(PY) benches/loop.py --corner tt --plot docs/plots/lock_tt.png
+
+pytest: setup
+	$(PY) -m pytest -q tests
+
+# signoff's last line is its verdict; only PASS and OPEN (every miss on
+# signoff/pending) let the tests pass.
+signoff:
+	@command -v signoff >/dev/null || { echo "signoff: command not found"; exit 1; }
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; \
+	last=$$(tail -n 1 build/signoff.log); \
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff verdict not PASS or OPEN"; exit 1;; esac
+
+pending:
+	@echo "---- signoff/pending: every row, cell and fault not met or not built yet"
+	@cat signoff/pending
+
+test: pytest
+	@mkdir -p build
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the tuning-curve plot at tt (osc bench)
+plots: setup
+	$(PY) benches/osc.py --corner tt --plot docs/plots/tuning_tt.png
+
+clean:
+	rm -rf runs build

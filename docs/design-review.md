@@ -1,0 +1,32 @@
+# Design review: the project's table
+
+Each finding of the plan's design review (the shared document "zapquadclock:
+design review of the plan"), and each case of the second review of the plan
+(issue "Cases from a second review of the plan"), with the test or run that
+shows it and its state. "Shown" means the named run was made and printed the
+figure given; "pending" names the part that will show it.
+
+## Findings of the first review
+
+| finding | what shows it | state |
+|---|---|---|
+| DR-1 band search lands a step off; rule | the loop bench (benches/loop.py) picks the band by the logic's rule (SAR, then the nearer of the two bracketing bands by fb counts over 64 reference cycles); the osc bench's hold_margin_pct uses the same rule. The model run sweeping the target over two bands in 0.25 % steps at every corner comes with the fitted models. | rule built into both benches; the sweep is pending (model bench) |
+| DR-2 temperature drift beyond the window | zq_trk and the vtrk port of zq_dcell exist (benches/unit/trk_ugf.sp: unity gain 9.6 / 6.8 / 11.9 kHz at tt / ss / ff, at most 20 kHz); the osc bench's hold_margin_pct (row temp_hold) uses vtrk's range. The 0 to 105 C ramp in the model comes with the fitted models. | see the results table in README.md for temp_hold; the model ramp is pending |
+| DR-3 lock judged by ref-clocked logic | zq_lockwin is a held comparison: benches/unit/lockwin_hold.sp reads 1 at 0 and +-10 ps and 0 at +-40 and +-500 ps at every sample 2 ns after ref, at tt, ss, ff; the loop bench prints zq_lockwin's flag in lock (inwin_frac). The logic cases (fb +-10 ps for 100 us, a 0.2 % step, ref stopped, a 20 mV droop) come with the logic bench. | window detector shown; logic cases pending (logic bench) |
+| DR-4 TIA and a pure gm-C canceller peak | benches/unit/canc_ac.sp: mixer current to vcan, no peaking (0 dB) at tt, ss, ff; high-pass corner 7.2 / 5.4 / 9.5 MHz; DC integrator 67 / 67 / 60 times slower. The cancel_en step in the loop comes with the ripple bench. | AC run shown; enable step pending (ripple bench) |
+| DR-5 XOR detector sees only the mean skew | tests/test_measure.py::test_quad_dr5_duty_mismatch_splits_the_edges: I at 49 %, Q at 51 %, zero mean skew read -2.222 and +2.222 ps on the two edges at 4.5 GHz; zq_xorpd has sel = 1 (I.Qb against Ib.Q). The iq bench printing both edges per seed comes with the logic. | measurement half shown; bench half pending (iq bench) |
+| DR-6 comparator offset with per-decision swap | zq_sacomp has the swap switches; the logic bench with a +-40 mV offset and the iq bench's both codes per seed come with the logic. | pending (logic and iq benches) |
+| DR-7 one delay cell cannot reach the excursion | the osc bench prints ksup_pct_per_v, tap_excursion_ps and vcan_ratio (one zq_dcell's delay range over vcan0 +- 0.15 V against 1.5 x the excursion); benches/unit/dcell_vcan.sp. The ripple bench's pp_tap_ps with cancellation off and on comes next. | see README.md results; ripple bench pending |
+| DR-8 quarter-period replica noisier than the ring | zq_rdelay: unit tap buffer, then two zq_dcell with m = 4; every ring stage drives one m = 1 zq_dcell input (zq_core); the osc bench prints the four stage delays d0_ps..d3_ps. budget.py's replica-to-ring ratio comes with the budget. | structure built and stage delays printed; budget pending |
+| DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp seeds the latched state with .nodeset and restarts on the kick | see README.md results |
+| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md gives the whole signoff run's time on this machine | shown for osc and loop |
+
+## Cases of the second review (issue 4)
+
+| case | what was done | state |
+|---|---|---|
+| 1 div_sel written after reset leaves the old band | the rule for the logic: div_sel's reset value is 01 (divide by 8, 4.0 GHz); any write of div_sel clears lock and ready and restarts the sequence from band search, also during a search; CTRL.start gates the sequence (0 holds it before band search). Written here and on the pending list | not built yet (logic) |
+| 2 inwin returns to 1 before it is sampled | zq_lockwin stores each comparison in a flip-flop clocked at the end of the window and holds it until the next one: benches/unit/lockwin_hold.sp with a constant 500 ps error reads 0 at every sample 2 ns after ref (tt, ss, ff) | fixed |
+| 3 no signal for vtrk's range end | the rule: zq_trk's range ends are compared by two comparators that report vtrk_hi and vtrk_lo to the logic, which reruns band search on either; not in this issue's cells (their ports are the architecture's) | still open, listed |
+| 4 recovery when the reference returns | the rule for the logic: ref_lost asserts hold and hold_trk asynchronously; after 64 ref cycles with ref back, the sequence restarts from band search | not built yet (logic) |
+| 5 tracking on before lock | zq_core has its own hold_trk for zq_trk, apart from the filter's hold; the loop bench keeps it at 1 (tracking held) through lock. The rule for the logic: release hold_trk only after lock = 1; lock_us at all three rates with the worst band-search residual comes with the model | port built; logic and model pending |

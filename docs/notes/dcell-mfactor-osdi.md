@@ -1,0 +1,16 @@
+# zq_rdelay: m=4 on an X line does not scale the OSDI FinFETs
+
+**What failed.** A zq_dcell instantiated with m=4 driving 80 fF differential
+ran at 69.2 ps delay, against 27.3 ps for four parallel zq_dcell on the same
+load, and drew 0.70 of their supply current
+(benches/unit/dcell_mfactor.sp at tt).
+
+**Cause.** ngspice multiplies the ideal capacitors of the subcircuit (the
+band bank, the wire loads) by the instance's m but does not pass it to the
+BSIM-CMG OSDI devices, so the "m=4" cell has four times the capacitance with
+one cell's drive.
+
+**Fix.** zq_rdelay builds each weight-4 stage from four zq_dcell in parallel
+(shared inputs and outputs). It costs 4 x 22 devices a stage in simulation;
+each parallel cell draws its own mismatch, as real cells would. Any other
+block that wants a scaled zq_dcell must do the same.

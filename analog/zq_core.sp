@@ -26,10 +26,12 @@
 + det_sel cmp_clk cmp_swap
 + ck_i ck_ib ck_q ck_qb fb inwin cmp_quad cmp_duty
 
-* vmid = vcan0 = vdd/2: a divider (the ratio does not spread with rfac)
-Rm1 vdd vmid {200k*rfac}
-Rm2 vmid vss {200k*rfac}
-Cm vmid vss {2p*cfac}
+* vmid = vcan0 = vdd/2: a divider (the ratio does not spread with rfac);
+* 2 kohm x 1 pF settles in 2 ns after power-up; 2 kohm keeps the microamps that
+* the tracking switch and the gates draw to about 2 mV; 88 uA from vdd
+Rm1 vdd vmid {4k*rfac}
+Rm2 vmid vss {4k*rfac}
+Cm vmid vss {1p*cfac}
 
 Xbias vdd vss bias_en nb pb zq_bias
 Xpfd vdd vss ref fb up upb dn dnb zq_pfd

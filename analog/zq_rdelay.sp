@@ -8,7 +8,7 @@
 *   band, vc (the loop's filtered control vctrl_f), vtrk and vcan0.
 *   Weight 4 is four cells in parallel (shared inputs and outputs), not m=4:
 *   ngspice does not pass an X line's m to the OSDI FinFETs while it does
-*   scale the ideal capacitors, so an m=4 cell ran 2.5 times slower than four
+*   scale the ideal capacitors, so an m=4 cell ran about 2.7 times slower than four
 *   parallel cells (benches/unit/dcell_mfactor.sp at tt; note
 *   docs/notes/dcell-mfactor-osdi.md).  Each parallel cell draws its own
 *   mismatch, as four real cells would.

@@ -9,10 +9,11 @@
 * All mirror devices carry source resistors dropping about 80 mV: that sets
 * the mirror ratios by resistor ratios and divides their threshold mismatch by
 * about (1 + I R / (n kT/q)) = 3 to 4.
-* hold = vdd: vtrk is tied to vmid by a switch and the pair's inputs are shorted
-* (the integrator's input disabled; cutting the tail instead stopped ngspice,
-* docs/notes/zq_trk-tail-cut.md). Bias: nb (10 uA unit, nmos L=40n nfin=2).
-* Bench: benches/unit/trk_ugf.sp (UGF, output range, hold). 14 devices.
+* hold = vdd: vtrk is tied to vmid by a switch that swamps the integrator's
+* output (cutting the tail instead stopped ngspice,
+* docs/notes/zq_trk-tail-cut.md; shorting the inputs pulled vctrl,
+* docs/notes/zq_trk-hold-shorted-vctrl.md). Bias: nb (10 uA unit, nmos L=40n nfin=2).
+* Bench: benches/unit/trk_ugf.sp (UGF, output range, hold). 13 devices.
 .subckt zq_trk vdd vss vctrl vmid hold vtrk nb
 * tail: four unit-length devices in series at nb, about 1.1 uA (a quarter of one fin's 4.6 uA)
 Nt4 t3 nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ tail stack, like one L=160n device: 1.1 uA with little headroom lost
@@ -38,9 +39,10 @@ Rno no_s vss {1.12meg*rfac}
 Nno vtrk dn no_s vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ sinks I2/8 from vtrk
 * integrating capacitor
 Ct vtrk vss {40p*cfac}
-* hold: vtrk to vmid, and the input pair's gates shorted (vctrl to vmid, which zq_lpf
-* also does in hold, so nothing fights)
-Nin vctrl hold vmid vss nmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ disables the input: zero differential input while hold = 1; off, it leaks pA only
+* hold: vtrk to vmid.  The input is left alone: zq_core holds tracking on its
+* own hold_trk while the loop locks (second plan review, case 5), so a short of
+* vctrl here would fight the pump (docs/notes/zq_trk-hold-shorted-vctrl.md).
+* The switch swamps the integrator's output current (about 0.1 uA).
 Nsw vtrk hold vmid vss nmos_lvt L=20n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ about 0.8 kohm at ss with vgs = vdd/2: Ct settles in about 5 x 36 ns from a rail
 Cw_t3 t3 vss {cwire}
 Cw_t2 t2 vss {cwire}

@@ -5,7 +5,7 @@
 * bias): G grows with the code in 63 steps.  The pair's current, folded to
 * one side by a PMOS mirror, flows into the virtual ground s of a two-stage
 * amplifier whose feedback resistor Rf sets its output vo; its other input
-* is vcan0, taken only at a gate (vcan0 is a 200k/200k divider in zq_core and
+* is vcan0, taken only at a gate (vcan0 is a 4k/4k divider in zq_core and
 * must carry no signal current).  vcan follows vo through Co and rests at
 * vcan0 through Ro, so no DC offset (the VGA's own or the TIA's residual,
 * each times G) reaches the delay cells; zq_oscan already removes the path's

@@ -10,9 +10,11 @@ One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
  2. The oscillator gain in that band (vctrl at vmid +- 50 mV), from which
     the filter's precharge voltage for 16 x 250 MHz follows.
  3. zq_core from power-up: supplies ramp, bias on, a kick, the divider
-    released on a reference edge with the pump, the filter precharged, the
-    tracking held (released only after lock), cancellation on at the mid
-    gain code, trims at mid code.  The loop runs for --tstop.
+    released on a reference edge with the pump, the loop filter precharged
+    to that voltage and the other slow capacitors (vtrk, the VGA's output
+    coupling) to their rest at vdd/2, the tracking held (released only
+    after lock), cancellation on at the mid gain code, trims at mid code.
+    The loop runs for --tstop.
 Figures: freq_err_ppm (|mean output frequency over the last 200 ns against
 16 x 250 MHz|), power_mw (both rails over the same 200 ns), inwin_frac (the
 share of reference falling edges in that window at which zq_lockwin's flag
@@ -138,6 +140,12 @@ def core_body(band, vctrl0, tstop, behav, gain=32, divn=N):
     t_rel = 12e-9                      # divider and pump released on a ref edge
     lpf_nodes = lpf_precharge_nodes(behav)
     ics = " ".join(f"v(xcore.{n})={vctrl0:.4f}" for n in lpf_nodes)
+    # the other slow capacitors at their rest values: the tracking
+    # integrator's (vtrk at vmid, held) and the VGA's output coupling
+    # (vcan and the amplifier's output at vcan0 = vdd/2)
+    half = zq.corner_value("vdd") / 2
+    rest = ["vtrk", "vcan"] + ([] if "zq_vga" in behav else ["xvga.vo"])
+    ics += " " + " ".join(f"v(xcore.{n})={half:.4f}" for n in rest)
     body = "$RECEIVER\n" + inc + parent("zq_ring", behav) + parent("zq_rdelay", behav) \
         + f".include {zq.ROOT}/analog/zq_core.sp\n" + f"""
 Vdd vdd 0 PWL(0 0 1n {{vdd}})
@@ -169,7 +177,7 @@ Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_r
 .control
 run
 wrdata core_fast.txt v(ck_i)
-wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vdd) i(vring) v(xcore.vcan)
+wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vdd) i(vring) v(xcore.vcan) v(xcore.vmid) v(xcore.vtrk) v(xcore.top) v(xcore.ton)
 rusage all
 .endc
 """
@@ -204,7 +212,8 @@ def run_lock(args, behav):
     body, leaf = core_body(band, vctrl0, args.tstop, behav)
     figs, log, d = zq.run(body, "loop_core" + ("_behav" if behav else ""), cells=leaf)
     t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
-    ts, (vctrl, ref, fb, inwin, ivdd, iring, vcan) = measure.read_wrdata(d / "core_slow.txt")
+    ts, (vctrl, ref, fb, inwin, ivdd, iring, vcan, vmid, vtrk, top, ton) = \
+        measure.read_wrdata(d / "core_slow.txt")
     vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
     t1 = t[-1]
     t0 = t1 - T_MEAS

@@ -102,16 +102,24 @@ Cw_lln lln 0 {cwire}
 """
 
 
-def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra=""):
-    """One ngspice session: one transient per run dict (band, vc, vtrk,
-    vcanl, dvring, temp).  Returns the waveform arrays per run and ms/step."""
+def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", cells=None,
+            tight=False):
+    """One ngspice session: one transient per run dict (band, vc, vtrk, vcan,
+    vcanl, dvring, temp).  Returns the waveform arrays per run and ms/step.
+
+    ngspice sometimes stops a fast transient with "Timestep too small" (the
+    fastest bands at ff).  Such a run is never read: its waveform is short,
+    and it is rerun once in a second session with chgtol=1e-16 (about three
+    times the steps); a second failure raises."""
     if power_up:
         ring = RING.replace("{RINGSRC}", f"pwl(0 0 {RAMP:g} {{vddring}})") \
                    .replace("{QSRC}", f"pwl(0 0 {RAMP:g} {{vdd}})").replace("{KICK}", "0")
     else:
         ring = RING.replace("{RINGSRC}", "{vddring}").replace("{QSRC}", "{vdd}") \
-                   .replace("{KICK}", f"pulse(0 {{vdd}} 10p 10p 10p 50p 1)")
+                   .replace("{KICK}", "pulse(0 {vdd} 10p 10p 10p 50p 1)")
     ctl = [".control", "option method=trap"]
+    if tight:
+        ctl.append("option chgtol=1e-16")
     for i, r in enumerate(runs):
         for k, b in enumerate(bits(r["band"])):
             ctl.append(f"alter vb{k} dc = {b * cv['vdd']:.4f}")
@@ -130,12 +138,40 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra=""):
         ctl.append("destroy all")
     ctl += ["rusage all", ".endc"]
     body = ring + extra + "\n".join(ctl) + "\n"
-    figs, log, d = zq.run(body, name)
-    out = []
+    ok = () if tight else ("Timestep too small", "simulation(s) aborted",
+                           "incomplete or empty netlist", "no such vector")
+    d = zq.rundir(name)
+    for f in d.glob("w*.txt"):
+        f.unlink()
+    try:
+        figs, log, d = zq.run(body, name, cells=cells, ok_fail=ok)
+    except zq.SimError:
+        # ngspice exits 1 when the last transient of a session aborts; accept
+        # that only when every complaint in the log is one of the above
+        if tight:
+            raise
+        log = (d / f"{name}.log").read_text()
+        other = [l for l in log.splitlines() if zq._BAD.search(l) and not any(x in l for x in ok)]
+        if other:
+            raise
+    out, bad = [], []
     for i in range(len(runs)):
-        t, cols = zq.read_raw_columns(d / f"w{i}.txt")
+        f = d / f"w{i}.txt"
+        t, cols = zq.read_raw_columns(f) if f.exists() and f.stat().st_size else (None, None)
+        if t is None or t[-1] < 0.999 * tstop:
+            if tight:
+                raise zq.SimError(f"{name}: run {i} ({runs[i]}) stopped early")
+            bad.append(i)
         out.append((t, cols))
-    return out, zq.ms_per_step(log)
+    msps = [zq.ms_per_step(log)]
+    if bad:
+        print(f"# {name}: {len(bad)} run(s) stopped early, rerun with chgtol=1e-16", file=sys.stderr)
+        res2, ms2 = session(name + "_tight", [runs[i] for i in bad], corner, cv, tstop,
+                            power_up, extra, cells, tight=True)
+        for i, r in zip(bad, res2):
+            out[i] = r
+        msps.append(ms2)
+    return out, max(msps)
 
 
 def crossings(t, v, rising=True):
@@ -198,8 +234,8 @@ def cell_delay(t, cols, settle=SETTLE):
 
 
 def start_time(t, cols, vswing):
-    """Power-up to the first time the p0 - n0 swing reaches 90 % of its final
-    value, with regular cycles from there on."""
+    """Time from the start of the supply ramp to the first time |p0 - n0|
+    reaches 90 % of its final amplitude (the last nanosecond's)."""
     v = cols[0]
     late = t > t[-1] - 1.0e-9
     amp = 0.5 * np.ptp(v[late])
@@ -231,10 +267,37 @@ def pick_band(fs_mid, target):
     return [hi, lo]
 
 
+def quick(corner, cv, band=8):
+    """The sizing run list (prints '#' lines only, no figures): bands 0 and 15
+    at the window ends and vmid; one band at the vtrk ends, at 0 and 105 C,
+    at vddring +-10 mV and with every vcan at vcan0 +-0.15 V (ring average)."""
+    vdd = cv["vdd"]
+    vm = vdd / 2
+    runs = [dict(band=0, vc=0.2), dict(band=0, vc=vm), dict(band=0, vc=vdd - 0.2),
+            dict(band=15, vc=0.2), dict(band=15, vc=vm), dict(band=15, vc=vdd - 0.2),
+            dict(band=band), dict(band=band, vtrk=0.05), dict(band=band, vtrk=vdd - 0.05),
+            dict(band=band, temp=0), dict(band=band, temp=105),
+            dict(band=band, dvring=0.01), dict(band=band, dvring=-0.01),
+            dict(band=band, vcan=vm - 0.15), dict(band=band, vcan=vm + 0.15)]
+    res, ms = session("osc_quick", runs, corner, cv)
+    fs = [freq(t, c, str(r), vdd) for r, (t, c) in zip(runs, res)]
+    for r, f, (t, c) in zip(runs, fs, res):
+        pw = -1e3 * cv["vddring"] * np.mean(c[4][t >= SETTLE])
+        print(f"# {r}: {f / 1e9:.3f} GHz, ring {pw:.3f} mW")
+    fb = fs[6]
+    s = (fs[11] - fs[12]) / 0.02 / fb
+    td = 1 / fb / 8
+    print(f"# band {band}: vtrk ends {100 * (fs[7] / fb - 1):.1f} % / {100 * (fs[8] / fb - 1):.1f} %, "
+          f"0 C {100 * (fs[9] / fb - 1):.1f} %, 105 C {100 * (fs[10] / fb - 1):.1f} %, "
+          f"supply {100 * s:.1f} %/V; ring-average cell delay {td * 1e12:.1f} ps, "
+          f"vcan -0.15 V: +{(1 / fs[13] / 8 - td) * 1e12:.1f} ps, +0.15 V: -{(td - 1 / fs[14] / 8) * 1e12:.1f} ps")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
     ap.add_argument("--plot", action="store_true")
+    ap.add_argument("--quick", action="store_true", help="the sizing run list only, no figures")
     a = ap.parse_args()
     if a.corner:
         os.environ["SIGNOFF_CORNER"] = a.corner
@@ -242,6 +305,9 @@ def main():
     cv = corner_values(corner)
     vdd = cv["vdd"]
     vmid = vdd / 2
+    if a.quick:
+        quick(corner, cv)
+        return
     wlo, whi = 0.20, vdd - 0.20
     tlo, thi = 0.05, vdd - 0.05
     msps = []
@@ -372,12 +438,13 @@ def main():
     print(f"# 4.0 GHz band {b4}: f {f4 / 1e9:.4f} GHz; vtrk ends {ktrk_lo:.1f} % down, {ktrk_hi:.1f} % up")
     print(f"# vcan cell delay: {dcl[0] * 1e12:.2f} ps at vcan0, {dcl[1] * 1e12:.2f} at -0.15, {dcl[2] * 1e12:.2f} at +0.15")
     print(f"# start-up (ns): " + " ".join(f"{x * 1e9:.2f}" for x in st))
+    print(f"# half-span margin (worst band, against half a step + one count + 1 %): {hs_margin:.2f} %")
+    print(f"# ring power at the 4.0 GHz band (vddring): {ring_mw:.3f} mW")
     figs = dict(fmin_ghz=fmin / 1e9, fmax_ghz=fmax / 1e9, overlap_min_pct=min(overlaps),
-                halfspan_margin_pct=hs_margin,
                 hold_margin_pct=min(margins), ksup_pct_per_v=ksup, tap_excursion_ps=tap_exc * 1e12,
                 kvco_ghz_per_v=kvco, ktrk_pct=min(ktrk_lo, ktrk_hi),
                 d0_ps=dl[0] * 1e12, d1_ps=dl[1] * 1e12, d2_ps=dl[2] * 1e12, d3_ps=dl[3] * 1e12,
-                ring_mw=ring_mw, start_ns_max=max(st) * 1e9,
+                start_ns_max=max(st) * 1e9,
                 vcan_range_ps=vcan_range * 1e12, vcan_ratio=vcan_ratio, ms_per_step=max(msps))
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")

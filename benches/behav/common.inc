@@ -23,3 +23,14 @@ Bs 0 q I=1m*zqt(v(clk),v(vdd),0.65)*(v(vdd)*zqs(v(m),v(vdd))-v(q))*(1-zqs(v(rst)
 Cq q 0 10f
 .ends
 .model zqb_sw sw(vt={vdd/2} vh=0.05 ron=200 roff=1e12)
+* zqb_lag: one delay stage, the restored input vdd x zqs(in) into a first-order
+* lag (1 mS on tau x 1 mS): the output crosses vdd/2 tau x ln 2 after the input.
+* Chains of these replace the lossless lines (T) the stand-ins used for delay:
+* a line re-issues every breakpoint of its input TD later, and in the PFD's
+* reset loop (and the lockwin and replica lines beside it) the breakpoints
+* circulated and piled up until two fell within rounding of each other
+* ("Timestep too small", 6e-24 s, at 496 ns; docs/notes/behav-tline-breakpoints.md).
+.subckt zqb_lag in out vdd tau=20p
+Bl 0 out I=1m*(v(vdd)*zqs(v(in),v(vdd))-v(out))
+Cl out 0 {tau*1m}
+.ends

@@ -1,5 +1,5 @@
 * DR-7: one zq_dcell's delay against vcan.  The ring with its loads runs in
-* the 4.0 GHz band at tt (band 7, picked by benches/osc.py at tt) with
+* the 4.0 GHz band at tt (band 4, picked by benches/osc.py at tt) with
 * vctrl and vtrk at vmid; the load cell on stage 0 (XL0, quiet rail, loaded
 * itself by one zq_dcell input) has its own vcan, stepped over vcan0 +- 0.15 V.
 * Its delay is from the v(p0,n0) crossing to the v(lp0,ln0) crossing, rising
@@ -12,8 +12,8 @@ Vt vtrk 0 {vdd/2}
 Vcan vcan0 0 {vdd/2}
 Vcl vcanl 0 {vdd/2}
 Vk kick 0 pulse(0 {vdd} 10p 10p 10p 50p 1)
-Vb0 b0 0 {vdd}
-Vb1 b1 0 {vdd}
+Vb0 b0 0 0
+Vb1 b1 0 0
 Vb2 b2 0 {vdd}
 Vb3 b3 0 0
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring

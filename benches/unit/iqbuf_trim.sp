@@ -31,7 +31,8 @@ set num_threads=1
 option method=trap
 let tp = 222.222e-12
 * one run: duty of outp, duty of outn, rise/fall delay inp->outp, outn-outp crossing offsets
-define dmy(x) x
+let ddut = vector(64)
+let smean = vector(32)
 foreach dc 0 31 32 33 63
   alterparam dcode=$dc
   alterparam scode=16
@@ -54,6 +55,7 @@ foreach dc 0 31 32 33 63
   let dly_mean_dt{$dc} = 0.5*(dly_rise_dt{$dc}+dly_fall_dt{$dc})
   let xoffr_dt{$dc} = 1e12*(tnf-tr5)
   let xofff_dt{$dc} = 1e12*(tnr-tf5)
+  let ddut[$dc] = duty_pct_dt{$dc}
   print duty_pct_dt{$dc} dly_rise_dt{$dc} dly_fall_dt{$dc} dly_mean_dt{$dc} xoffr_dt{$dc} xofff_dt{$dc}
 end
 foreach sc 0 15 16 17 31
@@ -70,7 +72,33 @@ foreach sc 0 15 16 17 31
   meas tran tif when v(inp)=$&vhv fall=1 td=$&ti5
   let duty_pct_sk{$sc} = 100*(tf5-tr5)/(tr6-tr5)
   let dly_mean_sk{$sc} = 0.5e12*(tr5-ti5+tf5-tif)
+  let smean[$sc] = dly_mean_sk{$sc}
   print duty_pct_sk{$sc} dly_mean_sk{$sc}
 end
+* steps and ranges from the runs above
+let duty_step_31_32_pct = ddut[32] - ddut[31]
+let duty_step_32_33_pct = ddut[33] - ddut[32]
+let duty_range_pct = ddut[63] - ddut[0]
+let duty_down_pct = ddut[32] - ddut[0]
+let duty_up_pct = ddut[63] - ddut[32]
+let skew_step_15_16_ps = smean[16] - smean[15]
+let skew_step_16_17_ps = smean[17] - smean[16]
+let skew_range_ps = smean[31] - smean[0]
+let skew_down_ps = smean[16] - smean[0]
+let skew_up_ps = smean[31] - smean[16]
+print duty_step_31_32_pct duty_step_32_33_pct duty_range_pct duty_down_pct duty_up_pct
+print skew_step_15_16_ps skew_step_16_17_ps skew_range_ps skew_down_ps skew_up_ps
+* power at 4 GHz, nominal codes: buffer (vdd) and the two receivers (vdr)
+alterparam tper=250p
+alterparam dcode=32
+alterparam scode=16
+reset
+tran 1.25p 2n 0 1.25p
+meas tran ibuf avg i(vdd) from=1n to=2n
+meas tran irec avg i(vdr) from=1n to=2n
+let vddv = 2*v(vh)[0]
+let iqbuf_power_4g_uw = -1e6*ibuf*vddv
+let receivers_power_4g_uw = -1e6*irec*vddv
+print iqbuf_power_4g_uw receivers_power_4g_uw
 rusage all
 .endc

@@ -24,3 +24,22 @@ last 200 ns, docs/swaps.md).
 
 Still a stand-in limit: the behavioural ring and delay cells ignore vcan, so
 the behavioural loop checks that the path is bounded, not that it cancels.
+
+**Second failure, same path.** With the integrator in, the path check
+benches/unit/behav_cancel.sp (ring stand-in held at 4.0 GHz, replica,
+mixer, TIA, oscan, VGA at mid code, 1.2 us) gave a mixer DC of 6.3 uA and
+vcan 0.35 V below vcan0 at 150 to 200 ns (the 0.5 MHz integrator is not
+done by then), then, after 1 us, a TIA DC of -0.7 mV but vcan swinging
+658 mV peak to peak.
+- The 6.3 uA: the replica's last lag stage was not restored; an exponential
+  edge is not symmetric about its crossing, so against a square LO its
+  product has DC even at an exact quarter period (the lag shifts the
+  waveform's area by tau, not tau ln 2). The replica's outputs now pass
+  through the shared sigmoid: 0.45 uA remains (61.5 ps against 62.5).
+- The swing: a 30 MHz tone of 65 mV at the TIA output, numerical. The ring
+  period was 250.037 ps against a 5 ps step, so the 2 to 8 ps edges walk
+  across the step grid every 135 cycles (34 ns); the mixer's product
+  switched between steps, and the TIA integrated the misplaced charge.
+  The mixer stand-in now puts the same 10 ps lag on LO and RF (quadrature
+  unchanged), and the VGA stand-in has a 1 GHz pole (6 degrees at 100 MHz)
+  so that the 8 GHz product does not reach vcan.

@@ -6,10 +6,10 @@ starving legs (vsn stays near vss: "light" starving). At tt, band 8, the
 ring moved only -5.5 % / +11.8 % with vtrk at its range ends (target
 +-18 %), and the ring-average cell delay moved only -5.2 / +9.1 ps with vcan
 at vcan0 -+ 0.15 V, against 10.2 ps needed (1.5 x the tap excursion at the
-measured 86 %/V supply sensitivity). Measured with the explore run list of
-benches/osc.py's session() (bands 0 and 15 at the window ends; band 8 at the
-vtrk ends, at 0 and 105 C, at vddring +-10 mV and with every vcan at
-vcan0 +-0.15 V), later folded into `python3 benches/osc.py --quick`.
+measured 86 %/V supply sensitivity). Measured at tt by the sizing run list now kept as
+`python3 benches/osc.py --quick` (bands 0 and 15 at the window ends; band 8
+at the vtrk ends, at 0 and 105 C, at vddring +-10 mV and with every vcan at
+vcan0 +-0.15 V), with the sizes of that cut.
 
 **Cause.** Four legs in parallel share one current, and the rising edge came
 from unstarved PMOS: the delay followed the leg current only weakly (roughly

@@ -1,9 +1,9 @@
 # zq_rdelay: m=4 on an X line does not scale the OSDI FinFETs
 
-**What failed.** A zq_dcell instantiated with m=4 driving 80 fF differential
-ran at 69.2 ps delay, against 27.3 ps for four parallel zq_dcell on the same
-load, and drew 0.70 of their supply current
-(benches/unit/dcell_mfactor.sp at tt).
+**What failed.** A zq_dcell instantiated with m=4 driving 80 fF on each
+output ran at 79.1 ps delay, against 29.6 ps for four parallel zq_dcell on
+the same load, and drew 0.73 of their supply current
+(benches/unit/dcell_mfactor.sp at tt, final cell).
 
 **Cause.** ngspice multiplies the ideal capacitors of the subcircuit (the
 band bank, the wire loads) by the instance's m but does not pass it to the
@@ -11,6 +11,7 @@ BSIM-CMG OSDI devices, so the "m=4" cell has four times the capacitance with
 one cell's drive.
 
 **Fix.** zq_rdelay builds each weight-4 stage from four zq_dcell in parallel
-(shared inputs and outputs). It costs 4 x 22 devices a stage in simulation;
+(shared inputs and outputs). It costs 4 x 22 devices a stage in simulation (198 devices for the
+whole zq_rdelay);
 each parallel cell draws its own mismatch, as real cells would. Any other
 block that wants a scaled zq_dcell must do the same.

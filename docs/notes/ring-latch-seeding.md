@@ -13,7 +13,9 @@ another equilibrium.
 
 **Fix.** The deck clamps the eight ring nodes to the latched state through
 ideal switches (bench elements) until 1 ns and releases them, kick low; a
-kick pulse follows at 2 ns. At tt the clamped state reads p0 = 0.694 V,
-n0 = 0.694 V, p1 = 0.025 V; after release the ring reaches 90 % swing in
-0.09 ns without the kick (swing 1.41 V before the kick), so the state is
-unstable, as DR-9 asks.
+kick pulse follows at 2 ns. At tt (final cell, band 15) the clamped state
+reads p0 = n0 = 0.694 V, p1 = 0.025 V; after release the ring reaches 90 %
+swing in 0.34 ns without the kick (p0 - n0 swing 1.41 V before the kick,
+2.47 GHz at the end), so the latched state is unstable, as DR-9 asks. The
+kick is then the second line of defence; the deck cannot show it restarting
+a state that does not survive its own release.

@@ -1,0 +1,38 @@
+# Swap sequence: the loop on stand-ins, then transistor cells one at a time
+
+Each row is one run of the loop bench at tt with the blocks not yet swapped
+taken from benches/behav/ (`--behav`), in the order bias, lpf, cp and cpamp,
+pfd, div789, div2, trk, ring (zq_ring with zq_dcell), rdelay, mixer, tia,
+oscan, vga, iqbuf, xorpd, dutydet, sacomp, lockwin. Each run starts from
+power-up (band search and gain on the ring-only deck, then zq_core with the
+filter precharged), so a swap is never judged on a settled loop.
+
+Command. Until the lead takes the two changes of
+docs/notes/behav-vmid-settling.md into benches/loop.py and analog/zq_core.sp,
+every row comes from a copy of loop.py, `runs/behav_dbg/loop_x.py`, that
+differs only in (1) also precharging v(xcore.vmid) and v(xcore.vtrk) to
+vdd/2 with the filter, (2) writing one more waveform file and (3) naming its
+run folder runs/tt/loopx_TAG:
+
+    python3 runs/behav_dbg/loop_x.py --behav BLOCKS --tstop 500e-9 --tag TAG --plot runs/behav_dbg/TAG.png
+
+with BLOCKS every block of the first row minus those swapped so far
+(runs/behav_dbg/swaps.sh builds the list; its output is runs/behav_dbg/swaps.out).
+
+tstop is 500 ns, not 400 ns: after the release at 12 ns the output phase
+settles with the filter zero (about 75 ns), and with the stand-ins the mean
+frequency over 200 to 400 ns is still -300 ppm (the phase drifts 46 ps in that
+window), 92 ppm over 300 to 500 ns (runs/tt/loopx_behav_all500). The row's
+limit, 100 ppm over the last 200 ns, needs 500 ns from power-up.
+
+freq_err_ppm is over the last 200 ns; vctrl is its mean there; band is the
+logic's choice; ms/step and run time are those of the zq_core run only (run
+time: the whole command, band search included). power_mw is printed by the
+bench but means nothing while stand-ins draw no supply current, so it is not
+listed.
+
+| # | swapped to transistors (cumulative) | tstop | band | kvco GHz/V | freq_err_ppm | vctrl V | inwin | ms/step | run time | run | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | none (all stand-ins) | 400 ns | 7 | 1.519 | 229 | 0.3009 | 0.48 | 3.77 | 5 min 50 s | runs/tt/loopx_behav_all (stand-ins as of behav-divider-release.md, before the T-line and ring-output fixes) | locks; 400 ns is not enough |
+| 0 | none (all stand-ins) | 500 ns | 7 | 1.525 | 92.4 | 0.3011 | 0.78 | 3.98 | 6 min 50 s | runs/tt/loopx_behav_all500 | **locks, ≤ 100 ppm** |
+| 1 | bias | 500 ns | 7 | 1.525 | 95.5 | 0.3011 | 0.80 | 4.43 | 7 min 36 s | runs/tt/loopx_swap_zq_bias | locks, ≤ 100 ppm |

@@ -13,23 +13,29 @@
 * mirror diode (3 fins at 5 uA) sits at the up source's gate voltage (16 fins at
 * 26-36 uA), which cancels the amplifier's systematic offset mid-window
 * (docs/notes/cp-headroom-gain.md). Loop stability: benches/unit/cp_loop.sp.
-* en = 0: g is pulled to vdd and the sinks' series enable devices open: both
-* currents stop, out is untouched (the switches still follow up and dn).
+* en = 0: series enable devices open in the up source's drain and in the
+* sink's source: both currents stop, out is untouched (the switches still
+* follow up and dn).  The replica loop keeps running, so g sits at its
+* operating point when the pump is enabled (the first cut pulled g to vdd, and
+* the up current then came 36 ns late: docs/notes/swap-cp.md).
 * pb is not used: the replica loop sets the up source's gate.
 * Targets: Icp 30 uA, up/dn mismatch <= 2 % over out = 0.20 .. 0.50 V and over the
 * control window at every corner (benches/unit/cp_match.sp).
 .subckt zq_cp vdd vss up upb dn dnb out dum en nb pb
 * ---- main pump
-Nps sp g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ up source, gate from the replica loop; 16 fins for a low saturation voltage at out = 0.5 V, ss
+Nps spu g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ up source, gate from the replica loop; 16 fins for a low saturation voltage at out = 0.5 V, ss
+Npe sp enb spu vdd pmos_lvt L=20n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ enable in the up source's drain, as wide as the source: a few mV
+Nip enb en vdd vdd pmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter, minimum: it drives one gate
+Nin enb en vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
 Nns sn nb se vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ down sink: 4 unit widths, 30 uA after the enable and switch drops (cp_match.sp)
 Nne se en vss vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ enable in the sink's source, 8 fins: a few mV
 Npa sp upb out vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ up switch to out; 8 fins: weak at 0.5 V (Vsg 0.5)
 Npb sp up dum vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ up switch to dum, same as Npa
 Nna out dn sn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ down switch from out
 Nnb dum dnb sn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ down switch from dum, same as Nna
-Npen g en vdd vdd pmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ en = 0: up sources off (outruns the tail-limited amplifier)
 * ---- replica: same source, sink, enable and switches, switches always on
-Npr rp g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ replica of Nps
+Npr rpu g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ replica of Nps
+Npf rp vss rpu vdd pmos_lvt L=20n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ replica of Npe, on
 Npq rp vss r vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Npa, on
 Nnq r vdd rn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ replica of Nna, on
 Nnr rn nb re vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Nns
@@ -52,4 +58,7 @@ Cw_r r vss {cwire}
 Cw_a a vss {cwire}
 Cw_tl tl vss {cwire}
 .param ccp=200f
+Cw_spu spu vss {cwire}
+Cw_rpu rpu vss {cwire}
+Cw_enb enb vss {cwire}
 .ends zq_cp

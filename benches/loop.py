@@ -7,19 +7,24 @@ One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
     vctrl and vtrk at vmid: successive approximation over band[3:0] (the
     ring slows as the code rises), then the nearer of the two bracketing
     bands by their fb counts over 64 reference cycles.
- 2. The oscillator gain in that band (vctrl at vmid +- 50 mV), from which
-    the filter's precharge voltage for 16 x 250 MHz follows.
- 3. zq_core from power-up: supplies ramp, bias on, a kick, the divider
-    released on a reference edge with the pump, the loop filter precharged
-    to that voltage and the other slow capacitors (vtrk, the VGA's output
-    coupling) to their rest at vdd/2, the tracking held (released only
-    after lock), cancellation on at the mid gain code, trims at mid code.
-    The loop runs for --tstop.
-Figures: freq_err_ppm (|mean output frequency over the last 200 ns against
-16 x 250 MHz|), power_mw (both rails over the same 200 ns), inwin_frac (the
-share of reference falling edges in that window at which zq_lockwin's flag
-was 1), band, vctrl_v, kvco_ghz_per_v, ms_per_step.  Every figure comes from
-a simulation of this run; a failed run or measurement exits non-zero.
+ 2. Pre-runs of zq_core in that band with the pump off and the loop filter
+    precharged to vmid and vmid +- 40 mV: the oscillator gain, the
+    parabola's precharge for 16 x 250 MHz, and one more pre-run at it that
+    corrects it and times fb's first edge after the divider's release.
+ 3. The lock run: zq_core from power-up (supplies ramp in 1 ns, bias on, a
+    kick at 2 ns), the loop filter precharged, the other slow capacitors
+    (vtrk, the VGA's output coupling) at their rest at vdd/2, tracking held
+    (it is released only after lock), cancellation on at the mid gain code,
+    trims at mid code; the divider and the pump released at 6 ns, and the
+    reference's first edge put where the pre-run saw fb's first edge (the
+    reference phase is free; the logic's own start and its acquisition are
+    the fitted model's to show).  It runs for --tstop.
+Figures: freq_err_ppm (|mean output frequency at ck_i over the last 200 ns
+against 16 x 250 MHz|), power_mw (both rails over the same 200 ns),
+inwin_frac (the share of reference falling edges in that window at which
+zq_lockwin's flag was 1), band, kvco_ghz_per_v, vctrl_v, ms_per_step.
+Every figure comes from a simulation of this run; a failed run or
+measurement exits non-zero.
 
 --behav BLOCK,... takes those blocks from benches/behav/ (the loop's first
 closing and the swap sequence, docs/notes/); never in a signoff run.
@@ -40,6 +45,7 @@ N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the last 200 ns
 STEP = 5e-12                # 50 steps a cycle at 4 GHz
+T_REL = 6e-9                # divider released (pump on) after the ring has started
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
 
 
@@ -132,32 +138,39 @@ def band_search(behav, target=N * FREF):
 
 # ---------------------------------------------------------------- core run
 
-def core_body(band, vctrl0, tstop, behav, gain=32, divn=N):
+def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N):
+    """zq_core from power-up.  The supplies ramp in 1 ns, bias comes on, the
+    ring is kicked at 2 ns and the divider is released at T_REL; the pump
+    comes on with it (pump=False keeps it off: a pre-run, in which vctrl
+    stays at its precharge).  The reference's first rising edge is at t_ref
+    (None: no reference).  Cancellation is on from the start."""
     b = bits(band, 4)
     s0, s1 = DIVSEL[divn]
     g = bits(gain, 6)
     leaf, inc = cell_set(behav)
-    t_rel = 12e-9                      # divider and pump released on a ref edge
     lpf_nodes = lpf_precharge_nodes(behav)
-    ics = " ".join(f"v(xcore.{n})={vctrl0:.4f}" for n in lpf_nodes)
+    ics = " ".join(f"v(xcore.{n})={vctrl0:.5f}" for n in lpf_nodes)
     # the other slow capacitors at their rest values: the tracking
     # integrator's (vtrk at vmid, held) and the VGA's output coupling
     # (vcan and the amplifier's output at vcan0 = vdd/2)
     half = zq.corner_value("vdd") / 2
     rest = ["vtrk", "vcan"] + ([] if "zq_vga" in behav else ["xvga.vo"])
     ics += " " + " ".join(f"v(xcore.{n})={half:.4f}" for n in rest)
+    ref = "0" if t_ref is None else \
+        f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
+    pump = f"PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})" if pump else "0"
     body = "$RECEIVER\n" + inc + parent("zq_ring", behav) + parent("zq_rdelay", behav) \
         + f".include {zq.ROOT}/analog/zq_core.sp\n" + f"""
 Vdd vdd 0 PWL(0 0 1n {{vdd}})
 Vring vddring 0 PWL(0 0 1n {{vddring}})
-Vref ref 0 PULSE(0 {{vdd}} 4n 20p 20p 1.98n 4n)
+Vref ref 0 {ref}
 Vben bias_en 0 PWL(0 0 1n 0 1.05n {{vdd}})
 Vkick kick 0 PWL(0 0 2n 0 2.02n {{vdd}} 2.5n {{vdd}} 2.52n 0)
-Vrst div_rstb 0 PWL(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})
-Vcpen cp_en 0 PWL(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})
+Vrst div_rstb 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
+Vcpen cp_en 0 {pump}
 Vhold hold 0 0
 Vholdt hold_trk 0 {{vdd}}
-Vcan cancel_en 0 {{vdd}}
+Vcan cancel_en 0 PWL(0 0 1n 0 1.05n {{vdd}})
 Vdsel det_sel 0 0
 Vcclk cmp_clk 0 PULSE(0 {{vdd}} 6n 20p 20p 7.98n 16n)
 Vcsw cmp_swap 0 0
@@ -184,6 +197,24 @@ rusage all
     return body, leaf
 
 
+def pre_run(band, vctrl0, behav, tag):
+    """zq_core with the pump off and vctrl at its precharge: the output
+    frequency over the 2.5 ns after the divider's release, and the time of
+    fb's first rising edge."""
+    tstop = T_REL + 2.5e-9
+    body, leaf = core_body(band, vctrl0, tstop, behav, t_ref=None, pump=False)
+    figs, log, d = zq.run(body, f"loop_pre_{tag}", cells=leaf)
+    t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
+    ts, cols = measure.read_wrdata(d / "core_slow.txt")
+    vdd = zq.corner_value("vdd")
+    f = measure.frequency(t, ck, vdd / 2, T_REL - 1.0e-9, tstop)
+    fb_edges = measure.crossings(ts, cols[2], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > T_REL]
+    if len(fb_edges) == 0:
+        raise zq.SimError(f"pre-run {tag}: no fb edge after the divider's release")
+    return f, fb_edges[0], zq.ms_per_step(log)
+
+
 def lpf_precharge_nodes(behav):
     """The loop filter's capacitor nodes, read from the cell's netlist: vctrl,
     vctrl_f and every internal node that a capacitor ties to vss."""
@@ -200,23 +231,41 @@ def lpf_precharge_nodes(behav):
 
 def run_lock(args, behav):
     band, meas = band_search(behav)
-    f_mid = meas[band]
-    dv = 0.05
-    f_hi = ring_freq(band, f"{{vdd/2+{dv}}}", behav, "khi")
-    f_lo = ring_freq(band, f"{{vdd/2-{dv}}}", behav, "klo")
-    kvco = (f_hi - f_lo) / (2 * dv)
+    # the oscillator gain in the core itself, pump off, vctrl precharged to
+    # vmid and vmid +- dv; the precharge for 16 x 250 MHz from the parabola
+    # through them (the vc leg is near threshold, so the curve bends),
+    # checked by one more pre-run that also times fb's first edge
+    vmid = zq.corner_value("vdd") / 2
+    dv = 0.04
+    pts = {}
+    for k, v in (("lo", vmid - dv), ("mid", vmid), ("hi", vmid + dv)):
+        pts[v] = pre_run(band, v, behav, k)[0]
+    vs = sorted(pts)
+    fs = [pts[v] for v in vs]
+    kvco = (fs[2] - fs[0]) / (2 * dv)
     if kvco <= 0:
         raise zq.SimError(f"oscillator gain {kvco:.3g} Hz/V is not positive in band {band}")
-    vmid = zq.corner_value("vdd") / 2
-    vctrl0 = vmid + (N * FREF - f_mid) / kvco
-    body, leaf = core_body(band, vctrl0, args.tstop, behav)
+    fit = np.polyfit(np.array(vs) - vmid, fs, 2)
+    fit[-1] -= N * FREF
+    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-12 and abs(r.real) < 0.2]
+    if not roots:
+        raise zq.SimError(f"band {band} does not reach {N * FREF / 1e9:.2f} GHz within vmid +- 0.2 V")
+    vctrl0 = vmid + min(roots, key=abs)
+    f0, t_fb0, _ = pre_run(band, vctrl0, behav, "set")
+    slope = np.polyval(np.polyder(np.polyfit(np.array(vs) - vmid, fs, 2)), vctrl0 - vmid)
+    vctrl0 += (N * FREF - f0) / slope
+    # the lock run: the same start, so fb's first edge comes at t_fb0 again;
+    # the reference's first edge is put there, and the pump comes on
+    body, leaf = core_body(band, vctrl0, args.tstop, behav, t_ref=t_fb0)
     figs, log, d = zq.run(body, "loop_core" + ("_behav" if behav else ""), cells=leaf)
     t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
-    ts, (vctrl, ref, fb, inwin, ivdd, iring, vcan, vmid, vtrk, top, ton) = \
+    ts, (vctrl, ref, fb, inwin, ivdd, iring, vcan, vmid_w, vtrk, top, ton) = \
         measure.read_wrdata(d / "core_slow.txt")
     vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
     t1 = t[-1]
     t0 = t1 - T_MEAS
+    if t0 < T_REL:
+        raise zq.SimError(f"--tstop {args.tstop:.3g} leaves no {T_MEAS * 1e9:.0f} ns window after the release")
     f_out = measure.frequency(t, ck, vdd / 2, t0, t1)
     err_ppm = (f_out / (N * FREF) - 1) * 1e6
     w = ts >= t0
@@ -229,6 +278,7 @@ def run_lock(args, behav):
     out = {
         "band": band,
         "kvco_ghz_per_v": kvco / 1e9,
+        "f_pre_ghz": f0 / 1e9,
         "vctrl_pre_v": vctrl0,
         "vctrl_v": float(np.mean(vctrl[w])),
         "freq_err_signed_ppm": err_ppm,
@@ -271,7 +321,7 @@ def plot_lock(ts, vctrl, t, ck, vdd, out, path):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner")
-    ap.add_argument("--tstop", type=float, default=400e-9)
+    ap.add_argument("--tstop", type=float, default=240e-9)
     ap.add_argument("--behav", default="", help="comma-separated blocks from benches/behav/")
     ap.add_argument("--plot", default="", help="write the lock transient PNG here")
     args = ap.parse_args()

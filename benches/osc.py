@@ -2,7 +2,7 @@
 
     python3 benches/osc.py [--corner tt] [--plot]
 
-The ring (analog/zq_ring.sp, four zq_dcell on vddring) with one m=1 zq_dcell
+The ring (analog/zq_ring.sp, four zq_dcell on vddring) with one k=1 zq_dcell
 input on every stage (quiet rail, the ring's band and vc, vcan at vcan0) and
 the wire load of every net.  All figures come from ngspice runs made here:
 
@@ -72,7 +72,7 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
-* the loads: one m=1 zq_dcell input on every stage, on the quiet rail
+* the loads: one k=1 zq_dcell input on every stage, on the quiet rail
 XL0 vddq 0 p0 n0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
 XL1 vddq 0 p1 n1 lp1 ln1 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XL2 vddq 0 p2 n2 lp2 ln2 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell

@@ -9,7 +9,8 @@ missing) and every other leaf file in analog/, analog/CELL.sp must hold:
   and C, and subcircuit instances;
 - no behavioural source: no B, E, F, G, H or A element, no XSPICE model;
 - delvtrand={mmsig*sqrt(2/NFIN)*agauss(0,1,1)} on every FinFET, NFIN its
-  own nfin;
+  own nfin; an nfin written as an expression E (nfin={36*k}) takes
+  delvtrand={mmsig*sqrt(2/(E))*agauss(0,1,1)} with E exactly the same text;
 - a `C... NET vss {cwire}` on every local net (not a port, not vss/vdd);
 - {R*rfac} on every R, cfac on every C but the wire caps.
 A test that fails here names the cell and the rule; the fix is in the cell.
@@ -285,6 +286,36 @@ def test_only_finfets_r_c_and_instances(name):
 
 
 _DVT = re.compile(r"^\{mmsig\*sqrt\(2/\{?([^{}()]+)\}?\)\*agauss\(0,1,1\)\}$")
+# an nfin written as an expression E: sqrt(2/(E)), E matched as text below
+_DVT_EXPR = re.compile(r"^\{mmsig\*sqrt\(2/\((.+)\)\)\*agauss\(0,1,1\)\}$")
+_NUMBER = re.compile(r"^[0-9]+(\.[0-9]*)?$")
+
+
+def delvtrand_problem(nfin, d):
+    """None if delvtrand d suits a device of fin count nfin, else the reason.
+    A plain number N takes sqrt(2/N) (compared as numbers); an expression E
+    takes sqrt(2/(E)) with E the same text as the nfin (white space and the
+    outer braces aside)."""
+    nfin = _nospace(nfin)
+    if nfin.startswith("{") and nfin.endswith("}"):
+        nfin = nfin[1:-1]
+    dd = _nospace(d)
+    if _NUMBER.match(nfin):
+        m = _DVT.match(dd)
+        if not m:
+            return f"delvtrand={d} is not {{mmsig*sqrt(2/NFIN)*agauss(0,1,1)}}"
+        k = m.group(1)
+        try:
+            same = float(k) == float(nfin)
+        except ValueError:
+            same = False
+        return None if same else f"sqrt(2/{k}) but nfin={nfin}"
+    m = _DVT_EXPR.match(dd)
+    if not m:
+        return f"delvtrand={d} is not {{mmsig*sqrt(2/({nfin}))*agauss(0,1,1)}}"
+    if m.group(1) != nfin:
+        return f"sqrt(2/({m.group(1)})) but nfin={{{nfin}}}"
+    return None
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -301,18 +332,28 @@ def test_delvtrand_on_every_finfet(name):
         if d is None:
             bad.append(f"{c.where(n)} {t[0]}: no delvtrand")
             continue
-        m = _DVT.match(_nospace(d))
-        if not m:
-            bad.append(f"{c.where(n)} {t[0]}: delvtrand={d} is not {{mmsig*sqrt(2/NFIN)*agauss(0,1,1)}}")
-            continue
-        k = m.group(1)
-        try:
-            same = float(k) == float(nfin)
-        except ValueError:
-            same = k == nfin
-        if not same:
-            bad.append(f"{c.where(n)} {t[0]}: sqrt(2/{k}) but nfin={nfin}")
+        why = delvtrand_problem(p.get("nfin"), d)
+        if why:
+            bad.append(f"{c.where(n)} {t[0]}: {why}")
     assert not bad, f"{name}: " + "; ".join(bad)
+
+
+def test_delvtrand_rule_on_expressions():
+    """The rule itself: a plain nfin as before; an expression nfin only with
+    its own text inside sqrt(2/(...))."""
+    ok = "{mmsig*sqrt(2/(36*k))*agauss(0,1,1)}"
+    assert delvtrand_problem("{36*k}", ok) is None
+    assert delvtrand_problem("{ 36 * k }", "{mmsig * sqrt(2/(36 * k)) * agauss(0, 1, 1)}") is None
+    assert delvtrand_problem("4", "{mmsig*sqrt(2/4)*agauss(0,1,1)}") is None
+    assert delvtrand_problem("4", "{mmsig*sqrt(2/4.0)*agauss(0,1,1)}") is None
+    assert delvtrand_problem("{36*k}", "{mmsig*sqrt(2/(36))*agauss(0,1,1)}")        # not its own nfin
+    assert delvtrand_problem("{36*k}", "{mmsig*sqrt(2/(k*36))*agauss(0,1,1)}")      # same value, other text
+    assert delvtrand_problem("{36*k}", "{mmsig*sqrt(2/36*k)*agauss(0,1,1)}")        # no parentheses: 2/36 times k
+    assert delvtrand_problem("{36*k}", "{mmsig*sqrt(2/(36*k))*agauss(0,1,2)}")      # other distribution
+    assert delvtrand_problem("{36*k}", "{mmsig*sqrt(2/(36*k))}")                    # no draw
+    assert delvtrand_problem("4", "{mmsig*sqrt(2/(4))*agauss(0,1,1)}")            # a plain number stays plain
+    assert delvtrand_problem("4", "{mmsig*sqrt(2/8)*agauss(0,1,1)}")
+    assert delvtrand_problem("4", "0")
 
 
 def _wire_caps(c):

@@ -42,7 +42,7 @@ Cw_llp llp 0 {cwire}
 Cw_lln lln 0 {cwire}
 .control
 option method=trap
-let vm = @vcan0[dc]
+let vm = @vcan[dc]
 foreach dv -0.15 -0.1 -0.05 0 0.05 0.1 0.15
  let vv = vm + $dv
  alter vcl dc = vv

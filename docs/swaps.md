@@ -36,3 +36,23 @@ listed.
 | 0 | none (all stand-ins) | 400 ns | 7 | 1.519 | 229 | 0.3009 | 0.48 | 3.77 | 5 min 50 s | runs/tt/loopx_behav_all (stand-ins as of behav-divider-release.md, before the T-line and ring-output fixes) | locks; 400 ns is not enough |
 | 0 | none (all stand-ins) | 500 ns | 7 | 1.525 | 92.4 | 0.3011 | 0.78 | 3.98 | 6 min 50 s | runs/tt/loopx_behav_all500 | **locks, ≤ 100 ppm** |
 | 1 | bias | 500 ns | 7 | 1.525 | 95.5 | 0.3011 | 0.80 | 4.43 | 7 min 36 s | runs/tt/loopx_swap_zq_bias | locks, ≤ 100 ppm |
+| 2 | + lpf | 500 ns | 7 | 1.525 | — | — | — | — | 3 min 11 s (stopped) | runs/tt/loopx_swap_zq_lpf | **stopped at 184 ns** in the I buffer's stand-in, in lock until then (docs/notes/swap-lpf.md); the filter is covered by row 3 |
+| 3 | + cp, cpamp | 500 ns | 7 | 1.525 | 116 | 0.3010 | 0.72 | 5.84 | 10 min 0 s | runs/tt/loopx_swap_zq_cp_zq_cpamp | locks; still settling: -178 ppm over 300-400 ns, -56 over 400-500 (stand-ins: -146, -41) |
+| 4 | + pfd | 500 ns | 7 | 1.525 | — | — | — | — | 5 min 11 s (stopped) | runs/tt/loopx_swap_zq_pfd | **stopped at 252 ns**, "trouble with node xcore.nb", in lock until then; cause open (docs/notes/swap-pfd.md) |
+
+Reading the rows. Swapping bias, lpf, cp and cpamp moves neither the band,
+nor the gain (both come from the ring-only deck), nor vctrl in lock
+(0.3011 → 0.3010 V). The lock transient's tail is the only thing that
+moves, and only a little: with the transistor pump the first vctrl peak
+is 0.330 V (0.346 V on stand-ins), and the tail over 400 to 500 ns is
+-56 ppm against -41. At 500 ns the rows sit near the 100 ppm limit only because
+the phase is still settling; 600 ns, or a divider release whose first fb
+edge falls on a reference edge, leaves a margin (see the report).
+
+Not yet run (time): div789 (started, stopped by me when time ran out), div2,
+trk, ring with dcell, rdelay, mixer, tia, oscan, vga, iqbuf, xorpd,
+dutydet, sacomp, lockwin. Every cell of the sequence now exists in
+analog/ (xorpd, dutydet and sacomp appeared during this work). Expected
+cost: about 6 ms/step after pfd and div789, and 10 to 15 ms/step once
+the ring, replica and buffers are transistors (100,000 steps at 500 ns:
+17 to 25 min a row).

@@ -42,4 +42,10 @@ done by then), then, after 1 us, a TIA DC of -0.7 mV but vcan swinging
   switched between steps, and the TIA integrated the misplaced charge.
   The mixer stand-in now puts the same 10 ps lag on LO and RF (quadrature
   unchanged), and the VGA stand-in has a 1 GHz pole (6 degrees at 100 MHz)
-  so that the 8 GHz product does not reach vcan.
+  so that the 8 GHz product does not reach vcan. **Neither removed the
+  swing**: rerun after both, mixer DC 0.45 uA, TIA DC -0.70 mV, vcan
+  -13 mV from vcan0 but still 659 mV peak to peak (runs/tt/behav_cancel).
+  Open: find the tone's real source (next: the same deck with a 1 ps step,
+  and with the ring period set to exactly 50 steps). Until then the path
+  is bounded and its DC settles, but the behavioural vcan is not a usable
+  reference for the delay cells.

@@ -22,3 +22,10 @@ unit 2.4 -> 3.9 fF and switches 8/16/32/64 fins. Checked first with the
 sizing run list (band 2 at ss: vcan ratio 1.29, supply 35.8 %/V; band 15 at
 ff: 3.51 GHz at 0.20 V with a 3.5 fF unit, hence 3.9 fF), then with
 benches/osc.py at every corner (figures in the report and the cell header).
+
+**Result** (benches/osc.py, final cell, tt / ss / ff): fmin 2.32 / 1.63 /
+3.35 GHz, fmax 5.87 / 4.63 / 7.15 GHz, overlap_min 204 / 102 / 268 %,
+hold margin 22.9 / 23.0 / 21.2 %, vcan_ratio 2.57 / 1.31 / 2.48. Left open:
+ss reaches 4.5 GHz with only 2.8 % to spare, the fast bands' half-span at ss
+is 5.8 % against the 6.5 to 6.9 % target, and Kvco at 4 GHz is 2.9 to
+3.4 GHz/V against the 1 to 2 target.

@@ -21,6 +21,7 @@ a third of the signal NMOS, latch PMOS as wide as the signal NMOS (they carry
 the rise, driven by the falling side), latch NMOS at a third; legs sized so
 that they, not the switching devices, set the current (about I^0.8 to I^1).
 The supply sensitivity fell too (86 %/V to about 30-50 %/V), which shrinks
-the excursion that vcan must cancel. Result at tt with benches/osc.py:
+the excursion that vcan must cancel. Result at tt with benches/osc.py for that
+intermediate cell (the final one is in dcell-corner-range.md):
 vtrk -20.0 % / +30.5 %, vcan range 3.76 ps against 3.53 ps needed (ratio
 1.07), supply sensitivity 29.6 %/V.

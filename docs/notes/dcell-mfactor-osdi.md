@@ -15,3 +15,12 @@ one cell's drive.
 whole zq_rdelay);
 each parallel cell draws its own mismatch, as real cells would. Any other
 block that wants a scaled zq_dcell must do the same.
+
+**Second fix (replaces the four parallel cells).** zq_dcell takes a size
+parameter k: every fin count is {NFIN*k} (mismatch sigma sqrt(2/(NFIN*k))),
+every capacitor {C*k*cfac}. One k=4 instance on 4 x 20 fF gives 29.49 ps
+against 29.60 ps for four parallel k=1 cells and draws 0.996 of their supply
+current (benches/unit/dcell_mfactor.sp at tt, which keeps the m=4 case:
+79.15 ps, 0.73). zq_rdelay is now the unit tap buffer and two k=4 cells:
+3 cells, 63 devices instead of 198. One k=4 cell draws one mismatch value a
+device with a quarter of the unit sigma, as four parallel cells average to.

@@ -5,7 +5,7 @@
 * (vctrl) -> zq_ring (vc) ; slow tracking zq_trk -> vtrk of ring, replica and
 * delay cells ; ring stage 3 -> divider buffer cell -> zq_div2 -> zq_div789
 * -> fb.  zq_lockwin reads the PFD pulses.
-* Discriminator: ring stage 1 -> zq_rdelay (unit tap buffer, 2 cells m=4)
+* Discriminator: ring stage 1 -> zq_rdelay (unit tap buffer, 2 cells k=4)
 * -> zq_mixer (tap on LO, delayed tap on RF) -> zq_tia with zq_oscan ->
 * zq_vga -> vcan of the I and Q delay cells.
 * Outputs: stage 0 -> I delay cell -> zq_iqbuf -> ck_i/ck_ib ; stage 2 -> Q
@@ -27,10 +27,11 @@
 + ck_i ck_ib ck_q ck_qb fb inwin cmp_quad cmp_duty
 
 * vmid = vcan0 = vdd/2: a divider (the ratio does not spread with rfac);
-* 2 kohm x 1 pF settles in 2 ns after power-up; 2 kohm keeps the microamps that
-* the tracking switch and the gates draw to about 2 mV; 88 uA from vdd
-Rm1 vdd vmid {4k*rfac}
-Rm2 vmid vss {4k*rfac}
+* 0.5 kohm: vmid is the ring's vcan0 (its strongest leg), and in hold it
+* carries zq_trk's 40 pF; with 2 kohm it settled with 80 ns and moved the
+* ring by 0.9 % in the loop run (docs/notes/core-vmid-settling.md); 0.35 mA
+Rm1 vdd vmid {1k*rfac}
+Rm2 vmid vss {1k*rfac}
 Cm vmid vss {1p*cfac}
 
 Xbias vdd vss bias_en nb pb zq_bias
@@ -49,7 +50,8 @@ Xdbuf vdd vss p3 n3 dbp dbn vctrl_f vtrk vmid vss b0 b1 b2 b3 zq_dcell
 Xdiv2 vdd vss dbp div_rstb d2q d2qb zq_div2
 Xdiv789 vdd vss d2q div_rstb s0 s1 fb zq_div789
 
-* discriminator and cancellation path (quiet rail)
+* discriminator and cancellation path (quiet rail); zq_rdelay is a unit tap
+* buffer and two zq_dcell with k=4
 Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vmid b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn tiap tian vss zq_mixer
 Xtia vdd vss tiap tian top ton nb zq_tia

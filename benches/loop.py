@@ -3,10 +3,9 @@
 
 One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
 --corner):
- 1. Band search as the logic will do it, on the ring with its four loads,
-    vctrl and vtrk at vmid: successive approximation over band[3:0] (the
-    ring slows as the code rises), then the nearer of the two bracketing
-    bands by their fb counts over 64 reference cycles.
+ 1. Band search by the logic's rule, on the ring with its four loads (the
+    osc bench's deck), vctrl and vtrk at vmid: every band's fb count over
+    64 reference cycles, then the nearer of the two bracketing bands.
  2. Pre-runs of zq_core in that band with the pump off and the loop filter
     precharged to vmid and vmid +- 40 mV: the oscillator gain, the
     parabola's precharge for 16 x 250 MHz, and one more pre-run at it that
@@ -15,7 +14,7 @@ One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
     kick at 2 ns), the loop filter precharged, the other slow capacitors
     (vtrk, the VGA's output coupling) at their rest at vdd/2, tracking held
     (it is released only after lock), cancellation on at the mid gain code,
-    trims at mid code; the divider and the pump released at 6 ns, and the
+    trims at mid code; the divider and the pump released at 5 ns, and the
     reference's first edge put where the pre-run saw fb's first edge (the
     reference phase is free; the logic's own start and its acquisition are
     the fitted model's to show).  It runs for --tstop.
@@ -38,6 +37,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import osc  # noqa: E402
 import zq  # noqa: E402
 
 FREF = 250e6
@@ -45,7 +45,8 @@ N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the last 200 ns
 STEP = 5e-12                # 50 steps a cycle at 4 GHz
-T_REL = 6e-9                # divider released (pump on) after the ring has started
+T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
+                            # (docs/notes/loop-release-convergence.md)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
 
 
@@ -73,67 +74,20 @@ def parent(name, behav):
     return f".include {src}/{name}.sp\n"
 
 
-# ---------------------------------------------------------------- ring runs
+# ---------------------------------------------------------------- band search
 
-def ring_freq(band, vc, behav, tag, vtrk=None):
-    """Frequency of the ring with its four loads (one zq_dcell input on each
-    stage), from power-up with a kick; read from 2 to 4 ns."""
-    b = bits(band, 4)
-    vtrk_expr = "vdd/2" if vtrk is None else vtrk
-    leaf, inc = cell_set(behav & {"zq_dcell"})
-    leaf = [c for c in leaf if c == "zq_dcell"]
-    body = inc + parent("zq_ring", behav) + f"""
-Vring vddring 0 PWL(0 0 200p {{vddring}})
-Vdd vdd 0 {{vdd}}
-Vvc vc 0 {vc}
-Vtrk vtrk 0 {{{vtrk_expr}}}
-Vmid vmid 0 {{vdd/2}}
-Vkick kick 0 PWL(0 0 300p 0 320p {{vdd}} 500p {{vdd}} 520p 0)
-""" + sources_dc(["b0", "b1", "b2", "b3"], b) + """
-Xring vddring 0 vc vtrk vmid kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
-Xl0 vdd 0 p0 n0 l0p l0n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
-Xl1 vdd 0 p1 n1 l1p l1n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
-Xl2 vdd 0 p2 n2 l2p l2n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
-Xl3 vdd 0 p3 n3 l3p l3n vc vtrk vmid 0 b0 b1 b2 b3 zq_dcell
-.option method=trap
-.tran 5p 4n 0 5p uic
-.control
-run
-wrdata ring.txt v(p0)
-.endc
-"""
-    figs, log, d = zq.run(body, f"loop_ring_{tag}", cells=leaf)
-    t, (v,) = measure.read_wrdata(d / "ring.txt")
-    vdd = zq.corner_value("vddring")
-    return measure.frequency(t, v, vdd / 2, 2e-9, 4e-9)
-
-
-def count(f_ring, n=N, cycles=64):
-    """fb edges counted over `cycles` reference cycles (truncated)."""
-    return int(np.floor(cycles * f_ring / (n * FREF)))
-
-
-def band_search(behav, target=N * FREF):
-    """The logic's rule: SAR on band[3:0], then the nearer of the two
-    bracketing bands by their counts."""
-    meas = {}
-
-    def f(b):
-        if b not in meas:
-            meas[b] = ring_freq(b, "{vdd/2}", behav, f"b{b}")
-        return meas[b]
-
-    code = 0
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        if f(trial) >= target:       # still fast enough: slower bands allowed
-            code = trial
-    # code: the slowest band still at or above target (or 0 if none is)
-    lo, hi = code, min(code + 1, 15)
-    c_lo, c_hi = count(f(lo)), count(f(hi))
-    tgt = 64
-    pick = lo if abs(c_lo - tgt) <= abs(c_hi - tgt) else hi
-    return pick, meas
+def band_search():
+    """The logic's rule on the ring with its four loads (the osc bench's
+    deck), vctrl and vtrk at vmid: every band's fb count over 64 reference
+    cycles, then the nearer of the two bracketing bands (osc.pick_band; on a
+    tie the faster band).  Measuring all sixteen bands gives the band that
+    successive approximation reaches, since frequency falls with the code."""
+    corner = zq.corner_name()
+    cv = osc.corner_values(corner)
+    runs = [dict(band=b) for b in range(16)]
+    res, _ = osc.session("loop_bands", runs, corner, cv)
+    mid = {b: osc.freq(t, c, f"band {b}", cv["vdd"]) for b, (t, c) in enumerate(res)}
+    return osc.pick_band(mid, N * FREF)[0], mid
 
 
 # ---------------------------------------------------------------- core run
@@ -185,7 +139,7 @@ Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_r
 + dtq0 dtq1 dtq2 dtq3 dtq4 dtq5 skq0 skq1 skq2 skq3 skq4 det_sel cmp_clk cmp_swap
 + ck_i ck_ib ck_q ck_qb fb inwin cmp_quad cmp_duty zq_core
 .ic {ics}
-.option method=trap
+.option method=trap rshunt=1e10
 .tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e} uic
 .control
 run
@@ -201,13 +155,13 @@ def pre_run(band, vctrl0, behav, tag):
     """zq_core with the pump off and vctrl at its precharge: the output
     frequency over the 2.5 ns after the divider's release, and the time of
     fb's first rising edge."""
-    tstop = T_REL + 2.5e-9
+    tstop = T_REL + 2.0e-9
     body, leaf = core_body(band, vctrl0, tstop, behav, t_ref=None, pump=False)
     figs, log, d = zq.run(body, f"loop_pre_{tag}", cells=leaf)
     t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
     ts, cols = measure.read_wrdata(d / "core_slow.txt")
     vdd = zq.corner_value("vdd")
-    f = measure.frequency(t, ck, vdd / 2, T_REL - 1.0e-9, tstop)
+    f = measure.frequency(t, ck, vdd / 2, T_REL - 1.5e-9, tstop)
     fb_edges = measure.crossings(ts, cols[2], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > T_REL]
     if len(fb_edges) == 0:
@@ -230,7 +184,7 @@ def lpf_precharge_nodes(behav):
 
 
 def run_lock(args, behav):
-    band, meas = band_search(behav)
+    band, _ = band_search()
     # the oscillator gain in the core itself, pump off, vctrl precharged to
     # vmid and vmid +- dv; the precharge for 16 x 250 MHz from the parabola
     # through them (the vc leg is near threshold, so the curve bends),
@@ -321,7 +275,7 @@ def plot_lock(ts, vctrl, t, ck, vdd, out, path):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner")
-    ap.add_argument("--tstop", type=float, default=240e-9)
+    ap.add_argument("--tstop", type=float, default=215e-9)
     ap.add_argument("--behav", default="", help="comma-separated blocks from benches/behav/")
     ap.add_argument("--plot", default="", help="write the lock transient PNG here")
     args = ap.parse_args()

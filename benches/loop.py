@@ -45,6 +45,7 @@ N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the last 200 ns
 STEP = 5e-12                # 50 steps a cycle at 4 GHz
+ATTEMPTS = 2                # runs of the sequence at most (a count, not a time)
 T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
                             # (docs/notes/loop-release-convergence.md)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
@@ -92,12 +93,18 @@ def band_search():
 
 # ---------------------------------------------------------------- core run
 
-def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N):
+def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N,
+              rest_ic=None, shift=0.0):
     """zq_core from power-up.  The supplies ramp in 1 ns, bias comes on, the
     ring is kicked at 2 ns and the divider is released at T_REL; the pump
     comes on with it (pump=False keeps it off: a pre-run, in which vctrl
     stays at its precharge).  The reference's first rising edge is at t_ref
-    (None: no reference).  Cancellation is on from the start."""
+    (None: no reference).  Cancellation is on from the start; tracking is
+    held from 1.5 ns, once vdd and vmid are up (held earlier, its switch
+    drained the precharged vtrk into the ramping vmid: 9 mV, and the ring
+    then drifted by 1.3 % as vtrk recovered, docs/notes/core-vmid-settling.md).
+    rest_ic: more precharges (node in zq_core -> volts); shift moves the
+    kick (a second attempt after ngspice stopped)."""
     b = bits(band, 4)
     s0, s1 = DIVSEL[divn]
     g = bits(gain, 6)
@@ -108,8 +115,10 @@ def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N):
     # integrator's (vtrk at vmid, held) and the VGA's output coupling
     # (vcan and the amplifier's output at vcan0 = vdd/2)
     half = zq.corner_value("vdd") / 2
-    rest = ["vtrk", "vcan"] + ([] if "zq_vga" in behav else ["xvga.vo"])
-    ics += " " + " ".join(f"v(xcore.{n})={half:.4f}" for n in rest)
+    rest = {"vtrk": half, "vcan": half}
+    rest.update(rest_ic or {})
+    ics += " " + " ".join(f"v(xcore.{n})={v:.5f}" for n, v in sorted(rest.items()))
+    k0 = 2e-9 + shift
     ref = "0" if t_ref is None else \
         f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
     pump = f"PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})" if pump else "0"
@@ -119,11 +128,11 @@ Vdd vdd 0 PWL(0 0 1n {{vdd}})
 Vring vddring 0 PWL(0 0 1n {{vddring}})
 Vref ref 0 {ref}
 Vben bias_en 0 PWL(0 0 1n 0 1.05n {{vdd}})
-Vkick kick 0 PWL(0 0 2n 0 2.02n {{vdd}} 2.5n {{vdd}} 2.52n 0)
+Vkick kick 0 PWL(0 0 {k0:.5e} 0 {k0 + 20e-12:.5e} {{vdd}} {k0 + 0.5e-9:.5e} {{vdd}} {k0 + 0.52e-9:.5e} 0)
 Vrst div_rstb 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
 Vcpen cp_en 0 {pump}
 Vhold hold 0 0
-Vholdt hold_trk 0 {{vdd}}
+Vholdt hold_trk 0 PWL(0 0 1.5n 0 1.52n {{vdd}})
 Vcan cancel_en 0 PWL(0 0 1n 0 1.05n {{vdd}})
 Vdsel det_sel 0 0
 Vcclk cmp_clk 0 PULSE(0 {{vdd}} 6n 20p 20p 7.98n 16n)
@@ -151,12 +160,47 @@ rusage all
     return body, leaf
 
 
-def pre_run(band, vctrl0, behav, tag):
+def cancel_op(gain=32):
+    """The cancellation path's operating point (zq_bias, zq_mixer with no RF
+    difference, zq_tia, zq_oscan, zq_vga at the gain code, enabled), by .op:
+    its nodes precharge the same nodes of zq_core, so the TIA and the
+    canceller's slow integrator start where they rest instead of at 0 V."""
+    g = bits(gain, 6)
+    body = """
+Vdd vdd 0 {vdd}
+Vm vmid 0 {vdd/2}
+Xbias vdd 0 vdd nb pb zq_bias
+Xmix vdd 0 vmid vmid tiap tian 0 zq_mixer
+Xtia vdd 0 tiap tian top ton nb zq_tia
+Xosc vdd 0 top ton tiap tian nb zq_oscan
+Xvga vdd 0 top ton vcan vmid g0 g1 g2 g3 g4 g5 en nb zq_vga
+Ven en 0 {vdd}
+""" + sources_dc([f"g{i}" for i in range(6)], g) + """
+.option rshunt=1e10
+.control
+op
+print all
+.endc
+"""
+    figs, log, d = zq.run(body, "loop_cancel_op",
+                          cells=["zq_bias", "zq_mixer", "zq_tia", "zq_oscan", "zq_vga"])
+    keep = {}
+    for name, v in figs.items():
+        top = name in ("tiap", "tian", "top", "ton", "vcan")
+        if top or name.split(".")[0] in ("xtia", "xosc", "xvga"):
+            keep[name] = v
+    if not {"top", "ton", "vcan"} <= set(keep):
+        raise zq.SimError("cancel_op: the operating point lacks top, ton or vcan")
+    return keep
+
+
+def pre_run(band, vctrl0, behav, tag, rest_ic=None, shift=0.0):
     """zq_core with the pump off and vctrl at its precharge: the output
     frequency over the 2.5 ns after the divider's release, and the time of
     fb's first rising edge."""
     tstop = T_REL + 2.0e-9
-    body, leaf = core_body(band, vctrl0, tstop, behav, t_ref=None, pump=False)
+    body, leaf = core_body(band, vctrl0, tstop, behav, t_ref=None, pump=False,
+                           rest_ic=rest_ic, shift=shift)
     figs, log, d = zq.run(body, f"loop_pre_{tag}", cells=leaf)
     t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
     ts, cols = measure.read_wrdata(d / "core_slow.txt")
@@ -185,6 +229,21 @@ def lpf_precharge_nodes(behav):
 
 def run_lock(args, behav):
     band, _ = band_search()
+    canc = {"zq_bias", "zq_mixer", "zq_tia", "zq_oscan", "zq_vga"}
+    rest_ic = {} if behav & canc else cancel_op()
+    # ngspice can stop a run with "Timestep too small" (docs/notes/
+    # loop-release-convergence.md): a second attempt moves the kick by 13 ps
+    for attempt in range(ATTEMPTS):
+        try:
+            return lock_sequence(args, behav, band, rest_ic, shift=attempt * 13.1e-12)
+        except zq.SimError as e:
+            if "Timestep too small" not in str(e) or attempt == ATTEMPTS - 1:
+                raise
+            print(f"# attempt {attempt + 1} stopped ({e}); again with the kick moved",
+                  file=sys.stderr)
+
+
+def lock_sequence(args, behav, band, rest_ic, shift):
     # the oscillator gain in the core itself, pump off, vctrl precharged to
     # vmid and vmid +- dv; the precharge for 16 x 250 MHz from the parabola
     # through them (the vc leg is near threshold, so the curve bends),
@@ -193,25 +252,36 @@ def run_lock(args, behav):
     dv = 0.04
     pts = {}
     for k, v in (("lo", vmid - dv), ("mid", vmid), ("hi", vmid + dv)):
-        pts[v] = pre_run(band, v, behav, k)[0]
+        pts[v] = pre_run(band, v, behav, k, rest_ic, shift)[0]
     vs = sorted(pts)
     fs = [pts[v] for v in vs]
     kvco = (fs[2] - fs[0]) / (2 * dv)
     if kvco <= 0:
         raise zq.SimError(f"oscillator gain {kvco:.3g} Hz/V is not positive in band {band}")
     fit = np.polyfit(np.array(vs) - vmid, fs, 2)
-    fit[-1] -= N * FREF
-    roots = [r.real for r in np.roots(fit) if abs(r.imag) < 1e-12 and abs(r.real) < 0.2]
+    target = fit.copy()
+    target[-1] -= N * FREF
+    roots = [r.real for r in np.roots(target) if abs(r.imag) < 1e-12 and abs(r.real) < 0.2]
     if not roots:
         raise zq.SimError(f"band {band} does not reach {N * FREF / 1e9:.2f} GHz within vmid +- 0.2 V")
     vctrl0 = vmid + min(roots, key=abs)
-    f0, t_fb0, _ = pre_run(band, vctrl0, behav, "set")
-    slope = np.polyval(np.polyder(np.polyfit(np.array(vs) - vmid, fs, 2)), vctrl0 - vmid)
-    vctrl0 += (N * FREF - f0) / slope
+    f0, t_fb0, _ = pre_run(band, vctrl0, behav, "set", rest_ic, shift)
+    vctrl0 += (N * FREF - f0) / np.polyval(np.polyder(fit), vctrl0 - vmid)
     # the lock run: the same start, so fb's first edge comes at t_fb0 again;
     # the reference's first edge is put there, and the pump comes on
-    body, leaf = core_body(band, vctrl0, args.tstop, behav, t_ref=t_fb0)
+    body, leaf = core_body(band, vctrl0, args.tstop, behav, t_ref=t_fb0,
+                           rest_ic=rest_ic, shift=shift)
     figs, log, d = zq.run(body, "loop_core" + ("_behav" if behav else ""), cells=leaf)
+    out = {"band": band, "kvco_ghz_per_v": kvco / 1e9, "f_pre_ghz": f0 / 1e9,
+           "vctrl_pre_v": vctrl0}
+    out.update(lock_figures(d, args.plot))
+    out["ms_per_step"] = zq.ms_per_step(log)
+    return out
+
+
+def lock_figures(d, plot=""):
+    """The row's figures from the lock run's waveforms in folder d (and the
+    lock plot when asked; --replot reads a finished run's folder)."""
     t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
     ts, (vctrl, ref, fb, inwin, ivdd, iring, vcan, vmid_w, vtrk, top, ton) = \
         measure.read_wrdata(d / "core_slow.txt")
@@ -219,7 +289,7 @@ def run_lock(args, behav):
     t1 = t[-1]
     t0 = t1 - T_MEAS
     if t0 < T_REL:
-        raise zq.SimError(f"--tstop {args.tstop:.3g} leaves no {T_MEAS * 1e9:.0f} ns window after the release")
+        raise zq.SimError(f"the run leaves no {T_MEAS * 1e9:.0f} ns window after the release")
     f_out = measure.frequency(t, ck, vdd / 2, t0, t1)
     err_ppm = (f_out / (N * FREF) - 1) * 1e6
     w = ts >= t0
@@ -230,24 +300,19 @@ def run_lock(args, behav):
         raise zq.SimError("fewer than 10 reference falling edges in the window")
     flag = np.interp(samples, ts, inwin) > vdd / 2
     out = {
-        "band": band,
-        "kvco_ghz_per_v": kvco / 1e9,
-        "f_pre_ghz": f0 / 1e9,
-        "vctrl_pre_v": vctrl0,
         "vctrl_v": float(np.mean(vctrl[w])),
         "freq_err_signed_ppm": err_ppm,
         "freq_err_ppm": abs(err_ppm),
         "power_mw": p * 1e3,
         "inwin_frac": float(np.mean(flag)),
-        "ms_per_step": zq.ms_per_step(log),
-        "tstop_ns": args.tstop * 1e9,
+        "tstop_ns": t1 * 1e9,
     }
-    if args.plot:
-        plot_lock(ts, vctrl, t, ck, vdd, out, args.plot)
+    if plot:
+        plot_lock(ts, vctrl, t, ck, vdd, out, plot, d)
     return out
 
 
-def plot_lock(ts, vctrl, t, ck, vdd, out, path):
+def plot_lock(ts, vctrl, t, ck, vdd, out, path, d):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -263,11 +328,9 @@ def plot_lock(ts, vctrl, t, ck, vdd, out, path):
     ax[1].plot(tm * 1e9, (fm / (N * FREF) - 1) * 100, lw=0.6)
     ax[1].set_ylabel("f error (%)")
     ax[1].set_xlabel("time (ns)")
-    ax[1].set_ylim(-3, 3)
     corner = zq.corner_name()
-    fig.suptitle(f"zq_core lock at {corner}, band {out['band']}: "
-                 f"{out['freq_err_ppm']:.0f} ppm over the last 200 ns "
-                 f"(benches/loop.py)", fontsize=8)
+    fig.suptitle(f"zq_core lock at {corner}: {out['freq_err_ppm']:.0f} ppm over the "
+                 f"last 200 ns (benches/loop.py, run {d.name})", fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 
@@ -278,6 +341,7 @@ def main():
     ap.add_argument("--tstop", type=float, default=215e-9)
     ap.add_argument("--behav", default="", help="comma-separated blocks from benches/behav/")
     ap.add_argument("--plot", default="", help="write the lock transient PNG here")
+    ap.add_argument("--replot", default="", help="only redraw --plot from this finished run folder")
     args = ap.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
@@ -286,7 +350,10 @@ def main():
         print("error: --behav is for design runs, not a signoff run", file=sys.stderr)
         return 2
     try:
-        out = run_lock(args, behav)
+        if args.replot:
+            out = lock_figures(Path(args.replot), args.plot)
+        else:
+            out = run_lock(args, behav)
     except (zq.SimError, measure.MeasureError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -45,7 +45,6 @@ N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the last 200 ns
 STEP = 5e-12                # 50 steps a cycle at 4 GHz
-ATTEMPTS = 2                # runs of the sequence at most (a count, not a time)
 T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
                             # (docs/notes/loop-release-convergence.md)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
@@ -94,17 +93,18 @@ def band_search():
 # ---------------------------------------------------------------- core run
 
 def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N,
-              rest_ic=None, shift=0.0):
+              rest_ic=None):
     """zq_core from power-up.  The supplies ramp in 1 ns, bias comes on, the
     ring is kicked at 2 ns and the divider is released at T_REL; the pump
     comes on with it (pump=False keeps it off: a pre-run, in which vctrl
     stays at its precharge).  The reference's first rising edge is at t_ref
     (None: no reference).  Cancellation is on from the start; tracking is
-    held from 1.5 ns, once vdd and vmid are up (held earlier, its switch
-    drained the precharged vtrk into the ramping vmid: 9 mV, and the ring
-    then drifted by 1.3 % as vtrk recovered, docs/notes/core-vmid-settling.md).
-    rest_ic: more precharges (node in zq_core -> volts); shift moves the
-    kick (a second attempt after ngspice stopped)."""
+    held from 4 ns, once vmid has settled, with vtrk precharged to vmid as
+    the first pre-run measured it (held from the start, its switch drained
+    the precharged vtrk into the ramping vmid: 9 mV, and the ring drifted by
+    1.3 % as vtrk recovered through the switch; held from 1.5 ns, 0.8 mV and
+    0.16 %: docs/notes/core-vmid-settling.md).
+    rest_ic: more precharges (node in zq_core -> volts)."""
     b = bits(band, 4)
     s0, s1 = DIVSEL[divn]
     g = bits(gain, 6)
@@ -118,7 +118,7 @@ def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N,
     rest = {"vtrk": half, "vcan": half}
     rest.update(rest_ic or {})
     ics += " " + " ".join(f"v(xcore.{n})={v:.5f}" for n, v in sorted(rest.items()))
-    k0 = 2e-9 + shift
+    k0 = 2e-9
     ref = "0" if t_ref is None else \
         f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
     pump = f"PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})" if pump else "0"
@@ -132,7 +132,7 @@ Vkick kick 0 PWL(0 0 {k0:.5e} 0 {k0 + 20e-12:.5e} {{vdd}} {k0 + 0.5e-9:.5e} {{vd
 Vrst div_rstb 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
 Vcpen cp_en 0 {pump}
 Vhold hold 0 0
-Vholdt hold_trk 0 PWL(0 0 1.5n 0 1.52n {{vdd}})
+Vholdt hold_trk 0 PWL(0 0 4n 0 4.02n {{vdd}})
 Vcan cancel_en 0 PWL(0 0 1n 0 1.05n {{vdd}})
 Vdsel det_sel 0 0
 Vcclk cmp_clk 0 PULSE(0 {{vdd}} 6n 20p 20p 7.98n 16n)
@@ -158,6 +158,22 @@ rusage all
 .endc
 """
     return body, leaf
+
+
+def run_core(body, name, leaf):
+    """One zq_core run; a run that ngspice stops with "Timestep too small"
+    is run once more with a 100 times tighter charge tolerance (chgtol
+    1e-16: smaller steps through the edge it stopped on, about twice the
+    steps; docs/notes/loop-release-convergence.md)."""
+    try:
+        return zq.run(body, name, cells=leaf)
+    except zq.SimError as e:
+        if "Timestep too small" not in str(e):
+            raise
+        print(f"# {name}: {str(e)[:160]}; once more with chgtol=1e-16", file=sys.stderr)
+        tight = body.replace(".option method=trap rshunt=1e10",
+                             ".option method=trap rshunt=1e10 chgtol=1e-16")
+        return zq.run(tight, name + "_tight", cells=leaf)
 
 
 def cancel_op(gain=32):
@@ -194,14 +210,14 @@ print all
     return keep
 
 
-def pre_run(band, vctrl0, behav, tag, rest_ic=None, shift=0.0):
+def pre_run(band, vctrl0, behav, tag, rest_ic=None):
     """zq_core with the pump off and vctrl at its precharge: the output
     frequency over the 2.5 ns after the divider's release, and the time of
     fb's first rising edge."""
     tstop = T_REL + 2.0e-9
     body, leaf = core_body(band, vctrl0, tstop, behav, t_ref=None, pump=False,
-                           rest_ic=rest_ic, shift=shift)
-    figs, log, d = zq.run(body, f"loop_pre_{tag}", cells=leaf)
+                           rest_ic=rest_ic)
+    figs, log, d = run_core(body, f"loop_pre_{tag}", leaf)
     t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
     ts, cols = measure.read_wrdata(d / "core_slow.txt")
     vdd = zq.corner_value("vdd")
@@ -210,7 +226,8 @@ def pre_run(band, vctrl0, behav, tag, rest_ic=None, shift=0.0):
     fb_edges = fb_edges[fb_edges > T_REL]
     if len(fb_edges) == 0:
         raise zq.SimError(f"pre-run {tag}: no fb edge after the divider's release")
-    return f, fb_edges[0], zq.ms_per_step(log)
+    settled = ts > 4e-9
+    return f, fb_edges[0], float(np.mean(cols[7][settled]))
 
 
 def lpf_precharge_nodes(behav):
@@ -231,19 +248,10 @@ def run_lock(args, behav):
     band, _ = band_search()
     canc = {"zq_bias", "zq_mixer", "zq_tia", "zq_oscan", "zq_vga"}
     rest_ic = {} if behav & canc else cancel_op()
-    # ngspice can stop a run with "Timestep too small" (docs/notes/
-    # loop-release-convergence.md): a second attempt moves the kick by 13 ps
-    for attempt in range(ATTEMPTS):
-        try:
-            return lock_sequence(args, behav, band, rest_ic, shift=attempt * 13.1e-12)
-        except zq.SimError as e:
-            if "Timestep too small" not in str(e) or attempt == ATTEMPTS - 1:
-                raise
-            print(f"# attempt {attempt + 1} stopped ({e}); again with the kick moved",
-                  file=sys.stderr)
+    return lock_sequence(args, behav, band, rest_ic)
 
 
-def lock_sequence(args, behav, band, rest_ic, shift):
+def lock_sequence(args, behav, band, rest_ic):
     # the oscillator gain in the core itself, pump off, vctrl precharged to
     # vmid and vmid +- dv; the precharge for 16 x 250 MHz from the parabola
     # through them (the vc leg is near threshold, so the curve bends),
@@ -251,8 +259,10 @@ def lock_sequence(args, behav, band, rest_ic, shift):
     vmid = zq.corner_value("vdd") / 2
     dv = 0.04
     pts = {}
+    rest_ic = dict(rest_ic)
     for k, v in (("lo", vmid - dv), ("mid", vmid), ("hi", vmid + dv)):
-        pts[v] = pre_run(band, v, behav, k, rest_ic, shift)[0]
+        pts[v], _, vm = pre_run(band, v, behav, k, rest_ic)
+        rest_ic["vtrk"] = vm        # vtrk held at vmid as it settles
     vs = sorted(pts)
     fs = [pts[v] for v in vs]
     kvco = (fs[2] - fs[0]) / (2 * dv)
@@ -265,13 +275,13 @@ def lock_sequence(args, behav, band, rest_ic, shift):
     if not roots:
         raise zq.SimError(f"band {band} does not reach {N * FREF / 1e9:.2f} GHz within vmid +- 0.2 V")
     vctrl0 = vmid + min(roots, key=abs)
-    f0, t_fb0, _ = pre_run(band, vctrl0, behav, "set", rest_ic, shift)
+    f0, t_fb0, _ = pre_run(band, vctrl0, behav, "set", rest_ic)
     vctrl0 += (N * FREF - f0) / np.polyval(np.polyder(fit), vctrl0 - vmid)
     # the lock run: the same start, so fb's first edge comes at t_fb0 again;
     # the reference's first edge is put there, and the pump comes on
     body, leaf = core_body(band, vctrl0, args.tstop, behav, t_ref=t_fb0,
-                           rest_ic=rest_ic, shift=shift)
-    figs, log, d = zq.run(body, "loop_core" + ("_behav" if behav else ""), cells=leaf)
+                           rest_ic=rest_ic)
+    figs, log, d = run_core(body, "loop_core" + ("_behav" if behav else ""), leaf)
     out = {"band": band, "kvco_ghz_per_v": kvco / 1e9, "f_pre_ghz": f0 / 1e9,
            "vctrl_pre_v": vctrl0}
     out.update(lock_figures(d, args.plot))

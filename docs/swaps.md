@@ -1,5 +1,16 @@
 # Swap sequence: the loop on stand-ins, then transistor cells one at a time
 
+**Status (lead's note).** The rows below were made with a working copy of an
+earlier benches/loop.py kept under runs/, which is not committed, so that
+exact command cannot be rerun from the repository. benches/loop.py now has
+both of that copy's precharges (vmid is a 1k/1k divider, vtrk is precharged)
+and runs the same sequence with `--behav`. The swaps stopped after row 3 (the
+stand-ins of pfd and later blocks stopped ngspice, docs/notes/swap-pfd.md);
+the rest of the sequence was not run: the loop was then closed on all
+transistor cells at once (README.md, bench loop), and each failure of that
+closing has its note in docs/notes/ (zq_trk-hold-shorted-vctrl.md,
+core-vmid-settling.md, loop-release-convergence.md, swap-cp.md).
+
 Each row is one run of the loop bench at tt with the blocks not yet swapped
 taken from benches/behav/ (`--behav`), in the order bias, lpf, cp and cpamp,
 pfd, div789, div2, trk, ring (zq_ring with zq_dcell), rdelay, mixer, tia,

@@ -15,3 +15,14 @@ had settled.
 **Fix:** the divider is 1k/1k (0.5 kohm, 20 ns with the 40 pF, 0.35 mA). The
 first cut's 200k/200k had settled in microseconds (behav-vmid-settling.md).
 Shown by the next loop run (benches/loop.py, tt).
+
+**Second attempt: vtrk.** With the 1k/1k divider the signoff run at tt gave
+303 ppm and at ss 901 ppm (the same bench). vmid's 4 ns average now held to
+0.3 mV, but vtrk, held to vmid through zq_trk's switch from 1.5 ns, had been
+pulled to 0.3492 V while vmid was still rising and crept back to 0.3500 V
+with the 40 pF behind the switch: the ring drifted by 0.16 % (its vtrk leg is
+strong), the loop's phase moved 90 ps, and the window saw 60 ps of it.
+
+**Fix:** the bench precharges vtrk to vmid as the first pre-run measured it
+(average after 4 ns) and holds tracking from 4 ns, after vmid has settled.
+Shown by the next loop run (benches/loop.py, tt).

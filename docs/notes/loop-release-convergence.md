@@ -18,3 +18,9 @@ or gmin did not help.
 every node to ground, a DC path for every node, far below any current of the
 circuit (the smallest, zq_trk's output, is about 0.1 uA). The release stays
 off the grid at 5.0033 ns. Shown by the next loop run (benches/loop.py, tt).
+
+**Second failure (ff).** In the signoff run the ff pre-run stopped the same
+way at 1.42 ns, during the supply ramp, and a second attempt with the kick
+moved by 13 ps stopped at the same point. The ff deck ran through with
+`chgtol=1e-16` (runs/y_f, about twice the steps). The bench now reruns a
+stopped core run once with chgtol = 1e-16; the kick shift is gone.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the README's results table from a finished signoff run.
 
-    python3 docs/results.py [BUILD_DIR]      (default build/signoff/zapquadclock)
+    python3 docs/results.py [BUILD_DIR [LABEL]]  (default build/signoff/zapquadclock)
 
 Reads what `signoff run signoff/zapquadclock.toml` left: report.json (the
 verdict and each row's state), spec/values.csv (each row's figure at each
@@ -55,11 +55,11 @@ def fmt(v):
     return f"{x:.4g}"
 
 
-def table(rep, values, logs, limits, when):
+def table(rep, values, logs, limits, when, label=""):
     spec = rep["checks"]["spec"]
     state = {i["name"]: i["status"] for i in spec["items"]}
     pend = pending_rows()
-    lines = [f"From `signoff run signoff/zapquadclock.toml` on {when}: verdict "
+    lines = [f"From `signoff run signoff/zapquadclock.toml` on {when}{label}: verdict "
              f"**{rep['verdict']}**. Rows with no figure have no bench yet and "
              "stand on signoff/pending with their reasons.", "",
              "| row | limit | tt | ss | ff | state |", "|---|---|---|---|---|---|"]
@@ -73,7 +73,7 @@ def table(rep, values, logs, limits, when):
             hit = [v for w, v in values.get(name, {}).items() if w.split()[0] == c]
             cells.append(fmt(hit[0]["value"]) if hit else "")
         st = state.get(name, "stretch" if row.get("stretch") else "")
-        if st == "fail" and name in pend:
+        if st in ("fail", "error") and name in pend:
             st = "pending"
         lines.append(f"| {name} | {lim} {unit} | " + " | ".join(cells) + f" | {st} |")
     lines += ["", "Other figures the benches printed in the same run:", "",
@@ -97,7 +97,8 @@ def runtimes(rep, build, logs):
         bench, corner = cmd.parent.parent.name, cmd.parent.name
         mins = (log.stat().st_mtime - cmd.stat().st_mtime) / 60 if log.exists() else float("nan")
         ms = logs.get((bench, corner), {}).get("ms_per_step", "")
-        lines.append(f"| {bench} | {corner} | {mins:.1f} | {fmt(ms)} |")
+        took = f"{mins:.1f}" if ms else "no figures (stopped or timed out)"
+        lines.append(f"| {bench} | {corner} | {took} | {fmt(ms)} |")
     return "\n".join(lines)
 
 
@@ -123,7 +124,8 @@ def main():
     limits = tomllib.loads((ROOT / "signoff" / "zapquadclock.limits.toml").read_text())["spec"]
     rep, values, logs = load(build)
     when = time.strftime("%Y-%m-%d", time.gmtime((build / "report.json").stat().st_mtime))
-    text = table(rep, values, logs, limits, when)
+    label = f" ({sys.argv[2]})" if len(sys.argv) > 2 else ""
+    text = table(rep, values, logs, limits, when, label)
     times = runtimes(rep, build, logs)
     readme = ROOT / "README.md"
     s = replace(readme.read_text(), BEGIN, END, text)

@@ -34,6 +34,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import zq  # noqa: E402
 
 TSTEP = 5e-12          # 50 steps a cycle at 4 GHz
@@ -175,11 +176,8 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", c
 
 
 def crossings(t, v, rising=True):
-    """Interpolated zero crossings of v."""
-    s = np.sign(v)
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
-        np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] - v[idx] * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    """Interpolated zero crossings of v (benches/measure.py)."""
+    return measure.crossings(t, v, 0.0, "rise" if rising else "fall")
 
 
 def freq(t, cols, what, vswing, settle=SETTLE):
@@ -437,7 +435,7 @@ def main():
               f"half-span {halfspan[b]:.2f} % (need {hs_need[b]:.2f})")
     print(f"# 4.0 GHz band {b4}: f {f4 / 1e9:.4f} GHz; vtrk ends {ktrk_lo:.1f} % down, {ktrk_hi:.1f} % up")
     print(f"# vcan cell delay: {dcl[0] * 1e12:.2f} ps at vcan0, {dcl[1] * 1e12:.2f} at -0.15, {dcl[2] * 1e12:.2f} at +0.15")
-    print(f"# start-up (ns): " + " ".join(f"{x * 1e9:.2f}" for x in st))
+    print("# start-up (ns): " + " ".join(f"{x * 1e9:.2f}" for x in st))
     print(f"# half-span margin (worst band, against half a step + one count + 1 %): {hs_margin:.2f} %")
     print(f"# ring power at the 4.0 GHz band (vddring): {ring_mw:.3f} mW")
     figs = dict(fmin_ghz=fmin / 1e9, fmax_ghz=fmax / 1e9, overlap_min_pct=min(overlaps),

@@ -1,5 +1,6 @@
 # zapquadclock: the project's commands.
-#   make lock   the main job: the transistor loop at tt, with its lock plot
+#   make lock   the main job: the loop bench at tt (settling run to lock, the
+#               whole core ten cycles in lock), with the settling run's plot
 #   make test   the tests, then signoff (PASS or OPEN), then the pending list
 #   make sim BENCH=osc CORNER=tt   one bench at one corner while designing
 PY      ?= python3

@@ -1,32 +1,32 @@
 #!/usr/bin/env python3
-"""Bench loop: the whole transistor core locking at 4.0 GHz.
+"""Bench loop: the loop reaching lock at 4.0 GHz, and the whole core in lock.
 
 One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
---corner):
+--corner), in the form of the architecture's loop bench (section
+"Benches"), less the fitted model's parts (they come with the model):
  1. Band search by the logic's rule, on the ring with its four loads (the
     osc bench's deck), vctrl and vtrk at vmid: every band's fb count over
     64 reference cycles, then the nearer of the two bracketing bands.
- 2. Pre-runs of zq_core in that band with the pump off and the loop filter
-    precharged to vmid and vmid +- 40 mV: the oscillator gain, the
-    parabola's precharge for 16 x 250 MHz, and one more pre-run at it that
-    corrects it and times fb's first edge after the divider's release.
- 3. The lock run: zq_core from power-up (supplies ramp in 1 ns, bias on, a
-    kick at 2 ns), the loop filter precharged, the other slow capacitors
-    (vtrk, the VGA's output coupling) at their rest at vdd/2, tracking held
-    (it is released only after lock), cancellation on at the mid gain code,
-    trims at mid code; the divider and the pump released at 5 ns, and the
-    reference's first edge put where the pre-run saw fb's first edge (the
-    reference phase is free; the logic's own start and its acquisition are
-    the fitted model's to show).  It runs for --tstop.
-Figures: freq_err_ppm (|mean output frequency at ck_i over the last 200 ns
-against 16 x 250 MHz|), power_mw (both rails over the same 200 ns),
-inwin_frac (the share of reference falling edges in that window at which
-zq_lockwin's flag was 1), band, kvco_ghz_per_v, vctrl_v, ms_per_step.
-Every figure comes from a simulation of this run; a failed run or
-measurement exits non-zero.
-
---behav BLOCK,... takes those blocks from benches/behav/ (the loop's first
-closing and the swap sequence, docs/notes/); never in a signoff run.
+ 2. Fit: the same deck in that band at seven vctrl points across the
+    control window: the ring's frequency against vctrl.
+ 3. Settling run: transistor zq_bias, zq_pfd, zq_lockwin, zq_cp, zq_cpamp,
+    zq_lpf and zq_trk with the ring and dividers as a stand-in that follows
+    the fitted table, started where band search leaves the loop (filter and
+    vtrk at vmid, tracking held) with the reference 0.5 ns ahead of fb;
+    lock is inwin at 32 reference falling edges in a row, as the logic
+    will judge it, and freq_err_ppm is the mean ring frequency over the
+    200 ns after that against 16 x 250 MHz (rows lock_typical, lock).
+    The run ends 206 ns after inwin has stayed 1 for 134 ns (a lock
+    timer in the deck, with ngspice's stop and resume), at most after
+    SETTLE_CYCLES reference cycles.
+ 4. Ten reference cycles of the whole transistor zq_core started in lock
+    (vctrl precharged from pre-runs of the core itself, the reference's
+    first edge 20 ps ahead of fb's): the ring cycles in each reference
+    cycle, fb's lag behind each reference edge, vctrl's mean over the ten
+    cycles against its precharge (the pump's correction), and power_mw
+    over the ten cycles (row power).
+Every figure comes from a simulation of this run; a failed run, a loop that
+does not lock within SETTLE_CYCLES, or a failed measurement exits non-zero.
 """
 import argparse
 import os
@@ -48,6 +48,19 @@ STEP = 5e-12                # 50 steps a cycle at 4 GHz
 T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
                             # (docs/notes/loop-release-convergence.md)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
+# settling run
+PHASE_ERR = 0.5e-9          # the reference's first edge ahead of fb's (the issue: at least 0.5 ns)
+LOCK_CYCLES = 32            # inwin at this many reference falling edges in a row: lock
+SETTLE_CYCLES = 300         # reference cycles the settling run lasts at most (a count, not a
+                            # time-out); it ends T_MEAS + LK_MARGIN after the lock timer trips
+LK_TRIP = 0.134             # V on the lock timer: 134 ns of inwin high, over 33 reference periods
+LK_MARGIN = 6e-9            # run past the window's end
+STOP_LINES = ("simulation interrupted", "pause requested")   # the run's own stops
+SETTLE_TMAX = (2e-12, 1.5e-12)   # largest time step, and the one retry's: 5 ps stops
+                            # ngspice at some PFD edge alignments (docs/notes/pfd-step-size.md)
+# ten cycles of the whole core
+CORE_CYCLES = 10
+CORE_OFFSET = 20e-12        # the reference ahead of fb at the start
 
 
 def bits(code, n):
@@ -119,6 +132,9 @@ def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N,
     rest.update(rest_ic or {})
     ics += " " + " ".join(f"v(xcore.{n})={v:.5f}" for n, v in sorted(rest.items()))
     k0 = 2e-9
+    # the reference through 1 kohm onto 5 fF, the edge of an input buffer
+    # (ideal pulse corners on the PFD's gates stop ngspice more often:
+    # docs/notes/pfd-step-size.md)
     ref = "0" if t_ref is None else \
         f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
     pump = f"PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})" if pump else "0"
@@ -126,7 +142,9 @@ def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N,
         + f".include {zq.ROOT}/analog/zq_core.sp\n" + f"""
 Vdd vdd 0 PWL(0 0 1n {{vdd}})
 Vring vddring 0 PWL(0 0 1n {{vddring}})
-Vref ref 0 {ref}
+Vref refi 0 {ref}
+Rref refi ref 1k
+Cref ref 0 5f
 Vben bias_en 0 PWL(0 0 1n 0 1.05n {{vdd}})
 Vkick kick 0 PWL(0 0 {k0:.5e} 0 {k0 + 20e-12:.5e} {{vdd}} {k0 + 0.5e-9:.5e} {{vdd}} {k0 + 0.52e-9:.5e} 0)
 Vrst div_rstb 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
@@ -162,18 +180,17 @@ rusage all
 
 def run_core(body, name, leaf):
     """One zq_core run; a run that ngspice stops with "Timestep too small"
-    is run once more with a 100 times tighter charge tolerance (chgtol
-    1e-16: smaller steps through the edge it stopped on, about twice the
-    steps; docs/notes/loop-release-convergence.md)."""
+    (the kit model's stops at fast logic edges, docs/notes/pfd-step-size.md)
+    is run once more with half the time step."""
     try:
         return zq.run(body, name, cells=leaf)
     except zq.SimError as e:
         if "Timestep too small" not in str(e):
             raise
-        print(f"# {name}: {str(e)[:160]}; once more with chgtol=1e-16", file=sys.stderr)
-        tight = body.replace(".option method=trap rshunt=1e10",
-                             ".option method=trap rshunt=1e10 chgtol=1e-16")
-        return zq.run(tight, name + "_tight", cells=leaf)
+        print(f"# {name}: {str(e)[:160]}; once more with {STEP / 2:.2g} s steps", file=sys.stderr)
+        fine = body.replace(f".tran {STEP:.3e}", f".tran {STEP / 2:.3e}").replace(
+            f"0 {STEP:.3e} uic", f"0 {STEP / 2:.3e} uic")
+        return zq.run(fine, name + "_fine", cells=leaf)
 
 
 def cancel_op(gain=32):
@@ -244,103 +261,277 @@ def lpf_precharge_nodes(behav):
     return sorted(nodes)
 
 
-def run_lock(args, behav):
-    band, _ = band_search()
-    canc = {"zq_bias", "zq_mixer", "zq_tia", "zq_oscan", "zq_vga"}
-    rest_ic = {} if behav & canc else cancel_op()
-    return lock_sequence(args, behav, band, rest_ic)
+# ---------------------------------------------------------------- settling run
+
+def fit_ring(band):
+    """The ring with its four loads (the osc bench's deck) in the chosen band
+    at seven points across the control window, vtrk at vmid: the table of
+    frequency against vctrl that the settling run's ring stand-in follows
+    (linear between the points, and beyond the ends along the end segments)."""
+    corner = zq.corner_name()
+    cv = osc.corner_values(corner)
+    vdd = cv["vdd"]
+    vs = list(np.linspace(0.20, vdd - 0.20, 7))
+    runs = [dict(band=band, vc=v) for v in vs]
+    res, ms = osc.session("loop_fit", runs, corner, cv)
+    fs = [osc.freq(t, c, f"band {band} vc {v:.3f}", vdd) for v, (t, c) in zip(vs, res)]
+    if any(b <= a for a, b in zip(fs, fs[1:])):
+        raise zq.SimError(f"band {band}: frequency does not rise with vctrl: {fs}")
+    return vs, fs, ms
 
 
-def lock_sequence(args, behav, band, rest_ic):
-    # the oscillator gain in the core itself, pump off, vctrl precharged to
-    # vmid and vmid +- dv; the precharge for 16 x 250 MHz from the parabola
-    # through them (the vc leg is near threshold, so the curve bends),
-    # checked by one more pre-run that also times fb's first edge
-    vmid = zq.corner_value("vdd") / 2
-    dv = 0.04
-    pts = {}
-    rest_ic = dict(rest_ic)
-    for k, v in (("lo", vmid - dv), ("mid", vmid), ("hi", vmid + dv)):
-        pts[v], _, vm = pre_run(band, v, behav, k, rest_ic)
-        rest_ic["vtrk"] = vm        # vtrk held at vmid as it settles
-    vs = sorted(pts)
-    fs = [pts[v] for v in vs]
-    kvco = (fs[2] - fs[0]) / (2 * dv)
-    if kvco <= 0:
-        raise zq.SimError(f"oscillator gain {kvco:.3g} Hz/V is not positive in band {band}")
-    fit = np.polyfit(np.array(vs) - vmid, fs, 2)
-    target = fit.copy()
-    target[-1] -= N * FREF
-    roots = [r.real for r in np.roots(target) if abs(r.imag) < 1e-12 and abs(r.real) < 0.2]
-    if not roots:
-        raise zq.SimError(f"band {band} does not reach {N * FREF / 1e9:.2f} GHz within vmid +- 0.2 V")
-    vctrl0 = vmid + min(roots, key=abs)
-    f0, t_fb0, _ = pre_run(band, vctrl0, behav, "set", rest_ic)
-    vctrl0 += (N * FREF - f0) / np.polyval(np.polyder(fit), vctrl0 - vmid)
-    # the lock run: the same start, so fb's first edge comes at t_fb0 again;
-    # the reference's first edge is put there, and the pump comes on
-    body, leaf = core_body(band, vctrl0, args.tstop, behav, t_ref=t_fb0,
-                           rest_ic=rest_ic)
-    figs, log, d = run_core(body, "loop_core" + ("_behav" if behav else ""), leaf)
-    out = {"band": band, "kvco_ghz_per_v": kvco / 1e9, "f_pre_ghz": f0 / 1e9,
-           "vctrl_pre_v": vctrl0}
-    out.update(lock_figures(d, args.plot))
-    out["ms_per_step"] = zq.ms_per_step(log)
-    return out
+def settle_body(vs, fs, tstop, tmax, t_ref):
+    """The settling deck.  Transistor zq_bias, zq_pfd, zq_lockwin, zq_cp,
+    zq_cpamp, zq_lpf and zq_trk, wired as in zq_core with zq_core's vmid
+    divider; the ring and the dividers are a stand-in: the phase of fb in
+    cycles, ph, integrates (ring frequency from the fitted table)/N from the
+    release at T_REL, and fb follows sin(2 pi ph) through a sigmoid onto
+    5 fF (a Norton source, as the stand-ins in benches/behav/).  The
+    dividers' own delay (tens of ps) is left out: it adds under 0.1 degree
+    of lag at the loop's 5 MHz crossover.
+    Start: the state that band search leaves, i.e. the loop filter at vmid
+    (precharged, hold open from the start), vtrk at vmid and held, the
+    pump enabled at T_REL; fb's first rising edge 0.25 fb periods after
+    T_REL and the reference's first rising edge at t_ref.  The reference
+    comes through 1 kohm onto 5 fF, as from an input buffer (the PFD's
+    inputs then have edges like fb's; docs/notes/pfd-step-size.md)."""
+    table = ", ".join(f"{v:.5f},{f / N:.6e}" for v, f in zip(vs, fs))
+    return f"""
+Vdd vdd 0 {{vdd}}
+Vben bias_en 0 {{vdd}}
+Vcpen cp_en 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
+Vhold hold 0 0
+Vholdt hold_trk 0 {{vdd}}
+Vref refi 0 PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)
+Rrf refi ref 1k
+Crf ref 0 5f
+Rm1 vdd vmid {{1k*rfac}}
+Rm2 vmid 0 {{1k*rfac}}
+Cm vmid 0 {{1p*cfac}}
+Xbias vdd 0 bias_en nb pb zq_bias
+Xpfd vdd 0 ref fb up upb dn dnb zq_pfd
+Xlw vdd 0 up dn inwin zq_lockwin
+Xcp vdd 0 up upb dn dnb vctrl dum cp_en nb pb zq_cp
+Xcpa vdd 0 vctrl dum nb zq_cpamp
+Xlpf vctrl vctrl_f vmid hold 0 zq_lpf
+Xtrk vdd 0 vctrl vmid hold_trk vtrk nb zq_trk
+* ring and dividers, stand-in: ph in fb cycles (1 pF, currents scaled 1e-12)
+Vrel rel 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} 1)
+Bph 0 ph I=1e-12*v(rel)*pwl(v(vctrl), {table})
+Cph ph 0 1p
+Bfb 0 fb I=1m*({{vdd}}*0.5*(1+tanh(30*sin(6.2831853*v(ph))))-v(fb))
+Cfb fb 0 5f
+* the run's end, not a figure: lk charges at 1 mV/ns while inwin is high
+* and empties in about 1 ns when it falls, so lk reaches LK_TRIP only after
+* inwin has stayed high for LK_TRIP/1 mV per ns (at least 32 reference
+* falling edges); the run then goes on for T_MEAS and a little more
+Blk 0 lk I=1e-6*0.5*(1+tanh(40*(v(inwin)/{{vdd}}-0.5)))-1e-3*v(lk)*0.5*(1-tanh(40*(v(inwin)/{{vdd}}-0.5)))
+Clk lk 0 1p
+.ic v(ph)=-0.25 v(vctrl)={{vdd/2}} v(xlpf.nc1)={{vdd/2}} v(vctrl_f)={{vdd/2}} v(vtrk)={{vdd/2}} v(lk)=0
+.save v(vctrl) v(ref) v(fb) v(inwin) v(ph) v(xlpf.nc1) v(lk)
+.option method=trap rshunt=1e10
+.control
+stop when v(lk) > {LK_TRIP}
+tran {tmax:.3e} {tstop:.5e} 0 {tmax:.3e} uic
+let tnow = time[length(time) - 1]
+if tnow < {0.999 * tstop:.5e}
+  delete all
+  let tend = tnow + {T_MEAS + LK_MARGIN:.4e}
+  stop when time > $&tend
+  resume
+end
+set wr_singlescale
+wrdata settle.txt v(vctrl) v(ref) v(fb) v(inwin) v(ph) v(xlpf.nc1)
+rusage all
+.endc
+"""
 
 
-def lock_figures(d, plot=""):
-    """The row's figures from the lock run's waveforms in folder d (and the
-    lock plot when asked; --replot reads a finished run's folder)."""
-    t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
-    ts, (vctrl, ref, fb, inwin, ivdd, iring, vcan, vmid_w, vtrk, top, ton) = \
-        measure.read_wrdata(d / "core_slow.txt")
-    vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
-    t1 = t[-1]
-    t0 = t1 - T_MEAS
-    if t0 < T_REL:
-        raise zq.SimError(f"the run leaves no {T_MEAS * 1e9:.0f} ns window after the release")
-    f_out = measure.frequency(t, ck, vdd / 2, t0, t1)
-    err_ppm = (f_out / (N * FREF) - 1) * 1e6
-    w = ts >= t0
-    p = -(vdd * np.trapezoid(ivdd[w], ts[w]) + vring * np.trapezoid(iring[w], ts[w])) / (ts[w][-1] - ts[w][0])
-    samples = measure.crossings(ts, ref, vdd / 2, "fall")
-    samples = samples[samples >= t0]
-    if len(samples) < 10:
-        raise zq.SimError("fewer than 10 reference falling edges in the window")
-    flag = np.interp(samples, ts, inwin) > vdd / 2
+SETTLE_CELLS = ["zq_bias", "zq_pfd", "zq_lockwin", "zq_cp", "zq_cpamp", "zq_lpf", "zq_trk"]
+
+
+def settle_run(band, plot=""):
+    """The settling run: from vmid and a reference phase error of PHASE_ERR
+    to lock (inwin 1 at LOCK_CYCLES reference falling edges in a row), then
+    T_MEAS more.  freq_err_ppm is the mean ring frequency over that T_MEAS
+    against N x 250 MHz, from the stand-in's phase (and, beside it, from
+    fb's edges)."""
+    vs, fs, ms_fit = fit_ring(band)
+    vdd = zq.corner_value("vdd")
+    f_mid = float(np.interp(vdd / 2, vs, fs))
+    t_fb1 = T_REL + 0.25 * N / f_mid           # fb's first rising edge
+    t_ref = t_fb1 - PHASE_ERR                  # the reference leads
+    tstop = T_REL + SETTLE_CYCLES / FREF
+    retries = 0
+    for tmax in SETTLE_TMAX:
+        body = settle_body(vs, fs, tstop, tmax, t_ref)
+        try:
+            figs, log, d = zq.run(body, "loop_settle" + (f"_{retries}" if retries else ""),
+                                  cells=SETTLE_CELLS, ok_fail=STOP_LINES)
+            break
+        except zq.SimError as e:
+            if "Timestep too small" not in str(e) or tmax == SETTLE_TMAX[-1]:
+                raise
+            print(f"# loop_settle: {str(e)[:160]}; once more with {SETTLE_TMAX[retries + 1]:.2g} s steps",
+                  file=sys.stderr)
+            retries += 1
+    t, (vctrl, ref, fb, inwin, ph, vc1) = measure.read_wrdata(d / "settle.txt")
+    samples = measure.crossings(t, ref, vdd / 2, "fall")
+    flag = np.interp(samples, t, inwin) > vdd / 2
+    t_lock = first_lock(samples, flag, LOCK_CYCLES)
+    if t_lock is None:
+        raise zq.SimError(f"no lock: inwin never held for {LOCK_CYCLES} reference cycles in "
+                          f"{SETTLE_CYCLES} cycles (longest run {max_run(flag)})")
+    t0, t1 = t_lock, t_lock + T_MEAS
+    if t1 > t[-1]:
+        raise zq.SimError(f"lock at {t_lock * 1e9:.0f} ns leaves no {T_MEAS * 1e9:.0f} ns "
+                          f"window in the {t[-1] * 1e9:.0f} ns run")
+    ph0, ph1 = np.interp([t0, t1], t, ph)
+    err_ppm = ((ph1 - ph0) / (t1 - t0) / FREF - 1) * 1e6
+    f_fb = measure.frequency(t, fb, vdd / 2, t0, t1)
+    w = (samples >= t0) & (samples <= t1)
     out = {
-        "vctrl_v": float(np.mean(vctrl[w])),
+        "band": band,
+        "f_vmid_ghz": f_mid / 1e9,
+        "kvco_mid_ghz_per_v": float(np.interp(vdd / 2, vs[1:], np.diff(fs) / np.diff(vs))) / 1e9,
+        "phase_err0_ns": PHASE_ERR * 1e9,
+        "lock_ns": (t_lock - T_REL) * 1e9,
         "freq_err_signed_ppm": err_ppm,
         "freq_err_ppm": abs(err_ppm),
-        "power_mw": p * 1e3,
-        "inwin_frac": float(np.mean(flag)),
-        "tstop_ns": t1 * 1e9,
+        "freq_err_fb_ppm": (f_fb / FREF - 1) * 1e6,
+        "inwin_frac": float(np.mean(flag[w])),
+        "vctrl_v": float(np.mean(vctrl[(t >= t0) & (t <= t1)])),
+        "settle_ms_per_step": zq.ms_per_step(log),
+        "settle_retries": retries,
+        "fit_ms_per_step": ms_fit,
     }
     if plot:
-        plot_lock(ts, vctrl, t, ck, vdd, out, plot, d)
+        plot_settle(t, vctrl, ph, t_ref, t_lock, out, plot, d)
+    vlock = float(np.mean(vctrl[(t >= t0) & (t <= t1)]))
+    k_fit = float(np.interp(vlock, 0.5 * (np.array(vs[1:]) + np.array(vs[:-1])),
+                            np.diff(fs) / np.diff(vs)))
+    return out, vlock, k_fit
+
+
+def first_lock(samples, flag, n):
+    """The sample time at which flag has been true at n samples in a row for
+    the first time (the logic's lock rule on inwin sampled at ref's falling
+    edges), or None."""
+    if len(samples) != len(flag):
+        raise ValueError("samples and flags differ in length")
+    run_len = 0
+    for ts, f in zip(samples, flag):
+        run_len = run_len + 1 if f else 0
+        if run_len == n:
+            return float(ts)
+    return None
+
+
+def max_run(flag):
+    best = cur = 0
+    for f in flag:
+        cur = cur + 1 if f else 0
+        best = max(best, cur)
+    return best
+
+
+# ---------------------------------------------------------------- core in lock
+
+def core_in_lock(band, vctrl_a, k_fit, rest_ic):
+    """Ten reference cycles of the whole transistor zq_core started in lock
+    with the reference CORE_OFFSET ahead of fb.  Pre-runs (pump off, vctrl
+    precharged): one at the settling run's locked vctrl, and one at that
+    corrected by the fitted table's slope k_fit, which also times fb's first
+    edge; the precharge is then corrected once more along the secant of the
+    two (the core's own gain).  Figures: the ring cycles (ck_i) in each
+    reference cycle, fb's lag behind each reference edge, vctrl's mean over
+    the ten cycles against its precharge (the pump's correction) and the
+    power."""
+    rest_ic = dict(rest_ic)
+    fa, _, vm = pre_run(band, vctrl_a, set(), "a", rest_ic)
+    rest_ic["vtrk"] = vm
+    vctrl0 = vctrl_a + (N * FREF - fa) / k_fit
+    f0, t_fb0, _ = pre_run(band, vctrl0, set(), "set", rest_ic)
+    k = (f0 - fa) / (vctrl0 - vctrl_a) if abs(vctrl0 - vctrl_a) > 1e-3 else k_fit
+    if k <= 0:
+        raise zq.SimError(f"core oscillator gain {k:.3g} Hz/V is not positive in band {band}")
+    vctrl0 += (N * FREF - f0) / k
+    t_ref = t_fb0 - CORE_OFFSET
+    tstop = t_ref + CORE_CYCLES / FREF + 0.1e-9
+    body, leaf = core_body(band, vctrl0, tstop, set(), t_ref=t_ref, rest_ic=rest_ic)
+    body = body.replace("v(xcore.top) v(xcore.ton)", "v(xcore.top) v(xcore.ton) v(xcore.xlpf.nc1)")
+    figs, log, d = run_core(body, "loop_core", leaf)
+    t, (ck,) = measure.read_wrdata(d / "core_fast.txt")
+    ts, (vctrl, ref, fbw, inwin, ivdd, iring, vcan, vmid_w, vtrk, top, ton, vc1) = \
+        measure.read_wrdata(d / "core_slow.txt")
+    vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
+    r_ref = measure.crossings(ts, ref, vdd / 2, "rise")
+    r_ref = r_ref[r_ref >= t_ref - 50e-12]
+    if len(r_ref) < CORE_CYCLES + 1:
+        raise zq.SimError(f"loop_core: {len(r_ref)} reference edges, need {CORE_CYCLES + 1}")
+    r_ck = measure.crossings(t, ck, vdd / 2, "rise")
+    counts = [int(np.sum((r_ck >= a) & (r_ck < b))) for a, b in zip(r_ref[:-1], r_ref[1:])]
+    r_fb = measure.crossings(ts, fbw, vdd / 2, "rise")
+    r_fb = r_fb[r_fb > r_ref[0] - 1e-9]
+    if len(r_fb) == 0:
+        raise zq.SimError("loop_core: no fb edge near the reference's first edge")
+    offset0 = r_fb[0] - r_ref[0]
+    # fb's lag behind each reference edge (the nearest fb edge)
+    lags = [r_fb[np.argmin(np.abs(r_fb - x))] - x for x in r_ref[:CORE_CYCLES + 1]]
+    ta, tb = r_ref[0], r_ref[CORE_CYCLES]
+    dvc1 = float(np.interp(tb, ts, vc1) - np.interp(ta, ts, vc1))
+    w = (ts >= ta) & (ts <= tb)
+    # the correction: vctrl's mean over the ten cycles against its precharge
+    # (the pump's pulses through R1 and onto C1); fb late wants it up
+    dv_mean = float(np.trapezoid(vctrl[w], ts[w]) / (ts[w][-1] - ts[w][0]) - vctrl0)
+    p = -(vdd * np.trapezoid(ivdd[w], ts[w]) + vring * np.trapezoid(iring[w], ts[w])) / (ts[w][-1] - ts[w][0])
+    print("# ring cycles per reference cycle: " + " ".join(str(c) for c in counts))
+    print("# fb behind the reference (ps): " + " ".join(f"{x * 1e12:.1f}" for x in lags))
+    return {
+        "core_vctrl0_v": vctrl0,
+        "core_kvco_ghz_per_v": k / 1e9,
+        "core_pre_err_ppm": (f0 / (N * FREF) - 1) * 1e6,
+        "core_offset0_ps": offset0 * 1e12,
+        "ring_cycles_min": min(counts),
+        "ring_cycles_max": max(counts),
+        "fb_lag_end_ps": lags[-1] * 1e12,
+        "vctrl_corr_uv": dv_mean * 1e6,
+        "c1_step_uv": dvc1 * 1e6,
+        "power_mw": p * 1e3,
+        "core_ms_per_step": zq.ms_per_step(log),
+    }
+
+
+def run_lock(args):
+    band, _ = band_search()
+    out, vlock, k_fit = settle_run(band, args.plot)
+    out.update(core_in_lock(band, vlock, k_fit, cancel_op()))
+    out["ms_per_step"] = max(out["settle_ms_per_step"], out["core_ms_per_step"],
+                             out["fit_ms_per_step"])
     return out
 
 
-def plot_lock(ts, vctrl, t, ck, vdd, out, path, d):
+def plot_settle(t, vctrl, ph, t_ref, t_lock, out, path, d):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    r = measure.crossings(t, ck, vdd / 2, "rise")
-    fi = 1.0 / np.diff(r)
-    # mean over 16 output cycles, i.e. one reference period
-    k = 16
-    fm = np.convolve(fi, np.ones(k) / k, mode="valid")
-    tm = r[1:][k - 1:]
+    # phase error of fb against the reference, in ns (reference ahead > 0)
+    k = max(1, len(t) // 20000)
+    tt, vv, pp = t[::k], vctrl[::k], ph[::k]
+    rel = tt >= T_REL
+    err = ((tt[rel] - t_ref) * FREF - pp[rel]) / FREF     # fb's edges are at integer ph
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    ax[0].plot(ts * 1e9, vctrl, lw=0.8)
+    ax[0].plot(tt * 1e9, vv, lw=0.8)
     ax[0].set_ylabel("vctrl (V)")
-    ax[1].plot(tm * 1e9, (fm / (N * FREF) - 1) * 100, lw=0.6)
-    ax[1].set_ylabel("f error (%)")
+    ax[1].plot(tt[rel] * 1e9, err * 1e9, lw=0.8)
+    ax[1].set_ylabel("phase error (ns)")
     ax[1].set_xlabel("time (ns)")
-    corner = zq.corner_name()
-    fig.suptitle(f"zq_core lock at {corner}: {out['freq_err_ppm']:.0f} ppm over the "
-                 f"last 200 ns (benches/loop.py, run {d.name})", fontsize=8)
+    for a in ax:
+        a.axvline(t_lock * 1e9, color="0.5", lw=0.6, ls="--")
+        a.axvline((t_lock + T_MEAS) * 1e9, color="0.5", lw=0.6, ls="--")
+    fig.suptitle(f"settling run at {zq.corner_name()}, band {out['band']}: lock after "
+                 f"{out['lock_ns']:.0f} ns, {out['freq_err_ppm']:.1f} ppm over the next 200 ns "
+                 f"(benches/loop.py, run {d.name})", fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 
@@ -348,22 +539,12 @@ def plot_lock(ts, vctrl, t, ck, vdd, out, path, d):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner")
-    ap.add_argument("--tstop", type=float, default=215e-9)
-    ap.add_argument("--behav", default="", help="comma-separated blocks from benches/behav/")
-    ap.add_argument("--plot", default="", help="write the lock transient PNG here")
-    ap.add_argument("--replot", default="", help="only redraw --plot from this finished run folder")
+    ap.add_argument("--plot", default="", help="write the settling run's PNG here")
     args = ap.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
-    behav = {b for b in args.behav.split(",") if b}
-    if behav and os.environ.get("SIGNOFF_NETLIST"):
-        print("error: --behav is for design runs, not a signoff run", file=sys.stderr)
-        return 2
     try:
-        if args.replot:
-            out = lock_figures(Path(args.replot), args.plot)
-        else:
-            out = run_lock(args, behav)
+        out = run_lock(args)
     except (zq.SimError, measure.MeasureError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

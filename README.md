@@ -94,9 +94,19 @@ Other figures the benches printed in the same run:
 
 The loop was first closed on behavioural stand-ins of every block
 (benches/behav/; the runs, and the swaps to transistors that followed, are in
-docs/swaps.md), then on all the transistor cells (benches/loop.py). Each
-failure on the way has a note in docs/notes/ with its cause and fix; the
-review findings and the state of each are in docs/design-review.md.
+docs/swaps.md), then on all the transistor cells. The loop bench
+(benches/loop.py) now has the architecture's two-run form, less the fitted
+model's parts: a settling run of the transistor PFD, pump, pump amplifier,
+filter, tracking, lock window and bias, with the ring and dividers as a
+stand-in that follows the ring's tuning table measured in the same run, from
+vmid and a 0.5 ns reference phase error to lock (zq_lockwin's flag at 32
+reference cycles in a row) and 200 ns more (row lock_typical); then ten
+reference cycles of the whole transistor core started in lock (ring cycles
+per reference cycle, the sign of the pump's correction, and the power). The
+settling run takes 2 ps steps: with 5 ps ngspice stops at some PFD edge
+alignments (docs/notes/pfd-step-size.md). Each failure on the way has a note
+in docs/notes/ with its cause and fix; the review findings and the state of
+each are in docs/design-review.md.
 
 ## Run times
 
@@ -140,7 +150,7 @@ listed at the end of docs/datasheet.md.
 On a fresh machine of this kind (ngspice 45, the ASAP7 kit under $PDK_ROOT,
 and `signoff` on the PATH), these two commands do all the set-up they need:
 
-    make lock     # the main job: the transistor loop at tt, writes docs/plots/lock_tt.png
+    make lock     # the main job: the loop bench at tt, writes docs/plots/lock_tt.png
     make test     # pytest, then `signoff run`, then the pending list
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner through
@@ -161,11 +171,13 @@ project's lock; signoff/zapquadclock.toml lists the cells and benches.
 - analog/: the eighteen leaf cells and the parents zq_ring, zq_rdelay, zq_core
 - benches/: zq.py (the ngspice runner), osc.py and loop.py (signoff's
   benches), measure.py (edge times, frequency, jitter, duty, quadrature),
+  pfd_steps.py (zq_pfd at fixed input offsets: which time steps ngspice
+  gets through; docs/notes/pfd-step-size.md),
   unit/ (block-level decks, `python3 benches/unit.py NAME --corner tt`),
   behav/ (behavioural stand-ins of every block, for the loop's first closing)
 - signoff/: the configuration, the locked limits and the pending list
 - tests/: pytest (measurement code on synthetic cases in tests/cases/, the
-  netlist rules of every listed cell)
+  loop bench's lock rule, the netlist rules of every listed cell)
 - docs/: conventions.md, design-review.md (the review table), datasheet.md,
   notes/ (each design failure with its cause and fix), plots/
 

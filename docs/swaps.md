@@ -2,9 +2,12 @@
 
 **Status (lead's note).** The rows below were made with a working copy of an
 earlier benches/loop.py kept under runs/, which is not committed, so that
-exact command cannot be rerun from the repository. benches/loop.py now has
+exact command cannot be rerun from the repository. benches/loop.py took
 both of that copy's precharges (vmid is a 1k/1k divider, vtrk is precharged)
-and runs the same sequence with `--behav`. The swaps stopped after row 3 (the
+and ran the same sequence with `--behav` until the loop bench became the
+settling run and the ten cycles of the core in lock (the review's finding
+R1; benches/loop.py's header); the option went with that change, and the
+stand-ins stay in benches/behav/ with their decks. The swaps stopped after row 3 (the
 stand-ins of pfd and later blocks stopped ngspice, docs/notes/swap-pfd.md);
 the rest of the sequence was not run: the loop was then closed on all
 transistor cells at once (README.md, bench loop), and each failure of that

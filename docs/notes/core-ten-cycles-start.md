@@ -1,0 +1,39 @@
+# Ten cycles of the whole core: the start is not quite in lock
+
+**Failed:** the loop bench's last run, ten reference cycles of the whole
+transistor zq_core "started in lock" with fb about 15 ps behind the
+reference, counts 16 ring cycles in every reference cycle at tt, ss and ff,
+but fb does not stay near its start (benches/loop.py by hand, 2026-12-20,
+fb's lag behind each reference edge in ps):
+
+| corner | first | last | vctrl's mean against its precharge |
+|---|---|---|---|
+| tt | 17.0 | 0.2 | -535 uV |
+| ss | 10.2 | -65.8 | -2323 uV |
+| ff | 17.5 | 23.5 | +148 uV |
+
+At ss the ring runs about 0.2 % fast through the run; at tt fb moves 17 ps
+earlier while vctrl's mean stays half a millivolt below its precharge,
+i.e. the phase moves through something other than the pump.
+
+**Cause, as far as it was traced (not proven by a run):** the precharge
+comes from pre-runs of the core with the pump off, which read the ring's
+frequency over the 3.5 ns right after the divider's release (2 to 7 ns after
+power-up), while the ten cycles run from 7 to 47 ns. Over them vmid, the
+1 kohm / 1 kohm divider of vdd that is vcan0 of every ring stage, moves by
+1 to 2 mV (0.351 to 0.349 V in one tt run, 0.351 to 0.352 V in the next),
+and the ring's strongest leg sits on it: finding R3 of the review of the
+first landing. No run has yet held vmid fixed to show that this is the
+drift. Besides, the settling run, whose ring is the stand-in, locks with fb
+ahead of the reference (-9.6 ps mean over the 200 ns after lock at tt,
+-6.9 ps at ss, -3.1 ps at ff): the pump's static offset, which a start with
+fb 15 ps behind does not meet.
+
+**Fix:** not made here. The run's figures (ring cycles per reference cycle,
+fb's lag at the start and the end, vctrl's mean against its precharge,
+power) are printed as measured, and no figure judges the correction's sign
+yet. R3 (vcan0 of the ring from a filtered level) and the project's own rows
+for this run come with the issue "Logic, fitted models, and lock from a
+phase error at every corner"; the start should then take the settling run's
+locked phase offset, and the pre-runs should read the ring where the ten
+cycles run.

@@ -1,0 +1,58 @@
+# Settling run: ngspice stopped at PFD edges ("Timestep too small")
+
+**Failed:** the first settling decks of benches/loop.py (transistor zq_bias,
+zq_pfd, zq_lockwin, zq_cp, zq_cpamp, zq_lpf, zq_trk with the ring and
+dividers as a stand-in) stopped ngspice again and again, at tt, with
+"Timestep too small ... timestep = 2.5e-23" and a trouble node that changed
+from run to run (vmid, nb, fb, vref#branch) or "cause unrecorded": at the
+start from `uic` (21 ps), at fb's first edge (6.0 ns), or after some tens of
+reference cycles (41, 53, 57, 65 ns), depending on the largest time step
+(5 to 20 ps), the integration method (trap or gear) and the tolerances.
+No option made it go away: rshunt, gmin, pivrel, pivtol, itl4 = 100, vntol,
+abstol, reltol = 1e-4, chgtol = 1e-13 to 1e-16, xmu, KLU all failed at
+some point of the same decks.
+
+**Cause, as far as it was traced:** not the loop and not one of its cells.
+The stops come at the PFD's edges and depend on where the edges fall against
+the time steps.  zq_pfd alone, with ref and fb as 250 MHz pulses at fixed
+offsets from -45 to +19.5 ps (benches/pfd_steps.py, five cycles an offset,
+130 runs), stops ngspice in this many runs:
+
+| largest step | inputs | tt | ss | ff |
+|---|---|---|---|---|
+| 5 ps | ideal 20 ps pulses | 22 | | |
+| 5 ps | through 1 kohm / 5 fF | 32 | | |
+| 5 ps | through 1 kohm / 10 fF | | | 109 |
+| 5 ps | through 1 kohm / 20 fF | 20 | | 69 |
+| 3 ps | through 1 kohm / 5 fF | 8 | | |
+| 2 ps | ideal 20 ps pulses | 25 | | |
+| 2 ps | through 1 kohm / 5 fF | 0 | 0 | 5 |
+| 2 ps | through 1 kohm / 10 fF | | | 1 |
+
+A NAND and an inverter from the same devices (no zq cell at all) stopped at
+one offset of 130 with 5 ps steps (a run in runs/proto, not committed).  So
+it is the kit's BSIM-CMG model through OSDI in ngspice 45 at fast logic
+edges: once Newton fails on a step, it fails again on every smaller step down
+to 1e-23 s, as if the retried steps started from a spoiled state.  The stops
+are rare enough in continuous logic that the old whole-core loop run got
+through at tt with 5 ps steps; at ff (the power-up stop in the CI run of
+2026-12-20) and in the PFD they are frequent.  The ideal pulses' corners
+on the gates make it worse; so does the fast corner.
+
+**Fix (bench, not cell):** the settling run drives the PFD's reference
+through 1 kohm onto 5 fF (as an input buffer would; fb comes from its
+stand-in through 5 fF), takes at most 2 ps a step (SETTLE_TMAX), and a run
+that ngspice stops is run once more with 1.5 ps steps, which is counted
+and printed (settle_retries); a second stop fails the bench.  The cost is
+about 1.2 ms a step for the 125 devices of the settling deck.  zq_pfd
+itself is unchanged: no circuit change was found that removes the stops
+(without its keepers or its transmission gates it stopped more often).
+The whole-core runs of the loop bench (5 ps steps, 50 a ring cycle) have
+the reference through the same 1 kohm and 5 fF, and a run that ngspice
+stops is run once more with 2.5 ps steps.
+Shown by: benches/pfd_steps.py (the table) and the loop bench at each corner
+by hand (2026-12-20): the settling runs got through at 2 ps with no retry at
+tt, ss and ff; at ff every whole-core run stopped at 5 ps and went through
+at 2.5 ps. Not fixed: the stops themselves (5 and 1 of 130 PFD runs at ff
+even at 2 ps, above), and the time the finer steps cost at ff (24.7 min
+against 20; loop-bench-time on signoff/pending).

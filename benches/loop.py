@@ -30,6 +30,7 @@ does not lock within SETTLE_CYCLES, or a failed measurement exits non-zero.
 """
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -43,7 +44,7 @@ import zq  # noqa: E402
 FREF = 250e6
 N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
-T_MEAS = 200e-9             # the row's window: the last 200 ns
+T_MEAS = 200e-9             # the row's window: the 200 ns after lock
 STEP = 5e-12                # 50 steps a cycle at 4 GHz
 T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
                             # (docs/notes/loop-release-convergence.md)
@@ -178,6 +179,16 @@ rusage all
     return body, leaf
 
 
+RETRIES = {"core": 0}        # whole-core runs rerun with finer steps (printed as core_retries)
+
+
+def stop_words(e):
+    """ngspice's own words for a stopped run, one line: 'Timestep too small'
+    and where (signoff's bench setting may_fail names exactly these words)."""
+    m = re.search(r"Timestep too small; time = ([-+.\deE]+)", str(e))
+    return f"Timestep too small at {float(m.group(1)) * 1e9:.4g} ns" if m else str(e)[:120]
+
+
 def run_core(body, name, leaf):
     """One zq_core run; a run that ngspice stops with "Timestep too small"
     (the kit model's stops at fast logic edges, docs/notes/pfd-step-size.md)
@@ -187,7 +198,8 @@ def run_core(body, name, leaf):
     except zq.SimError as e:
         if "Timestep too small" not in str(e):
             raise
-        print(f"# {name}: {str(e)[:160]}; once more with {STEP / 2:.2g} s steps", file=sys.stderr)
+        RETRIES["core"] += 1
+        print(f"# {name}: {stop_words(e)}; once more with {STEP / 2:.2g} s steps", file=sys.stderr)
         fine = body.replace(f".tran {STEP:.3e}", f".tran {STEP / 2:.3e}").replace(
             f"0 {STEP:.3e} uic", f"0 {STEP / 2:.3e} uic")
         return zq.run(fine, name + "_fine", cells=leaf)
@@ -229,8 +241,8 @@ print all
 
 def pre_run(band, vctrl0, behav, tag, rest_ic=None):
     """zq_core with the pump off and vctrl at its precharge: the output
-    frequency over the 2.5 ns after the divider's release, and the time of
-    fb's first rising edge."""
+    frequency from 1.5 ns before to 2 ns after the divider's release, and
+    the time of fb's first rising edge."""
     tstop = T_REL + 2.0e-9
     body, leaf = core_body(band, vctrl0, tstop, behav, t_ref=None, pump=False,
                            rest_ic=rest_ic)
@@ -372,7 +384,7 @@ def settle_run(band, plot=""):
         except zq.SimError as e:
             if "Timestep too small" not in str(e) or tmax == SETTLE_TMAX[-1]:
                 raise
-            print(f"# loop_settle: {str(e)[:160]}; once more with {SETTLE_TMAX[retries + 1]:.2g} s steps",
+            print(f"# loop_settle: {stop_words(e)}; once more with {SETTLE_TMAX[retries + 1]:.2g} s steps",
                   file=sys.stderr)
             retries += 1
     t, (vctrl, ref, fb, inwin, ph, vc1) = measure.read_wrdata(d / "settle.txt")
@@ -499,6 +511,7 @@ def core_in_lock(band, vctrl_a, k_fit, rest_ic):
         "c1_step_uv": dvc1 * 1e6,
         "power_mw": p * 1e3,
         "core_ms_per_step": zq.ms_per_step(log),
+        "core_retries": RETRIES["core"],
     }
 
 

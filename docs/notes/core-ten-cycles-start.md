@@ -18,8 +18,8 @@ i.e. the phase moves through something other than the pump.
 
 **Cause, as far as it was traced (not proven by a run):** the precharge
 comes from pre-runs of the core with the pump off, which read the ring's
-frequency over the 3.5 ns right after the divider's release (2 to 7 ns after
-power-up), while the ten cycles run from 7 to 47 ns. Over them vmid, the
+frequency from 3.5 to 7 ns after power-up (around the divider's release at
+5 ns), while the ten cycles run from 7 to 47 ns. Over them vmid, the
 1 kohm / 1 kohm divider of vdd that is vcan0 of every ring stage, moves by
 1 to 2 mV (0.351 to 0.349 V in one tt run, 0.351 to 0.352 V in the next),
 and the ring's strongest leg sits on it: finding R3 of the review of the

@@ -45,7 +45,8 @@ FREF = 250e6
 N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the 200 ns after lock
-STEP = 5e-12                # 50 steps a cycle at 4 GHz
+STEP = 5e-12                # 50 steps a cycle at 4 GHz, for the whole-core runs
+STEP_FF = 2.5e-12           # at ff: ngspice stops those runs at 5 ps (docs/notes/pfd-step-size.md)
 T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
                             # (docs/notes/loop-release-convergence.md)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
@@ -168,7 +169,7 @@ Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_r
 + ck_i ck_ib ck_q ck_qb fb inwin cmp_quad cmp_duty zq_core
 .ic {ics}
 .option method=trap rshunt=1e10
-.tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e} uic
+.tran {core_step():.3e} {tstop:.4e} 0 {core_step():.3e} uic
 .control
 run
 wrdata core_fast.txt v(ck_i)
@@ -184,24 +185,33 @@ RETRIES = {"core": 0}        # whole-core runs rerun with finer steps (printed a
 
 def stop_words(e):
     """ngspice's own words for a stopped run, one line: 'Timestep too small'
-    and where (signoff's bench setting may_fail names exactly these words)."""
+    and where.  (signoff voids a run whose bench printed them, so a rerun
+    shows in the results as a run with no value.)"""
     m = re.search(r"Timestep too small; time = ([-+.\deE]+)", str(e))
     return f"Timestep too small at {float(m.group(1)) * 1e9:.4g} ns" if m else str(e)[:120]
+
+
+def core_step():
+    """The whole-core runs' largest time step at this corner."""
+    return STEP_FF if zq.corner_name() == "ff" else STEP
 
 
 def run_core(body, name, leaf):
     """One zq_core run; a run that ngspice stops with "Timestep too small"
     (the kit model's stops at fast logic edges, docs/notes/pfd-step-size.md)
-    is run once more with half the time step."""
+    is run once more with half the time step; signoff then voids the bench's
+    run at that corner all the same, so the steps are chosen so that no
+    rerun is needed (STEP, STEP_FF)."""
     try:
         return zq.run(body, name, cells=leaf)
     except zq.SimError as e:
         if "Timestep too small" not in str(e):
             raise
         RETRIES["core"] += 1
-        print(f"# {name}: {stop_words(e)}; once more with {STEP / 2:.2g} s steps", file=sys.stderr)
-        fine = body.replace(f".tran {STEP:.3e}", f".tran {STEP / 2:.3e}").replace(
-            f"0 {STEP:.3e} uic", f"0 {STEP / 2:.3e} uic")
+        h = core_step()
+        print(f"# {name}: {stop_words(e)}; once more with {h / 2:.2g} s steps", file=sys.stderr)
+        fine = body.replace(f".tran {h:.3e}", f".tran {h / 2:.3e}").replace(
+            f"0 {h:.3e} uic", f"0 {h / 2:.3e} uic")
         return zq.run(fine, name + "_fine", cells=leaf)
 
 

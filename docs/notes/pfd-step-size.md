@@ -48,11 +48,14 @@ about 1.2 ms a step for the 125 devices of the settling deck.  zq_pfd
 itself is unchanged: no circuit change was found that removes the stops
 (without its keepers or its transmission gates it stopped more often).
 The whole-core runs of the loop bench (5 ps steps, 50 a ring cycle) have
-the reference through the same 1 kohm and 5 fF, and a run that ngspice
-stops is run once more with 2.5 ps steps.
+the reference through the same 1 kohm and 5 fF; at ff they take 2.5 ps
+steps from the start, since every one of them stopped at 5 ps there. A run
+that ngspice stops is run once more with half the step, but signoff voids a
+bench's run whose output names an ngspice stop (the CI run of 2026-12-20
+left row lock with no value at ff for that reason, with 84.5 ppm printed),
+so the steps are chosen to need no rerun.
 Shown by: benches/pfd_steps.py (the table) and the loop bench at each corner
-by hand (2026-12-20): the settling runs got through at 2 ps with no retry at
-tt, ss and ff; at ff every whole-core run stopped at 5 ps and went through
-at 2.5 ps. Not fixed: the stops themselves (5 and 1 of 130 PFD runs at ff
-even at 2 ps, above), and the time the finer steps cost at ff (24.7 min
-against 20; loop-bench-time on signoff/pending).
+by hand and in CI (2026-12-20): the settling runs got through at 2 ps with
+no retry at tt, ss and ff; at ff every whole-core run stopped at 5 ps and
+went through at 2.5 ps. Not fixed: the stops themselves (5 and 1 of 130 PFD
+runs at ff even at 2 ps, above).

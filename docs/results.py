@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss", "ff")
 EXTRA = {
     "osc": ["kvco_ghz_per_v", "ksup_pct_per_v", "tap_excursion_ps", "vcan_ratio",
             "d0_ps", "d3_ps", "start_ns_max", "ms_per_step"],
-    "loop": ["band", "lock_ns", "vctrl_v", "inwin_frac", "freq_err_fb_ppm", "settle_retries",
+    "loop": ["band", "lock_ns", "vctrl_v", "inwin_frac", "freq_err_fb_ppm", "settle_retries", "core_retries",
              "ring_cycles_min", "ring_cycles_max", "core_offset0_ps", "fb_lag_end_ps",
              "vctrl_corr_uv", "settle_ms_per_step", "core_ms_per_step"],
 }

@@ -77,3 +77,12 @@ lock, power) are in README.md's results table, from the signoff run.
 - zq_rdelay sits 6 % off a quarter period at ss.
 - The cancellation path's noise (about 1.0 ps at tt, 1.6 ps at ss by
   tia_noise.sp with mixer_tia.sp, an estimate) is over its 0.8 ps budget.
+- The loop locks with fb ahead of the reference: -9.6 ps at tt, -6.9 ps at
+  ss, -3.1 ps at ff, mean over the 200 ns after lock in the loop bench's
+  settling run (by hand, 2026-12-20): the charge pump's static offset, which
+  the spur bench will have to weigh.
+- The whole core "started in lock" does not stay there over ten reference
+  cycles (fb moves by 6 to 76 ps from its start; docs/notes/core-ten-cycles-start.md).
+- ngspice stops at fast logic edges with this kit's model unless the time
+  step is about 2 ps (docs/notes/pfd-step-size.md): the settling run takes
+  2 ps steps, the whole-core runs 5 ps (2.5 ps at ff).

@@ -19,7 +19,7 @@ figure given; "pending" names the part that will show it.
 | DR-7 one delay cell cannot reach the excursion | the osc bench prints ksup_pct_per_v, tap_excursion_ps and vcan_ratio (one zq_dcell's delay range over vcan0 +- 0.15 V against 1.5 x the excursion; at least 1 at every corner in README.md's results); benches/unit/dcell_vcan.sp gives the delay curve at tt. The ring's measured supply sensitivity is far below the 100 %/V the review assumed (README.md results). The ripple bench's pp_tap_ps with cancellation off and on comes next. | range against the excursion shown; ripple bench pending |
 | DR-8 quarter-period replica noisier than the ring | zq_rdelay: unit tap buffer, then two zq_dcell with k = 4 (every fin and band capacitor four times: ngspice's m= does not scale the OSDI devices, docs/notes/dcell-mfactor-osdi.md); every ring stage drives one k = 1 zq_dcell input (zq_core); the osc bench prints the four stage delays d0_ps..d3_ps. benches/unit/rdelay_quarter.sp: tap to out 0.998, 1.061 and 0.954 of T/4 at tt, ss, ff in the 4.0 GHz band (ss is outside +-5 %: docs/notes/rdelay-ideal-pads-corners.md). budget.py's replica-to-ring ratio comes with the budget. | structure built, stage delays printed; replica at T/4 within 5 % at tt and ff, 6 % off at ss (open); budget pending |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up, no kick, in bands 0 and 15 at both window ends (start_ns_max, README.md results); benches/unit/ring_latch.sp clamps the ring in the common-mode latched state and releases it: it leaves that state in 0.34 ns without the kick (the latch makes the state unstable), so that deck cannot also show the kick restarting it | start-up and the latched state's instability shown; the kick's own restart not shown |
-| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md gives each bench's time at each corner and the whole signoff run's on this machine. The loop bench no longer runs the whole core for the row's window: the settling run (125 devices, 2 ps steps, docs/notes/pfd-step-size.md) reaches lock and the 200 ns after it, and the whole core runs ten reference cycles only; its time at tt by hand and in CI is in README.md ("Run times") | times shown; the loop bench's time at tt against 20 min in README.md |
+| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md gives each bench's time at each corner and the whole signoff run's on this machine. The loop bench no longer runs the whole core for the row's window: the settling run (125 devices, 2 ps steps, docs/notes/pfd-step-size.md) reaches lock and the 200 ns after it, and the whole core runs ten reference cycles only; in the CI run of README.md it took 14.8, 15.9 and 16.9 min at tt, ss and ff, and the whole signoff run 16.9 min ("Run times") | met: every bench within 20 min a corner, the run within 60 min |
 
 ## Cases of the second review (issue 4)
 
@@ -35,7 +35,7 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held) with the reference 0.5 ns ahead of fb and a frequency error (the band's frequency at vmid is not 16 x 250 MHz), runs until zq_lockwin's flag has held for 32 reference cycles and measures the next 200 ns (lock_ns, freq_err_ppm); the whole transistor zq_core runs ten reference cycles started in lock with fb about 15 ps behind: ring cycles per reference cycle (16 at every cycle), the sign of vctrl's correction and the power (README.md's results). The ring and dividers of the settling run are a stand-in that follows the ring's measured tuning table at the corner; the fitted real-number model and its phase step (row step_agreement) come with the model bench | shown at tt (CI run in README.md); ss and ff as listed under row lock |
+| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held) with the reference 0.5 ns ahead of fb and a frequency error (the band's frequency at vmid is not 16 x 250 MHz), runs until zq_lockwin's flag has held for 32 reference cycles and measures the next 200 ns (lock_ns, freq_err_ppm); the whole transistor zq_core runs ten reference cycles started in lock with fb about 15 ps behind: ring cycles per reference cycle (16 at every cycle), the sign of vctrl's correction and the power (README.md's results). The ring and dividers of the settling run are a stand-in that follows the ring's measured tuning table at the corner; the fitted real-number model and its phase step (row step_agreement) come with the model bench | shown at tt, ss and ff (CI run in README.md: 13.7, 15.3, 84.5 ppm); the whole core's start is not quite in lock (docs/notes/core-ten-cycles-start.md), and no figure judges the correction's sign yet |
 | R2 the oscillator gain changes 4.5 times across the window | the settling run's stand-in follows the measured table over the whole window (seven points), so the loop bench sees the real gain; the control is not linearised yet | open (issue "Logic, fitted models, and lock from a phase error at every corner") |
 | R3 the ring's strongest leg follows the quiet rail | not changed yet: vmid is still a divider of vdd | open (same issue) |
 | R4 dividers checked only to 5 GHz | not changed yet | open (same issue) |

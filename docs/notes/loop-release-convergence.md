@@ -22,5 +22,8 @@ off the grid at 5.0033 ns. Shown by the next loop run (benches/loop.py, tt).
 **Second failure (ff).** In the signoff run the ff pre-run stopped the same
 way at 1.42 ns, during the supply ramp, and a second attempt with the kick
 moved by 13 ps stopped at the same point. The ff deck ran through with
-`chgtol=1e-16` (runs/y_f, about twice the steps). The bench now reruns a
+`chgtol=1e-16` (runs/y_f, about twice the steps). The bench then reran a
 stopped core run once with chgtol = 1e-16; the kick shift is gone.
+(Superseded: the stops were traced to the kit model at fast logic edges,
+docs/notes/pfd-step-size.md; the whole-core runs now take 2.5 ps steps at
+ff, and a stopped run is rerun with half the step.)

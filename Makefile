@@ -3,12 +3,14 @@
 #               whole core ten cycles in lock), with the settling run's plot
 #   make test   the tests, then signoff (PASS or OPEN), then the pending list
 #   make sim BENCH=osc CORNER=tt   one bench at one corner while designing
+#   make model  the model bench at tt (fits, lock from reset at x14/16/18)
+#   make logic  the logic's reset test and self-checking bench (Icarus)
 PY      ?= python3
 CORNER  ?= tt
 BENCH   ?= loop
 CONFIG  := signoff/zapquadclock.toml
 
-.PHONY: setup lock test pytest signoff pending sim osc plots clean
+.PHONY: setup lock test pytest signoff pending sim osc plots model logic clean
 
 # Python packages the benches, model and tests import (ngspice, signoff and
 # the ASAP7 kit come with the machine).
@@ -44,6 +46,12 @@ sim:
 # the tuning-curve plot at tt (osc bench)
 plots: setup
 	$(PY) benches/osc.py --corner tt --plot docs/plots/tuning_tt.png
+
+model: setup
+	$(PY) benches/model.py --corner tt
+
+logic:
+	$(PY) benches/logic.py
 
 clean:
 	rm -rf runs build

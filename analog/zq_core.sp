@@ -23,16 +23,21 @@
 + g0 g1 g2 g3 g4 g5
 + dti0 dti1 dti2 dti3 dti4 dti5 ski0 ski1 ski2 ski3 ski4
 + dtq0 dtq1 dtq2 dtq3 dtq4 dtq5 skq0 skq1 skq2 skq3 skq4
-+ det_sel cmp_clk cmp_swap
-+ ck_i ck_ib ck_q ck_qb fb inwin cmp_quad cmp_duty
++ det_sel det_swap cmp_clk cmp_swap
++ ck_i ck_ib ck_q ck_qb fb inwin trk_hi trk_lo cmp_quad cmp_duty
 
-* vmid = vcan0 = vdd/2: a divider (the ratio does not spread with rfac);
-* 0.5 kohm: vmid is the ring's vcan0 (its strongest leg), and in hold it
+* vmid = vdd/2: a divider (the ratio does not spread with rfac), the rest
+* level of vctrl and vtrk in hold (zq_lpf, zq_trk).  0.5 kohm: in hold it
 * carries zq_trk's 40 pF; with 2 kohm it settled with 80 ns and moved the
 * ring by 0.9 % in the loop run (docs/notes/core-vmid-settling.md); 0.35 mA
 Rm1 vdd vmid {1k*rfac}
 Rm2 vmid vss {1k*rfac}
 Cm vmid vss {1p*cfac}
+* vcan0, the rest level of every vcan leg (ring, divider buffer, replica, and
+* the VGA's reference, so the I/Q cells match the ring's stages when
+* cancellation is off): the bias unit's gate nb filtered below 1 MHz, Rv
+* shorted in hold (zq_vcref; review R3)
+Xvcr nb hold vcan0 vss zq_vcref
 
 Xbias vdd vss bias_en nb pb zq_bias
 Xpfd vdd vss ref fb up upb dn dnb zq_pfd
@@ -40,23 +45,23 @@ Xlw vdd vss up dn inwin zq_lockwin
 Xcp vdd vss up upb dn dnb vctrl dum cp_en nb pb zq_cp
 Xcpa vdd vss vctrl dum nb zq_cpamp
 Xlpf vctrl vctrl_f vmid hold vss zq_lpf
-Xtrk vdd vss vctrl vmid hold_trk vtrk nb zq_trk
+Xtrk vdd vss vctrl vmid hold_trk vtrk nb trk_hi trk_lo zq_trk
 
 * the ring on its own rail
-Xring vddring vss vctrl vtrk vmid kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
+Xring vddring vss vctrl vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
 
 * divider path: buffer cell (the stage-3 load) -> /2 -> /7,8,9
-Xdbuf vdd vss p3 n3 dbp dbn vctrl_f vtrk vmid vss b0 b1 b2 b3 zq_dcell
+Xdbuf vdd vss p3 n3 dbp dbn vctrl_f vtrk vcan0 vss b0 b1 b2 b3 zq_dcell
 Xdiv2 vdd vss dbp div_rstb d2q d2qb zq_div2
 Xdiv789 vdd vss d2q div_rstb s0 s1 fb zq_div789
 
 * discriminator and cancellation path (quiet rail); zq_rdelay is a unit tap
 * buffer and two zq_dcell with k=4
-Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vmid b0 b1 b2 b3 zq_rdelay
+Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vcan0 b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn tiap tian vss zq_mixer
 Xtia vdd vss tiap tian top ton nb zq_tia
 Xosc vdd vss top ton tiap tian nb zq_oscan
-Xvga vdd vss top ton vcan vmid g0 g1 g2 g3 g4 g5 cancel_en nb zq_vga
+Xvga vdd vss top ton vcan vcan0 g0 g1 g2 g3 g4 g5 cancel_en nb zq_vga
 
 * I and Q delay cells (stage 0 and stage 2 loads) and output buffers
 Xdi vdd vss p0 n0 dip din vctrl_f vtrk vcan vss b0 b1 b2 b3 zq_dcell
@@ -75,13 +80,14 @@ Crq ck_q vss 20f
 Crqb ck_qb vss 20f
 
 * detectors and comparators
-Xxor vdd vss ck_i ck_ib ck_q ck_qb det_sel xop xon zq_xorpd
-Xdd vdd vss ck_i ck_ib ddp ddn zq_dutydet
+Xxor vdd vss ck_i ck_ib ck_q ck_qb det_sel det_swap xop xon zq_xorpd
+Xdd vdd vss ck_i ck_ib det_swap ddp ddn zq_dutydet
 Xcq vdd vss xop xon cmp_clk cmp_swap cmp_quad zq_sacomp
 Xcd vdd vss ddp ddn cmp_clk cmp_swap cmp_duty zq_sacomp
 
 * wire load on every local net
 Cw_vmid vmid vss {cwire}
+Cw_vcan0 vcan0 vss {cwire}
 Cw_nb nb vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_up up vss {cwire}

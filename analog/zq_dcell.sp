@@ -6,7 +6,14 @@
 *   vsn; vsn reaches vss through four parallel legs: a small fixed always-on
 *   leg (gate at vdd), vc (the loop), vtrk (slow tracking) and vcan
 *   (cancellation, the strongest).  vc, vtrk, vcan high = more current =
-*   faster.  The PMOS sit on the rail; the signal PMOS are a quarter of the
+*   faster.  The loop's control is linearised (review R2): beside the loop
+*   leg Nsc (nmos, L=80n) a pmos Npi with its gate on vc sources current from
+*   the rail into vsn while vc is low; the legs' net current is Nsc's minus
+*   Npi's, and Npi's gm fills the window's foot where Nsc is in weak
+*   inversion (docs/notes/dcell-kvco-weak-inversion-foot.md,
+*   dcell-kvco-short-leg-top.md).  Npi's current is wasted from the rail:
+*   at vmid it is small, at the window's foot the ring is slower anyway.
+*   The signal PMOS sit on the rail; the signal PMOS are a quarter of the
 *   NMOS and the latch PMOS carry the rising edge, so the rising edge follows
 *   the starved falling edge of the other side.  That makes the delay follow
 *   the leg current nearly in proportion (the vcan authority of DR-7) while
@@ -24,24 +31,36 @@
 *   (docs/notes/dcell-mfactor-osdi.md).  Check: benches/unit/dcell_mfactor.sp
 *   at tt, k=4 29.49 ps against 29.60 ps for four parallel k=1 cells on
 *   4 x 20 fF, supply current 0.996 of theirs.
-*   21 devices (budget 24).
+*   22 devices (budget 24).
 *
 * Measured by benches/osc.py (range, overlap, temperature hold, supply
 * sensitivity, Kvco, vtrk range, stage delays, start-up, delay against vcan),
 * benches/unit/dcell_vcan.sp (delay against vcan) and
 * benches/unit/ring_latch.sp (restart from the common-mode latched state).
-* Measured by benches/osc.py (tt / ss / ff; tt through `signoff sim`), this
-* cell (kick dummy as a capacitor, size parameter): ring with loads
-* 2.317-5.868 / 1.634-4.623 / 3.352-7.151 GHz, overlap >= 204 / 103 / 268 %
-* of a step, hold margin 22.9 / 23.0 / 21.2 %, supply 14.9 / 27.5 / 15.9 %/V,
-* Kvco at 4 GHz 3.38 / 3.12 / 2.94 GHz/V (over the 1-2 target), vtrk >=
-* 21.9 / 21.6 / 21.1 %, one cell's vcan range 4.59 / 4.28 / 4.80 ps = 2.58 /
-* 1.30 / 2.53 x 1.5 x the tap excursion, start-up <= 0.24 / 0.36 / 0.16 ns,
-* stage delays equal to 0.01 ps, ring power at 4 GHz 1.55 / 1.00 / 2.59 mW
-* (0.39 / 0.25 / 0.65 mW a k=1 cell).
-* Delay against vcan at tt, band 4 (benches/unit/dcell_vcan.sp): 31.44,
-* 30.86, 29.28, 26.84, 24.29, 22.52, 21.57 ps for vcan0 -0.15 .. +0.15 V
-* (run with the former dummy device; osc now gives 31.43 / 26.84 / 21.56 ps).
+* Measured by benches/osc.py (`python3 benches/osc.py --corner tt|ss|ff`,
+* after review R2/R3: Npi beside an L=80n Nsc, vcan0 from zq_vcref), tt / ss /
+* ff: ring with loads 2.305-5.722 / 1.787-4.791 / 2.999-6.618 GHz, overlap
+* >= 159.4 / 32.7 / 320.8 % of a step, hold margin 23.5 / 19.4 / 26.7 %;
+* Kvco in the 4.0 GHz band at vmid 2.53 / 1.86 / 2.82 GHz/V (over the 1-2
+* target); over the window, in the bands for 3.5, 4.0 and 4.5 GHz, 1.85-2.91
+* / 1.39-2.02 / 1.80-3.16 GHz/V, i.e. 0.83-1.02 / 0.84-1.03 / 0.75-1.01 of
+* each band's value at vmid (every band by quarters of the window: 0.85-1.03
+* / 0.87-1.03 / 0.80-1.01); supply vddring -6.4 / +34.5 / -21.8 %/V, vdd
+* -4.3 / -3.3 / -4.3 %/V within 4 ns of a step (36.7 / 56.8 / 23.9 %/V
+* settled, through vcan0 = nb); vtrk >= 20.6 / 15.8 / 25.2 % (ss under the
+* 18 % budget: open); one cell's vcan range 4.92 / 3.48 / 4.97 ps = 6.49 /
+* 0.85 / 1.91 x 1.5 x the tap excursion (ss short: open,
+* docs/notes/dcell-vcan-authority-ss.md); start-up <= 0.40 / 0.39 / 0.25 ns;
+* stage delays equal to 0.03 ps; ring power at 4 GHz 1.72 / 1.19 / 2.66 mW.
+* Before R2/R3 (Nsc 44 fins L=40n, vcan0 = vdd/2): 2.317-5.868 / 1.634-4.623 /
+* 3.352-7.151 GHz, Kvco at 4 GHz 3.38 / 3.12 / 2.94 GHz/V with 0.16 of it at
+* the window's foot, supply 14.9 / 27.5 / 15.9 %/V, vcan range 4.59 / 4.28 /
+* 4.80 ps = 2.58 / 1.30 / 2.53 x 1.5 x the tap excursion.
+* One cell's delay against vcan at tt, band 4 (benches/unit/dcell_vcan.sp,
+* vcan0 from zq_vcref): 32.44, 31.36, 29.15, 26.32, 23.79, 22.21, 21.40 ps
+* for vcan0 -0.15 .. +0.15 V in 0.05 V steps (osc: 32.45 / 26.31 / 21.40).
+* Restart from the common-mode latched state (benches/unit/ring_latch.sp,
+* band 15): 0.17 / 0.23 / 0.27 ns after release, before the kick, at tt / ss / ff.
 .subckt zq_dcell vdd vss inp inn outp outn vc vtrk vcan kick b0 b1 b2 b3 k=1
 * signal inverters and latch at twice the minimum length: the ring has speed to
 * spare (band 0 reaches 5.5 GHz and more at tt), and flicker noise falls with length
@@ -56,7 +75,8 @@ Npln outn outp vdd vdd pmos_lvt L=40n nfin={108*k} delvtrand={mmsig*sqrt(2/(108*
 Nnln outn outp vsn vss nmos_lvt L=40n nfin={36*k} delvtrand={mmsig*sqrt(2/(36*k))*agauss(0,1,1)} $ latch pull-down
 * starving legs, vsn to vss, twice the minimum length for flicker noise
 Nsf vsn vdd vss vss nmos_lvt L=40n nfin={4*k} delvtrand={mmsig*sqrt(2/(4*k))*agauss(0,1,1)} $ fixed always-on part: the ring runs with every control at 0
-Nsc vsn vc vss vss nmos_lvt L=40n nfin={44*k} delvtrand={mmsig*sqrt(2/(44*k))*agauss(0,1,1)} $ loop leg: band half-span >= half a step + 2.6 %, Kvco near 1.5-2 GHz/V
+Nsc vsn vc vss vss nmos_lvt L=80n nfin={34*k} delvtrand={mmsig*sqrt(2/(34*k))*agauss(0,1,1)} $ loop leg, L=80n: its gm keeps rising to the window's top at ff, where L=40n and 20n flatten (docs/notes/dcell-kvco-short-leg-top.md); 34 fins: ss overlap >= 25 % of its 8.5 % top band step
+Npi vsn vc vdd vdd pmos_lvt L=40n nfin={20*k} delvtrand={mmsig*sqrt(2/(20*k))*agauss(0,1,1)} $ the loop leg's complement: sources into vsn while vc is low, so its gm fills the window's foot where Nsc is in weak inversion (R2); 20 fins to 34 of Nsc: Kvco flat within -16/+2 % at tt
 Nst vsn vtrk vss vss nmos_lvt L=40n nfin={134*k} delvtrand={mmsig*sqrt(2/(134*k))*agauss(0,1,1)} $ tracking leg: +-18 % of frequency at the vtrk range ends
 Nsv vsn vcan vss vss nmos_lvt L=40n nfin={182*k} delvtrand={mmsig*sqrt(2/(182*k))*agauss(0,1,1)} $ cancellation leg, the strongest: delay authority >= 1.5 x the ripple excursion
 Cw_vsn vsn vss {cwire}

@@ -1,11 +1,19 @@
 * zq_div2: TSPC divide-by-2 (Yuan-Svensson true single-phase clock flip-flop,
 * its inverting output fed back to its input), with a synchronous-hold reset.
-*   clk   full-swing ring tap (through the divider's unit buffer), 2.5 to 5.0 GHz
+*   clk   full-swing ring tap (through the divider's unit buffer), 2.5 GHz up to the
+*         ring's highest frequency (band 0 at the control window's top: 5.87 / 4.62 /
+*         7.15 GHz at tt / ss / ff)
 *   rstb  0 holds x = 0 (q = 1, qb = 0) while clk runs; x starts toggling on the
 *         first clk rise after rstb rises (at once if rstb rises while clk = 1)
 *   q, qb complementary half-rate outputs; q clocks zq_div789 (q stays 1 in reset,
 *         which is the level zq_div789's static reset expects)
-* Targets: divides from 2.5 to 5.0 GHz at ss, tt, ff. Bench: benches/unit/div2_max.sp.
+* Targets: divides from 2.5 GHz to 10 % above the ring's highest frequency at every
+* corner (review of the first landing, R4; the ring is being re-tuned), so an
+* overshoot during acquisition can never stall it.  Bench: benches/unit/div2_max.sp
+* runs it at 7.9 GHz (ff's top + 10 %, above every corner's) with 25 ps edges, loaded
+* by the zq_div789 it clocks: divides by 2 and the chain by 18 at tt, ss and ff
+* (q duty 52.9 / 54.2 / 52.2 %), and at 2.5 GHz.  Power with zq_div789 (divide by 8)
+* at a 4.0 GHz input: 6.2 / 5.4 / 7.4 uW at tt / ss / ff (div_power_4g_uw).
 * 14 devices.
 .subckt zq_div2 vdd vss clk rstb q qb
 * stage 1, p-latch: transparent while clk = 0, a = not x

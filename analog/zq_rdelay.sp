@@ -6,7 +6,7 @@
 *   stage delays, a quarter period, after the tap in every band.  k=4 divides
 *   the replica's own delay noise by four against the ring's (DR-8).  Every
 *   cell carries the ring's band, vc (the loop's filtered control vctrl_f),
-*   vtrk and vcan0.  3 cells, 63 devices (the four-parallel-cell version had
+*   vtrk and vcan0 (from zq_vcref in zq_core).  3 cells, 66 devices (the four-parallel-cell version had
 *   198: ngspice's m= does not reach the OSDI FinFETs, note
 *   docs/notes/dcell-mfactor-osdi.md).
 *   Equal relative loads: a ring stage drives the next stage and one k=1 load
@@ -19,6 +19,13 @@
 *   Xd1 an edge twice as slow as a ring stage's, which alone stands for about
 *   one k=4 input of load: so Cp1 = 6.5 fF and Cp2 = 120 fF, trimmed on the
 *   whole replica at tt (docs/notes/rdelay-tap-slew.md).
+*   After review R2/R3 (zq_dcell with the Npi loop leg, vcan0 from zq_vcref),
+*   benches/unit/rdelay_quarter.sp, tap-to-out / T/4 in its bands nearest
+*   3.5 / 4.0 / 4.5 GHz: tt 0.994 / 0.995 / 0.997 (bands 7 / 5 / 3), every
+*   band 0.990-1.000; ss 1.044 / 1.047 / 1.059 (bands 3 / 2 / 0), every band
+*   1.015-1.059; ff 0.954 / 0.950 / 0.948 (bands 14 / 10 / 7), every band
+*   0.937-0.956 (ss and ff at or past +-5 % as before: open, same cause);
+*   replica power 3.79-3.98 / 2.67-2.85 / 5.80-5.92 mW.  The first cut's:
 *   Measured (benches/unit/rdelay_quarter.sp, ring and loads, mixer on the
 *   outputs, tap-to-out / T/4 at the logic's 4.0 GHz band): tt 0.998 (band 4,
 *   4.04 GHz), 1.001 at 4.56 GHz (band 2), 0.998 at 3.46 GHz (band 7), every

@@ -13,8 +13,25 @@
 * output (cutting the tail instead stopped ngspice,
 * docs/notes/zq_trk-tail-cut.md; shorting the inputs pulled vctrl,
 * docs/notes/zq_trk-hold-shorted-vctrl.md). Bias: nb (10 uA unit, nmos L=40n nfin=2).
-* Bench: benches/unit/trk_ugf.sp (UGF, output range, hold). 13 devices.
-.subckt zq_trk vdd vss vctrl vmid hold vtrk nb
+* Range-end flags (second plan review, case 3): hi = 1 while vtrk is within 10 % of
+* its top range end, lo = 1 within 10 % of its bottom end.  The range ends are
+* those the osc bench tunes the ring over (0.05 V and vdd - 0.05 V; the output
+* itself gets within 25 mV of either rail), so the thresholds are 0.05 + 0.1 (vdd - 0.1) = 0.04 + 0.1 vdd and
+* vdd minus that: 0.110 / 0.107 / 0.114 V (and vdd minus those) at tt / ss / ff.
+* A resistor ladder makes them as 0.157 vdd and 0.843 vdd (within 2.5 mV of the
+* exact levels at the three corners); each flag is a comparator (an nmos pair
+* for the top end, a pmos pair for the bottom end, each near its own rail) with
+* common-source stages on current-source loads; the flags are those stages'
+* drains (CMOS levels, edges of some ns with the 1 fF the bench puts on them;
+* docs/notes/zq_trk-flag-time-step.md, docs/notes/zq_trk-flag-offset.md).
+* Measured (benches/unit/trk_flags.sp): hi switches at vtrk = 0.590 / 0.560 / 0.619 V,
+* lo at 0.110 / 0.105 / 0.116 V at tt / ss / ff (90.0 / 90.3 / 89.7 % and 10.0 /
+* 9.7 / 10.3 % of the range), the same level on and off (no hysteresis; vtrk
+* moves at most a few mV/us).  Cell power in hold: 10.0 / 9.3 / 10.8 uW.
+* UGF 9.6 / 6.8 / 11.9 kHz, as without the flags (benches/unit/trk_ugf.sp).
+* Benches: benches/unit/trk_ugf.sp (UGF, output range, hold), benches/unit/trk_flags.sp
+* (flag thresholds). 31 devices.
+.subckt zq_trk vdd vss vctrl vmid hold vtrk nb hi lo
 * tail: four unit-length devices in series at nb, about 1.1 uA (a quarter of one fin's 4.6 uA)
 Nt4 t3 nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ tail stack, like one L=160n device: 1.1 uA with little headroom lost
 Nt3 t2 nb t3 vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ tail stack
@@ -44,6 +61,37 @@ Ct vtrk vss {40p*cfac}
 * vctrl here would fight the pump (docs/notes/zq_trk-hold-shorted-vctrl.md).
 * The switch swamps the integrator's output current (about 0.1 uA).
 Nsw vtrk hold vmid vss nmos_lvt L=20n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ about 0.8 kohm at ss with vgs = vdd/2: Ct settles in about 5 x 36 ns from a rail
+* ---- range-end flags
+* threshold ladder: 0.157 / 0.686 / 0.157 of 1 Mohm (0.7 uA); the ratios do not spread with rfac
+Rl1 vdd vrh {157k*rfac} $ vrh = 0.843 vdd
+Rl2 vrh vrl {686k*rfac}
+Rl3 vrl vss {157k*rfac} $ vrl = 0.157 vdd
+Cl1 vrh vss {100f*cfac} $ keeps the ladder's node quiet against the pairs' kickback
+Cl2 vrl vss {100f*cfac} $ as Cl1
+* top end: nmos pair (common mode near vdd - 0.11 V), pmos mirror, pmos common-source
+* stage with a current-source load, whose drain is hi itself (no fast inverter after
+* it: an inverter's edge with the bench's long time steps stopped ngspice,
+* docs/notes/zq_trk-flag-time-step.md)
+Nht th nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ tail, half a unit: about 5 uA
+Nh1 oh vtrk th vss nmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ vtrk side; output on this side: oh falls while vtrk > vrh
+Nh2 dh2 vrh th vss nmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ threshold side drives the mirror diode: never starved, vrh is fixed
+Nhp2 dh2 dh2 vdd vdd pmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ mirror diode; 4 fins keep its vsg low, so the pair stays out of triode near vdd
+Nhp1 oh dh2 vdd vdd pmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ mirror: pulls oh to vdd while vtrk < vrh
+Nhs hi oh vdd vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ second stage; 8 fins = 2 x the diode's 4 at 2 x its current: at balance it just carries Nhl's 5 uA (no systematic offset)
+Nhl hi nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ its load, 5 uA: hi = 0 while Nhs is off (oh at vdd)
+* bottom end: pmos pair (common mode near 0.11 V), nmos mirror, nmos common-source stage
+* and a pmos common-source stage, both with current-source loads (lo is the last drain)
+Nbl pbl nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ 5 uA into the local pmos diode (the cell has no pb)
+Nbp pbl pbl vdd vdd pmos_lvt L=40n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ local pmos bias diode
+Nlt tl pbl vdd vdd pmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ tail, half the diode: about 2.5 uA
+Nl1 ol vtrk tl vdd pmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ vtrk side; output on this side: ol rises while vtrk < vrl
+Nl2 dl2 vrl tl vdd pmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ threshold side drives the mirror diode: never starved
+Nln2 dl2 dl2 vss vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ mirror diode; 4 fins keep its vgs low, so the pair stays out of triode near vss
+Nln1 ol dl2 vss vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ mirror: pulls ol to vss while vtrk > vrl
+Nls ls ol vss vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ second stage; 8 fins = 2 x the diode's 4 at 2 x its current: at balance it just carries Nlp's 2.5 uA (no systematic offset)
+Nlp ls pbl vdd vdd pmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ its load, about 2.5 uA: ls high while Nls is off (ol at vss)
+Nlop lo ls vdd vdd pmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ third stage: pulls lo up while ls is low (vtrk < vrl)
+Nlon lo nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ its load, 5 uA: lo = 0 while ls is high
 Cw_t3 t3 vss {cwire}
 Cw_t2 t2 vss {cwire}
 Cw_t1 t1 vss {cwire}
@@ -57,4 +105,14 @@ Cw_spm spm vss {cwire}
 Cw_dn dn vss {cwire}
 Cw_dn_s dn_s vss {cwire}
 Cw_no_s no_s vss {cwire}
+Cw_vrh vrh vss {cwire}
+Cw_vrl vrl vss {cwire}
+Cw_th th vss {cwire}
+Cw_dh2 dh2 vss {cwire}
+Cw_oh oh vss {cwire}
+Cw_pbl pbl vss {cwire}
+Cw_tl tl vss {cwire}
+Cw_ol ol vss {cwire}
+Cw_dl2 dl2 vss {cwire}
+Cw_ls ls vss {cwire}
 .ends zq_trk

@@ -6,8 +6,11 @@
 Reads what `signoff run signoff/zapquadclock.toml` left: report.json (the
 verdict and each row's state), spec/values.csv (each row's figure at each
 corner) and each bench's command.log (the other figures it printed), and
-replaces the text between the `results` markers in README.md.  The table is
-generated: edit this script, not the table.
+replaces the text between the `results` markers in README.md (the
+specification's rows, then the project's own rows of
+signoff/zapquadclock.toml), and copies the plots the loop and osc benches
+left at tt into docs/plots/.  The table is generated: edit this script, not
+the table.
 """
 import csv
 import json
@@ -25,9 +28,17 @@ EXTRA = {
     "osc": ["kvco_ghz_per_v", "ksup_pct_per_v", "tap_excursion_ps", "vcan_ratio",
             "d0_ps", "d3_ps", "start_ns_max", "ms_per_step"],
     "loop": ["band", "lock_ns", "vctrl_v", "inwin_frac", "freq_err_fb_ppm", "settle_retries", "core_retries",
-             "ring_cycles_min", "ring_cycles_max", "core_offset0_ps", "fb_lag_end_ps",
-             "vctrl_corr_uv", "settle_ms_per_step", "core_ms_per_step"],
+             "step_at_ns", "step_base_lag_ps", "step_peak_ps", "step_end_ps",
+             "core_pre_err_ppm", "core_offset0_ps", "fb_lag_end_ps", "core_mean_lag_ps",
+             "vctrl_corr_uv", "c1_step_uv", "settle_ms_per_step", "core_ms_per_step"],
+    "model": ["lock14_us", "lock16_us", "lock18_us", "kvco_dev_min_pct", "kvco_dev_max_pct",
+              "fc_max_mhz", "pm_max_deg", "dr1_locked", "dr1_points", "dr1_vctrl_margin_v",
+              "dr2_lock_held", "dr2_vtrk_margin_v", "case3_lock_kept", "case3_relocks",
+              "fit_s", "bench_s"],
 }
+# plots a signoff run leaves in its benches' folders, copied into docs/plots/
+PLOTS = {"loop/tt/lock_tt.png": "lock_tt.png", "loop/tt/lock_tt_step.png": "lock_tt_step.png",
+         "osc/tt/tuning_tt.png": "tuning_tt.png"}
 FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -74,6 +85,9 @@ def table(rep, values, logs, limits, when, label=""):
         for c in CORNERS:
             hit = [v for w, v in values.get(name, {}).items() if w.split()[0] == c]
             cells.append(fmt(hit[0]["value"]) if hit else "")
+        if not any(cells) and values.get(name):
+            # a bench with no corners (logic): its one value, in the tt column
+            cells[0] = "no corners: " + fmt(next(iter(values[name].values()))["value"])
         st = state.get(name, "stretch" if row.get("stretch") else "")
         if st in ("fail", "error") and name in pend:
             st = "pending"
@@ -122,8 +136,11 @@ def pending_rows():
 
 def main():
     build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "zapquadclock"
+    import shutil
     import tomllib
     limits = tomllib.loads((ROOT / "signoff" / "zapquadclock.limits.toml").read_text())["spec"]
+    # the project's own rows follow the specification's
+    limits += tomllib.loads((ROOT / "signoff" / "zapquadclock.toml").read_text()).get("spec", [])
     rep, values, logs = load(build)
     when = time.strftime("%Y-%m-%d", time.gmtime((build / "report.json").stat().st_mtime))
     label = f" ({sys.argv[2]})" if len(sys.argv) > 2 else ""
@@ -132,6 +149,13 @@ def main():
     readme = ROOT / "README.md"
     s = replace(readme.read_text(), BEGIN, END, text)
     readme.write_text(replace(s, TBEGIN, TEND, times))
+    for src, dst in PLOTS.items():
+        f = build / "spec" / src
+        if f.exists():
+            shutil.copy(f, ROOT / "docs" / "plots" / dst)
+            print(f"# copied {f} to docs/plots/{dst}")
+        else:
+            print(f"# no {f}: docs/plots/{dst} not renewed")
     print(text + "\n\n" + times)
 
 

@@ -38,7 +38,7 @@ PORTS = {
     "zq_cp": "vdd vss up upb dn dnb out dum en nb pb",
     "zq_cpamp": "vdd vss inp out nb",
     "zq_lpf": "vctrl vctrl_f vmid hold vss",
-    "zq_trk": "vdd vss vctrl vmid hold vtrk nb",
+    "zq_trk": "vdd vss vctrl vmid hold vtrk nb hi lo",
     "zq_dcell": "vdd vss inp inn outp outn vc vtrk vcan kick b0 b1 b2 b3",
     "zq_div2": "vdd vss clk rstb q qb",
     "zq_div789": "vdd vss clk rstb s0 s1 out",
@@ -47,10 +47,13 @@ PORTS = {
     "zq_oscan": "vdd vss vp vn ip in nb",
     "zq_vga": "vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb",
     "zq_iqbuf": "vdd vss inp inn outp outn dt0 dt1 dt2 dt3 dt4 dt5 sk0 sk1 sk2 sk3 sk4",
-    "zq_xorpd": "vdd vss ip in qp qn sel outp outn",
-    "zq_dutydet": "vdd vss inp inn outp outn",
+    "zq_xorpd": "vdd vss ip in qp qn sel swap outp outn",
+    "zq_dutydet": "vdd vss inp inn swap outp outn",
     "zq_lockwin": "vdd vss up dn inwin",
     "zq_sacomp": "vdd vss inp inn clk swap q",
+    # a leaf cell added by review R3 (the architecture's table gains its row
+    # with the issue that adds it)
+    "zq_vcref": "nb hold vcan0 vss",
 }
 
 # XSPICE code models (ngspice manual, chapter "Behavioral Modeling"): digital

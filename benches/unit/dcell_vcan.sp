@@ -1,7 +1,8 @@
 * DR-7: one zq_dcell's delay against vcan.  The ring with its loads runs in
 * the 4.0 GHz band at tt (band 4, picked by benches/osc.py at tt) with
 * vctrl and vtrk at vmid; the load cell on stage 0 (XL0, quiet rail, loaded
-* itself by one zq_dcell input) has its own vcan, stepped over vcan0 +- 0.15 V.
+* itself by one zq_dcell input) has its own vcan, stepped over vcan0 +- 0.15 V;
+* vcan0 from zq_bias through zq_vcref, as in zq_core.
 * Its delay is from the v(p0,n0) crossing to the v(lp0,ln0) crossing, rising
 * and falling edges averaged, over four cycles after 2 ns.
 .include $ROOT/analog/zq_ring.sp
@@ -9,8 +10,15 @@ Vring vddring 0 {vddring}
 Vq vddq 0 {vdd}
 Vc vc 0 {vdd/2}
 Vt vtrk 0 {vdd/2}
-Vcan vcan0 0 {vdd/2}
-Vcl vcanl 0 {vdd/2}
+* vcan0 as zq_core makes it: the bias unit's gate nb through zq_vcref (review R3)
+Xb vddq 0 vddq nb pb zq_bias
+Xvcr nb 0 vcan0 0 zq_vcref
+Cw_nb nb 0 {cwire}
+Cw_pb pb 0 {cwire}
+Cw_vcan0 vcan0 0 {cwire}
+* the load cell's vcan: vcan0 plus an offset
+Vcl vcanl vcan0 0
+Cw_vcanl vcanl 0 {cwire}
 Vk kick 0 pulse(0 {vdd} 10p 10p 10p 50p 1)
 Vb0 b0 0 0
 Vb1 b1 0 0
@@ -42,10 +50,8 @@ Cw_llp llp 0 {cwire}
 Cw_lln lln 0 {cwire}
 .control
 option method=trap
-let vm = @vcan[dc]
 foreach dv -0.15 -0.1 -0.05 0 0.05 0.1 0.15
- let vv = vm + $dv
- alter vcl dc = vv
+ alter vcl dc = $dv
  tran 5p 3.2n 0 5p
  let din = v(p0) - v(n0)
  let dout = v(lp0) - v(ln0)

@@ -1,9 +1,18 @@
-* div2_max: zq_div2 at 5.0 GHz and at 2.5 GHz input, each loaded by the zq_div789
+* div2_max: zq_div2 at 7.9 GHz and at 2.5 GHz input, each loaded by the zq_div789
 * it drives (set to divide by 9, its fastest-counting case), qb by 0.5 fF.
-* Ideal full-swing clocks with 15 ps edges (the ring tap buffer's edge rate);
-* rstb rises at 1.03 ns. Clocks start at 0.3 and 0.7 ps: breakpoints of two sources on
-* one instant (multiples of 400 ps) stopped ngspice with "timestep too small".
-* Figures, for input F (5g0, 2g5):
+* 7.9 GHz is the ring's highest frequency (band 0 at the control window's top) at
+* ff plus 10 % (7.15 GHz measured; 5.87 at tt, 4.62 at ss), so one deck shows every
+* corner above its own top (review of the first landing, R4); the chain's zq_div789
+* then runs at 3.95 GHz.
+* Ideal full-swing clocks, 25 ps edges at 7.9 GHz (a fifth of the period, slower
+* than the ring tap buffer's) and 15 ps at 2.5 GHz;
+* rstb rises at 1.03 ns (high phase of the 7.9 and 4.0 GHz clocks, low phase of the
+* 2.5 GHz clock). Clocks start at 99.7, 0.7
+* and 0.5 ps: breakpoints of two sources on one instant (multiples of 400 ps) stopped
+* ngspice with "timestep too small".
+* A third pair (zq_div2 at 4.0 GHz into zq_div789 dividing by 8, own supply source)
+* gives the dividers' power at the 4.0 GHz output: div_power_4g_uw (from 3 to 18 ns).
+* Figures, for input F (7g9, 2g5):
 *   fout_F     q frequency from rises 2 to 12 after reset (GHz)
 *   ratio_F    input rising edges counted over q's rises 2 to 12, over 10 (must be 2)
 *   qb_F       qb rising edges counted in that window (must be 10)
@@ -14,7 +23,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vth th 0 {vdd/2}
 Vrst rstb 0 PWL(0 0 1.03n 0 1.05n {vdd})
-Vc1 clk1 0 PULSE(0 {vdd} 0.3p 15p 15p {0.5/5g-15p} {1/5g})
+Vc1 clk1 0 PULSE(0 {vdd} 99.7p 25p 25p {0.5/7.9g-25p} {1/7.9g})
 Vc2 clk2 0 PULSE(0 {vdd} 0.7p 15p 15p {0.5/2.5g-15p} {1/2.5g})
 Vlo lo 0 0
 Vhi hi 0 {vdd}
@@ -26,6 +35,12 @@ X2 vdd vss clk2 rstb q2 qb2 zq_div2
 Xl2 vdd vss q2 rstb lo hi o2 zq_div789
 Cb2 qb2 vss 0.5f
 Co2 o2 vss 1f
+Vc3 clk3 0 PULSE(0 {vdd} 0.5p 15p 15p {0.5/4g-15p} {1/4g})
+Vp3 vdd vdd3 0
+X3 vdd3 vss clk3 rstb q3 qb3 zq_div2
+Xl3 vdd3 vss q3 rstb hi lo o3 zq_div789
+Cb3 qb3 vss 0.5f
+Co3 o3 vss 1f
 .control
 tran 2p 18n 0 2p uic
 let th = v(th)[0]
@@ -35,9 +50,9 @@ let nm2 = n - 2
 let tt = time[1,$&nm1]
 let w0 = tt gt 1.03n
 let k = 1
-foreach f 5g0 2g5
+foreach f 7g9 2g5
   if k = 1
-    let tin = 1 / 5e9
+    let tin = 1 / 7.9e9
     let sc = v(clk1) gt th
     let sq = v(q1) gt th
     let sb = v(qb1) gt th
@@ -75,5 +90,8 @@ foreach f 5g0 2g5
   print fout_{$f} ratio_{$f} qb_{$f} duty_{$f} first_{$f} chain_{$f}
   let k = k + 1
 end
+meas tran ip3 avg i(vp3) from=3n to=18n
+let div_power_4g_uw = 1e6 * ip3 * v(vdd)[0]
+print div_power_4g_uw
 rusage all
 .endc

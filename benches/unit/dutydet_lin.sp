@@ -7,7 +7,8 @@
 Vdd vdd 0 {vdd}
 Vip ip 0 PULSE(0 {vdd} {tper} {tedge} {tedge} {dd*tper-tedge} {tper})
 Vin in 0 PULSE({vdd} 0 {tper} {tedge} {tedge} {dd*tper-tedge} {tper})
-Xd vdd 0 ip in outp outn zq_dutydet
+Vsw swap 0 0
+Xd vdd 0 ip in swap outp outn zq_dutydet
 .ic v(xd.ra)={vdd/2} v(xd.rb)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 Vh vh 0 {vdd}
 .control

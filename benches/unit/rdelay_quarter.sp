@@ -1,7 +1,7 @@
 * zq_rdelay on ring stage 1 (as its load) with zq_mixer on its outputs (LO on
 * the tap, RF on outp/outn, IF at a vdd/2 source standing for the TIA's
 * virtual ground), the ring's other stages loaded by one k=1 zq_dcell each;
-* vctrl, vtrk and vcan0 at vmid.  Every band: the ring frequency, the delay
+* vctrl and vtrk at vmid, vcan0 from the bias as in zq_core.  Every band: the ring frequency, the delay
 * from the tap to outp/outn (both edges, four cycles after 1.6 ns) against a
 * quarter period, the two replica stages (tap -> d1, d1 -> out) against the
 * ring's mean stage delay T/8, and the replica's power (its own vdd source,
@@ -14,7 +14,12 @@ Vq vddq 0 {vdd}
 Vrd vddrd 0 {vdd}
 Vc vc 0 {vdd/2}
 Vt vtrk 0 {vdd/2}
-Vcan vcan0 0 {vdd/2}
+* vcan0 as zq_core makes it: the bias unit's gate nb through zq_vcref (review R3)
+Xb vddq 0 vddq nb pb zq_bias
+Xvcr nb 0 vcan0 0 zq_vcref
+Cw_nb nb 0 {cwire}
+Cw_pb pb 0 {cwire}
+Cw_vcan0 vcan0 0 {cwire}
 Vif vif 0 {vdd/2}
 Vk kick 0 pulse(0 {vdd} 10p 10p 10p 50p 1)
 Vb0 b0 0 0

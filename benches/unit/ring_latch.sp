@@ -13,7 +13,12 @@ Vring vddring 0 {vddring}
 Vq vddq 0 {vdd}
 Vc vc 0 {vdd/2}
 Vt vtrk 0 {vdd/2}
-Vcan vcan0 0 {vdd/2}
+* vcan0 as zq_core makes it: the bias unit's gate nb through zq_vcref (review R3)
+Xb vddq 0 vddq nb pb zq_bias
+Xvcr nb 0 vcan0 0 zq_vcref
+Cw_nb nb 0 {cwire}
+Cw_pb pb 0 {cwire}
+Cw_vcan0 vcan0 0 {cwire}
 Vk kick 0 pulse(0 {vdd} 2n 10p 10p 40p 1)
 Vb0 b0 0 {vdd}
 Vb1 b1 0 {vdd}

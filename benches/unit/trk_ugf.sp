@@ -1,4 +1,4 @@
-* trk_ugf: zq_trk unity-gain frequency, output range and hold.
+* trk_ugf: zq_trk unity-gain frequency, output range and hold (flags: benches/unit/trk_flags.sp).
 * nb from a 10 uA source into the unit diode (nmos L=40n nfin=2), as zq_bias gives it.
 * Figures:
 *   vtrk_lo_v, vtrk_hi_v  vtrk with vctrl at 0.2 V and vdd - 0.2 V (DC)
@@ -19,10 +19,10 @@ Nb nb nb 0 0 nmos_lvt L=40n nfin=2
 Cnb nb 0 100f
 Vlo lo 0 0
 Vin vin 0 DC {vdd/2} AC 1
-X1 vdd 0 vin vmid lo vt1 nb zq_trk
+X1 vdd 0 vin vmid lo vt1 nb hi1 lo1 zq_trk
 Vh hold 0 PWL(0 0 10n 0 11n {vdd} 2u {vdd} 2.001u 0)
 Vin2 vin2 0 PWL(0 {vdd-0.2} 1.9u {vdd-0.2} 1.91u {vdd/2+10m})
-X2 vdd 0 vin2 vmid hold vt2 nb zq_trk
+X2 vdd 0 vin2 vmid hold vt2 nb hi2 lo2 zq_trk
 .ic v(vt2)=0
 .control
 dc vin 0.15 0.6 0.5m
@@ -44,7 +44,9 @@ let gm = mag(v(vt1))
 meas ac fu when gm=1
 let ugf_khz = fu / 1k
 print ugf_khz
-tran 2n 6u 0 4n
+* at most 0.2 ns a step: with 4 ns steps the lo flag's switch (vtrk rising through
+* 0.11 V at 10 mV/ns in the hold) stopped ngspice (docs/notes/zq_trk-flag-time-step.md)
+tran 2n 6u 0 0.2n
 let e = abs(v(vt2) - v(vmid))
 meas tran th when e=2m cross=1
 meas tran he find v(vt2) at=1.99u

@@ -13,7 +13,8 @@ Vip ip 0 PULSE(0 {vdd} {tper} {tedge} {tedge} {di*tper-tedge} {tper})
 Vin in 0 PULSE({vdd} 0 {tper} {tedge} {tedge} {di*tper-tedge} {tper})
 Vqp qp 0 PULSE(0 {vdd} {tper+tq} {tedge} {tedge} {dq*tper-tedge} {tper})
 Vqn qn 0 PULSE({vdd} 0 {tper+tq} {tedge} {tedge} {dq*tper-tedge} {tper})
-Xd vdd 0 ip in qp qn sel outp outn zq_xorpd
+Vsw swap 0 0
+Xd vdd 0 ip in qp qn sel swap outp outn zq_xorpd
 .ic v(xd.ra)={vdd/2} v(xd.rb)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .control
 set num_threads=1

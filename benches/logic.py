@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Bench logic: the RTL bench (signoff row logic, figure logic.failures, max 0).
+
+    python3 benches/logic.py [--case NAME ...] [--params DIR] [--jobs 2]
+
+A command bench with no corners: the logic is RTL, on which no transistor
+corner bears.  Steps, in its own run folder ($SIGNOFF_DIR, else runs/logic/bench):
+ 1. The reset test: iverilog -g2012 rtl/*.sv tb/zq_logic_reset_tb.sv, run
+    with vvp; any X or Z at an output at a ref edge fails it (1 failure).
+ 2. The self-checking bench: iverilog -g2012 with model/params/tt on -I (the
+    committed tt set of the fitted models) and tb/zq_logic_tb.sv, model/*.sv,
+    rtl/*.sv; each case (all of tb/zq_logic_tb.sv's cases, or those named
+    with --case) runs as its own vvp process, two at a time.  The model runs
+    at a 50 ps time step (DT_PS; its default is 10 ps): the logic's checks
+    are counts of ref cycles and fb edges, and fb's edges are placed inside a
+    step by the model's interpolation.
+Prints every case's result and each failed check, then `failures = N` (the
+sum of the failed checks of the reset test and of every case) and the failing
+cases by name.  Exits non-zero when a compile fails, a run ends without its
+`failures =` line or with an error, or a case name is unknown; failed checks
+themselves exit 0 (the figure carries them).
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TB = ROOT / "tb" / "zq_logic_tb.sv"
+RESET_TB = ROOT / "tb" / "zq_logic_reset_tb.sv"
+DT_PS = 50.0
+
+
+class BenchError(RuntimeError):
+    """A compile or a run that failed: no figure."""
+
+
+def cases_of_tb():
+    """The case names, as tb/zq_logic_tb.sv lists them (names = '{...} in fill_names)."""
+    text = TB.read_text()
+    m = re.search(r"names\s*=\s*'\{(.*?)\};", text, re.S)
+    if not m:
+        raise BenchError(f"{TB}: no case list (string names[...])")
+    return re.findall(r'"(\w+)"', m.group(1))
+
+
+def run(cmd, cwd, log):
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    Path(log).write_text(" ".join(map(str, cmd)) + "\n" + p.stdout + p.stderr)
+    return p
+
+
+def compile_all(rundir, params):
+    srcs = sorted((ROOT / "rtl").glob("*.sv"))
+    models = sorted((ROOT / "model").glob("*.sv"))
+    if not srcs:
+        raise BenchError("rtl/: no sources")
+    if not models:
+        raise BenchError("model/: no sources")
+    if not (Path(params) / "zq_params.svh").exists():
+        raise BenchError(f"{params}/zq_params.svh missing: the model has no parameters")
+    p = run(["iverilog", "-g2012", "-o", "reset.vvp", *map(str, srcs), str(RESET_TB)],
+            rundir, rundir / "compile_reset.log")
+    if p.returncode != 0:
+        raise BenchError("reset test does not compile:\n" + p.stdout + p.stderr)
+    p = run(["iverilog", "-g2012", f"-Pzq_logic_tb.DT_PS={DT_PS}",
+             "-I", str(params), "-o", "logic.vvp", str(TB), *map(str, models), *map(str, srcs)],
+            rundir, rundir / "compile_logic.log")
+    if p.returncode != 0:
+        raise BenchError("logic bench does not compile:\n" + p.stdout + p.stderr)
+
+
+def reset_test(rundir):
+    p = run(["vvp", "-n", "reset.vvp"], rundir, rundir / "reset.log")
+    out = p.stdout + p.stderr
+    line = next((l for l in out.splitlines() if l.startswith("reset test:")), None)
+    if line is None:
+        raise BenchError("reset test ended without its verdict:\n" + out[-2000:])
+    print(line)
+    if "PASS" in line and p.returncode == 0:
+        return 0
+    for l in out.splitlines():
+        if l.startswith("X/Z"):
+            print("  " + l)
+    return 1
+
+
+def one_case(rundir, name):
+    p = run(["vvp", "-n", "logic.vvp", f"+case={name}"], rundir, rundir / f"case_{name}.log")
+    out = p.stdout + p.stderr
+    m = re.search(r"^failures = (\d+)$", out, re.M)
+    if m is None or p.returncode != 0 or "VVP ERROR" in out:
+        return name, None, out
+    return name, int(m.group(1)), out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--case", action="append", help="run only this case (repeatable)")
+    ap.add_argument("--params", default=str(ROOT / "model" / "params" / "tt"),
+                    help="folder of zq_params.svh (default model/params/tt)")
+    ap.add_argument("--jobs", type=int, default=2, help="simulations at once (at most 2)")
+    args = ap.parse_args()
+
+    rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "runs" / "logic" / "bench").resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    known = cases_of_tb()
+    names = args.case or known
+    unknown = [n for n in names if n not in known]
+    if unknown:
+        print(f"unknown case name(s): {' '.join(unknown)} (cases: {' '.join(known)})")
+        print("failures = 1")
+        return 2
+
+    compile_all(rundir, Path(args.params).resolve())
+    failures = reset_test(rundir)
+    failing = ["reset"] if failures else []
+    jobs = max(1, min(2, args.jobs))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        results = list(ex.map(lambda n: one_case(rundir, n), names))
+    broken = []
+    for name, n, out in results:
+        for l in out.splitlines():
+            # the case's result, its misses and its main numbers; the I/Q
+            # searches' pass codes only for a case that failed
+            if l.startswith(("case ", "  MISS", "ASSERT FAIL", "  lock ", "  band search ended",
+                             "  trk_", "  relocked", "  loss of lock", "  ready again",
+                             "  ref cycles from")) \
+                    or "codes dt_i" in l or "while loop_open = 1" in l \
+                    or (l.startswith("  iqcal") and n != 0):
+                print(l)
+        if n is None:
+            broken.append(name)
+            print(f"case {name}: the run failed (see {rundir / f'case_{name}.log'}):")
+            print("\n".join(out.splitlines()[-15:]))
+            continue
+        failures += n
+        if n:
+            failing.append(name)
+    if broken:
+        print(f"runs that failed: {' '.join(broken)}")
+        return 1
+    print(f"failures = {failures}")
+    if failing:
+        print(f"failing cases: {' '.join(failing)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, FileNotFoundError) as e:
+        print(f"logic bench: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,100 @@
+`timescale 1ps/1fs
+`include "zq_params.svh"   // the fitted set (guarded: defined once)
+// zq_vco_m: the ring (zq_ring with its loads) as a phase integrator.
+//
+//   f(t)   = F_b(vctrl) * K_trk(vtrk) * K_T(T) * K_sup(vddring) * (1 + step/100)
+//   phi(t) = integral of f dt            (ring cycles; the VCO's phase, theta = 2 pi phi)
+//
+// F_b(v) is the measured tuning curve of band b over the control window
+// (P_F, P_NVC points a band, linear between points and along the end
+// segments beyond them), so the oscillator gain Kvco(v) = dF_b/dv is the
+// measured one everywhere in the window (review R2). K_trk, K_T and K_sup
+// are the measured relative factors of the tracking leg, temperature and the
+// ring's rail, each 1 at the corner's own point (vtrk = vmid, the corner's
+// temperature and vddring). Every table comes from benches/model.py's ring runs.
+// The phase integrates at each tick of the core's time step DT: phi holds
+// the phase at t_phi, and f_hz the frequency from t_phi to the next tick, so
+// a reader at any time t takes phi + f_hz (t - t_phi), whatever the order in
+// which the blocks wake at a tick.
+module zq_vco_m import zq_params::*; #(
+  parameter real DT_PS = 10.0
+) (
+  input  logic       tick,           // the integrator's time step (both edges)
+  input  logic       run,            // 1 while the ring oscillates
+  input  logic [3:0] band,
+  input  real        vctrl,
+  input  real        vtrk,
+  input  real        temp_c,
+  input  real        vddring_v,
+  input  real        ring_step_pct,
+  output real        f_hz,           // instantaneous ring frequency
+  output real        kvco_hz_per_v,  // dF_b/dvctrl at vctrl
+  output real        phi,            // ring phase, cycles, at time t_phi
+  output real        t_phi           // s; the phase at time t is phi + f_hz (t - t_phi)
+);
+  // F_b(v): piecewise linear over P_VC
+  function automatic real f_band(input integer b, input real v);
+    integer i, k;
+    k = 0;
+    for (i = 0; i < P_NVC - 1; i++) if (v >= P_VC[i]) k = i;
+    return P_F[b*P_NVC + k] + (P_F[b*P_NVC + k + 1] - P_F[b*P_NVC + k])
+           * (v - P_VC[k]) / (P_VC[k + 1] - P_VC[k]);
+  endfunction
+
+  function automatic real kvco_band(input integer b, input real v);
+    integer i, k;
+    k = 0;
+    for (i = 0; i < P_NVC - 1; i++) if (v >= P_VC[i]) k = i;
+    return (P_F[b*P_NVC + k + 1] - P_F[b*P_NVC + k]) / (P_VC[k + 1] - P_VC[k]);
+  endfunction
+
+  // K_trk(vtrk), K_T(T), K_sup(vddring): relative factors, piecewise linear
+  function automatic real k_trk(input real v);
+    integer i, k;
+    k = 0;
+    for (i = 0; i < P_NVT - 1; i++) if (v >= P_VT[i]) k = i;
+    return P_KVT[k] + (P_KVT[k + 1] - P_KVT[k]) * (v - P_VT[k]) / (P_VT[k + 1] - P_VT[k]);
+  endfunction
+
+  function automatic real k_temp(input real t);
+    integer i, k;
+    k = 0;
+    for (i = 0; i < P_NTC - 1; i++) if (t >= P_TC[i]) k = i;
+    return P_KTC[k] + (P_KTC[k + 1] - P_KTC[k]) * (t - P_TC[k]) / (P_TC[k + 1] - P_TC[k]);
+  endfunction
+
+  function automatic real k_sup(input real v);
+    integer i, k;
+    k = 0;
+    for (i = 0; i < P_NSUP - 1; i++) if (v >= P_SUP[i]) k = i;
+    return P_KSUP[k] + (P_KSUP[k + 1] - P_KSUP[k]) * (v - P_SUP[k]) / (P_SUP[k + 1] - P_SUP[k]);
+  endfunction
+
+  real k_rel, dt;
+  integer i, k, b;
+  initial begin
+    phi = 0.0;
+    f_hz = 0.0;
+    kvco_hz_per_v = 0.0;
+    k_rel = 1.0;
+    dt = DT_PS * 1e-12;
+    t_phi = 0.0;
+  end
+
+  // the slow factors, when their inputs change
+  always @(vtrk, temp_c, vddring_v, ring_step_pct)
+    k_rel = k_trk(vtrk) * k_temp(temp_c) * k_sup(vddring_v) * (1.0 + ring_step_pct / 100.0);
+
+  always @(tick) begin
+    // the phase up to now, at the frequency that held since the last tick
+    if (run) phi = phi + f_hz * ($realtime * 1e-12 - t_phi);
+    t_phi = $realtime * 1e-12;
+    // F_b(vctrl) and its slope on the segment that holds vctrl
+    b = band;
+    k = 0;
+    for (i = 0; i < P_NVC - 1; i++) if (vctrl >= P_VC[i]) k = i;
+    kvco_hz_per_v = (P_F[b*P_NVC + k + 1] - P_F[b*P_NVC + k]) / (P_VC[k + 1] - P_VC[k]);
+    f_hz = (P_F[b*P_NVC + k] + kvco_hz_per_v * (vctrl - P_VC[k])) * k_rel;
+    kvco_hz_per_v = kvco_hz_per_v * k_rel;
+  end
+endmodule

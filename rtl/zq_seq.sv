@@ -1,0 +1,190 @@
+`timescale 1ps/1fs
+// zq_seq: the start-up sequencer and its restarts (architecture, "IP ports
+// and logic interface"; second plan review, cases 1 to 5).  Ref cycles.
+//
+//  state    len (ref cycles)        core outputs (others: hold = hold_trk = 1,
+//                                    cp_en = kick = cancel_en = 0, bias_en = 1)
+//  OFF      reset only              bias_en = 0, div_rstb = 0
+//  BIAS     8                       bias on, divider in reset
+//  KICK     4                       kick = 1, divider released
+//  WAITFB   up to 25 (100 ns)       4 fb edges counted: on.  None: KICK again,
+//                                    then osc_fail (sticky) and wait on
+//  START    1, or while start = 0   CTRL.start = 0 holds here
+//  SEARCH   337 (zq_bandsearch)     vctrl, vtrk held at vmid (257 if band 15 is fast enough)
+//  ACQ      until lock              hold = 0, cp_en = 1, tracking still held
+//  TRK      16                      hold_trk = 0 (only after lock)
+//  CANCEL   64                      cancel_en = !cancel_off, vga_gain = table[band]
+//  CAL      1440 (zq_iqcal)         skipped with CTRL.trim_ovr = 1
+//  READY    -                       ready = 1
+//  RESTART  2                       div_rstb = 0; then START (band search)
+//  REFWAIT  64 after ref is back    the watchdog saw ref stop; then RESTART
+//
+// Restarts from band search (through RESTART and START): a CTRL write that
+// changes div_sel or manual_band, a BAND write with manual_band = 1 (from
+// START to READY, a search included), loss of lock (ACQ to READY), trk_hi or
+// trk_lo while tracking runs (TRK to READY).  ref lost (lost_r) from any
+// state: REFWAIT.  Each restart clears lock and ready (arm = 0).
+// Outputs are registered, decoded from the next state: no glitch reaches the
+// core.
+module zq_seq (
+  input  logic        refclk,
+  input  logic        rst_n,
+  // registers
+  input  logic        start,
+  input  logic        cancel_off,
+  input  logic        manual_band,
+  input  logic        trim_ovr,
+  input  logic [3:0]  band_man,
+  input  logic        reg_restart,
+  // core and detectors (synchronised)
+  input  logic [11:0] fb_bin,
+  input  logic        trk_hi,
+  input  logic        trk_lo,
+  input  logic        lost_r,
+  input  logic        lock,
+  input  logic        lol,
+  input  logic        bs_done,
+  input  logic        iq_done,
+  // to the core (registered)
+  output logic        bias_en,
+  output logic        kick,
+  output logic        hold,
+  output logic        hold_trk,
+  output logic        cp_en,
+  output logic        div_rstb,
+  output logic        cancel_en,
+  output logic        ready,
+  // to the blocks
+  output logic        ld_arm,
+  output logic        bs_start,
+  output logic        bs_abort,
+  output logic        iq_start,
+  output logic        iq_abort,
+  output logic        use_man,     // band from man_q instead of the search
+  output logic [3:0]  man_q,
+  // status
+  output logic        band_done,
+  output logic        cal_done,
+  output logic        osc_fail_set,
+  output logic        ref_lost_set,
+  output logic        lol_set,
+  output logic [3:0]  state
+);
+  localparam logic [3:0] OFF = 4'd0, BIAS = 4'd1, KICK = 4'd2, WAITFB = 4'd3,
+                         START = 4'd4, SEARCH = 4'd5, ACQ = 4'd6, TRK = 4'd7,
+                         CANCEL = 4'd8, CAL = 4'd9, READY = 4'd10,
+                         RESTART = 4'd11, REFWAIT = 4'd12;
+  localparam int T_BIAS = 8, T_KICK = 4, T_WAITFB = 25, T_TRK = 16,
+                 T_CANCEL = 64, T_RESTART = 2, T_REFWAIT = 64, FB_EDGES = 4;
+
+  logic [3:0]  nstate;
+  logic [6:0]  tmr, ntmr;
+  logic        kick2;          // second kick given
+  logic [11:0] fb_mark;
+  logic        fb_seen, tracking, running, restart_req;
+
+  assign fb_seen  = ((fb_bin - fb_mark) >= 12'(FB_EDGES));
+  assign tracking = (state == TRK) || (state == CANCEL) || (state == CAL) || (state == READY);
+  assign running  = (state >= START) && (state <= READY);
+  assign restart_req = running && (reg_restart ||
+                       (lol && state >= ACQ) || (tracking && (trk_hi || trk_lo)));
+
+  always_comb begin
+    nstate = state;
+    ntmr   = tmr + 1'b1;
+    if (state != OFF && state != REFWAIT && lost_r) begin
+      nstate = REFWAIT;
+      ntmr   = '0;
+    end else if (restart_req) begin
+      nstate = RESTART;
+      ntmr   = '0;
+    end else begin
+      case (state)
+        OFF:     begin nstate = BIAS; ntmr = '0; end
+        BIAS:    if (tmr == 7'(T_BIAS - 1)) begin nstate = KICK; ntmr = '0; end
+        KICK:    if (tmr == 7'(T_KICK - 1)) begin nstate = WAITFB; ntmr = '0; end
+        WAITFB:  if (fb_seen) begin
+                   nstate = START; ntmr = '0;
+                 end else if (tmr == 7'(T_WAITFB - 1)) begin
+                   if (!kick2) begin nstate = KICK; ntmr = '0; end
+                   else ntmr = tmr;          // osc_fail: wait on for fb
+                 end
+        START:   if (start) begin nstate = manual_band ? ACQ : SEARCH; ntmr = '0; end
+        SEARCH:  if (bs_done) begin nstate = ACQ; ntmr = '0; end
+        ACQ:     if (lock) begin nstate = TRK; ntmr = '0; end
+        TRK:     if (tmr == 7'(T_TRK - 1)) begin nstate = CANCEL; ntmr = '0; end
+        CANCEL:  if (tmr == 7'(T_CANCEL - 1)) begin
+                   nstate = trim_ovr ? READY : CAL; ntmr = '0;
+                 end
+        CAL:     if (iq_done) begin nstate = READY; ntmr = '0; end
+        READY:   ntmr = '0;
+        RESTART: if (tmr == 7'(T_RESTART - 1)) begin nstate = START; ntmr = '0; end
+        REFWAIT: if (lost_r) ntmr = '0;
+                 else if (tmr == 7'(T_REFWAIT - 1)) begin nstate = RESTART; ntmr = '0; end
+        default: begin nstate = RESTART; ntmr = '0; end
+      endcase
+    end
+  end
+
+  assign bs_start = (nstate == SEARCH) && (state != SEARCH);
+  assign bs_abort = (state == SEARCH) && (nstate != SEARCH) && !bs_done;
+  assign iq_start = (nstate == CAL) && (state != CAL);
+  assign iq_abort = (state == CAL) && (nstate != CAL) && !iq_done;
+
+  always_ff @(posedge refclk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= OFF;
+      tmr          <= '0;
+      kick2        <= 1'b0;
+      fb_mark      <= '0;
+      bias_en      <= 1'b0;
+      kick         <= 1'b0;
+      hold         <= 1'b1;
+      hold_trk     <= 1'b1;
+      cp_en        <= 1'b0;
+      div_rstb     <= 1'b0;
+      cancel_en    <= 1'b0;
+      ready        <= 1'b0;
+      ld_arm       <= 1'b0;
+      use_man      <= 1'b0;
+      man_q        <= 4'd8;
+      band_done    <= 1'b0;
+      cal_done     <= 1'b0;
+      osc_fail_set <= 1'b0;
+      ref_lost_set <= 1'b0;
+      lol_set      <= 1'b0;
+    end else begin
+      state        <= nstate;
+      tmr          <= ntmr;
+      osc_fail_set <= (state == WAITFB) && kick2 && !fb_seen && (tmr == 7'(T_WAITFB - 2));
+      ref_lost_set <= (nstate == REFWAIT) && (state != REFWAIT);
+      lol_set      <= lol && (state >= ACQ) && running && !lost_r;
+      if (nstate == KICK && state == WAITFB) kick2 <= 1'b1;
+      if (nstate == WAITFB && state != WAITFB) fb_mark <= fb_bin;
+      if (nstate == START && state != START) begin
+        band_done <= 1'b0;
+        cal_done  <= 1'b0;
+      end
+      if (nstate == REFWAIT) begin
+        band_done <= 1'b0;
+        cal_done  <= 1'b0;
+      end
+      if (state == START && nstate != START) begin
+        use_man <= manual_band;
+        man_q   <= band_man;
+        if (manual_band) band_done <= 1'b1;
+      end
+      if (state == SEARCH && bs_done) band_done <= 1'b1;
+      if ((state == CAL && iq_done) || (state == CANCEL && nstate == READY)) cal_done <= (state == CAL);
+      // core outputs, from the next state
+      bias_en   <= (nstate != OFF);
+      kick      <= (nstate == KICK);
+      div_rstb  <= (nstate != OFF) && (nstate != BIAS) && (nstate != RESTART);
+      hold      <= !(nstate >= ACQ && nstate <= READY);
+      hold_trk  <= !(nstate >= TRK && nstate <= READY);
+      cp_en     <= (nstate >= ACQ && nstate <= READY);
+      cancel_en <= (nstate >= CANCEL && nstate <= READY) && !cancel_off;
+      ready     <= (nstate == READY);
+      ld_arm    <= (nstate >= ACQ && nstate <= READY);
+    end
+endmodule

@@ -1,0 +1,104 @@
+"""The logic (rtl/): its reset test, the logic bench's refusal of an unknown
+case name, and synthesis by yosys without latches.
+
+Each test runs the tool itself; a missing tool fails the test (a check that
+can't run is never a pass).  Run folders are under runs/logic/pytest.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "runs" / "logic" / "pytest"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def _tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} not found: this check cannot run"
+    return path
+
+
+def test_rtl_present():
+    names = {p.stem for p in RTL}
+    for m in ("zq_logic", "zq_rstsync", "zq_seq", "zq_bandsearch", "zq_fbcount",
+              "zq_lockdet", "zq_regs", "zq_iqcal", "zq_watchdog"):
+        assert m in names, f"rtl/{m}.sv missing"
+
+
+def test_reset_test_passes():
+    """tb/zq_logic_reset_tb.sv: no X or Z at any output at any ref edge."""
+    RUN.mkdir(parents=True, exist_ok=True)
+    iverilog, vvp = _tool("iverilog"), _tool("vvp")
+    c = subprocess.run([iverilog, "-g2012", "-o", "reset.vvp", *map(str, RTL),
+                        str(ROOT / "tb" / "zq_logic_reset_tb.sv")],
+                       cwd=RUN, capture_output=True, text=True)
+    assert c.returncode == 0, c.stdout + c.stderr
+    r = subprocess.run([vvp, "-n", "reset.vvp"], cwd=RUN, capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out[-3000:]
+    assert "reset test: PASS" in out, out[-3000:]
+
+
+def test_reset_test_catches_an_unknown_output():
+    """The reset test itself: an unknown strap (rate = x1) makes div_sel
+    unknown in reset, and the test must fail with a non-zero exit."""
+    RUN.mkdir(parents=True, exist_ok=True)
+    iverilog, vvp = _tool("iverilog"), _tool("vvp")
+    src = (ROOT / "tb" / "zq_logic_reset_tb.sv").read_text()
+    bad = src.replace("logic [1:0] rate = 2'b01;", "logic [1:0] rate = 2'bx1;")
+    assert bad != src, "the reset test's strap line changed: update this test"
+    (RUN / "reset_x_tb.sv").write_text(bad)
+    c = subprocess.run([iverilog, "-g2012", "-o", "reset_x.vvp", *map(str, RTL), "reset_x_tb.sv"],
+                       cwd=RUN, capture_output=True, text=True)
+    assert c.returncode == 0, c.stdout + c.stderr
+    r = subprocess.run([vvp, "-n", "reset_x.vvp"], cwd=RUN, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "reset test: FAIL" in r.stdout
+
+
+def test_unknown_case_name_fails_in_the_bench():
+    """benches/logic.py refuses a case name the bench does not have."""
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--case", "no_such_case"],
+                       cwd=ROOT, capture_output=True, text=True,
+                       env=dict(os.environ, SIGNOFF_DIR=str(RUN / "bench")))
+    assert r.returncode != 0
+    assert "unknown case name" in r.stdout
+    assert re.search(r"^failures = [1-9]", r.stdout, re.M)
+
+
+def test_unknown_case_name_fails_in_the_testbench():
+    """tb/zq_logic_tb.sv itself: +case=NAME unknown gives failures = 1 and a
+    non-zero exit (compiled against the committed tt parameters)."""
+    RUN.mkdir(parents=True, exist_ok=True)
+    iverilog, vvp = _tool("iverilog"), _tool("vvp")
+    params = ROOT / "model" / "params" / "tt"
+    assert (params / "zq_params.svh").exists(), "model/params/tt/zq_params.svh missing"
+    c = subprocess.run([iverilog, "-g2012", "-I", str(params), "-o", "tb.vvp",
+                        str(ROOT / "tb" / "zq_logic_tb.sv"),
+                        *map(str, sorted((ROOT / "model").glob("*.sv"))), *map(str, RTL)],
+                       cwd=RUN, capture_output=True, text=True)
+    assert c.returncode == 0, c.stdout + c.stderr
+    r = subprocess.run([vvp, "-n", "tb.vvp", "+case=no_such_case"], cwd=RUN,
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "unknown case name: no_such_case" in r.stdout
+    assert "failures = 1" in r.stdout
+
+
+def test_yosys_synthesis_without_latches():
+    """yosys -p "read_slang rtl/*.sv --top zq_logic; synth -top zq_logic"."""
+    RUN.mkdir(parents=True, exist_ok=True)
+    yosys = _tool("yosys")
+    script = f"read_slang {' '.join(map(str, RTL))} --top zq_logic; synth -top zq_logic; stat"
+    r = subprocess.run([yosys, "-p", script], cwd=RUN, capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    (RUN / "yosys.log").write_text(out)
+    assert r.returncode == 0, out[-3000:]
+    stat = out[out.rfind("Printing statistics"):]
+    assert "zq_logic" in stat
+    assert not re.search(r"\$_?DLATCH|\$dlatch|\$sr\b|\$_SR_", stat, re.I), "latch in the netlist"
+    assert re.search(r"\$_DFF", stat), "no flip-flop in the netlist"

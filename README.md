@@ -32,14 +32,20 @@ detectors and comparators deliver I, Ib, Q, Qb to the PHY's receivers.
                              \       \___ XORPD, DUTYDET          |         DIV2
                               \            -> SACOMP x 2 -> logic |           |
                                +------------------ fb <---------- DIV789 <---+
-  BIAS (constant gm) feeds every block; the logic (not built yet) drives band,
-  divider ratio, hold, pump enable, gain code, trims and comparator clocks.
+  BIAS (constant gm) feeds every block; VCREF (nb filtered below 1 MHz) is vcan0.
+  LOGIC (rtl/, clocked by ref; fb clocks its counter and watchdog): sequencer,
+  band search, lock and loss of lock, registers, I/Q correction, cancel-off bit;
+  drives band, divider ratio, hold, hold_trk, pump enable, gain code, trims,
+  detector and comparator swaps and clocks; reads fb, inwin, trk_hi/lo, cmp_*.
 ```
 
 Every ring stage drives exactly one delay-cell input (I cell, tap buffer, Q
 cell, divider buffer), so the four stage loads are equal. The leaf cells are
 in analog/, one hand-written subcircuit each; zq_ring, zq_rdelay and zq_core
-are the parents.
+are the parents. The logic is synthesisable SystemVerilog in rtl/ (top
+zq_logic); real-number models of every block are in model/, fitted at each
+corner by the model bench (the committed sets in model/params/ are generated
+by `benches/model.py --write-params model/params`).
 
 ## Results
 
@@ -105,18 +111,26 @@ Other figures the benches printed in the same run:
 The loop was first closed on behavioural stand-ins of every block
 (benches/behav/; the runs, and the swaps to transistors that followed, are in
 docs/swaps.md), then on all the transistor cells. The loop bench
-(benches/loop.py) now has the architecture's two-run form, less the fitted
-model's parts: a settling run of the transistor PFD, pump, pump amplifier,
-filter, tracking, lock window and bias, with the ring and dividers as a
-stand-in that follows the ring's tuning table measured in the same run, from
-vmid and a 0.5 ns reference phase error to lock (zq_lockwin's flag at 32
-reference cycles in a row) and 200 ns more (row lock_typical); then ten
+(benches/loop.py) has the architecture's form. It first makes the model
+bench's fits (every block measured at the corner, the real-number model's
+parameters fitted in that run). Its settling run has the transistor PFD,
+pump, pump amplifier, filter, tracking, lock window and bias, with the ring
+and dividers as a stand-in that follows the ring's tuning table measured in
+the same run; it starts from vmid in the band that band search picks with a
+0.5 ns reference phase error, and the logic's own lock detector
+(rtl/zq_lockdet.sv, Icarus in ngspice's d_cosim) decides lock (row
+lock_typical, lock). 210 ns after lock the reference steps 100 ps later in
+the same run, and fb's lag over the next microsecond is set beside the
+fitted model's response to the same step (row step_agreement). Then ten
 reference cycles of the whole transistor core started in lock (ring cycles
-per reference cycle, the sign of the pump's correction, and the power). The
-settling run takes 2 ps steps: with 5 ps ngspice stops at some PFD edge
-alignments (docs/notes/pfd-step-size.md). Each failure on the way has a note
-in docs/notes/ with its cause and fix; the review findings and the state of
-each are in docs/design-review.md.
+per reference cycle and the sign of the pump's correction as project rows,
+and the power). The settling run takes 2 ps steps: with longer ones ngspice
+stops at some PFD edge alignments (docs/notes/pfd-step-size.md). The model
+bench (benches/model.py) runs the fitted models with the RTL from reset at
+x14, x16 and x18 (row lock_time), and the logic bench (benches/logic.py) the
+RTL's own cases against the model (row logic). Each failure on the way has a
+note in docs/notes/ with its cause and fix; the review findings and the state
+of each are in docs/design-review.md.
 
 ## Run times
 
@@ -147,12 +161,11 @@ the ten cycles of the whole core (20 ms a step, about 690 devices) the other
 ## Open items
 
 Everything not met or not built yet is on signoff/pending, a row each with
-its reason: the rows whose benches come with the logic and the models
-(jitter budget, ripple, I/Q correction, spur, lock time, the model's phase
-step, the logic and its flow), the planted faults that come with the parts
-they guard, and the cases of the second plan review that belong to the logic.
-Design targets missed by this first cut (none of them a locked row) are
-listed at the end of docs/datasheet.md.
+its reason: the rows whose benches come later (jitter budget, ripple, I/Q
+correction, spur, the logic's flow), project rows not met (review R2's
+crossover and phase margin at ss), the loop bench's time, and the planted
+faults that come with the parts they guard. Design targets missed so far
+(none of them a locked row) are listed at the end of docs/datasheet.md.
 
 ## Commands
 
@@ -163,7 +176,9 @@ and `signoff` on the PATH), these two commands do all the set-up they need:
     make test     # pytest, then `signoff run`, then the pending list
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner through
-`signoff sim`; `make plots` redraws the tuning curves at tt.
+`signoff sim`; `make plots` redraws the tuning curves at tt; `make model`
+runs the model bench at tt and `make logic` the logic's bench (Icarus).
+The machine's iverilog, vvp and yosys are needed besides ngspice.
 
 ## Sign-off
 
@@ -177,16 +192,24 @@ project's lock; signoff/zapquadclock.toml lists the cells and benches.
 
 ## Layout of the repository
 
-- analog/: the eighteen leaf cells and the parents zq_ring, zq_rdelay, zq_core
-- benches/: zq.py (the ngspice runner), osc.py and loop.py (signoff's
-  benches), measure.py (edge times, frequency, jitter, duty, quadrature),
+- analog/: the nineteen leaf cells and the parents zq_ring, zq_rdelay, zq_core
+- rtl/: the logic, one module a file (zq_logic the top)
+- model/: real-number models of every block (zq_core_m the top), and
+  params/{tt,ss,ff}/zq_params.svh, generated by benches/model.py
+- tb/: the logic's reset test and self-checking bench, the model bench's
+  testbench, the lock detector's wrapper for ngspice's d_cosim
+- benches/: zq.py (the ngspice runner), osc.py, model.py, loop.py and
+  logic.py (signoff's benches), canc_gain.py (the cancellation path's gain
+  per VGA code), measure.py (edge times, frequency, jitter, duty, quadrature),
   pfd_steps.py (zq_pfd at fixed input offsets: which time steps ngspice
   gets through; docs/notes/pfd-step-size.md),
   unit/ (block-level decks, `python3 benches/unit.py NAME --corner tt`),
   behav/ (behavioural stand-ins of every block, for the loop's first closing)
 - signoff/: the configuration, the locked limits and the pending list
 - tests/: pytest (measurement code on synthetic cases in tests/cases/, the
-  loop bench's lock rule, the netlist rules of every listed cell)
+  loop bench's lock rule, the netlist rules of every listed cell, the
+  logic's reset test and synthesis, the model bench's fits on recorded and
+  broken block results); tests/faults/: the planted faults (patches)
 - docs/: conventions.md, design-review.md (the review table), datasheet.md,
   notes/ (each design failure with its cause and fix), plots/
 

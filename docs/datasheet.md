@@ -1,10 +1,10 @@
-# zapquadclock datasheet (first cut)
+# zapquadclock datasheet
 
 Quadrature clock generator for a wide stacked-memory PHY, ASAP7 LVT FinFETs,
-pre-layout on the kit's predictive models. This sheet describes the
-transistor core as built by the first issue; the logic (sequencer, band
-search, lock detection, registers, I/Q correction) is not built yet, so
-every logic-to-core signal below is driven by the benches.
+pre-layout on the kit's predictive models: the transistor core (analog/), the
+logic that starts, calibrates and supervises it (rtl/, SystemVerilog), and
+real-number models of every block (model/, fitted per corner by
+benches/model.py; the committed sets model/params/{tt,ss,ff}/ are generated).
 
 ## Operating conditions
 | quantity | value |
@@ -32,11 +32,80 @@ every logic-to-core signal below is driven by the benches.
 | g0..g5 | in | cancellation gain code (the per-band table) |
 | dti0..5, ski0..4, dtq0..5, skq0..4 | in | duty (code 32 nominal) and skew (code 16 nominal) trims of I and Q |
 | det_sel | in | zq_xorpd: 0 mean skew (XOR/XNOR), 1 edge mismatch (I.Qb against Ib.Q) |
+| det_swap | in | both detectors' input swap (review R7) |
 | cmp_clk, cmp_swap | in | comparator clock and input swap |
 | ck_i, ck_ib, ck_q, ck_qb | out | the clocks, at the receivers |
 | fb | out | divider output (about 250 MHz) |
 | inwin | out | zq_lockwin's held comparison: both PFD pulses within the window |
+| trk_hi, trk_lo | out | zq_trk's range-end flags: vtrk within 10 % of its top or bottom end |
 | cmp_quad, cmp_duty | out | comparator decisions of the quadrature and duty detectors |
+
+vcan0, the rest level of every vcan leg, is the bias unit's nb filtered by
+zq_vcref (400 kohm, 1 pF, shorted while hold = 1); vmid = vdd/2 is the rest
+level of vctrl and vtrk in hold.
+
+## The logic (rtl/zq_logic.sv)
+
+Ports: refclk (the IP's ref; `ref` is a SystemVerilog keyword), rst_n
+(asynchronous, released through a two-flop synchroniser), rate[1:0] (straps:
+the reset value of div_sel), the register port (reg_en, reg_we,
+reg_addr[4:0], reg_wdata[7:0], reg_rdata[7:0], synchronous to ref), lock,
+ready; to the core every input of zq_core above (band as b3..b0, div_sel as
+s1 s0, vga_gain as g5..g0, dt_i, sk_i, dt_q, sk_q); from the core fb, inwin,
+trk_hi, trk_lo, cmp_quad, cmp_duty. fb clocks a Gray counter and the
+watchdog; everything else runs on ref (inwin and fb's count are sampled on
+ref's falling edge). Synthesis (yosys, read_slang): 2261 cells, 422
+flip-flops, no latches (tests/test_logic.py). Its OpenROAD flow is issue 8's.
+
+### Registers
+A write takes effect at the ref edge with reg_en = reg_we = 1; read data is
+registered and valid from the next edge.
+
+| addr | name | bits | field | access | reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | start (0 holds the sequence before band search) | rw | 1 |
+| | | 1 | cancel_off | rw | 0 |
+| | | 3:2 | div_sel (00, 01, 10 = x14, x16, x18; 11 reads as 10) | rw | rate[1:0] |
+| | | 4 | manual_band | rw | 0 |
+| | | 5 | trim_ovr (codes from TRIM, no I/Q correction) | rw | 0 |
+| 0x01 | BAND | 3:0 | read: band applied; write: manual band (with manual_band = 1 a write restarts) | rw | 8 |
+| 0x02 | STATUS | 0..7 | locked, lol, band_done, cal_done, cal_fail, osc_fail, ref_lost, ready; lol, osc_fail and ref_lost are sticky (write 1 to clear), the others live | r / w1c | 0 |
+| 0x03-0x06 | TRIM_DT_I, TRIM_SK_I, TRIM_DT_Q, TRIM_SK_Q | 5:0, 4:0, 5:0, 4:0 | read: the code applied; write: override value | rw | 32, 16, 32, 16 |
+| 0x07 | SEQ | 3:0 | sequencer state | r | 0 |
+| 0x10-0x1F | VGA_TABLE[0..15] | 5:0 | vga_gain for each band | rw | 32 |
+
+A CTRL write that changes div_sel or manual_band clears lock and ready and
+restarts the sequence from band search, also during a search (a write of the
+same value does not restart). VGA_TABLE's reset value 32 is near unity path
+gain at tt (unity at code 33 in the 4.0 GHz band, 39 at ss, 26 at ff:
+benches/canc_gain.py); the per-band table fitted from the model is issue 7's.
+
+### Sequence
+Lengths in reference cycles (4 ns), from the logic bench on the tt model at
+x16 (tb/zq_logic_tb.sv, run by benches/logic.py):
+
+| step | what | length |
+|---|---|---|
+| reset synchroniser | | 2 |
+| BIAS | bias on, vctrl and vtrk held at mid, divider in reset | 8 |
+| KICK | the ring's start-up kick | 4 |
+| WAITFB | until 4 fb edges; none in 100 ns: kick again, then osc_fail | at most 25 |
+| START | held while CTRL.start = 0 | 1 |
+| band search | successive approximation: two steps of 16 + 32 cycles, then steps of 16 + 64, then the nearer of the two bracketing bands by their counts | 337 (257 if band 15 is already fast enough) |
+| ACQ | hold released, pump on, tracking held; lock after 32 falling-edge samples of inwin in a row | 203 measured |
+| TRK | hold_trk released (only after lock) | 16 |
+| CANCEL | cancel_en, vga_gain = VGA_TABLE[band] (unless cancel_off) | 64 |
+| I/Q correction | duty of I (dutydet), then dt_q until rising and falling edges match (xorpd sel = 1), then skew (sel = 0); each search straight and with det_swap set and the decision inverted, the mean of the two codes kept; a search ending at a code's end sets cal_fail and leaves the codes at mid | 1440 |
+| ready | | |
+
+Lock time from reset release, band search included, in the fitted models
+with the worst band-search residual (bench model, row lock_time): see
+README.md's results (lock_us, about 2 us at every corner). Restarts: a div_sel
+write, trk_hi or trk_lo, and ref's return 64 cycles after the watchdog
+(clocked by fb, 8 fb cycles without a ref count) saw it stop; a stopped ref
+clears lock and ready at once, turns the pump off and asserts hold and
+hold_trk. Loss of lock only on a cycle slip or an fb count more than 2
+counts (977 ppm) off over 2048 reference cycles.
 
 ## Results
 The figures are those of the signoff run recorded in README.md's results
@@ -48,41 +117,62 @@ header or its note in docs/notes/.
 | block | figure | value | deck |
 |---|---|---|---|
 | zq_bias | unit current at 25 C; gm spread over 0 to 105 C | 9.99 / 7.78 / 13.26 uA; 8.3 / 9.2 / 7.1 % | bias_temp.sp |
-| zq_pfd | reset pulse, edges aligned (30 to 50 ps wanted) | 37.8 / 49.8 / 30.9 ps | pfd_reset.sp |
+| zq_pfd | reset pulse, edges aligned (30 to 50 ps wanted), with the delay element (an inverter pair, 12.2 / 16.3 / 9.7 ps) | 37.6 / 48.6 / 31.1 ps | pfd_reset.sp |
 | zq_cp | Icp; up/dn mismatch over 0.20 V to vdd - 0.20 V | 29.6 / 26.1 / 36.1 uA; 0.25 / 0.56 / 0.20 % | cp_match.sp |
 | zq_cpamp | worst offset over the control window (5 mV wanted) | 3.9 / 4.6 / 2.8 mV (6.3 mV at ss at 0.50 V, above its window) | cpamp_track.sp |
 | zq_lockwin | flag at 0 and +-10 ps: 1; at +-40 and +-500 ps: 0, at every sample 2 ns after ref | no wrong sample at any corner | lockwin_hold.sp |
-| zq_lpf | vctrl_f pole (1 MHz at most) | 0.50 / 0.38 / 0.69 MHz | lpf_ac.sp (with the first cut's R1, C1, C2) |
+| zq_lpf | R1, C1, C2 (from Kvco 2.53 GHz/V, Icp 29.6 uA, N 16, fc 5 MHz); vctrl_f pole (1 MHz at most) | 6.7 kohm, 19 pF, 1.19 pF; 0.53 / 0.40 / 0.74 MHz | lpf_ac.sp |
 | zq_trk | unity-gain frequency (20 kHz at most) | 9.6 / 6.8 / 11.9 kHz | trk_ugf.sp |
-| zq_div2 | divides 5.0 GHz | yes at every corner | div2_max.sp |
-| zq_div789 | ratios 7, 8, 9 at 2.25 and 2.5 GHz | exact at every corner | div789.sp |
+| zq_trk | range-end flags: hi and lo switch at vtrk | 0.590 / 0.560 / 0.619 V and 0.110 / 0.105 / 0.116 V | trk_flags.sp |
+| zq_vcref | vcan0 (= nb); its pole; settling from 0 V in hold | 0.369 / 0.377 / 0.364 V; 386 / 293 / 535 kHz; 16 / 26 / 10 ns | bias_vcref.sp |
+| zq_div2 | divides 7.9 GHz (the ring's top: 5.72 / 4.79 / 6.62 GHz), into zq_div789 at 3.95 GHz by 18 | yes at every corner | div2_max.sp |
+| zq_div789 | ratios 7, 8, 9 at 2.25 and 3.95 GHz; both dividers' power at 4 GHz | exact at every corner; 6.2 / 5.4 / 7.4 uW | div789.sp |
 | zq_mixer + zq_tia | conversion | -1.43 / -0.95 / -2.18 mV per ps | mixer_tia.sp |
 | zq_tia, zq_oscan, zq_vga | high-pass corner (5 to 10 MHz); peaking | 7.2 / 5.4 / 9.5 MHz; 0 dB | canc_ac.sp |
-| zq_vga | gain at codes 1, 32, 63 (tt) | 0.28, 8.1, 15.2 | vga_gain.sp |
-| zq_rdelay | tap to out against T/4 in the 4.0 GHz band (+-5 % wanted) | 0.998 / 1.061 / 0.954 | rdelay_quarter.sp |
+| zq_vga | gain at codes 0, 32, 34, 63 (tt; floating-point code, g5 an exponent step of 6.5) | 1.71, 10.4, 13.7, 53.3 | vga_gain.sp |
+| zq_vga | code of unity cancellation-path gain, 4.0 GHz band (conversion x VGA gain x the delay cell's ps/V) | 33 / 39 / 26 | benches/canc_gain.py |
+| zq_vga | gain sigma under mismatch (24 copies) | 6.6 / 4.5 / 7.6 % | vga_mm.sp |
+| zq_rdelay | tap to out against T/4 (+-5 % wanted) | 0.994-0.997 / 1.044-1.059 / 0.948-0.954 | rdelay_quarter.sp |
 | zq_iqbuf | duty at codes 0, 32, 63 at 4.5 GHz | 45.1, 49.7, 55.6 / 39.5, 49.3, 61.2 / 47.3, 50.0, 53.5 % | iqbuf_trim.sp |
 | zq_iqbuf | skew range about code 16 | -9.7 to +9.8 / -15.0 to +14.5 / -6.5 to +6.3 ps | iqbuf_trim.sp |
-| zq_xorpd | Q 3 ps late, sel = 0 | +39.1 / +37.3 / +40.8 mV | xorpd_lin.sp |
-| zq_dutydet | 48 / 52 % duty | -28.3 / +28.3 mV at tt | dutydet_lin.sp |
+| zq_xorpd | Q 3 ps late, sel = 0 | +39.1 / +37.4 / +40.9 mV | xorpd_lin.sp |
+| zq_xorpd | offset left after the straight-and-swapped mean (15 mV mismatch, seed 11; up to 3.9 mV straight) | at most 0.38 / 0.68 / 0.27 mV (sel 0), 0.11 mV (sel 1) | xorpd_swap.sp |
+| zq_dutydet | 48 / 52 % duty | +-28.3 / +-26.8 / +-29.7 mV | dutydet_lin.sp |
+| zq_dutydet | offset left after the straight-and-swapped mean (up to 3.8 mV straight) | at most 0.09 / 0.33 / 0.33 mV | dutydet_swap.sp |
 | zq_sacomp | +-0.5 mV decisions, swap 0 and 1 | all right at every corner | sacomp_res.sp |
 
 The whole-IP figures (range, overlap, temperature hold, supply sensitivity,
 lock, power) are in README.md's results table, from the signoff run.
 
-### Known gaps of this first cut
-- Kvco is 2.9 to 3.4 GHz/V against the 1 to 2 GHz/V target (the vc leg sits
-  near threshold); the loop filter is sized from the measured value.
+### Known gaps
+- Kvco is within +-30 % of its vmid value over the control window (0.75 to
+  1.03, osc bench), but 2.5 GHz/V at tt against the 1 to 2 GHz/V target:
+  at ss the band steps need that gain for the 25 % overlap
+  (docs/notes/ring-kvco-ss-overlap.md).
+- The loop's crossover and phase margin (model bench, over the window, the
+  three ratios and the R, C spread) miss review R2's 3 MHz and 50 degrees at
+  ss (project rows loop_fc_low, loop_pm on signoff/pending).
+- The ring's settled sensitivity to vdd is 37 / 57 / 24 %/V (nb itself moves
+  with vdd); within 4 ns of a step it is under 5 %/V.
+- One delay cell's vcan range is 0.85 of 1.5 x the tap excursion at ss
+  (DR-7), and vtrk reaches 15.8 % at ss against the 18 % budget
+  (docs/notes/dcell-vcan-authority-ss.md).
+- zq_bias's unit current spreads with mismatch (43 % sigma over 12 seeds, a
+  design run of the vga helper, not kept): its 2-fin core devices; every
+  block that mirrors nb follows it. Not fixed yet.
 - zq_iqbuf's duty trim range falls short of +-8 % at tt and ff, and its steps
   exceed 0.25 % at ss (a load-delay trim scales with the corner).
-- zq_rdelay sits 6 % off a quarter period at ss.
+- zq_rdelay sits 4 to 6 % off a quarter period at ss and ff.
 - The cancellation path's noise (about 1.0 ps at tt, 1.6 ps at ss by
   tia_noise.sp with mixer_tia.sp, an estimate) is over its 0.8 ps budget.
-- The loop locks with fb ahead of the reference: -9.6 ps at tt, -6.9 ps at
-  ss, -3.1 ps at ff, mean over the 200 ns after lock in the loop bench's
-  settling run (by hand, 2026-12-20): the charge pump's static offset, which
-  the spur bench will have to weigh.
-- The whole core "started in lock" does not stay there over ten reference
-  cycles (fb moves by 6 to 76 ps from its start; docs/notes/core-ten-cycles-start.md).
+- The VGA's gain spreads 4.5 to 7.6 % sigma with mismatch (3 sigma 23 % at
+  ff against the 20 % after the table), and the cancellation path's phase at
+  100 MHz is -14.8 degrees at ss (15 allowed).
+- The logic's I/Q correction swaps the detector only (det_swap) and inverts
+  the decision; swapping detector and comparator together, as the
+  architecture words it, leaves the comparator's offset
+  (docs/notes/iqcal-swap-both.md).
 - ngspice stops at fast logic edges with this kit's model unless the time
-  step is about 2 ps (docs/notes/pfd-step-size.md): the settling run takes
-  2 ps steps, the whole-core runs 5 ps (2.5 ps at ff).
+  step is about 2 ps (docs/notes/pfd-step-size.md): the settling and
+  phase-step runs take 2 ps steps, the whole-core runs 5 ps (2.5 ps at ff);
+  that keeps the loop bench over 20 minutes a corner.

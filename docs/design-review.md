@@ -10,36 +10,36 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| DR-1 band search lands a step off; rule | the loop bench (benches/loop.py) picks the band by the logic's rule (SAR, then the nearer of the two bracketing bands by fb counts over 64 reference cycles); the osc bench's hold_margin_pct uses the same rule. The model run sweeping the target over two bands in 0.25 % steps at every corner comes with the fitted models. | rule built into both benches; the sweep is pending (model bench) |
-| DR-2 temperature drift beyond the window | zq_trk and the vtrk port of zq_dcell exist (benches/unit/trk_ugf.sp: unity gain 9.6 / 6.8 / 11.9 kHz at tt / ss / ff, at most 20 kHz); the osc bench's hold_margin_pct (row temp_hold) uses vtrk's range. The 0 to 105 C ramp in the model comes with the fitted models. | see the results table in README.md for temp_hold; the model ramp is pending |
-| DR-3 lock judged by ref-clocked logic | zq_lockwin is a held comparison: benches/unit/lockwin_hold.sp reads 1 at 0 and +-10 ps and 0 at +-40 and +-500 ps at every sample 2 ns after ref, at tt, ss, ff. The loop bench's settling run judges lock by the logic's rule on zq_lockwin's flag (1 at 32 reference falling edges in a row) and prints lock_ns and the flag's share over the 200 ns after lock (inwin_frac, README.md's results). The logic cases (fb +-10 ps for 100 us, a 0.2 % step, ref stopped, a 20 mV droop) come with the logic bench. | window detector and lock rule shown in the settling run; logic cases pending (logic bench) |
-| DR-4 TIA and a pure gm-C canceller peak | benches/unit/canc_ac.sp: mixer current to vcan, no peaking (0 dB) at tt, ss, ff; high-pass corner 7.2 / 5.4 / 9.5 MHz; DC integrator 67 / 67 / 60 times slower. The cancel_en step in the loop comes with the ripple bench. | AC run shown; enable step pending (ripple bench) |
-| DR-5 XOR detector sees only the mean skew | tests/test_measure.py::test_quad_dr5_duty_mismatch_splits_the_edges: I at 49 %, Q at 51 %, zero mean skew read -2.222 and +2.222 ps on the two edges at 4.5 GHz; zq_xorpd has sel = 1 (I.Qb against Ib.Q). The iq bench printing both edges per seed comes with the logic. | measurement half shown; bench half pending (iq bench) |
-| DR-6 comparator offset with per-decision swap | zq_sacomp has the swap switches; the logic bench with a +-40 mV offset and the iq bench's both codes per seed come with the logic. | pending (logic and iq benches) |
-| DR-7 one delay cell cannot reach the excursion | the osc bench prints ksup_pct_per_v, tap_excursion_ps and vcan_ratio (one zq_dcell's delay range over vcan0 +- 0.15 V against 1.5 x the excursion; at least 1 at every corner in README.md's results); benches/unit/dcell_vcan.sp gives the delay curve at tt. The ring's measured supply sensitivity is far below the 100 %/V the review assumed (README.md results). The ripple bench's pp_tap_ps with cancellation off and on comes next. | range against the excursion shown; ripple bench pending |
-| DR-8 quarter-period replica noisier than the ring | zq_rdelay: unit tap buffer, then two zq_dcell with k = 4 (every fin and band capacitor four times: ngspice's m= does not scale the OSDI devices, docs/notes/dcell-mfactor-osdi.md); every ring stage drives one k = 1 zq_dcell input (zq_core); the osc bench prints the four stage delays d0_ps..d3_ps. benches/unit/rdelay_quarter.sp: tap to out 0.998, 1.061 and 0.954 of T/4 at tt, ss, ff in the 4.0 GHz band (ss is outside +-5 %: docs/notes/rdelay-ideal-pads-corners.md). budget.py's replica-to-ring ratio comes with the budget. | structure built, stage delays printed; replica at T/4 within 5 % at tt and ff, 6 % off at ss (open); budget pending |
-| DR-9 ring latched in common mode | the osc bench starts the ring from power-up, no kick, in bands 0 and 15 at both window ends (start_ns_max, README.md results); benches/unit/ring_latch.sp clamps the ring in the common-mode latched state and releases it: it leaves that state in 0.34 ns without the kick (the latch makes the state unstable), so that deck cannot also show the kick restarting it | start-up and the latched state's instability shown; the kick's own restart not shown |
-| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md gives each bench's time at each corner and the whole signoff run's on this machine. The loop bench no longer runs the whole core for the row's window: the settling run (125 devices, 2 ps steps, docs/notes/pfd-step-size.md) reaches lock and the 200 ns after it, and the whole core runs ten reference cycles only; in the CI run of README.md it took 14.8, 15.9 and 16.9 min at tt, ss and ff, and the whole signoff run 16.9 min ("Run times") | met: every bench within 20 min a corner, the run within 60 min |
+| DR-1 band search lands a step off; rule | rtl/zq_bandsearch.sv: successive approximation (two coarse steps over 32 reference cycles, two over 64, each after 16 cycles' settling), then the nearer of the two bracketing bands by their counts; the logic bench's cases band_lo and band_hi land in the nearer band at both ends of the band range (the planted fault "farther band" fails them). The model bench sweeps the target over two bands in 0.25 % steps from reset with the RTL at every corner and prints the points locked and the worst vctrl margin (dr1_locked, dr1_total, dr1_margin_v in README.md's results); the osc bench's hold_margin_pct uses the same rule | shown (CI run in README.md) |
+| DR-2 temperature drift beyond the window | zq_trk and the vtrk leg (benches/unit/trk_ugf.sp: unity gain 9.6 / 6.8 / 11.9 kHz); the osc bench's hold_margin_pct (row temp_hold); the model bench's 0 to 105 C ramp at x18 from a band searched at 0 C keeps lock at every corner (dr2_lock_held). The model's fit also shows that the re-tuned ring is now 3 to 4 % faster hot at tt and ss, so the drift runs the other way from the review's case | shown (CI run in README.md) |
+| DR-3 lock judged by ref-clocked logic | zq_lockwin (benches/unit/lockwin_hold.sp); rtl/zq_lockdet.sv samples inwin on ref's falling edge, lock after 32 in a row, loss of lock only on a cycle slip or more than 2 counts (977 ppm) off over 2048 cycles; rtl/zq_fbcount.sv (Gray counter clocked by fb); rtl/zq_watchdog.sv (fb-clocked). Logic bench cases: fb_jitter (fb +-10 ps for 100 us, no loss of lock), step_lol (0.2 % step with the loop open: loss of lock, relock), ref_stop (lock and ready low within 100 ns, relock through band search), vddring_step (a 20 mV step in lock keeps the band). The loop bench's settling run detects lock with this RTL in d_cosim | shown (logic bench failures = 0, CI run) |
+| DR-4 TIA and a pure gm-C canceller peak | benches/unit/canc_ac.sp: no peaking at tt, ss, ff; high-pass corner 7.2 / 5.4 / 9.5 MHz. The cancel_en step in the loop comes with the ripple bench | AC run shown; enable step pending (ripple bench) |
+| DR-5 XOR detector sees only the mean skew | tests/test_measure.py::test_quad_dr5_duty_mismatch_splits_the_edges; zq_xorpd sel = 1; rtl/zq_iqcal.sv matches Q's edges (sel = 1) before the skew (sel = 0). The iq bench printing both edges per seed is issue 8's | measurement and logic shown; iq bench pending |
+| DR-6 comparator offset with per-decision swap | zq_xorpd and zq_dutydet have a swap port (review R7). The logic's swapped pass sets det_swap only and inverts the decision: with det_swap and cmp_swap both set the two inversions cancel and the comparator's offset stays in the mean (docs/notes/iqcal-swap-both.md; the model's equations agree). This departs from the architecture's wording ("both det_swap and cmp_swap set"), which does not remove the comparator's offset. Logic bench case cmp_offset: +-40 mV on both comparators, codes within 0.001 % of duty of each other | shown in the logic bench; the iq bench with mismatch seeds is pending |
+| DR-7 one delay cell cannot reach the excursion | the osc bench's vcan_ratio (one cell's vcan range over 1.5 x the tap excursion): after the ring's re-tuning (review R2, R3) it is 6.5 / 0.85 / 1.9 at tt / ss / ff (osc runs of 2026-12-20, runs/ring, and the CI run): under 1 at ss (docs/notes/dcell-vcan-authority-ss.md) | open at ss |
+| DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells; benches/unit/rdelay_quarter.sp after the re-tuning: tap to out 0.994-0.997 / 1.044-1.059 / 0.948-0.954 of T/4 at tt / ss / ff; budget.py comes with the budget | replica at T/4 within 5 % at tt; ss and ff at or past 5 % (open); budget pending |
+| DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
+| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md's "Run times" gives each bench's time from the CI run. The loop bench now also runs the model's fits and a 1 us phase step at 2 ps steps (docs/notes/pfd-step-size.md, last section): over 20 min a corner | open: loop bench over 20 min a corner (signoff/pending loop-bench-time) |
 
 ## Cases of the second review (issue 4)
 
-| case | what was done | state |
+| case | what shows it | state |
 |---|---|---|
-| 1 div_sel written after reset leaves the old band | the rule for the logic: div_sel's reset value is 01 (divide by 8, 4.0 GHz); any write of div_sel clears lock and ready and restarts the sequence from band search, also during a search; CTRL.start gates the sequence (0 holds it before band search). Written here and on the pending list | not built yet (logic) |
-| 2 inwin returns to 1 before it is sampled | zq_lockwin stores each comparison in a flip-flop clocked at the end of the window and holds it until the next one: benches/unit/lockwin_hold.sp with a constant 500 ps error reads 0 at every sample 2 ns after ref (tt, ss, ff) | fixed |
-| 3 no signal for vtrk's range end | the rule: zq_trk's range ends are compared by two comparators that report vtrk_hi and vtrk_lo to the logic, which reruns band search on either; not in this issue's cells (their ports are the architecture's) | still open, listed |
-| 4 recovery when the reference returns | the rule for the logic: ref_lost asserts hold and hold_trk asynchronously; after 64 ref cycles with ref back, the sequence restarts from band search | not built yet (logic) |
-| 5 tracking on before lock | zq_core has its own hold_trk for zq_trk, apart from the filter's hold; the loop bench keeps it at 1 (tracking held) through lock. The rule for the logic: release hold_trk only after lock = 1; lock_us at all three rates with the worst band-search residual comes with the model | port built; logic and model pending |
+| 1 div_sel written after reset leaves the old band | rtl/zq_regs.sv and rtl/zq_seq.sv: a write that changes div_sel (or the manual band) clears lock and ready and restarts from band search, also during a search; CTRL.start = 0 holds the sequence before band search. Logic bench cases divsel_search and start_hold. A write of the same value does not restart (docs/datasheet.md, registers) | shown (logic bench) |
+| 2 inwin returns to 1 before it is sampled | zq_lockwin holds each comparison until the next: benches/unit/lockwin_hold.sp (tt, ss, ff) | fixed |
+| 3 no signal for vtrk's range end | zq_trk has hi and lo (benches/unit/trk_flags.sp: hi at 0.590 / 0.560 / 0.619 V, lo at 0.110 / 0.105 / 0.116 V, 10 % of the range from each end); zq_core passes them as trk_hi and trk_lo; the logic reruns band search on either (logic bench cases trk_hi, trk_lo); the model bench's case 3 (warming 0 to 105 C while vddring falls 0.735 to 0.665 V) keeps lock at every corner, so its rerun path was not needed there | shown |
+| 4 recovery when the reference returns | rtl/zq_watchdog.sv: ref_lost clears lock and ready at once and asserts hold and hold_trk, pump off; 64 cycles after ref is back the sequence restarts from band search (logic bench case ref_stop) | shown (logic bench) |
+| 5 tracking on before lock | the logic releases hold_trk only after lock (checked in every logic bench case); lock_us at x14, x16, x18 with the worst band-search residual in the model bench (row lock_time) | shown (CI run in README.md) |
 
 ## Findings of the review of the first landing
 
 | finding | what shows it | state |
 |---|---|---|
-| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held) with the reference 0.5 ns ahead of fb and a frequency error (the band's frequency at vmid is not 16 x 250 MHz), runs until zq_lockwin's flag has held for 32 reference cycles and measures the next 200 ns (lock_ns, freq_err_ppm); the whole transistor zq_core runs ten reference cycles started in lock with fb about 15 ps behind: ring cycles per reference cycle (16 at every cycle), the sign of vctrl's correction and the power (README.md's results). The ring and dividers of the settling run are a stand-in that follows the ring's measured tuning table at the corner; the fitted real-number model and its phase step (row step_agreement) come with the model bench | shown at tt, ss and ff (CI run in README.md: 13.7, 15.3, 84.5 ppm); the whole core's start is not quite in lock (docs/notes/core-ten-cycles-start.md), and no figure judges the correction's sign yet |
-| R2 the oscillator gain changes 4.5 times across the window | the settling run's stand-in follows the measured table over the whole window (seven points), so the loop bench sees the real gain; the control is not linearised yet | open (issue "Logic, fitted models, and lock from a phase error at every corner") |
-| R3 the ring's strongest leg follows the quiet rail | not changed yet: vmid is still a divider of vdd | open (same issue) |
-| R4 dividers checked only to 5 GHz | not changed yet | open (same issue) |
-| R5 zq_pfd's header describes a reset delay that is not there | not changed yet | open (same issue) |
-| R6 the cancellation gain cannot reach unity at ss | not changed yet | open (same issue) |
-| R7 the detectors have no input swap | not changed yet | open (same issue) |
-| R8 the cancellation path and R1 eat the jitter budget | not changed yet | open (the budget's issue) |
+| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) ends it; freq_err_ppm over the 200 ns after lock. The phase step restarts from the settled state. The whole core runs ten reference cycles started in lock with fb 20 ps behind: ring cycles per reference cycle and the sign of the pump's correction are project rows (core_count_min, core_count_max, core_correction) | shown (CI run in README.md) |
+| R2 the oscillator gain changes 4.5 times across the window | zq_dcell's loop leg: a longer nmos (L = 80 nm) beside a pmos that sources into vsn at the window's foot (docs/notes/dcell-kvco-weak-inversion-foot.md, dcell-kvco-short-leg-top.md, ring-kvco-ss-overlap.md); the osc bench prints kvco_min, kvco_max and their ratios to the vmid value: 0.75 to 1.03 at every corner and band; zq_lpf resized from the new gain (R1 6.7 kohm, C1 19 pF, C2 1.19 pF). The model bench prints fc and phase margin over the window for N = 14, 16, 18 and the R, C spread: within 3 to 7.5 MHz and 50 degrees at tt and ff; at ss fc falls to 2.1 MHz and the margin to 48 degrees | Kvco within +-30 % met; its magnitude (2.5 GHz/V at tt) over the 1 to 2 target; fc and margin open at ss |
+| R3 the ring's strongest leg follows the quiet rail | new leaf cell zq_vcref: vcan0 = the bias unit's nb through 400 kohm / 1 pF (pole 0.29 to 0.54 MHz), shorted in hold (benches/unit/bias_vcref.sp); the osc bench prints the ring's sensitivity to vdd beside vddring's: -4.3 / -3.3 / -4.3 %/V within 4 ns of a step, 36.7 / 56.8 / 23.9 %/V settled (nb itself moves with vdd) | fast path met; settled sensitivity over 30 %/V at tt and ss (open) |
+| R4 dividers checked only to 5 GHz | benches/unit/div2_max.sp: zq_div2 at 7.9 GHz into zq_div789 at 3.95 GHz divides by 2 and by 18 at tt, ss, ff; benches/unit/div789.sp: 7, 8, 9 exact at 2.25 and 3.95 GHz; no circuit change was needed. The ring's top (band 0, window top) is 5.72 / 4.79 / 6.62 GHz | shown |
+| R5 zq_pfd's header describes a reset delay that is not there | zq_pfd has an inverter pair with gate-capacitor loads between the NAND and the reset driver (12.2 / 16.3 / 9.7 ps); reset pulse 37.6 / 48.6 / 31.1 ps (benches/unit/pfd_reset.sp); without it 25.4 / 32.3 / 21.4 ps. The header says what is there | shown |
+| R6 the cancellation gain cannot reach unity at ss | zq_vga with its own weak-inversion reference (gain free of VT and the bias current, docs/notes/zq_vga-gain-corners.md); benches/canc_gain.py prints the path gain's factors and unity_code at each corner | see below (VGA) |
+| R7 the detectors have no input swap | zq_xorpd (a mux ahead of each gate input) and zq_dutydet (a mux on each inverter input) have swap; benches/unit/xorpd_swap.sp and dutydet_swap.sp with mismatch (15 mV, seed 11): the straight-and-swapped mean leaves at most 0.7 mV of up to 3.9 mV (xorpd, sel 0), 0.11 mV (sel 1) and 0.33 mV (dutydet) | shown |
+| R8 the cancellation path and R1 eat the jitter budget | not run: with the new Kvco and R1, Kvco x sqrt(R1) falls from 7.6 to 6.6 (arithmetic only); the budget bench is issue 7's | open (budget) |

@@ -37,3 +37,22 @@ for this run come with the issue "Logic, fitted models, and lock from a
 phase error at every corner"; the start should then take the settling run's
 locked phase offset, and the pre-runs should read the ring where the ten
 cycles run.
+
+## Traced further (2026-12-20, third session): the pump's up current is off in the whole core
+With the re-tuned cells the ten cycles showed it plainly: at tt the pump's
+net charge went down while fb lagged, by the same amount with fb 20 ps or
+200 ps behind, and further down with fb 100 ps ahead (core runs by hand in
+runs/lead, not committed): the up pulses did nothing. A short core run that
+wrote the pump's nodes showed that zq_cp's gate node g (the pmos source's
+gate, behind 200 fF to vdd, set by the pump's replica loop) sat at 0.80 to
+0.94 V, above the 0.7 V rail, so the up source was off, and the dummy branch
+dum sat at 0.08 V instead of following vctrl.
+**Tried, none of which moved g below the rail within the ten cycles:**
+precharging the pump's and its amplifier's nodes from their operating point
+at vctrl (a .op deck); the quiet rail present from t = 0 instead of ramped;
+bias and pump enabled at 0.1 ns instead of at the divider's release.
+**Not found:** why the same zq_cp, zq_cpamp and zq_bias work in the
+settling run (it locks from fb 0.5 ns late, which needs the up current) and
+not in zq_core. The whole-core runs are back as they were (supplies ramped,
+pump on at the divider's release); the project rows core_correction and
+core_count_min stand on signoff/pending with this note as their reason.

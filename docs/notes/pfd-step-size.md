@@ -59,3 +59,35 @@ by hand and in CI (2026-12-20): the settling runs got through at 2 ps with
 no retry at tt, ss and ff; at ff every whole-core run stopped at 5 ps and
 went through at 2.5 ps. Not fixed: the stops themselves (5 and 1 of 130 PFD
 runs at ff even at 2 ps, above).
+
+## Attempt on the bench's time: short steps only around the edges (2026-12-20, third session)
+**Tried:** the phase-step run of the loop bench (1 us after the step) at 2 ps
+steps would take about 15 minutes at tt, so the steps were to be short only
+near the PFD's edges and long between them. ngspice has no per-interval
+largest step; breakpoints (corners of unconnected zero-volt sources) make it
+restart with a short step after each one. benches/pfd_steps.py --grid G puts
+breakpoints every G seconds from 0.1 ns before to 0.3 ns after each input edge
+with 50 ps steps between; zq_pfd alone, 130 offsets, 1 kohm / 5 fF inputs:
+
+| grid | windows | tt | ss | ff |
+|---|---|---|---|---|
+| 10 ps | rising and falling | 45 | | |
+| 4 ps | rising and falling | 0 | 0 | 1 |
+| 4 ps | rising only | 0 | | 4 |
+| 3 ps | rising and falling | | | 0 |
+| 2 ps | rising and falling | | | 0 |
+| 2 ps | rising only | | | 0 |
+
+(50 ps steps without breakpoints: 130 of 130 stopped at tt, as did 20 ps.)
+So the stops come from long steps arriving at an edge, and a step restarted
+short at the edge avoids them, even at ff.
+**Why it did not help:** after each breakpoint ngspice cuts the step to a
+tenth of the interval and doubles it from there, so it takes 4 to 5.5 steps
+per breakpoint interval. In the step deck (windows of 0.5 ns around the
+reference's rising and falling edges, 3 ps grid) that was 1850 time points a
+reference cycle against 2000 with 2 ps steps everywhere (a 20-cycle run at
+tt, runs/lead, not committed); one long PWL list of breakpoints was slower
+still (ngspice searches a PWL list from its start at every step).
+**Kept:** 2 ps steps everywhere for the settling and phase-step runs; the
+loop bench's time stays over the 20 minutes a corner (signoff/pending,
+loop-bench-time).

@@ -39,8 +39,12 @@ both that and a run by hand).  Steps:
     with the worst band-search residual, twice a rate (worst_residual) ->
     lock_us (row lock_time); DR-1's sweep, DR-2's temperature ramp and the
     second plan review's case 3 (both at x18, ramps of --ramp-us).
-A failed simulation, a failed fit or a model assertion exits non-zero; then
-no lock_us is printed.
+A failed simulation or a failed fit exits non-zero and prints no lock_us; a
+rate that never locks at rate x f_ref (no lock, or the model's lock_frequency
+assertion) prints lock_us as the lock run's length, a lower bound, so that
+row lock_time fails on a figure (a planted fault must turn the row from pass
+to fail, and signoff counts a bench that exits non-zero as an error, not a
+catch: the CI run of 2026-12-20).
 """
 import argparse
 import datetime
@@ -67,6 +71,7 @@ DECKS = zq.ROOT / "benches" / "model"
 UNIT = zq.ROOT / "benches" / "unit"
 MODEL = zq.ROOT / "model"
 NVC = 5                                  # tuning curve points over the window
+LOCK_T_MAX_US = 6.0                      # a lock run's length (reset released at 0.1 us)
 TEMPS = (0.0, 105.0)                     # temperature table (plus the corner's own)
 VDDRINGS = (0.665, 0.700, 0.735)         # the ring rail's spread over the corners
 DVCAN = 0.15                             # vcan0 offset of the ring's vcan leg runs (osc's dvcan)
@@ -852,7 +857,7 @@ def run_tb(vvp, args, name, rundir):
 
 def lock_run(vvp, rundir, n, scale, name, extra=None):
     args = {"scenario": "lock", "rate": n, "ring_step_pct": f"{(scale - 1) * 100:.5f}",
-            "t_max_us": 6.0, "hold_us": 0.6}
+            "t_max_us": LOCK_T_MAX_US, "hold_us": 0.6}
     args.update(extra or {})
     figs, asserts, text = run_tb(vvp, args, name, rundir)
     ok = "lock_at_us" in figs and figs.get("assert_fail", 1) == 0 and figs.get("lock_final") == 1
@@ -1081,8 +1086,15 @@ def main(argv=None):
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     if fails:
-        print("error: lock_time not met: " + "; ".join(fails), file=sys.stderr)
-        return 1
+        # the runs ran, and at least one rate never locked at rate x f_ref
+        # (no lock, or the lock_frequency assertion): lock_us is then the
+        # run's length after reset release, a lower bound, so row lock_time
+        # fails on a figure rather than on a missing one
+        print("# lock_time not met: " + "; ".join(fails))
+        print("# lock_us below is a lower bound: the run's length after reset release, "
+              "with no lock at rate x f_ref in it")
+        print(f"lock_us = {LOCK_T_MAX_US - 0.1:.6g}")
+        return 0
     print(f"lock_us = {max(lock[n]['lock_at_us'] for n in RATES):.6g}")
     return 0
 

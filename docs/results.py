@@ -13,6 +13,7 @@ left at tt into docs/plots/.  The table is generated: edit this script, not
 the table.
 """
 import csv
+import fnmatch
 import json
 import re
 import sys
@@ -89,7 +90,7 @@ def table(rep, values, logs, limits, when, label=""):
             # a bench with no corners (logic): its one value, in the tt column
             cells[0] = "no corners: " + fmt(next(iter(values[name].values()))["value"])
         st = state.get(name, "stretch" if row.get("stretch") else "")
-        if st in ("fail", "error") and name in pend:
+        if st in ("fail", "error") and any(fnmatch.fnmatchcase(name, k) for k in pend):
             st = "pending"
         lines.append(f"| {name} | {lim} {unit} | " + " | ".join(cells) + f" | {st} |")
     lines += ["", "Other figures the benches printed in the same run:", "",
@@ -112,8 +113,11 @@ def runtimes(rep, build, logs):
         log = cmd.with_name("command.log")
         bench, corner = cmd.parent.parent.name, cmd.parent.name
         mins = (log.stat().st_mtime - cmd.stat().st_mtime) / 60 if log.exists() else float("nan")
-        ms = logs.get((bench, corner), {}).get("ms_per_step", "")
-        took = f"{mins:.1f}" if ms else "no figures (stopped or timed out)"
+        figs = logs.get((bench, corner), {})
+        ms = figs.get("ms_per_step", "" if figs else None)
+        took = f"{mins:.1f}" if figs else "no figures (stopped or timed out)"
+        if figs and not ms:
+            ms = "no ngspice run (Icarus)"
         lines.append(f"| {bench} | {corner} | {took} | {fmt(ms)} |")
     return "\n".join(lines)
 

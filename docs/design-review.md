@@ -19,7 +19,7 @@ figure given; "pending" names the part that will show it.
 | DR-7 one delay cell cannot reach the excursion | the osc bench's vcan_ratio (one cell's vcan range over 1.5 x the tap excursion): after the ring's re-tuning (review R2, R3) it is 6.5 / 0.85 / 1.9 at tt / ss / ff (osc runs of 2026-12-20, runs/ring, and the CI run): under 1 at ss (docs/notes/dcell-vcan-authority-ss.md) | open at ss |
 | DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells; benches/unit/rdelay_quarter.sp after the re-tuning: tap to out 0.994-0.997 / 1.044-1.059 / 0.948-0.954 of T/4 at tt / ss / ff; budget.py comes with the budget | replica at T/4 within 5 % at tt; ss and ff at or past 5 % (open); budget pending |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
-| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md's "Run times" gives each bench's time from the CI run. The loop bench now also runs the model's fits and a 1 us phase step at 2 ps steps (docs/notes/pfd-step-size.md, last section): over 20 min a corner | open: loop bench over 20 min a corner (signoff/pending loop-bench-time) |
+| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md's "Run times" gives each bench's time from the CI run. The loop bench now also runs the model's fits and a 1 us phase step at 2 ps steps (docs/notes/pfd-step-size.md, last section): 39.2 / 40.8 / 38.5 min at tt / ss / ff in the CI run of 7c6f1f9, the whole spec check 47.4 min; osc 11.5 to 12.8, model 8.9 to 9.9, logic 3.6 min | open: loop bench over 20 min a corner (signoff/pending loop-bench-time); the run within 60 min |
 
 ## Cases of the second review (issue 4)
 
@@ -35,11 +35,11 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) ends it; freq_err_ppm over the 200 ns after lock. The phase step restarts from the settled state. The whole core runs ten reference cycles started in lock with fb 20 ps behind: ring cycles per reference cycle and the sign of the pump's correction are project rows (core_count_min, core_count_max, core_correction) | shown (CI run in README.md) |
+| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) decides lock: 588 / 676 / 440 ns after release, 16.6 / 6.0 / 9.4 ppm over the next 200 ns at tt / ss / ff; a 100 ps reference step 210 ns after lock in the same run agrees with the fitted model within 5.4 / 6.0 / 6.6 % of the step over 1 us (row step_agreement; CI run of 7c6f1f9). The whole core's ten cycles started in lock with fb 20 ps behind: ring cycles per reference cycle 15 to 16 and the pump's correction against the phase error at tt and ss (project rows core_count_min, core_correction): zq_cp's up current is off in zq_core (docs/notes/core-ten-cycles-start.md) | settling run and step shown; whole-core ten cycles open |
 | R2 the oscillator gain changes 4.5 times across the window | zq_dcell's loop leg: a longer nmos (L = 80 nm) beside a pmos that sources into vsn at the window's foot (docs/notes/dcell-kvco-weak-inversion-foot.md, dcell-kvco-short-leg-top.md, ring-kvco-ss-overlap.md); the osc bench prints kvco_min, kvco_max and their ratios to the vmid value: 0.75 to 1.03 at every corner and band; zq_lpf resized from the new gain (R1 6.7 kohm, C1 19 pF, C2 1.19 pF). The model bench prints fc and phase margin over the window for N = 14, 16, 18 and the R, C spread: within 3 to 7.5 MHz and 50 degrees at tt and ff; at ss fc falls to 2.1 MHz and the margin to 48 degrees | Kvco within +-30 % met; its magnitude (2.5 GHz/V at tt) over the 1 to 2 target; fc and margin open at ss |
 | R3 the ring's strongest leg follows the quiet rail | new leaf cell zq_vcref: vcan0 = the bias unit's nb through 400 kohm / 1 pF (pole 0.29 to 0.54 MHz), shorted in hold (benches/unit/bias_vcref.sp); the osc bench prints the ring's sensitivity to vdd beside vddring's: -4.3 / -3.3 / -4.3 %/V within 4 ns of a step, 36.7 / 56.8 / 23.9 %/V settled (nb itself moves with vdd) | fast path met; settled sensitivity over 30 %/V at tt and ss (open) |
 | R4 dividers checked only to 5 GHz | benches/unit/div2_max.sp: zq_div2 at 7.9 GHz into zq_div789 at 3.95 GHz divides by 2 and by 18 at tt, ss, ff; benches/unit/div789.sp: 7, 8, 9 exact at 2.25 and 3.95 GHz; no circuit change was needed. The ring's top (band 0, window top) is 5.72 / 4.79 / 6.62 GHz | shown |
 | R5 zq_pfd's header describes a reset delay that is not there | zq_pfd has an inverter pair with gate-capacitor loads between the NAND and the reset driver (12.2 / 16.3 / 9.7 ps); reset pulse 37.6 / 48.6 / 31.1 ps (benches/unit/pfd_reset.sp); without it 25.4 / 32.3 / 21.4 ps. The header says what is there | shown |
-| R6 the cancellation gain cannot reach unity at ss | zq_vga with its own weak-inversion reference (gain free of VT and the bias current, docs/notes/zq_vga-gain-corners.md); benches/canc_gain.py prints the path gain's factors and unity_code at each corner | see below (VGA) |
+| R6 the cancellation gain cannot reach unity at ss | zq_vga: a floating-point gain code (g4..g0 a mantissa, g5 an exponent step of 6.5) on a tail set by its own weak-inversion reference, so the gain no longer follows VT and the bias current (docs/notes/zq_vga-linear-code-range.md, zq_vga-gain-corners.md); benches/canc_gain.py at tt, ss, ff prints the conversion, the VGA's gain per code and the delay cell's ps/V: unity path gain at code 33 / 39 / 26 in the 4.0 GHz band, room at least 2.2 x up and 5 x down; 3.5 GHz bands 32 / 38 / 21, 4.5 GHz bands 35 / 44 / 30 (vga helper's runs of 2026-12-20 on the final cells) | met for the 4.0 GHz band at every corner; open: the gain's mismatch spread (4.5 to 7.6 % sigma, benches/unit/vga_mm.sp), the path's phase at 100 MHz at ss (-14.8 degrees) |
 | R7 the detectors have no input swap | zq_xorpd (a mux ahead of each gate input) and zq_dutydet (a mux on each inverter input) have swap; benches/unit/xorpd_swap.sp and dutydet_swap.sp with mismatch (15 mV, seed 11): the straight-and-swapped mean leaves at most 0.7 mV of up to 3.9 mV (xorpd, sel 0), 0.11 mV (sel 1) and 0.33 mV (dutydet) | shown |
 | R8 the cancellation path and R1 eat the jitter budget | not run: with the new Kvco and R1, Kvco x sqrt(R1) falls from 7.6 to 6.6 (arithmetic only); the budget bench is issue 7's | open (budget) |

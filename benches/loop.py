@@ -56,16 +56,14 @@ DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the 200 ns after lock
 STEP = 5e-12                # 50 steps a cycle at 4 GHz, for the whole-core runs
 STEP_FF = 2.5e-12           # at ff: ngspice stops those runs at 5 ps (docs/notes/pfd-step-size.md)
-T_CP = 5.0033e-9            # whole-core runs: the pump comes on with the divider's release
 T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
                             # (docs/notes/loop-release-convergence.md)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
 # settling run
 PHASE_ERR = 0.5e-9          # the reference's first edge ahead of fb's (the issue: at least 0.5 ns)
 LOCK_CYCLES = 32            # inwin at this many reference falling edges in a row: lock
-SETTLE_CYCLES = 300         # reference cycles the settling run lasts at most (a count, not a
-                            # time-out); it ends T_MEAS + LK_MARGIN after the lock timer trips
-LK_MARGIN = 6e-9            # run past the window's end
+SETTLE_CYCLES = 300         # reference cycles within which the logic's lock must come (a count,
+                            # not a time-out); the run then goes on for STEP_AFTER
 STOP_LINES = ("simulation interrupted", "pause requested")   # the run's own stops
 SETTLE_TMAX = (2e-12, 1.5e-12)   # largest time step, and the one retry's: 5 ps stops
                             # ngspice at some PFD edge alignments (docs/notes/pfd-step-size.md)
@@ -97,8 +95,6 @@ def parent(name, behav):
     src = BEHAV_DIR if name in behav else zq.ROOT / "analog"
     return f".include {src}/{name}.sp\n"
 
-
-# ---------------------------------------------------------------- band search
 
 # ---------------------------------------------------------------- core run
 
@@ -137,7 +133,7 @@ def core_body(band, vctrl0, tstop, behav, t_ref, pump=True, gain=32, divn=N,
     # docs/notes/pfd-step-size.md)
     ref = "0" if t_ref is None else \
         f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
-    pump = f"PWL(0 0 {T_CP:.4e} 0 {T_CP + 20e-12:.4e} {{vdd}})" if pump else "0"
+    pump = f"PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})" if pump else "0"
     body = "$RECEIVER\n" + inc + parent("zq_ring", behav) + parent("zq_rdelay", behav) \
         + f".include {zq.ROOT}/analog/zq_core.sp\n" + f"""
 Vdd vdd 0 PWL(0 0 1n {{vdd}})
@@ -700,7 +696,7 @@ def plot_step(ts, resp, tm, r_m, out, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot(ts * 1e9, resp, lw=0.9, label="transistor loop (loop_step)")
+    ax.plot(ts * 1e9, resp, lw=0.9, label="transistor loop (loop_settle)")
     ax.plot(np.asarray(tm) * 1e9, r_m, lw=0.9, ls="--", label="fitted model (tb/zq_model_tb.sv)")
     ax.set_xlabel("time after the reference step (ns)")
     ax.set_ylabel("fb lag less its settled value (ps)")
@@ -744,7 +740,7 @@ def main():
     ap.add_argument("--corner")
     ap.add_argument("--plot", default="", help="write the settling run's PNG here")
     ap.add_argument("--step-only", action="store_true",
-                    help="while designing: stop after the phase-step run")
+                    help="while designing: stop after the settling run and its phase step")
     args = ap.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner

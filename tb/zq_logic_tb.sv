@@ -377,11 +377,8 @@ module zq_logic_tb #(
     end
     if (!lol_seen) miss("no loss of lock with fb 0.2 % off for 3 x 2048 ref cycles");
     if (lock !== 1'b0 || ready !== 1'b0) miss($sformatf("lock %b ready %b with the loop open", lock, ready));
-    // the model's own lock_frequency check sees the loop it was told to open:
-    // its firings while loop_open = 1 belong to the scenario, not to the logic
-    if (dut_m.assert_fail != 0)
-      $display("  %0d model assertion(s) while loop_open = 1 (the scenario's; not counted)", dut_m.assert_fail);
-    dut_m.assert_fail = 0;
+    // the model's lock_frequency check is off while loop_open = 1
+    // (model/zq_core_m.sv), so any firing in this case counts
     dut_m.loop_open = 0;
     wait_ready(8000, ok);
     if (!ok) begin miss("no relock after loop_open = 0"); return; end

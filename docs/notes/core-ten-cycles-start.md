@@ -56,3 +56,21 @@ settling run (it locks from fb 0.5 ns late, which needs the up current) and
 not in zq_core. The whole-core runs are back as they were (supplies ramped,
 pump on at the divider's release); the project rows core_correction and
 core_count_min stand on signoff/pending with this note as their reason.
+
+## Cause found after the CI run (2026-12-20, by hand, runs/lead/core4, not committed)
+With uic, ngspice takes every capacitor's initial charge from the `.ic`
+values, with all other nodes at 0 V. zq_cp's Cc (200 fF from g to vdd)
+therefore starts with g's `.ic` across it, or 0 V without one. Once vdd is
+there, g sits about 0.7 V higher than meant: 1.068 V at t = 0+, with g's
+`.ic` at its 0.369 V operating point and vdd present from the start. The
+pmos source stays off until the replica loop pulls g down, about 100 ns
+later. The settling run starts the same way; it only has time to recover.
+
+Shown at tt: g's `.ic` set to its operating point less vdd (-0.330 V) and
+the pump's other nodes from their .op. C1 then moved -12 uV over the ten
+cycles (-452 uV before), and fb's lag stopped growing after about six
+cycles. The run still starts about 1100 ppm off (the pre-runs' prediction)
+and ends with corr_sign -1.
+
+**Next:** carry this into core_body and the settling deck, and rerun all
+three corners; take core_* off signoff/pending only if every row passes.

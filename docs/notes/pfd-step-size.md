@@ -91,3 +91,39 @@ still (ngspice searches a PWL list from its start at every step).
 **Kept:** 2 ps steps everywhere for the settling and phase-step runs; the
 loop bench's time stays over the 20 minutes a corner (signoff/pending,
 loop-bench-time).
+
+## Attempt on the bench's time: steps held short by the truncation error near the edges (2026-12-20, fourth session)
+**Tried:** breakpoints restart ngspice's step at a tenth of the interval, but
+the step chosen from the truncation error does not. So the settling deck (as
+the CI run of 3a653a0 wrote it at tt) got 40 ps as its largest step and a
+pacing source: two unconnected 1 pF capacitors driven by
+w(t)·sin(2π·25 GHz·t) and w(t)·cos(2π·25 GHz·t), where the window w is 1 from
+0.25 ns before to 0.25 ns after the reference's rising and falling edges
+(two pulse trains of the reference's period with 100 ps ramps) and near fb's
+edges (a smooth function of the stand-in's phase, about ±0.25 ns), and 0
+elsewhere. The capacitors' charge error then holds the step near 1.9 ps in
+the windows; elsewhere it grows to 40 ps (runs/lead/pace, not committed).
+**Found:**
+- A window opened by a steep ramp (tanh over a few ps) or falling edges left
+  out of the windows stopped ngspice ("Timestep too small") at 25.3 ns and
+  at fb's first falling edge (7.9 ns).
+- With smooth windows on both edges the first 100 ns ran through, but took
+  27 763 accepted and 8 988 rejected time points and 106.7 s, against about
+  50 000 points and 116 s with 2 ps steps everywhere (23.2 s for 20 ns).
+  Before lock the reference's and fb's windows do not overlap and cover half
+  of each cycle; the rejected points cost the rest.
+- d_cosim costs nothing measurable: 20 ns took 23.2 s with the lock detector
+  and 22.4 s without it. The matrix load is 88 % of the time: 153 BSIM-CMG
+  devices (zq_pfd 40, zq_lockwin 36, zq_trk 31, zq_cp 21, zq_cpamp 12,
+  zq_bias 11, zq_lpf 2) at about 2.2 ms a time point, 2.1 Newton iterations
+  a point (the CI run of 3a653a0: 920 666 points, 1785 s at tt).
+**Analysis:** the run cannot be shorter than lock (588 / 676 / 440 ns at
+tt / ss / ff from the 0.5 ns phase error), the 210 ns to the step (the 200 ns
+window inside it) and the 1 µs after the step: about 1.8 µs, 900 000 points at
+2 ps, about 33 minutes at 2.2 ms a point, with the fits (5 min) and the whole
+core's ten cycles (5 min) on top. 20 minutes a corner would need the model's
+evaluation three times faster or steps three times longer at the edges, and
+no attempt gave either.
+**Kept:** 2 ps steps everywhere; loop-bench-time stays on signoff/pending
+with this note's three attempts (step sizes and options, a breakpoint grid,
+pacing by the truncation error).

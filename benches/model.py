@@ -822,19 +822,21 @@ def loop_figures(p, corner):
 
 # ================================================================ lock runs
 
-def rtl_sources(rundir, log=print):
-    """rtl/*.sv: the logic the model runs with (a missing zq_logic.sv fails)."""
-    rtl = sorted((zq.ROOT / "rtl").glob("*.sv"))
+def rtl_sources(rundir, log=print, rtl_dir=None):
+    """rtl/*.sv (or rtl_dir's): the logic the model runs with (a missing
+    zq_logic.sv fails)."""
+    rtl = sorted(Path(rtl_dir or zq.ROOT / "rtl").glob("*.sv"))
     if not any(f.name == "zq_logic.sv" for f in rtl):
         raise FitError("logic", "rtl/zq_logic.sv is missing")
     return [str(f) for f in rtl]
 
 
-def compile_tb(params_dir, rundir, log=print):
-    """iverilog -g2012 with params_dir first (and only) on -I."""
+def compile_tb(params_dir, rundir, log=print, rtl_dir=None):
+    """iverilog -g2012 with params_dir first (and only) on -I; rtl_dir: the
+    logic from elsewhere (a patched copy in a test), else rtl/."""
     out = Path(rundir) / "zq_model_tb.vvp"
     srcs = [str(zq.ROOT / "tb" / "zq_model_tb.sv")] + sorted(str(f) for f in MODEL.glob("*.sv")) \
-        + rtl_sources(rundir, log)
+        + rtl_sources(rundir, log, rtl_dir)
     cmd = ["iverilog", "-g2012", "-I", str(params_dir), "-o", str(out)] + srcs
     p = subprocess.run(cmd, capture_output=True, text=True)
     if p.returncode != 0:

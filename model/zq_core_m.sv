@@ -26,6 +26,14 @@
 //   code_range      div_sel is 00, 01 or 10 and every trim and gain code is a
 //                   number while bias is on
 //   vctrl_window    vctrl stays within the control window from then on
+//   band_choice     when lock is reached after the loop closed, the band in
+//                   use is the nearest of all bands to rate x f_ref at vmid
+//                   (F_b(vmid) times the slow factors of that moment: tracking
+//                   is still held, so vtrk is where band search saw it), within
+//                   1/32 of the target: band search's rule compares two counts
+//                   over 64 reference cycles, each to one count, so it may
+//                   take the farther of two bands that lie within two counts
+//                   (2/64 of the target) of an equal distance
 module zq_core_m import zq_params::*; #(
   parameter real DT_PS = 50.0          // the integrators' time step: 0.28 ring cycles at 5.5 GHz (fb edges are placed inside it)
 ) (
@@ -158,17 +166,46 @@ module zq_core_m import zq_params::*; #(
   endfunction
 
   // each firing counts; each assertion prints its first three firings
-  integer n_fired [0:3] = '{0, 0, 0, 0};
+  integer n_fired [0:4] = '{0, 0, 0, 0, 0};
   task automatic fail(input string name, input string what);
     integer k;
     k = (name == "lock_frequency") ? 0 : (name == "band_range") ? 1 :
-        (name == "code_range") ? 2 : 3;
+        (name == "code_range") ? 2 : (name == "vctrl_window") ? 3 : 4;
     assert_fail = assert_fail + 1;
     n_fired[k] = n_fired[k] + 1;
     if (n_fired[k] <= 3)
       $display("ASSERT FAIL zq_core_m.%s at %0.3f us: %s", name, $realtime * 1e-6, what);
     if (n_fired[k] == 3)
       $display("# zq_core_m.%s: further firings are counted in assert_fail only", name);
+  endtask
+
+  // band_choice: the band's distance from the target at vmid against the
+  // nearest band's (the ring model's own tuning table and slow factors)
+  real t_ref_last = -1.0, t_ref_per = 0.0;
+  always @(posedge refclk) begin
+    if (t_ref_last >= 0.0) t_ref_per = $realtime * 1e-12 - t_ref_last;
+    t_ref_last = $realtime * 1e-12;
+  end
+  task automatic check_band();
+    integer b, b_best;
+    real tgt, d, d_best, d_cur;
+    if (t_ref_per <= 0.0 || rate_of(div_sel) == 0.0) return;
+    tgt = rate_of(div_sel) / t_ref_per;
+    d_best = 1.0e30;
+    b_best = 0;
+    for (b = 0; b < 16; b++) begin
+      d = u_vco.f_band(b, P_VMID) * u_vco.k_rel - tgt;
+      if (d < 0.0) d = -d;
+      if (d < d_best) begin
+        d_best = d;
+        b_best = b;
+      end
+    end
+    d_cur = u_vco.f_band(band, P_VMID) * u_vco.k_rel - tgt;
+    if (d_cur < 0.0) d_cur = -d_cur;
+    if (d_cur > d_best + tgt / 32.0)
+      fail("band_choice", $sformatf("band %0d at lock is %0.2f %% from rate x f_ref at vmid, band %0d %0.2f %%",
+           band, 100.0 * d_cur / tgt, b_best, 100.0 * d_best / tgt));
   endtask
 
   integer run_len = 0, n_ref = 0, n_ref0 = 0;
@@ -202,6 +239,7 @@ module zq_core_m import zq_params::*; #(
         t_lock_m = $realtime * 1e-12;
         if (!closed_lock) begin
           closed_lock = 1'b1;
+          check_band();
           t0_chk = $realtime * 1e-12;
           phi0_chk = phi_now();
           n_ref0 = n_ref;

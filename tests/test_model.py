@@ -10,6 +10,8 @@ Cases (tests/cases/model_*):
   model_div_swapped.json   the ÷7 and ÷9 chains' results exchanged (what the
                            planted fault tests/faults/div789_decode_swap.patch
                            gives): the fit takes the ratios as measured
+The planted logic fault tests/faults/bandsearch_farther.patch, applied to a
+copy of rtl/, makes the model's band_choice assertion fire at x14.
 A failed block run and a parameter out of its physical range each make the
 fit step exit non-zero with the block's name.  The last tests run the model
 with the logic in Icarus (iverilog and vvp, a few seconds; a missing tool is
@@ -110,11 +112,11 @@ def test_band_search_rule_and_worst_residual():
         assert m < 0.15          # the worst case sits well away from vmid
 
 
-def compile_model(tmp_path, p):
+def compile_model(tmp_path, p, rtl_dir=None):
     model.write_params(p, tmp_path / "zq_params.svh", "tt")
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed: the model cannot be checked"
-    return model.compile_tb(tmp_path, tmp_path)
+    return model.compile_tb(tmp_path, tmp_path, rtl_dir=rtl_dir)
 
 
 def test_model_locks_at_x16(tmp_path):
@@ -134,6 +136,22 @@ def test_swapped_divider_fires_the_lock_frequency_assertion(tmp_path):
     ok, figs, asserts = model.lock_run(vvp, tmp_path, 14, 1.0, "lock14_swapped")
     assert not ok
     assert any("lock_frequency" in a for a in asserts), asserts
+
+
+def test_farther_band_fires_the_band_choice_assertion(tmp_path):
+    """The planted band-search fault (the farther of the two bracketing bands)
+    on a copy of rtl/: the model's band_choice assertion fires at x14 (the
+    logic bench's lock14 case fires it too)."""
+    rtl = tmp_path / "rtl"
+    shutil.copytree(zq.ROOT / "rtl", rtl)
+    patch = zq.ROOT / "tests" / "faults" / "bandsearch_farther.patch"
+    assert shutil.which("patch"), "patch is not installed: the planted fault cannot be applied"
+    r = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    p = model.fit_all(raw_case(), osc.corner_values("tt"))
+    vvp = compile_model(tmp_path, p, rtl_dir=rtl)
+    ok, figs, asserts = model.lock_run(vvp, tmp_path, 14, 1.0, "lock14_farther")
+    assert any("band_choice" in a for a in asserts), asserts
 
 
 def test_step_response_from_lock(tmp_path):

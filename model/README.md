@@ -34,7 +34,9 @@ so the step sets only how late the ring sees a change of vctrl.
 
 Assertions of zq_core_m (counted in `assert_fail`, each firing prints
 `ASSERT FAIL zq_core_m.NAME`): lock_frequency, band_range, code_range,
-vctrl_window (see the module's header).
+vctrl_window, band_choice (see the module's header). band_choice checks the
+logic's band search against the model's own tuning table: at lock, the band
+in use is the nearest to rate x f_ref at vmid within 1/32 of the target.
 
 Not modelled: noise (benches/loop.py and budget.py take it on the transistor
 blocks), the detectors' RC settling, the duty trim's effect on mean delay,

@@ -110,6 +110,8 @@ RANGES = {
     "P_IUP": ("cp", 10e-6, 100e-6),
     "P_IDN": ("cp", 10e-6, 100e-6),
     "CP_MISMATCH": ("cp", 0.0, 0.10),         # |Iup - Idn| / mean, worst in the window
+    "ICP_RLO": ("cp", 10e-6, 100e-6),         # mean pump current, rfac at its low end
+    "ICP_RHI": ("cp", 10e-6, 100e-6),         # and at its high end
     "P_R1": ("lpf", 0.5e3, 50e3),
     "P_C1": ("lpf", 1e-12, 200e-12),
     "P_C2": ("lpf", 0.05e-12, 20e-12),
@@ -374,12 +376,24 @@ def fit_pfd_lockwin(raw, cv):
                 P_LW_POS_S=edge(+1), P_LW_NEG_S=edge(-1))
 
 
+RF_ENDS = (0.8, 1.2)        # rfac at both ends of its spread (the loop figures)
+
+
 def measure_cp(corner, cv):
-    body = (DECKS / "cp_iv.sp").read_text().replace("$VTOP", f"{cv['vdd'] - 0.15:.4f}")
+    """The pump's up and down currents over the window at the corner, and
+    again with rfac at both ends of its spread (RF_ENDS): zq_bias's resistor
+    sets the unit current that the pump mirrors."""
+    body = (DECKS / "cp_iv.sp").read_text().replace("$VTOP", f"{cv['vdd'] - 0.15:.4f}") \
+        .replace("$RLO", f"{RF_ENDS[0]}").replace("$RHI", f"{RF_ENDS[1]}")
     figs, log, d = run_deck("cp", body, "model_cp",
                             cells=["zq_bias", "zq_cp"])
     v, (iu, idn) = read_cols("cp", d / "cp_iv.txt")
-    return dict(v=v.tolist(), iup=iu.tolist(), idn=(-idn).tolist())
+    raw = dict(v=v.tolist(), iup=iu.tolist(), idn=(-idn).tolist(), rf_ends=list(RF_ENDS))
+    for tag in ("rlo", "rhi"):
+        vr, (a, b) = read_cols("cp", d / f"cp_iv_{tag}.txt")
+        raw[f"icp_{tag}"] = (0.5 * (a - b)).tolist()      # the mean of up and down
+        raw[f"v_{tag}"] = vr.tolist()
+    return raw
 
 
 def fit_cp(raw, cv):
@@ -391,7 +405,13 @@ def fit_cp(raw, cv):
     if v.min() > 0.2 + 1e-6 or v.max() < vdd - 0.2 - 1e-6:
         raise FitError("cp", "the sweep does not cover the control window")
     mm = float(np.max(np.abs(iu - idn) / (0.5 * (iu + idn))))
-    return dict(P_CP_V=list(vs), P_IUP=list(iu), P_IDN=list(idn), CP_MISMATCH=mm)
+    # the mean pump current with rfac at both ends of its spread (the loop
+    # figures take it with R1 at the same end)
+    if list(raw["rf_ends"]) != list(RF_ENDS):
+        raise FitError("cp", f"rfac ends {raw['rf_ends']}, expected {list(RF_ENDS)}")
+    rf = [np.interp(vs, raw[f"v_{t}"], raw[f"icp_{t}"]) for t in ("rlo", "rhi")]
+    return dict(P_CP_V=list(vs), P_IUP=list(iu), P_IDN=list(idn), CP_MISMATCH=mm,
+                ICP_RLO=list(rf[0]), ICP_RHI=list(rf[1]))
 
 
 def measure_lpf(corner, cv):
@@ -778,7 +798,8 @@ def loop_figures(p, corner):
     window, for N = 14, 16, 18 (each in the band band search picks for it at
     vmid) and R, C at both ends of their spread (rfac 0.8..1.2, cfac
     0.9..1.1, against the corner's own); Kvco(v) is the fitted curve's
-    segment slope, Icp the mean of I_up and I_dn at v.  Also Kvco's range
+    segment slope, Icp the mean of I_up and I_dn at v, measured with rfac at
+    the same end as R1 (zq_bias's unit current follows its resistor).  Also Kvco's range
     and its deviation from its vmid value (the architecture's +-30 %)."""
     vc, F = band_table(p)
     vm = p["P_VMID"]
@@ -794,9 +815,10 @@ def loop_figures(p, corner):
             kv = (F[b][k + 1] - F[b][k]) / (vc[k + 1] - vc[k])
             kvs.append(kv)
             devs.append(100 * (kv / kmid - 1))
-            icp = 0.5 * (float(interp_tab(v, p["P_CP_V"], p["P_IUP"]))
-                         + float(interp_tab(v, p["P_CP_V"], p["P_IDN"])))
-            for rf in (0.8, 1.2):
+            for rf, icp_tab in zip(RF_ENDS, ("ICP_RLO", "ICP_RHI")):
+                # the pump current at that end of rfac (zq_bias's resistor
+                # spreads with R1), measured by the pump's block run
+                icp = float(interp_tab(v, p["P_CP_V"], p[icp_tab]))
                 for cf in (0.9, 1.1):
                     r1 = p["P_R1"] * rf / rf0
                     c1, c2 = p["P_C1"] * cf / cf0, p["P_C2"] * cf / cf0

@@ -4,9 +4,11 @@ Cases (tests/cases/model_*):
   model_tt_raw.json        the block results of a tt run of benches/model.py,
                            long waveforms thinned (every 12th point of the
                            filter's hold transient, every 4th of the tracking
-                           sweep)
+                           sweep); its pump entry re-recorded at tt with the
+                           sweeps at rfac 0.8 and 1.2 (2026-12-20)
   model_cp_failed.json     the pump's run recorded as failed
-  model_cp_range.json      pump currents 20 times too large (600 uA)
+  model_cp_range.json      pump currents 20 times too large (600 uA), at the
+                           rfac ends too
   model_div_swapped.json   the ÷7 and ÷9 chains' results exchanged (what the
                            planted fault tests/faults/div789_decode_swap.patch
                            gives): the fit takes the ratios as measured

@@ -4,7 +4,8 @@
 
 The ring (analog/zq_ring.sp, four zq_dcell on vddring) with one k=1 zq_dcell
 input on every stage (quiet rail, the ring's band and vc, vcan at vcan0) and
-the wire load of every net.  vcan0 is made as in zq_core: zq_bias on the
+the wire load of every net; stage 1's is zq_rdelay's tap cell with what it
+drives in zq_core (zq_rdelay's k=4 cells, zq_mixer, zq_tia, zq_oscan).  vcan0 is made as in zq_core: zq_bias on the
 quiet rail, its nb through zq_vcref.  All figures come from ngspice runs made
 here:
 
@@ -79,6 +80,7 @@ def bits(band):
 
 RING = """
 .include $ROOT/analog/zq_ring.sp
+.include $ROOT/analog/zq_rdelay.sp
 Vring vddring 0 {RINGSRC}
 Vq vddq 0 {QSRC}
 Vc vc 0 {vdd/2}
@@ -105,9 +107,25 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
-* the loads: one k=1 zq_dcell input on every stage, on the quiet rail
+* the loads, on the quiet rail, as zq_core has them: one k=1 zq_dcell input
+* on every stage.  Stages 0, 2 and 3 drive a bare cell: in zq_core the I and
+* Q cells (their zq_iqbuf and receivers behind) and the divider buffer (the
+* dividers behind) load the ring the same to 0.01 % (runs of the ring with
+* zq_core's loads, docs/notes/osc-deck-core-loads.md).  Stage 1 drives
+* zq_rdelay with the mixer, TIA and offset canceller it drives, as in
+* zq_core: its tap cell, loaded by a k=4 cell and the mixer's LO, makes the
+* ring 0.34 / 0.47 / 0.19 % faster at tt / ss / ff than a bare cell did.
 XL0 vddq 0 p0 n0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
-XL1 vddq 0 p1 n1 lp1 ln1 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
+Xrd vddq 0 p1 n1 lp1 ln1 rdp rdn vc vtrk vcan0 b0 b1 b2 b3 zq_rdelay
+Xmix lp1 ln1 rdp rdn tiap tian 0 zq_mixer
+Xtia vddq 0 tiap tian top ton nb zq_tia
+Xosc vddq 0 top ton tiap tian nb zq_oscan
+Cw_rdp rdp 0 {cwire}
+Cw_rdn rdn 0 {cwire}
+Cw_tiap tiap 0 {cwire}
+Cw_tian tian 0 {cwire}
+Cw_top top 0 {cwire}
+Cw_ton ton 0 {cwire}
 XL2 vddq 0 p2 n2 lp2 ln2 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XL3 vddq 0 p3 n3 lp3 ln3 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 Cw_p0 p0 0 {cwire}

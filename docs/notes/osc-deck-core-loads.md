@@ -99,3 +99,21 @@ vcan.
   faster than the old deck said. At ss the stand-in's lock point then
   drops by about 11 mV, from 0.226 to about 0.215 V, near the window's
   foot. This is an estimate from Kvco; the loop bench was not run.
+
+**The osc bench after the change** (tt only, and its tune session only:
+the bench was stopped after it, for time; figures computed from that
+session's waveforms with the bench's own formulas). The "before" column is
+the CI run of 7c6f1f9 (README.md):
+
+| figure | before | after |
+|---|---|---|
+| fmin_ghz (range_low) | 2.305 | 2.321 |
+| fmax_ghz (range_high) | 5.722 | 5.754 |
+| overlap_min_pct | 159.4 | 148.2 |
+| Kvco by quarter of the window against vmid's, every band | 0.85-1.03 | 0.90-1.09 |
+| 4.0 GHz band | 4 | 4 (4.118 GHz at vmid) |
+| tune session, ms per step | 7.16 (whole bench) | 7.12 |
+
+The Kvco shape moves as well. The tap cell's own legs follow vctrl, so its
+load on stage 1 changes across the window. The kvco, temps, reach, k, vcan
+and start sessions were not run, nor ss or ff.

@@ -23,23 +23,23 @@
 * control window at every corner (benches/unit/cp_match.sp).
 .subckt zq_cp vdd vss up upb dn dnb out dum en nb pb
 * ---- main pump
-Nps spu g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ up source, gate from the replica loop; 16 fins for a low saturation voltage at out = 0.5 V, ss
-Npe sp enb spu vdd pmos_lvt L=20n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ enable in the up source's drain, as wide as the source: a few mV
+Nps spu g vdd vdd pmos_lvt L=40n nfin=22 delvtrand={mmsig*sqrt(2/22)*agauss(0,1,1)} $ up source, gate from the replica loop; 16 fins for a low saturation voltage at out = 0.5 V, ss
+Npe sp enb spu vdd pmos_lvt L=20n nfin=22 delvtrand={mmsig*sqrt(2/22)*agauss(0,1,1)} $ enable in the up source's drain, as wide as the source: a few mV
 Nip enb en vdd vdd pmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter, minimum: it drives one gate
 Nin enb en vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
-Nns sn nb se vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ down sink: 4 unit widths, 30 uA after the enable and switch drops (cp_match.sp)
-Nne se en vss vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ enable in the sink's source, 8 fins: a few mV
-Npa sp upb out vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ up switch to out; 8 fins: weak at 0.5 V (Vsg 0.5)
-Npb sp up dum vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ up switch to dum, same as Npa
-Nna out dn sn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ down switch from out
-Nnb dum dnb sn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ down switch from dum, same as Nna
+Nns sn nb se vss nmos_lvt L=40n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ down sink: 4 unit widths, 30 uA after the enable and switch drops (cp_match.sp)
+Nne se en vss vss nmos_lvt L=20n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ enable in the sink's source, 8 fins: a few mV
+Npa sp upb out vdd pmos_lvt L=20n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ up switch to out; 8 fins: weak at 0.5 V (Vsg 0.5)
+Npb sp up dum vdd pmos_lvt L=20n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ up switch to dum, same as Npa
+Nna out dn sn vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ down switch from out
+Nnb dum dnb sn vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ down switch from dum, same as Nna
 * ---- replica: same source, sink, enable and switches, switches always on
-Npr rpu g vdd vdd pmos_lvt L=40n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ replica of Nps
-Npf rp vss rpu vdd pmos_lvt L=20n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ replica of Npe, on
-Npq rp vss r vdd pmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Npa, on
-Nnq r vdd rn vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ replica of Nna, on
-Nnr rn nb re vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Nns
-Nre re en vss vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ replica of Nne
+Npr rpu g vdd vdd pmos_lvt L=40n nfin=22 delvtrand={mmsig*sqrt(2/22)*agauss(0,1,1)} $ replica of Nps
+Npf rp vss rpu vdd pmos_lvt L=20n nfin=22 delvtrand={mmsig*sqrt(2/22)*agauss(0,1,1)} $ replica of Npe, on
+Npq rp vss r vdd pmos_lvt L=20n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ replica of Npa, on
+Nnq r vdd rn vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ replica of Nna, on
+Nnr rn nb re vss nmos_lvt L=40n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ replica of Nns
+Nre re en vss vss nmos_lvt L=20n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ replica of Nne
 * ---- amplifier: g rises when r is above out (replica up current too large)
 Nm1 a r tl vss nmos_lvt L=80n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ input r; L=80n for output resistance (gain)
 Nm2 g out tl vss nmos_lvt L=80n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ input out

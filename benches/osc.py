@@ -5,9 +5,9 @@
 The ring (analog/zq_ring.sp, four zq_dcell on vddring) with one k=1 zq_dcell
 input on every stage (quiet rail, the ring's band and vc, vcan at vcan0) and
 the wire load of every net; stage 1's is zq_rdelay's tap cell with what it
-drives in zq_core (zq_rdelay's k=4 cells, zq_mixer, zq_tia, zq_oscan).  vcan0 is made as in zq_core: zq_bias on the
-quiet rail, its nb through zq_vcref.  All figures come from ngspice runs made
-here:
+drives in zq_core (zq_rdelay's k=4 cells, zq_mixer, zq_tia, zq_oscan).
+vcan0 is made as in zq_core: zq_bias on the quiet rail, its nb through
+zq_vcref.  All figures come from ngspice runs made here:
 
   tune    every band at five vctrl points from 0.20 V to vdd - 0.20 V (vtrk
           at vmid), at the corner's temperature: fmin_ghz, fmax_ghz,

@@ -74,3 +74,100 @@ and ends with corr_sign -1.
 
 **Next:** carry this into core_body and the settling deck, and rerun all
 three corners; take core_* off signoff/pending only if every row passes.
+
+## A start in lock from the core's own operating point (2026-12-21, by hand, runs/core)
+**What was tried, in this order** (benches/loop.py, core_in_lock at tt,
+ss and ff with the CI run's settling figures as inputs: band 4 / 1 / 9,
+vlock 0.3079 / 0.2256 / 0.3386 V, k_fit 2.48 / 1.81 / 2.79 GHz/V):
+
+1. The core powered from t = 0: every source (supplies, enables, codes) at
+   its level from the start and in `.ic`, so a capacitor to vdd starts with
+   its operating point across it; zq_bias, zq_vcref, zq_pfd (in reset),
+   zq_cp (enabled), zq_cpamp and zq_trk (held) precharged from an .op of
+   those cells at the precharged vctrl (pump_op); the pump enabled from
+   t = 0; the ring kicked at 1 ns; the pre-runs identical to the ten
+   cycles' run up to the reference's first edge (no reference), reading
+   the ring's own frequency (stage 3, differential) and vctrl's mean from
+   2 ns to fb's first edge.  Result (runs/core/v1): counts 16 everywhere
+   and corr_sign +1 at all three corners, but not honestly: fb's lag grew
+   from 16 to 39 ps at tt (20 to 34 at ss, 16 to 36 at ff) while vctrl
+   rose by 1.3 mV, i.e. the ring slowed under the loop by some 1000 ppm.
+2. Two power-up offsets were found in the waveforms.  (a) vctrl jumps by
+   +1.35 mV (tt; +1.1 ss, +1.5 ff) in the first time step: the ring's nodes
+   start at 0 V and their gate capacitance to vctrl lifts C2, which then
+   shares the charge with C1 through R1 (R1 C2 = 8 ns), so vctrl sagged
+   through the ten cycles: the lead's "kicked +1 mV, then sags".  (b) vcan0
+   jumps by +3.6 mV (tt, ss; +4.7 ff) the same way (the ring's vcan0 legs,
+   behind zq_vcref's 400 kohm / 1 pF) and relaxes towards nb over 0.4 us.
+   The ring's gain from vcan0 is 16.9 / 13.7 / 15.8 GHz/V at tt / ss / ff
+   (against 2.4 / 1.45 / 3.0 GHz/V from vctrl, from the three pre-runs
+   below): the jump alone makes the ring 1.4 to 1.5 % fast, which is most
+   of the 1 to 2.5 % between the core's ring and the settling run's
+   stand-in (finding 5 of the brief): with vcan0 at its rest the core runs
+   at 3.9929 GHz at tt at the stand-in's locked vctrl (-0.18 %), 4.0035 at
+   ff (+0.09 %), 4.0605 at ss (+1.5 %).  Its slow relaxation slowed the
+   ring by about 35 ppm/ns through the ten cycles.
+3. Compensating C2's jump alone with a secant in vctrl (runs/core/v2)
+   started 500 ppm slow at tt: the jump was counted twice (a bookkeeping
+   error, fixed), and vcan0's relaxation still slowed the ring.
+4. Kept: a short first pre-run (to 3.5 ns) reads the offsets; the next
+   runs start vcan0 lower by its offset from nb, vtrk by its offset from
+   vmid, and C2 lower than C1 by vctrl's jump, so each sits at its rest
+   level once the ring runs, as in lock.  The residuals change with vctrl
+   (vcan0's by 0.4 mV over 30 mV of vctrl at ss), so a secant in vctrl
+   alone was off by half; the ring's frequency is fitted against both slow
+   inputs from the three pre-runs (f = f0 + Kv vctrl + Kc vcan0's offset)
+   and the jumps are taken at the final vctrl along the line through the
+   last two.  fb's first edge at the final precharge is taken along the
+   line of the two timed runs' edges in their frequencies (within 0.6 ps of
+   the run at tt and ss), and the reference's source leads by CORE_OFFSET
+   plus its 4.9 ps delay through 1 kohm / 5 fF (measured, ref_delay), so
+   ref itself leads fb's first edge by CORE_OFFSET: offset0 had read 14.0
+   and 17.8 ps at tt and ss in the run before (runs/core/v3).
+
+**Found with the kept code** (core_in_lock by hand with these inputs, one
+run a corner, runs/core/<corner>; run time is the whole call, with another
+session's ngspice runs on the machine, 27 to 29 ms a step):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ring cycles per reference cycle | 16 x 10 | 16 16 17 16 16 16 16 16 16 16 | 16 x 10 |
+| ring_cycles_min / max | 16 / 16 | 16 / 17 | 16 / 16 |
+| fb's lag, first and last edge (ps) | 19.9, -3.4 | 19.6, 4.6 | 20.7, -21.4 |
+| ck_i's nearest edge to the first reference edge (ps) | -29.5 | +2.5 | -45.5 |
+| core_start_ppm (measured before the first edge) | -16.6 | -33.3 | -126.1 |
+| core_pre_err_ppm (second pre-run) | -938 | 3369 | -1010 |
+| C2 less C1 / vcan0 less its rest at the start (uV) | 37 / -42 | 30 / -4 | 50 / -24 |
+| Kv / Kc from the pre-runs (GHz/V) | 2.38 / 16.9 | 1.45 / 13.7 | 3.04 / 15.8 |
+| core_vctrl0_v | 0.3123 | 0.1842 | 0.3387 |
+| c1_step_uv | +192.6 | +164.4 | +175.3 |
+| mean lag (ps), corr_sign | 10.0, +1 | 13.8, +1 | 4.1, +1 |
+| power_mw | 8.31 | 6.33 | 11.83 |
+| run time (s) | 365 | 358 | 684 |
+
+fb now starts 20 ps behind and the pump takes its lag out: C1 rises and fb's
+lag falls by 2 to 4 ps a cycle (the loop's response; the settling run
+locks with fb 3 to 10 ps ahead).  core_correction passes at every corner,
+core_count_min and core_count_max at tt and ff.
+
+**Still failing: core_count_max at ss (17 in the third cycle).** Not a
+frequency error: the ring starts 33 ppm slow and fb's lag moves smoothly
+from 19.6 to 4.6 ps.  At ss ck_i's rising edge sits 17.1 ps before fb's
+(49.4 ps at tt, 66.2 ps at ff), so with fb 20 ps behind the reference it
+falls 2.5 ps after the reference's edge, and as the loop pulls fb earlier
+it crosses that edge between the third and fourth reference edges: one
+reference cycle holds 17 ck_i edges.  Any start at ss with fb more than
+about 17 ps behind and a loop that corrects it gives this count.  The
+ck_i-to-fb offset is set by the I delay cell and zq_iqbuf against the
+divider path; the I cell's vcan sits at the VGA's rail in every run
+(0.665 V at tt, 0.05 V at ss, 0.705 V at ff: the discriminator's DC at the
+mixer, the cancellation issue's matter), and the different rail at ss is
+the likely cause of the different offset; not shown by a run.  The row
+and its limits are unchanged.
+
+**Time:** the core part now runs three pre-runs (3.5, 5.7 and 5.7 ns) and
+the ten cycles (46 ns): 61 ns of transient against 60 ns before.  At ff,
+with 2.5 ps steps, that is over the 6 minutes a corner (684 s here under
+load; about 8 minutes at 20 ms a step).  Not shortened in this session:
+the ring's phase and the slow nodes' offsets are read from 2 ns, 1 ns after
+the kick, and the divider's release stays at T_REL.

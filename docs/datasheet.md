@@ -118,10 +118,10 @@ header or its note in docs/notes/.
 |---|---|---|---|
 | zq_bias | unit current at 25 C; gm spread over 0 to 105 C | 9.99 / 7.78 / 13.26 uA; 8.3 / 9.2 / 7.1 % | bias_temp.sp |
 | zq_pfd | reset pulse, edges aligned (30 to 50 ps wanted), with the delay element (an inverter pair, 12.2 / 16.3 / 9.7 ps) | 37.6 / 48.6 / 31.1 ps | pfd_reset.sp |
-| zq_cp | Icp; up/dn mismatch over 0.20 V to vdd - 0.20 V | 29.6 / 26.1 / 36.1 uA; 0.25 / 0.56 / 0.20 % | cp_match.sp |
+| zq_cp | Icp; up/dn mismatch over 0.20 V to vdd - 0.20 V (11/8 as wide as the first cut's 30 uA pump: docs/notes/loop-fc-spread.md) | 40.8 / 36.1 / 49.7 uA; 0.24 / 0.53 / 0.19 % | cp_match.sp (by hand, 2026-12-21) |
 | zq_cpamp | worst offset over the control window (5 mV wanted) | 3.9 / 4.6 / 2.8 mV (6.3 mV at ss at 0.50 V, above its window) | cpamp_track.sp |
 | zq_lockwin | flag at 0 and +-10 ps: 1; at +-40 and +-500 ps: 0, at every sample 2 ns after ref | no wrong sample at any corner | lockwin_hold.sp |
-| zq_lpf | R1, C1, C2 (from Kvco 2.53 GHz/V, Icp 29.6 uA, N 16, fc 5 MHz); vctrl_f pole (1 MHz at most) | 6.7 kohm, 19 pF, 1.19 pF; 0.53 / 0.40 / 0.74 MHz | lpf_ac.sp |
+| zq_lpf | R1, C1, C2 (from Kvco 2.53 GHz/V, the first pump's 29.6 uA, N 16, fc 5 MHz; with 41 uA fc is 4.8 to 6.7 MHz at tt); vctrl_f pole (1 MHz at most) | 6.7 kohm, 19 pF, 1.19 pF; 0.53 / 0.40 / 0.74 MHz | lpf_ac.sp |
 | zq_trk | unity-gain frequency (20 kHz at most) | 9.6 / 6.8 / 11.9 kHz | trk_ugf.sp |
 | zq_trk | range-end flags: hi and lo switch at vtrk | 0.590 / 0.560 / 0.619 V and 0.110 / 0.105 / 0.116 V | trk_flags.sp |
 | zq_vcref | vcan0 (= nb); its pole; settling from 0 V in hold | 0.369 / 0.377 / 0.364 V; 386 / 293 / 535 kHz; 16 / 26 / 10 ns | bias_vcref.sp |
@@ -149,9 +149,9 @@ lock, power) are in README.md's results table, from the signoff run.
   1.03, osc bench), but 2.5 GHz/V at tt against the 1 to 2 GHz/V target:
   at ss the band steps need that gain for the 25 % overlap
   (docs/notes/ring-kvco-ss-overlap.md).
-- The loop's crossover and phase margin (model bench, over the window, the
-  three ratios and the R, C spread) miss review R2's 3 MHz and 50 degrees at
-  ss (project rows loop_fc_low, loop_pm on signoff/pending).
+- The loop's crossover at ss is 3.1 MHz at its lowest (model bench, over the
+  window, the three ratios and the R, C spread; review R2 wants 3 to
+  7.5 MHz): 4 % of margin (docs/notes/loop-fc-spread.md).
 - The ring's settled sensitivity to vdd is 37 / 57 / 24 %/V (nb itself moves
   with vdd); within 4 ns of a step it is under 5 %/V.
 - One delay cell's vcan range is 0.85 of 1.5 x the tap excursion at ss

@@ -32,3 +32,21 @@ ring tables at tt and ff (the CI run's) fc 3.58 to 4.99 and 3.65 to 5.20 MHz,
 margin 58.8 and 59.9 degrees. The margin is met at every corner; fc at ss is
 still low. The whole spread, 2.38 to 5.20 MHz, is 2.2 to 1, inside the 2.5
 to 1 that 3 to 7.5 MHz allows, so the loop's gain as a whole is low.
+
+## Third attempt: a larger pump current (2026-12-21)
+**Change:** zq_cp 11/8 as wide everywhere (source and its enable 22 fins,
+sink and its enable 11, switches 11 and 6, the replica the same; the
+amplifier's mirror unchanged, as the source's current density is):
+Icp 40.8 / 36.1 / 49.7 uA at tt / ss / ff, up/dn mismatch 0.24 / 0.53 /
+0.19 % (benches/unit/cp_match.sp), the replica loop settled as before
+(cp_loop.sp). A larger current rather than a larger R1: R1's noise and the
+ripple each pulse leaves on vctrl stay as they were (review R8 asks for a
+larger Icp if anything).
+**Shown by** the model bench at each corner with the stage-1 load of the osc
+deck as zq_core has it (docs/notes/osc-deck-core-loads.md), by hand
+(runs/int, 2026-12-21): fc 4.76 to 6.65 / 3.11 to 5.09 / 4.87 to 6.92 MHz
+and a margin of at least 61.0 / 56.1 / 61.0 degrees; lock_us 2.06 / 2.14 /
+1.90. Rows loop_fc_low, loop_fc_high and loop_pm met at every corner; the
+margin to 3 MHz at ss is 4 %, to 7.5 MHz at ff 8 %: the spread is close to
+what the band's gain leaves room for, and a loop filter whose zero and gain
+follow the ring (a self-biased loop) is the way to more.

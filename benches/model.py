@@ -275,9 +275,10 @@ def fit_ring(raw, cv):
     kvt = [raw["f_vts"][0] / f4, raw["f_vts"][1] / f4, 1.0, raw["f_vts"][2] / f4, raw["f_vts"][3] / f4]
     # the tracking leg conducts from about 0.2 V: above that the frequency
     # must rise with vtrk; below it (0.05 to 0.20 V, past trk_lo's flag) the
-    # leg is cut off and the ring's loads alone move it, by under 1 % (zq_rdelay's
-    # cells take vtrk too: -0.3 % at tt with stage 1's load as in zq_core)
-    if np.any(np.diff(kvt[1:]) <= 0) or abs(kvt[1] - kvt[0]) > 0.01:
+    # leg is nearly cut off and the ring's loads may pull the frequency down
+    # by up to 1 % (zq_rdelay's cells take vtrk too: -0.3 % at tt with stage
+    # 1's load as in zq_core; +1.3 % at ss, where the leg still conducts)
+    if np.any(np.diff(kvt[1:]) <= 0) or kvt[1] - kvt[0] < -0.01:
         raise FitError("ring", f"frequency does not rise with vtrk: {kvt}")
     tt = sorted(list(zip(raw["temps"], np.array(raw["f_temps"]) / f4)) + [(cv["temp"], 1.0)])
     ss = sorted(list(zip(raw["sups"], np.array(raw["f_sups"]) / f4)) + [(cv["vddring"], 1.0)])

@@ -92,7 +92,7 @@ x16 (tb/zq_logic_tb.sv, run by benches/logic.py):
 | WAITFB | until 4 fb edges; none in 100 ns: kick again, then osc_fail | at most 25 |
 | START | held while CTRL.start = 0 | 1 |
 | band search | successive approximation: two steps of 16 + 32 cycles, then steps of 16 + 64, then the nearer of the two bracketing bands by their counts | 337 (257 if band 15 is already fast enough) |
-| ACQ | hold released, pump on, tracking held; lock after 32 falling-edge samples of inwin in a row | 203 measured |
+| ACQ | hold released, pump on, tracking held; lock after 32 falling-edge samples of inwin in a row | 139 measured (logic bench by hand, 2026-12-21: band search to 359, lock at 498) |
 | TRK | hold_trk released (only after lock) | 16 |
 | CANCEL | cancel_en, vga_gain = VGA_TABLE[band] (unless cancel_off) | 64 |
 | I/Q correction | duty of I (dutydet), then dt_q until rising and falling edges match (xorpd sel = 1), then skew (sel = 0); each search straight and with det_swap set and the decision inverted, the mean of the two codes kept; a search ending at a code's end sets cal_fail and leaves the codes at mid | 1440 |

@@ -200,9 +200,9 @@ bench's at tt by hand (2026-12-20).
 
 Everything not met or not built yet is on signoff/pending, a row each with
 its reason: the rows whose benches come later (jitter budget, ripple, I/Q
-correction, spur, the logic's flow), project rows not met (review R2's
-crossover and phase margin at ss), the loop bench's time, and the planted
-faults that come with the parts they guard. Design targets missed so far
+correction, spur, the logic's flow), the project row not met (the whole
+core's ten cycles at ss: one reference cycle of 17 ck_i edges), the loop
+bench's time, and the planted faults that come with the parts they guard. Design targets missed so far
 (none of them a locked row) are listed at the end of docs/datasheet.md.
 
 ## Commands

@@ -171,3 +171,12 @@ with 2.5 ps steps, that is over the 6 minutes a corner (684 s here under
 load; about 8 minutes at 20 ms a step).  Not shortened in this session:
 the ring's phase and the slow nodes' offsets are read from 2 ns, 1 ns after
 the kick, and the divider's release stays at T_REL.
+
+**With the 41 uA pump and the osc deck's stage-1 load** (the whole loop
+bench at each corner by hand, runs/int, 2026-12-21): ring cycles per
+reference cycle 16 in all ten at tt and ff, 16 16 16 17 16 ... at ss; fb's
+lag 20.0 -> -7.0 / 19.9 -> -2.1 / 20.2 -> -25.6 ps; start within 8 / -14 /
+33 ppm; corr_sign +1 at every corner; power 8.32 mW at tt. At ss ck_i's
+edge starts 5.3 ps after the reference's and crosses it in the fourth
+cycle, as above. core_count_max stays on signoff/pending at ss with this
+cause.

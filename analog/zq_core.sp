@@ -13,7 +13,10 @@
 * through 20 fF (the PHY's receivers).  zq_xorpd and zq_dutydet read the
 * outputs; two zq_sacomp give cmp_quad and cmp_duty to the logic.
 * Every ring stage drives exactly one m=1 zq_dcell input (I cell, tap
-* buffer, Q cell, divider buffer), so the four stage loads are equal.
+* buffer, Q cell, divider buffer), so the four stage loads are nearly equal:
+* what each of those cells drives moves the ring by up to 0.5 % (the tap
+* buffer's k=4 cell and mixer most; docs/notes/osc-deck-core-loads.md), and
+* the osc bench's deck has stage 1's load as here.
 *
 * Ports: supplies; ref; the logic-to-core signals of the architecture, with
 * hold split into hold (filter, band search) and hold_trk (tracking, released

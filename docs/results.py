@@ -30,7 +30,7 @@ EXTRA = {
             "d0_ps", "d3_ps", "start_ns_max", "ms_per_step"],
     "loop": ["band", "lock_ns", "vctrl_v", "inwin_frac", "freq_err_fb_ppm", "settle_retries", "core_retries",
              "step_at_ns", "step_base_lag_ps", "step_peak_ps", "step_end_ps",
-             "core_pre_err_ppm", "core_offset0_ps", "fb_lag_end_ps", "core_mean_lag_ps",
+             "core_pre_err_ppm", "core_start_ppm", "core_offset0_ps", "fb_lag_end_ps", "core_mean_lag_ps",
              "vctrl_corr_uv", "c1_step_uv", "settle_ms_per_step", "core_ms_per_step"],
     "model": ["lock14_us", "lock16_us", "lock18_us", "kvco_dev_min_pct", "kvco_dev_max_pct",
               "fc_max_mhz", "pm_max_deg", "dr1_locked", "dr1_points", "dr1_vctrl_margin_v",

@@ -40,7 +40,9 @@ detectors and comparators deliver I, Ib, Q, Qb to the PHY's receivers.
 ```
 
 Every ring stage drives exactly one delay-cell input (I cell, tap buffer, Q
-cell, divider buffer), so the four stage loads are equal. The leaf cells are
+cell, divider buffer), so the four stage loads are nearly equal (what the tap
+buffer drives makes the ring up to 0.5 % faster; the osc bench has that load
+as the core does). The leaf cells are
 in analog/, one hand-written subcircuit each; zq_ring, zq_rdelay and zq_core
 are the parents. The logic is synthesisable SystemVerilog in rtl/ (top
 zq_logic); real-number models of every block are in model/, fitted at each

@@ -19,7 +19,7 @@ figure given; "pending" names the part that will show it.
 | DR-7 one delay cell cannot reach the excursion | the osc bench's vcan_ratio (one cell's vcan range over 1.5 x the tap excursion): after the ring's re-tuning (review R2, R3) it is 6.5 / 0.85 / 1.9 at tt / ss / ff (osc runs of 2026-12-20, runs/ring, and the CI run): under 1 at ss (docs/notes/dcell-vcan-authority-ss.md) | open at ss |
 | DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells; benches/unit/rdelay_quarter.sp after the re-tuning: tap to out 0.994-0.997 / 1.044-1.059 / 0.948-0.954 of T/4 at tt / ss / ff; budget.py comes with the budget | replica at T/4 within 5 % at tt; ss and ff at or past 5 % (open); budget pending |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
-| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md's "Run times" gives each bench's time from the CI run. The loop bench now also runs the model's fits and a 1 us phase step at 2 ps steps (docs/notes/pfd-step-size.md, last section): 39.2 / 40.8 / 38.5 min at tt / ss / ff in the CI run of 7c6f1f9, the whole spec check 47.4 min; osc 11.5 to 12.8, model 8.9 to 9.9, logic 3.6 min | open: loop bench over 20 min a corner (signoff/pending loop-bench-time); the run within 60 min |
+| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md's "Run times" gives each bench's time from the CI run. The loop bench runs the model's fits, a 1 us phase step at 2 ps steps and the whole core's ten cycles from the core's operating point: 55.5 / 55.3 / 54.4 min at tt / ss / ff in the CI run of ce1e9b1 (2.6 ms a settling time point that day), three attempts at shorter runs in docs/notes/pfd-step-size.md; the whole signoff run took 78 min | open (loop bench over 20 min a corner, whole run over 60 min; signoff/pending, loop-bench-time) |
 
 ## Cases of the second review (issue 4)
 
@@ -35,8 +35,8 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) decides lock: 588 / 676 / 440 ns after release, 16.6 / 6.0 / 9.4 ppm over the next 200 ns at tt / ss / ff; a 100 ps reference step 210 ns after lock in the same run agrees with the fitted model within 5.4 / 6.0 / 6.6 % of the step over 1 us (row step_agreement; CI run of 7c6f1f9). The whole core's ten cycles started in lock with fb 20 ps behind: in the CI run ring cycles per reference cycle 15 to 16 and the pump's correction against the phase error at tt and ss (project rows core_count_min, core_correction). After the start from the core's own operating point (benches/loop.py core_in_lock by hand, 2026-12-21, runs/core): start within -17 / -33 / -126 ppm of 4 GHz, ref 19.9 / 19.6 / 20.7 ps ahead of fb, the pump's correction with the phase error (corr_sign +1) at tt / ss / ff; 16 ring cycles in every reference cycle at tt and ff, 17 once at ss, where ck_i's edge sits 2.5 ps after the reference's at the start and crosses it as the loop takes fb's lag from 20 to 5 ps (docs/notes/core-ten-cycles-start.md) | settling run and step shown; whole-core ten cycles open at ss (core_count_max) |
-| R2 the oscillator gain changes 4.5 times across the window | zq_dcell's loop leg: a longer nmos (L = 80 nm) beside a pmos that sources into vsn at the window's foot (docs/notes/dcell-kvco-weak-inversion-foot.md, dcell-kvco-short-leg-top.md, ring-kvco-ss-overlap.md); the osc bench prints kvco_min, kvco_max and their ratios to the vmid value: 0.75 to 1.03 at every corner and band; zq_lpf resized from the new gain (R1 6.7 kohm, C1 19 pF, C2 1.19 pF). The model bench prints fc and phase margin over the window for N = 14, 16, 18 and the R, C spread: in the CI run of 7c6f1f9 fc fell to 2.1 MHz and the margin to 48 degrees at ss. The bench then took the pump current at the same end of rfac as R1 (zq_bias's unit follows its resistor), and zq_cp's current went from 30 to 41 uA at tt; with the osc deck's stage-1 load as zq_core has it, the model bench by hand (runs/int, 2026-12-21) gives fc 4.76 to 6.65 / 3.11 to 5.09 / 4.87 to 6.92 MHz, margin at least 61.0 / 56.1 / 61.0 degrees at tt / ss / ff; osc bench by hand the same day: Kvco 0.90 to 1.09 / 0.86 to 1.04 / 0.80 to 1.02 of its vmid value (docs/notes/loop-fc-spread.md) | Kvco within +-30 % met; fc and margin met at every corner by hand (CI run to confirm); Kvco's magnitude (2.5 GHz/V at tt) over the 1 to 2 target |
+| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) decides lock: 600 / 597 / 468 ns after release, 22.1 / 62.9 / 3.5 ppm over the next 200 ns at tt / ss / ff; a 100 ps reference step 210 ns after lock in the same run agrees with the fitted model within 3.1 / 7.2 / 7.9 % of the step over 1 us (row step_agreement). The whole core's ten cycles start from the core's own operating point (supplies from t = 0, bias, pump, PFD and tracking from an .op at vctrl, vctrl's and vcan0's power-up jumps compensated) with the reference 20 ps ahead of fb: start within 8 / -14 / 33 ppm of 4 GHz, the pump's correction with the phase error (corr_sign +1) at every corner, 16 ring cycles in every reference cycle at tt and ff, 17 once at ss, where ck_i's edge starts 5.3 ps after the reference's and crosses it as the loop takes fb's lag from 20 to -2 ps (docs/notes/core-ten-cycles-start.md). All from the CI run of ce1e9b1 | settling run and step shown; whole-core ten cycles open at ss (core_count_max) |
+| R2 the oscillator gain changes 4.5 times across the window | zq_dcell's loop leg: a longer nmos (L = 80 nm) beside a pmos that sources into vsn at the window's foot (docs/notes/dcell-kvco-weak-inversion-foot.md, dcell-kvco-short-leg-top.md, ring-kvco-ss-overlap.md); the osc bench prints kvco_min, kvco_max and their ratios to the vmid value: 0.75 to 1.03 at every corner and band; zq_lpf resized from the new gain (R1 6.7 kohm, C1 19 pF, C2 1.19 pF). The model bench prints fc and phase margin over the window for N = 14, 16, 18 and the R, C spread: in the CI run of 7c6f1f9 fc fell to 2.1 MHz and the margin to 48 degrees at ss. The bench then took the pump current at the same end of rfac as R1 (zq_bias's unit follows its resistor), and zq_cp's current went from 30 to 41 uA at tt; with the osc deck's stage-1 load as zq_core has it, the model bench by hand (runs/int, 2026-12-21) gives fc 4.76 to 6.65 / 3.11 to 5.09 / 4.87 to 6.92 MHz, margin at least 61.0 / 56.1 / 61.0 degrees at tt / ss / ff; osc bench by hand the same day: Kvco 0.90 to 1.09 / 0.86 to 1.04 / 0.80 to 1.02 of its vmid value (docs/notes/loop-fc-spread.md) | Kvco within +-30 % met; fc and margin met at every corner (model bench in the CI run of ce1e9b1: the same figures); Kvco's magnitude (2.5 GHz/V at tt) over the 1 to 2 target |
 | R3 the ring's strongest leg follows the quiet rail | new leaf cell zq_vcref: vcan0 = the bias unit's nb through 400 kohm / 1 pF (pole 0.29 to 0.54 MHz), shorted in hold (benches/unit/bias_vcref.sp); the osc bench prints the ring's sensitivity to vdd beside vddring's: -4.3 / -3.3 / -4.3 %/V within 4 ns of a step, 36.7 / 56.8 / 23.9 %/V settled (nb itself moves with vdd) | fast path met; settled sensitivity over 30 %/V at tt and ss (open) |
 | R4 dividers checked only to 5 GHz | benches/unit/div2_max.sp: zq_div2 at 7.9 GHz into zq_div789 at 3.95 GHz divides by 2 and by 18 at tt, ss, ff; benches/unit/div789.sp: 7, 8, 9 exact at 2.25 and 3.95 GHz; no circuit change was needed. The ring's top (band 0, window top) is 5.72 / 4.79 / 6.62 GHz | shown |
 | R5 zq_pfd's header describes a reset delay that is not there | zq_pfd has an inverter pair with gate-capacitor loads between the NAND and the reset driver (12.2 / 16.3 / 9.7 ps); reset pulse 37.6 / 48.6 / 31.1 ps (benches/unit/pfd_reset.sp); without it 25.4 / 32.3 / 21.4 ps. The header says what is there | shown |

@@ -149,9 +149,9 @@ lock, power) are in README.md's results table, from the signoff run.
   1.03, osc bench), but 2.5 GHz/V at tt against the 1 to 2 GHz/V target:
   at ss the band steps need that gain for the 25 % overlap
   (docs/notes/ring-kvco-ss-overlap.md).
-- The loop's crossover at ss is 3.1 MHz at its lowest (model bench, over the
-  window, the three ratios and the R, C spread; review R2 wants 3 to
-  7.5 MHz): 4 % of margin (docs/notes/loop-fc-spread.md).
+- The loop's crossover at ss is 3.1 MHz at its lowest (model bench in the CI
+  run of ce1e9b1, over the window, the three ratios and the R, C spread;
+  review R2 wants 3 to 7.5 MHz): 4 % of margin (docs/notes/loop-fc-spread.md).
 - The ring's settled sensitivity to vdd is 37 / 57 / 24 %/V (nb itself moves
   with vdd); within 4 ns of a step it is under 5 %/V.
 - One delay cell's vcan range is 0.85 of 1.5 x the tap excursion at ss

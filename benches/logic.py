@@ -23,12 +23,14 @@ themselves exit 0 (the figure carries them).
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import zq  # noqa: E402  (the machine-wide process slots)
+
 TB = ROOT / "tb" / "zq_logic_tb.sv"
 RESET_TB = ROOT / "tb" / "zq_logic_reset_tb.sv"
 DT_PS = 50.0
@@ -48,7 +50,7 @@ def cases_of_tb():
 
 
 def run(cmd, cwd, log):
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    p = zq.run_slot(cmd, cwd=cwd, capture_output=True, text=True)
     Path(log).write_text(" ".join(map(str, cmd)) + "\n" + p.stdout + p.stderr)
     return p
 
@@ -144,6 +146,8 @@ def main():
         print(f"runs that failed: {' '.join(broken)}")
         return 1
     print(f"failures = {failures}")
+    for k, v in zq.cpu_figures().items():
+        print(f"{k} = {v:.4g}")
     if failing:
         print(f"failing cases: {' '.join(failing)}")
     return 0

@@ -865,7 +865,7 @@ def compile_tb(params_dir, rundir, log=print, rtl_dir=None):
     srcs = [str(zq.ROOT / "tb" / "zq_model_tb.sv")] + sorted(str(f) for f in MODEL.glob("*.sv")) \
         + rtl_sources(rundir, log, rtl_dir)
     cmd = ["iverilog", "-g2012", "-I", str(params_dir), "-o", str(out)] + srcs
-    p = subprocess.run(cmd, capture_output=True, text=True)
+    p = zq.run_slot(cmd, capture_output=True, text=True)
     if p.returncode != 0:
         raise FitError("model", f"iverilog failed: {(p.stdout + p.stderr)[:800]}")
     return out
@@ -874,7 +874,7 @@ def compile_tb(params_dir, rundir, log=print, rtl_dir=None):
 def run_tb(vvp, args, name, rundir):
     """One vvp run; returns (figures, '#'-lines and assertions, all lines)."""
     cmd = ["vvp", "-n", str(vvp)] + [f"+{k}={v}" for k, v in args.items()]
-    p = subprocess.run(cmd, capture_output=True, text=True, cwd=rundir)
+    p = zq.run_slot(cmd, capture_output=True, text=True, cwd=rundir)
     text = p.stdout + p.stderr
     (Path(rundir) / f"{name}.log").write_text(" ".join(cmd) + "\n" + text)
     if p.returncode != 0 or "$finish called" not in text and "finish" not in text.lower():

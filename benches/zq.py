@@ -10,9 +10,14 @@ Every run gets its own folder with a .spiceinit (one thread, the BSIM-CMG
 OSDI model).  A run that ngspice aborts, or whose log shows an error, raises
 SimError: a failed simulation is never read as a figure.
 """
+import contextlib
+import fcntl
 import os
 import re
+import resource
 import subprocess
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -27,6 +32,67 @@ DEFAULTS = ".param cwire=0.15f mmsig=0\n"
 
 class SimError(RuntimeError):
     """A simulation that failed, aborted or left a figure unmeasured."""
+
+
+# ---------------------------------------------------------------- process slots
+# Every ngspice (and Icarus) process of every bench draws from one
+# machine-wide limit of as many processes as the machine has cores: a
+# counting lock made of that many lock files in one folder outside the
+# project (signoff runs the benches from copies of it), each held with
+# flock while its process runs.  The kernel drops a dead holder's lock.
+# It shares no result between benches, only the right to run.
+SLOT_DIR = Path(os.environ.get("ZQ_SLOT_DIR", "/tmp/zapquadclock-slots"))
+SLOT_WAIT = 0.25            # s between looks for a free slot while all are held
+_STATS = {"now": 0, "max": 0}
+_STATS_LOCK = threading.Lock()
+
+
+def slot_count():
+    return os.cpu_count() or 1
+
+
+@contextlib.contextmanager
+def slot():
+    """Hold one of the machine's slot_count() process slots while the body
+    runs (blocks until one is free)."""
+    SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    fd = None
+    while fd is None:
+        for i in range(slot_count()):
+            f = os.open(SLOT_DIR / f"slot{i}", os.O_RDWR | os.O_CREAT, 0o666)
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(f)
+                continue
+            fd = f
+            break
+        if fd is None:
+            time.sleep(SLOT_WAIT)
+    with _STATS_LOCK:
+        _STATS["now"] += 1
+        _STATS["max"] = max(_STATS["max"], _STATS["now"])
+    try:
+        yield
+    finally:
+        with _STATS_LOCK:
+            _STATS["now"] -= 1
+        fcntl.flock(fd, fcntl.LOCK_UN)
+        os.close(fd)
+
+
+def run_slot(cmd, **kw):
+    """subprocess.run(cmd, **kw) inside a process slot."""
+    with slot():
+        return subprocess.run(cmd, **kw)
+
+
+def cpu_figures():
+    """This bench's own cost so far: the CPU minutes of every child process
+    it has waited for (ngspice, Icarus; user + system, summed over
+    processes), and the largest number of them that ran at once."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"cpu_min": (r.ru_utime + r.ru_stime) / 60.0, "procs_max": _STATS["max"]}
 
 
 def corner_name():
@@ -130,8 +196,7 @@ def run(body, name, corner=None, cells=None, extra="", want=(), ok_fail=()):
             + netlist(used_cells(body) if cells is None else cells) + body.replace("$ROOT", str(ROOT)).replace(
                 "$RECEIVER", f".include {kit_cell()}") + "\n.end\n")
     (d / f"{name}.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=d,
-                       capture_output=True, text=True)
+    p = run_slot(["ngspice", "-b", f"{name}.sp"], cwd=d, capture_output=True, text=True)
     log = p.stdout + "\n" + p.stderr
     (d / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines() if _BAD.search(l)

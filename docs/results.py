@@ -15,6 +15,7 @@ the table.
 import csv
 import fnmatch
 import json
+import os
 import re
 import sys
 import time
@@ -104,11 +105,19 @@ def table(rep, values, logs, limits, when, label=""):
 
 def runtimes(rep, build, logs):
     """Each bench's wall time at each corner (from its command files'
-    times) and the spec check's total, as this run measured them."""
-    lines = [f"Measured in the same signoff run on this machine (8 cores; signoff runs the "
-             f"benches' corners side by side): the spec check took "
-             f"{rep['checks']['spec']['seconds'] / 60:.1f} min in all.", "",
-             "| bench | corner | minutes | ms per time step |", "|---|---|---|---|"]
+    times), the CPU minutes of its own processes and the largest number of
+    them at once (its cpu_min and procs_max figures, benches/zq.py), its ms
+    a time point, and the sum of the CPU minutes, as this run measured them;
+    then each check's time."""
+    checks = rep.get("checks", {})
+    lines = [f"Measured in the same signoff run on this machine ({os.cpu_count()} cores; signoff "
+             "runs the benches' corners side by side, and every ngspice and Icarus process of "
+             "every bench draws from one machine-wide limit of as many processes as cores): "
+             + ", ".join(f"the {k} check took {v['seconds'] / 60:.1f} min" for k, v in checks.items()
+                         if isinstance(v, dict) and "seconds" in v) + ".", "",
+             "| bench | corner | wall minutes | CPU minutes | processes at once | ms per time step |",
+             "|---|---|---|---|---|---|"]
+    total, missing = 0.0, []
     for cmd in sorted((build / "spec").glob("*/*/command.log.cmd")):
         log = cmd.with_name("command.log")
         bench, corner = cmd.parent.parent.name, cmd.parent.name
@@ -117,8 +126,16 @@ def runtimes(rep, build, logs):
         ms = figs.get("ms_per_step", "" if figs else None)
         took = f"{mins:.1f}" if figs else "no figures (stopped or timed out)"
         if figs and not ms:
-            ms = "no ngspice run (Icarus)"
-        lines.append(f"| {bench} | {corner} | {took} | {fmt(ms)} |")
+            ms = "no ngspice run"
+        cpu = figs.get("cpu_min")
+        if cpu is None:
+            missing.append(f"{bench} {corner}")
+        else:
+            total += float(cpu)
+        lines.append(f"| {bench} | {corner} | {took} | {fmt(cpu) if cpu else 'not printed'} | "
+                     f"{fmt(figs.get('procs_max', ''))} | {fmt(ms)} |")
+    lines += ["", f"Sum of the benches' CPU minutes: {total:.1f}"
+              + (f" (not printed by: {', '.join(missing)})" if missing else "") + "."]
     return "\n".join(lines)
 
 

@@ -9,19 +9,24 @@ signoff runs it as a command bench at tt, ss and ff ($SIGNOFF_HEADER,
 $SIGNOFF_NETLIST, $SIGNOFF_DIR and SIGNOFF_CORNER set; benches/zq.py handles
 both that and a run by hand).  Steps:
 
- 1. Fit (fit()).  Block runs at the corner, each through benches/zq.py:
+ 1. Fit (fit(); fit_started() for a caller that wants band search's x16
+    band first).  Block runs at the corner, each through benches/zq.py, the
+    blocks and their runs side by side (threads; zq's machine-wide slots
+    bound the processes):
       ring     the osc bench's deck (benches/osc.py): every band at vmid; the
                tuning curves (five points over the control window) of the
                bands band search picks for x14 and x18; in the x16 band vtrk
                over its range, 0 and 105 C, the ring's rail at 0.665, 0.700
                and 0.735 V and vcan0 (every stage's, as zq_core makes it) +- 0.15 V
-      div      benches/model/div_chain.sp: the ratios per code, duty, delay
+      div      benches/model/div_chain.sp, a run a code: the ratios, duty, delay
       pfd_lockwin  benches/model/pfd_lockwin.sp: reset pulse, window thresholds
+               (five phase offsets, more only where the window's edge is not
+               between them)
       cp       benches/model/cp_iv.sp: I_up and I_dn over the window
       lpf      benches/model/lpf_z.sp: R1, C1, C2 from Z(f), hold time constants
       trk      benches/model/trk_fit.sp: range, offset, unity gain, hold, flags
       iqbuf    benches/model/iq_trim.sp: duty and skew steps per code
-      det      benches/model/det_gain.sp: the detectors' gains
+      det      benches/model/det_gain.sp, a run a case: the detectors' gains
       cancel   benches/unit/mixer_tia.sp, vga_gain.sp, canc_ac.sp: conversion,
                VGA gain per code, high-pass corner (and the ring runs' vcan leg)
     Every parameter is checked against a physical range (RANGES); a failed
@@ -38,7 +43,12 @@ both that and a run by hand).  Steps:
     with the run folder first (and only) on -I: from reset at x14, x16 and x18
     with the worst band-search residual, twice a rate (worst_residual) ->
     lock_us (row lock_time); DR-1's sweep, DR-2's temperature ramp and the
-    second plan review's case 3 (both at x18, ramps of --ramp-us).
+    second plan review's case 3 (both at x18, ramps of --ramp-us); every run
+    side by side.
+Last, cpu_min and procs_max (zq.cpu_figures(): the CPU minutes of every
+ngspice and Icarus process of the bench, the most of them at once) and
+fit_cpu_min (the fit's share).  The planted divider fault is aimed at
+benches/unit/div_ratio.sp (benches/unit.py --expect), not at this bench.
 A failed simulation or a failed fit exits non-zero and prints no lock_us; a
 rate that never locks at rate x f_ref (no lock, or the model's lock_frequency
 assertion) prints lock_us as the lock run's length, a lower bound, so that
@@ -47,6 +57,7 @@ to fail, and signoff counts a bench that exits non-zero as an error, not a
 catch: the CI run of 2026-12-20).
 """
 import argparse
+import concurrent.futures
 import datetime
 import json
 import math
@@ -177,6 +188,40 @@ def instance(cell, name, nets, default="0"):
     return f"{name} " + " ".join(nets.get(p, default) for p in ports) + f" {cell}"
 
 
+class FitRun:
+    """One fit's own state, passed to every block's measurement (no module
+    global is written, so two fits may run in one process side by side):
+    tag, the prefix of its ngspice run folders (the fit's folder's name:
+    model_ring_a, ... for the model bench's runs/CORNER/model; loop_model_ring_a,
+    ... for the loop bench's loop_model); log; on_band, called once with the
+    x16 band as soon as the ring's every-band-at-vmid runs have picked it."""
+
+    def __init__(self, tag, log=print, on_band=None):
+        self.tag = tag
+        self.log = log
+        self.on_band = on_band
+
+    def name(self, what):
+        return f"{self.tag}_{what}"
+
+
+def side_by_side(fn, items):
+    """fn(item) for every item, each in its own thread (their ngspice and
+    Icarus processes wait for zq's machine-wide slots); the results in the
+    items' order.  Every thread is waited for; then the first exception in
+    the items' order is raised."""
+    items = list(items)
+    if len(items) <= 1:
+        return [fn(x) for x in items]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(items)) as ex:
+        futs = [ex.submit(fn, x) for x in items]
+        concurrent.futures.wait(futs)
+    for f in futs:
+        if f.exception() is not None:
+            raise f.exception()
+    return [f.result() for f in futs]
+
+
 def run_deck(block, body, name, cells=None, want=()):
     """One block run; a failure is a FitError naming the block."""
     try:
@@ -205,22 +250,53 @@ def interp_tab(x, xs, ys):
 # (plain numbers and lists, JSON-able); each fit_X(raw, cv) turns them into
 # parameters.  tests/test_model.py feeds fit_X() recorded raw results.
 
-def measure_ring(corner, cv):
-    """Session 1: every band at vmid.  Session 2: the tuning curves of the
-    bands band search picks for x14 and x18 (NVC points over the window), and
-    in the x16 band vtrk over its range, the temperatures, the ring's rail
-    and vcan.  Other bands' curves are interpolated by band index between
-    (and continued beyond) those two: their relative shape changes slowly
-    with the band capacitance."""
+def ring_sessions(run, what, runs, corner, cv, per, tstop=osc.TUNE_STOP):
+    """The ring's runs as osc.session()s of at most `per` runs each, side by
+    side (a run's waveform does not depend on the session it is in: the same
+    runs split 2 + 1 gave the same frequencies to the last digit).  Returns
+    the frequencies in the runs' order and the largest ms a time point."""
+    vdd = cv["vdd"]
+    groups = [runs[i:i + per] for i in range(0, len(runs), per)]
+
+    def one(k):
+        res, ms = osc.session(run.name(f"{what}_{chr(97 + k)}"), groups[k], corner, cv, tstop=tstop)
+        return [osc.freq(t, c, f"ring run {r}", vdd) for r, (t, c) in zip(groups[k], res)], ms
+
+    out = side_by_side(one, range(len(groups)))
+    return [f for fs, _ in out for f in fs], max(ms for _, ms in out)
+
+
+def ring_bands(corner, cv, run):
+    """The ring's every band at vmid (the osc bench's deck, 4 ns runs, four
+    sessions of four bands side by side): the band frequencies and the bands
+    band search picks for x14, x16 and x18 (the logic's rule)."""
+    mid, ms1 = ring_sessions(run, "ring", [dict(band=b) for b in range(16)], corner, cv, per=4)
+    pick = {n: osc.pick_band(dict(enumerate(mid)), n * FREF)[0] for n in RATES}
+    return mid, pick, ms1
+
+
+def measure_ring(corner, cv, run):
+    """Session 1: every band at vmid (ring_bands; then run.on_band(x16's
+    band)).  Session 2: the tuning curves of the bands band search picks for
+    x14 and x18 (NVC points over the window), and in the x16 band vtrk over
+    its range, the temperatures, the ring's rail and vcan.  Other bands'
+    curves are interpolated by band index between (and continued beyond)
+    those two: their relative shape changes slowly with the band
+    capacitance.  Every run is the osc bench's 4 ns run read over its last
+    three periods: the tuning curves' segment slopes (Kvco) are differences
+    of points a few per cent apart, and a shorter run or an earlier read
+    moved them by up to 1.4 % (docs/notes/model-fit-cpu.md)."""
     vdd = cv["vdd"]
     vm = vdd / 2
     vcs = [float(v) for v in np.linspace(0.20, vdd - 0.20, NVC)]
-    runs = [dict(band=b) for b in range(16)]
-    res, ms1 = osc.session("model_ring", runs, corner, cv)
-    mid = [osc.freq(t, c, f"ring band {r['band']}", vdd) for r, (t, c) in zip(runs, res)]
-    pick = {n: osc.pick_band(dict(enumerate(mid)), n * FREF)[0] for n in RATES}
-    shape_bands = sorted({pick[14], pick[18]})
+    mid, pick, ms1 = ring_bands(corner, cv, run)
     b4 = pick[16]
+    if run.on_band is not None:
+        try:
+            run.on_band(b4)
+        except Exception as e:         # the caller's failure, reported as this block's
+            raise FitError("ring", f"on_band({b4}) failed: {type(e).__name__} {e}") from None
+    shape_bands = sorted({pick[14], pick[18]})
     vts = [0.05, 0.20, vdd - 0.20, vdd - 0.05]
     temps = [T for T in TEMPS if abs(T - cv["temp"]) > 0.1]
     sups = [v for v in VDDRINGS if abs(v - cv["vddring"]) > 1e-4]
@@ -231,8 +307,7 @@ def measure_ring(corner, cv):
     runs2 += ([dict(band=b4, vtrk=v) for v in vts] + [dict(band=b4, temp=T) for T in temps]
               + [dict(band=b4, dvring=v - cv["vddring"]) for v in sups]
               + [dict(band=b4, dvcan=-DVCAN), dict(band=b4, dvcan=+DVCAN)])
-    res2, ms2 = osc.session("model_ring_k", runs2, corner, cv, tstop=RING_K_STOP)
-    fr2 = [osc.freq(t, c, f"ring run {r}", vdd) for r, (t, c) in zip(runs2, res2)]
+    fr2, ms2 = ring_sessions(run, "ring_k", runs2, corner, cv, per=5, tstop=RING_K_STOP)
     shape, i = {}, 0
     for b in shape_bands:
         row = []
@@ -289,25 +364,37 @@ def fit_ring(raw, cv):
                 P_DCELL_K=(td[1] - td[0]) / (2 * DVCAN), BAND_4G=b4)
 
 
-def measure_div(corner, cv):
-    figs, log, d = run_deck("div", (DECKS / "div_chain.sp").read_text(), "model_div",
-                            cells=["zq_div2", "zq_div789"])
-    t, cols = read_cols("div", d / "div_chain.txt")
+DIV_TSTOP = 10.8e-9      # 0.5 ns after ÷9's third output edge (the deck's header)
+
+
+def measure_div(corner, cv, run):
+    """One chain (zq_div2 into zq_div789) a ratio code, side by side, each
+    run as long as ÷9 needs."""
     vh = cv["vdd"] / 2
-    out = dict(clk=measure.crossings(t, cols[0], vh, "rise").tolist())
-    for k, tag in enumerate("abc"):
-        q, o = cols[1 + 2 * k], cols[2 + 2 * k]
-        out[f"q{tag}"] = measure.crossings(t, q, vh, "rise").tolist()
-        out[f"o{tag}"] = measure.crossings(t, o, vh, "rise").tolist()
-        out[f"o{tag}_fall"] = measure.crossings(t, o, vh, "fall").tolist()
-    out["ms_per_step"] = zq.ms_per_step(log)
+
+    def one(k):
+        s1, s0 = (k >> 1) & 1, k & 1
+        body = ((DECKS / "div_chain.sp").read_text().replace("$S1", str(s1)).replace("$S0", str(s0))
+                .replace("$TSTOP", f"{DIV_TSTOP * 1e9:g}n"))
+        figs, log, d = run_deck("div", body, run.name(f"div_{s1}{s0}"), cells=["zq_div2", "zq_div789"])
+        t, (clk, q, o) = read_cols("div", d / "div_chain.txt")
+        return (measure.crossings(t, clk, vh, "rise").tolist(), measure.crossings(t, q, vh, "rise").tolist(),
+                measure.crossings(t, o, vh, "rise").tolist(), measure.crossings(t, o, vh, "fall").tolist(),
+                zq.ms_per_step(log))
+
+    res = side_by_side(one, range(3))
+    out = dict(ms_per_step=max(r[4] for r in res))
+    for tag, (clk, q, o, of, _) in zip("abc", res):
+        out.update({f"clk{tag}": clk, f"q{tag}": q, f"o{tag}": o, f"o{tag}_fall": of})
     return out
 
 
 def fit_div(raw, cv):
-    clk = np.array(raw["clk"])
     r2s, r789, duty, delay = [], [], [], []
     for tag in "abc":
+        # each chain's own clock (one run a chain); one shared clock in
+        # results recorded before the chains ran apart
+        clk = np.array(raw.get(f"clk{tag}", raw.get("clk")))
         q, o, of = (np.array(raw[f"q{tag}"]), np.array(raw[f"o{tag}"]),
                     np.array(raw[f"o{tag}_fall"]))
         if len(o) < 3 or len(q) < 8:
@@ -336,26 +423,66 @@ def fit_div(raw, cv):
 
 
 PFD_CASES = (0, 8, -8, 16, -16, 24, -24, 32, -32, 40, -40)
+PFD_FIRST = (0, 16, -16, 24, -24)        # the first run's cases
 
 
-def measure_pfd_lockwin(corner, cv):
-    figs, log, d = run_deck("pfd_lockwin", (DECKS / "pfd_lockwin.sp").read_text(),
-                            "model_pfd_lockwin", cells=["zq_pfd", "zq_lockwin"])
-    t, cols = read_cols("pfd_lockwin", d / "pfd_lockwin.txt")
+def pfd_case_lines(e):
+    """One case of benches/model/pfd_lockwin.sp: fb = ref delayed by e ps."""
+    k = "e0" if e == 0 else (f"p{e}" if e > 0 else f"m{-e}")
+    lines = [f"Vf_{k} fb_{k} 0 pulse(0 {{vdd}} {1000 + e}p {{tr}} {{tr}} {{tper/2-tr}} {{tper}})",
+             f"Xp_{k} vdd 0 ref fb_{k} up_{k} upb_{k} dn_{k} dnb_{k} zq_pfd",
+             f"Xl_{k} vdd 0 up_{k} dn_{k} inwin_{k} zq_lockwin"]
+    lines += [f"C{n}_{k} {n}_{k} 0 1f" for n in ("up", "upb", "dn", "dnb", "inwin")]
+    return "\n".join(lines), f"v(up_{k}) v(dn_{k}) v(inwin_{k})"
+
+
+def pfd_more_cases(iw):
+    """The cases a second run needs so that the window's edges come out as
+    from all of PFD_CASES (fit_pfd_lockwin's rule on a monotonic window):
+    on each side, the cases nearer zero while the nearest measured one is
+    outside, the cases farther out while the farthest measured one is
+    inside."""
+    more = []
+    for sign in (+1, -1):
+        side = sorted((abs(e), iw[e] > 0.5) for e in iw if e * sign > 0)
+        if side and not side[0][1]:
+            more += [sign * e for e in sorted({abs(x) for x in PFD_CASES}) if 0 < e < side[0][0]]
+        if side and side[-1][1]:
+            more += [sign * e for e in sorted({abs(x) for x in PFD_CASES}) if e > side[-1][0]]
+    return [e for e in more if e not in iw]
+
+
+def measure_pfd_lockwin(corner, cv, run):
+    """PFD_FIRST, then only the cases the window's edges need (pfd_more_cases):
+    the thresholds as from all eleven cases in one run."""
     vh = cv["vdd"] / 2
-    out = dict(cases=list(PFD_CASES), inwin=[], ms_per_step=zq.ms_per_step(log))
-    for k, e in enumerate(PFD_CASES):
-        up, dn, iw = cols[1 + 3 * k], cols[2 + 3 * k], cols[3 + 3 * k]
-        out["inwin"].append(float(np.interp(7e-9, t, iw) / cv["vdd"]))
-        if e == 0:
-            ur = measure.crossings(t, up, vh, "rise")
-            uf = measure.crossings(t, up, vh, "fall")
-            dr = measure.crossings(t, dn, vh, "rise")
-            df = measure.crossings(t, dn, vh, "fall")
-            # second cycle: the reference rises at 5 ns
-            sel = lambda x: x[(x > 4.9e-9) & (x < 6e-9)]
-            out["up_w"] = float(sel(uf)[0] - sel(ur)[0]) if len(sel(uf)) and len(sel(ur)) else -1.0
-            out["dn_w"] = float(sel(df)[0] - sel(dr)[0]) if len(sel(df)) and len(sel(dr)) else -1.0
+    out = dict(cases=[], inwin=[], ms_per_step=0.0)
+
+    def one(cases, tag):
+        lines = [pfd_case_lines(e) for e in cases]
+        body = ((DECKS / "pfd_lockwin.sp").read_text().replace("$CASES", "\n".join(x for x, _ in lines))
+                .replace("$WRVECS", " ".join(v for _, v in lines)))
+        figs, log, d = run_deck("pfd_lockwin", body, run.name(tag), cells=["zq_pfd", "zq_lockwin"])
+        t, cols = read_cols("pfd_lockwin", d / "pfd_lockwin.txt")
+        out["ms_per_step"] = max(out["ms_per_step"], zq.ms_per_step(log))
+        for k, e in enumerate(cases):
+            up, dn, iw = cols[1 + 3 * k], cols[2 + 3 * k], cols[3 + 3 * k]
+            out["cases"].append(e)
+            out["inwin"].append(float(np.interp(7e-9, t, iw) / cv["vdd"]))
+            if e == 0:
+                ur = measure.crossings(t, up, vh, "rise")
+                uf = measure.crossings(t, up, vh, "fall")
+                dr = measure.crossings(t, dn, vh, "rise")
+                df = measure.crossings(t, dn, vh, "fall")
+                # second cycle: the reference rises at 5 ns
+                sel = lambda x: x[(x > 4.9e-9) & (x < 6e-9)]
+                out["up_w"] = float(sel(uf)[0] - sel(ur)[0]) if len(sel(uf)) and len(sel(ur)) else -1.0
+                out["dn_w"] = float(sel(df)[0] - sel(dr)[0]) if len(sel(df)) and len(sel(dr)) else -1.0
+
+    one(PFD_FIRST, "pfd_lockwin")
+    more = pfd_more_cases(dict(zip(out["cases"], out["inwin"])))
+    if more:
+        one(more, "pfd_lockwin_more")
     return out
 
 
@@ -384,13 +511,13 @@ def fit_pfd_lockwin(raw, cv):
 RF_ENDS = (0.8, 1.2)        # rfac at both ends of its spread (the loop figures)
 
 
-def measure_cp(corner, cv):
+def measure_cp(corner, cv, run):
     """The pump's up and down currents over the window at the corner, and
     again with rfac at both ends of its spread (RF_ENDS): zq_bias's resistor
     sets the unit current that the pump mirrors."""
     body = (DECKS / "cp_iv.sp").read_text().replace("$VTOP", f"{cv['vdd'] - 0.15:.4f}") \
         .replace("$RLO", f"{RF_ENDS[0]}").replace("$RHI", f"{RF_ENDS[1]}")
-    figs, log, d = run_deck("cp", body, "model_cp",
+    figs, log, d = run_deck("cp", body, run.name("cp"),
                             cells=["zq_bias", "zq_cp"])
     v, (iu, idn) = read_cols("cp", d / "cp_iv.txt")
     raw = dict(v=v.tolist(), iup=iu.tolist(), idn=(-idn).tolist(), rf_ends=list(RF_ENDS))
@@ -419,8 +546,8 @@ def fit_cp(raw, cv):
                 ICP_RLO=list(rf[0]), ICP_RHI=list(rf[1]))
 
 
-def measure_lpf(corner, cv):
-    figs, log, d = run_deck("lpf", (DECKS / "lpf_z.sp").read_text(), "model_lpf",
+def measure_lpf(corner, cv, run):
+    figs, log, d = run_deck("lpf", (DECKS / "lpf_z.sp").read_text(), run.name("lpf"),
                             cells=["zq_lpf"])
     a = np.loadtxt(d / "lpf_ac.txt", ndmin=2)
     # wrdata of complex vectors: f, re, im per vector (scale repeated)
@@ -483,7 +610,7 @@ def fit_lpf(raw, cv):
                 P_F_POLE_F=fp, P_TAU_HOLD2=tau(raw["vc"]), P_TAU_HOLD1=tau(raw["v1"]))
 
 
-def measure_trk(corner, cv):
+def measure_trk(corner, cv, run):
     ports = cell_ports("zq_trk")
     flags = [p for p in ("hi", "lo") if p in ports]
     body = (DECKS / "trk_fit.sp").read_text().replace("$VTOP", f"{cv['vdd'] - 0.15:.4f}")
@@ -495,7 +622,7 @@ def measure_trk(corner, cv):
     body = re.sub(r"^X1 .*$", instance("zq_trk", "X1", base1), body, flags=re.M)
     body = re.sub(r"^X2 .*$", instance("zq_trk", "X2", base2), body, flags=re.M)
     body = body.replace("$TRKVECS", " ".join(f"v({f}1)" for f in flags))
-    figs, log, d = run_deck("trk", body, "model_trk", cells=["zq_trk"])
+    figs, log, d = run_deck("trk", body, run.name("trk"), cells=["zq_trk"])
     vin, cols = read_cols("trk", d / "trk_dc.txt")
     a = np.loadtxt(d / "trk_ac.txt", ndmin=2)
     t, (vt2,) = read_cols("trk", d / "trk_hold.txt")
@@ -551,15 +678,29 @@ def fit_trk(raw, cv):
     return out
 
 
-def measure_iqbuf(corner, cv):
+IQ_CODES = ((0, 16), (32, 16), (63, 16), (32, 0), (32, 31))   # (duty code, skew code)
+
+
+def measure_iqbuf(corner, cv, run):
+    """zq_iqbuf at duty codes 0, 32, 63 (skew 16) and skew codes 0, 31 (duty
+    32), one ngspice process a code pair, side by side."""
     nets = {p: p for p in ("vdd", "inp", "inn", "outp", "outn")}
     nets.update({"vss": "0"})
     nets.update({f"dt{i}": f"dt{i}" for i in range(6)})
     nets.update({f"sk{i}": f"sk{i}" for i in range(5)})
-    body = (DECKS / "iq_trim.sp").read_text().replace("$X_IQBUF", instance("zq_iqbuf", "Xb", nets))
-    want = ("duty_pct_dt0", "duty_pct_dt32", "duty_pct_dt63", "dly_mean_sk0", "dly_mean_sk31")
-    figs, log, d = run_deck("iqbuf", body, "model_iqbuf", cells=["zq_iqbuf"], want=want)
-    return {k: figs[k] for k in want}
+    deck = (DECKS / "iq_trim.sp").read_text().replace("$X_IQBUF", instance("zq_iqbuf", "Xb", nets))
+
+    def one(codes):
+        dc, sc = codes
+        body = deck.replace("$DCODE", str(dc)).replace("$SCODE", str(sc))
+        figs, log, d = run_deck("iqbuf", body, run.name(f"iqbuf_{dc}_{sc}"), cells=["zq_iqbuf"],
+                                want=("duty_pct", "dly_mean"))
+        return figs
+
+    res = dict(zip(IQ_CODES, side_by_side(one, IQ_CODES)))
+    return dict(duty_pct_dt0=res[(0, 16)]["duty_pct"], duty_pct_dt32=res[(32, 16)]["duty_pct"],
+                duty_pct_dt63=res[(63, 16)]["duty_pct"], dly_mean_sk0=res[(32, 0)]["dly_mean"],
+                dly_mean_sk31=res[(32, 31)]["dly_mean"])
 
 
 def fit_iqbuf(raw, cv):
@@ -569,21 +710,44 @@ def fit_iqbuf(raw, cv):
                 P_IQ_DUTY_BIAS_PCT=raw["duty_pct_dt32"] - 50.0)
 
 
-def measure_det(corner, cv):
-    body = (DECKS / "det_gain.sp").read_text()
-    xa = dict(vdd="vdd", vss="0", ip="ia", **{"in": "iba"}, qp="qa", qn="qba", sel="0",
-              outp="oap", outn="oan")
-    xb = dict(vdd="vdd", vss="0", ip="ib", **{"in": "ibb"}, qp="qb", qn="qbb", sel="sel1",
-              outp="obp", outn="obn")
-    d48 = dict(vdd="vdd", vss="0", inp="d48", inn="d48b", outp="o48p", outn="o48n")
-    d52 = dict(vdd="vdd", vss="0", inp="d52", inn="d52b", outp="o52p", outn="o52n")
-    body = (body.replace("$X_XORPD_A", instance("zq_xorpd", "Xxa", xa))
-                .replace("$X_XORPD_B", instance("zq_xorpd", "Xxb", xb))
-                .replace("$X_DUTY_48", instance("zq_dutydet", "Xd48", d48))
-                .replace("$X_DUTY_52", instance("zq_dutydet", "Xd52", d52)))
-    want = ("xor_sel0_p3ps", "xor_sel1_i49q51", "duty_d48", "duty_d52")
-    figs, log, d = run_deck("det", body, "model_det", cells=["zq_xorpd", "zq_dutydet"], want=want)
-    return {k: figs[k] for k in want}
+DET_CASES = {
+    # figure: (cell, sel (V), I's duty (or the clock's), Q's duty, Q's start)
+    "xor_sel0_p3ps": ("zq_xorpd", "0", 0.5, 0.5, "1.25*tper+3p"),
+    "xor_sel1_i49q51": ("zq_xorpd", "{vdd}", 0.49, 0.51, "1.25*tper-0.01*tper"),
+    "duty_d48": ("zq_dutydet", None, 0.48, None, None),
+    "duty_d52": ("zq_dutydet", None, 0.52, None, None),
+}
+
+
+def det_sources(case):
+    """The ideal clocks of one DET_CASES case (15 ps edges, 4.5 GHz)."""
+    cell, sel, di, dq, qd = DET_CASES[case]
+
+    def clk(name, neg, delay, duty):
+        lo, hi = ("{vdd}", "0") if neg else ("0", "{vdd}")
+        return f"V{name} {name} 0 PULSE({lo} {hi} {{{delay}}} {{tedge}} {{tedge}} {{{duty}*tper-tedge}} {{tper}})"
+
+    if cell == "zq_dutydet":
+        return "\n".join([clk("d", False, "tper", di), clk("db", True, "tper", di)])
+    return "\n".join([f"Vsel sel 0 {sel}", clk("ia", False, "tper", di), clk("iba", True, "tper", di),
+                      clk("qa", False, qd, dq), clk("qba", True, qd, dq)])
+
+
+def measure_det(corner, cv, run):
+    """The four detector cases of benches/model/det_gain.sp, one ngspice
+    process each (only its own sources), side by side."""
+    nets = {"zq_xorpd": dict(vdd="vdd", vss="0", ip="ia", **{"in": "iba"}, qp="qa", qn="qba", sel="sel",
+                             outp="outp", outn="outn"),
+            "zq_dutydet": dict(vdd="vdd", vss="0", inp="d", inn="db", outp="outp", outn="outn")}
+
+    def one(case):
+        cell = DET_CASES[case][0]
+        body = ((DECKS / "det_gain.sp").read_text().replace("$SOURCES", det_sources(case))
+                .replace("$X_DET", instance(cell, "Xdet", nets[cell])).replace("$FIG", case))
+        figs, log, d = run_deck("det", body, run.name(f"det_{case}"), cells=[cell], want=(case,))
+        return figs[case]
+
+    return dict(zip(DET_CASES, side_by_side(one, list(DET_CASES))))
 
 
 def fit_det(raw, cv):
@@ -592,16 +756,22 @@ def fit_det(raw, cv):
                 P_DDET_K=(raw["duty_d52"] - raw["duty_d48"]) / 0.04)
 
 
-def measure_cancel(corner, cv):
-    out = {}
-    for deck, want in (("mixer_tia", ("conv1_mv_per_ps",)),
-                       ("vga_gain", ("g_unit", "g_c32")),
-                       ("canc_ac", ("f_hp_mhz",))):
-        figs, log, d = run_deck("cancel", (UNIT / f"{deck}.sp").read_text(), f"model_{deck}")
+def measure_cancel(corner, cv, run):
+    """benches/unit's mixer_tia, vga_gain and canc_ac decks, side by side."""
+    decks = (("mixer_tia", ("conv1_mv_per_ps",)), ("vga_gain", ("g_unit", "g_c32")),
+             ("canc_ac", ("f_hp_mhz",)))
+
+    def one(item):
+        deck, want = item
+        figs, log, d = run_deck("cancel", (UNIT / f"{deck}.sp").read_text(), run.name(deck))
         for w in want:
             if w not in figs:
                 raise FitError("cancel", f"{deck} did not print {w}")
-            out[w] = figs[w]
+        return {w: figs[w] for w in want}
+
+    out = {}
+    for r in side_by_side(one, decks):
+        out.update(r)
     return out
 
 
@@ -620,17 +790,28 @@ BLOCKS = (("ring", measure_ring, fit_ring), ("div", measure_div, fit_div),
           ("cancel", measure_cancel, fit_cancel))
 
 
-def measure_all(corner, cv, rundir, log=print):
-    raw = {}
-    for name, meas, _ in BLOCKS:
+def measure_all(corner, cv, rundir, log=print, on_band=None):
+    """Every block's runs at the corner, the blocks side by side (threads;
+    zq's slots bound the processes).  A block that fails is a FitError naming
+    it (the first in BLOCKS' order when more fail)."""
+    run = FitRun(Path(rundir).name, log, on_band)
+    if any(name == "iqbuf" for name, _, _ in BLOCKS):
+        zq.kit_cell()          # the receiver's copy written once, before the threads
+
+    def one(block):
+        name, meas, _ = block
         t0 = time.time()
         try:
-            raw[name] = meas(corner, cv)
+            r = meas(corner, cv, run)
         except FitError:
             raise
         except (zq.SimError, measure.MeasureError, osc.NoOsc, OSError, ValueError, IndexError) as e:
             raise FitError(name, f"run failed: {e}") from None
         log(f"# fit: block {name} measured in {time.time() - t0:.1f} s")
+        return r
+
+    res = side_by_side(one, BLOCKS)
+    raw = {name: r for (name, _, _), r in zip(BLOCKS, res)}
     (Path(rundir) / "model_raw.json").write_text(json.dumps(raw))
     return raw
 
@@ -691,18 +872,67 @@ def write_params(p, path, corner):
     return path
 
 
-def fit(corner, rundir, log=print):
+def fit(corner, rundir, log=print, on_band=None):
     """Measure every block at the corner and fit the models; writes
-    zq_params.svh (and model_params.json) into rundir and returns the set."""
-    os.environ["SIGNOFF_CORNER"] = corner
+    zq_params.svh (and model_params.json, model_raw.json) into rundir and
+    returns the set (a dict; p["BAND_4G"] is band search's band for x16).
+
+    Safe to run in a thread beside other runs of the same process: it keeps
+    no state outside its arguments, and its ngspice runs are in folders of
+    their own, named after rundir's last part (zq.rundir(f"{tag}_ring_a"),
+    ...; two fits side by side need rundirs of different names).  It runs at
+    the process's corner (SIGNOFF_CORNER, as zq.run does); called at another
+    corner it sets SIGNOFF_CORNER first, which is not safe beside other runs.
+
+    on_band(band): called once, from the fit's ring thread, as soon as the
+    ring's every-band-at-vmid runs have picked the x16 band (the same value
+    as p["BAND_4G"]; about a quarter of the fit's time in), while the other
+    blocks' runs go on; the loop bench starts its settling run from it.  An
+    exception in on_band fails the fit as a failed ring block."""
+    if zq.corner_name() != corner:
+        os.environ["SIGNOFF_CORNER"] = corner
     cv = osc.corner_values(corner)
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    raw = measure_all(corner, cv, rundir, log)
+    raw = measure_all(corner, cv, rundir, log, on_band)
     p = fit_all(raw, cv)
     write_params(p, rundir / "zq_params.svh", corner)
     (rundir / "model_params.json").write_text(json.dumps(p, default=float))
     return p
+
+
+def fit_started(corner, rundir, log=print):
+    """fit() started in a thread of its own.  Returns (band, params), two
+    concurrent.futures.Future: band.result() is the x16 band (BAND_4G) as
+    soon as the ring's every-band-at-vmid runs have picked it, while the
+    other blocks' runs go on; params.result() is fit()'s parameter set.  A
+    fit that fails before the band is known fails both with its FitError.
+    The loop bench:
+
+        band_f, params_f = model.fit_started(corner, mdir, log=...)
+        band = band_f.result()          # start the settling run in this band
+        ...
+        p = params_f.result()           # C1, C2, ... when they are needed
+    """
+    band = concurrent.futures.Future()
+
+    def on_band(b):
+        if not band.done():
+            band.set_result(b)
+
+    ex = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    params = ex.submit(fit, corner, rundir, log, on_band)
+    ex.shutdown(wait=False)
+
+    def done(f):
+        if not band.done():
+            exc = f.exception()
+            if exc is not None:
+                band.set_exception(exc)
+            else:
+                band.set_result(int(f.result()["BAND_4G"]))
+    params.add_done_callback(done)
+    return band, params
 
 
 # ================================================================ loop figures
@@ -960,21 +1190,24 @@ def plot_lock(p, vvp, rundir, corner, path, scale):
     return path
 
 
-def dr1_sweep(p, vvp, rundir, log=print, n=16, step=0.0025):
+def dr1_scales(p, n=16, step=0.0025):
     """DR-1: the target stepped over two bands in 0.25 % steps (the ring's
     scale, from the geometric middle of the bands one step above the x16
-    band to one step below it); every point from reset.  Returns (locked,
-    total, worst vctrl margin to the window in lock)."""
+    band to one step below it); every point is a lock run from reset."""
     vc, F = band_table(p)
     mid = np.array([float(interp_tab(p["P_VMID"], vc, F[b])) for b in range(16)])
     b = pick_rule(list(mid), n * FREF)[0]
     b0, b1 = max(b - 1, 0), min(b + 1, 15)
     s0 = n * FREF / mid[b0]            # band b0 exactly on the target
     s1 = n * FREF / mid[b1]            # band b1 exactly on the target
-    scales = s0 * (1 + step) ** np.arange(0, int(math.log(s1 / s0) / math.log(1 + step)) + 1)
+    return list(s0 * (1 + step) ** np.arange(0, int(math.log(s1 / s0) / math.log(1 + step)) + 1))
+
+
+def dr1_summary(p, scales, results, log=print):
+    """DR-1's lock runs (lock_run's results at dr1_scales) -> (locked, total,
+    worst vctrl margin to the window in lock)."""
     locked, margins = 0, []
-    for i, s in enumerate(scales):
-        ok, figs, asserts = lock_run(vvp, rundir, n, s, f"dr1_{i:02d}")
+    for s, (ok, figs, asserts) in zip(scales, results):
         v = figs.get("vctrl_lock_v", float("nan"))
         if ok:
             locked += 1
@@ -983,6 +1216,15 @@ def dr1_sweep(p, vvp, rundir, log=print, n=16, step=0.0025):
             f"{int(figs.get('band_lock', -1))}, lock at {figs.get('lock_at_us', float('nan')):.3f} us, "
             f"vctrl {v:.4f} V" + (f"; {asserts[0]}" if asserts else ""))
     return locked, len(scales), (min(margins) if margins else float("nan"))
+
+
+def dr1_sweep(p, vvp, rundir, log=print, n=16, step=0.0025):
+    """DR-1 on its own (its lock runs side by side): (locked, total, worst
+    vctrl margin to the window in lock)."""
+    scales = dr1_scales(p, n, step)
+    res = side_by_side(lambda x: lock_run(vvp, rundir, n, x[1], f"dr1_{x[0]:02d}"),
+                       list(enumerate(scales)))
+    return dr1_summary(p, scales, res, log)
 
 
 def ramp_run(vvp, rundir, n, scale, name, temp0, temp1, vring0, vring1, ramp_us, hold_us=2.0):
@@ -1024,7 +1266,7 @@ def main(argv=None):
     if a.write_params:
         out = write_params(p, Path(a.write_params) / corner / "zq_params.svh", corner)
         print(f"# parameters written to {out}")
-    figs = {"fit_s": t_fit}
+    figs = {"fit_s": t_fit, "fit_cpu_min": zq.cpu_figures()["cpu_min"]}
     raw_path = Path(a.raw) if a.raw else rundir / "model_raw.json"
     ms = [v.get("ms_per_step") for v in json.loads(raw_path.read_text()).values()
           if isinstance(v, dict) and v.get("ms_per_step")]
@@ -1039,23 +1281,41 @@ def main(argv=None):
           f"trk flags: {p.get('TRK_FLAGS')}")
     figs.update(loop_figures(p, corner))
     if a.fit_only:
+        figs.update(zq.cpu_figures())
         for k, v in figs.items():
             print(f"{k} = {v:.6g}")
         return 0
     try:
         vvp = compile_tb(rundir, rundir)
-        # lock time: from reset at each rate, the target where band search's choice is worst
+        # every Icarus run side by side (the two 50 us ramps first, the
+        # longest): lock from reset at each rate, the target where band
+        # search's choice is worst, at a count tie too; DR-1's points; DR-2's
+        # ramp (0 -> 105 C at x18, the highest frequency, band searched at
+        # 0 C, the ring as fitted: the temperature's drift on its own) and the
+        # second plan review's case 3 (warming 0 -> 105 C while vddring falls
+        # 0.735 -> 0.665 V, at x18: lock kept, or regained through band
+        # search rerun on trk_hi or trk_lo)
+        cases = {(n, robust): worst_residual(p, n, robust) for n in RATES for robust in (True, False)}
+        scales = dr1_scales(p)
+        jobs = [("dr2", lambda: ramp_run(vvp, rundir, 18, 1.0, "dr2_ramp", 0.0, 105.0,
+                                         p["P_VDDRING"], p["P_VDDRING"], a.ramp_us)),
+                ("case3", lambda: ramp_run(vvp, rundir, 18, 1.0, "case3_ramp", 0.0, 105.0,
+                                           0.735, 0.665, a.ramp_us))]
+        for (n, robust), (s, b, v, m) in cases.items():
+            jobs.append(((n, robust), lambda n=n, s=s, tag="" if robust else "_tie":
+                         lock_run(vvp, rundir, n, s, f"lock_{n}{tag}")))
+        for i, s in enumerate(scales):
+            jobs.append((("dr1", i), lambda i=i, s=s: lock_run(vvp, rundir, 16, s, f"dr1_{i:02d}")))
+        done = dict(zip([k for k, _ in jobs], side_by_side(lambda j: j[1](), jobs)))
+        # lock time
         fails = []
         lock = {}
-        worst = {}
         for n in RATES:
             worst_lock = None
             for robust in (True, False):
-                s, b, v, m = worst_residual(p, n, robust)
-                if robust:
-                    worst[n] = s
+                s, b, v, m = cases[(n, robust)]
                 tag = "" if robust else "_tie"
-                ok, f, asserts = lock_run(vvp, rundir, n, s, f"lock_{n}{tag}")
+                ok, f, asserts = done[(n, robust)]
                 print(f"# x{n}{' at a count tie' if not robust else ''}: ring scale {s:.4f} "
                       f"(band search's worst case: band {b} predicted, vctrl {v:.4f} V needed, "
                       f"{m * 1e3:.0f} mV from the window's end); "
@@ -1072,14 +1332,12 @@ def main(argv=None):
             figs[f"assert_fail{n}"] = worst_lock.get("assert_fail", float("nan"))
             lock[n] = worst_lock
         if a.plot:
-            print(f"# plot: {plot_lock(p, vvp, rundir, corner, a.plot, worst[16])}")
+            print(f"# plot: {plot_lock(p, vvp, rundir, corner, a.plot, cases[(16, True)][0])}")
         # DR-1
-        nl, nt, mg = dr1_sweep(p, vvp, rundir)
+        nl, nt, mg = dr1_summary(p, scales, [done[("dr1", i)] for i in range(len(scales))])
         figs.update(dr1_locked=nl, dr1_points=nt, dr1_vctrl_margin_v=mg)
-        # DR-2: 0 -> 105 C at x18 (the highest frequency), band searched at 0 C,
-        # the ring as fitted (the temperature's drift on its own)
-        f, asserts, _ = ramp_run(vvp, rundir, 18, 1.0, "dr2_ramp", 0.0, 105.0,
-                                 p["P_VDDRING"], p["P_VDDRING"], a.ramp_us)
+        # DR-2
+        f, asserts, _ = done["dr2"]
         for x in asserts[:3]:
             print(f"# dr2: {x}")
         if "ramp_lock_drops" not in f:
@@ -1092,11 +1350,8 @@ def main(argv=None):
                         # vtrk's margin: its distance from the flags that restart band search
                         dr2_vtrk_margin_v=min(f["ramp_vtrk_min_v"] - p["P_TRK_LO"],
                                               p["P_TRK_HI"] - f["ramp_vtrk_max_v"]))
-        # second plan review, case 3: warming 0 -> 105 C while vddring falls
-        # 0.735 -> 0.665 V, at x18: lock kept, or regained through band search
-        # rerun on trk_hi or trk_lo
-        f, asserts, _ = ramp_run(vvp, rundir, 18, 1.0, "case3_ramp", 0.0, 105.0,
-                                 0.735, 0.665, a.ramp_us)
+        # case 3
+        f, asserts, _ = done["case3"]
         for x in asserts[:3]:
             print(f"# case3: {x}")
         if "ramp_lock_drops" not in f:
@@ -1112,6 +1367,7 @@ def main(argv=None):
         print(f"error: {e}", file=sys.stderr)
         return 2
     figs["bench_s"] = time.time() - t_start
+    figs.update(zq.cpu_figures())     # this bench's processes: CPU minutes, most at once
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     if fails:

@@ -80,7 +80,7 @@ def test_simulation_failure_in_a_block_exits_naming_it(tmp_path, capsys, monkeyp
     recorded case."""
     raw = raw_case()
     monkeypatch.setattr(model, "BLOCKS", tuple(
-        (n, (lambda c, cv, r=raw[n]: r) if n == "ring" else m, f) for n, m, f in model.BLOCKS))
+        (n, (lambda c, cv, run, r=raw[n]: r) if n == "ring" else m, f) for n, m, f in model.BLOCKS))
 
     def boom(body, name, **kw):
         raise zq.SimError(f"{name}: ngspice exit 1; Timestep too small (stub)")
@@ -167,3 +167,80 @@ def test_step_response_from_lock(tmp_path):
     assert len(t) > 200
     assert -55.0 < pe[1] < -45.0
     assert abs(pe[-1]) < 2.0
+
+
+def test_pfd_cases_follow_the_window_edges():
+    """The PFD's second run asks only for the cases that the window's edges
+    need: none when both edges lie between 16 and 24 ps (tt), the nearer
+    cases on a side whose 16 ps case is out, the farther ones on a side
+    whose 24 ps case is in."""
+    assert model.pfd_more_cases({0: 1, 16: 1, -16: 1, 24: 0, -24: 0}) == []
+    assert sorted(model.pfd_more_cases({0: 1, 16: 0, -16: 1, 24: 0, -24: 1})) == [-40, -32, 8]
+    # the fit from the first run's five cases equals the fit from all eleven
+    raw = raw_case()["pfd_lockwin"]
+    iw = dict(zip(raw["cases"], raw["inwin"]))
+    first = dict(raw, cases=list(model.PFD_FIRST), inwin=[iw[e] for e in model.PFD_FIRST])
+    cv = osc.corner_values("tt")
+    assert model.fit_pfd_lockwin(first, cv) == model.fit_pfd_lockwin(raw, cv)
+
+
+def test_ring_calls_on_band_before_its_second_session(monkeypatch):
+    """measure_ring hands the x16 band to on_band as soon as the every-band
+    runs have picked it, before the tuning-curve session starts; the runs are
+    named after the fit's tag."""
+    raw = raw_case()["ring"]
+    cv = osc.corner_values("tt")
+    vm = cv["vdd"] / 2
+    seen = []
+    off = [f for b in sorted(raw["shape"], key=int) for v, f in zip(raw["vcs"], raw["shape"][b])
+           if abs(v - vm) > 1e-6]
+    rest = raw["f_vts"] + raw["f_temps"] + raw["f_sups"] + raw["f_vcan"]
+
+    def sessions(run, what, runs, corner, cv_, per, tstop=None):
+        seen.append((what, run.name(what), list(events)))
+        return (list(raw["mid"]) if what == "ring" else off + rest), 1.0
+
+    events = []
+    monkeypatch.setattr(model, "ring_sessions", sessions)
+    out = model.measure_ring("tt", cv, model.FitRun("loop_model", on_band=events.append))
+    assert events == [raw["band4"]]
+    assert seen[0][:2] == ("ring", "loop_model_ring") and seen[0][2] == []
+    assert seen[1][:2] == ("ring_k", "loop_model_ring_k") and seen[1][2] == [raw["band4"]]
+    assert out["shape"] == raw["shape"] and out["f_vcan"] == raw["f_vcan"]
+
+
+def test_side_by_side_keeps_order_and_raises_the_first_failure():
+    assert model.side_by_side(lambda x: x * x, [3, 1, 2]) == [9, 1, 4]
+
+    def f(x):
+        if x in ("b", "c"):
+            raise model.FitError(x, "failed")
+        return x
+    with pytest.raises(model.FitError, match="block b"):
+        model.side_by_side(f, ["a", "b", "c"])
+
+
+def test_fit_started_gives_the_band_first(monkeypatch):
+    """fit_started: the band future resolves from on_band while the fit goes
+    on; a fit that fails before the band fails both futures."""
+    import threading
+    go = threading.Event()
+
+    def fake_fit(corner, rundir, log=print, on_band=None):
+        on_band(4)
+        go.wait(5)
+        return {"BAND_4G": 4, "P_C1": 1e-11}
+    monkeypatch.setattr(model, "fit", fake_fit)
+    band, params = model.fit_started("tt", "unused")
+    assert band.result(timeout=5) == 4 and not params.done()
+    go.set()
+    assert params.result(timeout=5)["P_C1"] == 1e-11
+
+    def failing_fit(corner, rundir, log=print, on_band=None):
+        raise model.FitError("ring", "run failed: stub")
+    monkeypatch.setattr(model, "fit", failing_fit)
+    band, params = model.fit_started("tt", "unused")
+    with pytest.raises(model.FitError, match="block ring"):
+        band.result(timeout=5)
+    with pytest.raises(model.FitError):
+        params.result(timeout=5)

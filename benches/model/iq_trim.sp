@@ -1,9 +1,13 @@
 * iq_trim: zq_iqbuf's duty and skew trims, for the model's fit (benches/model.py).
 * As benches/unit/iqbuf_trim.sp (4.5 GHz, 15 ps edges, a kit INVx8 receiver
 * and 20 fF on outp and outn, 200 steps a cycle, 8 cycles a run, edges in
-* cycles 5 and 6), at fewer codes: duty codes 0, 32, 63 (skew 16) and skew
-* codes 0, 31 (duty 32). $X_IQBUF is the instance line from the cell's ports.
-.param tper=222.222p dcode=32 scode=16
+* cycles 5 and 6), at one code pair a run: benches/model.py runs duty codes
+* 0, 32, 63 (skew 16) and skew codes 0, 31 (duty 32) side by side, with the
+* codes in place of DCODE and SCODE and the instance line from the cell's
+* ports in place of X_IQBUF.
+* Prints duty_pct (outp's high time over its period, %) and dly_mean (the
+* mean of outp's rising and falling delays behind inp, ps).
+.param tper=222.222p dcode=$DCODE scode=$SCODE
 .param tedge=15p
 $RECEIVER
 Vdd vdd 0 {vdd}
@@ -30,31 +34,16 @@ Xrn 0 vdr outn rn INVx8_ASAP7_75t_L
 .control
 option method=trap
 let tp = 222.222e-12
-foreach dc 0 32 63
-  alterparam dcode=$dc
-  alterparam scode=16
-  reset
-  tran 1.11111p 1.8n 0 1.11111p
-  let vhv = v(vh)[0]
-  meas tran tr5 when v(outp)=$&vhv rise=5
-  meas tran tr6 when v(outp)=$&vhv rise=6
-  meas tran tf5 when v(outp)=$&vhv fall=1 td=$&tr5
-  let duty_pct_dt{$dc} = 100*(tf5-tr5)/(tr6-tr5)
-  print duty_pct_dt{$dc}
-end
-foreach sc 0 31
-  alterparam dcode=32
-  alterparam scode=$sc
-  reset
-  tran 1.11111p 1.8n 0 1.11111p
-  let vhv = v(vh)[0]
-  meas tran tr5 when v(outp)=$&vhv rise=5
-  meas tran tf5 when v(outp)=$&vhv fall=1 td=$&tr5
-  let t0 = tr5 - tp
-  meas tran ti5 when v(inp)=$&vhv rise=1 td=$&t0
-  meas tran tif when v(inp)=$&vhv fall=1 td=$&ti5
-  let dly_mean_sk{$sc} = 0.5e12*(tr5-ti5+tf5-tif)
-  print dly_mean_sk{$sc}
-end
+tran 1.11111p 1.8n 0 1.11111p
+let vhv = v(vh)[0]
+meas tran tr5 when v(outp)=$&vhv rise=5
+meas tran tr6 when v(outp)=$&vhv rise=6
+meas tran tf5 when v(outp)=$&vhv fall=1 td=$&tr5
+let duty_pct = 100*(tf5-tr5)/(tr6-tr5)
+let t0 = tr5 - tp
+meas tran ti5 when v(inp)=$&vhv rise=1 td=$&t0
+meas tran tif when v(inp)=$&vhv fall=1 td=$&ti5
+let dly_mean = 0.5e12*(tr5-ti5+tf5-tif)
+print duty_pct dly_mean
 rusage all
 .endc

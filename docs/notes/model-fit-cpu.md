@@ -66,6 +66,24 @@ not within 12.
 - lock14_us 2.020 to 2.024 us (one reference cycle, with the PFD's reset
   pulse 0.12 ps longer); every other printed figure unchanged.
 
+**Shown by.** benches/model.py by hand on this machine (load 7 to 8 on 8
+cores, other benches' runs beside it), before (0fffd1a) and after:
+
+| corner | wall min | cpu_min | fit_cpu_min | procs_max | ring / det / PFD / div / I/Q ngspice s |
+|---|---|---|---|---|---|
+| tt before | 16.4 | 15.7 | about 10 | 1 | 319 / 117 / 85 / 37 / 22 |
+| tt after | 7.1 | 15.5 | 9.8 | 4 | 384 / 93 / 39 / 34 / 23 |
+| ss after | 8.3 | 14.7 | 7.9 | 4 | 268 / 87 / 62 / 34 / 20 |
+| ff after | 7.1 | 13.6 | 9.0 | 4 | 346 / 89 / 37 / 31 / 21 |
+
+The ring's 28084 time points are the same before and after; their CPU
+seconds moved 20 % with the machine's load alone, so the CPU minutes of two
+runs on a shared machine compare only roughly. ss and ff printed the CI run's
+figures of ce1e9b1 (lock_us 2.136 and 1.9, fc_min_mhz 3.111 and 4.866,
+fc_max_mhz 5.088 and 6.924, pm_min_deg 56.11 and 61.04). At ss the window's
+edge lies between 32 and 40 ps and at ff between -8 and -16 ps, so the PFD
+took its second run there (9 and 7 pairs instead of 11).
+
 **Still open.** To bring the bench within 12 CPU minutes one of: the ring's
 frequencies read with less wobble (all four stages' edges over the settled
 part of a shorter run) accepting Kvco's one-time move of up to about 1 %

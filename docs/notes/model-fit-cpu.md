@@ -84,9 +84,23 @@ fc_max_mhz 5.088 and 6.924, pm_min_deg 56.11 and 61.04). At ss the window's
 edge lies between 32 and 40 ps and at ff between -8 and -16 ps, so the PFD
 took its second run there (9 and 7 pairs instead of 11).
 
-**Still open.** To bring the bench within 12 CPU minutes one of: the ring's
-frequencies read with less wobble (all four stages' edges over the settled
-part of a shorter run) accepting Kvco's one-time move of up to about 1 %
-from the old read's own noise; or the model's tick made cheaper in Icarus
-(one block a tick, or another simulator), with every lock figure shown the
-same.
+**Still open.** To bring the bench within 12 CPU minutes one of:
+
+- The ring's frequencies read with less wobble, then shorter runs. Read
+  offline from the tt run's own 4 ns waveforms (before this change): the
+  mean over all eight edge sequences (the four stages' rising and falling
+  zero crossings), each over its whole span after the settling time, gives
+  from runs cut to 2.6 ns (read from 1.0 ns) the same P_F within 0.02 %, Kvco
+  within 0.2 %, fc and pm within 0.01 % as from the whole 4 ns (read from
+  2 ns): the ring's time points down by about a third. But that read differs
+  from the present one (the last three periods of one stage) by the present
+  read's own noise: P_F 0.03 %, Kvco segments up to 0.6 %, fc_min_mhz
+  +0.17 %, fc_max_mhz +0.28 %, pm_min_deg -0.04 %, kvco_dev_min_pct -3.5 %
+  and kvco_dev_max_pct +3.5 % of themselves (-10.04 to -10.40, 8.48 to 8.78
+  percentage points); the lock runs were not rerun with it. A one-time move
+  of the Kvco figures, for the lead to accept or not.
+- The model's tick made cheaper in Icarus: vvp spends 30 % of a lock run in
+  loading real variables (every %load/real goes through vpi_get_value, with
+  a dynamic_cast and a string compare, callgrind on a 0.8 us lock run: 2.1 G
+  instructions, 641 M of them there); fewer real reads a tick, or another
+  simulator, with every lock figure shown the same.

@@ -2,7 +2,7 @@
 
 **What failed.** Issue 13 asks the model bench's fits for 4 CPU minutes or
 less and the whole bench well within its 12-minute line. The bench as of
-0fffd1a took 15.7 CPU minutes at tt (benches/model.py run by hand on this
+0fffd1a took 15.7 CPU minutes at tt (benches/model.py run on its own, outside a signoff run, on this
 machine with other benches' ngspice runs beside it, load 7 to 8 on 8 cores):
 the fits about 10 (605 s in sequence: ring 319 s, detectors 117, PFD and lock
 window 85, dividers 37, I/Q trims 22, cancellation 15, the rest 7) and the
@@ -66,7 +66,7 @@ not within 12.
 - lock14_us 2.020 to 2.024 us (one reference cycle, with the PFD's reset
   pulse 0.12 ps longer); every other printed figure unchanged.
 
-**Shown by.** benches/model.py by hand on this machine (load 7 to 8 on 8
+**Shown by.** benches/model.py run on its own on this machine (load 7 to 8 on 8
 cores, other benches' runs beside it), before (0fffd1a) and after:
 
 | corner | wall min | cpu_min | fit_cpu_min | procs_max | ring / det / PFD / div / I/Q ngspice s |
@@ -98,7 +98,7 @@ took its second run there (9 and 7 pairs instead of 11).
   +0.17 %, fc_max_mhz +0.28 %, pm_min_deg -0.04 %, kvco_dev_min_pct -3.5 %
   and kvco_dev_max_pct +3.5 % of themselves (-10.04 to -10.40, 8.48 to 8.78
   percentage points); the lock runs were not rerun with it. A one-time move
-  of the Kvco figures, for the lead to accept or not.
+  of the Kvco figures: not made without the project's decision.
 - The model's tick made cheaper in Icarus: vvp spends 30 % of a lock run in
   loading real variables (every %load/real goes through vpi_get_value, with
   a dynamic_cast and a string compare, callgrind on a 0.8 us lock run: 2.1 G

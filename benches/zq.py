@@ -268,9 +268,9 @@ def kit_cell(cell=RECEIVER):
         if line and line[0] in "Mm":
             line = "N" + re.sub(r"\s+[Ww]=\S+", "", line[1:])
         conv.append(line)
-    # a name of this process's own: two first runs at once each write their
+    # a name of this process's and thread's own: two first runs at once each write their
     # copy and the last rename wins (one shared .tmp name raced)
-    tmp = out_path.with_suffix(f".{os.getpid()}.tmp")
+    tmp = out_path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(f"* {cell} from {KIT_CELLS}, devices renamed M->N for OSDI "
                    "(written by benches/zq.py at run time)\n" + "\n".join(conv) + "\n")
     tmp.replace(out_path)

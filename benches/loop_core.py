@@ -1,9 +1,33 @@
 #!/usr/bin/env python3
 """The loop bench's whole-core runs (benches/loop.py, step 5): ten reference
-cycles of the whole transistor zq_core started in lock, the operating points
-that precharge it and the pre-runs that place its start.  Imported by
-benches/loop.py; shares its constants and helpers (bits, cell_set, parent,
-lpf_precharge_nodes) with the settling run there.
+cycles of the whole transistor zq_core started in lock.  Imported by
+benches/loop.py, which calls core_in_lock(band, vctrl_lock, k_fit, p) after
+its settling run, with p the fitted model's parameters of the same run
+(model.fit); the constants FREF, N, T_MEAS, T_REL and the helpers
+lpf_precharge_nodes and stop_words serve that run too.
+
+What runs, in one call of core_in_lock (each transient is zq_core powered
+from t = 0, with uic, at STEP = 5 ps largest step, 4 ps at ff):
+ 1. start_op at the settling run's locked vctrl: one .op of the pump's and
+    the cancellation path's cells, wired as in zq_core's netlist.  Its
+    nodes precharge zq_core's.
+ 2. Pre-run "offsets" (to 3.5 ns, no reference): the slow nodes' offsets
+    after power-up (vctrl's jump onto C2 and C1, vcan0 against nb, vtrk
+    against vmid) and the ring's frequency.
+ 3. Pre-run "a" (to fb's first edge, 5.4 ns) at the same vctrl, started
+    without those offsets.
+ 4. start_op at vctrl moved by the ring's error over k_fit (from the last
+    operating point as .nodeset); pre-run "set" there (5.4 ns), which also
+    times fb's first edge.
+ 5. start_op at the final precharge, from the frequency fitted against
+    vctrl and vcan0's offset over the three pre-runs; ref_delay (zq_pfd
+    alone, 1.2 ns).
+ 6. The ten cycles' run (46 ns), the reference CORE_OFFSET ahead of fb:
+    the ring's own cycles (stage 3, differential) between consecutive fb
+    rising edges (rows core_count_min, core_count_max), fb's lag behind
+    each reference edge, the pump's correction over the ten cycles and its
+    sign (row core_correction), and the power over them (row power).
+About 12 400 time points at tt and ss, 15 500 at ff.
 """
 import re
 import sys
@@ -19,98 +43,148 @@ FREF = 250e6
 N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the 200 ns after lock
-STEP = 5e-12                # 50 steps a cycle at 4 GHz, for the whole-core runs
-STEP_FF = 2.5e-12           # at ff: ngspice stops those runs at 5 ps (docs/notes/pfd-step-size.md)
+STEP = 5e-12                # 50 steps a cycle at 4 GHz, for the whole-core runs at tt and ss
+STEP_FF = 4e-12             # at ff: 5 ps stops ngspice in the first 1.5 ns of every core run
+                            # (docs/notes/core-ten-cycles-start.md), 2.5 ps before
 T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
                             # (docs/notes/loop-release-convergence.md)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
 # ten cycles of the whole core
 CORE_CYCLES = 10
 CORE_OFFSET = 20e-12        # the reference ahead of fb at the start
-CORE_KICK = 1e-9            # the ring's kick: the core is powered and at its operating point from
-                            # t = 0 (core_body), so the ring needs no time for a supply ramp
-LPF_C1_C2 = 16.0            # zq_lpf's C1 / C2 (19 pF / 1.19 pF)
+CORE_KICK = 1e-9            # the ring's kick (the ring starts by itself at power-up, within
+                            # 0.1 ns at every corner: the pre-runs' waveforms)
 CORE_WARM = 1e-9            # after the kick, the ring at full swing and its frequency read from here
-
+# start_op: zq_core's instances whose operating point starts the core runs
+# (the pump's and the cancellation path's cells), and the nodes kept from it
+OP_CELLS = ("rm1", "rm2", "cm", "xvcr", "xbias", "xpfd", "xcp", "xcpa", "xtrk",
+            "xmix", "xtia", "xosc", "xvga")
+OP_NETS = ("nb", "pb", "up", "upb", "dn", "dnb", "dum", "vmid", "vtrk", "vcan0",
+           "tiap", "tian", "top", "ton", "vcan")
+OP_INSIDE = ("xbias", "xvcr", "xpfd", "xcp", "xcpa", "xtrk", "xtia", "xosc", "xvga")
 
 
 def bits(code, n):
     return [(code >> i) & 1 for i in range(n)]
 
 
-def sources_dc(names, values):
-    return "".join(f"V{n} {n} 0 {{{v}*vdd}}\n" for n, v in zip(names, values))
-
-
-def cell_set(behav):
-    """Leaf cells from analog/ and the lines that include the stand-ins."""
-    leaf = [c for c in zq.leaf_cells() if c not in behav]
-    inc = ""
-    if behav:
-        inc += f".include {BEHAV_DIR}/common.inc\n"
-        inc += "".join(f".include {BEHAV_DIR}/{b}.sp\n" for b in sorted(behav)
-                       if b not in zq.PARENTS)
-    return leaf, inc
-
-
-def parent(name, behav):
-    src = BEHAV_DIR if name in behav else zq.ROOT / "analog"
-    return f".include {src}/{name}.sp\n"
-
-
-# ---------------------------------------------------------------- core run
-
-def core_body(band, vctrl0, tstop, behav, t_ref, gain=32, divn=N, rest_ic=None, jump=0.0):
-    """zq_core powered, from t = 0: the supplies and every control input at
-    their levels from the start, with the same levels in .ic (with uic a
-    capacitor starts with the difference of its nodes' .ic values, others
-    0 V: a capacitor to vdd, zq_cp's Cc, otherwise starts 0.7 V off and kept
-    the pump's up current off for 100 ns, docs/notes/core-ten-cycles-start.md).
-    Bias, pump (enabled), its amplifier, the PFD (in reset), tracking (held)
-    and vmid start at their operating point at vctrl0 (pump_op), the loop
-    filter at vctrl0, the cancellation path at its operating point
-    (cancel_op, in rest_ic).  The ring is kicked at CORE_KICK and the divider
-    released at T_REL; the reference's first rising edge is at t_ref (None:
-    no reference, a pre-run; the pump then has no pulse until fb's first
-    edge, after which the PFD's dn stays high and the run is not read).
-    rest_ic: the precharges (node in zq_core -> volts).  jump: vctrl's own
-    node (C2) is precharged this much below vctrl0 (pre_run: the ring's
-    nodes start at 0 V and, in the first time step, their gate capacitance
-    lifts vctrl by about 1.3 mV at tt; C2 then shares it with C1 through R1,
-    over R1 C2 = 8 ns, and the ring slowed by some 700 ppm through the ten
-    cycles).  In lock C2 and C1 sit at the same voltage: so they do after
-    that step."""
-    b = bits(band, 4)
-    s0, s1 = DIVSEL[divn]
-    g = bits(gain, 6)
-    leaf, inc = cell_set(behav)
+def core_levels(band, gain=32, divn=N):
+    """Every input of zq_core at its level in the core runs (volts)."""
     vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
-    lpf_nodes = lpf_precharge_nodes(behav)
-    ics = " ".join(f"v(xcore.{n})={vctrl0 - (jump if n == 'vctrl' else 0.0):.6f}"
-                   for n in lpf_nodes)
-    rest = dict(rest_ic or {})
-    if "vcan0" not in rest or "xcp.g" not in rest:
-        raise zq.SimError("core run: no rest value for vcan0 or the pump (cancel_op, pump_op)")
-    ics += " " + " ".join(f"v(xcore.{n})={v:.5f}" for n, v in sorted(rest.items()))
-    # every source at its level from t = 0, and in .ic (the nodes of the
-    # sources at 0 V start there anyway)
+    s0, s1 = DIVSEL[divn]
     levels = {"vdd": vdd, "vddring": vring, "bias_en": vdd, "cp_en": vdd, "hold_trk": vdd,
               "cancel_en": vdd, "hold": 0.0, "det_sel": 0.0, "det_swap": 0.0, "cmp_swap": 0.0}
-    levels.update({f"b{i}": x * vdd for i, x in enumerate(b)})
+    levels.update({f"b{i}": x * vdd for i, x in enumerate(bits(band, 4))})
     levels.update({"s0": s0 * vdd, "s1": s1 * vdd})
-    levels.update({f"g{i}": x * vdd for i, x in enumerate(g)})
+    levels.update({f"g{i}": x * vdd for i, x in enumerate(bits(gain, 6))})
     for pre, n, code in (("dti", 6, 32), ("dtq", 6, 32), ("ski", 5, 16), ("skq", 5, 16)):
         levels.update({f"{pre}{i}": x * vdd for i, x in enumerate(bits(code, n))})
-    src = "".join(f"V{n} {n} 0 {v:.5f}\n" for n, v in levels.items())
+    return levels
+
+
+def core_lines():
+    """zq_core's element lines (continuations joined), from its netlist."""
+    lines, inside = [], False
+    for line in (zq.ROOT / "analog" / "zq_core.sp").read_text().splitlines():
+        low = line.lower()
+        if low.startswith(".subckt zq_core"):
+            inside = True
+            continue
+        if not inside:
+            continue
+        if low.startswith(".ends"):
+            break
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:]
+            continue                        # the .subckt line's own continuations
+        if line.strip() and not line.startswith("*"):
+            lines.append(line)
+    if not lines:
+        raise zq.SimError("core_lines: no element lines read from analog/zq_core.sp")
+    return lines
+
+
+def start_op(band, vctrl, guess=None, gain=32):
+    """The operating point that starts the core runs, by one .op of the
+    pump's and the cancellation path's cells as zq_core wires them (its
+    netlist's lines, OP_CELLS): zq_bias, zq_vcref, zq_pfd (in its reset
+    state: ref and fb low), zq_cp (enabled), zq_cpamp, zq_trk (held) and
+    zq_core's vmid divider, with vctrl a source at the filter's precharge;
+    and zq_mixer with no RF difference and its LO switched one way, zq_tia,
+    zq_oscan and zq_vga at the gain code (enabled).  Its nodes precharge the
+    same nodes of zq_core, so the pump's replica loop, its amplifier, the
+    bias, the TIA and the canceller's slow integrator start where they rest
+    instead of at 0 V, and the PFD in its reset state (no pulse before the
+    first edge).  (Before, two .op decks ran zq_bias and zq_vcref each.)
+    guess: an operating point at a nearby vctrl, as .nodeset.  Returns the
+    nodes named in OP_NETS and those inside OP_INSIDE, by their names in
+    zq_core."""
+    levels = core_levels(band, gain)
+    levels.update({"ref": 0.0, "fb": 0.0, "vctrl": vctrl})
+    keep = [l for l in core_lines() if l.split()[0].lower() in OP_CELLS]
+    # the mixer with no RF difference (both RF inputs at vdd / 2 from a
+    # source of their own: on vmid they moved it by 0.4 mV) and its LO
+    # switched one way (the cancellation path's rest with no discriminator
+    # output); in zq_core its inputs come from the ring's tap cells
+    keep = [(f"Xmix vdd vss vrf vrf {' '.join(l.split()[5:])}"
+             if l.split()[0].lower() == "xmix" else l) for l in keep]
+    vdd = levels["vdd"]
+    nodeset = {"xpfd.yu": vdd, "xpfd.yd": vdd}
+    nodeset.update(guess or {})
+    body = "".join(f"V{n} {n} 0 {v:.6f}\n" for n, v in levels.items()) \
+        + f"Vss vss 0 0\nVrf vrf 0 {vdd / 2:.6f}\n" \
+        + "\n".join(keep) + "\n.nodeset " \
+        + " ".join(f"v({n})={v:.6f}" for n, v in sorted(nodeset.items())) + """
+.option rshunt=1e10
+.control
+op
+print all
+.endc
+"""
+    cells = ["zq_bias", "zq_vcref", "zq_pfd", "zq_cp", "zq_cpamp", "zq_trk",
+             "zq_mixer", "zq_tia", "zq_oscan", "zq_vga"]
+    figs, log, d = zq.run(body, "loop_start_op", cells=cells)
+    op = {n: v for n, v in figs.items()
+          if n in OP_NETS or n.split(".")[0] in OP_INSIDE and "." in n}
+    if not {"vcan0", "nb", "vtrk", "vmid", "xcp.g", "top", "ton", "vcan"} <= set(op):
+        raise zq.SimError("start_op: the operating point lacks vcan0, nb, vtrk, vmid, xcp.g, "
+                          "top, ton or vcan")
+    if max(op.get("up", vdd), op.get("dn", vdd)) > 0.1 * vdd:
+        raise zq.SimError(f"start_op: the PFD is not in its reset state (up {op.get('up')}, "
+                          f"dn {op.get('dn')})")
+    return op
+
+
+def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=32, divn=N):
+    """zq_core from t = 0 at its own operating point: every input at its
+    level from the start (and in .ic), every node of rest (start_op's, with
+    the pre-runs' corrections) at its value in .ic, the loop filter at
+    vctrl0; with uic a capacitor starts with the difference of its nodes'
+    .ic values (a node left out starts at 0 V: zq_cp's Cc to vdd then
+    started 0.7 V off and kept the pump's up current off for 100 ns,
+    docs/notes/core-ten-cycles-start.md).  The ring is kicked at CORE_KICK
+    and the divider released at T_REL; the reference's first rising edge is
+    at t_ref (None: no reference, a pre-run; the PFD's dn then stays high
+    from fb's first edge and the run is not read past it).  jump: vctrl's
+    own node (C2) starts this much below vctrl0 (pre_run: what comes onto
+    it after t = 0; C2 then shares it with C1 through R1, over R1 C2 =
+    8 ns).  In lock C2 and C1 sit at the same voltage: so they do after
+    that step."""
+    levels = core_levels(band, gain, divn)
+    lpf = lpf_precharge_nodes(set())
+    ic = dict(rest)
+    ic.update({n: vctrl0 - (jump if n == "vctrl" else 0.0) for n in lpf})
+    ics = " ".join(f"v(xcore.{n})={v:.6f}" for n, v in sorted(ic.items()))
     ics += " " + " ".join(f"v({n})={v:.5f}" for n, v in levels.items() if v != 0)
+    src = "".join(f"V{n} {n} 0 {v:.5f}\n" for n, v in levels.items())
     k0 = CORE_KICK
     # the reference through 1 kohm onto 5 fF, the edge of an input buffer
     # (ideal pulse corners on the PFD's gates stop ngspice more often:
     # docs/notes/pfd-step-size.md)
     ref = "0" if t_ref is None else \
         f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
-    body = "$RECEIVER\n" + inc + parent("zq_ring", behav) + parent("zq_rdelay", behav) \
-        + f".include {zq.ROOT}/analog/zq_core.sp\n" + src + f"""
+    body = "$RECEIVER\n" + zq.parents("zq_ring", "zq_rdelay", "zq_core") + src + f"""
 Vref refi 0 {ref}
 Rref refi ref 1k
 Cref ref 0 5f
@@ -132,7 +206,7 @@ wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vvdd) i(vvddring) v(
 rusage all
 .endc
 """
-    return body, leaf
+    return body, zq.leaf_cells()
 
 
 RETRIES = {"core": 0}        # whole-core runs rerun with finer steps (printed as core_retries)
@@ -155,8 +229,8 @@ def run_core(body, name, leaf):
     """One zq_core run; a run that ngspice stops with "Timestep too small"
     (the kit model's stops at fast logic edges, docs/notes/pfd-step-size.md)
     is run once more with half the time step; signoff then voids the bench's
-    run at that corner all the same, so the steps are chosen so that no
-    rerun is needed (STEP, STEP_FF)."""
+    run at that corner all the same, so the step is chosen so that no rerun
+    is needed (STEP, STEP_FF)."""
     try:
         return zq.run(body, name, cells=leaf)
     except zq.SimError as e:
@@ -168,43 +242,6 @@ def run_core(body, name, leaf):
         fine = body.replace(f".tran {h:.3e}", f".tran {h / 2:.3e}").replace(
             f"0 {h:.3e} uic", f"0 {h / 2:.3e} uic")
         return zq.run(fine, name + "_fine", cells=leaf)
-
-
-def cancel_op(gain=32):
-    """The cancellation path's operating point (zq_bias, zq_vcref, zq_mixer
-    with no RF difference, zq_tia, zq_oscan, zq_vga at the gain code,
-    enabled), by .op:
-    its nodes precharge the same nodes of zq_core, so the TIA and the
-    canceller's slow integrator start where they rest instead of at 0 V."""
-    g = bits(gain, 6)
-    body = """
-Vdd vdd 0 {vdd}
-Vm vmid 0 {vdd/2}
-Vh hold 0 0
-Xbias vdd 0 vdd nb pb zq_bias
-Xvcr nb hold vcan0 0 zq_vcref
-Xmix vdd 0 vmid vmid tiap tian 0 zq_mixer
-Xtia vdd 0 tiap tian top ton nb zq_tia
-Xosc vdd 0 top ton tiap tian nb zq_oscan
-Xvga vdd 0 top ton vcan vcan0 g0 g1 g2 g3 g4 g5 en nb zq_vga
-Ven en 0 {vdd}
-""" + sources_dc([f"g{i}" for i in range(6)], g) + """
-.option rshunt=1e10
-.control
-op
-print all
-.endc
-"""
-    figs, log, d = zq.run(body, "loop_cancel_op",
-                          cells=["zq_bias", "zq_vcref", "zq_mixer", "zq_tia", "zq_oscan", "zq_vga"])
-    keep = {}
-    for name, v in figs.items():
-        top = name in ("tiap", "tian", "top", "ton", "vcan", "vcan0")
-        if top or name.split(".")[0] in ("xtia", "xosc", "xvga"):
-            keep[name] = v
-    if not {"top", "ton", "vcan", "vcan0"} <= set(keep):
-        raise zq.SimError("cancel_op: the operating point lacks top, ton, vcan or vcan0")
-    return keep
 
 
 def ref_delay():
@@ -232,78 +269,30 @@ print d_ref
     return figs["d_ref"]
 
 
-def pump_op(vctrl0):
-    """The loop's operating point at vctrl0 with the core's inputs as in the
-    core runs before the reference's first edge (bias and pump enabled,
-    tracking held, ref and fb low), by .op: zq_bias, zq_vcref, zq_pfd,
-    zq_cp, zq_cpamp and zq_trk, with vctrl a source and vmid zq_core's
-    divider.  Its nodes precharge the same nodes of zq_core, so the pump's
-    replica loop, its amplifier and the bias start settled, with the pump
-    enabled from t = 0 (enabled at the divider's release, the replica loop
-    was still moving g when the reference's edges came), and the PFD starts
-    in its reset state (no pulse before the first edge)."""
-    vdd = zq.corner_value("vdd")
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Vben bias_en 0 {{vdd}}
-Vcpen cp_en 0 {{vdd}}
-Vholdt hold_trk 0 {{vdd}}
-Vhold hold 0 0
-Vref ref 0 0
-Vfb fb 0 0
-Vc vctrl 0 {vctrl0:.5f}
-Rm1 vdd vmid {{1k*rfac}}
-Rm2 vmid 0 {{1k*rfac}}
-Xvcr nb hold vcan0 0 zq_vcref
-Xbias vdd 0 bias_en nb pb zq_bias
-Xpfd vdd 0 ref fb up upb dn dnb zq_pfd
-Xcp vdd 0 up upb dn dnb vctrl dum cp_en nb pb zq_cp
-Xcpa vdd 0 vctrl dum nb zq_cpamp
-Xtrk vdd 0 vctrl vmid hold_trk vtrk nb trk_hi trk_lo zq_trk
-.nodeset v(xpfd.yu)={vdd:.4f} v(xpfd.yd)={vdd:.4f}
-.option rshunt=1e10
-.control
-op
-print all
-.endc
-"""
-    figs, log, d = zq.run(body, "loop_pump_op", cells=["zq_bias", "zq_vcref", "zq_pfd", "zq_cp",
-                                                       "zq_cpamp", "zq_trk"])
-    # zq_core's own nets (the subcircuits' nodes and the nets between them);
-    # the ports of zq_core (ref, fb, trk_hi, ...) and the sources' nets are not
-    nets = ("nb", "pb", "up", "upb", "dn", "dnb", "dum", "vmid", "vtrk", "vcan0")
-    keep = {n: v for n, v in figs.items()
-            if n in nets or n.split(".")[0] in ("xbias", "xvcr", "xpfd", "xcp", "xcpa", "xtrk")}
-    if "xcp.g" not in keep or max(keep.get("up", vdd), keep.get("dn", vdd)) > 0.1 * vdd:
-        raise zq.SimError("pump_op: no pump gate g, or the PFD not in its reset state "
-                          f"(up {keep.get('up')}, dn {keep.get('dn')})")
-    return keep
-
-
-def pre_run(band, vctrl0, behav, tag, rest_ic, jump=0.0, tstop=None):
+def pre_run(band, vctrl0, tag, rest, c1_c2, jump=0.0, tstop=None):
     """zq_core as in the ten cycles' run up to the reference's first edge,
-    with no reference.  Returns a dict: the ring's frequency (stage 3,
-    differential) and vctrl's mean over the window from CORE_WARM after the
-    kick to fb's first rising edge after the divider's release (where the
-    ten cycles start), and that edge's time; the power-up offsets of the
-    three slow nodes the ring hangs on, over the same window: vctrl's jump
-    (the charge that came onto C2 and C1 at power-up, in volts on C2:
-    core_body), and vcan0 less nb's mean and vtrk less vmid's mean (the
-    levels that zq_vcref's 400 kohm and zq_trk's hold switch pull them to,
-    with time constants of 0.4 us and tens of ns).  (The window ends at
-    fb's edge: with no reference, that edge leaves the PFD's dn high and the
-    pump pulls vctrl down.)  tstop: a shorter run, whose window ends there
-    (no fb edge)."""
+    with no reference (core_body with rest as its start).  Returns a dict:
+    the ring's frequency (stage 3, differential) and vctrl's mean over the
+    window from CORE_WARM after the kick to fb's first rising edge after the
+    divider's release (where the ten cycles start), and that edge's time;
+    the offsets of the three slow nodes the ring hangs on, over the same
+    window: vctrl's jump (the charge that came onto C2 and C1 after t = 0,
+    in volts on C2, with c1_c2 the fitted C1 / C2), and vcan0 less nb's
+    mean and vtrk less vmid's mean (the levels that zq_vcref's 400 kohm and
+    zq_trk's hold switch pull them to, with time constants of 0.4 us and
+    tens of ns).  (The window ends at fb's edge: with no reference, that
+    edge leaves the PFD's dn high and the pump pulls vctrl down.)  tstop: a
+    shorter run, whose window ends there (no fb edge)."""
     short = tstop is not None
-    tstop = tstop or T_REL + 0.7e-9           # fb's first edge comes 0.33 to 0.38 ns after release
-    body, leaf = core_body(band, vctrl0, tstop, behav, t_ref=None, rest_ic=rest_ic, jump=jump)
+    tstop = tstop or T_REL + 0.7e-9        # fb's first edge comes 0.33 to 0.38 ns after release
+    body, leaf = core_body(band, vctrl0, tstop, None, rest, jump=jump)
     figs, log, d = run_core(body, f"loop_pre_{tag}", leaf)
     t, (ck, ringd) = measure.read_wrdata(d / "core_fast.txt")
     ts, cols = measure.read_wrdata(d / "core_slow.txt")
     vctrl, vmid, vtrk, vc1, vcan0, nb = (cols[i] for i in (0, 7, 8, 11, 12, 13))
     vdd = zq.corner_value("vdd")
     t0, t1 = CORE_KICK + CORE_WARM, tstop
-    out = {}
+    out = {"ms_per_step": zq.ms_per_step(log)}
     if not short:
         fb_edges = measure.crossings(ts, cols[2], vdd / 2, "rise")
         fb_edges = fb_edges[fb_edges > T_REL]
@@ -316,10 +305,10 @@ def pre_run(band, vctrl0, behav, tag, rest_ic, jump=0.0, tstop=None):
     def mean(v):
         return float(np.trapezoid(v[w], ts[w]) / (ts[w][-1] - ts[w][0]))
     out["vctrl"] = mean(vctrl)
-    # C1/C2: C1 takes its share of the jump through R1 (R1 C2 = 8 ns)
-    out["jump"] = mean(vctrl) - (vctrl0 - jump) + LPF_C1_C2 * (mean(vc1) - vctrl0)
+    # C1 takes its share of the jump through R1 (R1 C2 = 8 ns)
+    out["jump"] = mean(vctrl) - (vctrl0 - jump) + c1_c2 * (mean(vc1) - vctrl0)
     out["vcan0_err"] = mean(vcan0) - mean(nb)
-    out["vcan0_jump"] = mean(vcan0) - rest_ic["vcan0"]
+    out["vcan0_jump"] = mean(vcan0) - rest["vcan0"]
     out["nb"] = mean(nb)
     out["vtrk_err"] = mean(vtrk) - mean(vmid)
     return out
@@ -342,34 +331,38 @@ def lpf_precharge_nodes(behav):
 
 # ---------------------------------------------------------------- core in lock
 
-def core_in_lock(band, vctrl_a, k_fit, rest_ic):
+def core_in_lock(band, vctrl_lock, k_fit, p):
     """Ten reference cycles of the whole transistor zq_core started in lock
-    with the reference CORE_OFFSET ahead of fb.  Three pre-runs (pre_run:
-    the same deck up to the reference's first edge, with no reference): a
-    short one at the settling run's locked vctrl that reads the slow nodes'
-    power-up offsets; one at the same vctrl started without them; one at
-    that corrected by the fitted table's slope k_fit, which also times fb's
-    first edge.  Each gives the ring's frequency, vctrl's mean and vcan0's
-    offset over the window before the ten cycles; the precharge is then
-    corrected once more along the core's own gains from the three.
+    with the reference CORE_OFFSET ahead of fb.  band, vctrl_lock: the
+    settling run's band and locked vctrl; k_fit: the slope of the ring's
+    fitted table there (Hz/V); p: the fitted model's parameters of the same
+    run (model.fit), of which the filter's P_C1 and P_C2.
+    The start: the pump's and the path's operating point (start_op) at
+    each precharge,
+    and three pre-runs (pre_run: the same deck up to the reference's first
+    edge, with no reference): a short one at vctrl_lock that reads the slow
+    nodes' offsets; one at the same vctrl started without them; one at that
+    corrected by k_fit, which also times fb's first edge.  Each gives the
+    ring's frequency, vctrl's mean and vcan0's offset over the window before
+    the ten cycles; the precharge is then corrected once more along the
+    core's own gains from the three.
     Figures: the start, measured in the ten cycles' run over the pre-runs'
     window before the reference's first edge (the ring's frequency, C2
-    against C1, vcan0 against its rest); the ring cycles (ck_i) in each
-    reference cycle, fb's lag behind each reference edge, vctrl's mean over
-    the ten cycles against its precharge, C1's voltage step (the pump's
-    correction) and the power."""
-    rest = dict(rest_ic)
-    op = pump_op(vctrl_a)
-    rest.update(op)
+    against C1, vcan0 against nb); the ring's own cycles (stage 3,
+    differential) between consecutive fb rising edges; fb's lag behind each
+    reference edge; vctrl's mean over the ten cycles against its precharge;
+    C1's voltage step (the pump's correction) and its sign; the power."""
+    c1_c2 = float(p["P_C1"]) / float(p["P_C2"])
+    op = start_op(band, vctrl_lock)
+    rest = dict(op)
     # at rest vcan0 and vtrk sit this far from nb and vmid (leakage through
     # zq_vcref's switch, zq_trk's output through its hold switch)
     d_can, d_trk = op["vcan0"] - op["nb"], op["vtrk"] - op["vmid"]
 
-    def pump_at(v):
-        # the pump's operating point at the next precharge; vcan0 and vtrk
-        # keep the levels the pre-runs set them to
-        op = pump_op(v)
-        return {n: x for n, x in op.items() if n not in ("vcan0", "vtrk")}
+    def op_at(v):
+        # the operating point at the next precharge (from the last as its
+        # guess); vcan0 and vtrk keep the levels the pre-runs set them to
+        return {n: x for n, x in start_op(band, v, guess=op).items() if n not in ("vcan0", "vtrk")}
 
     def settle(r):
         # the next run starts vcan0 and vtrk lower by their offsets from nb
@@ -378,15 +371,16 @@ def core_in_lock(band, vctrl_a, k_fit, rest_ic):
         rest["vcan0"] -= r["vcan0_err"] - d_can
         rest["vtrk"] -= r["vtrk_err"] - d_trk
         return r["jump"]
-    # a short first run reads the power-up offsets (vcan0's, about 4 mV,
-    # moves the ring by about 1.5 %); the next two start without most of them
-    r0 = pre_run(band, vctrl_a, set(), "offsets", rest, tstop=CORE_KICK + CORE_WARM + 1.5e-9)
+    # a short first run reads the offsets (vcan0's, about 4 mV, moves the
+    # ring by about 1.5 %); the next two start without most of them
+    r0 = pre_run(band, vctrl_lock, "offsets", rest, c1_c2,
+                 tstop=CORE_KICK + CORE_WARM + 1.5e-9)
     jump = settle(r0)
-    ra = pre_run(band, vctrl_a, set(), "a", rest, jump)
+    ra = pre_run(band, vctrl_lock, "a", rest, c1_c2, jump)
     jump = settle(ra)
-    vctrl_b = vctrl_a + (N * FREF - ra["f"]) / k_fit
-    rest.update(pump_at(vctrl_b))
-    rb = pre_run(band, vctrl_b, set(), "set", rest, jump)
+    vctrl_b = vctrl_lock + (N * FREF - ra["f"]) / k_fit
+    rest.update(op_at(vctrl_b))
+    rb = pre_run(band, vctrl_b, "set", rest, c1_c2, jump)
     jump = settle(rb)
     # the ring's frequency against its two slow inputs, from the three runs:
     # f = f0 + Kv (vctrl's mean) + Kc (vcan0's offset from its rest); a few
@@ -404,11 +398,12 @@ def core_in_lock(band, vctrl_a, k_fit, rest_ic):
     # the ten cycles start with vcan0 at its rest (settle): the precharge
     # moves by what vctrl's mean has to move
     vctrl0 = vctrl_b + (N * FREF - fb_pre + kc * (rb["vcan0_err"] - d_can)) / k
-    rest.update(pump_at(vctrl0))
-    # vcan0's and vctrl's power-up jumps and nb change with vctrl (at ss
-    # vcan0's jump moved 0.4 mV over 30 mV of vctrl, 0.5 % of the ring):
-    # for the ten cycles they are taken along the line through the last two
-    # runs, at the final vctrl
+    rest.update(op_at(vctrl0))
+
+    # vcan0's and vctrl's jumps and nb change with vctrl (at ss vcan0's jump
+    # moved 0.4 mV over 30 mV of vctrl, 0.5 % of the ring): for the ten
+    # cycles they are taken along the line through the last two runs, at
+    # the final vctrl
     def at_v0(key):
         x = rb["vctrl"] + (vctrl0 - vctrl_b)
         return rb[key] + (rb[key] - ra[key]) / (rb["vctrl"] - ra["vctrl"]) * (x - rb["vctrl"])
@@ -416,24 +411,25 @@ def core_in_lock(band, vctrl_a, k_fit, rest_ic):
     jump = at_v0("jump")
     # fb's first edge at the final precharge: the two timed runs' edges,
     # along the line in their frequencies, at 4 GHz (the ring runs from
-    # t = 0, about 1.3 ps per 250 ppm); if the edges are a ring cycle apart
-    # (the divider caught another ring edge), the edge scaled from t = 0
+    # the kick, about 1.1 ps per 250 ppm); if the edges are a ring cycle
+    # apart (the divider caught another ring edge), the time from the kick
+    # scaled
     if abs(rb["t_fb"] - ra["t_fb"]) < 0.25 / (N * FREF) and abs(fb_pre - ra["f"]) > 1e5:
         t_fb0 += (rb["t_fb"] - ra["t_fb"]) / (fb_pre - ra["f"]) * (N * FREF - fb_pre)
     else:
-        t_fb0 *= fb_pre / (N * FREF)
+        t_fb0 = CORE_KICK + (t_fb0 - CORE_KICK) * fb_pre / (N * FREF)
     # the reference's source leads by CORE_OFFSET and the delay of its
     # 1 kohm / 5 fF into the PFD, so ref itself leads fb's first edge by
     # CORE_OFFSET (offset0 is measured there)
     t_ref = t_fb0 - CORE_OFFSET - ref_delay()
     tstop = t_ref + CORE_CYCLES / FREF + 0.5e-9     # room for fb's last edge when it lags
-    body, leaf = core_body(band, vctrl0, tstop, set(), t_ref=t_ref, rest_ic=rest, jump=jump)
+    body, leaf = core_body(band, vctrl0, tstop, t_ref, rest, jump=jump)
     figs, log, d = run_core(body, "loop_core", leaf)
     t, (ck, ringd) = measure.read_wrdata(d / "core_fast.txt")
     ts, (vctrl, ref, fbw, inwin, ivdd, iring, vcan, vmid_w, vtrk, top, ton, vc1, vcan0, nb) = \
         measure.read_wrdata(d / "core_slow.txt")
     vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
-    # the start, measured over the pre-runs' window: the ring's frequency,
+    # the start, measured over the pre-run's window: the ring's frequency,
     # C2 against C1, and vcan0 against nb
     f_start = measure.frequency(t, ringd, 0.0, CORE_KICK + CORE_WARM, t_ref)
     w0 = (ts >= CORE_KICK + CORE_WARM) & (ts <= t_ref)
@@ -443,17 +439,25 @@ def core_in_lock(band, vctrl_a, k_fit, rest_ic):
     r_ref = r_ref[r_ref >= t_ref - 50e-12]
     if len(r_ref) < CORE_CYCLES + 1:
         raise zq.SimError(f"loop_core: {len(r_ref)} reference edges, need {CORE_CYCLES + 1}")
-    r_ck = measure.crossings(t, ck, vdd / 2, "rise")
-    counts = [int(np.sum((r_ck >= a) & (r_ck < b))) for a, b in zip(r_ref[:-1], r_ref[1:])]
     r_fb = measure.crossings(ts, fbw, vdd / 2, "rise")
     r_fb = r_fb[r_fb > r_ref[0] - 1e-9]
-    if len(r_fb) == 0:
-        raise zq.SimError("loop_core: no fb edge near the reference's first edge")
+    if len(r_fb) < CORE_CYCLES + 1:
+        raise zq.SimError(f"loop_core: {len(r_fb)} fb edges from the reference's first, "
+                          f"need {CORE_CYCLES + 1}")
     offset0 = r_fb[0] - r_ref[0]
+    if abs(offset0 - CORE_OFFSET) > 0.25 / (N * FREF):
+        raise zq.SimError(f"loop_core: fb's first edge {offset0 * 1e12:.1f} ps after the "
+                          f"reference's, placed at {CORE_OFFSET * 1e12:.0f} ps: not started "
+                          "in lock (the divider caught another ring edge?)")
+    # the ring's own cycles between consecutive fb rising edges (fb = ring / N:
+    # the divider's count, whatever the reference's phase)
+    r_ring = measure.crossings(t, ringd, 0.0, "rise")
+    fbe = r_fb[:CORE_CYCLES + 1]
+    counts = [int(np.sum((r_ring >= a) & (r_ring < b))) for a, b in zip(fbe[:-1], fbe[1:])]
     # fb's lag behind each reference edge (the nearest fb edge)
     lags = [r_fb[np.argmin(np.abs(r_fb - x))] - x for x in r_ref[:CORE_CYCLES + 1]]
-    # ck_i's nearest rising edge to each reference edge (a count changes when
-    # one crosses a reference edge)
+    # ck_i's rising edge nearest each reference edge, signed (+: after it)
+    r_ck = measure.crossings(t, ck, vdd / 2, "rise")
     ck_ref = [r_ck[np.argmin(np.abs(r_ck - x))] - x for x in r_ref[:CORE_CYCLES + 1]]
     ta, tb = r_ref[0], r_ref[CORE_CYCLES]
     dvc1 = float(np.interp(tb, ts, vc1) - np.interp(ta, ts, vc1))
@@ -461,15 +465,17 @@ def core_in_lock(band, vctrl_a, k_fit, rest_ic):
     # the correction: vctrl's mean over the ten cycles against its precharge
     # (the pump's pulses through R1 and onto C1); fb late wants it up
     dv_mean = float(np.trapezoid(vctrl[w], ts[w]) / (ts[w][-1] - ts[w][0]) - vctrl0)
-    p = -(vdd * np.trapezoid(ivdd[w], ts[w]) + vring * np.trapezoid(iring[w], ts[w])) / (ts[w][-1] - ts[w][0])
+    pw = -(vdd * np.trapezoid(ivdd[w], ts[w]) + vring * np.trapezoid(iring[w], ts[w])) \
+        / (ts[w][-1] - ts[w][0])
     # the sign of the correction: fb late (mean lag > 0) wants the pump's net
     # charge up, i.e. C1's voltage up over the ten cycles; +1 when it moved
     # that way, -1 when against it (project row core_correction)
     mean_lag = float(np.mean(lags[:CORE_CYCLES]))
     corr_sign = 1 if np.sign(dvc1) == np.sign(mean_lag) and dvc1 != 0 else -1
-    print("# ring cycles per reference cycle: " + " ".join(str(c) for c in counts))
+    print("# ring cycles (stage 3) between consecutive fb rising edges: "
+          + " ".join(str(c) for c in counts))
     print("# fb behind the reference (ps): " + " ".join(f"{x * 1e12:.1f}" for x in lags))
-    print("# ck_i's nearest rising edge after the reference's (ps): "
+    print("# ck_i's rising edge nearest the reference's, signed (ps, + after it): "
           + " ".join(f"{x * 1e12:.1f}" for x in ck_ref))
     return {
         "core_vctrl0_v": vctrl0,
@@ -488,9 +494,7 @@ def core_in_lock(band, vctrl_a, k_fit, rest_ic):
         "c1_step_uv": dvc1 * 1e6,
         "core_mean_lag_ps": mean_lag * 1e12,
         "corr_sign": corr_sign,
-        "power_mw": p * 1e3,
-        "core_ms_per_step": zq.ms_per_step(log),
+        "power_mw": pw * 1e3,
+        "core_ms_per_step": max([r["ms_per_step"] for r in runs] + [zq.ms_per_step(log)]),
         "core_retries": RETRIES["core"],
     }
-
-

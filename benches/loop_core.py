@@ -7,27 +7,28 @@ its settling run, with p the fitted model's parameters of the same run
 lpf_precharge_nodes and stop_words serve that run too.
 
 What runs, in one call of core_in_lock (each transient is zq_core powered
-from t = 0, with uic, at STEP = 5 ps largest step, 4 ps at ff):
+from t = 0, with uic, at STEP = 5 ps largest step, STEP_FF = 2.5 ps at ff):
  1. start_op at the settling run's locked vctrl: one .op of the pump's and
     the cancellation path's cells, wired as in zq_core's netlist.  Its
     nodes precharge zq_core's.
- 2. Pre-run "offsets" (to 3.5 ns, no reference): the slow nodes' offsets
+ 2. Pre-run "offsets" (to 3 ns, no reference): the slow nodes' offsets
     after power-up (vctrl's jump onto C2 and C1, vcan0 against nb, vtrk
     against vmid) and the ring's frequency.
- 3. Pre-run "a" (to fb's first edge, 5.4 ns) at the same vctrl, started
+ 3. Pre-run "a" (to 4.2 ns, past fb's first edge) at the same vctrl, started
     without those offsets.
  4. start_op at vctrl moved by the ring's error over k_fit (from the last
-    operating point as .nodeset); pre-run "set" there (5.4 ns), which also
+    operating point as .nodeset); pre-run "set" there (4.2 ns), which also
     times fb's first edge.
  5. start_op at the final precharge, from the frequency fitted against
     vctrl and vcan0's offset over the three pre-runs; ref_delay (zq_pfd
     alone, 1.2 ns).
- 6. The ten cycles' run (46 ns), the reference CORE_OFFSET ahead of fb:
+ 6. The ten cycles' run (44.4 ns), the reference CORE_OFFSET ahead of fb:
     the ring's own cycles (stage 3, differential) between consecutive fb
     rising edges (rows core_count_min, core_count_max), fb's lag behind
     each reference edge, the pump's correction over the ten cycles and its
     sign (row core_correction), and the power over them (row power).
-About 12 400 time points at tt and ss, 15 500 at ff.
+About 11 400 time points at tt and ss, 22 600 at ff (12 400 and 24 600
+with the divider released at 5 ns, before).
 """
 import re
 import sys
@@ -44,10 +45,13 @@ N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the 200 ns after lock
 STEP = 5e-12                # 50 steps a cycle at 4 GHz, for the whole-core runs at tt and ss
-STEP_FF = 4e-12             # at ff: 5 ps stops ngspice in the first 1.5 ns of every core run
-                            # (docs/notes/core-ten-cycles-start.md), 2.5 ps before
-T_REL = 5.0033e-9           # divider released (pump on) after the ring has started
-                            # (docs/notes/loop-release-convergence.md)
+STEP_FF = 2.5e-12           # at ff: 5 ps stops ngspice in the first 1.5 ns of every core run; 4 ps
+                            # runs through but moves the pump's correction over the ten cycles
+                            # from 138 to 226 uV (docs/notes/core-start-own-op.md)
+T_REL = 5.0033e-9           # the settling run's divider release (benches/loop.py)
+CORE_REL = 3.5033e-9        # the core runs' divider release, off the time-step grids, after the
+                            # ring has started (docs/notes/loop-release-convergence.md; the ring
+                            # starts by itself at power-up)
 BEHAV_DIR = zq.ROOT / "benches" / "behav"
 # ten cycles of the whole core
 CORE_CYCLES = 10
@@ -55,6 +59,7 @@ CORE_OFFSET = 20e-12        # the reference ahead of fb at the start
 CORE_KICK = 1e-9            # the ring's kick (the ring starts by itself at power-up, within
                             # 0.1 ns at every corner: the pre-runs' waveforms)
 CORE_WARM = 1e-9            # after the kick, the ring at full swing and its frequency read from here
+CORE_R0 = 1.0e-9            # the offsets pre-run's window (from CORE_KICK + CORE_WARM)
 # start_op: zq_core's instances whose operating point starts the core runs
 # (the pump's and the cancellation path's cells), and the nodes kept from it
 OP_CELLS = ("rm1", "rm2", "cm", "xvcr", "xbias", "xpfd", "xcp", "xcpa", "xtrk",
@@ -164,7 +169,7 @@ def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=32, divn=N):
     .ic values (a node left out starts at 0 V: zq_cp's Cc to vdd then
     started 0.7 V off and kept the pump's up current off for 100 ns,
     docs/notes/core-ten-cycles-start.md).  The ring is kicked at CORE_KICK
-    and the divider released at T_REL; the reference's first rising edge is
+    and the divider released at CORE_REL; the reference's first rising edge is
     at t_ref (None: no reference, a pre-run; the PFD's dn then stays high
     from fb's first edge and the run is not read past it).  jump: vctrl's
     own node (C2) starts this much below vctrl0 (pre_run: what comes onto
@@ -189,7 +194,7 @@ Vref refi 0 {ref}
 Rref refi ref 1k
 Cref ref 0 5f
 Vkick kick 0 PWL(0 0 {k0:.5e} 0 {k0 + 20e-12:.5e} {{vdd}} {k0 + 0.5e-9:.5e} {{vdd}} {k0 + 0.52e-9:.5e} 0)
-Vrst div_rstb 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
+Vrst div_rstb 0 PWL(0 0 {CORE_REL:.4e} 0 {CORE_REL + 20e-12:.4e} {{vdd}})
 Vcclk cmp_clk 0 PULSE(0 {{vdd}} 6n 20p 20p 7.98n 16n)
 Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_rstb cancel_en
 + g0 g1 g2 g3 g4 g5 dti0 dti1 dti2 dti3 dti4 dti5 ski0 ski1 ski2 ski3 ski4
@@ -284,7 +289,7 @@ def pre_run(band, vctrl0, tag, rest, c1_c2, jump=0.0, tstop=None):
     edge leaves the PFD's dn high and the pump pulls vctrl down.)  tstop: a
     shorter run, whose window ends there (no fb edge)."""
     short = tstop is not None
-    tstop = tstop or T_REL + 0.7e-9        # fb's first edge comes 0.33 to 0.38 ns after release
+    tstop = tstop or CORE_REL + 0.7e-9     # fb's first edge comes 0.33 to 0.38 ns after release
     body, leaf = core_body(band, vctrl0, tstop, None, rest, jump=jump)
     figs, log, d = run_core(body, f"loop_pre_{tag}", leaf)
     t, (ck, ringd) = measure.read_wrdata(d / "core_fast.txt")
@@ -295,7 +300,7 @@ def pre_run(band, vctrl0, tag, rest, c1_c2, jump=0.0, tstop=None):
     out = {"ms_per_step": zq.ms_per_step(log)}
     if not short:
         fb_edges = measure.crossings(ts, cols[2], vdd / 2, "rise")
-        fb_edges = fb_edges[fb_edges > T_REL]
+        fb_edges = fb_edges[fb_edges > CORE_REL]
         if len(fb_edges) == 0:
             raise zq.SimError(f"pre-run {tag}: no fb edge after the divider's release")
         t1 = out["t_fb"] = float(fb_edges[0])
@@ -374,7 +379,7 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
     # a short first run reads the offsets (vcan0's, about 4 mV, moves the
     # ring by about 1.5 %); the next two start without most of them
     r0 = pre_run(band, vctrl_lock, "offsets", rest, c1_c2,
-                 tstop=CORE_KICK + CORE_WARM + 1.5e-9)
+                 tstop=CORE_KICK + CORE_WARM + CORE_R0)
     jump = settle(r0)
     ra = pre_run(band, vctrl_lock, "a", rest, c1_c2, jump)
     jump = settle(ra)

@@ -57,18 +57,34 @@ whole core that .op does not converge.
 **Kept:**
 - The three pre-runs and the 3x3 solve, as before.
 - One .op (start_op) of the pump's and the cancellation path's cells as
-  zq_core wires them, in place of the two decks (pump_op, cancel_op) that
+  zq_core wires them. It replaces the two decks (pump_op, cancel_op) that
   each ran zq_bias and zq_vcref. The mixer's RF inputs come from a source
-  of their own at vdd / 2: on vmid they moved vmid by 0.37 mV. Each op
+  of their own at vdd / 2: on vmid they moved vmid by 0.37 mV. Each .op
   after the first takes the one before as `.nodeset`.
-- 4 ps steps at ff (2.5 ps before): the three pre-runs and the ten
-  cycles' run went through at tt, ss and ff with no rerun (table below).
-  With 5 ps every ff run stopped in its first 1.5 ns (item 5).
+- The divider released at 3.5 ns in the core runs (CORE_REL; the settling
+  run keeps T_REL = 5 ns). The ring runs from t = 0 anyway. This takes
+  1.5 ns off each of the two timed pre-runs and the ten cycles' run. The
+  offsets run's window is 1 ns (was 1.5 ns). That is 1000 fewer time
+  points at tt and ss (12 438 -> 11 438 at tt). Items 3 and 4 above used
+  the .op start; with start_op the ten cycles started within 54 ppm at
+  tt and 28 ppm at ss (table in core-ten-cycles-start.md).
+- 2.5 ps steps at ff, as before. With 5 ps every ff run stopped (item 5).
+  With 4 ps the pre-runs and the ten cycles' run went through with no
+  rerun (runs/after8_ff, released at 5 ns). But the figures moved against
+  the same code at 2.5 ps: C1's step over the ten cycles 226.3 against
+  138.3 uV, fb's last lag -10.6 against -25.3 ps, mean lag 5.6 against
+  0.4 ps. The power and the rows stayed: 11.83 against 11.85 mW, 16 / 16,
+  corr_sign +1. At tt, 2.5 ps against 5 ps (runs/step25_tt) moved the
+  same figures as well: core_vctrl0_v 0.3099 against 0.3126 V, C1's step
+  192.1 against 213.8 uV, fb's last lag -12.0 against -7.3 ps, power
+  8.344 against 8.320 mW (+0.3 %). So the step is part of these figures
+  at every corner, not only at ff.
 
 **Not reached:** about 5 CPU minutes at every corner. The ten cycles' run
-alone is 46 ns: 9 300 time points at 5 ps. With the pre-runs the part
-takes about 12 400 points at tt and ss and 15 500 at ff. At the CI run's
-24 to 27 ms a point that is about 5.0 minutes at tt and ss and 7 minutes
-at ff. Fewer pre-runs need a start whose slow nodes sit where they rest.
-vcan0 moves the ring 7 times as much as vctrl does (Kc 16 to 17 GHz/V),
-so it has to start within about 10 uV of its rest.
+alone is 44.4 ns: 8 900 time points at 5 ps and 17 800 at 2.5 ps. With
+the pre-runs the part takes 11 400 points at tt and ss and about 22 600
+at ff. At the 24 to 27 ms a point of the CI run of ce1e9b1, that is about
+4.6 minutes at tt and ss and 10 minutes at ff. Fewer pre-runs need a
+start whose slow nodes already sit where they rest. vcan0 moves the ring
+7 times as much as vctrl does (Kc 16 to 17 GHz/V), so vcan0 has to start
+within about 10 uV of its rest (items 1 to 3).

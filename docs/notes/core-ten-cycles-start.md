@@ -180,3 +180,50 @@ lag 20.0 -> -7.0 / 19.9 -> -2.1 / 20.2 -> -25.6 ps; start within 8 / -14 /
 edge starts 5.3 ps after the reference's and crosses it in the fourth
 cycle, as above. core_count_max stays on signoff/pending at ss with this
 cause.
+
+## Ring cycles counted between fb edges; the part's time (2026-12-21, issue 13)
+**Failed before:** core_count_max at ss was 17 in one cycle. The count was
+ck_i's rising edges between consecutive reference edges. At ss ck_i's
+edge sits within 2.5 ps of the reference's and crosses it while the loop
+pulls fb earlier, so one reference cycle held 17 edges. The count measured
+where ck_i's edge sits, not the divider.
+**Fix:** the count is the ring's own rising edges (stage 3, differential,
+p3 - n3, which the deck already writes) between consecutive fb rising
+edges, over the ten cycles (rows core_count_min, core_count_max). The
+divider's delay from stage 3 to fb is fixed, so no ring edge comes near
+an fb edge. The printed line "ck_i's rising edge nearest the reference's"
+shows the nearest edge, signed (+ after it); its old label said "after".
+The run also fails now if fb's first edge is more than a quarter ring
+cycle from where the start placed it.
+Other changes in the same work (docs/notes/core-start-own-op.md):
+- C1 / C2 for vctrl's jump comes from the fitted model of the same run
+  (P_C1 / P_C2: 16.7 at tt against the copied 16.0). The entry point is
+  core_in_lock(band, vctrl_lock, k_fit, p).
+- One .op (start_op) replaces pump_op and cancel_op.
+- The core runs release the divider at 3.5 ns.
+
+**Shown by** core_in_lock alone at each corner (runs/drive.py in the core
+worktree, not committed). Inputs are the last CI run's settling figures
+(band 4 / 2 / 9, vctrl 0.3026 / 0.4017 / 0.3357 V). k_fit is the
+committed params' table slope there: 2.163 / 1.659 / 2.726 GHz/V. "Before"
+is the code of 0fffd1a with the same inputs. The machine was shared with
+other sessions' runs (40 to 48 ms a time point):
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ring cycles per cycle | 16 x 10 | 16 x 10 | 16 16 17 16 ... | 16 x 10 | 16 x 10 | 16 x 10 |
+| ring_cycles_min / max | 16 / 16 | 16 / 16 | 16 / 17 | 16 / 16 | 16 / 16 | 16 / 16 |
+| corr_sign | 1 | 1 | 1 | 1 | 1 | 1 |
+| power_mw | 8.322 | 8.319 (-0.04 %) | 5.513 | 5.518 (+0.09 %) | 11.846 | 11.857 (+0.09 %) |
+| core_start_ppm | 21.5 | 54.1 | -15.0 | -27.7 | 31.8 | 14.4 |
+| core_offset0_ps | 19.89 | 19.84 | 19.70 | 19.77 | 20.16 | 19.88 |
+| fb_lag_end_ps | -7.35 | -8.15 | -2.04 | -3.56 | -25.33 | -26.31 |
+| c1_step_uv | 212.0 | 206.5 | 226.6 | 220.7 | 138.3 | 136.8 |
+| core_mean_lag_ps | 7.57 | 7.14 | 10.02 | 9.44 | 0.40 | 0.21 |
+| time points | 12 438 | 11 438 | 12 448 | 11 448 | 24 576 | 22 576 |
+| cpu_min (ms a point) | 9.05 (44.2) | 7.83 (48.3) | 8.25 (39.4) | 7.93 (48.0) | 16.36 (42.4) | 14.90 (40.5) |
+
+At ss ck_i's nearest edge still crosses the reference's in the fourth
+cycle (+5.2 ... -18.1 ps), but each fb cycle now holds 16 ring cycles.
+ff keeps its 2.5 ps steps. At 24 to 27 ms a point (the CI run of
+ce1e9b1) the part takes about 4.6 CPU minutes at tt and ss and 10 at ff.

@@ -1,8 +1,9 @@
 """The logic (rtl/): its reset test, the logic bench's refusal of an unknown
 case name, and synthesis by yosys without latches.
 
-Each test runs the tool itself; a missing tool fails the test (a check that
-can't run is never a pass).  Run folders are under runs/logic/pytest.
+Each test runs the tool itself, in one of the machine's process slots
+(zq.run_slot); a missing tool fails the test (a check that can't run is never
+a pass).  Run folders are under runs/logic/pytest.
 """
 import os
 import re
@@ -12,6 +13,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import zq  # noqa: E402  (the machine-wide process slots)
+
 RUN = ROOT / "runs" / "logic" / "pytest"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
@@ -33,11 +37,11 @@ def test_reset_test_passes():
     """tb/zq_logic_reset_tb.sv: no X or Z at any output at any ref edge."""
     RUN.mkdir(parents=True, exist_ok=True)
     iverilog, vvp = _tool("iverilog"), _tool("vvp")
-    c = subprocess.run([iverilog, "-g2012", "-o", "reset.vvp", *map(str, RTL),
+    c = zq.run_slot([iverilog, "-g2012", "-o", "reset.vvp", *map(str, RTL),
                         str(ROOT / "tb" / "zq_logic_reset_tb.sv")],
                        cwd=RUN, capture_output=True, text=True)
     assert c.returncode == 0, c.stdout + c.stderr
-    r = subprocess.run([vvp, "-n", "reset.vvp"], cwd=RUN, capture_output=True, text=True)
+    r = zq.run_slot([vvp, "-n", "reset.vvp"], cwd=RUN, capture_output=True, text=True)
     out = r.stdout + r.stderr
     assert r.returncode == 0, out[-3000:]
     assert "reset test: PASS" in out, out[-3000:]
@@ -52,10 +56,10 @@ def test_reset_test_catches_an_unknown_output():
     bad = src.replace("logic [1:0] rate = 2'b01;", "logic [1:0] rate = 2'bx1;")
     assert bad != src, "the reset test's strap line changed: update this test"
     (RUN / "reset_x_tb.sv").write_text(bad)
-    c = subprocess.run([iverilog, "-g2012", "-o", "reset_x.vvp", *map(str, RTL), "reset_x_tb.sv"],
+    c = zq.run_slot([iverilog, "-g2012", "-o", "reset_x.vvp", *map(str, RTL), "reset_x_tb.sv"],
                        cwd=RUN, capture_output=True, text=True)
     assert c.returncode == 0, c.stdout + c.stderr
-    r = subprocess.run([vvp, "-n", "reset_x.vvp"], cwd=RUN, capture_output=True, text=True)
+    r = zq.run_slot([vvp, "-n", "reset_x.vvp"], cwd=RUN, capture_output=True, text=True)
     assert r.returncode != 0
     assert "reset test: FAIL" in r.stdout
 
@@ -77,12 +81,12 @@ def test_unknown_case_name_fails_in_the_testbench():
     iverilog, vvp = _tool("iverilog"), _tool("vvp")
     params = ROOT / "model" / "params" / "tt"
     assert (params / "zq_params.svh").exists(), "model/params/tt/zq_params.svh missing"
-    c = subprocess.run([iverilog, "-g2012", "-I", str(params), "-o", "tb.vvp",
+    c = zq.run_slot([iverilog, "-g2012", "-I", str(params), "-o", "tb.vvp",
                         str(ROOT / "tb" / "zq_logic_tb.sv"),
                         *map(str, sorted((ROOT / "model").glob("*.sv"))), *map(str, RTL)],
                        cwd=RUN, capture_output=True, text=True)
     assert c.returncode == 0, c.stdout + c.stderr
-    r = subprocess.run([vvp, "-n", "tb.vvp", "+case=no_such_case"], cwd=RUN,
+    r = zq.run_slot([vvp, "-n", "tb.vvp", "+case=no_such_case"], cwd=RUN,
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert "unknown case name: no_such_case" in r.stdout
@@ -94,7 +98,7 @@ def test_yosys_synthesis_without_latches():
     RUN.mkdir(parents=True, exist_ok=True)
     yosys = _tool("yosys")
     script = f"read_slang {' '.join(map(str, RTL))} --top zq_logic; synth -top zq_logic; stat"
-    r = subprocess.run([yosys, "-p", script], cwd=RUN, capture_output=True, text=True)
+    r = zq.run_slot([yosys, "-p", script], cwd=RUN, capture_output=True, text=True)
     out = r.stdout + r.stderr
     (RUN / "yosys.log").write_text(out)
     assert r.returncode == 0, out[-3000:]
@@ -102,3 +106,31 @@ def test_yosys_synthesis_without_latches():
     assert "zq_logic" in stat
     assert not re.search(r"\$_?DLATCH|\$dlatch|\$sr\b|\$_SR_", stat, re.I), "latch in the netlist"
     assert re.search(r"\$_DFF", stat), "no flip-flop in the netlist"
+
+
+def _ports(text, module):
+    """The port declarations of a module, in order: (direction, range, name)."""
+    m = re.search(rf"module\s+{module}\s*(?:#\(.*?\))?\s*\((.*?)\);", text, re.S)
+    assert m, f"module {module} not found"
+    body = re.sub(r"//[^\n]*", "", m.group(1))
+    return re.findall(r"(input|output)\s+logic\s*(\[[^\]]*\])?\s*(\w+)", body)
+
+
+def test_gate_level_wrapper_has_the_rtl_ports():
+    """tb/zq_logic_gl.sv stands for rtl/zq_logic.sv around the flow's netlist:
+    the same ports, in the same order, of the same widths."""
+    rtl = _ports((ROOT / "rtl" / "zq_logic.sv").read_text(), "zq_logic")
+    gl = _ports((ROOT / "tb" / "zq_logic_gl.sv").read_text(), "zq_logic")
+    assert len(rtl) == 34, rtl
+    assert gl == rtl
+
+
+def test_gate_level_run_without_a_netlist_fails():
+    """benches/logic.py --gates with no netlist fails (no figure)."""
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--gates",
+                        str(RUN / "no_such_netlist.v"), "--case", "lock14"],
+                       cwd=ROOT, capture_output=True, text=True,
+                       env=dict(os.environ, SIGNOFF_DIR=str(RUN / "gates")))
+    assert r.returncode != 0
+    assert "no gate-level netlist" in r.stderr
+    assert "failures =" not in r.stdout

@@ -2,13 +2,14 @@
 
 **What failed.** The flow bench (benches/flow.py: flow/flow.sh, OpenROAD-flow-
 scripts' stock asap7 platform on rtl/, one thread) is to take at most 15 CPU
-minutes (architecture, the simulation-time row).  The run of 2026-12-21
-08:20 UTC met its rows (setup 0.149 ns, hold 0.0099 ns, no DRC violation)
-and took 22.4 CPU minutes in the flow's own steps (the sum of the user and
-system times its logs give), 25 wall minutes with the machine full: synthesis
-0.4, floorplan 0.7, placement 1.5, clock trees 0.6, global routing 2.7,
-detailed routing 15.6, fill and final report 0.9, the two timing sessions
-0.3.
+minutes (architecture, the simulation-time row).  Its run of 2026-12-21
+08:46 UTC met its rows (setup 0.149 ns, hold 0.0099 ns, no DRC violation)
+and printed cpu_min = 25.25 and wall_min = 25.6, the machine full.  The
+flow's own steps took 22.4 CPU minutes of it (the user and system times its
+logs give, in the identical run of 08:20 UTC): synthesis 0.4, floorplan 0.7,
+placement 1.5, clock trees 0.6, global routing 2.7, detailed routing 15.6,
+fill and final report 0.9; the two timing sessions 0.3, and the rest make
+and its settings read anew for every step.
 
 **Cause.** The detailed router on ASAP7.  The logic maps to about 2,800
 cells, 422 of them DFFASRHQNx1 (the kit's only flop with an asynchronous

@@ -9,7 +9,7 @@ flow's own steps took 22.4 CPU minutes of it (the user and system times its
 logs give, in the identical run of 08:20 UTC): synthesis 0.4, floorplan 0.7,
 placement 1.5, clock trees 0.6, global routing 2.7, detailed routing 15.6,
 fill and final report 0.9; the two timing sessions 0.3; the remaining 2.5
-(make, GDS streaming, the settings' look-ups) were not broken down.
+(make and its look-ups of the settings) were not broken down.
 
 **Cause.** The detailed router on ASAP7.  The logic maps to about 2,800
 cells, 422 of them DFFASRHQNx1 (the kit's only flop with an asynchronous

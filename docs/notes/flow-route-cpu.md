@@ -34,10 +34,23 @@ and again in detailed routing), 2.3 CPU minutes each time.
 - A denser core (65 %, density 0.75), the same single tie net, one
   access-point computation: the router took 19.0 CPU minutes (7.1, 8.5, 2.8,
   0.6).  Dropped.
-- The platform's KLayout DRC deck (make drc) on the GDS of the 40 % layout
-  took 21.5 CPU minutes by itself (1280 s user, one core busy although the
-  deck asks for 8 threads).  It is not part of the bench: `make flow-deck`
-  (benches/flow.py --deck) runs it once.
+- The platform's KLayout DRC deck (make drc) on the GDS: 21.5 CPU minutes
+  on the 40 % layout (1280 s user, one core busy although the deck asks for
+  8 threads), 12.8 on the 65 % one, 20.1 on the kept layout by itself.  It
+  is not part of the bench: `make flow-deck` (benches/flow.py --deck) runs
+  it once.
+
+**The deck's markers.** Where the detailed router reports no violation, the
+deck marks 119 places on the kept layout (benches/flow.py --read build/flow
+--deck, 2026-12-21 09:37 UTC): M4.S.5 38 (parallel run length of M4 on
+adjacent tracks), M1.S.2 35 (the deck writes this rule's markers under a
+blank category name), M1.S.6 12, LIG.LISD.S.7 12, V1.S.4 8, V0.S.1 5,
+GATE.ACTIVE.S.4 2, LIG.SDT.S.8 2, and 5 of the via-on-metal rules
+(V2.M3, V4.M5, V5.M6 AUX.2); 133 on the 65 % layout, the same rules.  Some
+are rules of the routing layers that the router's technology file does not
+hold (M4.S.5, V1.S.4), some lie in the cells' own layers (LIG, LISD, GATE,
+ACTIVE, V0).  Which of them are true has not been looked into; the row
+flow_drc counts the router's violations.
 
 **Still open.** The flow is 7 to 8 CPU minutes over its line, and the
 router's passes are most of it; what is left to try is outside flow/: fewer

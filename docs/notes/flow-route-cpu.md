@@ -47,9 +47,8 @@ adjacent tracks), M1.S.2 35 (the deck writes this rule's markers under a
 blank category name), M1.S.6 12, LIG.LISD.S.7 12, V1.S.4 8, V0.S.1 5,
 GATE.ACTIVE.S.4 2, LIG.SDT.S.8 2, and 5 of the via-on-metal rules
 (V2.M3, V4.M5, V5.M6 AUX.2); 133 on the 65 % layout, the same rules.  Some
-are rules of the routing layers that the router's technology file does not
-hold (M4.S.5, V1.S.4), some lie in the cells' own layers (LIG, LISD, GATE,
-ACTIVE, V0).  Which of them are true has not been looked into; the row
+are rules of the routing layers (M1, M4, V1 to V5), some of the cells' own
+layers (LIG, LISD, GATE, ACTIVE, V0).  Which of them are true has not been looked into; the row
 flow_drc counts the router's violations.
 
 **Still open.** The flow is 7 to 8 CPU minutes over its line, and the

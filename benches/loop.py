@@ -3,43 +3,62 @@
 the whole core in lock.
 
 One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
---corner), in the form of the architecture's loop bench (section "Benches"):
+--corner), in the form of the architecture's loop bench (section "Benches").
+Its runs go side by side in threads, each ngspice or Icarus process in one
+of the machine's slots (benches/zq.py), so the bench's wall time is about
+that of its longest chain (the fits, then the settling or step run):
  1. The model bench's fits (benches/model.py, fit()): every block measured
     at the corner and the real-number model's parameters fitted and written
     into this run's folder; the band for x16 is the one band search picks
     there by the logic's rule (every band at vmid, the nearer of the two
     bracketing bands).
- 2. The ring with its four loads (the osc bench's deck) in that band at
-    seven vctrl points across the control window: the table of frequency
-    against vctrl that the settling run's stand-in follows.
+ 2. As soon as that band is known: the ring with its four loads (the osc
+    bench's deck) in that band at seven vctrl points across the control
+    window, the table of frequency against vctrl that the stand-in of the
+    settling and step runs follows.  Then, side by side with each other and
+    with the rest of the fits:
  3. (a) Settling run: transistor zq_bias, zq_pfd, zq_lockwin, zq_cp,
     zq_cpamp, zq_lpf and zq_trk with the ring and dividers as a stand-in
-    that follows the fitted table, started where band search leaves the
-    loop (filter and vtrk at vmid, tracking held) with the reference 0.5 ns
-    ahead of fb.  Lock is the logic's own lock detector (rtl/zq_lockdet.sv,
-    Icarus through ngspice's d_cosim) on zq_lockwin's inwin; the run stops
-    when lock rises and goes on 200 ns more: freq_err_ppm is the mean ring
+    that follows the table, started where band search leaves the loop
+    (filter and vtrk at vmid, tracking held) with the reference 0.5 ns ahead
+    of fb.  Lock is the logic's own lock detector (rtl/zq_lockdet.sv, Icarus
+    through ngspice's d_cosim) on zq_lockwin's inwin; the run stops when lock
+    rises and goes on T_MEAS (200 ns) more: freq_err_ppm is the mean ring
     frequency over those 200 ns against 16 x 250 MHz (rows lock_typical,
-    lock).  At most SETTLE_CYCLES reference cycles.
- 4. (b) Phase step, in the same run: 10 ns after the 200 ns window the
-    reference steps STEP_PS later (the source switches to a second pulse
-    train between edges); fb's lag at every reference edge over the next
-    STEP_POST cycles (1 us), less its mean over the STEP_BASE cycles before,
-    against the fitted model's response to the same step: step_err_pct (row
-    step_agreement).  (A restart from the settled state was tried first:
-    at ss it had not settled again after 30 cycles.)
- 5. (c) Ten reference cycles of the whole transistor zq_core started in
-    lock (powered from t = 0 at its operating point; vctrl, and the slow
-    nodes' power-up offsets, from three pre-runs of the core itself; the
-    reference's first edge 20 ps ahead of fb's): the ring cycles in each
-    reference cycle, fb's lag behind each reference edge, the pump's
-    correction over the ten cycles and its sign, and power_mw (row power).
-Every figure comes from a simulation of this run; a failed run, a loop that
-does not lock within SETTLE_CYCLES, or a failed measurement exits non-zero.
+    lock), settle_lag_ps fb's mean lag at the window's last STEP_BASE
+    reference edges.  At most SETTLE_CYCLES reference cycles.
+ 4. (b) Phase step, a run of its own from a lock state the bench finds
+    itself: the same deck with vctrl at the table's 4.0 GHz point, the
+    filter precharged there and every other node at the operating point
+    that ngspice finds with those held (.ic without uic: the pump's Cc, its
+    amplifier and the bias start settled), fb's first edge near the
+    loop's locked lag.  After STEP_PRE reference cycles (200 ns; fb's lag
+    flat within STEP_FLAT_PS over the last STEP_FLAT of them, 100 ns, else
+    the bench fails; step_base_lag_ps beside settle_lag_ps) the reference
+    steps STEP_PS later; fb's lag at every reference edge over the next
+    STEP_POST cycles (400 ns: the response has settled by then), less its
+    mean over the STEP_BASE cycles before, against the fitted model's
+    response to the same step: step_err_pct (row step_agreement).
+ 5. (c) Once the fits are done: ten reference cycles of the whole transistor
+    zq_core started in lock (benches/loop_core.py, core_in_lock): the ring
+    cycles in each reference cycle, fb's lag behind each reference edge,
+    the pump's correction over the ten cycles and its sign, and power_mw
+    (row power).
+The settling and step runs take short steps only around the PFD's input
+edges (pace_lines; docs/notes/pfd-step-size.md, fourth attempt).  At the end
+the bench prints cpu_min and procs_max (zq.cpu_figures(): the CPU minutes of
+all its processes and the most of them at once) and each run's ms a time
+point.  Every figure comes from a simulation of this run; a failed run, a
+stopped ngspice, a loop that does not lock within SETTLE_CYCLES, or a failed
+measurement exits non-zero.
 """
 import argparse
+import concurrent.futures as cf
+import json
 import os
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -47,7 +66,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
-from loop_core import (FREF, N, T_MEAS, T_REL, lpf_precharge_nodes, stop_words,  # noqa: E402
+from loop_core import (FREF, N, T_MEAS, T_REL, lpf_precharge_nodes,  # noqa: E402
                        core_in_lock, cancel_op)
 import osc  # noqa: E402
 import zq  # noqa: E402
@@ -56,12 +75,90 @@ import zq  # noqa: E402
 PHASE_ERR = 0.5e-9          # the reference's first edge ahead of fb's (the issue: at least 0.5 ns)
 LOCK_CYCLES = 32            # inwin at this many reference falling edges in a row: lock
 SETTLE_CYCLES = 300         # reference cycles within which the logic's lock must come (a count,
-                            # not a time-out); the run then goes on for STEP_AFTER
+                            # not a time-out); the run then goes on for SETTLE_AFTER
+SETTLE_AFTER = T_MEAS + 4e-9   # the run after lock: the window and one reference cycle
 STOP_LINES = ("simulation interrupted", "pause requested")   # the run's own stops
-SETTLE_TMAX = (2e-12, 1.5e-12)   # largest time step, and the one retry's: 5 ps stops
-                            # ngspice at some PFD edge alignments (docs/notes/pfd-step-size.md)
 
-# ---------------------------------------------------------------- settling run
+# ---------------------------------------------------------------- step control
+
+PACE_K = 0.12               # a pacing step is about PACE_K / f (trap, ngspice's default tolerances)
+PACE_TMAX = 40e-12          # the largest step, between the windows
+PACE_IN = 0.1               # the step target's fall into a window, s per s: a tenth a step
+PACE_OUT = 0.5              # and its rise after a window
+# each input edge's window (s): before and after the edge, and the step in it;
+# the reference's edges come through 1 kohm / 5 fF, fb's from the stand-in's
+# sigmoid (it starts to move about 65 ps before its mid-level and is at 3 %
+# 40 ps before it; the ramp into the window gives steps under 6 ps there);
+# after a rising edge the PFD's reset and zq_lockwin's chain of nine
+# inverters (about 190 ps at tt), after a falling edge the PFD's input stage
+WIN_REF = ((30e-12, 200e-12, 1.5e-12), (30e-12, 60e-12, 2.4e-12))     # rising, falling
+WIN_FB = ((40e-12, 200e-12, 1.5e-12), (40e-12, 60e-12, 2.4e-12))
+
+
+def window_step(phase, offset, before, after, step, period=1 / FREF):
+    """The step target of one input's edges: `step` from `before` ahead of
+    each edge to `after` behind it, falling into the window from PACE_TMAX
+    at PACE_IN and rising after it at PACE_OUT (s per s).  Into a window the
+    step shrinks by at most a tenth from one step to the next: a window
+    opened within one or two steps went unseen (the pacing sources' cycles
+    aliased between two time points, so their charge error looked small)
+    and ngspice stopped at fb's edge; with a fifth, steps of up to 34 ps
+    still reached some of fb's edges.  phase is the input's phase in cycles
+    (an expression; rising edges at integers, falling at halves: offset 0
+    or 0.5); the distance from the window's centre is
+    asin(|sin(pi (P - c))|) / pi cycles, on the side that the sign of
+    sin(2 pi (P - c)) gives (u(), ngspice's unit step)."""
+    c = offset + (after - before) / 2 / period
+    hc = (after + before) / 2
+    y = f"(({phase})-{c:.6f})"
+    dist = f"{period / np.pi:.6e}*asin(abs(sin(3.14159265*{y})))"
+    rate = f"({PACE_OUT:.4e}+{PACE_IN - PACE_OUT:.4e}*u(-sin(6.28318531*{y})))"
+    return f"min({PACE_TMAX:.4e},{step:.4e}+max(0,{dist}-{hc:.4e})*{rate})"
+
+
+def window_terms(phase, win):
+    """The step targets of one input's rising and falling edges."""
+    (rb, ra, sr), (fb_, fa, sf) = win
+    return [window_step(phase, 0.0, rb, ra, sr), window_step(phase, 0.5, fb_, fa, sf)]
+
+
+def time_window(t0, t1, step):
+    """A step target of `step` from t0 to t1 (s), with the same ramps."""
+    d_in, d_out = f"max(0,{t0:.5e}-time)", f"max(0,time-{t1:.5e})"
+    return f"min({PACE_TMAX:.4e},{step:.4e}+{d_in}*{PACE_IN:.4e}+{d_out}*{PACE_OUT:.4e})"
+
+
+def pace_lines(ref_phase, fb_phase, win_ref=WIN_REF, win_fb=WIN_FB, extra=()):
+    """Step control by the truncation error (docs/notes/pfd-step-size.md,
+    fourth attempt).  ngspice with the kit's BSIM-CMG through OSDI stops
+    when a long step arrives at a PFD edge, so the steps are short around
+    each input edge and long between: phi integrates a pacing frequency
+    f(t) = PACE_K / s(t), and three unconnected 1 pF capacitors are driven
+    by sin(2 pi phi + k pi / 3), k = 0, 1, 2; ngspice bounds each step by
+    their charge error, to about s(t).  (Three phases: the largest of their
+    errors changes by under 5 % along a pacing cycle; with two, sin and cos,
+    it changed by 12 % and ngspice rejected a fifth of its steps, each one
+    whose error allowed under 0.9 of the step taken.)  s(t) is the least of
+    PACE_TMAX and the windows' step targets (window_terms of the
+    reference's and fb's phases; extra: more step-target expressions); no
+    breakpoint (a breakpoint restarts the step at a tenth of the interval)."""
+    terms = window_terms(ref_phase, win_ref) + window_terms(fb_phase, win_fb) + list(extra)
+    st = f"{PACE_TMAX:.4e}"
+    for x in terms:
+        st = f"min({st},{x})"
+    return f"""* step control (pace_lines): phi integrates the pacing frequency (cycles, 1 pF, scaled 1e-12)
+Bphi 0 phi I=1e-12*{PACE_K}/{st}
+Cphi phi 0 1p
+Bp0 pc0 0 V=sin(6.28318531*v(phi))
+Cp0 pc0 0 1p
+Bp1 pc1 0 V=sin(6.28318531*v(phi)+1.04719755)
+Cp1 pc1 0 1p
+Bp2 pc2 0 V=sin(6.28318531*v(phi)+2.09439510)
+Cp2 pc2 0 1p
+"""
+
+
+# ---------------------------------------------------------------- the decks
 
 def fit_ring(band):
     """The ring with its four loads (the osc bench's deck) in the chosen band
@@ -80,18 +177,30 @@ def fit_ring(band):
     return vs, fs, ms
 
 
+def lock_point(vs, fs):
+    """vctrl where the table gives N x 250 MHz, and the table's slope there."""
+    f0 = N * FREF
+    if not fs[0] < f0 < fs[-1]:
+        raise zq.SimError(f"{f0 / 1e9:.2f} GHz lies outside the band's table "
+                          f"({fs[0] / 1e9:.3f} to {fs[-1] / 1e9:.3f} GHz)")
+    v0 = float(np.interp(f0, fs, vs))
+    k = int(np.searchsorted(vs, v0)) - 1
+    return v0, (fs[k + 1] - fs[k]) / (vs[k + 1] - vs[k])
+
+
 def loop_circuit(vs, fs):
-    """The settling decks' circuit: transistor zq_bias, zq_pfd, zq_lockwin,
-    zq_cp, zq_cpamp, zq_lpf and zq_trk, wired as in zq_core with zq_core's
-    vmid divider; the ring and the dividers are a stand-in: the phase of fb
-    in cycles, ph, integrates (ring frequency from the fitted table)/N once
-    rel rises, and fb follows sin(2 pi ph) through a sigmoid onto 5 fF (a
-    Norton source, as the stand-ins in benches/behav/), so fb rises where ph
-    crosses an integer.  The dividers' own delay (tens of ps) is left out:
-    it adds under 0.1 degree of lag at the loop's 5 MHz crossover.  The
-    reference comes through 1 kohm onto 5 fF, as from an input buffer (the
-    PFD's inputs then have edges like fb's; docs/notes/pfd-step-size.md).
-    The deck adds the sources refi, cp_en and rel."""
+    """The settling and step decks' circuit: transistor zq_bias, zq_pfd,
+    zq_lockwin, zq_cp, zq_cpamp, zq_lpf and zq_trk, wired as in zq_core with
+    zq_core's vmid divider; the ring and the dividers are a stand-in: the
+    phase of fb in cycles, ph, integrates (ring frequency from the fitted
+    table)/N once rel rises, and fb follows sin(2 pi ph) through a sigmoid
+    onto 5 fF (a Norton source, as the stand-ins in benches/behav/), so fb
+    rises where ph crosses an integer.  The dividers' own delay (tens of ps)
+    is left out: it adds under 0.1 degree of lag at the loop's 5 MHz
+    crossover.  The reference comes through 1 kohm onto 5 fF, as from an
+    input buffer (the PFD's inputs then have edges like fb's;
+    docs/notes/pfd-step-size.md).  The deck adds the sources refi, cp_en and
+    rel."""
     table = ", ".join(f"{v:.5f},{f / N:.6e}" for v, f in zip(vs, fs))
     return f"""
 Vdd vdd 0 {{vdd}}
@@ -118,35 +227,33 @@ Cfb fb 0 5f
 """
 
 
-def settle_body(vs, fs, tstop, tmax, t_ref, vvp, v0=None):
-    """The settling deck (loop_circuit), and the phase step in the same run.
-    Start: the state that band search leaves, i.e. the loop filter at vmid
-    (precharged, hold open from the start), vtrk at vmid and held, the
-    pump enabled at T_REL; fb's first rising edge 0.25 fb periods after
-    T_REL and the reference's first rising edge at t_ref.  (v0: another
-    precharge of the filter, for trials of the deck by hand only.)
-    The reference is one of two pulse trains, the second STEP_PS later; a
-    timer started by the logic's lock switches to the second T_MEAS + 10 ns
-    after lock, while both trains are low: the phase step from the settled
-    state, with no restart."""
+def settle_windows():
+    """The settling deck's own windows beside the edges': the power-up from
+    uic (every node but the precharged ones at 0 V) and the pump's enable
+    and the stand-in's release at T_REL."""
+    st = WIN_REF[0][2]
+    return [time_window(-0.4e-9, 0.4e-9, st), time_window(T_REL - 50e-12, T_REL + 150e-12, st)]
+
+
+def settle_body(vs, fs, tstop, t_ref, vvp, v0=None):
+    """The settling deck (loop_circuit).  Start: the state that band search
+    leaves, i.e. the loop filter at vmid (precharged, hold open from the
+    start), vtrk at vmid and held, the pump enabled at T_REL; fb's first
+    rising edge 0.25 fb periods after T_REL and the reference's first rising
+    edge at t_ref.  (v0: another precharge of the filter, for trials of the
+    deck by hand only.)  The run stops SETTLE_AFTER after the logic's lock."""
     v_ic = "{vdd/2}" if v0 is None else f"{v0:.5f}"
     ics = " ".join(f"v({n})={v_ic}" for n in lpf_precharge_nodes(set()))
     vh = zq.corner_value("vdd") / 2
-    dt = STEP_PS * 1e-12
-    tm_trip = (T_MEAS + 10e-9) * 1e6             # V on the step timer (1 V/us)
-    t_after = STEP_AFTER
     return loop_circuit(vs, fs) + f"""
 Vcpen cp_en 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
-Vra ra 0 PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)
-Vrb rb 0 PULSE(0 {{vdd}} {t_ref + dt - 10e-12:.5e} 20p 20p 1.98n 4n)
-Bref refi 0 V=(v(sel) > 0.5) ? v(rb) : v(ra)
+Vrefi refi 0 PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)
 Vrel rel 0 PWL(0 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} 1)
 * the logic's lock detection (rtl/zq_lockdet.sv through tb/zq_lockdet_cosim.sv,
 * Icarus in d_cosim): inwin sampled on ref's falling edges, lock after 32 in a
-* row; its reset is released with the pump.  The run stops when lock rises
-* and then goes on for T_MEAS, the step and STEP_POST cycles.  rstn falls at
-* 0.5 ns: an asynchronous reset that is low from the start gives Icarus no
-* edge, and the detector's flip-flops stayed unknown until a reference edge
+* row; its reset is released with the pump.  rstn falls at 0.5 ns: an
+* asynchronous reset that is low from the start gives Icarus no edge, and the
+* detector's flip-flops stayed unknown until a reference edge
 * (docs/notes/loop-lockdet-cosim-reset.md).
 Vrstn rstn 0 PWL(0 {{vdd}} 0.5n {{vdd}} 0.52n 0 {T_REL:.4e} 0 {T_REL + 20e-12:.4e} {{vdd}})
 aadc [ref rstn inwin] [d_ref d_rstn d_inwin] lk_adc
@@ -155,39 +262,80 @@ alk [d_ref d_rstn d_inwin] [d_lock] lk_logic
 .model lk_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=0)
 adac [d_lock] [lock] lk_dac
 .model lk_dac dac_bridge(out_low=0 out_high={2 * vh:.4f} t_rise=20p t_fall=20p)
-* the step: tm charges at 1 V/us while lock is high; past {tm_trip:.3f} V, sel
-* charges at 1 V/ns only while both pulse trains are low, so the reference
-* switches trains between edges (sel holds between those windows)
-Btm 0 tm I=1e-6*0.5*(1+tanh(40*(v(lock)/{{vdd}}-0.5)))
-Ctm tm 0 1p
-Bsel 0 sel I=((v(tm) > {tm_trip:.4f}) && (v(ra) < 0.02) && (v(rb) < 0.02) && (v(sel) < 1)) ? 1e-3 : 0
-Csel sel 0 1p
-.ic v(ph)=-0.25 {ics} v(vtrk)={{vdd/2}} v(tm)=0 v(sel)=0
-.save v(vctrl) v(ref) v(fb) v(inwin) v(ph) v(xlpf.nc1) v(lock) v(vctrl_f) v(vtrk) v(sel)
+{pace_lines(f"(time-{t_ref:.6e})*{FREF:.6e}", "v(ph)", extra=settle_windows())}.ic v(ph)=-0.25 {ics} v(vtrk)={{vdd/2}} v(phi)=0
+.save v(vctrl) v(ref) v(fb) v(inwin) v(ph) v(xlpf.nc1) v(lock) v(vctrl_f) v(vtrk)
 .option method=trap rshunt=1e10
 .control
+* ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices (the lock
+* detector's bridges and d_cosim): keep 7, as in the step deck, so the
+* pacing windows set the same steps in both (pace_lines)
+set xtrtol=7
 stop when v(lock) > {vh:.4f}
-tran {tmax:.3e} {tstop:.5e} 0 {tmax:.3e} uic
+tran 2p {tstop:.5e} 0 {PACE_TMAX:.3e} uic
 let tnow = time[length(time) - 1]
 if tnow < {0.999 * tstop:.5e}
   delete all
-  let tend = tnow + {t_after:.4e}
+  let tend = tnow + {SETTLE_AFTER:.4e}
   stop when time > $&tend
   resume
 end
 set wr_singlescale
-wrdata settle.txt v(vctrl) v(ref) v(fb) v(inwin) v(ph) v(xlpf.nc1) v(vctrl_f) v(vtrk) v(lock) v(sel)
+wrdata settle.txt v(vctrl) v(ref) v(fb) v(inwin) v(ph) v(xlpf.nc1) v(vctrl_f) v(vtrk) v(lock)
 rusage all
 .endc
 """
 
 
-# ---------------------------------------------------------------- phase step
-
 STEP_PS = 100.0             # the reference's phase step (its edges later by this)
-STEP_POST = 250             # reference cycles after the step: 1 us
+STEP_T0 = 1e-9              # the step run's first reference edge (the source's mid-level)
+STEP_LAG0 = -12e-12         # fb's first edge against it: about 15 ps ahead of ref at the PFD,
+                            # near the loop's locked lag (-12 to -19 ps at ff to ss, loop_step)
+STEP_PRE = 50               # reference cycles from the step run's start to the step (200 ns)
+STEP_FLAT = 25              # fb's lag flat within STEP_FLAT_PS over this many cycles before
+STEP_FLAT_PS = 1.0          # the step (100 ns)
 STEP_BASE = 20              # the last cycles before the step: the settled phase error
-STEP_AFTER = T_MEAS + 10e-9 + (STEP_POST + 4) / FREF   # the run after lock
+STEP_POST = 100             # reference cycles after the step compared: 400 ns (the response
+                            # has settled 400 ns after the step, docs/plots/lock_tt_step.png;
+                            # step_err_at_ns, step_err_late_pct show where it differs)
+MODEL_POST = 250            # the model's response runs 1 us: its settled value (the mean of
+                            # its last 25 cycles) is taken where it is flat
+
+
+def step_body(vs, fs, v0):
+    """The step deck (loop_circuit) from lock: vctrl's filter precharged to
+    v0 (the table's 4.0 GHz point), vtrk at vmid and held, the pump enabled
+    and the stand-in running from t = 0; .ic without uic, so every other
+    node (the pump's replica loop with its Cc, the amplifier, the bias, the
+    PFD in its reset state) starts at the operating point ngspice finds with
+    those held.  The reference's first rising edge at STEP_T0, fb's
+    STEP_LAG0 from it; the reference is one of two pulse trains, the
+    second STEP_PS later, and sel moves it to the second in the low half
+    of the cycle after STEP_PRE cycles."""
+    ics = " ".join(f"v({n})={v0:.6f}" for n in lpf_precharge_nodes(set()))
+    dt = STEP_PS * 1e-12
+    t_sw = STEP_T0 + (STEP_PRE - 1) / FREF + 2.5e-9     # both trains low from 2.1 to 4 ns
+    tstop = STEP_T0 + (STEP_PRE + STEP_POST) / FREF + 0.5e-9
+    ref_phase = f"(time-{STEP_T0:.6e})*{FREF:.6e}-v(sel)*{dt * FREF:.6e}"
+    return loop_circuit(vs, fs) + f"""
+Vcpen cp_en 0 {{vdd}}
+Vrel rel 0 1
+Vra ra 0 PULSE(0 {{vdd}} {STEP_T0 - 10e-12:.5e} 20p 20p 1.98n 4n)
+Vrb rb 0 PULSE(0 {{vdd}} {STEP_T0 + dt - 10e-12:.5e} 20p 20p 1.98n 4n)
+* sel moves the reference to the second train while both are low (and the
+* pacing windows with it)
+Vsel sel 0 PWL(0 0 {t_sw:.5e} 0 {t_sw + 1e-9:.5e} 1)
+Brefi refi 0 V=(v(sel) > 0.5) ? v(rb) : v(ra)
+{pace_lines(ref_phase, "v(ph)")}.ic v(ph)={-(STEP_T0 + STEP_LAG0) * FREF:.6f} {ics} v(vtrk)={{vdd/2}} v(phi)=0
+.nodeset v(xpfd.yu)={{vdd}} v(xpfd.yd)={{vdd}}
+.save v(vctrl) v(ref) v(fb) v(ph) v(sel)
+.option method=trap rshunt=1e10
+.control
+tran 2p {tstop:.5e} 0 {PACE_TMAX:.3e}
+set wr_singlescale
+wrdata step.txt v(vctrl) v(ref) v(fb) v(ph) v(sel)
+rusage all
+.endc
+"""
 
 
 def lockdet_vvp(folder):
@@ -204,39 +352,61 @@ def lockdet_vvp(folder):
 SETTLE_CELLS = ["zq_bias", "zq_pfd", "zq_lockwin", "zq_cp", "zq_cpamp", "zq_lpf", "zq_trk"]
 
 
-def settle_run(band, plot="", v0=None, phase_err=PHASE_ERR):
+def edge_step_ps(t, edges, before=40e-12):
+    """The longest time step (ps) that ends within `before` ahead of an edge
+    or at it: whether the pacing windows held the steps short at the PFD's
+    inputs (printed beside the figures; a step control that lets long steps
+    reach the edges is the one that stopped ngspice)."""
+    dt = np.diff(t)
+    worst = 0.0
+    for e in edges:
+        i, j = np.searchsorted(t, e - before), np.searchsorted(t, e)
+        if 0 < i <= j < len(t):
+            worst = max(worst, float(dt[i - 1:j].max()))
+    return worst * 1e12
+
+
+def input_edges(t, ref, ph, vdd):
+    """The reference's edges (mid-level crossings) and fb's (ph crossing an
+    integer or a half) after the stand-in's release."""
+    r = measure.crossings(t, ref, vdd / 2, "both")
+    levels = np.arange(np.ceil(2 * max(ph[0], 0.0)) / 2, ph[-1], 0.5)
+    f = np.interp(levels, ph, t) if len(levels) and np.all(np.diff(ph) >= 0) else []
+    return np.concatenate([r, f])
+
+
+def run_counts(log):
+    """Accepted and rejected time points of a run, from `rusage all`."""
+    a = re.search(r"Accepted timepoints\s*=\s*(\d+)", log)
+    r = re.search(r"Rejected timepoints\s*=\s*(\d+)", log)
+    if not (a and r):
+        raise zq.SimError("no time point counts in the log (rusage all missing?)")
+    return int(a.group(1)), int(r.group(1))
+
+
+# ---------------------------------------------------------------- settling run
+
+def settle_run(band, vs, fs, plot="", v0=None, phase_err=PHASE_ERR):
     """The settling run: from vmid and a reference phase error of PHASE_ERR
     to lock (the logic's lock detector: inwin 1 at LOCK_CYCLES reference
-    falling edges in a row), then T_MEAS more, then the phase step and
-    STEP_POST cycles.  freq_err_ppm is the mean ring frequency over that
-    T_MEAS against N x 250 MHz, from the stand-in's phase (and, beside it,
-    from fb's edges).  (v0, phase_err: other starts, for trials by hand.)"""
-    vs, fs, ms_fit = fit_ring(band)
+    falling edges in a row), then T_MEAS more.  freq_err_ppm is the mean
+    ring frequency over that T_MEAS against N x 250 MHz, from the
+    stand-in's phase (and, beside it, from fb's edges).  (v0, phase_err:
+    other starts, for trials by hand.)"""
     vdd = zq.corner_value("vdd")
     f_mid = float(np.interp(vdd / 2, vs, fs))
     t_fb1 = T_REL + 0.25 * N / f_mid           # fb's first rising edge
     t_ref = t_fb1 - phase_err                  # the reference leads
-    # lock must come within SETTLE_CYCLES; the run has room for the window,
-    # the step and STEP_POST cycles after that
-    tstop = T_REL + SETTLE_CYCLES / FREF + STEP_AFTER
-    retries = 0
-    for tmax in SETTLE_TMAX:
-        name = "loop_settle" + (f"_{retries}" if retries else "")
-        vvp = lockdet_vvp(zq.rundir(name))
-        body = settle_body(vs, fs, tstop, tmax, t_ref, vvp, v0)
-        try:
-            figs, log, d = zq.run(body, name, cells=SETTLE_CELLS, ok_fail=STOP_LINES)
-            if "mismatched XSPICE/co-simulator" in log:
-                raise zq.SimError(f"{name}: d_cosim did not load {vvp}: " + next(
-                    l for l in log.splitlines() if "mismatched XSPICE/co-simulator" in l))
-            break
-        except zq.SimError as e:
-            if "Timestep too small" not in str(e) or tmax == SETTLE_TMAX[-1]:
-                raise
-            print(f"# loop_settle: {stop_words(e)}; once more with {SETTLE_TMAX[retries + 1]:.2g} s steps",
-                  file=sys.stderr)
-            retries += 1
-    t, (vctrl, ref, fb, inwin, ph, vc1, vctrl_f, vtrk, lock, sel) = measure.read_wrdata(d / "settle.txt")
+    # lock must come within SETTLE_CYCLES; the run has room for the window after it
+    tstop = T_REL + SETTLE_CYCLES / FREF + SETTLE_AFTER
+    name = "loop_settle"
+    vvp = lockdet_vvp(zq.rundir(name))
+    body = settle_body(vs, fs, tstop, t_ref, vvp, v0)
+    figs, log, d = zq.run(body, name, cells=SETTLE_CELLS, ok_fail=STOP_LINES)
+    if "mismatched XSPICE/co-simulator" in log:
+        raise zq.SimError(f"{name}: d_cosim did not load {vvp}: " + next(
+            l for l in log.splitlines() if "mismatched XSPICE/co-simulator" in l))
+    t, (vctrl, ref, fb, inwin, ph, vc1, vctrl_f, vtrk, lock) = measure.read_wrdata(d / "settle.txt")
     samples = measure.crossings(t, ref, vdd / 2, "fall")
     flag = np.interp(samples, t, inwin) > vdd / 2
     # lock is the logic's (d_cosim); the same rule on the waveform beside it
@@ -260,6 +430,11 @@ def settle_run(band, plot="", v0=None, phase_err=PHASE_ERR):
     err_ppm = ((ph1 - ph0) / (t1 - t0) / FREF - 1) * 1e6
     f_fb = measure.frequency(t, fb, vdd / 2, t0, t1)
     w = (samples >= t0) & (samples <= t1)
+    r_ref = measure.crossings(t, ref, vdd / 2, "rise")
+    r_win = r_ref[(r_ref >= t0) & (r_ref <= t1)]
+    if len(r_win) < STEP_BASE:
+        raise zq.SimError(f"{len(r_win)} reference edges in the window after lock")
+    acc, rej = run_counts(log)
     out = {
         "band": band,
         "f_vmid_ghz": f_mid / 1e9,
@@ -272,18 +447,16 @@ def settle_run(band, plot="", v0=None, phase_err=PHASE_ERR):
         "freq_err_fb_ppm": (f_fb / FREF - 1) * 1e6,
         "inwin_frac": float(np.mean(flag[w])),
         "vctrl_v": float(np.mean(vctrl[(t >= t0) & (t <= t1)])),
+        "settle_lag_ps": float(np.mean(fb_lags(t, ph, r_win[-STEP_BASE:]))) * 1e12,
+        "settle_edge_step_ps": edge_step_ps(t, input_edges(t[t > T_REL], ref[t > T_REL],
+                                                         ph[t > T_REL], vdd)),
         "settle_ms_per_step": zq.ms_per_step(log),
-        "settle_retries": retries,
-        "fit_ms_per_step": ms_fit,
+        "settle_points": acc,
+        "settle_rejected": rej,
     }
     if plot:
         plot_settle(t, vctrl, ph, t_ref, t_lock, out, plot, d)
-    vlock = float(np.mean(vctrl[(t >= t0) & (t <= t1)]))
-    k_fit = float(np.interp(vlock, 0.5 * (np.array(vs[1:]) + np.array(vs[:-1])),
-                            np.diff(fs) / np.diff(vs)))
-    ts, resp, sfigs = step_from(t, ref, ph, sel, vdd, t_lock)
-    out.update(sfigs)
-    return out, vlock, k_fit, (ts, resp)
+    return out
 
 
 def fb_lags(t, ph, ref_edges):
@@ -301,35 +474,52 @@ def fb_lags(t, ph, ref_edges):
     return np.array(out)
 
 
-def step_from(t, ref, ph, sel, vdd, t_lock):
-    """The phase step inside the settling run: the reference's rising edges
-    before and after the switch (sel), fb's lag at each (fb_lags), less its
-    mean over the STEP_BASE cycles before the step; returns (times after the
-    step's first edge, that response in ps, figures)."""
+# ---------------------------------------------------------------- phase step
+
+def step_run(vs, fs):
+    """The phase step from lock (step_body): fb's lag at each reference
+    rising edge after the switch, less its mean over the STEP_BASE cycles
+    before; the lag must be flat within STEP_FLAT_PS over the STEP_FLAT
+    cycles before the step.  Returns (times after the step's first edge,
+    that response in ps, vctrl's mean over the STEP_BASE cycles, figures)."""
+    vdd = zq.corner_value("vdd")
+    v0, _ = lock_point(vs, fs)
+    name = "loop_step"
+    figs, log, d = zq.run(step_body(vs, fs, v0), name, cells=SETTLE_CELLS)
+    t, (vctrl, ref, fb, ph, sel) = measure.read_wrdata(d / "step.txt")
     r = measure.crossings(t, ref, vdd / 2, "rise")
     up = measure.crossings(t, sel, 0.5, "rise")
     if len(up) == 0:
         raise zq.SimError("the phase step never happened (sel did not switch)")
     t_sw = float(up[0])
-    if t_sw < t_lock + T_MEAS:
-        raise zq.SimError(f"the step at {t_sw * 1e9:.1f} ns falls inside the 200 ns after lock")
     before, after = r[r < t_sw], r[r > t_sw]
-    if len(before) < STEP_BASE or len(after) < STEP_POST:
+    if len(before) < STEP_PRE - 1 or len(after) < STEP_POST:
         raise zq.SimError(f"the step run has {len(before)} edges before and {len(after)} after "
-                          f"the step; {STEP_BASE} and {STEP_POST} needed")
-    base_lags = fb_lags(t, ph, before[-STEP_BASE:])
-    base = float(np.mean(base_lags))
+                          f"the step; {STEP_PRE} and {STEP_POST} needed")
+    flat = fb_lags(t, ph, before[-STEP_FLAT:])
+    if np.ptp(flat) > STEP_FLAT_PS * 1e-12:
+        raise zq.SimError(f"the step run is not in lock before the step: fb's lag moves "
+                          f"{np.ptp(flat) * 1e12:.2f} ps over the last {STEP_FLAT} cycles "
+                          f"({STEP_FLAT_PS} ps allowed)")
+    base = float(np.mean(flat[-STEP_BASE:]))
     after = after[:STEP_POST]
     resp = (fb_lags(t, ph, after) - base) * 1e12
-    figs = {
+    wb = (t >= before[-STEP_BASE]) & (t <= before[-1])
+    acc, rej = run_counts(log)
+    out = {
         "step_ps": STEP_PS,
-        "step_at_ns": (t_sw - T_REL) * 1e9,
+        "step_vctrl0_v": v0,
+        "step_at_ns": (after[0] - STEP_T0) * 1e9,
         "step_base_lag_ps": base * 1e12,
-        "step_base_spread_ps": float(np.ptp(base_lags)) * 1e12,
+        "step_pre_flat_ps": float(np.ptp(flat)) * 1e12,
         "step_peak_ps": float(resp[np.argmax(np.abs(resp))]),
         "step_end_ps": float(resp[-1]),
+        "step_edge_step_ps": edge_step_ps(t, input_edges(t, ref, ph, vdd)),
+        "step_ms_per_step": zq.ms_per_step(log),
+        "step_points": acc,
+        "step_rejected": rej,
     }
-    return after - after[0], resp, figs
+    return after - after[0], resp, float(np.mean(vctrl[wb])), out
 
 
 def first_lock(samples, flag, n):
@@ -372,25 +562,62 @@ def step_agreement(t_tr, r_tr, t_m, e_m):
     return float(np.max(diff) / STEP_PS * 100), r_m
 
 
+# ---------------------------------------------------------------- the bench
+
+def fit_params(args, mdir):
+    """The model bench's fits into mdir (model.fit); --reuse-fit (by hand
+    while designing only, refused in a signoff run) reads a finished fit
+    folder instead."""
+    log = lambda *a: print(*a, file=sys.stderr)   # noqa: E731
+    if args.reuse_fit:
+        return json.loads((Path(args.reuse_fit) / "model_params.json").read_text())
+    return model.fit(zq.corner_name(), mdir, log=log)
+
+
 def run_lock(args):
-    # the same fits as the model bench (benches/model.py): every block
-    # measured at the corner, the model's parameters written into this run's
-    # folder; band search's band for x16 is the model's pick (the logic's rule)
-    corner = zq.corner_name()
-    mdir = zq.rundir("loop_model")
-    p = model.fit(corner, mdir, log=lambda *a: print(*a, file=sys.stderr))
-    band = int(p["BAND_4G"])
-    out, vlock, k_fit, (ts, resp) = settle_run(band, args.plot)
-    tm, em = model.step_response(mdir, N, STEP_PS, t_us=(STEP_POST + 5) / FREF * 1e6,
-                                 vctrl_v=vlock, band=band, rundir=mdir)
-    out["step_err_pct"], r_m = step_agreement(ts, resp, tm, em)
-    if args.plot:
-        plot_step(ts, resp, tm, r_m, out, args.plot.replace(".png", "_step.png"))
-    if args.step_only:
-        return out
-    out.update(core_in_lock(band, vlock, k_fit, cancel_op()))
-    out["ms_per_step"] = max(out["settle_ms_per_step"], out["core_ms_per_step"],
-                             out["fit_ms_per_step"])
+    """The runs side by side: the fits; the ring's table once the band is
+    known; then the settling run, the step run and (after the fits) the
+    whole core's ten cycles, each in its own thread."""
+    t_start = time.time()
+    mdir = Path(args.reuse_fit) if args.reuse_fit else zq.rundir("loop_model")
+    with cf.ThreadPoolExecutor(max_workers=4) as ex:
+        fit_f = ex.submit(fit_params, args, mdir)
+        # band search's band for x16 is the model's pick (the logic's rule);
+        # the fits go on beside the runs below once the band is known
+        band = int(fit_f.result()["BAND_4G"])
+        vs, fs, ms_fit = fit_ring(band)
+        settle_f = ex.submit(settle_run, band, vs, fs, args.plot)
+        step_f = ex.submit(step_run, vs, fs)
+        # the whole core starts at the table's 4.0 GHz point (its pre-runs
+        # correct vctrl for the core's own ring)
+        v0, k0 = lock_point(vs, fs)
+        core_f = None
+        if not args.step_only:
+            fit_f.result()
+            core_f = ex.submit(lambda: core_in_lock(band, v0, k0, cancel_op()))
+        ts, resp, vlock, sfigs = step_f.result()
+        tm, em = model.step_response(mdir, N, STEP_PS, t_us=(MODEL_POST + 5) / FREF * 1e6,
+                                     vctrl_v=vlock, band=band, rundir=zq.rundir("loop_model_step"))
+        out = settle_f.result()
+        out.update(sfigs)
+        out["step_err_pct"], r_m = step_agreement(ts, resp, tm, em)
+        # where the largest difference falls, and the largest over the last
+        # 100 ns compared (the response has settled there: the comparison
+        # needs no longer run)
+        keep = ts <= tm[-1]
+        diff = np.abs(resp[keep] - np.interp(ts[keep], tm, r_m))
+        out["step_err_at_ns"] = float(ts[keep][np.argmax(diff)]) * 1e9
+        late = ts[keep] >= ts[-1] - 100e-9
+        out["step_err_late_pct"] = float(np.max(diff[late])) / STEP_PS * 100
+        out["fit_ms_per_step"] = ms_fit
+        if args.plot:
+            plot_step(ts, resp, tm, r_m, out, args.plot.replace(".png", "_step.png"))
+        if core_f is not None:
+            out.update(core_f.result())
+    keys = ("settle_ms_per_step", "step_ms_per_step", "fit_ms_per_step", "core_ms_per_step")
+    out["ms_per_step"] = max(out[k] for k in keys if k in out)
+    out.update(zq.cpu_figures())
+    out["wall_min"] = (time.time() - t_start) / 60.0
     return out
 
 
@@ -399,7 +626,7 @@ def plot_step(ts, resp, tm, r_m, out, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot(ts * 1e9, resp, lw=0.9, label="transistor loop (loop_settle)")
+    ax.plot(ts * 1e9, resp, lw=0.9, label="transistor loop (loop_step)")
     ax.plot(np.asarray(tm) * 1e9, r_m, lw=0.9, ls="--", label="fitted model (tb/zq_model_tb.sv)")
     ax.set_xlabel("time after the reference step (ns)")
     ax.set_ylabel("fb lag less its settled value (ps)")
@@ -443,8 +670,14 @@ def main():
     ap.add_argument("--corner")
     ap.add_argument("--plot", default="", help="write the settling run's PNG here")
     ap.add_argument("--step-only", action="store_true",
-                    help="while designing: stop after the settling run and its phase step")
+                    help="while designing: the settling and step runs only, no whole-core run")
+    ap.add_argument("--reuse-fit", default="",
+                    help="while designing: a finished fit folder (model_params.json, "
+                         "zq_params.svh) instead of the fits; refused in a signoff run")
     args = ap.parse_args()
+    if args.reuse_fit and os.environ.get("SIGNOFF_DIR"):
+        print("error: --reuse-fit is for design runs by hand, not for a signoff run", file=sys.stderr)
+        return 1
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
     if not args.plot and os.environ.get("SIGNOFF_DIR"):

@@ -128,7 +128,7 @@ no attempt gave either.
 with this note's three attempts (step sizes and options, a breakpoint grid,
 pacing by the truncation error).
 
-## Fourth attempt on step control: a paced step target around each PFD input edge (2026-12-21, sixth session)
+## Fourth attempt on step control: a paced step target around each PFD input edge (2026-12-21)
 **What the stops are** (read in ngspice's source, the OSDI device's load
 routine and the transient analysis's handling of a step whose Newton
 iteration fails): a step that does not converge is cut by 8 and tried
@@ -196,8 +196,9 @@ rejected a fifth of its steps; with three, 60 degrees apart, 2 %.
   window linearly from 40 ps: at 0.2 ps per ps steps of up to 34 ps still
   reached some edges (printed by the bench as step_edge_step_ps) and the
   settling run stopped at 52.9 ns at tt; at 0.1 ps per ps the longest step
-  within 40 ps ahead of any input edge was 2.9 ps (step run) and 4.4 ps
-  (settling run, its ramps from the reference's corners included).
+  within 40 ps ahead of any input edge was 3.3 ps in the step run and
+  4.3 ps in the settling run at tt (at most 3.6 and 4.6 ps over the
+  corners; the ramps into the windows included).
 
 **Kept (benches/loop.py, pace_lines):** a step target of 1.5 ps from 30 ps
 before to 200 ps after the reference's rising edges and from 40 ps before

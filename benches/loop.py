@@ -40,8 +40,9 @@ that of its longest chain (the fits, then the settling or step run):
     mean over the STEP_BASE cycles before, against the fitted model's
     response to the same step: step_err_pct (row step_agreement).
  5. (c) Once the fits are done: ten reference cycles of the whole transistor
-    zq_core started in lock (benches/loop_core.py, core_in_lock): the ring
-    cycles in each reference cycle, fb's lag behind each reference edge,
+    zq_core started in lock (benches/loop_core.py, core_in_lock, with the
+    fitted filter's C1/C2): the ring cycles between consecutive fb edges,
+    fb's lag behind each reference edge,
     the pump's correction over the ten cycles and its sign, and power_mw
     (row power).
 The settling and step runs take short steps only around the PFD's input
@@ -67,7 +68,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
 from loop_core import (FREF, N, T_MEAS, T_REL, lpf_precharge_nodes,  # noqa: E402
-                       core_in_lock, cancel_op)
+                       core_in_lock)
 import osc  # noqa: E402
 import zq  # noqa: E402
 
@@ -565,13 +566,19 @@ def step_agreement(t_tr, r_tr, t_m, e_m):
 # ---------------------------------------------------------------- the bench
 
 def fit_params(args, mdir):
-    """The model bench's fits into mdir (model.fit); --reuse-fit (by hand
-    while designing only, refused in a signoff run) reads a finished fit
-    folder instead."""
+    """The model bench's fits into mdir, started in a thread of their own
+    (model.fit_started): returns two futures, the band band search picks
+    for x16 (as soon as the ring's every-band runs have picked it) and the
+    whole parameter set.  --reuse-fit (by hand while designing only,
+    refused in a signoff run) reads a finished fit folder instead."""
     log = lambda *a: print(*a, file=sys.stderr)   # noqa: E731
     if args.reuse_fit:
-        return json.loads((Path(args.reuse_fit) / "model_params.json").read_text())
-    return model.fit(zq.corner_name(), mdir, log=log)
+        p = json.loads((Path(args.reuse_fit) / "model_params.json").read_text())
+        done_band, done_p = cf.Future(), cf.Future()
+        done_band.set_result(int(p["BAND_4G"]))
+        done_p.set_result(p)
+        return done_band, done_p
+    return model.fit_started(zq.corner_name(), mdir, log=log)
 
 
 def run_lock(args):
@@ -580,11 +587,12 @@ def run_lock(args):
     whole core's ten cycles, each in its own thread."""
     t_start = time.time()
     mdir = Path(args.reuse_fit) if args.reuse_fit else zq.rundir("loop_model")
+    band_f, fit_f = fit_params(args, mdir)
     with cf.ThreadPoolExecutor(max_workers=4) as ex:
-        fit_f = ex.submit(fit_params, args, mdir)
-        # band search's band for x16 is the model's pick (the logic's rule);
-        # the fits go on beside the runs below once the band is known
-        band = int(fit_f.result()["BAND_4G"])
+        # band search's band for x16 is the model's pick (the logic's rule),
+        # known as soon as the ring's every-band runs have picked it; the
+        # other fits go on beside the runs below
+        band = int(band_f.result())
         vs, fs, ms_fit = fit_ring(band)
         settle_f = ex.submit(settle_run, band, vs, fs, args.plot)
         step_f = ex.submit(step_run, vs, fs)
@@ -593,9 +601,10 @@ def run_lock(args):
         v0, k0 = lock_point(vs, fs)
         core_f = None
         if not args.step_only:
-            fit_f.result()
-            core_f = ex.submit(lambda: core_in_lock(band, v0, k0, cancel_op()))
+            p = fit_f.result()
+            core_f = ex.submit(core_in_lock, band, v0, k0, p)
         ts, resp, vlock, sfigs = step_f.result()
+        fit_f.result()                 # the fitted set, in mdir, for the model's step
         tm, em = model.step_response(mdir, N, STEP_PS, t_us=(MODEL_POST + 5) / FREF * 1e6,
                                      vctrl_v=vlock, band=band, rundir=zq.rundir("loop_model_step"))
         out = settle_f.result()

@@ -123,9 +123,17 @@ def test_run_lock_runs_side_by_side(monkeypatch, tmp_path):
     fit_done = threading.Event()
 
     def fake_fit(args, mdir):
-        _time.sleep(0.05)
-        fit_done.set()
-        return {"BAND_4G": 4}
+        # the band first, the whole set a little later (model.fit_started)
+        import concurrent.futures as cf
+        band, params = cf.Future(), cf.Future()
+        band.set_result(4)
+
+        def finish():
+            _time.sleep(0.05)
+            fit_done.set()
+            params.set_result({"BAND_4G": 4})
+        threading.Thread(target=finish).start()
+        return band, params
     T = 1 / loop.FREF
     ts = np.arange(loop.STEP_POST) * T
     monkeypatch.setattr(loop, "fit_params", fake_fit)
@@ -138,7 +146,6 @@ def test_run_lock_runs_side_by_side(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.model, "step_response", lambda *a, **k:
                         (np.arange(loop.MODEL_POST) * T,
                          -100 * np.exp(-np.arange(loop.MODEL_POST) * T / 50e-9)))
-    monkeypatch.setattr(loop, "cancel_op", lambda: {})
     monkeypatch.setattr(loop, "core_in_lock", lambda band, v, k, p:
                         (mark("core"), {"core_ms_per_step": 20.0, "fit_seen": float(fit_done.is_set())})[1])
     monkeypatch.setattr(loop.zq, "rundir", lambda name: tmp_path / name)

@@ -5,12 +5,14 @@
 #   make sim BENCH=osc CORNER=tt   one bench at one corner while designing
 #   make model  the model bench at tt (fits, lock from reset at x14/16/18)
 #   make logic  the logic's reset test and self-checking bench (Icarus)
+#   make flow   the logic's OpenROAD flow and DRC deck (the flow bench)
+#   make gl     the flow's gate-level netlist through the logic's benches
 PY      ?= python3
 CORNER  ?= tt
 BENCH   ?= loop
 CONFIG  := signoff/zapquadclock.toml
 
-.PHONY: setup lock test pytest signoff pending sim osc plots model logic clean
+.PHONY: setup lock test pytest signoff pending sim osc plots model logic flow gl clean
 
 # Python packages the benches, model and tests import (ngspice, signoff and
 # the ASAP7 kit come with the machine).
@@ -52,6 +54,18 @@ model: setup
 
 logic:
 	$(PY) benches/logic.py
+
+# the logic's OpenROAD flow with the platform's DRC deck (the flow bench)
+flow:
+	$(PY) benches/flow.py --deck
+
+# the flow's routed netlist through the logic's reset test and self-checking
+# bench in Icarus with the ASAP7 cells' Verilog models (once, by hand)
+GL_NETLIST := build/flow/results/asap7/zq_logic/base/6_final.v
+$(GL_NETLIST):
+	$(PY) benches/flow.py
+gl: $(GL_NETLIST)
+	$(PY) benches/logic.py --gates $(GL_NETLIST)
 
 clean:
 	rm -rf runs build

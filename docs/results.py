@@ -28,15 +28,20 @@ CORNERS = ("tt", "ss", "ff")
 # figures of the benches that no row judges, shown beside the rows
 EXTRA = {
     "osc": ["kvco_ghz_per_v", "ksup_pct_per_v", "tap_excursion_ps", "vcan_ratio",
-            "d0_ps", "d3_ps", "start_ns_max", "ms_per_step"],
-    "loop": ["band", "lock_ns", "vctrl_v", "inwin_frac", "freq_err_fb_ppm", "settle_retries", "core_retries",
-             "step_at_ns", "step_base_lag_ps", "step_peak_ps", "step_end_ps",
+            "d0_ps", "d3_ps", "start_ns_max"],
+    "loop": ["band", "lock_ns", "vctrl_v", "inwin_frac", "freq_err_fb_ppm", "settle_lag_ps",
+             "settle_points", "settle_rejected", "settle_edge_step_ps",
+             "step_at_ns", "step_base_lag_ps", "step_pre_flat_ps", "step_peak_ps", "step_end_ps",
+             "step_err_at_ns", "step_err_late_pct", "step_points", "step_edge_step_ps",
              "core_pre_err_ppm", "core_start_ppm", "core_offset0_ps", "fb_lag_end_ps", "core_mean_lag_ps",
-             "vctrl_corr_uv", "c1_step_uv", "settle_ms_per_step", "core_ms_per_step"],
+             "vctrl_corr_uv", "c1_step_uv", "core_retries",
+             "settle_ms_per_step", "step_ms_per_step", "core_ms_per_step"],
     "model": ["lock14_us", "lock16_us", "lock18_us", "kvco_dev_min_pct", "kvco_dev_max_pct",
               "fc_max_mhz", "pm_max_deg", "dr1_locked", "dr1_points", "dr1_vctrl_margin_v",
               "dr2_lock_held", "dr2_vtrk_margin_v", "case3_lock_kept", "case3_relocks",
-              "fit_s", "bench_s"],
+              "fit_cpu_min"],
+    "flow": ["setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns",
+             "route_drc_violations", "drc_deck_markers"],
 }
 # plots a signoff run leaves in its benches' folders, copied into docs/plots/
 PLOTS = {"loop/tt/lock_tt.png": "lock_tt.png", "loop/tt/lock_tt_step.png": "lock_tt_step.png",

@@ -86,8 +86,8 @@ LOCK_T_MAX_US = 6.0                      # a lock run's length (reset released a
 TEMPS = (0.0, 105.0)                     # temperature table (plus the corner's own)
 VDDRINGS = (0.665, 0.700, 0.735)         # the ring rail's spread over the corners
 DVCAN = 0.15                             # vcan0 offset of the ring's vcan leg runs (osc's dvcan)
-RING_K_STOP = osc.TUNE_STOP              # the second session's runs: 3 ns was too short for
-                                         # vcan0 - 0.15 V at ss (docs/notes/model-ring-short-runs.md)
+RING_STOP = 2.6e-9                       # the ring runs' length (kick at 10 ps), read by ring_freq
+RING_SETTLE = 1.0e-9                     # from here on (docs/notes/model-fit-cpu.md)
 
 
 class FitError(RuntimeError):
@@ -250,7 +250,38 @@ def interp_tab(x, xs, ys):
 # (plain numbers and lists, JSON-able); each fit_X(raw, cv) turns them into
 # parameters.  tests/test_model.py feeds fit_X() recorded raw results.
 
-def ring_sessions(run, what, runs, corner, cv, per, tstop=osc.TUNE_STOP):
+def ring_freq(t, cols, what, vswing, settle=RING_SETTLE):
+    """The ring's frequency (Hz) from every stage: the zero crossings of the
+    four stages' differential outputs v(pk) - v(nk), rising and falling (eight
+    edge sequences, an eighth of a period apart), each after `settle`; each
+    sequence gives (crossings - 1) / (last - first), and the frequency is their
+    mean.  The present read of the osc bench (the last three periods of stage
+    0's rising edges) carries the time grid's numerical wobble of up to
+    900 ppm a period; this one averages it over every edge of a 1.6 ns
+    window: from 2.6 ns runs it gives the 4 ns runs' frequencies (read the
+    same way from 2 ns) within 0.07 % at tt, ss and ff (docs/notes/model-fit-cpu.md).
+    A stage that does not swing, fewer than one whole period in a sequence, or
+    sequences that disagree by more than 1 % raise osc.NoOsc: never a number."""
+    late = t >= settle
+    fs = []
+    for k in range(4):
+        v = cols[k]
+        if late.sum() < 10 or np.ptp(v[late]) < 0.6 * vswing:
+            raise osc.NoOsc(f"{what}: no oscillation at stage {k} (swing "
+                            f"{np.ptp(v[late]) if late.any() else 0:.3f} V after {settle * 1e9:.1f} ns)")
+        for edge in ("rise", "fall"):
+            tc = measure.crossings(t, v, 0.0, edge)
+            tc = tc[tc >= settle]
+            if len(tc) < 2:
+                raise osc.NoOsc(f"{what}: stage {k} {edge}: no whole period after {settle * 1e9:.1f} ns")
+            fs.append((len(tc) - 1) / (tc[-1] - tc[0]))
+    fs = np.array(fs)
+    if np.ptp(fs) > 0.01 * fs.mean():
+        raise osc.NoOsc(f"{what}: the stages' edge sequences disagree ({np.round(fs / 1e9, 4)} GHz)")
+    return float(fs.mean())
+
+
+def ring_sessions(run, what, runs, corner, cv, per, tstop=RING_STOP):
     """The ring's runs as osc.session()s of at most `per` runs each, side by
     side (a run's waveform does not depend on the session it is in: the same
     runs split 2 + 1 gave the same frequencies to the last digit).  Returns
@@ -260,15 +291,15 @@ def ring_sessions(run, what, runs, corner, cv, per, tstop=osc.TUNE_STOP):
 
     def one(k):
         res, ms = osc.session(run.name(f"{what}_{chr(97 + k)}"), groups[k], corner, cv, tstop=tstop)
-        return [osc.freq(t, c, f"ring run {r}", vdd) for r, (t, c) in zip(groups[k], res)], ms
+        return [ring_freq(t, c, f"ring run {r}", vdd) for r, (t, c) in zip(groups[k], res)], ms
 
     out = side_by_side(one, range(len(groups)))
     return [f for fs, _ in out for f in fs], max(ms for _, ms in out)
 
 
 def ring_bands(corner, cv, run):
-    """The ring's every band at vmid (the osc bench's deck, 4 ns runs, four
-    sessions of four bands side by side): the band frequencies and the bands
+    """The ring's every band at vmid (the osc bench's deck, RING_STOP runs,
+    four sessions of four bands side by side): the band frequencies and the bands
     band search picks for x14, x16 and x18 (the logic's rule)."""
     mid, ms1 = ring_sessions(run, "ring", [dict(band=b) for b in range(16)], corner, cv, per=4)
     pick = {n: osc.pick_band(dict(enumerate(mid)), n * FREF)[0] for n in RATES}
@@ -282,10 +313,11 @@ def measure_ring(corner, cv, run):
     its range, the temperatures, the ring's rail and vcan.  Other bands'
     curves are interpolated by band index between (and continued beyond)
     those two: their relative shape changes slowly with the band
-    capacitance.  Every run is the osc bench's 4 ns run read over its last
-    three periods: the tuning curves' segment slopes (Kvco) are differences
-    of points a few per cent apart, and a shorter run or an earlier read
-    moved them by up to 1.4 % (docs/notes/model-fit-cpu.md)."""
+    capacitance.  Every run is the osc bench's deck, RING_STOP long, read by
+    ring_freq over every stage's edges after RING_SETTLE: the tuning curves'
+    segment slopes (Kvco) are differences of points a few per cent apart, and
+    the osc bench's read (the last three periods of one stage) moved them by
+    up to 1.4 % between a 4 ns and a 2.6 ns run (docs/notes/model-fit-cpu.md)."""
     vdd = cv["vdd"]
     vm = vdd / 2
     vcs = [float(v) for v in np.linspace(0.20, vdd - 0.20, NVC)]
@@ -307,7 +339,7 @@ def measure_ring(corner, cv, run):
     runs2 += ([dict(band=b4, vtrk=v) for v in vts] + [dict(band=b4, temp=T) for T in temps]
               + [dict(band=b4, dvring=v - cv["vddring"]) for v in sups]
               + [dict(band=b4, dvcan=-DVCAN), dict(band=b4, dvcan=+DVCAN)])
-    fr2, ms2 = ring_sessions(run, "ring_k", runs2, corner, cv, per=5, tstop=RING_K_STOP)
+    fr2, ms2 = ring_sessions(run, "ring_k", runs2, corner, cv, per=5)
     shape, i = {}, 0
     for b in shape_bands:
         row = []

@@ -30,7 +30,10 @@ module zq_cancel_m import zq_params::*; #(
   output real        path_gain
 );
   real x, f_rep, v_tia, v_tia_old, v_hp, dt, a_rep, a_hp, g;
+  logic [5:0] gain_set;                // the code g and path_gain were computed at
+  logic       gain_ok, out_off;        // g set once; vcan_v and t_corr_s set with cancel_en = 0
   initial begin
+    gain_ok = 1'b0; out_off = 1'b0;
     dt = DT_PS * 1e-12;
     a_rep = 1.0 - $exp(-dt * 2.0 * 3.14159265358979 * P_F_POLE_F);
     a_hp = $exp(-dt * 2.0 * 3.14159265358979 * P_CANC_FHP);
@@ -47,9 +50,18 @@ module zq_cancel_m import zq_params::*; #(
       v_hp = a_hp * (v_hp + v_tia - v_tia_old);
       v_tia_old = v_tia;
     end
-    g = P_VGA_GU * (6.0 + vga_gain[4:0]) * (vga_gain[5] ? 6.5 : 1.0);
-    path_gain = P_CANC_CONV * g * P_DCELL_K;
-    vcan_v = P_VMID + (cancel_en ? g * v_hp : 0.0);
-    t_corr_s = P_DCELL_K * (vcan_v - P_VMID);
+    // the outputs (each the same number when its inputs stay: computed
+    // only when they move)
+    if (!gain_ok || vga_gain !== gain_set) begin
+      g = P_VGA_GU * (6.0 + vga_gain[4:0]) * (vga_gain[5] ? 6.5 : 1.0);
+      path_gain = P_CANC_CONV * g * P_DCELL_K;
+      gain_set = vga_gain;
+      gain_ok = 1'b1;
+    end
+    if (!(out_off && cancel_en === 1'b0)) begin
+      vcan_v = P_VMID + (cancel_en ? g * v_hp : 0.0);
+      t_corr_s = P_DCELL_K * (vcan_v - P_VMID);
+      out_off = (cancel_en === 1'b0);
+    end
   end
 endmodule

@@ -24,7 +24,7 @@ module zq_div_m import zq_params::*; #(
   output logic       fb,
   output real        n_div           // the ratio in use
 );
-  real    phi0, x, nxt_rise, nxt_fall, d_ps, jit;
+  real    phi0, x, x_next, nxt_rise, nxt_fall, d_ps, jit;
   integer seed;
   logic   running;
 
@@ -60,7 +60,8 @@ module zq_div_m import zq_params::*; #(
   always @(tick) begin
     if (running && rstb && f_hz > 0.0) begin
       x = phi + f_hz * ($realtime * 1e-12 - t_phi) - phi0;   // cycles since release, now
-      if (x + f_hz * DT_PS * 1e-12 >= nxt_rise) begin
+      x_next = x + f_hz * DT_PS * 1e-12;                     // at the next tick
+      if (x_next >= nxt_rise) begin
         jit = fb_jitter_ps * (($random(seed) % 1001) / 1000.0);   // uniform in +-fb_jitter_ps
         d_ps = (nxt_rise - x) / f_hz * 1e12 + P_DIV_DELAY_S * 1e12 + jit;
         if (d_ps < 0.0) d_ps = 0.0;
@@ -69,7 +70,7 @@ module zq_div_m import zq_params::*; #(
         nxt_fall = nxt_rise + P_DIV_DUTY * n_div;
         nxt_rise = nxt_rise + n_div;
       end
-      if (x + f_hz * DT_PS * 1e-12 >= nxt_fall) begin
+      if (x_next >= nxt_fall) begin
         d_ps = (nxt_fall - x) / f_hz * 1e12 + P_DIV_DELAY_S * 1e12;
         if (d_ps < 0.0) d_ps = 0.0;
         fb <= #(d_ps) 1'b0;

@@ -26,11 +26,15 @@ module zq_iqbuf_m import zq_params::*; (
   output real        err_fall_s
 );
   real t_per;
-  always @* begin
-    t_per = (f_hz > 0.0) ? 1.0 / f_hz : 0.0;
+  // the duties and the skew when a code or a knob moves; the edge errors
+  // also when the ring's frequency moves (at every tick)
+  always @(dt_i, sk_i, dt_q, sk_q, duty_i0_pct, duty_q0_pct, skew0_ps) begin
     duty_i_pct = 50.0 + duty_i0_pct + P_DT_STEP_PCT * ($itor(dt_i) - 32.0) + P_IQ_DUTY_BIAS_PCT;
     duty_q_pct = 50.0 + duty_q0_pct + P_DT_STEP_PCT * ($itor(dt_q) - 32.0) + P_IQ_DUTY_BIAS_PCT;
     skew_s = skew0_ps * 1e-12 + P_SK_STEP_S * ($itor(sk_q) - $itor(sk_i));
+  end
+  always @(f_hz, duty_i_pct, duty_q_pct, skew_s) begin
+    t_per = (f_hz > 0.0) ? 1.0 / f_hz : 0.0;
     err_rise_s = skew_s + (duty_q_pct - duty_i_pct) / 100.0 * t_per / 2.0;
     err_fall_s = skew_s - (duty_q_pct - duty_i_pct) / 100.0 * t_per / 2.0;
   end

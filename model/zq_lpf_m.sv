@@ -23,23 +23,39 @@ module zq_lpf_m import zq_params::*; (
 );
   real t_last, i_old, c, tau, d, d_inf, vavg, dt, a;
   logic hold_old;
+  // the exponentials of the last interval length (the same numbers as
+  // computed anew: most intervals are one tick)
+  real dt_tau = -1.0, e_tau, dt_pole = -1.0, a_pole;
 
   task automatic advance(input real dt_s, input real i, input logic h);
     if (dt_s <= 0.0) return;
     if (h) begin
-      vctrl = P_VMID + (vctrl - P_VMID) * $exp(-dt_s / P_TAU_HOLD2);
-      vc1   = P_VMID + (vc1 - P_VMID) * $exp(-dt_s / P_TAU_HOLD1);
+      // held at vmid, nothing moves (vmid + 0 e^(-dt/tau) is vmid)
+      if (!(vctrl == P_VMID && vc1 == P_VMID)) begin
+        vctrl = P_VMID + (vctrl - P_VMID) * $exp(-dt_s / P_TAU_HOLD2);
+        vc1   = P_VMID + (vc1 - P_VMID) * $exp(-dt_s / P_TAU_HOLD1);
+      end
     end else begin
       c = P_C1 + P_C2;
       tau = P_R1 * P_C1 * P_C2 / c;
       vavg = (P_C1 * vc1 + P_C2 * vctrl) / c + i * dt_s / c;
       d_inf = i * P_R1 * P_C1 / c;
-      d = d_inf + (vctrl - vc1 - d_inf) * $exp(-dt_s / tau);
+      if (dt_s != dt_tau) begin
+        e_tau = $exp(-dt_s / tau);
+        dt_tau = dt_s;
+      end
+      d = d_inf + (vctrl - vc1 - d_inf) * e_tau;
       vctrl = vavg + d * P_C1 / c;
       vc1 = vavg - d * P_C2 / c;
     end
-    a = 1.0 - $exp(-dt_s * 2.0 * 3.14159265358979 * P_F_POLE_F);
-    vctrl_f = vctrl_f + (vctrl - vctrl_f) * a;
+    if (vctrl_f != vctrl) begin          // vctrl_f + 0 a is vctrl_f
+      if (dt_s != dt_pole) begin
+        a_pole = 1.0 - $exp(-dt_s * 2.0 * 3.14159265358979 * P_F_POLE_F);
+        dt_pole = dt_s;
+      end
+      a = a_pole;
+      vctrl_f = vctrl_f + (vctrl - vctrl_f) * a;
+    end
   endtask
 
   // the loop bench's operating point: the filter charged to v, no difference

@@ -19,14 +19,18 @@ module zq_trk_m import zq_params::*; #(
   output logic lo
 );
   real dt, a_hold, w_dt;
+  logic primed;                                   // hi and lo set from vtrk once
   initial begin
     vtrk = P_VMID; hi = 1'b0; lo = 1'b0;
     dt = DT_PS * 1e-12;
     a_hold = $exp(-dt / P_TRK_TAU_HOLD);          // per step, held
     w_dt = 2.0 * 3.14159265358979 * P_TRK_FU * dt; // omega_u dt
+    primed = 1'b0;
   end
 
-  always @(tick) begin
+  // held at vmid, nothing moves (vmid + 0 a_hold is vmid): the tick is skipped
+  always @(tick) if (!(primed && hold_trk === 1'b1 && vtrk == P_VMID)) begin
+    primed = 1'b1;
     if (hold_trk)
       vtrk = P_VMID + (vtrk - P_VMID) * a_hold;
     else

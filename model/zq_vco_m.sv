@@ -72,6 +72,13 @@ module zq_vco_m import zq_params::*; #(
 
   real k_rel, dt;
   integer i, k, b;
+  // Kept between ticks (the same numbers as computed anew, fewer of
+  // Icarus's real reads): the segment k_seg of band b_seg that held vctrl at
+  // the last tick and its slope dF_b/dv, used while vctrl stays in it (P_VC
+  // rises); K_T(T) and K_sup(vddring) while T and vddring stay.
+  integer k_seg, b_seg;
+  logic   vc_rising, kts_ok;
+  real    slope, kt, ks, temp_kt, vring_ks;
   initial begin
     phi = 0.0;
     f_hz = 0.0;
@@ -79,22 +86,52 @@ module zq_vco_m import zq_params::*; #(
     k_rel = 1.0;
     dt = DT_PS * 1e-12;
     t_phi = 0.0;
+    k_seg = 0;
+    b_seg = -1;
+    kts_ok = 1'b0;
+    vc_rising = 1'b1;
+    for (i = 0; i < P_NVC - 1; i++) if (!(P_VC[i + 1] > P_VC[i])) vc_rising = 1'b0;
   end
 
   // the slow factors, when their inputs change
-  always @(vtrk, temp_c, vddring_v, ring_step_pct)
-    k_rel = k_trk(vtrk) * k_temp(temp_c) * k_sup(vddring_v) * (1.0 + ring_step_pct / 100.0);
+  always @(vtrk, temp_c, vddring_v, ring_step_pct) begin
+    if (!kts_ok || temp_c != temp_kt || vddring_v != vring_ks) begin
+      kt = k_temp(temp_c);
+      ks = k_sup(vddring_v);
+      temp_kt = temp_c;
+      vring_ks = vddring_v;
+      kts_ok = 1'b1;
+    end
+    k_rel = k_trk(vtrk) * kt * ks * (1.0 + ring_step_pct / 100.0);
+  end
 
   always @(tick) begin
     // the phase up to now, at the frequency that held since the last tick
     if (run) phi = phi + f_hz * ($realtime * 1e-12 - t_phi);
     t_phi = $realtime * 1e-12;
     // F_b(vctrl) and its slope on the segment that holds vctrl
-    b = band;
-    k = 0;
-    for (i = 0; i < P_NVC - 1; i++) if (vctrl >= P_VC[i]) k = i;
-    kvco_hz_per_v = (P_F[b*P_NVC + k + 1] - P_F[b*P_NVC + k]) / (P_VC[k + 1] - P_VC[k]);
-    f_hz = (P_F[b*P_NVC + k] + kvco_hz_per_v * (vctrl - P_VC[k])) * k_rel;
-    kvco_hz_per_v = kvco_hz_per_v * k_rel;
+    if ($isunknown(band)) begin
+      b_seg = -1;
+      b = band;
+      k = 0;
+      for (i = 0; i < P_NVC - 1; i++) if (vctrl >= P_VC[i]) k = i;
+      kvco_hz_per_v = (P_F[b*P_NVC + k + 1] - P_F[b*P_NVC + k]) / (P_VC[k + 1] - P_VC[k]);
+      f_hz = (P_F[b*P_NVC + k] + kvco_hz_per_v * (vctrl - P_VC[k])) * k_rel;
+      kvco_hz_per_v = kvco_hz_per_v * k_rel;
+    end else begin
+      if (!(vc_rising && (k_seg == 0 || vctrl >= P_VC[k_seg])
+            && (k_seg == P_NVC - 2 || !(vctrl >= P_VC[k_seg + 1])))) begin
+        k = 0;
+        for (i = 0; i < P_NVC - 1; i++) if (vctrl >= P_VC[i]) k = i;
+        if (k != k_seg) b_seg = -1;
+        k_seg = k;
+      end
+      if (band != b_seg) begin
+        b_seg = band;
+        slope = (P_F[b_seg*P_NVC + k_seg + 1] - P_F[b_seg*P_NVC + k_seg]) / (P_VC[k_seg + 1] - P_VC[k_seg]);
+      end
+      f_hz = (P_F[b_seg*P_NVC + k_seg] + slope * (vctrl - P_VC[k_seg])) * k_rel;
+      kvco_hz_per_v = slope * k_rel;
+    end
   end
 endmodule

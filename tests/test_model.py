@@ -25,6 +25,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import model
@@ -244,3 +245,35 @@ def test_fit_started_gives_the_band_first(monkeypatch):
         band.result(timeout=5)
     with pytest.raises(model.FitError):
         params.result(timeout=5)
+
+
+def ring_waves(f, t_stop=2.6e-9, dt=5e-12, amp=0.6, start=0.3e-9):
+    """Four stages' differential outputs of an ideal ring at f (each an
+    eighth of a period behind the last: p1 - n1 a quarter period after
+    p0 - n0), swinging +-amp from `start` on, sampled every dt."""
+    t = np.arange(0.0, t_stop + dt / 2, dt)
+    env = np.where(t >= start, 1.0, 0.02)
+    cols = [amp * env * np.sin(2 * np.pi * f * t - k * np.pi / 4) for k in range(4)]
+    return t, cols
+
+
+def test_ring_freq_reads_every_stage():
+    """ring_freq: the mean over the four stages' rising and falling edge
+    sequences after RING_SETTLE gives a clean ring's frequency."""
+    for f in (1.7e9, 4.0e9, 6.2e9):
+        t, cols = ring_waves(f)
+        assert model.ring_freq(t, cols, "test", 0.7) == pytest.approx(f, rel=2e-4)
+
+
+def test_ring_freq_refuses_a_ring_that_does_not_run():
+    t, cols = ring_waves(4e9)
+    flat = [c * 0.01 for c in cols]
+    with pytest.raises(osc.NoOsc, match="no oscillation at stage 0"):
+        model.ring_freq(t, flat, "test", 0.7)
+    t, cols = ring_waves(0.5e9)          # less than one period after RING_SETTLE
+    with pytest.raises(osc.NoOsc, match="no whole period"):
+        model.ring_freq(t, cols, "test", 0.7)
+    t, cols = ring_waves(4e9)
+    cols[2] = 0.6 * np.sin(2 * np.pi * 4.2e9 * t)      # one stage at another frequency
+    with pytest.raises(osc.NoOsc, match="disagree"):
+        model.ring_freq(t, cols, "test", 0.7)

@@ -68,10 +68,12 @@ module zq_lpf_m import zq_params::*; (
     t_last = 0.0; i_old = 0.0; hold_old = 1'b1;
   end
 
+  real t_now;
   always @(tick or i_cp or hold) begin
-    dt = $realtime * 1e-12 - t_last;
+    t_now = $realtime * 1e-12;
+    dt = t_now - t_last;
     advance(dt, i_old, hold_old);
-    t_last = $realtime * 1e-12;
+    t_last = t_now;
     i_old = i_cp;
     hold_old = hold;
   end

@@ -105,12 +105,14 @@ module zq_vco_m import zq_params::*; #(
     k_rel = k_trk(vtrk) * kt * ks * (1.0 + ring_step_pct / 100.0);
   end
 
+  real t_now;
   always @(tick) begin
     // the phase up to now, at the frequency that held since the last tick
-    if (run) phi = phi + f_hz * ($realtime * 1e-12 - t_phi);
-    t_phi = $realtime * 1e-12;
+    t_now = $realtime * 1e-12;
+    if (run) phi = phi + f_hz * (t_now - t_phi);
+    t_phi = t_now;
     // F_b(vctrl) and its slope on the segment that holds vctrl
-    if ($isunknown(band)) begin
+    if (^band === 1'bx) begin                     // an X or Z bit
       b_seg = -1;
       b = band;
       k = 0;

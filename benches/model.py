@@ -13,7 +13,8 @@ both that and a run by hand).  Steps:
     band first).  Block runs at the corner, each through benches/zq.py, the
     blocks and their runs side by side (threads; zq's machine-wide slots
     bound the processes):
-      ring     the osc bench's deck (benches/osc.py): every band at vmid; the
+      ring     the osc bench's deck (benches/osc.py), 2.6 ns runs read from
+               every stage's edges (ring_freq): every band at vmid; the
                tuning curves (five points over the control window) of the
                bands band search picks for x14 and x18; in the x16 band vtrk
                over its range, 0 and 105 C, the ring's rail at 0.665, 0.700

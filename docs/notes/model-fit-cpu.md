@@ -262,8 +262,14 @@ tt set of 4dae357 again gave byte-identical logs (215 CPU s at load 8), and
 the logic bench printed the same lines with every case's log identical
 (its cpu_min 8.5).
 
-**Still open.** ss's cpu_min was 12.6 in its one run (ee106ef, beside ff's
-run), above the bench's line of 12; d991ff8's Icarus step came after it.
+A run of d991ff8 at ss (runs/final_ss, the machine nearly idle otherwise,
+the bench's own processes up to 8 at once, ms a time point 12.53) printed
+every figure of the ss column above to the last digit, with cpu_min 12.44,
+fit_cpu_min 7.75 (ring 234, detectors 90, PFD 36 + 29, dividers 35, I/Q 25
+ngspice s; the Icarus share 4.68 CPU minutes: DR-1 has 62 points at ss).
+
+**Still open.** ss's cpu_min is 12.4 to 12.6 in two runs, above the bench's
+line of 12.
 The fits take 7.5 CPU minutes at tt, not 6: the ring's 34
 runs 244 s, the detectors 93 s (36 ns runs read 2 % short of settled: a
 shorter run moves their gains), the PFD 37 s, the dividers 34 s, the I/Q

@@ -7,46 +7,88 @@ input on every stage (quiet rail, the ring's band and vc, vcan at vcan0) and
 the wire load of every net; stage 1's is zq_rdelay's tap cell with what it
 drives in zq_core (zq_rdelay's k=4 cells, zq_mixer, zq_tia, zq_oscan).
 vcan0 is made as in zq_core: zq_bias on the quiet rail, its nb through
-zq_vcref.  All figures come from ngspice runs made here:
+zq_vcref.  All figures come from ngspice runs made here, in four rounds.
+Each run is an ngspice process of its own (a run after another in the same
+process can start from a different operating point path,
+docs/notes/osc-op-start-path.md); a round's runs go side by side in
+threads, as many at once as zq's machine-wide slots allow:
 
-  tune    every band at five vctrl points from 0.20 V to vdd - 0.20 V (vtrk
-          at vmid), at the corner's temperature: fmin_ghz, fmax_ghz,
-          overlap_min_pct, the tuning plot with --plot; Kvco of every
-          segment of every band against the band's Kvco at vmid
-          (kvco_all_min_ratio, kvco_all_max_ratio).
-  kvco    the bands the logic picks for 3.5, 4.0 and 4.5 GHz at the corner's
-          temperature at seven points over the window: Kvco of each 1/6 of
-          the window, kvco_min_ghz_per_v and kvco_max_ghz_per_v over those
-          bands, and kvco_min_ratio, kvco_max_ratio against each band's
-          value at vmid (the slope over vmid +- 1/6 of the window) (R2).
-  temps   every band at vmid, at 0 C and 105 C (the corner's process and
-          supply): the band the logic picks for 3.5, 4.0 and 4.5 GHz.
-  reach   each picked band at the other temperature end with vctrl and vtrk
-          both at their low ends and both at their high ends: hold_margin_pct.
-  k       the 4.0 GHz band at the corner's temperature: vddring +-10 mV
-          (ksup_pct_per_v, tap_excursion_ps), vctrl +-50 mV (kvco_ghz_per_v),
-          vtrk at its range ends (ktrk_pct), the four stage delays (d0_ps ..
-          d3_ps) and the ring's power (ring_mw); the quiet rail vddq +-10 mV
-          with vctrl and vtrk held (they sit on the loop filter's and the
-          tracking integrator's capacitors in lock), the ring's sensitivity
-          to vdd (R3): kvdd_pct_per_v from a step at 0.2 ns, read over
-          1.4-4 ns while vcan0 sits on zq_vcref's filter (pole below 1 MHz):
-          through the loads and the bias, as a ripple above the loop's
-          bandwidth sees it; kvdd_dc_pct_per_v settled, through vcan0 = nb
-          as well (slow: the loop removes it); the settled figure with vctrl
-          and vtrk at vdd/2 (hold, band search) as a comment.
-  vcan    one zq_dcell (the load on stage 0, loaded itself by one zq_dcell
-          input) at vcan0 and vcan0 +-0.15 V: vcan_range_ps, vcan_ratio.
-  start   power-up with a supply ramp, no kick, no .ic, bands 0 and 15 at
-          both window ends: start_ns_max.
+  1. start   power-up with a supply ramp, no kick, no .ic, bands 0 and 15 at
+             both window ends, 2.5 ns: start_ns_max.  Beside them the
+             anchors: bands 0 and 15 at the window's foot and at vmid (tune
+             runs), whose periods, taken as linear in band and in vctrl, set
+             the lengths of round 2.
+  2. tune    every band at five vctrl points from 0.20 V to vdd - 0.20 V
+             (vtrk at vmid), at the corner's temperature: fmin_ghz, fmax_ghz,
+             overlap_min_pct, the tuning plot with --plot; Kvco of every
+             segment of every band against the band's Kvco at vmid
+             (kvco_all_min_ratio, kvco_all_max_ratio).  The 4.0 GHz band's
+             vmid run gives the stage delays (d0_ps .. d3_ps) and the ring's
+             power (ring_mw, over whole periods).  Beside them the band
+             nearest 4 GHz at vmid at each temperature end that is not the
+             corner's own (tt both, ss 0 C, ff 105 C): its ratio to the
+             corner's temperature predicts every band at that end.
+  3. kvco    the bands the logic picks for 3.5, 4.0 and 4.5 GHz at the
+             corner's temperature at seven points over the window: Kvco of
+             each 1/6 of the window, kvco_min_ghz_per_v and kvco_max_ghz_per_v
+             over those bands, and kvco_min_ratio, kvco_max_ratio against each
+             band's value at vmid (the slope over vmid +- 1/6 of the window)
+             (R2).
+     k       the 4.0 GHz band at the corner's temperature: vddring +-10 mV
+             (ksup_pct_per_v, tap_excursion_ps), vctrl +-50 mV
+             (kvco_ghz_per_v; at vdd = 0.7 V these are two of the kvco runs),
+             vtrk at its range ends (ktrk_pct); the quiet rail vddq +-10 mV
+             with vctrl and vtrk held (they sit on the loop filter's and the
+             tracking integrator's capacitors in lock), the ring's
+             sensitivity to vdd (R3): kvdd_pct_per_v from a step at 0.2 ns,
+             read over 1.4-4 ns while vcan0 sits on zq_vcref's filter (pole
+             below 1 MHz): through the loads and the bias, as a ripple above
+             the loop's bandwidth sees it; kvdd_dc_pct_per_v settled, through
+             vcan0 = nb as well (slow: the loop removes it); the settled
+             figure with vctrl and vtrk at vdd/2 (hold, band search) as a
+             comment.
+     vcan    one zq_dcell (the load on stage 0, loaded itself by one zq_dcell
+             input) at vcan0 and vcan0 +-0.15 V: vcan_range_ps, vcan_ratio.
+     temps   at each temperature end (the corner's process and supply), at
+             vmid, the two bands around each of 3.5, 4.0 and 4.5 GHz that the
+             ratio predicts; at the corner's own temperature the tune's vmid
+             runs are those runs (the same deck and run).  A pair that does
+             not straddle the logic's count is widened by one band a further
+             round until it does; the pick then follows from the bands run
+             as from all 16 (bands ordered by frequency, checked on the bands
+             run).
+  4. reach   each picked band at the other temperature end with vctrl and
+             vtrk both at their low ends and both at their high ends:
+             hold_margin_pct.
 
-Frequencies come from interpolated crossings of v(p0) - v(n0) over the last
-cycles of each transient (trap, 5 ps steps, 50 a cycle at 4 GHz).  A run that
-fails or a waveform that does not oscillate raises: never a zero.
+Two kinds of run.  The eight runs of ksup, kvdd, kvdd_dc and the hold
+comment are differences of two runs 10 mV apart (6.7e-4 of the frequency at
+tt for ksup); they run 4 ns (TUNE_STOP) and are read as before, the last
+three periods of v(p0) - v(n0) after 1.4 ns (freq), so their figures are
+the numbers of the 4 ns bench.  Every other run is short: READ_FROM and
+READ_PERIODS + 1 periods of the frequency it is expected to have, at F_GUARD
+of it (less where the expectation is rougher), and it is read from
+READ_FROM on by freq_edges: all eight edges of the four stage outputs, each
+giving whole periods over the time between its first and last crossing
+(measure.py's definition of frequency), the mean of the eight.  A short run
+that shows too few periods, periods that differ by more than 1 %, or eight
+readings more than 1 % apart is rerun at twice its length (at most 4 ns);
+one at 4 ns that still fails raises.  A short run reads the ring in its
+first nanosecond, where the fast bands still run up to 2e-3 faster than at
+4 ns (docs/notes/osc-bench-cpu-line.md).  Steps: trap, 5 ps (50 a cycle at
+4 GHz).  The operating point is ngspice's default: the ring starts from it,
+and a different path to the same point moves the figures
+(docs/notes/osc-op-start-path.md).  A run that fails or a waveform that does
+not oscillate raises: never a zero.  At the end: ms_per_step (each
+process's transient time a time point, weighted by its time points),
+cpu_min and procs_max (zq.cpu_figures: the CPU minutes of all the bench's
+ngspice processes, and the most that ran at once).
 """
 import argparse
+import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,16 +99,24 @@ import zq  # noqa: E402
 
 TSTEP = 5e-12          # 50 steps a cycle at 4 GHz
 TUNE_STOP = 4.0e-9     # kick at 10 ps; a 1.6 GHz ring (band 15 at ss) gives 4 cycles after 1.4 ns
-SETTLE = 1.4e-9        # frequencies are read after this
-START_STOP = 6e-9      # power-up runs
+SETTLE = 1.4e-9        # frequencies are read after this (freq(): the 4 ns runs)
+START_STOP = 2.5e-9    # power-up runs (start-up 0.2-0.4 ns at tt, ss and ff)
 RAMP = 100e-12         # supply ramp of the power-up runs
 TSTEP_VDD = 0.2e-9     # the fast vdd step (dvdd_fast runs)
 TARGETS = (3.5, 4.0, 4.5)   # GHz
 NCOUNT = 64            # reference cycles of the logic's count
+READ_FROM = 0.25e-9    # the short runs' edges are read from here on
+READ_PERIODS = 1       # whole periods each of the eight edge signals must show
+F_GUARD = 0.95         # a short run's length is set for this share of its expected frequency
+OP_POINTS = 100        # an operating point costs about as much as this many time points (order of the runs only)
 
 
 class NoOsc(zq.SimError):
     pass
+
+
+class ShortRun(NoOsc):
+    """A short run that shows too few settled periods: rerun at TUNE_STOP."""
 
 
 def corner_values(corner):
@@ -160,8 +210,8 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", c
     quiet rail vddq: the loads and the bias that makes vcan0); temp; dvcan
     (offset of vcan0 at every ring stage and load, from its level made by
     the bias), dvcanl (offset of the stage-0 load's vcan alone), vcan (vcan0
-    forced to this absolute level instead).  Returns the waveform arrays per
-    run and ms/step.
+    forced to this absolute level instead); tstop (this run's length, else
+    the session's).  Returns the waveform arrays per run and ms/step.
 
     ngspice sometimes stops a fast transient with "Timestep too small" (the
     fastest bands at ff).  Such a run is never read: its waveform is short,
@@ -177,6 +227,7 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", c
     ctl = [".control", "option method=trap"]
     if tight:
         ctl.append("option chgtol=1e-16")
+    stops = [r.get("tstop", tstop) for r in runs]
     for i, r in enumerate(runs):
         for k, b in enumerate(bits(r["band"])):
             ctl.append(f"alter vb{k} dc = {b * cv['vdd']:.4f}")
@@ -195,7 +246,7 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", c
             v1 = v0 + r.get('dvdd_fast', 0.0)
             ctl.append(f"alter @vq[pwl] = [ 0 {v0:.5f} {TSTEP_VDD:g} {v0:.5f} {TSTEP_VDD + 20e-12:g} {v1:.5f} 1 {v1:.5f} ]")
         ctl.append(f"option temp = {r.get('temp', cv['temp']):g}")
-        ctl.append(f"tran {TSTEP:g} {tstop:g} 0 {TSTEP:g}")
+        ctl.append(f"tran {TSTEP:g} {stops[i]:g} 0 {TSTEP:g}")
         vecs = "v(p0,n0) v(p1,n1) v(p2,n2) v(p3,n3) i(vring)"
         if "dvcanl" in r:
             vecs += " v(lp0,ln0)"
@@ -223,7 +274,7 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", c
     for i in range(len(runs)):
         f = d / f"w{i}.txt"
         t, cols = zq.read_raw_columns(f) if f.exists() and f.stat().st_size else (None, None)
-        if t is None or t[-1] < 0.999 * tstop:
+        if t is None or t[-1] < 0.999 * stops[i]:
             if tight:
                 raise zq.SimError(f"{name}: run {i} ({runs[i]}) stopped early")
             bad.append(i)
@@ -260,6 +311,34 @@ def freq(t, cols, what, vswing, settle=SETTLE):
     return 1.0 / per[-3:].mean()
 
 
+def freq_edges(t, cols, what, vswing, t0=READ_FROM, nper=READ_PERIODS):
+    """Ring frequency (Hz) read on all eight edges of the four stage outputs
+    (columns 0-3, rising and falling) from t0 on: each gives its whole
+    periods over the time between its first and last crossing (measure.py's
+    definition of frequency); the mean of the eight.  Each needs nper whole
+    periods, its periods within 1 % of each other, and the eight readings
+    within 1 % of each other, else ShortRun."""
+    late = t >= t0
+    fs = []
+    for k in range(4):
+        v = cols[k]
+        if late.sum() < 10 or np.ptp(v[late]) < 0.6 * vswing:
+            raise ShortRun(f"{what}: no full swing on stage {k} after {t0 * 1e9:.2f} ns "
+                           f"({np.ptp(v[late]) if late.any() else 0:.3f} V)")
+        for rising in (True, False):
+            tc = crossings(t, v, rising)
+            tc = tc[tc >= t0]
+            if len(tc) < nper + 1:
+                raise ShortRun(f"{what}: fewer than {nper} periods of stage {k} after {t0 * 1e9:.2f} ns")
+            per = np.diff(tc)
+            if np.ptp(per) > 0.01 * per.mean():
+                raise ShortRun(f"{what}: period of stage {k} not settled ({per * 1e12})")
+            fs.append((len(tc) - 1) / (tc[-1] - tc[0]))
+    if np.ptp(fs) > 0.01 * np.mean(fs):
+        raise ShortRun(f"{what}: the eight edge readings differ by more than 1 % ({np.array(fs) / 1e9} GHz)")
+    return float(np.mean(fs))
+
+
 def stage_delays(t, cols, settle=SETTLE):
     """Delay of each stage from its input crossing to its output crossing (s).
     Stage 0 takes stage 3 crossed: its input edge is stage 3's opposite edge."""
@@ -278,6 +357,18 @@ def stage_delays(t, cols, settle=SETTLE):
                     ds.append(nxt[0] - x)
         out.append(np.mean(ds))
     return out
+
+
+def ring_power(t, cols, vddring, settle=SETTLE):
+    """The ring's power (W) from vddring: its current averaged over the whole
+    periods of v(p0) - v(n0) after settle (first to last rising crossing)."""
+    tc = crossings(t, cols[0])
+    tc = tc[tc >= settle]
+    if len(tc) < 2:
+        raise NoOsc("ring power: no whole period")
+    m = (t >= tc[0]) & (t <= tc[-1])
+    i = np.trapezoid(cols[4][m], t[m]) / (t[m][-1] - t[m][0])
+    return -vddring * i
 
 
 def cell_delay(t, cols, settle=SETTLE):
@@ -329,6 +420,117 @@ def pick_band(fs_mid, target):
     return [hi, lo]
 
 
+# ---------------------------------------------------------------- rounds of runs
+
+def short_stop(f_expected, guard=F_GUARD):
+    """A short run's length (s): READ_FROM and READ_PERIODS + 1 periods at
+    guard times the expected frequency, on the 5 ps grid."""
+    t = READ_FROM + (READ_PERIODS + 1) / (guard * f_expected)
+    return min(TUNE_STOP, math.ceil(t / TSTEP) * TSTEP)
+
+
+def _points(r):
+    return r.get("tstop", TUNE_STOP) / TSTEP + OP_POINTS
+
+
+def run_round(label, groups, corner, cv):
+    """Run every group's runs, each run in its own ngspice process (a
+    session of one run), all side by side in threads, longest first; each
+    process takes one of zq's machine-wide slots.  One run a process: ngspice
+    starts a run's operating point from the run before it in a session, and
+    at ss that moved where the ring's start went (docs/notes/
+    osc-op-start-path.md); alone, a run is the same whatever runs beside it.
+    groups: list of dicts with runs and optionally extra, power_up, name.
+    Returns, per group, the (t, cols) list in the order of its runs, and
+    (ms/step, time points) of every process."""
+    jobs = []
+    for gi, g in enumerate(groups):
+        for i in range(len(g["runs"])):
+            jobs.append((gi, [i], f"osc_{label}_{g.get('name', gi)}_{i}", g))
+    jobs.sort(key=lambda j: -_points(groups[j[0]]["runs"][j[1][0]]))
+
+    def one(job):
+        gi, idx, name, g = job
+        res, ms = session(name, [g["runs"][i] for i in idx], corner, cv,
+                          power_up=g.get("power_up", False), extra=g.get("extra", ""))
+        return gi, idx, res, ms
+
+    out = [[None] * len(g["runs"]) for g in groups]
+    msps = []
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), zq.slot_count()))) as ex:
+        for gi, idx, res, ms in ex.map(one, jobs):
+            for i, r in zip(idx, res):
+                out[gi][i] = r
+            msps.append((ms, sum(len(r[0]) for r in res)))
+    return out, msps
+
+
+def read_round(label, groups, corner, cv, what, vdd):
+    """run_round, then each run read: groups with read="last3" by freq (the
+    4 ns runs), read="none" not at all, the others by freq_edges from
+    READ_FROM.  A short run that shows too few settled periods is rerun at
+    twice its length (at most TUNE_STOP) in a further round (label + "_a",
+    "_aa", ...) and read the same way; one at TUNE_STOP that still fails
+    raises.  Returns per group the frequencies and the (t, cols) lists, and
+    run_round's (ms/step, time points) list."""
+    res, msps = run_round(label, groups, corner, cv)
+    freqs = [[None] * len(g["runs"]) for g in groups]
+    runs = [list(g["runs"]) for g in groups]
+    todo = [list(range(len(g["runs"]))) for g in groups]
+    while True:
+        again = [[] for _ in groups]
+        for gi, g in enumerate(groups):
+            for i in todo[gi]:
+                t, c = res[gi][i]
+                r = runs[gi][i]
+                if g.get("read") == "last3":
+                    freqs[gi][i] = freq(t, c, what(r), vdd)
+                    continue
+                if g.get("read") == "none":
+                    continue
+                try:
+                    freqs[gi][i] = freq_edges(t, c, what(r), vdd)
+                except ShortRun as e:
+                    if r.get("tstop", TUNE_STOP) >= TUNE_STOP:
+                        raise
+                    runs[gi][i] = dict(r, tstop=min(TUNE_STOP, 2 * r["tstop"]))
+                    print(f"# {label}: {e}; rerun at {runs[gi][i]['tstop'] * 1e9:.3g} ns", file=sys.stderr)
+                    again[gi].append(i)
+        if not any(again):
+            return freqs, res, msps
+        label += "_a"
+        g2 = [dict(g, runs=[runs[gi][i] for i in a]) for gi, (g, a) in enumerate(zip(groups, again))]
+        res2, ms2 = run_round(label, g2, corner, cv)
+        msps += ms2
+        for gi, a in enumerate(again):
+            for j, i in enumerate(a):
+                res[gi][i] = res2[gi][j]
+        todo = again
+
+
+def resolve_pick(fs, target):
+    """The logic's pick at one temperature end from the bands run so far
+    (fs: band -> Hz).  Returns (candidates, None) when the bands run decide
+    it as all 16 would (bands ordered by frequency), else (None, band to run
+    next)."""
+    cnt = {b: np.floor(NCOUNT * f / target) for b, f in fs.items()}
+    bs = sorted(cnt)
+    for x, y in zip(bs, bs[1:]):
+        if y == x + 1 and not fs[x] > fs[y]:
+            raise zq.SimError(f"bands {x} and {y} out of order at a temperature end")
+    above = [b for b in bs if cnt[b] >= NCOUNT]
+    below = [b for b in bs if cnt[b] < NCOUNT]
+    if not above:
+        # every band run is below: band 0 decides, else the next faster band
+        return ([0], None) if 0 in cnt else (None, min(bs) - 1)
+    if not below:
+        return ([15], None) if 15 in cnt else (None, max(bs) + 1)
+    hi = max(above)                 # slowest band run at or above
+    if hi + 1 not in cnt:
+        return None, hi + 1
+    return pick_band({b: fs[b] for b in bs}, target), None
+
+
 def quick(corner, cv, band=8):
     """The sizing run list (prints '#' lines only, no figures): bands 0 and 15
     at the window ends and vmid; one band at the vtrk ends, at 0 and 105 C,
@@ -373,16 +575,55 @@ def main():
         return
     wlo, whi = 0.20, vdd - 0.20
     tlo, thi = 0.05, vdd - 0.05
+    tends = (0.0, 105.0)
     msps = []
 
-    # ---- tune: every band over the window at the corner's temperature
+    def what(r):
+        s = f"band {r['band']} vc {r.get('vc', vmid):.3f}"
+        for k in ("vtrk", "temp", "dvring", "dvdd", "dvdd_fast", "dvcanl"):
+            if k in r:
+                s += f" {k} {r[k]:g}"
+        return s
+
+    # ---- round 1: start (power-up, no kick; bands 0 and 15 at the window
+    # ends) and the anchors of every later run's length: bands 0 and 15 at
+    # the window's foot and at vmid (tune points), their lengths for the
+    # slowest each can be at any corner (band 0 2.5 GHz, band 15 1.5 GHz)
+    sruns = [dict(band=b, vc=v, tstop=START_STOP) for b in (0, 15) for v in (wlo, whi)]
+    aruns = [dict(band=b, vc=v, tstop=short_stop(2.5e9 if b == 0 else 1.5e9, 1.0)) for b in (0, 15) for v in (wlo, vmid)]
+    (_, fa), (rs, ra), ms = read_round("r1", [dict(name="start", runs=sruns, power_up=True, read="none"),
+                                             dict(name="anchor", runs=aruns)], corner, cv, what, vdd)
+    msps += ms
+    st = [start_time(t, c, vdd) for (t, c) in rs]
+    per0 = {(r["band"], r["vc"]): 1.0 / f for r, f in zip(aruns, fa)}
+
+    def f_expect(b, v):
+        """Period linear in band and in vctrl between the anchors (run
+        lengths only)."""
+        x = (v - wlo) / (vmid - wlo)
+        p0 = per0[(0, wlo)] + x * (per0[(0, vmid)] - per0[(0, wlo)])
+        p15 = per0[(15, wlo)] + x * (per0[(15, vmid)] - per0[(15, wlo)])
+        return 1.0 / (p0 + (p15 - p0) * b / 15)
+
+    # ---- round 2, tune: every band over the window at the corner's
+    # temperature; and the band nearest 4 GHz at vmid at either temperature
+    # end (0 to 105 C moves the ring by about 12 % at ss: lengths for 0.8 of
+    # the expectation)
     vcs = [wlo, (wlo + vmid) / 2, vmid, (vmid + whi) / 2, whi]
-    runs = [dict(band=b, vc=v) for b in range(16) for v in vcs]
-    res, ms = session("osc_tune", runs, corner, cv)
-    msps.append(ms)
+    truns = [dict(band=b, vc=v, tstop=short_stop(f_expect(b, v))) for b in range(16) for v in vcs
+             if not (b in (0, 15) and v in (wlo, vmid))]
+    bp = min(range(16), key=lambda b: abs(f_expect(b, vmid) - 4.0e9))
+    # an end at the corner's own temperature (ss 105 C, ff 0 C) is the tune's
+    # vmid runs themselves: the same deck and run
+    pends = [T for T in tends if T != cv["temp"]]
+    pruns = [dict(band=bp, temp=T, tstop=short_stop(f_expect(bp, vmid), 0.8)) for T in pends]
+    (ft, fp), (rt, _), ms = read_round("tune", [dict(name="tune", runs=truns),
+                                               dict(name="tprobe", runs=pruns)], corner, cv, what, vdd)
+    msps += ms
+    truns, ft, rt = aruns + truns, fa + ft, ra + rt
     F = {}
-    for r, (t, c) in zip(runs, res):
-        F[(r["band"], round(r["vc"], 4))] = freq(t, c, f"band {r['band']} vc {r['vc']:.3f}", vdd)
+    for r, f in zip(truns, ft):
+        F[(r["band"], round(r["vc"], 4))] = f
     lo = {b: F[(b, round(wlo, 4))] for b in range(16)}
     mid = {b: F[(b, round(vmid, 4))] for b in range(16)}
     hi = {b: F[(b, round(whi, 4))] for b in range(16)}
@@ -415,16 +656,65 @@ def main():
         kv_all[b] = (seg, k0)
     kv_all_min = min(min(seg) / k0 for seg, k0 in kv_all.values())
     kv_all_max = max(max(seg) / k0 for seg, k0 in kv_all.values())
+    # the 4.0 GHz band's vmid run: stage delays and the ring's power
+    b4 = pick_band(mid, 4.0e9)[0]
+    f4 = mid[b4]
+    t0, c0 = rt[next(i for i, r in enumerate(truns) if r["band"] == b4 and r["vc"] == vmid)]
+    dl = stage_delays(t0, c0, settle=READ_FROM)
+    ring_mw = 1e3 * ring_power(t0, c0, cv["vddring"], settle=READ_FROM)
+    # each temperature end predicted from the probe band's ratio
+    ratio = {T: 1.0 for T in tends if T not in pends}
+    FT = {(T, b): mid[b] for T in tends if T not in pends for b in range(16)}
+    ratio.update({T: f / mid[bp] for T, f in zip(pends, fp)})
+    FT.update({(T, bp): f for T, f in zip(pends, fp)})
 
-    # ---- kvco: the bands for 3.5, 4.0, 4.5 GHz at seven points (R2)
+    def f_curve(b, v):
+        """The band's measured curve, interpolated (run lengths only)."""
+        return float(np.interp(v, vcs, [F[(b, round(x, 4))] for x in vcs]))
+
+    def temp_runs(need):
+        return [dict(band=b, temp=T, tstop=short_stop(mid[b] * ratio[T], 0.9)) for (T, b) in sorted(need)]
+
+    # ---- round 3: kvco, k, vcan, and each temperature end's predicted pairs
     kbands = sorted({b for tg in TARGETS for b in pick_band(mid, tg * 1e9)})
     vk = [float(v) for v in np.linspace(wlo, whi, 7)]
-    runs = [dict(band=b, vc=v) for b in kbands for v in vk if round(v, 4) not in
-            (round(wlo, 4), round(vmid, 4), round(whi, 4))]
-    res, ms = session("osc_kvco", runs, corner, cv)
-    msps.append(ms)
-    for r, (t, c) in zip(runs, res):
-        F[(r["band"], round(r["vc"], 4))] = freq(t, c, f"band {r['band']} vc {r['vc']:.3f}", vdd)
+    kruns = [dict(band=b, vc=v, tstop=short_stop(f_curve(b, v))) for b in kbands for v in vk
+             if round(v, 4) not in (round(wlo, 4), round(vmid, 4), round(whi, 4))]
+    dv, dc = 0.010, 0.050
+    # the differences of two runs 10 mV apart: 4 ns, read as before (freq)
+    lruns = [dict(band=b4, dvring=+dv), dict(band=b4, dvring=-dv),
+             dict(band=b4, dvdd=+dv), dict(band=b4, dvdd=-dv),
+             dict(band=b4, dvdd_fast=+dv), dict(band=b4, dvdd_fast=-dv),
+             dict(band=b4, dvdd=+dv, vc=vmid + dv / 2, vtrk=vmid + dv / 2),
+             dict(band=b4, dvdd=-dv, vc=vmid - dv / 2, vtrk=vmid - dv / 2)]
+    # vctrl +-50 mV: a kvco run where it is one (vdd = 0.7 V: 0.30 and 0.40 V);
+    # vtrk at its low end: about 20 % down (lengths for 0.75 of f4)
+    have = set(F) | {(r["band"], round(r["vc"], 4)) for r in kruns}
+    kvc = [v for v in (vmid + dc, vmid - dc) if (b4, round(v, 4)) not in have]
+    kshort = [dict(band=b4, vc=v, tstop=short_stop(f_curve(b4, v))) for v in kvc] + \
+             [dict(band=b4, vtrk=tlo, tstop=short_stop(0.75 * f4, 1.0)),
+              dict(band=b4, vtrk=thi, tstop=short_stop(f4))]
+    vruns = [dict(band=b4, dvcanl=x, tstop=short_stop(f4, 0.9)) for x in (0.0, -0.15, +0.15)]
+    need = set()
+    for T in tends:
+        pred = {b: mid[b] * ratio[T] for b in range(16)}
+        for tg in TARGETS:
+            up = [b for b in range(16) if np.floor(NCOUNT * pred[b] / (tg * 1e9)) >= NCOUNT]
+            h = max(up) if up else 0
+            need |= {(T, b) for b in (h, h + 1) if 0 <= b < 16 and (T, b) not in FT}
+    pr = temp_runs(need)
+    (fkv, fl, fks, _, fpr), (_, _, _, rv, _), ms = read_round(
+        "r3", [dict(name="kvco", runs=kruns), dict(name="klong", runs=lruns, read="last3"),
+               dict(name="k", runs=kshort), dict(name="vcan", runs=vruns, extra=VCAN_LOAD),
+               dict(name="temps", runs=pr)], corner, cv, what, vdd)
+    msps += ms
+    for r, f in zip(kruns + kshort[:len(kvc)], fkv + fks[:len(kvc)]):
+        F[(r["band"], round(r["vc"], 4))] = f
+    fks = fks[len(kvc):]
+    for r, f in zip(pr, fpr):
+        FT[(r["temp"], r["band"])] = f
+
+    # ---- kvco: the bands for 3.5, 4.0, 4.5 GHz at seven points (R2)
     kv_fine = {}
     for b in kbands:
         fb_ = [F[(b, round(v, 4))] for v in vk]
@@ -438,32 +728,64 @@ def main():
     kvco_min_ratio = min(min(x[1]) / x[2] for x in kv_fine.values())
     kvco_max_ratio = max(max(x[1]) / x[2] for x in kv_fine.values())
 
-    # ---- temps: band search at either temperature end
-    tends = (0.0, 105.0)
-    runs = [dict(band=b, temp=T) for T in tends for b in range(16)]
-    res, ms = session("osc_temps", runs, corner, cv)
-    msps.append(ms)
-    FT = {}
-    for r, (t, c) in zip(runs, res):
-        FT[(r["temp"], r["band"])] = freq(t, c, f"band {r['band']} at {r['temp']:g} C", vdd)
+    # ---- k: the 4.0 GHz band at the corner's temperature
+    ksup = 100 * (fl[0] - fl[1]) / (2 * dv) / f4           # %/V
+    tap_exc = abs(ksup / 100) * 5e-3 / (2 * np.pi * 100e6)   # s, magnitude (ksup may be negative)
+    kvco = (F[(b4, round(vmid + dc, 4))] - F[(b4, round(vmid - dc, 4))]) / (2 * dc) / 1e9   # GHz/V
+    ktrk_lo = 100 * (f4 - fks[0]) / f4
+    ktrk_hi = 100 * (fks[1] - f4) / f4
+    kvdd_dc = 100 * (fl[2] - fl[3]) / (2 * dv) / f4          # %/V, settled; vctrl and vtrk held
+    kvdd = 100 * (fl[4] - fl[5]) / (2 * dv) / f4             # %/V, vcan0 on its filter
+    kvdd_hold = 100 * (fl[6] - fl[7]) / (2 * dv) / f4        # %/V, settled, vctrl = vtrk = vdd/2
+
+    # ---- vcan: one cell's delay against vcan
+    dcl = [cell_delay(t, c, settle=READ_FROM) for (t, c) in rv]
+    vcan_range = min(abs(dcl[1] - dcl[0]), abs(dcl[2] - dcl[0]))
+    vcan_ratio = vcan_range / (1.5 * tap_exc)
+
+    # ---- temps: band search at either temperature end; a pair that does not
+    # straddle the count is widened by one band a round
+    k = 0
+    while True:
+        need = set()
+        picks = {}
+        for T in tends:
+            fs = {b: f for (TT, b), f in FT.items() if TT == T}
+            for tg in TARGETS:
+                cand, nxt = resolve_pick(fs, tg * 1e9)
+                if cand is None:
+                    need.add((T, nxt))
+                else:
+                    picks[(T, tg)] = cand
+        if not need:
+            break
+        k += 1
+        pr = temp_runs(need)
+        (fpr,), _, ms = read_round(f"temps{k}", [dict(name="temps", runs=pr)], corner, cv, what, vdd)
+        msps += ms
+        for r, f in zip(pr, fpr):
+            FT[(r["temp"], r["band"])] = f
     cases = []
     for T in tends:
         other = tends[1] if T == tends[0] else tends[0]
         for tg in TARGETS:
-            for b in pick_band({b: FT[(T, b)] for b in range(16)}, tg * 1e9):
+            for b in picks[(T, tg)]:
                 cases.append((T, tg, b, other))
-    # ---- reach: the picked band at the other end, both control ends
+
+    # ---- round 4, reach: the picked band at the other end, both control ends
     keys = sorted({(o, b) for (_, _, b, o) in cases})
-    runs = []
+    rruns = []
     for (o, b) in keys:
-        runs.append(dict(band=b, temp=o, vc=wlo, vtrk=tlo))
-        runs.append(dict(band=b, temp=o, vc=whi, vtrk=thi))
-    res, ms = session("osc_reach", runs, corner, cv)
-    msps.append(ms)
+        # lengths: the band at that end times what the window's end and
+        # vtrk's end (the k runs, 4.0 GHz band) make of vmid
+        fo = FT.get((o, b), mid[b] * ratio[o])
+        rruns.append(dict(band=b, temp=o, vc=wlo, vtrk=tlo, tstop=short_stop(fo * lo[b] / mid[b] * fks[0] / f4, 0.85)))
+        rruns.append(dict(band=b, temp=o, vc=whi, vtrk=thi, tstop=short_stop(fo * hi[b] / mid[b] * fks[1] / f4, 0.85)))
+    (frr,), _, ms = read_round("reach", [dict(name="reach", runs=rruns)], corner, cv, what, vdd)
+    msps += ms
     R = {}
-    for r, (t, c) in zip(runs, res):
-        R[(r["temp"], r["band"], r["vc"] > vmid)] = freq(
-            t, c, f"band {r['band']} at {r['temp']:g} C, vc {r['vc']:.2f} vtrk {r['vtrk']:.2f}", vdd)
+    for r, f in zip(rruns, frr):
+        R[(r["temp"], r["band"], r["vc"] > vmid)] = f
     margins = []
     for (T, tg, b, o) in cases:
         flo, fhi = R[(o, b, False)], R[(o, b, True)]
@@ -471,47 +793,9 @@ def main():
         margins.append(m)
         print(f"# hold: search at {T:g} C, {tg} GHz -> band {b}; at {o:g} C reach "
               f"{flo / 1e9:.3f} .. {fhi / 1e9:.3f} GHz, margin {m:.2f} %")
-
-    # ---- k: the 4.0 GHz band at the corner's temperature
-    b4 = pick_band(mid, 4.0e9)[0]
-    f4 = mid[b4]
-    dv, dc = 0.010, 0.050
-    runs = [dict(band=b4), dict(band=b4, dvring=+dv), dict(band=b4, dvring=-dv),
-            dict(band=b4, vc=vmid + dc), dict(band=b4, vc=vmid - dc),
-            dict(band=b4, vtrk=tlo), dict(band=b4, vtrk=thi),
-            dict(band=b4, dvdd=+dv), dict(band=b4, dvdd=-dv),
-            dict(band=b4, dvdd_fast=+dv), dict(band=b4, dvdd_fast=-dv),
-            dict(band=b4, dvdd=+dv, vc=vmid + dv / 2, vtrk=vmid + dv / 2),
-            dict(band=b4, dvdd=-dv, vc=vmid - dv / 2, vtrk=vmid - dv / 2)]
-    res, ms = session("osc_k", runs, corner, cv)
-    msps.append(ms)
-    fk = [freq(t, c, f"4 GHz band {b4} run {i}", vdd) for i, (t, c) in enumerate(res)]
-    ksup = 100 * (fk[1] - fk[2]) / (2 * dv) / fk[0]          # %/V
-    tap_exc = abs(ksup / 100) * 5e-3 / (2 * np.pi * 100e6)   # s, magnitude (ksup may be negative)
-    kvco = (fk[3] - fk[4]) / (2 * dc) / 1e9                   # GHz/V
-    ktrk_lo = 100 * (fk[0] - fk[5]) / fk[0]
-    ktrk_hi = 100 * (fk[6] - fk[0]) / fk[0]
-    kvdd_dc = 100 * (fk[7] - fk[8]) / (2 * dv) / fk[0]        # %/V, settled; vctrl and vtrk held
-    kvdd = 100 * (fk[9] - fk[10]) / (2 * dv) / fk[0]          # %/V, vcan0 on its filter
-    kvdd_hold = 100 * (fk[11] - fk[12]) / (2 * dv) / fk[0]    # %/V, settled, vctrl = vtrk = vdd/2
-    t0, c0 = res[0]
-    dl = stage_delays(t0, c0)
-    late = t0 >= SETTLE
-    ring_mw = -1e3 * cv["vddring"] * np.mean(c0[4][late])
-
-    # ---- vcan: one cell's delay against vcan
-    runs = [dict(band=b4, dvcanl=x) for x in (0.0, -0.15, +0.15)]
-    res, ms = session("osc_vcan", runs, corner, cv, extra=VCAN_LOAD)
-    msps.append(ms)
-    dcl = [cell_delay(t, c) for (t, c) in res]
-    vcan_range = min(abs(dcl[1] - dcl[0]), abs(dcl[2] - dcl[0]))
-    vcan_ratio = vcan_range / (1.5 * tap_exc)
-
-    # ---- start: power-up, no kick
-    runs = [dict(band=b, vc=v) for b in (0, 15) for v in (wlo, whi)]
-    res, ms = session("osc_start", runs, corner, cv, tstop=START_STOP, power_up=True)
-    msps.append(ms)
-    st = [start_time(t, c, vdd) for (t, c) in res]
+    print("# temperature ends, bands run: " + "; ".join(
+        f"{T:g} C: " + " ".join(f"{b}:{FT[(T, b)] / 1e9:.3f}" for b in sorted(b for (TT, b) in FT if TT == T))
+        for T in tends) + " GHz")
 
     if a.plot is None and os.environ.get("SIGNOFF_DIR"):
         # in a signoff run the plot goes into the run's folder, so the
@@ -567,9 +851,13 @@ def main():
                 kvdd_pct_per_v=kvdd, kvdd_dc_pct_per_v=kvdd_dc, ring_mw=ring_mw, ktrk_pct=min(ktrk_lo, ktrk_hi),
                 d0_ps=dl[0] * 1e12, d1_ps=dl[1] * 1e12, d2_ps=dl[2] * 1e12, d3_ps=dl[3] * 1e12,
                 start_ns_max=max(st) * 1e9,
-                vcan_range_ps=vcan_range * 1e12, vcan_ratio=vcan_ratio, ms_per_step=max(msps))
+                vcan_range_ps=vcan_range * 1e12, vcan_ratio=vcan_ratio,
+                ms_per_step=sum(m * n for m, n in msps) / sum(n for m, n in msps))
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
+    for k, v in zq.cpu_figures().items():
+        print(f"{k} = {v:.4g}")
+
 
 
 if __name__ == "__main__":

@@ -65,12 +65,14 @@ Two kinds of run.  The eight runs of ksup, kvdd, kvdd_dc and the hold
 comment are differences of two runs 10 mV apart (6.7e-4 of the frequency at
 tt for ksup); they run 4 ns (TUNE_STOP) and are read as before, the last
 three periods of v(p0) - v(n0) after 1.4 ns (freq), so their figures are
-the numbers of the 4 ns bench.  Every other run is short: READ_FROM and
-READ_PERIODS + 1 periods of the frequency it is expected to have, at F_GUARD
-of it (less where the expectation is rougher), and it is read from
-READ_FROM on by freq_edges: all eight edges of the four stage outputs, each
-giving whole periods over the time between its first and last crossing
-(measure.py's definition of frequency), the mean of the eight.  A short run
+the numbers of the 4 ns bench.  Every other run is short: READ_FROM and a
+window of READ_PERIODS + 1 periods of the frequency it is expected to have,
+at F_GUARD of it (less where the expectation is rougher), and at least
+READ_MIN (1.2 ns for the reach runs' low ends, which set hold_margin_pct).
+It is read from READ_FROM on by freq_edges: all eight edges of the four
+stage outputs, each giving whole periods over the time between its first
+and last crossing (measure.py's definition of frequency), the mean of the
+eight.  A short run
 that shows too few periods, periods that differ by more than 1 %, or eight
 readings more than 1 % apart is rerun at twice its length (at most 4 ns);
 one at 4 ns that still fails raises.  A short run reads the ring in its
@@ -107,6 +109,7 @@ TARGETS = (3.5, 4.0, 4.5)   # GHz
 NCOUNT = 64            # reference cycles of the logic's count
 READ_FROM = 0.25e-9    # the short runs' edges are read from here on
 READ_PERIODS = 1       # whole periods each of the eight edge signals must show
+READ_MIN = 0.6e-9      # and the window at least this long (the fast bands' first nanosecond)
 F_GUARD = 0.95         # a short run's length is set for this share of its expected frequency
 OP_POINTS = 100        # an operating point costs about as much as this many time points (order of the runs only)
 
@@ -422,10 +425,11 @@ def pick_band(fs_mid, target):
 
 # ---------------------------------------------------------------- rounds of runs
 
-def short_stop(f_expected, guard=F_GUARD):
-    """A short run's length (s): READ_FROM and READ_PERIODS + 1 periods at
-    guard times the expected frequency, on the 5 ps grid."""
-    t = READ_FROM + (READ_PERIODS + 1) / (guard * f_expected)
+def short_stop(f_expected, guard=F_GUARD, wmin=READ_MIN):
+    """A short run's length (s): READ_FROM and a window of READ_PERIODS + 1
+    periods at guard times the expected frequency, at least wmin, on the
+    5 ps grid."""
+    t = READ_FROM + max(wmin, (READ_PERIODS + 1) / (guard * f_expected))
     return min(TUNE_STOP, math.ceil(t / TSTEP) * TSTEP)
 
 
@@ -779,8 +783,11 @@ def main():
         # lengths: the band at that end times what the window's end and
         # vtrk's end (the k runs, 4.0 GHz band) make of vmid
         fo = FT.get((o, b), mid[b] * ratio[o])
-        rruns.append(dict(band=b, temp=o, vc=wlo, vtrk=tlo, tstop=short_stop(fo * lo[b] / mid[b] * fks[0] / f4, 0.85)))
-        rruns.append(dict(band=b, temp=o, vc=whi, vtrk=thi, tstop=short_stop(fo * hi[b] / mid[b] * fks[1] / f4, 0.85)))
+        # (the low ends set the margin: read over at least 1.2 ns)
+        rruns.append(dict(band=b, temp=o, vc=wlo, vtrk=tlo,
+                          tstop=short_stop(fo * lo[b] / mid[b] * fks[0] / f4, 0.85, 1.2e-9)))
+        # (0.7 for the high ends: at ff three of them came out over 0.85)
+        rruns.append(dict(band=b, temp=o, vc=whi, vtrk=thi, tstop=short_stop(fo * hi[b] / mid[b] * fks[1] / f4, 0.7)))
     (frr,), _, ms = read_round("reach", [dict(name="reach", runs=rruns)], corner, cv, what, vdd)
     msps += ms
     R = {}

@@ -839,7 +839,7 @@ def main():
     for b, (fb_, seg, k0) in kv_fine.items():
         print(f"# kvco band {b:2d} (GHz at {', '.join(f'{v:.3f}' for v in vk)} V): "
               + " ".join(f"{x / 1e9:.3f}" for x in fb_))
-        print(f"#   Kvco (GHz/V) by sixth of the window: " + " ".join(f"{x:.2f}" for x in seg)
+        print("#   Kvco (GHz/V) by sixth of the window: " + " ".join(f"{x:.2f}" for x in seg)
               + f"; at vmid {k0:.2f}; ratio {min(seg) / k0:.2f} .. {max(seg) / k0:.2f}")
     print(f"# 4.0 GHz band {b4}: f {f4 / 1e9:.4f} GHz; vtrk ends {ktrk_lo:.1f} % down, {ktrk_hi:.1f} % up")
     print(f"# supply sensitivity, 4.0 GHz band: vddring {ksup:.1f} %/V; vdd {kvdd:.1f} %/V within 4 ns "

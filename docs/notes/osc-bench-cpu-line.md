@@ -102,10 +102,15 @@ at ss and ff, with two exceptions.
 - overlap_min_pct at ff: 310.4 against 314.8 (-1.40 %), 4.4 points of a
   row whose limit is 25. At ff one band step is about 3.5 % of the
   frequency, so 1e-4 on one frequency moves the overlap by about 0.3
-  points. A version without READ_MIN read 312.7. The old ff waveforms are
-  not here, so the reading and the start path cannot be told apart at ff.
-  At ss, runs in one process did take their start from the run before them
-  (osc-op-start-path.md).
+  points. The minimum is bands 0 and 1, the fastest (5.2 to 6.7 GHz). An
+  old-bench run at ff (runs/ff/osc_tune) shows the cause is the reading,
+  not the start: all 80 tune runs start exactly as the old ones did. The
+  emulation on those waveforms gives the real runs' numbers (312.70 without
+  READ_MIN, 310.39 with it). No window tried there brings it within 1 %:
+  READ_MIN 0.8 or 1.0 ns gives -1.69 % and -1.58 %. A later start of the
+  reading for the fast bands alone (0.8 to 1.4 ns from 4.5 or 5 GHz up)
+  gives -2.5 to -3.2 % at ff, and -1.1 to -3.0 % on overlap or
+  kvco_all_min at tt. A band then mixes two readings.
 - start_ns_max at tt: 0.4125 against 0.4175 ns, one 5 ps sample. The 2.5 ns power-up run's last-nanosecond
 amplitude is not the 6 ns run's, because the ring is still drifting there.
 The report has the tables.

@@ -106,8 +106,9 @@ at ss and ff, with two exceptions.
   old-bench run at ff (runs/ff/osc_tune) shows the cause is the reading,
   not the start: all 80 tune runs start exactly as the old ones did. The
   emulation on those waveforms gives the real runs' numbers (312.70 without
-  READ_MIN, 310.39 with it). No window tried there brings it within 1 %:
-  READ_MIN 0.8 or 1.0 ns gives -1.69 % and -1.58 %. A later start of the
+  READ_MIN, 310.39 with it). No window tried brings both corners within 1 %.
+  Without READ_MIN, ff reads -0.67 %, but tt's figures then move by up to
+  1.38 % (above). READ_MIN 0.8 or 1.0 ns gives -1.69 % and -1.58 % at ff. A later start of the
   reading for the fast bands alone (0.8 to 1.4 ns from 4.5 or 5 GHz up)
   gives -2.5 to -3.2 % at ff, and -1.1 to -3.0 % on overlap or
   kvco_all_min at tt. A band then mixes two readings.

@@ -28,6 +28,7 @@ The times are ngspice's own analysis times, summed over the runs.
 | tt before (one session a part) | 155 | 133712 | 194 | 1601 | 10.52 | not printed (26.7 by the analysis times) |
 | tt after | 137 | 35305 | 179 | 574 | 11.17 | 9.41 |
 | ss after | 128 | 35625 | 95 | 385 | 8.16 | 6.36 |
+| ff before (run here) | 155 | 142438 | 110 | 1754 | 11.54 | not printed (29.2 by the analysis times) |
 | ff after | 143 | 36006 | 96 | 515 | 11.64 | 8.47 |
 
 The time points fell by a factor of 3.8. The CPU time fell by a factor of
@@ -97,8 +98,9 @@ tried that way before they were run:
   hold_margin_pct, brought it from -0.64 % to -0.42 % on the old reach
   waveforms.
 
-The final runs: every figure within 1 % of before at tt and of the CI run
-at ss and ff, with two exceptions.
+The final runs: every figure within 1 % of before at tt, of the CI run at
+ss, and of an old-bench run at ff made here (the same numbers as the CI
+run's), with three exceptions.
 - overlap_min_pct at ff: 310.4 against 314.8 (-1.40 %), 4.4 points of a
   row whose limit is 25. At ff one band step is about 3.5 % of the
   frequency, so 1e-4 on one frequency moves the overlap by about 0.3
@@ -112,6 +114,8 @@ at ss and ff, with two exceptions.
   reading for the fast bands alone (0.8 to 1.4 ns from 4.5 or 5 GHz up)
   gives -2.5 to -3.2 % at ff, and -1.1 to -3.0 % on overlap or
   kvco_all_min at tt. A band then mixes two readings.
+- kvco_min_ratio at ff (printed, no row): 0.7548 against 0.7462 (+1.15 %),
+  from the same fast-band reading in the kvco runs.
 - start_ns_max at tt: 0.4125 against 0.4175 ns, one 5 ps sample. The 2.5 ns power-up run's last-nanosecond
 amplitude is not the 6 ns run's, because the ring is still drifting there.
 The report has the tables.

@@ -143,26 +143,36 @@ Other figures the benches printed in the same run:
 The loop was first closed on behavioural stand-ins of every block
 (benches/behav/; the runs, and the swaps to transistors that followed, are in
 docs/swaps.md), then on all the transistor cells. The loop bench
-(benches/loop.py) has the architecture's form. It first makes the model
-bench's fits (every block measured at the corner, the real-number model's
-parameters fitted in that run). Its settling run has the transistor PFD,
-pump, pump amplifier, filter, tracking, lock window and bias, with the ring
-and dividers as a stand-in that follows the ring's tuning table measured in
-the same run; it starts from vmid in the band that band search picks with a
-0.5 ns reference phase error, and the logic's own lock detector
-(rtl/zq_lockdet.sv, Icarus in ngspice's d_cosim) decides lock (row
-lock_typical, lock). 210 ns after lock the reference steps 100 ps later in
-the same run, and fb's lag over the next microsecond is set beside the
-fitted model's response to the same step (row step_agreement). Then ten
-reference cycles of the whole transistor core started in lock (ring cycles
-per reference cycle and the sign of the pump's correction as project rows,
-and the power). The settling run takes 2 ps steps: with longer ones ngspice
-stops at some PFD edge alignments (docs/notes/pfd-step-size.md). The model
-bench (benches/model.py) runs the fitted models with the RTL from reset at
-x14, x16 and x18 (row lock_time), and the logic bench (benches/logic.py) the
-RTL's own cases against the model (row logic). Each failure on the way has a
-note in docs/notes/ with its cause and fix; the review findings and the state
-of each are in docs/design-review.md.
+(benches/loop.py) has the architecture's form, its runs side by side in
+threads. It starts the model bench's fits (every block measured at the
+corner, the real-number model's parameters fitted in that run); as soon as
+their ring runs have picked the band band search picks for x16, it measures
+the ring's tuning table in that band and starts two runs beside the rest of
+the fits. The settling run has the transistor PFD, pump, pump amplifier,
+filter, tracking, lock window and bias, with the ring and dividers as a
+stand-in that follows that table; it starts from vmid with a 0.5 ns
+reference phase error, and the logic's own lock detector (rtl/zq_lockdet.sv,
+Icarus in ngspice's d_cosim) decides lock (rows lock_typical, lock). The step
+run is the same deck started from a lock state the bench finds itself (the
+filter precharged at the table's 4.0 GHz point, every other node at its
+operating point), with fb's lag shown flat within 1 ps over 100 ns before the
+reference steps 100 ps later; fb's lag over the next 400 ns is set beside the
+fitted model's response to the same step (row step_agreement). Once the fits
+are done, ten reference cycles of the whole transistor core started in lock
+(benches/loop_core.py: ring cycles between consecutive fb edges and the sign
+of the pump's correction as project rows, and the power). The settling and
+step runs take short steps only around the PFD's input edges: a long step
+that reaches such an edge stops ngspice with this kit's model, because the
+OSDI device load restarts from the failed Newton iterate
+(docs/notes/pfd-step-size.md, the fourth attempt). The model bench
+(benches/model.py) runs the fitted models with the RTL from reset at x14,
+x16 and x18 (row lock_time), and the logic bench (benches/logic.py) the RTL's
+own cases against the model (row logic). The logic's OpenROAD flow (flow/,
+benches/flow.py) takes rtl/ through the kit's stock asap7 platform, times
+the routed layout at the slow and the fast corner and runs the platform's
+KLayout DRC deck on it (rows flow_setup, flow_hold, flow_drc). Each failure
+on the way has a note in docs/notes/ with its cause and fix; the review
+findings and the state of each are in docs/design-review.md.
 
 ## Run times
 
@@ -220,8 +230,14 @@ and `signoff` on the PATH), these two commands do all the set-up they need:
 
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner through
 `signoff sim`; `make plots` redraws the tuning curves at tt; `make model`
-runs the model bench at tt and `make logic` the logic's bench (Icarus).
-The machine's iverilog, vvp and yosys are needed besides ngspice.
+runs the model bench at tt, `make logic` the logic's bench (Icarus), `make
+flow` the logic's OpenROAD flow with the DRC deck (the flow bench), and `make
+gl` the flow's gate-level netlist through the logic's reset test and
+self-checking bench. The machine's iverilog, vvp, yosys and
+OpenROAD-flow-scripts ($FLOW_HOME) are needed besides ngspice. Every ngspice
+and Icarus process of every bench takes one of as many slots as the machine
+has cores (benches/zq.py, lock files in /tmp/zapquadclock-slots), so benches
+run side by side without overloading it.
 
 ## Sign-off
 
@@ -237,12 +253,15 @@ project's lock; signoff/zapquadclock.toml lists the cells and benches.
 
 - analog/: the nineteen leaf cells and the parents zq_ring, zq_rdelay, zq_core
 - rtl/: the logic, one module a file (zq_logic the top)
+- flow/: the logic's OpenROAD flow (config.mk, SDC, flow.sh, report.tcl) on
+  the stock asap7 platform
 - model/: real-number models of every block (zq_core_m the top), and
   params/{tt,ss,ff}/zq_params.svh, generated by benches/model.py
 - tb/: the logic's reset test and self-checking bench, the model bench's
   testbench, the lock detector's wrapper for ngspice's d_cosim
-- benches/: zq.py (the ngspice runner), osc.py, model.py, loop.py and
-  logic.py (signoff's benches), canc_gain.py (the cancellation path's gain
+- benches/: zq.py (the ngspice runner and the machine-wide process
+  slots), osc.py, model.py, loop.py (with loop_core.py, the whole core's
+  runs), logic.py and flow.py (signoff's benches), canc_gain.py (the cancellation path's gain
   per VGA code), measure.py (edge times, frequency, jitter, duty, quadrature),
   pfd_steps.py (zq_pfd at fixed input offsets: which time steps ngspice
   gets through; docs/notes/pfd-step-size.md),

@@ -119,7 +119,7 @@ def runtimes(rep, build, logs):
              "runs the benches' corners side by side, and every ngspice and Icarus process of "
              "every bench draws from one machine-wide limit of as many processes as cores): "
              + ", ".join(f"the {k} check took {v['seconds'] / 60:.1f} min" for k, v in checks.items()
-                         if isinstance(v, dict) and "seconds" in v) + ".", "",
+                         if isinstance(v, dict) and v.get("seconds", 0) >= 30) + ".", "",
              "| bench | corner | wall minutes | CPU minutes | processes at once | ms per time step |",
              "|---|---|---|---|---|---|"]
     total, missing = 0.0, []

@@ -55,7 +55,15 @@ s1 s0, vga_gain as g5..g0, dt_i, sk_i, dt_q, sk_q); from the core fb, inwin,
 trk_hi, trk_lo, cmp_quad, cmp_duty. fb clocks a Gray counter and the
 watchdog; everything else runs on ref (inwin and fb's count are sampled on
 ref's falling edge). Synthesis (yosys, read_slang): 2261 cells, 422
-flip-flops, no latches (tests/test_logic.py). Its OpenROAD flow is issue 8's.
+flip-flops, no latches (tests/test_logic.py). Its OpenROAD flow (flow/, the
+flow bench: the kit's stock asap7 platform with LVT cells, synthesis at the
+slow corner, ref at 4000 ps and fb at 1960 ps with their crossings bounded,
+5 % derates) gives setup slack 0.149 / 0.253 ns and hold slack 0.029 /
+0.0099 ns at the slow / fast corner, no slew or capacitance violation and no
+unconstrained endpoint; the detailed router's check finds 0 violations and
+the platform's KLayout DRC deck 119 markers (flow_drc, on signoff/pending);
+all from the CI run of fbb1334. The routed netlist passes the reset test and the 15 cases of
+the self-checking bench in Icarus (make gl on the CI run's netlist).
 
 ### Registers
 A write takes effect at the ref edge with reg_en = reg_we = 1; read data is
@@ -78,7 +86,8 @@ A CTRL write that changes div_sel or manual_band clears lock and ready and
 restarts the sequence from band search, also during a search (a write of the
 same value does not restart). VGA_TABLE's reset value 32 is near unity path
 gain at tt (unity at code 33 in the 4.0 GHz band, 39 at ss, 26 at ff:
-benches/canc_gain.py); the per-band table fitted from the model is issue 7's.
+benches/canc_gain.py); the per-band table fitted from the model comes with the
+issue "The cancellation path at its null, with a gain that holds over corners".
 
 ### Sequence
 Lengths in reference cycles (4 ns), from the logic bench on the tt model at
@@ -150,7 +159,7 @@ lock, power) are in README.md's results table, from the signoff run.
   at ss the band steps need that gain for the 25 % overlap
   (docs/notes/ring-kvco-ss-overlap.md).
 - The loop's crossover at ss is 3.1 MHz at its lowest (model bench in the CI
-  run of ce1e9b1, over the window, the three ratios and the R, C spread;
+  run of fbb1334, over the window, the three ratios and the R, C spread;
   review R2 wants 3 to 7.5 MHz): 4 % of margin (docs/notes/loop-fc-spread.md).
 - The ring's settled sensitivity to vdd is 37 / 57 / 24 %/V (nb itself moves
   with vdd); within 4 ns of a step it is under 5 %/V.
@@ -172,7 +181,17 @@ lock, power) are in README.md's results table, from the signoff run.
   the decision; swapping detector and comparator together, as the
   architecture words it, leaves the comparator's offset
   (docs/notes/iqcal-swap-both.md).
-- ngspice stops at fast logic edges with this kit's model unless the time
-  step is about 2 ps (docs/notes/pfd-step-size.md): the settling and
-  phase-step runs take 2 ps steps, the whole-core runs 5 ps (2.5 ps at ff);
-  that keeps the loop bench over 20 minutes a corner.
+- ngspice stops at fast logic edges with this kit's model when a long time
+  step reaches one (the OSDI load restarts from the failed Newton iterate):
+  the settling and step runs take short steps only around the PFD's input
+  edges, the whole-core runs 5 ps (2.5 ps at ff, where 5 ps stops at the
+  ring's first edges), which keeps the loop bench at ff over its 25 CPU
+  minutes (30.2 in the CI run of fbb1334; docs/notes/pfd-step-size.md,
+  core-start-own-op.md).
+- The band's half-span in the control window misses half a step + one count
+  + 1 % at ss (band 0: 5.27 % against 6.53 %, the osc bench's comment line
+  in the CI run of fbb1334; -1.49 % worst at ss, 4.98 % at tt, 1.73 % at ff);
+  no row judges it, and temp_hold is met.
+- The platform's KLayout DRC deck finds 119 markers on the routed logic
+  (M4.S.5 38, M1.S.2 35, M1.S.6 12, LIG.LISD.S.7 12, V1.S.4 8, V0.S.1 5,
+  others 9) where the router finds none; not traced yet.

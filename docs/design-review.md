@@ -14,12 +14,12 @@ figure given; "pending" names the part that will show it.
 | DR-2 temperature drift beyond the window | zq_trk and the vtrk leg (benches/unit/trk_ugf.sp: unity gain 9.6 / 6.8 / 11.9 kHz); the osc bench's hold_margin_pct (row temp_hold); the model bench's 0 to 105 C ramp at x18 from a band searched at 0 C keeps lock at every corner (dr2_lock_held). The model's fit also shows that the re-tuned ring is now 3 to 4 % faster hot at tt and ss, so the drift runs the other way from the review's case | shown (CI run in README.md) |
 | DR-3 lock judged by ref-clocked logic | zq_lockwin (benches/unit/lockwin_hold.sp); rtl/zq_lockdet.sv samples inwin on ref's falling edge, lock after 32 in a row, loss of lock only on a cycle slip or more than 2 counts (977 ppm) off over 2048 cycles; rtl/zq_fbcount.sv (Gray counter clocked by fb); rtl/zq_watchdog.sv (fb-clocked). Logic bench cases: fb_jitter (fb +-10 ps for 100 us, no loss of lock), step_lol (0.2 % step with the loop open: loss of lock, relock), ref_stop (lock and ready low within 100 ns, relock through band search), vddring_step (a 20 mV step in lock keeps the band). The loop bench's settling run detects lock with this RTL in d_cosim | shown (logic bench failures = 0, CI run) |
 | DR-4 TIA and a pure gm-C canceller peak | benches/unit/canc_ac.sp: no peaking at tt, ss, ff; high-pass corner 7.2 / 5.4 / 9.5 MHz. The cancel_en step in the loop comes with the ripple bench | AC run shown; enable step pending (ripple bench) |
-| DR-5 XOR detector sees only the mean skew | tests/test_measure.py::test_quad_dr5_duty_mismatch_splits_the_edges; zq_xorpd sel = 1; rtl/zq_iqcal.sv matches Q's edges (sel = 1) before the skew (sel = 0). The iq bench printing both edges per seed is issue 8's | measurement and logic shown; iq bench pending |
+| DR-5 XOR detector sees only the mean skew | tests/test_measure.py::test_quad_dr5_duty_mismatch_splits_the_edges; zq_xorpd sel = 1; rtl/zq_iqcal.sv matches Q's edges (sel = 1) before the skew (sel = 0). The iq bench printing both edges per seed comes with the issue "I/Q correction with mismatch at every corner" | measurement and logic shown; iq bench pending |
 | DR-6 comparator offset with per-decision swap | zq_xorpd and zq_dutydet have a swap port (review R7). The logic's swapped pass sets det_swap only and inverts the decision: with det_swap and cmp_swap both set the two inversions cancel and the comparator's offset stays in the mean (docs/notes/iqcal-swap-both.md; the model's equations agree). This departs from the architecture's wording ("both det_swap and cmp_swap set"), which does not remove the comparator's offset. Logic bench case cmp_offset: +-40 mV on both comparators, codes within 0.001 % of duty of each other | shown in the logic bench; the iq bench with mismatch seeds is pending |
 | DR-7 one delay cell cannot reach the excursion | the osc bench's vcan_ratio (one cell's vcan range over 1.5 x the tap excursion): after the ring's re-tuning (review R2, R3) it is 6.5 / 0.85 / 1.9 at tt / ss / ff (osc runs of 2026-12-20, runs/ring, and the CI run): under 1 at ss (docs/notes/dcell-vcan-authority-ss.md) | open at ss |
 | DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells; benches/unit/rdelay_quarter.sp after the re-tuning: tap to out 0.994-0.997 / 1.044-1.059 / 0.948-0.954 of T/4 at tt / ss / ff; budget.py comes with the budget | replica at T/4 within 5 % at tt; ss and ff at or past 5 % (open); budget pending |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
-| DR-10 benches too slow for CI | every bench prints ms_per_step; README.md's "Run times" gives each bench's time from the CI run. The loop bench runs the model's fits, a 1 us phase step at 2 ps steps and the whole core's ten cycles from the core's operating point: 55.5 / 55.3 / 54.4 min at tt / ss / ff in the CI run of ce1e9b1 (2.6 ms a settling time point that day), three attempts at shorter runs in docs/notes/pfd-step-size.md; the whole signoff run took 78 min | open (loop bench over 20 min a corner, whole run over 60 min; signoff/pending, loop-bench-time) |
+| DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334: osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes (review S5 below) | open (loop at ff, flow, make test; signoff/pending) |
 
 ## Cases of the second review (issue 4)
 
@@ -35,11 +35,28 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) decides lock: 600 / 597 / 468 ns after release, 22.1 / 62.9 / 3.5 ppm over the next 200 ns at tt / ss / ff; a 100 ps reference step 210 ns after lock in the same run agrees with the fitted model within 3.1 / 7.2 / 7.9 % of the step over 1 us (row step_agreement). The whole core's ten cycles start from the core's own operating point (supplies from t = 0, bias, pump, PFD and tracking from an .op at vctrl, vctrl's and vcan0's power-up jumps compensated) with the reference 20 ps ahead of fb: start within 8 / -14 / 33 ppm of 4 GHz, the pump's correction with the phase error (corr_sign +1) at every corner, 16 ring cycles in every reference cycle at tt and ff, 17 once at ss, where ck_i's edge starts 5.3 ps after the reference's and crosses it as the loop takes fb's lag from 20 to -2 ps (docs/notes/core-ten-cycles-start.md). All from the CI run of ce1e9b1 | settling run and step shown; whole-core ten cycles open at ss (core_count_max) |
+| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) decides lock: 596 / 597 / 468 ns after release, 22.9 / 62.9 / 4.5 ppm over the next 200 ns at tt / ss / ff; the 100 ps reference step, in a run of its own from a lock state the bench finds (fb's lag flat within 1 ps over 100 ns before it), agrees with the fitted model within 3.9 / 3.4 / 8.4 % of the step over 400 ns (row step_agreement). The whole core's ten cycles (benches/loop_core.py) start from the core's own operating point with the reference 20 ps ahead of fb: the pump's correction with the phase error (corr_sign +1) and 16 ring cycles between consecutive fb edges in each of the ten at every corner. All from the CI run of fbb1334 | shown |
 | R2 the oscillator gain changes 4.5 times across the window | zq_dcell's loop leg: a longer nmos (L = 80 nm) beside a pmos that sources into vsn at the window's foot (docs/notes/dcell-kvco-weak-inversion-foot.md, dcell-kvco-short-leg-top.md, ring-kvco-ss-overlap.md); the osc bench prints kvco_min, kvco_max and their ratios to the vmid value: 0.75 to 1.03 at every corner and band; zq_lpf resized from the new gain (R1 6.7 kohm, C1 19 pF, C2 1.19 pF). The model bench prints fc and phase margin over the window for N = 14, 16, 18 and the R, C spread: in the CI run of 7c6f1f9 fc fell to 2.1 MHz and the margin to 48 degrees at ss. The bench then took the pump current at the same end of rfac as R1 (zq_bias's unit follows its resistor), and zq_cp's current went from 30 to 41 uA at tt; with the osc deck's stage-1 load as zq_core has it, the model bench by hand (runs/int, 2026-12-21) gives fc 4.76 to 6.65 / 3.11 to 5.09 / 4.87 to 6.92 MHz, margin at least 61.0 / 56.1 / 61.0 degrees at tt / ss / ff; osc bench by hand the same day: Kvco 0.90 to 1.09 / 0.86 to 1.04 / 0.80 to 1.02 of its vmid value (docs/notes/loop-fc-spread.md) | Kvco within +-30 % met; fc and margin met at every corner (model bench in the CI run of ce1e9b1: the same figures); Kvco's magnitude (2.5 GHz/V at tt) over the 1 to 2 target |
 | R3 the ring's strongest leg follows the quiet rail | new leaf cell zq_vcref: vcan0 = the bias unit's nb through 400 kohm / 1 pF (pole 0.29 to 0.54 MHz), shorted in hold (benches/unit/bias_vcref.sp); the osc bench prints the ring's sensitivity to vdd beside vddring's: -4.3 / -3.3 / -4.3 %/V within 4 ns of a step, 36.7 / 56.8 / 23.9 %/V settled (nb itself moves with vdd) | fast path met; settled sensitivity over 30 %/V at tt and ss (open) |
 | R4 dividers checked only to 5 GHz | benches/unit/div2_max.sp: zq_div2 at 7.9 GHz into zq_div789 at 3.95 GHz divides by 2 and by 18 at tt, ss, ff; benches/unit/div789.sp: 7, 8, 9 exact at 2.25 and 3.95 GHz; no circuit change was needed. The ring's top (band 0, window top) is 5.72 / 4.79 / 6.62 GHz | shown |
 | R5 zq_pfd's header describes a reset delay that is not there | zq_pfd has an inverter pair with gate-capacitor loads between the NAND and the reset driver (12.2 / 16.3 / 9.7 ps); reset pulse 37.6 / 48.6 / 31.1 ps (benches/unit/pfd_reset.sp); without it 25.4 / 32.3 / 21.4 ps. The header says what is there | shown |
 | R6 the cancellation gain cannot reach unity at ss | zq_vga: a floating-point gain code (g4..g0 a mantissa, g5 an exponent step of 6.5) on a tail set by its own weak-inversion reference, so the gain no longer follows VT and the bias current (docs/notes/zq_vga-linear-code-range.md, zq_vga-gain-corners.md); benches/canc_gain.py at tt, ss, ff prints the conversion, the VGA's gain per code and the delay cell's ps/V: unity path gain at code 33 / 39 / 26 in the 4.0 GHz band, room at least 2.2 x up and 5 x down; 3.5 GHz bands 32 / 38 / 21, 4.5 GHz bands 35 / 44 / 30 (vga helper's runs of 2026-12-20 on the final cells) | met for the 4.0 GHz band at every corner; open: the gain's mismatch spread (4.5 to 7.6 % sigma, benches/unit/vga_mm.sp), the path's phase at 100 MHz at ss (-14.8 degrees) |
 | R7 the detectors have no input swap | zq_xorpd (a mux ahead of each gate input) and zq_dutydet (a mux on each inverter input) have swap; benches/unit/xorpd_swap.sp and dutydet_swap.sp with mismatch (15 mV, seed 11): the straight-and-swapped mean leaves at most 0.7 mV of up to 3.9 mV (xorpd, sel 0), 0.11 mV (sel 1) and 0.33 mV (dutydet) | shown |
-| R8 the cancellation path and R1 eat the jitter budget | not run: with the new Kvco and R1, Kvco x sqrt(R1) falls from 7.6 to 6.6 (arithmetic only); the budget bench is issue 7's | open (budget) |
+| R8 the cancellation path and R1 eat the jitter budget | not run: with the new Kvco and R1, Kvco x sqrt(R1) falls from 7.6 to 6.6 (arithmetic only); the budget bench comes with the issue "The jitter budget by source" | open (budget) |
+
+## Findings of the review of the second landing
+
+| finding | what shows it | state |
+|---|---|---|
+| S1 the cancellation path sits at its rail | not in this issue: the path bench and the fix at the mixer's DC come with the issue "The cancellation path at its null, with a gain that holds over corners"; the loop bench's whole-core runs still start the path from an .op with no RF (benches/loop_core.py, start_op) | open |
+| S2 one gain table cannot hold the path gain across corners | the same issue | open |
+| S3 the I/Q trims cannot hold the error plus the comparator's offset at ff | the issue "I/Q correction with mismatch at every corner" | open |
+| S4 acquisition can hang with no flag | the issue "Supply ripple on the whole transistor core at every corner, and an acquisition that cannot hang" | open |
+| S5 CI has no room for the benches to come | README.md's run-time table from the CI run of fbb1334: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py); each bench prints its CPU minutes and largest number of processes at once. osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: blocks side by side, the ring read on every stage's edges on 2.6 ns runs, the model's tick lighter, docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: the settling and step runs paced, short steps only at the PFD's edges, the step a run of its own watched 400 ns, runs side by side, docs/notes/pfd-step-size.md; at ff the whole core's 2.5 ps steps), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md); the faults 1.4 minutes (the divider fault aimed at the divider's own test); make test 49.6 minutes (45 wanted: the flow bench's single thread) | open (loop at ff, flow and make test over their lines; signoff/pending) |
+| the core run's ring-cycle count aliases | benches/loop_core.py counts the ring's own rising edges (stage 3, differential) between consecutive fb rising edges, and fails when fb's first edge lands more than a quarter ring cycle from where the start placed it; 16 ring cycles in each of the ten at tt, ss and ff in the CI run of fbb1334 (rows core_count_min, core_count_max) | fixed |
+| the model's lock_frequency assertion keeps the old div_sel for a write just before hold rises | not in this issue | open |
+| VGA_TABLE resets to one code, right only at tt | the cancellation path's issue (one table for all corners, S2) | open |
+| the VGA's own offset and G x the TIA's residual on vo; its enable transient overlaps the I/Q calibration | the cancellation path's issue | open |
+| the release of hold_trk is a frequency step that drops inwin after lock | not in this issue | open |
+| zq_lpf's header derived R1 and C1 from a 29.6 uA pump | analog/zq_lpf.sp's header redone for 40.8 / 36.1 / 49.7 uA at tt / ss / ff with the netlist's R1, C1, C2 (fc by the simple formula 6.9 / 5.1 / 7.5 MHz; arithmetic) beside the model bench's crossover over the window, the ratios and the R, C spread (rows loop_fc_low, loop_fc_high, loop_pm in the CI run of fbb1334) | fixed |
+| loop.py's copied C1/C2, two .ops for one start, the nearest-edge label | benches/loop_core.py: C1/C2 from the fitted model of the same run (P_C1 / P_C2), one .op of the pump's and the path's cells (start_op), the label "ck_i's rising edge nearest the reference's, signed" | fixed |

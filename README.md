@@ -47,7 +47,9 @@ in analog/, one hand-written subcircuit each; zq_ring, zq_rdelay and zq_core
 are the parents. The logic is synthesisable SystemVerilog in rtl/ (top
 zq_logic); real-number models of every block are in model/, fitted at each
 corner by the model bench (the committed sets in model/params/ are generated
-by `benches/model.py --write-params model/params`).
+by `benches/model.py --write-params model/params`; they are of 2026-12-21,
+made before the model bench read the ring on every stage's edges, which moves
+the ring's band frequencies by at most 0.04 %: docs/notes/model-fit-cpu.md).
 
 ## Results
 

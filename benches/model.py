@@ -251,34 +251,17 @@ def interp_tab(x, xs, ys):
 # parameters.  tests/test_model.py feeds fit_X() recorded raw results.
 
 def ring_freq(t, cols, what, vswing, settle=RING_SETTLE):
-    """The ring's frequency (Hz) from every stage: the zero crossings of the
-    four stages' differential outputs v(pk) - v(nk), rising and falling (eight
-    edge sequences, an eighth of a period apart), each after `settle`; each
-    sequence gives (crossings - 1) / (last - first), and the frequency is their
-    mean.  The present read of the osc bench (the last three periods of stage
-    0's rising edges) carries the time grid's numerical wobble of up to
-    900 ppm a period; this one averages it over every edge of a 1.6 ns
-    window: from 2.6 ns runs it gives the 4 ns runs' frequencies (read the
-    same way from 2 ns) within 0.07 % at tt, ss and ff (docs/notes/model-fit-cpu.md).
-    A stage that does not swing, fewer than one whole period in a sequence, or
-    sequences that disagree by more than 1 % raise osc.NoOsc: never a number."""
-    late = t >= settle
-    fs = []
-    for k in range(4):
-        v = cols[k]
-        if late.sum() < 10 or np.ptp(v[late]) < 0.6 * vswing:
-            raise osc.NoOsc(f"{what}: no oscillation at stage {k} (swing "
-                            f"{np.ptp(v[late]) if late.any() else 0:.3f} V after {settle * 1e9:.1f} ns)")
-        for edge in ("rise", "fall"):
-            tc = measure.crossings(t, v, 0.0, edge)
-            tc = tc[tc >= settle]
-            if len(tc) < 2:
-                raise osc.NoOsc(f"{what}: stage {k} {edge}: no whole period after {settle * 1e9:.1f} ns")
-            fs.append((len(tc) - 1) / (tc[-1] - tc[0]))
-    fs = np.array(fs)
-    if np.ptp(fs) > 0.01 * fs.mean():
-        raise osc.NoOsc(f"{what}: the stages' edge sequences disagree ({np.round(fs / 1e9, 4)} GHz)")
-    return float(fs.mean())
+    """The ring's frequency (Hz) from every stage: the osc bench's read
+    (osc.freq_edges: the zero crossings of the four stages' differential
+    outputs, rising and falling, each sequence's whole periods over its
+    span, the mean of the eight) from `settle` on, with at least one whole
+    period a sequence.  The osc bench's older read (the last three periods
+    of stage 0's rising edges) carries the time grid's numerical wobble of
+    up to 900 ppm a period; this one averages it over every edge of a
+    1.6 ns window: from 2.6 ns runs it gives the 4 ns runs' frequencies
+    within 0.07 % at tt, ss and ff (docs/notes/model-fit-cpu.md).  A ring
+    that does not run raises osc.NoOsc (or its ShortRun): never a number."""
+    return osc.freq_edges(t, cols, what, vswing, t0=settle, nper=1)
 
 
 def ring_sessions(run, what, runs, corner, cv, per, tstop=RING_STOP):

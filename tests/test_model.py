@@ -268,12 +268,12 @@ def test_ring_freq_reads_every_stage():
 def test_ring_freq_refuses_a_ring_that_does_not_run():
     t, cols = ring_waves(4e9)
     flat = [c * 0.01 for c in cols]
-    with pytest.raises(osc.NoOsc, match="no oscillation at stage 0"):
+    with pytest.raises(osc.NoOsc, match="no full swing on stage 0"):
         model.ring_freq(t, flat, "test", 0.7)
     t, cols = ring_waves(0.5e9)          # less than one period after RING_SETTLE
-    with pytest.raises(osc.NoOsc, match="no whole period"):
+    with pytest.raises(osc.NoOsc, match="fewer than 1 periods"):
         model.ring_freq(t, cols, "test", 0.7)
     t, cols = ring_waves(4e9)
     cols[2] = 0.6 * np.sin(2 * np.pi * 4.2e9 * t)      # one stage at another frequency
-    with pytest.raises(osc.NoOsc, match="disagree"):
+    with pytest.raises(osc.NoOsc, match="eight edge readings differ"):
         model.ring_freq(t, cols, "test", 0.7)

@@ -227,7 +227,12 @@ core's ten cycles at 2.5 ps steps) and the flow bench 40.8 (OpenROAD's
 routers 19, the platform's KLayout DRC deck 15.6); both are on
 signoff/pending. The CPU minutes are those of each bench's own processes
 (user and system time, benches/zq.py), on a machine that ran all of them
-side by side, so they carry its load. docs/plots/lock_tt.png,
+side by side, so they carry its load. A second CI run of the same benches
+(ef0ca6e, started at 11:05 the same day, not finished when this was
+written) printed every figure the same but took about 50 % more CPU (osc
+13.4 against 6.7 ms a time point at tt): osc 8.5 to 9.9, model 10.7 to
+12.1, loop 31 at tt and ss; the lines hold on this machine's faster runs
+only (signoff/pending, bench-cpu-spread). docs/plots/lock_tt.png,
 lock_tt_step.png and tuning_tt.png are this CI run's (copied by
 docs/results.py); docs/plots/model_lock_tt.png is the model bench's at tt by
 hand (2026-12-20).

@@ -9,10 +9,14 @@
                                             run kept in DIR (its build/flow)
 
 A command bench with no corners: flow/flow.sh times its own slow and fast
-corners and runs once.  The whole flow (make in OpenROAD-flow-scripts, then
-openroad for each corner's timing) runs as one process at a time with one
-thread (NUM_CORES=1) and holds one of the machine's process slots (zq.run_slot)
-while it runs.  From its reports under build/flow:
+corners and runs once.  The flow runs in flow/flow.sh's stages, each holding
+as many of the machine's process slots (zq.slots) as it has threads: the
+front end (synthesis to clock trees) on one thread; the routers on
+ROUTE_THREADS threads, since the detailed router is most of the flow's time
+and would otherwise end the CI run alone on one core; the final report and
+GDS on one; then the DRC deck (one core) and the two timing sessions side by
+side.  Each stage's output goes to build/flow_<stage>.log.  From its reports
+under build/flow:
   zq_timing_slow.rpt, zq_timing_fast.rpt  (flow/report.tcl: sections
       "== setup" and "== hold", each with worst_slack_ns and
       violating_endpoints; the routed layout with its extracted parasitics)
@@ -30,7 +34,9 @@ it prints, as `name = number`:
   drc_violations                  the router's violations on the routed
                                   result (with --deck plus the deck's markers)
   route_drc_violations, drc_deck_markers (--deck)
-  cpu_min, wall_min, procs_max    the flow's cost (every process of it)
+  cpu_min, wall_min, procs_max    the flow's cost (every process of it;
+                                  procs_max counts the slots held at once,
+                                  one a thread)
 A report, or a section of one, that is missing or that does not parse fails
 the bench (exit 1) and names it; so does a flow that exits non-zero.
 """
@@ -41,6 +47,7 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,6 +153,38 @@ def read_reports(work, deck=False):
     return fig
 
 
+# threads of the routing stage: the detailed router's passes split over the
+# block's regions; four of the machine's eight slots leave the other benches
+# room while they still run (the flow starts about 9 minutes into signoff's
+# run, the routers some 6 minutes later)
+ROUTE_THREADS = 4
+
+
+def run_stage(stage, threads=1):
+    """flow/flow.sh STAGE holding `threads` slots; (stage, exit code, log)
+    if it failed, else None."""
+    log = ROOT / "build" / f"flow_{stage}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with zq.slots(threads) as n, open(log, "w") as f:
+        p = subprocess.run(["sh", str(ROOT / "flow" / "flow.sh"), stage], cwd=ROOT,
+                           stdout=f, stderr=subprocess.STDOUT,
+                           env=dict(os.environ, NUM_CORES=str(n)))
+    return (stage, p.returncode, log) if p.returncode != 0 else None
+
+
+def run_flow(deck):
+    """Every stage in order, the deck and the timing side by side at the
+    end; the first failure, or None."""
+    for stage, threads in (("front", 1), ("route", ROUTE_THREADS), ("finish", 1)):
+        failed = run_stage(stage, threads)
+        if failed:
+            return failed
+    last = ["timing"] + (["deck"] if deck else [])
+    with ThreadPoolExecutor(len(last)) as pool:
+        done = list(pool.map(run_stage, last))
+    return next((f for f in done if f), None)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--read", metavar="DIR", help="only read the reports in DIR (no flow run)")
@@ -157,18 +196,14 @@ def main():
         work = Path(args.read)
     else:
         work = ROOT / "build" / "flow"
-        log = ROOT / "build" / "flow.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
         t0 = time.time()
-        with open(log, "w") as f:
-            p = zq.run_slot(["sh", str(ROOT / "flow" / "flow.sh")], cwd=ROOT,
-                            stdout=f, stderr=subprocess.STDOUT,
-                            env=dict(os.environ, ZQ_DECK="1" if args.deck else "0"))
+        failed = run_flow(args.deck)
         wall = (time.time() - t0) / 60.0
-        if p.returncode != 0:
+        if failed:
+            stage, code, log = failed
             tail = log.read_text(errors="replace").splitlines()[-20:]
             print("\n".join(tail))
-            print(f"flow bench: flow/flow.sh exit {p.returncode} (log: {log})", file=sys.stderr)
+            print(f"flow bench: flow/flow.sh {stage} exit {code} (log: {log})", file=sys.stderr)
             return 1
     try:
         fig = read_reports(work, args.deck)

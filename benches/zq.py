@@ -81,6 +81,18 @@ def slot():
         os.close(fd)
 
 
+@contextlib.contextmanager
+def slots(n):
+    """Hold n of the machine's process slots while the body runs: one for
+    each thread of a multi-threaded tool (taken one at a time, each as it
+    comes free; no bench but the flow takes more than one)."""
+    n = max(1, min(int(n), slot_count()))
+    with contextlib.ExitStack() as held:
+        for _ in range(n):
+            held.enter_context(slot())
+        yield n
+
+
 def run_slot(cmd, **kw):
     """subprocess.run(cmd, **kw) inside a process slot."""
     with slot():

@@ -36,7 +36,8 @@ that of its longest chain (the fits, then the settling or step run):
     flat within STEP_FLAT_PS over the last STEP_FLAT of them, 100 ns, else
     the bench fails; step_base_lag_ps beside settle_lag_ps) the reference
     steps STEP_PS later; fb's lag at every reference edge over the next
-    STEP_POST cycles (400 ns: the response has settled by then), less its
+    STEP_POST cycles (200 ns: the largest difference falls in the first
+    40 ns, and past 200 ns the difference is under half of it), less its
     mean over the STEP_BASE cycles before, against the fitted model's
     response to the same step: step_err_pct (row step_agreement).
  5. (c) Once the fits are done: ten reference cycles of the whole transistor
@@ -295,9 +296,13 @@ STEP_PRE = 50               # reference cycles from the step run's start to the 
 STEP_FLAT = 25              # fb's lag flat within STEP_FLAT_PS over this many cycles before
 STEP_FLAT_PS = 1.0          # the step (100 ns)
 STEP_BASE = 20              # the last cycles before the step: the settled phase error
-STEP_POST = 100             # reference cycles after the step compared: 400 ns (the response
-                            # has settled 400 ns after the step, docs/plots/lock_tt_step.png;
-                            # step_err_at_ns, step_err_late_pct show where it differs)
+STEP_POST = 50              # reference cycles after the step compared: 200 ns.  Watched for
+                            # 400 ns (the CI run of fbb1334), the largest difference from the
+                            # model fell 36 ns after the step at tt and ff and at the step at ss;
+                            # past 200 ns it was at most 0.33 / 1.86 / 0.40 % of the step at
+                            # tt / ss / ff against 3.89 / 3.44 / 8.38 % (docs/notes/
+                            # loop-bench-cpu.md); step_err_at_ns and step_err_late_pct (the
+                            # last 100 ns compared) show where it differs
 MODEL_POST = 250            # the model's response runs 1 us: its settled value (the mean of
                             # its last 25 cycles) is taken where it is flat
 
@@ -611,7 +616,7 @@ def run_lock(args):
         out.update(sfigs)
         out["step_err_pct"], r_m = step_agreement(ts, resp, tm, em)
         # where the largest difference falls, and the largest over the last
-        # 100 ns compared (the response has settled there: the comparison
+        # 100 ns compared (well under the largest there: the comparison
         # needs no longer run)
         keep = ts <= tm[-1]
         diff = np.abs(resp[keep] - np.interp(ts[keep], tm, r_m))

@@ -161,3 +161,27 @@ def test_run_lock_runs_side_by_side(monkeypatch, tmp_path):
     assert out["step_err_pct"] == pytest.approx(0.0, abs=1e-5)
     assert out["ms_per_step"] == 20.0
     assert "cpu_min" in out and "procs_max" in out
+
+
+@pytest.mark.parametrize("corner,step", [("tt", 5e-12), ("ss", 5e-12), ("ff", 4e-12)])
+def test_core_deck_step_and_its_rerun(monkeypatch, corner, step):
+    # the whole-core deck's largest step at each corner (4 ps at ff, 5 ps
+    # elsewhere), and the rerun after a stop (loop_core.run_core) finds the
+    # .tran line's two step fields and halves both
+    import loop_core
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    assert loop_core.core_step() == pytest.approx(step)
+    body, leaf = loop_core.core_body(4, 0.30, 5e-9, None, {"vcan0": 0.30})
+    h = loop_core.core_step()
+    lines = [l for l in body.splitlines() if l.startswith(".tran")]
+    assert lines == [f".tran {h:.3e} 5.0000e-09 0 {h:.3e} uic"]
+    seen = {}
+
+    def fake_run(b, name, cells=None):
+        seen[name] = [l for l in b.splitlines() if l.startswith(".tran")][0]
+        if name == "x":
+            raise loop_core.zq.SimError("x: doAnalyses: TRAN:  Timestep too small; time = 2.1e-09")
+        return {}, "", None
+    monkeypatch.setattr(loop_core.zq, "run", fake_run)
+    loop_core.run_core(body, "x", leaf)
+    assert seen["x_fine"] == f".tran {h / 2:.3e} 5.0000e-09 0 {h / 2:.3e} uic"

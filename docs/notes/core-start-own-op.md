@@ -88,3 +88,9 @@ at ff. At the 24 to 27 ms a point of the CI run of ce1e9b1, that is about
 start whose slow nodes already sit where they rest. vcan0 moves the ring
 7 times as much as vctrl does (Kc 16 to 17 GHz/V), so vcan0 has to start
 within about 10 uV of its rest (items 1 to 3).
+
+**Later (loop-bench-cpu.md, 2026-12-21):** the ff stops at 5 ps are not
+the start's: with 2.5 ps up to 2 ns and 5 ps after, three of four core runs
+stopped 0.1 to 1.8 ns after the switch. The whole-core runs at ff now take
+4 ps steps throughout (no stop in the runs there); the figures above at
+4 ps moved as this note's item on 4 ps says, the rows held.

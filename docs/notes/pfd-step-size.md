@@ -257,3 +257,8 @@ start: 3.66 / 3.82 / 4.05 % at tt with the step after 75 / 100 / 50 cycles
 from the lock state; at ss 3.44 % against 7.21 %, whose step came while the
 settling run was still drifting (step_end_ps -7.2 then, 3.7 now); at ff
 8.37 % against 7.86 %.
+
+**Later (2026-12-21, loop-bench-cpu.md):** the whole-core runs at ff take
+4 ps steps now (2.5 ps before); 5 ps stopped them at any time of a run,
+not only at the start. The step run compares 200 ns after the step (400 ns
+before): the largest difference falls in the first 40 ns at every corner.

@@ -41,7 +41,7 @@ to need fewer of them:
   and all 15 cases pass with failures = 0 (cpu_min 4.54). The lines it
   prints differ from RTL only where tb/zq_logic_gl.sv's header says they
   do. The wrapper now reads the flops at Q, under their new
-  \$_SDFF_/\$_SDFFE_ names.
+  $_SDFF_ and $_SDFFE_ names.
 - A scratch trace of all 21 outputs was run on the old and the new RTL. It
   used the reset test's stimulus, and once more with an added rst_n pulse
   while ref is stopped. At the end of every time step both RTLs give the

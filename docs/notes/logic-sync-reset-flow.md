@@ -107,5 +107,6 @@ has not been settled: there is one run of each.
   DFFLQx4, so that the mapping takes DFFHQNx1 and DFFLQNx1): not tried here.
   If that is done, tb/zq_logic_gl.sv reads QN again.
 - The router's line itself.
-- Whether to keep this RTL is the lead's decision. At the pins it behaves as
-  before, and every check passes. It lengthened the flow in this run.
+- Not merged: the RTL on main keeps its asynchronous resets, since the change
+  lengthened the flow in this run and shortened nothing else (the branch's
+  RTL, with every check above passing, was not kept on main).

@@ -30,9 +30,9 @@ none.
 
 | rule | markers | where | cause | whose |
 |---|---|---|---|---|
-| M4.S.5 (parallel run of two M4 on adjacent tracks at least 44 nm) | 38 | 19 places, 2 edges each: a VIA34 or VIA45 pad and the wire end of another net on the adjacent M4 track (16), or two wire ends (3, among them the I/O pins reg_rdata[0..1], dt_i[2]/dt_q[5] at the top edge), overlapping by 1 to 12 nm | the router's technology: the LEF's M4 EOLKEEPOUT side extension 0.02425 um is read as 24 database units (1000 a micron), exactly the M4 spacing, so a neighbour on the adjacent track lies on the keep-out's border and is not counted | the platform's LEF on a 1 nm database; shows on this layout because it uses M4 much more than gcd |
+| M4.S.5 (parallel run of two M4 on adjacent tracks at least 44 nm) | 38 | 19 places, 2 edges each, on adjacent M4 tracks, overlapping by 1 to 12 nm: a VIA34 or VIA45 pad against the wire end of another net (14), two via pads (3), two wire ends (2: reg_rdata[0]/reg_rdata[1] and dt_i[2]/dt_q[5], at the pins on the top edge) | the router's technology: the LEF's M4 EOLKEEPOUT side extension 0.02425 um is read as 24 database units (1000 a micron), exactly the M4 spacing, so a neighbour on the adjacent track lies on the keep-out's border and is not counted | the platform's LEF on a 1 nm database (gcd: none) |
 | M1.S.2 (25 nm to an M1 edge longer than 36 nm; the deck writes it under a blank category name) | 35 | 34 at output Y of AND3x1 (18) and OR3x1 (16), the same spot of the cell (0.291, 0.066): the router's V1 on Y's bottom stub (stub 0.261..0.279 um), 9 nm right of the stub's centre, its M1 pad's top edge 20 nm under Y's horizontal bar; 1 between two diagonal VIA12 pads on AOI211x1 | the LEF's M1 has one spacing, 18 nm; the router does not know the deck's 25 nm to a long edge | the platform (router and these cells): all 9 such markers of gcd are the same AND3x1/OR3x1 spot |
-| M1.S.6 (corner to corner of two M1 at least 20 nm) | 12 | AOI21x1 (6) and OAI21x1 (6), at (0.063, 0.21) or (0.369, 0.21) and (0.063, 0.059) or (0.369, 0.059): the V1's M1 pad on one pin corner to corner with the cell's next M1 under 20 nm | the LEF's M1 CORNERSPACING is 10 nm | the platform's LEF; on the cells this layout uses |
+| M1.S.6 (corner to corner of two M1 at least 20 nm) | 12 | AOI21x1 (6) and OAI21x1 (6), at (0.063, 0.21) or (0.369, 0.21) and (0.063, 0.059) or (0.369, 0.059): the V1's M1 pad on one pin corner to corner with the cell's next M1 under 20 nm | the LEF's M1 corner spacing is 18 nm (CORNERSPACING ... SPACING 0.018) | the platform's LEF; on the cells this layout uses |
 | LIG.LISD.S.7 | 12 | inside TIEHIx1 (4 each orientation) and TIELOx1 (4) | the cells' own layout | the platform's cells; this layout has 425 TIEHIx1 (the unused set or reset of each DFFASRHQNx1) and one TIELOx1 (output cmp_swap held at 0) |
 | V0.S.1 | 5 | inside DFFASRHQNx1 (2), TIEHIx1 (2), TIELOx1 (1) | the cells' own layout | the platform's cells |
 | V1.S.4 (corner to corner of two V1, one with a 5 nm M2 end cap and one without, at least 27 nm) | 8 | 4 inside DFFASRHQNx1 (2 each orientation); 4 in the top cell, each two cuts of two nets diagonal on adjacent M1 and M2 tracks (centres 36 nm apart in x and y, corners 25.5 nm) on pins of HAxp5, NOR2x1, OAI21x1, OAI22x1, XNOR2x2 | the LEF's V1 has one spacing, 18 nm | the cell's layout, and the platform's LEF (gcd: 1 in the top cell, 2 in DFFHQx4) |
@@ -103,7 +103,10 @@ UTC; kept).
   vias, their places against the cells) meets the deck. The router took
   four passes (649, 53, 30, 0 violations) and 16.6 CPU minutes, as in the CI
   run; on the routed DEF no diagonal V1 pair is left and the M4.S.5
-  expression finds nothing on M4 or M5.
+  expression finds nothing on M4 or M5. Run 1's M4.S.3 did not come back,
+  but no setting here aims at it: a signal's via pad next to the end of a
+  power-grid via's M4 pad 42 nm away lies outside the LEF's M4 end-of-line
+  window (0.04 um across), and may come back on another placement.
 
 ## What is left (run 2) and whose it is
 
@@ -118,18 +121,18 @@ UTC; kept).
 All 28 sit inside a platform master and the deck marks each of those masters
 alone (the probe layout). None of them is placed by the routing. Which of
 them this layout carries depends on the logic: 425 TIEHIx1 hold the unused
-set or reset pin of the 422 DFFASRHQNx1 (the kit's only flop with an
-asynchronous reset); with the reference-domain flops reset synchronously in
-rtl/ (another change of this issue) DFFASRHQNx1 and those TIEHIx1 leave the
-layout, and with them 18 markers (8 DFFASRHQNx1, 10 TIEHIx1). The one
+set or reset pin (and 3 D pins) of the 422 DFFASRHQNx1 (the kit's only flop
+with an asynchronous reset). The reference-domain flops made synchronously
+reset in rtl/ (another change of this issue, not run here) are to take
+DFFASRHQNx1 and those TIEHIx1 out of the layout, and with them 18 markers
+(8 DFFASRHQNx1, 10 TIEHIx1), if no TIEHIx1 is left. The one
 TIELOx1 holds the output port cmp_swap at 0 (in rtl/); it brings 5 markers
 while the port stays a constant. The power grid's 5 are on gcd too: the
 deck asks each via to be exactly as wide as the metal above it, across that
 metal (V2.M3.AUX.2 and the like), and the grid's via stacks from the M2
 rails up to its M5 and M6 straps put cuts under wider metal (the generated
 VIA23_1_3_36_36 has a 90 nm M3 pad over 18 nm cuts, VIA45_1_2_58_58 a
-120 nm M5 pad over 24 nm cuts). A grid of narrower straps would weaken the
-supply, so the grid stays as the platform builds it.
+120 nm M5 pad over 24 nm cuts). The grid stays as the platform builds it.
 
 **Not tried.** The deck's M1 and V1 rules in the router's technology as
 rules of their own (the markers they cover are gone with the settings above,

@@ -47,7 +47,7 @@ AO211x2) and 5 inside the power grid's vias.
 ## Attempts
 
 Each attempt is one full flow (`python3 benches/flow.py --deck`, flow/flow.sh
-with ZQ_DECK=1) in this worktree; figures from its printed lines and the
+with ZQ_DECK=1) outside CI, one thread; figures from its printed lines and the
 logs' "CPU time: user X sys Y".
 
 | run | setup_slack_ns | hold_slack_ns | route_drc | deck markers | router CPU min | deck CPU min | flow cpu_min / wall_min |
@@ -122,10 +122,12 @@ All 28 sit inside a platform master and the deck marks each of those masters
 alone (the probe layout). None of them is placed by the routing. Which of
 them this layout carries depends on the logic: 425 TIEHIx1 hold the unused
 set or reset pin (and 3 D pins) of the 422 DFFASRHQNx1 (the kit's only flop
-with an asynchronous reset). The reference-domain flops made synchronously
-reset in rtl/ (another change of this issue, not run here) are to take
-DFFASRHQNx1 and those TIEHIx1 out of the layout, and with them 18 markers
-(8 DFFASRHQNx1, 10 TIEHIx1), if no TIEHIx1 is left. The one
+with an asynchronous reset). A synchronous reset for the
+reference-domain flops (docs/notes/logic-sync-reset-flow.md, not merged)
+left 48 DFFASRHQNx1 and 50 TIEHIx1 (the synchronisers, the fb domain), and
+since the deck reports a master's markers once for each orientation used,
+not once an instance, those masters would still carry their markers; it
+also lengthened the router. The one
 TIELOx1 holds the output port cmp_swap at 0 (in rtl/); it brings 5 markers
 while the port stays a constant. The power grid's 5 are on gcd too: the
 deck asks each via to be exactly as wide as the metal above it, across that

@@ -48,7 +48,7 @@ to need fewer of them:
   same values, in both runs (1164 and 1131 changes). The only differences
   are glitches of zero width within one time step.
 
-The flow, with the deck, in this worktree (2026-12-21 12:48 to 13:44 UTC),
+The flow, with the deck, on the changed RTL (2026-12-21 12:48 to 13:44 UTC),
 against the CI run of fbb1334:
 
 | figure | fbb1334 (CI) | this change |

@@ -19,7 +19,7 @@ figure given; "pending" names the part that will show it.
 | DR-7 one delay cell cannot reach the excursion | the osc bench's vcan_ratio (one cell's vcan range over 1.5 x the tap excursion): after the ring's re-tuning (review R2, R3) it is 6.5 / 0.85 / 1.9 at tt / ss / ff (osc runs of 2026-12-20, runs/ring, and the CI run): under 1 at ss (docs/notes/dcell-vcan-authority-ss.md) | open at ss |
 | DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells; benches/unit/rdelay_quarter.sp after the re-tuning: tap to out 0.994-0.997 / 1.044-1.059 / 0.948-0.954 of T/4 at tt / ss / ff; budget.py comes with the budget | replica at T/4 within 5 % at tt; ss and ff at or past 5 % (open); budget pending |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
-| DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334: osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes (review S5 below) | open (loop at ff, flow, make test; signoff/pending) |
+| DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334 (osc at 6.69 ms a time point at tt): osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes. In the CI run of ccc1cd1, on the machine at 11.85 ms a time point for the same osc decks: only the logic bench within its line; make test 46.2 minutes (review S5 below) | open (the benches' CPU against the machine's speed, flow, make test; signoff/pending) |
 
 ## Cases of the second review (issue 4)
 
@@ -35,7 +35,7 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) decides lock: 596 / 597 / 468 ns after release, 22.9 / 62.9 / 4.5 ppm over the next 200 ns at tt / ss / ff; the 100 ps reference step, in a run of its own from a lock state the bench finds (fb's lag flat within 1 ps over 100 ns before it), agrees with the fitted model within 3.9 / 3.4 / 8.4 % of the step over 400 ns (row step_agreement). The whole core's ten cycles (benches/loop_core.py) start from the core's own operating point with the reference 20 ps ahead of fb: the pump's correction with the phase error (corr_sign +1) and 16 ring cycles between consecutive fb edges in each of the ten at every corner. All from the CI run of fbb1334 | shown |
+| R1 the loop bench showed a precharged hold, not lock | benches/loop.py: the settling run starts where band search leaves the loop (filter and vtrk at vmid, tracking held, the band's own frequency at vmid) with the reference 0.5 ns ahead of fb, and the logic's lock detector (rtl/zq_lockdet.sv in d_cosim) decides lock: 596 / 597 / 468 ns after release, 22.9 / 62.9 / 4.5 ppm over the next 200 ns at tt / ss / ff; the 100 ps reference step, in a run of its own from a lock state the bench finds (fb's lag flat within 1 ps over 100 ns before it), agrees with the fitted model within 3.9 / 3.4 / 8.4 % of the step over 200 ns (row step_agreement; the same figures as over 400 ns in the CI run of fbb1334). The whole core's ten cycles (benches/loop_core.py) start from the core's own operating point with the reference 20 ps ahead of fb: the pump's correction with the phase error (corr_sign +1) and 16 ring cycles between consecutive fb edges in each of the ten at every corner. All from the CI runs of fbb1334 and ccc1cd1 (the same figures) | shown |
 | R2 the oscillator gain changes 4.5 times across the window | zq_dcell's loop leg: a longer nmos (L = 80 nm) beside a pmos that sources into vsn at the window's foot (docs/notes/dcell-kvco-weak-inversion-foot.md, dcell-kvco-short-leg-top.md, ring-kvco-ss-overlap.md); the osc bench prints kvco_min, kvco_max and their ratios to the vmid value: 0.75 to 1.03 at every corner and band; zq_lpf resized from the new gain (R1 6.7 kohm, C1 19 pF, C2 1.19 pF). The model bench prints fc and phase margin over the window for N = 14, 16, 18 and the R, C spread: in the CI run of 7c6f1f9 fc fell to 2.1 MHz and the margin to 48 degrees at ss. The bench then took the pump current at the same end of rfac as R1 (zq_bias's unit follows its resistor), and zq_cp's current went from 30 to 41 uA at tt; with the osc deck's stage-1 load as zq_core has it, the model bench by hand (runs/int, 2026-12-21) gives fc 4.76 to 6.65 / 3.11 to 5.09 / 4.87 to 6.92 MHz, margin at least 61.0 / 56.1 / 61.0 degrees at tt / ss / ff; osc bench by hand the same day: Kvco 0.90 to 1.09 / 0.86 to 1.04 / 0.80 to 1.02 of its vmid value (docs/notes/loop-fc-spread.md) | Kvco within +-30 % met; fc and margin met at every corner (model bench in the CI run of ce1e9b1: the same figures); Kvco's magnitude (2.5 GHz/V at tt) over the 1 to 2 target |
 | R3 the ring's strongest leg follows the quiet rail | new leaf cell zq_vcref: vcan0 = the bias unit's nb through 400 kohm / 1 pF (pole 0.29 to 0.54 MHz), shorted in hold (benches/unit/bias_vcref.sp); the osc bench prints the ring's sensitivity to vdd beside vddring's: -4.3 / -3.3 / -4.3 %/V within 4 ns of a step, 36.7 / 56.8 / 23.9 %/V settled (nb itself moves with vdd) | fast path met; settled sensitivity over 30 %/V at tt and ss (open) |
 | R4 dividers checked only to 5 GHz | benches/unit/div2_max.sp: zq_div2 at 7.9 GHz into zq_div789 at 3.95 GHz divides by 2 and by 18 at tt, ss, ff; benches/unit/div789.sp: 7, 8, 9 exact at 2.25 and 3.95 GHz; no circuit change was needed. The ring's top (band 0, window top) is 5.72 / 4.79 / 6.62 GHz | shown |
@@ -52,7 +52,7 @@ figure given; "pending" names the part that will show it.
 | S2 one gain table cannot hold the path gain across corners | the same issue | open |
 | S3 the I/Q trims cannot hold the error plus the comparator's offset at ff | the issue "I/Q correction with mismatch at every corner" | open |
 | S4 acquisition can hang with no flag | the issue "Supply ripple on the whole transistor core at every corner, and an acquisition that cannot hang" | open |
-| S5 CI has no room for the benches to come | README.md's run-time table from the CI run of fbb1334: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py); each bench prints its CPU minutes and largest number of processes at once. osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: blocks side by side, the ring read on every stage's edges on 2.6 ns runs, the model's tick lighter, docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: the settling and step runs paced, short steps only at the PFD's edges, the step a run of its own watched 400 ns, runs side by side, docs/notes/pfd-step-size.md; at ff the whole core's 2.5 ps steps), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md); the faults 1.4 minutes (the divider fault aimed at the divider's own test); make test 49.6 minutes (45 wanted: the flow bench's single thread) | open (loop at ff, flow and make test over their lines; signoff/pending) |
+| S5 CI has no room for the benches to come | README.md's run-time table from the CI run of ccc1cd1: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py; the flow's routers hold four, one a thread); each bench prints its CPU minutes and largest number of processes at once. CI run of fbb1334 (osc 6.69 ms a time point at tt): osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: docs/notes/pfd-step-size.md), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md), make test 49.6 minutes (45). Since then the loop bench's step is compared over 200 ns and the core at ff runs in 4 ps steps (19.1 / 18.6 / 23.3 at fbb1334's ms a time point, docs/notes/loop-bench-cpu.md) and the flow's routers run on four threads. CI run of ccc1cd1, the machine at 11.85 ms a time point for the same osc decks: osc 8.6 to 9.9, model 11.8 to 12.9, loop 29.1 to 30.9, logic 2.7, flow 42.9 CPU and 29.8 wall minutes; the faults 1.3 minutes; make test 46.2 minutes, the DRC deck's one-core tail last (docs/notes/make-test-time.md) | open (every bench but logic over its CPU line at the slower speed; flow and make test; signoff/pending) |
 | the core run's ring-cycle count aliases | benches/loop_core.py counts the ring's own rising edges (stage 3, differential) between consecutive fb rising edges, and fails when fb's first edge lands more than a quarter ring cycle from where the start placed it; 16 ring cycles in each of the ten at tt, ss and ff in the CI run of fbb1334 (rows core_count_min, core_count_max) | fixed |
 | the model's lock_frequency assertion keeps the old div_sel for a write just before hold rises | not in this issue | open |
 | VGA_TABLE resets to one code, right only at tt | the cancellation path's issue (one table for all corners, S2) | open |

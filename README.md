@@ -268,9 +268,11 @@ check reads them (tb/zq_logic_gl.sv's header).
 
 Everything not met or not built yet is on signoff/pending, a row each with
 its reason: the rows whose benches come later (jitter budget, ripple, I/Q
-correction, spur), flow_drc (the platform's DRC deck finds 119 markers on
-the routed logic where the router finds none), the loop bench's time at ff,
-the flow bench's time, the time of `make test`, and the planted faults that
+correction, spur), flow_drc (the platform's DRC deck finds 28 markers on
+the routed logic, all inside the platform's own cells and power-grid vias,
+where the router finds none), the benches' CPU minutes against their lines
+on this machine's slower days, the flow bench's time, the time of `make
+test`, and the planted faults that
 come with the parts they guard. Design targets missed so far (none of them
 a locked row) are listed at the end of docs/datasheet.md.
 

@@ -58,11 +58,15 @@ ref's falling edge). Synthesis (yosys, read_slang): 2261 cells, 422
 flip-flops, no latches (tests/test_logic.py). Its OpenROAD flow (flow/, the
 flow bench: the kit's stock asap7 platform with LVT cells, synthesis at the
 slow corner, ref at 4000 ps and fb at 1960 ps with their crossings bounded,
-5 % derates) gives setup slack 0.149 / 0.253 ns and hold slack 0.029 /
-0.0099 ns at the slow / fast corner, no slew or capacitance violation and no
-unconstrained endpoint; the detailed router's check finds 0 violations and
-the platform's KLayout DRC deck 119 markers (flow_drc, on signoff/pending);
-all from the CI run of fbb1334. The routed netlist passes the reset test and the 15 cases of
+5 % derates; the routers on four threads, two of the deck's rules given to
+the router by flow/drt_rules.tcl, routing up to M5, cells whose pins the
+router reaches against the deck's M1 rules kept out) gives setup slack
+0.139 / 0.248 ns and hold slack 0.029 / 0.0098 ns at the slow / fast corner,
+no slew or capacitance violation and no unconstrained endpoint; the detailed
+router's check finds 0 violations and the platform's KLayout DRC deck 28
+markers, all inside the platform's TIEHIx1, TIELOx1 and DFFASRHQNx1 and the
+power grid's vias (flow_drc, on signoff/pending); all from the CI run of
+ccc1cd1. The routed netlist passes the reset test and the 15 cases of
 the self-checking bench in Icarus (make gl on the CI run's netlist).
 
 ### Registers
@@ -184,14 +188,17 @@ lock, power) are in README.md's results table, from the signoff run.
 - ngspice stops at fast logic edges with this kit's model when a long time
   step reaches one (the OSDI load restarts from the failed Newton iterate):
   the settling and step runs take short steps only around the PFD's input
-  edges, the whole-core runs 5 ps (2.5 ps at ff, where 5 ps stops at the
-  ring's first edges), which keeps the loop bench at ff over its 25 CPU
-  minutes (30.2 in the CI run of fbb1334; docs/notes/pfd-step-size.md,
-  core-start-own-op.md).
+  edges, the whole-core runs 5 ps (4 ps at ff, where 5 ps stops about once a
+  nanosecond); the loop bench took 30.2 CPU minutes at ff in the CI run of
+  fbb1334 and 29.1 to 30.9 at every corner in the CI run of ccc1cd1, on the
+  machine at 1.77 times the ms a time point (25 wanted;
+  docs/notes/pfd-step-size.md, loop-bench-cpu.md).
 - The band's half-span in the control window misses half a step + one count
   + 1 % at ss (band 0: 5.27 % against 6.53 %, the osc bench's comment line
   in the CI run of fbb1334; -1.49 % worst at ss, 4.98 % at tt, 1.73 % at ff);
   no row judges it, and temp_hold is met.
-- The platform's KLayout DRC deck finds 119 markers on the routed logic
-  (M4.S.5 38, M1.S.2 35, M1.S.6 12, LIG.LISD.S.7 12, V1.S.4 8, V0.S.1 5,
-  others 9) where the router finds none; not traced yet.
+- The platform's KLayout DRC deck finds 28 markers on the routed logic
+  where the router finds none (CI run of ccc1cd1; 119 before the flow's
+  settings of docs/notes/flow-drc-deck.md): all inside the platform's
+  TIEHIx1 (10), DFFASRHQNx1 (8), TIELOx1 (5) and the power grid's vias (5),
+  each of which the deck marks standing alone.

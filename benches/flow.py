@@ -155,8 +155,9 @@ def read_reports(work, deck=False):
 
 # threads of the routing stage: the detailed router's passes split over the
 # block's regions; four of the machine's eight slots leave the other benches
-# room while they still run (the flow starts about 9 minutes into signoff's
-# run, the routers some 6 minutes later)
+# room while they still run (the flow started 9.1 and 14.6 minutes into
+# signoff's run in the CI runs of fbb1334 and ccc1cd1, the routers some 3 to
+# 6 minutes later)
 ROUTE_THREADS = 4
 
 

@@ -37,7 +37,7 @@ that of its longest chain (the fits, then the settling or step run):
     the bench fails; step_base_lag_ps beside settle_lag_ps) the reference
     steps STEP_PS later; fb's lag at every reference edge over the next
     STEP_POST cycles (200 ns: the largest difference falls in the first
-    40 ns, and past 200 ns the difference is under half of it), less its
+    40 ns, and past 200 ns it stayed under it at every corner), less its
     mean over the STEP_BASE cycles before, against the fitted model's
     response to the same step: step_err_pct (row step_agreement).
  5. (c) Once the fits are done: ten reference cycles of the whole transistor

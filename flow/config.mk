@@ -34,7 +34,7 @@ export ASAP7_USE_VT = LVT
 #                  corner to corner, under 20 nm, with the cell's other pin
 #   AO211x2        GATE.ACTIVE.S.4 inside the cell's own layout (the deck
 #                  marks a lone instance of it)
-#   AO31x2         M1.S.2 and M1.S.6 in the first run here (3 instances):
+#   AO31x2         M1.S.2 and M1.S.6 in attempt 1 of docs/notes/flow-drc-deck.md (3 instances):
 #                  the V1's M1 pad beside input A2 within 20 nm of the cell's
 #                  own M1 beside it
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* \
@@ -73,8 +73,8 @@ export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
 export PRE_GLOBAL_ROUTE_TCL = $(ZQ_FLOW)/drt_rules.tcl
 
 # signals and clocks routed on M2..M5 (the platform: M7).  Global routing puts
-# no demand on M6 or M7 (0 % in the CI run and the first run here), but the
-# detailed router took M6 for one net (net450, 3 um) in the first run, through
+# no demand on M6 or M7 (0 % in the CI run of fbb1334 and in attempt 1 of docs/notes/flow-drc-deck.md), but the
+# detailed router took M6 for one net (net450, 3 um) in attempt 1, through
 # the LEF's default VIA56, whose own layout the deck marks (V5.M6.AUX.2; a
 # lone VIA56 gets the same marker).  The power grid's M5/M6 straps and the
 # pins (M4, M5) are not routing layers of this setting.

@@ -36,8 +36,8 @@ foreach zq_name {M4 M5 M6 M7} {
 # cuts aligned on adjacent tracks).  The LEF gives V1 one spacing, 0.018 um,
 # so the router put cuts of two nets diagonally on adjacent M1 and M2 tracks
 # (centres 36 nm apart in x and y, corners 25.5 nm apart), which the deck
-# marks as V1.S.4 (4 markers in the CI run of fbb1334, 11 in the first run
-# here; each a diagonal pair).  The V1 spacing becomes 27 nm (V1.S.4's
+# marks as V1.S.4 (4 markers in the CI run of fbb1334, 11 in attempt 1 of
+# docs/notes/flow-drc-deck.md; each a diagonal pair).  The V1 spacing becomes 27 nm (V1.S.4's
 # figure), which forbids the diagonal pair.  The only cuts it also keeps
 # apart are cuts 18 nm apart edge to edge: on one M2 track two nets' M2
 # enclosures (28 nm) would overlap anyway, and aligned cuts on adjacent

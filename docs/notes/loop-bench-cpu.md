@@ -77,7 +77,8 @@ committed), the difference in % of the step:
 | ff | 8.381 | 36 ns | 2.08 | 0.40 | 4.0 ps |
 
 The largest difference falls in the first 40 ns at every corner, and past
-200 ns the difference is under half of it (a fifth at tt and ff), so the
+200 ns the difference stays under it (a twelfth of it at tt, a twentieth at
+ff, a little over half at ss), so the
 figure is the same over 200 ns as over 400 ns: to the last digit at ff in
 the run below. step_err_late_pct is now the largest over 100 to 200 ns.
 The 200 ns before the step stay (fb's lag flat over the last 100 ns and

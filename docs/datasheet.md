@@ -65,8 +65,8 @@ router reaches against the deck's M1 rules kept out) gives setup slack
 no slew or capacitance violation and no unconstrained endpoint; the detailed
 router's check finds 0 violations and the platform's KLayout DRC deck 28
 markers, all inside the platform's TIEHIx1, TIELOx1 and DFFASRHQNx1 and the
-power grid's vias (flow_drc, on signoff/pending); all from the CI run of
-ccc1cd1. The routed netlist passes the reset test and the 15 cases of
+power grid's vias (flow_drc, on signoff/pending); all from the CI runs of
+ccc1cd1 and 04753a0 (the same figures). The routed netlist passes the reset test and the 15 cases of
 the self-checking bench in Icarus (make gl on the CI run's netlist).
 
 ### Registers
@@ -190,15 +190,16 @@ lock, power) are in README.md's results table, from the signoff run.
   the settling and step runs take short steps only around the PFD's input
   edges, the whole-core runs 5 ps (4 ps at ff, where 5 ps stops about once a
   nanosecond); the loop bench took 30.2 CPU minutes at ff in the CI run of
-  fbb1334 and 29.1 to 30.9 at every corner in the CI run of ccc1cd1, on the
-  machine at 1.77 times the ms a time point (25 wanted;
+  fbb1334, 29.1 to 30.9 at every corner in the CI run of ccc1cd1 (the
+  machine at 1.77 times the ms a time point) and 25.0 / 25.0 / 26.9 in that
+  of 04753a0 (1.40 times) (25 wanted;
   docs/notes/pfd-step-size.md, loop-bench-cpu.md).
 - The band's half-span in the control window misses half a step + one count
   + 1 % at ss (band 0: 5.27 % against 6.53 %, the osc bench's comment line
   in the CI run of fbb1334; -1.49 % worst at ss, 4.98 % at tt, 1.73 % at ff);
   no row judges it, and temp_hold is met.
 - The platform's KLayout DRC deck finds 28 markers on the routed logic
-  where the router finds none (CI run of ccc1cd1; 119 before the flow's
+  where the router finds none (CI runs of ccc1cd1 and 04753a0; 119 before the flow's
   settings of docs/notes/flow-drc-deck.md): all inside the platform's
   TIEHIx1 (10), DFFASRHQNx1 (8), TIELOx1 (5) and the power grid's vias (5),
   each of which the deck marks standing alone.

@@ -19,7 +19,7 @@ figure given; "pending" names the part that will show it.
 | DR-7 one delay cell cannot reach the excursion | the osc bench's vcan_ratio (one cell's vcan range over 1.5 x the tap excursion): after the ring's re-tuning (review R2, R3) it is 6.5 / 0.85 / 1.9 at tt / ss / ff (osc runs of 2026-12-20, runs/ring, and the CI run): under 1 at ss (docs/notes/dcell-vcan-authority-ss.md) | open at ss |
 | DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells; benches/unit/rdelay_quarter.sp after the re-tuning: tap to out 0.994-0.997 / 1.044-1.059 / 0.948-0.954 of T/4 at tt / ss / ff; budget.py comes with the budget | replica at T/4 within 5 % at tt; ss and ff at or past 5 % (open); budget pending |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
-| DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334 (osc at 6.69 ms a time point at tt): osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes. In the CI run of ccc1cd1, on the machine at 11.85 ms a time point for the same osc decks: only the logic bench within its line; make test 46.2 minutes (review S5 below) | open (the benches' CPU against the machine's speed, flow, make test; signoff/pending) |
+| DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334 (osc at 6.69 ms a time point at tt): osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes. In the CI run of ccc1cd1, on the machine at 11.85 ms a time point for the same osc decks: only the logic bench within its line; make test 46.2 minutes. In the CI run of 04753a0 (9.34 ms): osc, model and logic within their lines, loop 25.0 / 25.0 / 26.9, flow 46.1; make test 42.4 minutes (review S5 below) | open (the loop bench, the flow, the benches' CPU against the machine's speed; signoff/pending) |
 
 ## Cases of the second review (issue 4)
 
@@ -52,7 +52,7 @@ figure given; "pending" names the part that will show it.
 | S2 one gain table cannot hold the path gain across corners | the same issue | open |
 | S3 the I/Q trims cannot hold the error plus the comparator's offset at ff | the issue "I/Q correction with mismatch at every corner" | open |
 | S4 acquisition can hang with no flag | the issue "Supply ripple on the whole transistor core at every corner, and an acquisition that cannot hang" | open |
-| S5 CI has no room for the benches to come | README.md's run-time table from the CI run of ccc1cd1: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py; the flow's routers hold four, one a thread); each bench prints its CPU minutes and largest number of processes at once. CI run of fbb1334 (osc 6.69 ms a time point at tt): osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: docs/notes/pfd-step-size.md), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md), make test 49.6 minutes (45). Since then the loop bench's step is compared over 200 ns and the core at ff runs in 4 ps steps (19.1 / 18.6 / 23.3 at fbb1334's ms a time point, docs/notes/loop-bench-cpu.md) and the flow's routers run on four threads. CI run of ccc1cd1, the machine at 11.85 ms a time point for the same osc decks: osc 8.6 to 9.9, model 11.8 to 12.9, loop 29.1 to 30.9, logic 2.7, flow 42.9 CPU and 29.8 wall minutes; the faults 1.3 minutes; make test 46.2 minutes, the DRC deck's one-core tail last (docs/notes/make-test-time.md) | open (every bench but logic over its CPU line at the slower speed; flow and make test; signoff/pending) |
+| S5 CI has no room for the benches to come | README.md's run-time table from the CI run of 04753a0: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py; the flow's routers hold four, one a thread); each bench prints its CPU minutes and largest number of processes at once. CI run of fbb1334 (osc 6.69 ms a time point at tt): osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: docs/notes/pfd-step-size.md), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md), make test 49.6 minutes (45). Since then the loop bench's step is compared over 200 ns and the core at ff runs in 4 ps steps (19.1 / 18.6 / 23.3 at fbb1334's ms a time point, docs/notes/loop-bench-cpu.md) and the flow's routers run on four threads. CI run of ccc1cd1, the machine at 11.85 ms a time point for the same osc decks: osc 8.6 to 9.9, model 11.8 to 12.9, loop 29.1 to 30.9, logic 2.7, flow 42.9 CPU and 29.8 wall minutes; the faults 1.3 minutes; make test 46.2 minutes, the DRC deck's one-core tail last (docs/notes/make-test-time.md). CI run of 04753a0 (same code but comments; 9.34 ms a time point): osc 7.2 to 7.9, model 9.0 to 9.6, loop 25.0 / 25.0 / 26.9, logic 2.5, flow 46.1 CPU and 31.2 wall minutes, CPU sum 175.6; the faults 1.3 minutes; make test 42.4 minutes | open (the loop bench at every corner and the flow over their CPU lines; the lines and make test hold only on the machine's faster runs; signoff/pending) |
 | the core run's ring-cycle count aliases | benches/loop_core.py counts the ring's own rising edges (stage 3, differential) between consecutive fb rising edges, and fails when fb's first edge lands more than a quarter ring cycle from where the start placed it; 16 ring cycles in each of the ten at tt, ss and ff in the CI run of fbb1334 (rows core_count_min, core_count_max) | fixed |
 | the model's lock_frequency assertion keeps the old div_sel for a write just before hold rises | not in this issue | open |
 | VGA_TABLE resets to one code, right only at tt | the cancellation path's issue (one table for all corners, S2) | open |

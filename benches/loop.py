@@ -7,9 +7,13 @@ One run at the corner (signoff sets SIGNOFF_CORNER and the rest; by hand,
 Its runs go side by side in threads, each ngspice or Icarus process in one
 of the machine's slots (benches/zq.py), so the bench's wall time is about
 that of its longest chain (the fits, then the settling or step run):
- 1. The model bench's fits (benches/model.py, fit()): every block measured
-    at the corner and the real-number model's parameters fitted and written
-    into this run's folder; the band for x16 is the one band search picks
+ 1. The model bench's fits (benches/model.py, fit()): the blocks the loop
+    sees (LOOP_BLOCKS: ring, dividers, PFD and lock window, pump, filter,
+    tracking) measured at the corner and the real-number model's parameters
+    fitted and written into this run's folder, with the I/Q buffers',
+    detectors' and cancellation path's parameters (which neither the runs
+    below nor the model's step see) from the committed set of the corner
+    (model/params/); the band for x16 is the one band search picks
     there by the logic's rule (every band at vmid, the nearer of the two
     bracketing bands).
  2. As soon as that band is known: the ring with its four loads (the osc
@@ -303,6 +307,9 @@ STEP_POST = 50              # reference cycles after the step compared: 200 ns. 
                             # tt / ss / ff against 3.89 / 3.44 / 8.38 % (docs/notes/
                             # loop-bench-cpu.md); step_err_at_ns and step_err_late_pct (the
                             # last 100 ns compared) show where it differs
+# the model bench's blocks whose fits the loop needs (the rest: the
+# committed set of the corner, model.fit's rest_from)
+LOOP_BLOCKS = ("ring", "div", "pfd_lockwin", "cp", "lpf", "trk")
 MODEL_POST = 250            # the model's response runs 1 us: its settled value (the mean of
                             # its last 25 cycles) is taken where it is flat
 
@@ -583,7 +590,12 @@ def fit_params(args, mdir):
         done_band.set_result(int(p["BAND_4G"]))
         done_p.set_result(p)
         return done_band, done_p
-    return model.fit_started(zq.corner_name(), mdir, log=log)
+    # the loop's runs and the model's step see neither the I/Q buffers, the
+    # detectors nor the cancellation path (zq_core_m: observables only):
+    # their parameters come from the committed set of the same corner
+    corner = zq.corner_name()
+    return model.fit_started(corner, mdir, log=log, blocks=LOOP_BLOCKS,
+                             rest_from=zq.ROOT / "model" / "params" / corner / "zq_params.svh")
 
 
 def run_lock(args):

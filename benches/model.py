@@ -805,12 +805,14 @@ BLOCKS = (("ring", measure_ring, fit_ring), ("div", measure_div, fit_div),
           ("cancel", measure_cancel, fit_cancel))
 
 
-def measure_all(corner, cv, rundir, log=print, on_band=None):
-    """Every block's runs at the corner, the blocks side by side (threads;
-    zq's slots bound the processes).  A block that fails is a FitError naming
-    it (the first in BLOCKS' order when more fail)."""
+def measure_all(corner, cv, rundir, log=print, on_band=None, blocks=None):
+    """Every block's runs at the corner (blocks: the names of BLOCKS to run,
+    default all), the blocks side by side (threads; zq's slots bound the
+    processes).  A block that fails is a FitError naming it (the first in
+    BLOCKS' order when more fail)."""
     run = FitRun(Path(rundir).name, log, on_band)
-    if any(name == "iqbuf" for name, _, _ in BLOCKS):
+    todo = [b for b in BLOCKS if blocks is None or b[0] in blocks]
+    if any(name == "iqbuf" for name, _, _ in todo):
         zq.kit_cell()          # the receiver's copy written once, before the threads
 
     def one(block):
@@ -825,16 +827,22 @@ def measure_all(corner, cv, rundir, log=print, on_band=None):
         log(f"# fit: block {name} measured in {time.time() - t0:.1f} s")
         return r
 
-    res = side_by_side(one, BLOCKS)
-    raw = {name: r for (name, _, _), r in zip(BLOCKS, res)}
+    res = side_by_side(one, todo)
+    raw = {name: r for (name, _, _), r in zip(todo, res)}
     (Path(rundir) / "model_raw.json").write_text(json.dumps(raw))
     return raw
 
 
-def fit_all(raw, cv):
-    p = dict(P_VDD=cv["vdd"], P_VMID=cv["vdd"] / 2, P_VDDRING=cv["vddring"], P_TEMP=cv["temp"],
+def fit_all(raw, cv, rest=None):
+    """The parameter set from the blocks' runs.  rest: a parameter set (a
+    committed zq_params.svh, read_params_svh) whose values stand for the
+    blocks that raw does not hold; without it every block must be in raw."""
+    p = dict(rest or {})
+    p.update(P_VDD=cv["vdd"], P_VMID=cv["vdd"] / 2, P_VDDRING=cv["vddring"], P_TEMP=cv["temp"],
              P_VWIN_LO=0.20, P_VWIN_HI=cv["vdd"] - 0.20)
     for name, _, fitf in BLOCKS:
+        if rest is not None and name not in raw:
+            continue
         if name not in raw:
             raise FitError(name, "no run")
         if isinstance(raw[name], dict) and raw[name].get("failed"):
@@ -887,10 +895,14 @@ def write_params(p, path, corner):
     return path
 
 
-def fit(corner, rundir, log=print, on_band=None):
+def fit(corner, rundir, log=print, on_band=None, blocks=None, rest_from=None):
     """Measure every block at the corner and fit the models; writes
     zq_params.svh (and model_params.json, model_raw.json) into rundir and
     returns the set (a dict; p["BAND_4G"] is band search's band for x16).
+    blocks: only these of BLOCKS are measured and fitted; the parameters of
+    the others come from rest_from, a committed zq_params.svh of the same
+    corner (the loop bench: its runs do not see the I/Q buffers, the
+    detectors or the cancellation path).
 
     Safe to run in a thread beside other runs of the same process: it keeps
     no state outside its arguments, and its ngspice runs are in folders of
@@ -909,14 +921,16 @@ def fit(corner, rundir, log=print, on_band=None):
     cv = osc.corner_values(corner)
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    raw = measure_all(corner, cv, rundir, log, on_band)
-    p = fit_all(raw, cv)
+    if blocks is not None and rest_from is None:
+        raise FitError("fit", "a partial fit needs rest_from (the other blocks' parameters)")
+    raw = measure_all(corner, cv, rundir, log, on_band, blocks)
+    p = fit_all(raw, cv, read_params_svh(rest_from) if blocks is not None else None)
     write_params(p, rundir / "zq_params.svh", corner)
     (rundir / "model_params.json").write_text(json.dumps(p, default=float))
     return p
 
 
-def fit_started(corner, rundir, log=print):
+def fit_started(corner, rundir, log=print, blocks=None, rest_from=None):
     """fit() started in a thread of its own.  Returns (band, params), two
     concurrent.futures.Future: band.result() is the x16 band (BAND_4G) as
     soon as the ring's every-band-at-vmid runs have picked it, while the
@@ -936,7 +950,7 @@ def fit_started(corner, rundir, log=print):
             band.set_result(b)
 
     ex = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    params = ex.submit(fit, corner, rundir, log, on_band)
+    params = ex.submit(fit, corner, rundir, log, on_band, blocks, rest_from)
     ex.shutdown(wait=False)
 
     def done(f):

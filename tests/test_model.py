@@ -227,7 +227,7 @@ def test_fit_started_gives_the_band_first(monkeypatch):
     import threading
     go = threading.Event()
 
-    def fake_fit(corner, rundir, log=print, on_band=None):
+    def fake_fit(corner, rundir, log=print, on_band=None, blocks=None, rest_from=None):
         on_band(4)
         go.wait(5)
         return {"BAND_4G": 4, "P_C1": 1e-11}
@@ -237,7 +237,7 @@ def test_fit_started_gives_the_band_first(monkeypatch):
     go.set()
     assert params.result(timeout=5)["P_C1"] == 1e-11
 
-    def failing_fit(corner, rundir, log=print, on_band=None):
+    def failing_fit(corner, rundir, log=print, on_band=None, blocks=None, rest_from=None):
         raise model.FitError("ring", "run failed: stub")
     monkeypatch.setattr(model, "fit", failing_fit)
     band, params = model.fit_started("tt", "unused")
@@ -277,3 +277,26 @@ def test_ring_freq_refuses_a_ring_that_does_not_run():
     cols[2] = 0.6 * np.sin(2 * np.pi * 4.2e9 * t)      # one stage at another frequency
     with pytest.raises(osc.NoOsc, match="eight edge readings differ"):
         model.ring_freq(t, cols, "test", 0.7)
+
+
+def test_partial_fit_takes_the_rest_from_a_committed_set(monkeypatch, tmp_path):
+    """fit(blocks=...): only those blocks are measured; every other
+    parameter comes from rest_from (the loop bench's use), and a partial fit
+    without rest_from is refused."""
+    seen = []
+
+    def fake_measure_all(corner, cv, rundir, log=print, on_band=None, blocks=None):
+        seen.append(blocks)
+        return {"cp": "raw-cp"}
+    monkeypatch.setattr(model, "measure_all", fake_measure_all)
+    monkeypatch.setattr(model, "BLOCKS", (("cp", None, lambda raw, cv: {"P_R1": 123.0}),
+                                          ("det", None, lambda raw, cv: {"P_DDET_K": -1.0})))
+    monkeypatch.setattr(model, "check_ranges", lambda p: None)
+    monkeypatch.setattr(model, "write_params", lambda p, path, corner: None)
+    rest = tmp_path / "rest.svh"
+    rest.write_text("  localparam real P_DDET_K = 4.5e-01;\n  localparam real P_R1 = 1.0e+00;\n")
+    p = model.fit("tt", tmp_path / "run", log=lambda *a: None, blocks=("cp",), rest_from=rest)
+    assert seen == [("cp",)]
+    assert p["P_R1"] == 123.0 and p["P_DDET_K"] == 0.45
+    with pytest.raises(model.FitError, match="rest_from"):
+        model.fit("tt", tmp_path / "run2", log=lambda *a: None, blocks=("cp",))

@@ -147,9 +147,12 @@ RANGES = {
 }
 
 
-def check_ranges(p):
-    """Every fitted value against RANGES: FitError naming the block."""
+def check_ranges(p, blocks=None):
+    """Every fitted value against RANGES (only those of blocks, when given):
+    FitError naming the block."""
     for name, (block, lo, hi) in RANGES.items():
+        if blocks is not None and block not in blocks:
+            continue
         if name not in p:
             raise FitError(block, f"{name} was not fitted")
         vals = np.atleast_1d(np.asarray(p[name], dtype=float))
@@ -853,7 +856,7 @@ def fit_all(raw, cv, rest=None):
             raise
         except (KeyError, IndexError, ValueError, ZeroDivisionError, TypeError) as e:
             raise FitError(name, f"fit failed: {type(e).__name__} {e}") from None
-    check_ranges(p)
+    check_ranges(p, None if rest is None else set(raw))
     return p
 
 

@@ -291,7 +291,7 @@ def test_partial_fit_takes_the_rest_from_a_committed_set(monkeypatch, tmp_path):
     monkeypatch.setattr(model, "measure_all", fake_measure_all)
     monkeypatch.setattr(model, "BLOCKS", (("cp", None, lambda raw, cv: {"P_R1": 123.0}),
                                           ("det", None, lambda raw, cv: {"P_DDET_K": -1.0})))
-    monkeypatch.setattr(model, "check_ranges", lambda p: None)
+    monkeypatch.setattr(model, "check_ranges", lambda p, blocks=None: None)
     monkeypatch.setattr(model, "write_params", lambda p, path, corner: None)
     rest = tmp_path / "rest.svh"
     rest.write_text("  localparam real P_DDET_K = 4.5e-01;\n  localparam real P_R1 = 1.0e+00;\n")

@@ -6,7 +6,13 @@
 * boundaries 0.25 and 1.25 ns (ripple cancels), against phi gives the
 * conversion per ps of accumulated timing error: rate df/f = phi/90, so
 * conv = d(slope)/d(phi/90) / 1000 in mV/ps.  RF sits at vdd/2 for the
-* operating point (a static differential RF would put 350 uA into the TIA).
+* operating point (a static differential RF would put (vdd/2)/(R + Ron),
+* several hundred uA, into the TIA).
+* At phi = 0 the ripple at 2 x the LO frequency is printed at the TIA's
+* inputs (if_ripple_mv) and outputs (out_ripple_mv, what the VGA's input
+* pair sees), peak to peak over the last two LO cycles, and the largest
+* forward bias of a switch PMOS's IF-side junction to its body (the body is
+* tied to the RF-side terminal; jfwd_mv = max of v(ifp) - v(ap)).
 * Time step 5 ps = 50 steps a cycle.  zq_oscan's 7 MHz high-pass lowers the
 * slope by about 3 % in this window (exp(-0.75 ns / 21 ns)).
 Vdd vdd 0 {vdd}
@@ -49,7 +55,13 @@ let vdi = v(ip)-v(in)
 meas tran vdi_max max vdi from=0.75n to=1.25n
 meas tran vdi_min min vdi from=0.75n to=1.25n
 let if_ripple_mv = 1000*(vdi_max - vdi_min)
-print p_tia_osc_mw p_mixer_mw if_ripple_mv
+meas tran vd_max max vd from=0.75n to=1.25n
+meas tran vd_min min vd from=0.75n to=1.25n
+let out_ripple_mv = 1000*(vd_max - vd_min)
+let vjf = v(ip)-v(xm.ap)
+meas tran vjf_max max vjf from=0.75n to=1.25n
+let jfwd_mv = 1000*vjf_max
+print p_tia_osc_mw p_mixer_mw if_ripple_mv out_ripple_mv jfwd_mv
 rusage all
 * phi = 1 degrees
 alter @vsqp[pulse] = [ 0 1 6.319444e-11 15e-12 15e-12 110e-12 250e-12 ]

@@ -2,7 +2,10 @@
 * feedback capacitors only load the outputs.  Prints the DC gain, GBW as
 * DC gain x -3 dB frequency (the unity crossing itself is masked by Cf's
 * feed-through from the ideal sources), the phase there, the common
-* modes and the supply current.
+* modes and the supply current; at the operating point, stage 1's current and
+* gm per side and the share of its output conductance (input, load,
+* cross-coupled pair's own gds and the common-mode sense resistor) that the
+* cross-coupled pair's negative conductance cancels.
 Vdd vdd 0 {vdd}
 Ib vdd nb 10u
 Nbu nb nb 0 0 nmos_lvt L=40n nfin=2
@@ -20,6 +23,11 @@ let idd = -i(vdd)
 print ocm xcm idd
 let ocm_mv = 1000*(ocm - vdd/2)
 print ocm_mv
+let i1_ua = 1e6*@n.xt.n1[ids]
+let gm1_ms = 1e3*@n.xt.n1[gm]
+let gout1 = @n.xt.n1[gds] + @n.xt.n3[gds] + @n.xt.n9[gds] + 1/@r.xt.r1[resistance]
+let cancel1_pct = 100*@n.xt.n9[gm]/gout1
+print i1_ua gm1_ms cancel1_pct
 ac dec 40 1e4 1e11
 let a = v(outp)-v(outn)
 let adb = db(a)

@@ -1,10 +1,15 @@
-* Noise of the cancellation path from 1 to 125 MHz (the band where it acts):
-* static mixer (LO high, RF at vdd/2: each resistor sits on one IF node, as in
+* Noise of the cancellation path from 100 kHz to 125 MHz (the architecture's
+* jitter band, where the path's added noise has its 0.8 ps line): static
+* mixer (LO high, RF at vdd/2: each resistor sits on one IF node, as in
 * operation, and commutated white noise keeps its density), zq_tia, zq_oscan,
 * zq_vga at code 32 into 5 fF.  Prints the integrated noise at the TIA output
 * difference and at vcan (mV rms), and the TIA output noise density at
-* 10 MHz.  Dividing the TIA figure by the conversion of mixer_tia (mV per ps
-* of accumulated timing error) gives the path's timing noise in ps rms.
+* 10 MHz.  The band began at 1 MHz until the canceller's flat part between
+* its slow and fast poles (about 0.1 to 7 MHz) was seen to count (5 % of the
+* figure at tt, benches/unit/path_noise.sp's tia_ps against tia_1m_ps).  The
+* timing figure at the I/Q cells, with the VGA's own noise and its breakdown
+* by source, is benches/unit/path_noise.sp's path_noise_ps; the TIA figure
+* here over mixer_tia's conversion leaves the VGA out.
 Vdd vdd 0 {vdd}
 Ib vdd nb 10u
 Nbu nb nb 0 0 nmos_lvt L=40n nfin=2
@@ -34,15 +39,15 @@ Cw_op op 0 {cwire}
 Cw_on on 0 {cwire}
 Cw_vcan vcan 0 {cwire}
 .control
-noise v(op,on) Iacp dec 20 1e6 125e6
+noise v(op,on) Iacp dec 20 1e5 125e6
 setplot noise2
 let vn_tia_mv = 1000*onoise_total
 print vn_tia_mv
 setplot noise1
-let vn_tia_10m_nv = 1e9*onoise_spectrum[20]
-let f_at = frequency[20]
+let vn_tia_10m_nv = 1e9*onoise_spectrum[40]
+let f_at = frequency[40]
 print f_at vn_tia_10m_nv
-noise v(vcan) Iacp dec 20 1e6 125e6
+noise v(vcan) Iacp dec 20 1e5 125e6
 setplot noise4
 let vn_vcan_mv = 1000*onoise_total
 print vn_vcan_mv

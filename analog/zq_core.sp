@@ -60,10 +60,10 @@ Xdiv789 vdd vss d2q div_rstb s0 s1 fb zq_div789
 
 * discriminator and cancellation path (quiet rail); zq_rdelay is a unit tap
 * buffer and two zq_dcell with k=4
-Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vcan0 b0 b1 b2 b3 zq_rdelay
+Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vcan0 vrep b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn tiap tian vss zq_mixer
 Xtia vdd vss tiap tian top ton nb zq_tia
-Xosc vdd vss top ton tiap tian nb zq_oscan
+Xosc vdd vss top ton tiap tian nb vrep zq_oscan
 Xvga vdd vss top ton vcan vcan0 g0 g1 g2 g3 g4 g5 cancel_en nb zq_vga
 
 * I and Q delay cells (stage 0 and stage 2 loads) and output buffers
@@ -117,6 +117,7 @@ Cw_tapp tapp vss {cwire}
 Cw_tapn tapn vss {cwire}
 Cw_rdp rdp vss {cwire}
 Cw_rdn rdn vss {cwire}
+Cw_vrep vrep vss {cwire}
 Cw_tiap tiap vss {cwire}
 Cw_tian tian vss {cwire}
 Cw_top top vss {cwire}

@@ -1,26 +1,49 @@
-* zq_oscan: offset canceller around zq_tia (feeds current back into the TIA's
-* inputs from its outputs).
-* Two paths (DR-4 of the design review):
+* zq_oscan: offset canceller around zq_tia, and the slow delay loop that
+* holds the replica at the mixer's null (design review S1, DR-4).
 *  - proportional: a weak-inversion NMOS pair on 0.164 of the TIA's output
-*    difference (ladder taps t1/t1b) acts like a resistor across each
-*    feedback capacitor: with Cf it sets the high-pass pole, 5-10 MHz
-*    (7.2 / 5.4 / 9.5 MHz at tt / ss / ff, benches/unit/canc_ac.sp; part of
-*    it is the TIA's own leak, by hand 1/(2 pi A R Cf) = 1.6 MHz at tt).
-*  - integral: a Miller integrator (Rin, Ci, two-stage amplifier) of the
-*    TIA's output difference; its output c drives DC current into ip through
-*    Rbp (mixer quadrature error, offsets).  Its poles sit at Q about 0.13
-*    against the proportional pole: the DC path is about 60 times slower
-*    (ratio_fast_slow in canc_ac) and the response from mixer current to vcan
-*    stays first-order (no peaking).  DC range, with the TIA output
-*    difference within 30 mV: +20 / -40 uA at tt, +-20 uA at ss, +20 / -50 uA
-*    at ff (differential, canc_ac).  With mismatch (5 seeds) the TIA's
-*    residual output difference stays within 6.6 mV (benches/unit/oscan_mm.sp).
-* Noise: a resistor (Rbp), not a transistor pair, carries the DC current, and
-* c is filtered (benches/unit/tia_noise.sp; see docs/notes/zq_oscan-noise.md).
-* Targets: high-pass 5-10 MHz at every corner, peaking < 1 dB, DC path >= 10x
-* slower (benches/unit/canc_ac.sp).
-* Ports: vdd vss vp vn ip in nb
-.subckt zq_oscan vdd vss vp vn ip in nb
+*    difference (ladder taps t1/t1b) feeds current back into the TIA's
+*    inputs like a resistor across each feedback capacitor: with Cf it sets
+*    the high-pass pole, 7.27 / 5.40 / 9.74 MHz at tt / ss / ff
+*    (benches/unit/canc_ac.sp, f_hp_mhz), 80 / 95 / 68 kohm from
+*    differential current to vp - vn below it (rt_kohm).
+*  - integral: a Miller integrator of vp - vn whose output c, through Rf/Cq,
+*    is vrep, the vcan input of zq_rdelay's two k=4 cells (no current into
+*    the TIA: the DC is removed at its source, and no resistor's noise
+*    reaches the TIA's input).  At DC it leaves vp - vn at the OTA's offset
+*    and the replica where the mixer's mean current is what the TIA's
+*    inputs need.  Sign: a replica longer than the null (a fast ring) pulls
+*    current out of ip, vp - vn falls, c rises, the replica's vcan legs
+*    speed it up.
+* Measured, the replica and mixer linearised at the null of
+* benches/unit/replica_loop_rf.sp (1.122 / 0.643 / 1.424 uA per mV of vrep,
+* 4.0 GHz band) in canc_ac: the delay loop's unity gain 0.354 / 0.183 /
+* 0.528 MHz (f_u_mhz), 20.5 / 29.5 / 18.4 times under the high-pass pole
+* (ratio_hp_u), phase margin 78.7 / 82.5 / 77.7 deg; the response from
+* mixer current to vp - vn peaks 0.56 / 0.38 / 0.59 dB over the one without
+* the delay loop (peak_db), the one to vrep VREPPEAK dB over its DC value
+* (vrep_peak_db).  Settling: 1 / (2 pi f_u) = 0.45 / 0.87 / 0.30 us.
+* Range of vrep (canc_ac, a DC current stepped each way: vrep while vp - vn
+* stays within 1 mV of its null): 0.038-0.636 / 0.111-0.541 / 0.019-0.693 V
+* (within 3 mV: 0.003-0.662 / 0.031-0.582 / 0.002-0.712 V), RANGERAIL.
+* Need (replica_loop_rf, the mixer's null at vrep - vcan0, every band that
+* 3.5 / 4.0 / 4.5 GHz selects): tt -10.0 to -11.5 mV, ss +2.2 to +4.2 mV,
+* ff -21.0 to -26.6 mV; quiet rail -5 / +5 %: NEEDRAIL.
+* Mismatch (benches/unit/replica_loop_mm.sp, 20 seeds, mmsig = 15 mV, the
+* 4.0 GHz band, the loop closed by a secant over RF runs): vrep - vcan0
+* MMFIG.  Worst need with 3 sigma against the range: WORSTNEED.
+* Start (benches/unit/replica_loop_start.sp, tt, all nodes at 0 V, vdd
+* ramped over 100 ns, the replica and mixer as a table of replica_loop_rf):
+* at power-up y follows nb through Ci2 and x follows c through Ci, so the
+* OTA brings c to about nb before the slow loop moves it: vrep 0.112 V at
+* 0.1 us, 0.334 at 0.3 us, 0.365 at 1 us, 0.3586 V (the null) from 3 us,
+* within 5 mV of it after 1.10 us, never above 0.370 V after 50 ns; the
+* replica at vrep = 0 V is 1.2-1.5 T/4 long, short of the mixer's next null
+* (3 T/4): no alias (zq_rdelay's header).
+* Noise over 5-125 MHz (canc_ac, .noise, loop closed): vrep 20.6 / 19.6 /
+* 24.2 uV rms, 3.6 / 2.7 / 3.8 fs of replica delay at 173 / 140 / 156 ps/V;
+* the integrator's output c before Rf/Cq 135 / 175 / 121 uV, 23 / 24 / 19 fs.
+* Ports: vdd vss vp vn ip in nb vrep
+.subckt zq_oscan vdd vss vp vn ip in nb vrep
 * ladder across the TIA outputs: taps t1/t1b at 10.25k/62.5k = 0.164 of the
 * difference (the ratio sets the corner; rfac cancels); m, the midpoint, is
 * not used further; 125 k in all, low enough that its noise at t1 stays small
@@ -33,31 +56,33 @@ Ra2 t1b vn {52.25k*rfac}
 Np1 ip t1 sp vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ 0.3 uA/fin: weak inversion, gm/Id about 30, source high enough for the tail
 Np2 in t1b sp vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ twin of Np1
 Npt sp nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ half a bias unit: 5 uA tail
-* integral path: differential Miller integrator of vp - vn: Rin and Ci on
-* the inverting input x, a matched Rin2/Ci2 low-pass of vn on the other
-* input y (an ideal resistor sets the rate, so no small device current
-* does); a two-stage amplifier (five-transistor OTA, then a PMOS common
-* source) drives Rbp: c = -(vp - vn)/(s Rin Ci).  At DC it leaves
-* vp - vn = the OTA's offset (not twice it, as against the common mode m)
-Rin vp x {4meg*rfac}
-Ci x c {4p*cfac}
-Rin2 vn y {4meg*rfac}
-Ci2 y vss {4p*cfac}
-Na1 da x sa vss nmos_lvt L=40n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ OTA input (-: two stages follow), 10 uA on 128 fins at L=40n: deep weak inversion; this large because its offset is the TIA's residual DC output, which the VGA multiplies by G
+* integral path: the slow delay loop (design review S1).  A differential
+* Miller integrator of vp - vn: Rin and Ci on the inverting input x, a
+* matched Rin2/Ci2 on the other input y with Ci2 to nb instead of vss, so
+*   c = nb - (vp - vn)/(s Rin Ci)
+* (nb: the bias unit's gate, at DC equal to vcan0 within 5 uV).  c, filtered
+* by Rf/Cq, is vrep, the vcan input of zq_rdelay's two k=4 cells: vp - vn
+* falls when the replica is longer than the mixer's null (a fast ring), c
+* rises, the replica gets faster.  At DC the loop leaves vp - vn at the
+* OTA's own offset and the replica at the mixer's null, whatever the corner,
+* band, quiet rail or mismatch.  At power-up y follows nb through Ci2 and
+* x follows c through Ci, so the OTA brings c to about nb (mid-range) before
+* the slow loop moves it.
+Rin vp x {4meg*rfac} $ with Ci: the loop's rate (the delay loop's unity gain, a tenth of the high-pass pole or less)
+Ci x c {10p*cfac}
+Rin2 vn y {4meg*rfac} $ twin of Rin
+Ci2 y nb {10p*cfac} $ twin of Ci, to nb: c rests at nb, not at vss
+Na1 da x sa vss nmos_lvt L=40n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ OTA input (-: two stages follow), 10 uA on 128 fins at L=40n: deep weak inversion; its offset is the TIA's residual DC output, which the VGA multiplies by G
 Na2 d y sa vss nmos_lvt L=40n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ OTA input (+), twin of Na1
 Nat sa nb vss vss nmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ two bias units: 20 uA
 Nm1 da da vdd vdd pmos_lvt L=160n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ mirror diode, 10 uA; L=160n x 16 fins: its mismatch also sets the residual
 Nm2 d da vdd vdd pmos_lvt L=160n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ mirror output d
-Nc1 c d vdd vdd pmos_lvt L=160n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ second stage, common source: 3 x the mirror, so 30 uA when d = da (no systematic offset)
-Nc2 c nb vss vss nmos_lvt L=40n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ three bias units: 30 uA sink, so c can sink up to 30 uA from Rbp (the DC range)
-* integral path, output: one resistor from c into ip, (c - v(ip))/Rbp; low
-* noise (no device in the current path); c falls when vp - vn > 0, so it
-* feeds ip (the mirror image of Np1).  Half of that current is common mode,
-* a few mV at the TIA input (the mixer's resistors hold it).
-Rbp c ip {6k*rfac}
-* quiet node c: the OTA's input noise would reach Rbp at unity noise gain
-* above the integrator's corner
-Ccq c vss {5p*cfac}
+Nc1 c d vdd vdd pmos_lvt L=160n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ second stage, common source: 3 x the mirror, so 30 uA when d = da (no systematic offset); its gm keeps the right-half-plane zero gm/Ci above the OTA's unity gain
+Nc2 c nb vss vss nmos_lvt L=40n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ three bias units: 30 uA sink
+* vrep: c through a low-pass, so the OTA's noise above the loop's unity gain
+* does not reach the replica's delay; the replica's gates carry no DC
+Rf c vrep {50k*rfac}
+Cq vrep vss {2p*cfac}
 * DC return for the proportional pair's 2.5 uA per side
 Rdcp vdd ip {140k*rfac}
 Rdcn vdd in {140k*rfac}

@@ -142,7 +142,7 @@ Vmp rfpx rfp 0
 Vmn rfnx rfn 0
 Xm lop lon rfp rfn ip in 0 zq_mixer
 Xt vdd 0 ip in op on nb zq_tia
-Xo vdd 0 op on ip in nb zq_oscan
+Xo vdd 0 op on ip in nb vrep zq_oscan
 Cw_lop lop 0 {cwire}
 Cw_lon lon 0 {cwire}
 Cw_rfp rfp 0 {cwire}
@@ -151,6 +151,8 @@ Cw_ip ip 0 {cwire}
 Cw_in in 0 {cwire}
 Cw_op op 0 {cwire}
 Cw_on on 0 {cwire}
+* zq_oscan's integrator output: no replica here, so the delay loop is open
+Cw_vrep vrep 0 {cwire}
 """
 
 

@@ -169,16 +169,19 @@ Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
 * zq_core: its tap cell, loaded by a k=4 cell and the mixer's LO, makes the
 * ring 0.34 / 0.47 / 0.19 % faster at tt / ss / ff than a bare cell did.
 XL0 vddq 0 p0 n0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
-Xrd vddq 0 p1 n1 lp1 ln1 rdp rdn vc vtrk vcan0 b0 b1 b2 b3 zq_rdelay
+Xrd vddq 0 p1 n1 lp1 ln1 rdp rdn vc vtrk vcan0 vcan0 b0 b1 b2 b3 zq_rdelay
 Xmix lp1 ln1 rdp rdn tiap tian 0 zq_mixer
 Xtia vddq 0 tiap tian top ton nb zq_tia
-Xosc vddq 0 top ton tiap tian nb zq_oscan
+Xosc vddq 0 top ton tiap tian nb vrepo zq_oscan
 Cw_rdp rdp 0 {cwire}
 Cw_rdn rdn 0 {cwire}
 Cw_tiap tiap 0 {cwire}
 Cw_tian tian 0 {cwire}
 Cw_top top 0 {cwire}
 Cw_ton ton 0 {cwire}
+* the replica's k=4 cells sit at vcan0 here (vrep tied to it): zq_oscan's
+* integrator output drives only its wire
+Cw_vrepo vrepo 0 {cwire}
 XL2 vddq 0 p2 n2 lp2 ln2 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XL3 vddq 0 p3 n3 lp3 ln3 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 Cw_p0 p0 0 {cwire}

@@ -6,7 +6,7 @@
 * restored through the shared sigmoid: a lag's exponential edge is not
 * symmetric about its crossing, and against a square LO it gave the mixer
 * 6 uA of DC at an exact quarter period (benches/unit/behav_cancel.sp).
-.subckt zq_rdelay vdd vss inp inn tapp tapn outp outn vc vtrk vcan0 b0 b1 b2 b3
+.subckt zq_rdelay vdd vss inp inn tapp tapn outp outn vc vtrk vcan0 vrep b0 b1 b2 b3
 Etp tapp vss inp vss 1
 Etn tapn vss inn vss 1
 Xp1 inp p1 vdd zqb_lag tau=22.5p

@@ -21,7 +21,7 @@ Vckn ckn 0 PULSE({vdd} 0 0.2n 10p 10p 115p 250p)
 Vrst rstb 0 PWL(0 0 1n 0 1.02n {vdd})
 Vs0 s0 0 {vdd}
 Vs1 s1 0 0
-Xrd vdd 0 ckp ckn tp tn op on vdd vdd vdd 0 0 0 0 zq_rdelay
+Xrd vdd 0 ckp ckn tp tn op on vdd vdd vdd vdd 0 0 0 0 zq_rdelay
 Xd2 vdd 0 ckp rstb q qb zq_div2
 Xd789 vdd 0 q rstb s0 s1 fb zq_div789
 Vr ref 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)

@@ -25,11 +25,11 @@ Vb2 b2 0 {vdd}
 Vb3 b3 0 0
 Vg g5 0 {vdd}
 Xring vdd 0 vc vmid vmid kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
-Xrd vdd 0 p1 n1 tapp tapn rdp rdn vc vmid vmid b0 b1 b2 b3 zq_rdelay
+Xrd vdd 0 p1 n1 tapp tapn rdp rdn vc vmid vmid vrep b0 b1 b2 b3 zq_rdelay
 Vmx tiapx tiap 0
 Xmix tapp tapn rdp rdn tiapx tian 0 zq_mixer
 Xtia vdd 0 tiap tian top ton vdd zq_tia
-Xosc vdd 0 top ton tiap tian vdd zq_oscan
+Xosc vdd 0 top ton tiap tian vdd vrep zq_oscan
 Xvga vdd 0 top ton vcan vmid 0 0 0 0 0 g5 vdd vdd zq_vga
 .option method=trap
 .tran 5p 1200n 0 5p

@@ -28,7 +28,7 @@ Vb2 b2 0 0
 Vb3 b3 0 0
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
 XL0 vddq 0 p0 n0 lp0 ln0 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
-XRD vddrd 0 p1 n1 tp tn op on vc vtrk vcan0 b0 b1 b2 b3 zq_rdelay
+XRD vddrd 0 p1 n1 tp tn op on vc vtrk vcan0 vcan0 b0 b1 b2 b3 zq_rdelay
 XL2 vddq 0 p2 n2 lp2 ln2 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XL3 vddq 0 p3 n3 lp3 ln3 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 Xmix tp tn op on vif vif 0 zq_mixer

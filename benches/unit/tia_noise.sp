@@ -18,7 +18,7 @@ Vrf rf 0 {vdd/2}
 Xm lop lon rf rf ip in 0 zq_mixer
 Iacp 0 ip dc 0 ac 1
 Xt vdd 0 ip in op on nb zq_tia
-Xo vdd 0 op on ip in nb zq_oscan
+Xo vdd 0 op on ip in nb vrep zq_oscan
 Ven en 0 {vdd}
 Vg0 g0 0 0
 Vg1 g1 0 0
@@ -32,6 +32,8 @@ Cw_ip ip 0 {cwire}
 Cw_in in 0 {cwire}
 Cw_op op 0 {cwire}
 Cw_on on 0 {cwire}
+* zq_oscan's integrator output: no replica here, so the delay loop is open
+Cw_vrep vrep 0 {cwire}
 Cw_vcan vcan 0 {cwire}
 .control
 noise v(op,on) Iacp dec 20 1e6 125e6

@@ -20,22 +20,35 @@
 * 0.528 MHz (f_u_mhz), 20.5 / 29.5 / 18.4 times under the high-pass pole
 * (ratio_hp_u), phase margin 78.7 / 82.5 / 77.7 deg; the response from
 * mixer current to vp - vn peaks 0.56 / 0.38 / 0.59 dB over the one without
-* the delay loop (peak_db), the one to vrep VREPPEAK dB over its DC value
+* the delay loop (peak_db), the one to vrep 0.65 / 0.43 / 0.76 dB over its DC value
 * (vrep_peak_db).  Settling: 1 / (2 pi f_u) = 0.45 / 0.87 / 0.30 us.
 * Range of vrep (canc_ac, a DC current stepped each way: vrep while vp - vn
 * stays within 1 mV of its null): 0.038-0.636 / 0.111-0.541 / 0.019-0.693 V
-* (within 3 mV: 0.003-0.662 / 0.031-0.582 / 0.002-0.712 V), RANGERAIL.
+* (within 3 mV: 0.003-0.662 / 0.031-0.582 / 0.002-0.712 V); with vdd 5 %
+* low 0.044-0.596 V at tt, 0.145-0.494 V at ss, 5 % high at ff 0.017-0.731 V.
 * Need (replica_loop_rf, the mixer's null at vrep - vcan0, every band that
 * 3.5 / 4.0 / 4.5 GHz selects): tt -10.0 to -11.5 mV, ss +2.2 to +4.2 mV,
-* ff -21.0 to -26.6 mV; quiet rail -5 / +5 %: NEEDRAIL.
+* ff -21.0 to -26.6 mV; the quiet rail 5 % low: tt -6.7 / -9.3 mV (bands 7 /
+* 3), ss +12.7 / +12.6 / +13.9 mV (3 / 2 / 0), ff -19.6 / -27.3 mV (14 / 6);
+* 5 % high: tt -10.3 / -10.4 mV, ss -3.9 / -1.0 mV (3 / 0), ff -21.2 / -23.1 mV
+* (10 / 6; band 14 about -19.5 mV, between two points on one side of it).
 * Mismatch (benches/unit/replica_loop_mm.sp, 20 seeds, mmsig = 15 mV, the
 * 4.0 GHz band, the loop closed by a secant over RF runs): vrep - vcan0
-* MMFIG.  Worst need with 3 sigma against the range: WORSTNEED.
+* mean / sigma / extremes -9.5 / 3.6 / -16.8 to -2.2 mV at tt, +3.9 / 4.8 /
+* -5.8 to +14.6 mV at ss, -22.3 / 3.7 / -29.5 to -15.1 mV at ff (the same
+* band's null without mismatch -10.8 / +2.4 / -23.7 mV); the TIA's output
+* difference (the OTA's offset) sigma 3.7 / 3.5 / 4.0 mV, extremes -9.2 and
+* +8.3 mV; the mixer current the TIA's inputs ask sigma 4.0 / 3.0 / 5.3 uA;
+* the secant's residual current under 0.2 uA.  Worst need, the extreme
+* null plus the seeds' mean shift plus 3 sigma, against vrep's range from
+* vcan0 (1 mV criterion, quiet rail at that end): tt -21 mV of 0.32 V
+* down (7 %), ss +30 mV of 0.124 V up (24 %), ff -37 mV of 0.35 V down
+* (11 %; the range at ff measured at the nominal and the 5 % high rail):
+* within two thirds at every corner.
 * Start (benches/unit/replica_loop_start.sp, tt, all nodes at 0 V, vdd
 * ramped over 100 ns, the replica and mixer as a table of replica_loop_rf):
-* at power-up y follows nb through Ci2 and x follows c through Ci, so the
-* OTA brings c to about nb before the slow loop moves it: vrep 0.112 V at
-* 0.1 us, 0.334 at 0.3 us, 0.365 at 1 us, 0.3586 V (the null) from 3 us,
+* at power-up y follows nb through Ci2 and x follows c through Ci, so c
+* rises with nb instead of waiting on Rin Ci: vrep 0.112 V at 0.1 us, 0.334 at 0.3 us, 0.365 at 1 us, 0.3586 V (the null) from 3 us,
 * within 5 mV of it after 1.10 us, never above 0.370 V after 50 ns; the
 * replica at vrep = 0 V is 1.2-1.5 T/4 long, short of the mixer's next null
 * (3 T/4): no alias (zq_rdelay's header).
@@ -77,7 +90,7 @@ Na2 d y sa vss nmos_lvt L=40n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1
 Nat sa nb vss vss nmos_lvt L=40n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ two bias units: 20 uA
 Nm1 da da vdd vdd pmos_lvt L=160n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ mirror diode, 10 uA; L=160n x 16 fins: its mismatch also sets the residual
 Nm2 d da vdd vdd pmos_lvt L=160n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ mirror output d
-Nc1 c d vdd vdd pmos_lvt L=160n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ second stage, common source: 3 x the mirror, so 30 uA when d = da (no systematic offset); its gm keeps the right-half-plane zero gm/Ci above the OTA's unity gain
+Nc1 c d vdd vdd pmos_lvt L=160n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ second stage, common source: 3 x the mirror, so 30 uA when d = da (no systematic offset); by hand its gm (about 0.9 mS) puts the right-half-plane zero gm/Ci near 14 MHz, above the first stage's gm/Ci near 5 MHz
 Nc2 c nb vss vss nmos_lvt L=40n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ three bias units: 30 uA sink
 * vrep: c through a low-pass, so the OTA's noise above the loop's unity gain
 * does not reach the replica's delay; the replica's gates carry no DC

@@ -8,18 +8,19 @@
 *   held at part B's TIA input level, vrep = vcan0 + a source's offset;
 *  part B: zq_tia and zq_oscan with a static zq_mixer (LO high, RF at
 *   vdd/2: its resistors load the TIA's inputs as in operation) and, for
-*   the replica and mixer, a linear source gnom (vrep_b - nb_b) into ip/in.
+*   the replica and mixer, a linear source gnom (vrepb - nbb) into ip/in.
 * At DC the integrator leaves the TIA's output difference at its OTA's
 * offset, which takes a fixed differential current iinj from the mixer
 * (the proportional pair's and the resistors' currents at that point):
-* part B's .op gives iinj (= gnom (vrep_b - nb_b), whatever gnom) and the
+* part B's .op gives iinj (= gnom (vrepb - nbb), whatever gnom) and the
 * TIA's input level.  The loop's operating point is the vrep where part
 * A's mean mixer current (four tap cycles after 1.6 ns) equals iinj: a
-* run at the nominal null (replica_loop_rf), one at the step the nominal
-* slope gives, a secant step, and a last run there for the residual.
+* run at a start offset near the nominal null of replica_loop_rf (-20 / 0 /
+* -45 mV at tt / ss / ff), one at the step a nominal slope (1.2 / 0.5 /
+* 1.5 uA/mV) gives, a secant step, and a last run there for the residual.
 * Figures: vd_mv (the TIA's output difference at the operating point),
 * iinj_ua, nb_a (vcan0's source level), vrep_v (absolute) and vrep_off_mv (from vcan0), the residual
-* current after the secant (uA) and the replica's delay there against T/4.
+* current after the secant (uA) and the replica's delay there (rising edges) against T/4.
 .param mmsig=15m qr=1 vif={vdd/2}
 .param gnom={vdd < 0.69 ? 640u : (vdd > 0.72 ? 1100u : 870u)}
 .include $ROOT/analog/zq_ring.sp

@@ -9,7 +9,7 @@
 * source's offset.
 * For each band that 3.5, 4.0 or 4.5 GHz selects at this corner (the bands
 * of benches/canc_gain.py at vmid, read from the corner's vdd: tt 7 5 4 3,
-* ss 3 2 0, ff 14 13 10 9 7 6) and each vrep offset of the list dv:
+* ss 3 2 0, ff 14 13 10 9 7 6) and each vrep offset of the list dvl below:
 * the ring's frequency, the delay from the tap to outp/outn against a
 * quarter period (both edges, four cycles after 1.6 ns), the two k=4 stages
 * (tap -> d1, d1 -> out), and the mixer's mean output current into the TIA's

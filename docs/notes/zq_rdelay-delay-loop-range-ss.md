@@ -20,9 +20,13 @@ cfac the other way from a transistor load), so at ss the loop works on the
 cells' fast side, where a vcan leg adds less and less; at ff it works on
 the slow side, which has authority to spare.
 
-**Fix.** Cp2 = 90 fF: the replica rests shorter at every corner, so the ss
-null sits near vcan0 and ff and tt move onto the slow side.
-replica_loop_rf with 90 fF: ss nulls +2.2 / +2.4 / +4.2 mV (bands 3 / 2 / 0)
-at 0.61-0.67 uA/mV; the figures at tt and ff, with the quiet rail +-5 %,
-and the need with mismatch against vrep's range are in zq_oscan's and
-zq_rdelay's headers.
+**Fix.** Cp2 = 90 fF: the replica rests shorter at every corner (tap-to-out
+at vrep = vcan0: 0.953-0.958 / 0.991-0.994 / 0.915-0.932 of T/4 at tt / ss /
+ff), so the ss null sits near vcan0 and tt and ff move onto the slow side.
+replica_loop_rf with 90 fF: nulls -10.0 to -11.5 mV (tt), +2.2 to +4.2 mV
+(ss), -21.0 to -26.6 mV (ff); with the quiet rail 5 % low the ss nulls are
++12.6 to +13.9 mV, where the slope is still 0.49-0.53 uA/mV. With 20 seeds
+(benches/unit/replica_loop_mm.sp) the worst need upward, at ss, is about
++30 mV over vcan0 against 0.124 V to the top of vrep's range (within 1 mV
+at the TIA's output, rail 5 % low, benches/unit/canc_ac.sp): a quarter of
+it. The figures for every corner are in zq_oscan's header.

@@ -34,9 +34,15 @@
 *   0 V) tap-to-out is 1.34-1.37 / 1.46-1.49 / 1.21-1.25 of T/4 and the
 *   mixer's current -100 to -136 uA: short of the next null at 3 T/4 (no
 *   alias from a start at 0 V), and the current drives vrep up;
-*   the cells' delay is not linear in vrep: at tt, band 5, tap-to-out 70.45
-*   / 61.09 / 54.27 ps at -0.05 / 0 / +0.05 V (ss band 2: 72.49 / 63.77 /
-*   58.34 ps; ff band 10 at rest 58.49 ps);
+*   the cells' delay is not linear in vrep: tap-to-out (ps) and the mixer's
+*   mean current (uA) in the 4.0 GHz band at vrep - vcan0 = -0.36, -0.1,
+*   -0.05, 0, +0.05, +0.1, +0.2 V:
+*     tt band 5:  86.36 79.70 70.45 61.09 54.27 50.53 47.59 ps;
+*                 -127.5 -102.1 -48.5 +12.1 +55.7 +79.0 +97.5 uA
+*     ss band 2:  95.08 82.67 72.49 63.77 58.34 55.50 52.95 ps;
+*                 -105.0 -82.2 -41.3 -1.6 +23.2 +36.1 +48.0 uA
+*     ff band 10: 77.48 73.50 66.50 58.49 52.04 48.15 45.16 ps;
+*                 -129.4 -99.5 -39.1 +33.8 +91.8 +125.8 +152.2 uA
 *   k=4 against k=1: the first k=4 stage (tap to d1) at tt, band 4, 32.86 /
 *   30.03 / 27.56 ps at vrep - vcan0 = -0.05 / 0 / +0.05 V, -57 / -49 ps/V;
 *   one k=1 cell in the ring's band 4 (benches/unit/dcell_vcan.sp) 29.15 /

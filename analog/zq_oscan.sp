@@ -3,8 +3,8 @@
 *  - proportional: a weak-inversion NMOS pair on 0.164 of the TIA's output
 *    difference (ladder taps t1/t1b) feeds current back into the TIA's
 *    inputs like a resistor across each feedback capacitor: with Cf it sets
-*    the high-pass pole, 7.27 / 5.40 / 9.74 MHz at tt / ss / ff
-*    (benches/unit/canc_ac.sp, f_hp_mhz), 80 / 95 / 68 kohm from
+*    the high-pass pole, 6.96 / 5.51 / 9.04 MHz at tt / ss / ff
+*    (benches/unit/canc_ac.sp, f_hp_mhz), 81 / 91 / 70 kohm from
 *    differential current to vp - vn below it (rt_kohm).
 *  - integral: a Miller integrator of vp - vn whose output c, through Rf/Cq,
 *    is vrep, the vcan input of zq_rdelay's two k=4 cells (no current into
@@ -14,18 +14,24 @@
 *    inputs need.  Sign: a replica longer than the null (a fast ring) pulls
 *    current out of ip, vp - vn falls, c rises, the replica's vcan legs
 *    speed it up.
-* Measured, the replica and mixer linearised at the null of
-* benches/unit/replica_loop_rf.sp (1.122 / 0.643 / 1.424 uA per mV of vrep,
-* 4.0 GHz band) in canc_ac: the delay loop's unity gain 0.354 / 0.183 /
-* 0.528 MHz (f_u_mhz), 20.5 / 29.5 / 18.4 times under the high-pass pole
-* (ratio_hp_u), phase margin 78.7 / 82.5 / 77.7 deg; the response from
-* mixer current to vp - vn peaks 0.56 / 0.38 / 0.59 dB over the one without
-* the delay loop (peak_db), the one to vrep 0.65 / 0.43 / 0.76 dB over its DC value
-* (vrep_peak_db).  Settling: 1 / (2 pi f_u) = 0.45 / 0.87 / 0.30 us.
+* Measured with zq_mixer of 540 ohm and Rin = 8 M, the replica and mixer
+* linearised at the null of benches/unit/replica_loop_rf.sp (2.10 / 1.21 /
+* 2.67 uA per mV of vrep, 4.0 GHz band) in canc_ac: the delay loop's unity
+* gain 0.332 / 0.163 / 0.502 MHz (f_u_mhz), 21.0 / 33.8 / 18.0 times under
+* the high-pass pole (ratio_hp_u), phase margin 79.3 / 83.4 / 78.3 deg; the
+* response from mixer current to vp - vn peaks 0.55 / 0.34 / 0.60 dB over
+* the one without the delay loop (peak_db), the one to vrep 0.54 / 0.31 /
+* 0.69 dB over its DC value (vrep_peak_db).  Settling: 1 / (2 pi f_u) =
+* 0.48 / 0.98 / 0.32 us.  (With the 1 k mixer and Rin = 4 M: 0.354 / 0.183 /
+* 0.528 MHz; the 540 ohm mixer nearly doubled the loop's gain.)
 * Range of vrep (canc_ac, a DC current stepped each way: vrep while vp - vn
-* stays within 1 mV of its null): 0.038-0.636 / 0.111-0.541 / 0.019-0.693 V
-* (within 3 mV: 0.003-0.662 / 0.031-0.582 / 0.002-0.712 V); with vdd 5 %
-* low 0.044-0.596 V at tt, 0.145-0.494 V at ss, 5 % high at ff 0.017-0.731 V.
+* stays within 1 mV of its null): 0.038-0.637 / 0.111-0.541 / 0.019-0.693 V
+* (within 3 mV: 0.004-0.662 / 0.031-0.582 / 0.002-0.712 V).
+* The mixer's null with the 540 ohm mixer (replica_loop_rf, vrep - vcan0,
+* every band that 3.5 / 4.0 / 4.5 GHz selects): tt -11.3 to -12.7 mV, ss
+* +0.5 to +3.4 mV, ff -22.6 to -27.8 mV.  With the 1 k mixer (the figures
+* below, and the quiet rail and mismatch, are that mixer's; the path bench,
+* benches/path.py, prints them for the cells as they are):
 * Need (replica_loop_rf, the mixer's null at vrep - vcan0, every band that
 * 3.5 / 4.0 / 4.5 GHz selects): tt -10.0 to -11.5 mV, ss +2.2 to +4.2 mV,
 * ff -21.0 to -26.6 mV; the quiet rail 5 % low: tt -6.7 / -9.3 mV (bands 7 /
@@ -45,7 +51,7 @@
 * down (7 %), ss +30 mV of 0.124 V up (24 %), ff -37 mV of 0.35 V down
 * (11 %; the range at ff measured at the nominal and the 5 % high rail):
 * within two thirds at every corner.
-* Start (benches/unit/replica_loop_start.sp, tt, all nodes at 0 V, vdd
+* Start, with the 1 k mixer and Rin = 4 M (benches/unit/replica_loop_start.sp, tt, all nodes at 0 V, vdd
 * ramped over 100 ns, the replica and mixer as a table of replica_loop_rf):
 * at power-up y follows nb through Ci2 and x follows c through Ci, so c
 * rises with nb instead of waiting on Rin Ci: vrep 0.112 V at 0.1 us, 0.334 at 0.3 us, 0.365 at 1 us, 0.3586 V (the null) from 3 us,
@@ -81,9 +87,9 @@ Npt sp nb vss vss nmos_lvt L=40n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)
 * band, quiet rail or mismatch.  At power-up y follows nb through Ci2 and
 * x follows c through Ci, so the OTA brings c to about nb (mid-range) before
 * the slow loop moves it.
-Rin vp x {4meg*rfac} $ with Ci: the loop's rate (the delay loop's unity gain, a tenth of the high-pass pole or less)
+Rin vp x {8meg*rfac} $ with Ci: the loop's rate (the delay loop's unity gain, a tenth of the high-pass pole or less); 8 M since the mixer of 540 ohm doubled the loop's gain (4 M gave 9.4 x at ff)
 Ci x c {10p*cfac}
-Rin2 vn y {4meg*rfac} $ twin of Rin
+Rin2 vn y {8meg*rfac} $ twin of Rin
 Ci2 y nb {10p*cfac} $ twin of Ci, to nb: c rests at nb, not at vss
 Na1 da x sa vss nmos_lvt L=40n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ OTA input (-: two stages follow), 10 uA on 128 fins at L=40n: deep weak inversion; its offset is the TIA's residual DC output, which the VGA multiplies by G
 Na2 d y sa vss nmos_lvt L=40n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ OTA input (+), twin of Na1

@@ -108,6 +108,7 @@ Vring vddring 0 {vddring}
 Vq vddq 0 {VDDQ}
 Vc vc 0 {VCTRL}
 Vt vtrk 0 {VCTRL}
+* (vc and vtrk: each run's levels by alter)
 Vcan vcan0 0 {VCAN0}
 Vcl vcanl 0 PWL(0 {VCL0} {STEP_AT} {VCL0} {STEP_END} {VCL1})
 Vrep vrep 0 {VREP}
@@ -148,6 +149,8 @@ class Ring:
             for k, b in enumerate(bits(r["band"])):
                 ctl.append(f"alter vb{k} dc = {b * self.vdd:.4f}")
             ctl.append(f"alter vrep dc = {r.get('vrep', self.vcan0):.5f}")
+            ctl.append(f"alter vc dc = {r.get('vctrl', self.vdd / 2):.5f}")
+            ctl.append(f"alter vt dc = {r.get('vtrk', self.vdd / 2):.5f}")
             ctl.append(f"alter vq dc = {r.get('vddq', self.vdd):.5f}")
             ctl.append(f"alter vring dc = {r.get('vddring', zq.corner_value('vddring', self.corner)):.5f}")
             v0, v1 = r.get("vcl", (self.vcan0 - DV, self.vcan0 + DV))
@@ -393,6 +396,296 @@ def picks(sweep):
     """The band nearest each target frequency (the logic's pick among the
     two that bracket it is the nearer one)."""
     return {tg: min(sweep, key=lambda b: abs(sweep[b]["f"] - tg * 1e9)) for tg in TARGETS}
+
+
+# the mixer static (LO high, RF at vdd / 2: each IF node sees one resistor
+# and its switch, and the IF capacitors, as in operation; its commutated
+# thermal noise keeps its density) beside the Norton's currents
+STATIC_MIXER = """
+Vlop lop 0 {VDDQ}
+Vlon lon 0 0
+Vrf rf 0 {VDDQ_2}
+Xmix lop lon rf rf tiap tian 0 zq_mixer
+"""
+
+
+def path_ac(corner, vddq, nort, freqs=(100e6,), name="path_ac"):
+    """The TIA and canceller from the mixer's current to the TIA's output
+    difference at its operating point (the replica loop closed through the
+    Norton's slope): per frequency (|H| ohm, arg(H j w) in degrees, i.e. the
+    phase against an ideal integrator)."""
+    body = nort.lines().replace("{VDDQ}", f"{vddq:.5f}")
+    # the static mixer in the place of the Norton's resistors
+    body = "\n".join(l for l in body.splitlines() if not re.match(r"(Rnp|Rnn|Vifp)\b", l))
+    body += STATIC_MIXER.replace("{VDDQ_2}", f"{vddq / 2:.5f}").replace("{VDDQ}", f"{vddq:.5f}")
+    body += "Iac tian tiap DC 0 AC 1\n"        # 1 A into tiap, out of tian
+    ctl = [".option rshunt=1e12", ".control", "op"]
+    for i, f in enumerate(freqs):
+        ctl += [f"ac lin 1 {f:g} {f:g}", "let h = v(top)-v(ton)",
+                f"let hmag_{i} = mag(h)", f"let hph_{i} = 180/pi*cph(h) + 90",
+                f"print hmag_{i} hph_{i}", "destroy all"]
+    ctl.append(".endc")
+    figs, _, _ = op_run(body + "\n".join(ctl) + "\n", name, corner,
+                        want=[f"hmag_{i}" for i in range(len(freqs))])
+    return [(figs[f"hmag_{i}"], figs[f"hph_{i}"]) for i in range(len(freqs))]
+
+
+# the VGA as zq_core wires it (the table's code, enabled; its ring-rate
+# clock static in an .op: the switched-capacitor reference then carries no
+# current, so the .op gives the VGA's DC servo's equilibrium, which holds vo
+# at vcan0 whatever the tail's current), vcan into the I and Q cells' vcan
+# inputs (two idle zq_dcell)
+VGA_OP = """
+Xvga{S} vdd{S} 0 top{S} ton{S} vcan{S} vcan0{S} {G} vdd{S} nb{S} vdd{S} 0 zq_vga
+Xdi{S} vdd{S} 0 vdd{S} 0 dip{S} din{S} vmd{S} vmd{S} vcan{S} 0 0 0 0 0 zq_dcell
+Xdq{S} vdd{S} 0 0 vdd{S} dqp{S} dqn{S} vmd{S} vmd{S} vcan{S} 0 0 0 0 0 zq_dcell
+Rmd1{S} vdd{S} vmd{S} {1k*rfac}
+Rmd2{S} vmd{S} 0 {1k*rfac}
+Cw_vcan{S} vcan{S} 0 {cwire}
+Cw_dip{S} dip{S} 0 {cwire}
+Cw_din{S} din{S} 0 {cwire}
+Cw_dqp{S} dqp{S} 0 {cwire}
+Cw_dqn{S} dqn{S} 0 {cwire}
+"""
+
+
+def vga_lines(code, s="", cells=True):
+    """The VGA's lines at a code (and the I/Q cells' vcan inputs as its
+    load unless cells is False: an .op needs no capacitive load)."""
+    g = " ".join(f"vdd{s}" if (code >> k) & 1 else "0" for k in range(6))
+    lines = VGA_OP.replace("{G}", g).replace("{S}", s).splitlines()
+    if not cells:
+        lines = [l for l in lines if not re.match(r"(Xd[iq]|Rmd|Cw_d[iq])", l)]
+    return "\n".join(lines) + "\n"
+
+
+def mm_copies(corner, vddq, nort, code, n, nb):
+    """Stage 3: n copies of the TIA, canceller and VGA (each drawing its own
+    delvtrand, mmsig = MMSIG) closed through the same Norton source, nb and
+    vcan0 from one source at the nominal level (zq_bias's own mismatch moves
+    the ring's, the replica's and the I/Q cells' vcan0 alike, and the loop
+    and the replica follow it: not this bench's part).  One .op, then the
+    range of each copy's vrep by a DC sweep of an extra current into every
+    copy's TIA inputs.  Returns per copy a dict of node voltages and the
+    range (vrep_lo, vrep_hi)."""
+    body = [f".param mmsig={MMSIG}"]
+    for i in range(n):
+        sfx = f"_{i}"
+        b = nort.lines(sfx).replace("{VDDQ}", f"{vddq:.5f}")
+        # nb from a source; no zq_bias in the copies
+        b = "\n".join(l for l in b.splitlines() if not l.startswith(f"Xbias{sfx}")
+                      and not l.startswith(f"Cw_nb{sfx}"))
+        body.append(b)
+        body.append(f"Vnb{sfx} nb{sfx} 0 {nb:.6f}\n")
+        body.append(vga_lines(code, sfx, cells=False))
+        body.append(f"Gx{sfx} tian{sfx} tiap{sfx} vsw 0 1\n")   # 1 A/V of vsw into tiap
+    body.append("Vsw vsw 0 0\n")
+    ctl = [".option rshunt=1e12", ".control", "op"]
+    for i in range(n):
+        for node in ("vrep", "top", "ton", "vcan", "vcan0", "xvga.vo", "xvga.vint", "xosc.c"):
+            nm = node.replace("xvga.", f"xvga_{i}.") .replace("xosc.", f"xosc_{i}.")
+            if "." not in node:
+                nm = f"{node}_{i}"
+            tag = node.replace(".", "_")
+            ctl.append(f"let mm_{tag}_{i} = v({nm})")
+            ctl.append(f"print mm_{tag}_{i}")
+    ctl.append("dc vsw -1m 1m 10u")
+    for i in range(n):
+        ctl.append(f"wrdata path_mm_dc_{i}.txt v(vrep_{i}) v(top_{i})-v(ton_{i})")
+    ctl.append(".endc")
+    figs, log, d = op_run("\n".join(body) + "\n".join(ctl) + "\n", "path_mm", corner,
+                          want=[f"mm_vrep_{i}" for i in range(n)])
+    out = []
+    for i in range(n):
+        r = {k: figs[f"mm_{k}_{i}"] for k in ("vrep", "top", "ton", "vcan", "vcan0",
+                                              "xvga_vo", "xvga_vint", "xosc_c")}
+        sw, cols = measure.read_wrdata(d / f"path_mm_dc_{i}.txt")
+        r["vrep_lo"], r["vrep_hi"] = vrep_range(sw, cols[0], cols[1])
+        out.append(r)
+    return out
+
+
+def vrep_range(isw, vrep, vd, tol=0.003):
+    """The extremes of vrep over the contiguous stretch around zero extra
+    current where the TIA's output difference stays within tol of its value
+    there (the integrator still in its linear range)."""
+    i0 = int(np.argmin(np.abs(isw)))
+    ok = np.abs(vd - vd[i0]) <= tol
+    lo = hi = i0
+    while lo > 0 and ok[lo - 1]:
+        lo -= 1
+    while hi < len(ok) - 1 and ok[hi + 1]:
+        hi += 1
+    if lo == 0 or hi == len(ok) - 1:
+        raise zq.SimError("vrep's range reaches the end of the current sweep: widen it")
+    seg = vrep[lo:hi + 1]
+    return float(seg.min()), float(seg.max())
+
+
+# ---------------------------------------------------------------- the gain
+
+FM = 100e6               # the modulation: the path's gain and phase at 100 MHz
+DMOD = 0.5e-12           # peak of the RF's delay modulation (s): a small signal
+T_EDGE = 15e-12          # 10-90 % edge of the LO and RF squares
+GAIN_SETTLE = 10e-9      # from the precharged start to the read window
+GAIN_WIN = 2 / FM        # two periods of the modulation
+VGA_REF_NODES = ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb", "vint", "vf", "vo", "s", "d1",
+                 "o1", "o2", "to", "t", "x", "vr", "vcan")
+
+# the mixer driven by ideal squares at the band's frequency (tanh edges), RF
+# behind LO by TD + DMOD sin(2 pi FM t); the VGA's ring-rate clock is the LO
+SQUARES = """
+Blop lop 0 V = {VDDQ}*0.5*(1+tanh({K}*sin(2*pi*{F}*time)))
+Blon lon 0 V = {VDDQ}*0.5*(1-tanh({K}*sin(2*pi*{F}*time)))
+Brfp rfp 0 V = {VDDQ}*0.5*(1+tanh({K}*sin(2*pi*{F}*(time-{TD}-{DM}*sin(2*pi*{FM}*time)))))
+Brfn rfn 0 V = {VDDQ}*0.5*(1-tanh({K}*sin(2*pi*{F}*(time-{TD}-{DM}*sin(2*pi*{FM}*time)))))
+"""
+
+
+def squares(f, td, dm, vddq):
+    k = 2.2 / (2 * math.pi * f * T_EDGE)
+    return (SQUARES.replace("{VDDQ}", f"{vddq:.5f}").replace("{K}", f"{k:.4f}")
+            .replace("{F}", f"{f:.6e}").replace("{TD}", f"{td:.6e}").replace("{DM}", f"{dm:.4e}")
+            .replace("{FM}", f"{FM:.4e}"))
+
+
+def mixer_null(corner, f, vddq, vif):
+    """The RF delay at which the mixer's mean output (IF held at vif) is
+    zero, by two short runs (T/4 and T/4 + 2 ps) and a line (s)."""
+    T = 1 / f
+    tds = (T / 4, T / 4 + 2e-12)
+    runs = []
+    for i, td in enumerate(tds):
+        body = squares(f, td, 0.0, vddq) + f"""
+Xmix lop lon rfp rfn ifp ifn 0 zq_mixer
+Vifp ifp 0 {vif:.6f}
+Vifn ifn 0 {vif:.6f}
+.control
+option method=trap
+tran {T / 60:.4e} {6 * T:.6e}
+meas tran ip avg i(vifp) from={2 * T:.6e} to={6 * T:.6e}
+meas tran in avg i(vifn) from={2 * T:.6e} to={6 * T:.6e}
+let idc = ip - in
+print idc
+.endc
+"""
+        figs, _, _ = zq.run(body, f"path_null_{int(f / 1e6)}_{i}", corner=corner, want=("idc",))
+        runs.append(figs["idc"])
+    slope = (runs[1] - runs[0]) / (tds[1] - tds[0])
+    if slope >= 0:
+        raise zq.SimError(f"mixer at {f / 1e9:.3f} GHz: its mean current does not fall as RF lags")
+    return tds[0] - runs[0] / slope
+
+
+def gain_run(corner, f, code, vddq, nb, td, ref_ic=None, name="path_gain"):
+    """The path's gain at FM: the mixer (squares at f, RF's delay modulated
+    about its null td), zq_tia, zq_oscan, zq_vga at code into the I/Q cells'
+    vcan inputs, nb and vcan0 as zq_core makes them.  Returns (gain, phase
+    in degrees, the VGA's nodes at the end for the next run's start)."""
+    T = 1 / f
+    body = squares(f, td, DMOD, vddq) + f"""
+Vdd vdd 0 {vddq:.5f}
+Vnb nb 0 {nb:.6f}
+Vhold hold 0 0
+Xvcr nb hold vcan0 0 zq_vcref
+Xmix lop lon rfp rfn tiap tian 0 zq_mixer
+Xtia vdd 0 tiap tian top ton nb zq_tia
+Xosc vdd 0 top ton tiap tian nb vrep zq_oscan
+Cw_vrep vrep 0 {{cwire}}
+Cw_tiap tiap 0 {{cwire}}
+Cw_tian tian 0 {{cwire}}
+Cw_top top 0 {{cwire}}
+Cw_ton ton 0 {{cwire}}
+Cw_vcan0 vcan0 0 {{cwire}}
+""" + vga_lines(code).replace("vdd ", "vdd ").replace(" vdd 0 zq_vga", " lop lon zq_vga")
+    ic = ""
+    if ref_ic:
+        ic = ".ic " + " ".join(f"v(xvga.{n})={v:.6f}" for n, v in ref_ic.items()) + "\n"
+    t1 = GAIN_SETTLE + GAIN_WIN
+    ctl = f"""{ic}.control
+option method=trap
+tran {min(T / 40, 5e-12):.4e} {t1:.6e} 0 {min(T / 40, 5e-12):.4e}
+wrdata {name}.txt v(vcan)-v(vcan0) v(top)-v(ton)
+""" + "".join(f"let e_{n} = v(xvga.{n})[length(v(xvga.{n}))-1]\nprint e_{n}\n" for n in VGA_REF_NODES) + \
+        "rusage all\n.endc\n"
+    figs, log, d = zq.run(body + ctl, name, corner=corner, want=[f"e_{n}" for n in VGA_REF_NODES])
+    t, (vc, vd) = measure.read_wrdata(d / f"{name}.txt")
+    sel = t >= GAIN_SETTLE
+    tt, y = t[sel], vc[sel]
+    # lock-in: y = a cos + b sin + c0 + c1 t, least squares over the window
+    w = 2 * math.pi * FM
+    A = np.column_stack([np.cos(w * tt), np.sin(w * tt), np.ones_like(tt), tt - tt[0]])
+    coef, *_ = np.linalg.lstsq(A, y, rcond=None)
+    vcan_ph = complex(coef[0], -coef[1])          # y = Re(V e^{jwt})
+    # the tap's accumulated timing error: x = integral of delta / (T/4) dt,
+    # delta = DMOD sin(w t): x = -DMOD cos(w t) / (w T/4)
+    x_ph = complex(-DMOD / (w * T / 4), 0.0)
+    return vcan_ph / x_ph, figs, zq.ms_per_step(log)
+
+
+DSUP = 0.005             # V: vddring either side of its level for the supply sensitivity
+RIPPLE = 0.005           # V at 100 MHz on vddring (the ripple row's case)
+
+
+def vcan_reach(ring, band, sweep_run, swing):
+    """DR-7 at a band: the ring's supply sensitivity (vddring +- DSUP, the
+    I cell's vcan held at vcan0) gives the tap's excursion for RIPPLE at
+    100 MHz (the frequency error integrated: |ksup| RIPPLE / (2 pi 100 MHz));
+    the I cell's delay at vcan0 - swing and vcan0 + swing against its delay
+    at vcan0 (the sweep run's mean of +-DV) gives its reach.  Returns a
+    dict of figures (s, 1/V)."""
+    vr = zq.corner_value("vddring", ring.corner)
+    v0 = ring.vcan0
+    runs = [dict(band=band, vddring=vr + DSUP, vcl=(v0, v0)),
+            dict(band=band, vddring=vr - DSUP, vcl=(v0, v0)),
+            dict(band=band, vcl=(v0 - swing, v0 + swing))]
+    res, ms = ring.run(runs, f"path_reach_b{band}")
+    f0 = sweep_run["f"]
+    ksup = (res[0]["f"] - res[1]["f"]) / (2 * DSUP) / f0                # 1/V
+    exc = abs(ksup) * RIPPLE / (2 * math.pi * 100e6)                    # s, peak
+    d0 = sweep_run["d0"]
+    slow, fast = res[2]["d_lo"] - d0, d0 - res[2]["d_hi"]
+    reach = min(slow, fast)
+    return dict(ksup_pct_per_v=100 * ksup, tap_excursion_ps=exc * 1e12, vcan_swing_v=swing,
+                reach_slow_ps=slow * 1e12, reach_fast_ps=fast * 1e12,
+                vcan_ratio=reach / (1.5 * exc)), ms
+
+
+PATH_NODES = ("tiap", "tian", "top", "ton", "vrep", "vcan")
+PATH_INSIDE = ("xtia", "xosc", "xvga")
+
+
+def core_path_op(corner, band, vctrl, code, log=print):
+    """The path's operating point for a whole-core run (the loop bench; the
+    ripple bench): the secant's closure at the band and vctrl (vtrk at
+    vdd/2, the quiet rail at vdd), then one .op of the TIA, canceller and
+    VGA at the code with every node printed.  Returns {node: V} under
+    zq_core's names (PATH_NODES and the nodes inside PATH_INSIDE)."""
+    vdd = zq.corner_value("vdd", corner)
+    nb, vcan0, vif = bias_levels(corner, vdd)
+    ring = Ring(corner, vdd, vcan0, vif)
+    (first,), _ = ring.run([dict(band=band, vctrl=vctrl, tstop=STEP_AT)], "path_core_rf0")
+    ring_v = RingAt(ring, vctrl)
+    _, nort, _ = dc_closure(ring_v, corner, band, vdd, vif, first=first, log=log)
+    body = nort.lines().replace("{VDDQ}", f"{vdd:.5f}") + vga_lines(code) + \
+        ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n"
+    figs, _, _ = op_run(body, "path_core_op", corner)
+    out = {n: v for n, v in figs.items()
+           if n in PATH_NODES or ("." in n and n.split(".")[0] in PATH_INSIDE)}
+    if not set(PATH_NODES) <= set(out):
+        raise zq.SimError(f"core_path_op: the .op lacks {set(PATH_NODES) - set(out)}")
+    return out
+
+
+class RingAt:
+    """A Ring whose runs all take one vctrl (and vtrk at vdd/2)."""
+
+    def __init__(self, ring, vctrl):
+        self.ring, self.vctrl = ring, vctrl
+        self.corner, self.vdd, self.vcan0, self.vif = ring.corner, ring.vdd, ring.vcan0, ring.vif
+
+    def run(self, runs, name):
+        return self.ring.run([dict(r, vctrl=self.vctrl) for r in runs], name)
 
 
 def run_bench(args):

@@ -28,8 +28,8 @@
 * noise of vrep and of the integrator's output c over 5-125 MHz (uV rms, and
 * in fs of replica delay with the replica's ps/V kd at the null).
 * gmix (uA/V) and kd (ps/V) by corner, from replica_loop_rf (band 5 / 2 / 10).
-.param gtt=1122u gss=643u gff=1424u
-.param kdtt=173 kdss=140 kdff=156
+.param gtt=2102u gss=1207u gff=2668u
+.param kdtt=170 kdss=138 kdff=155
 .param gmix={vdd < 0.69 ? gss : (vdd > 0.72 ? gff : gtt)}
 .param kdps={vdd < 0.69 ? kdss : (vdd > 0.72 ? kdff : kdtt)}
 Vdd vdd 0 {vdd}
@@ -178,7 +178,7 @@ destroy all
 * the range: a DC current stepped each way (positive into ip: the replica
 * too short, vrep falls); vrep's extremes while the TIA's output difference
 * stays within 3 mV (and 1 mV) of its value with none
-dc iin -300u 300u 2u
+dc iin -1200u 1200u 4u
 let dev = abs(v(op) - v(on) - $vd0s)
 meas dc ineg when dev=0.003 fall=1
 meas dc ipos when dev=0.003 rise=last

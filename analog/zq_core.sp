@@ -64,7 +64,7 @@ Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vcan0 b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn tiap tian vss zq_mixer
 Xtia vdd vss tiap tian top ton nb zq_tia
 Xosc vdd vss top ton tiap tian nb zq_oscan
-Xvga vdd vss top ton vcan vcan0 g0 g1 g2 g3 g4 g5 cancel_en nb zq_vga
+Xvga vdd vss top ton vcan vcan0 g0 g1 g2 g3 g4 g5 cancel_en nb dbp dbn zq_vga
 
 * I and Q delay cells (stage 0 and stage 2 loads) and output buffers
 Xdi vdd vss p0 n0 dip din vctrl_f vtrk vcan vss b0 b1 b2 b3 zq_dcell

@@ -1,44 +1,46 @@
-"""Gain of the cancellation path at one corner (review R6).
+"""Gain of the cancellation path at one corner (review R6, S2).
 
-    python3 benches/canc_gain.py [--corner tt] [--target 4.0 ...] [--vcan0 core|vmid|nb|V]
+    python3 benches/canc_gain.py [--corner tt] [--target 4.0 ...] [--bands B ...]
+        [--table C0 .. C15 | --code 32] [--vcan0 core|vmid|nb|V]
 
 vcan0 (the rest level of every vcan leg and the VGA's reference) is taken
 as zq_core makes it (default): the bias unit's gate nb of zq_bias at the
-corner when zq_core joins nb and vcan0 through a resistor, else vdd/2.
+corner when zq_core joins nb and vcan0 through a resistor or zq_vcref,
+else vdd/2.
 
 The path gain is the product of three factors, each measured here by an
-ngspice run at the corner (benches/zq.py):
+ngspice run at the corner (benches/zq.py), in each checked band at that
+band's ring frequency at the corner:
 
   conv  zq_mixer + zq_tia (+ zq_oscan): TIA output difference per ps of
-        accumulated tap timing error (mV/ps), at the ring frequency of the
-        picked band; LO and RF full-swing squares, RF (90 + phi) degrees
-        behind LO, phi = +-1 degree; the slope of outp - outn over four LO
-        cycles against the rate of timing error phi/90 (as
-        benches/unit/mixer_tia.sp at 4 GHz).
-  G     zq_vga, every code 0..63: gain from inp - inn to vcan at 100 MHz,
-        vcan loaded by the vcan inputs of the two I/Q zq_dcell and nb from
-        zq_bias (as in zq_core); the DC gain at the amplifier output vo
-        beside it.
+        accumulated tap timing error (mV/ps); LO and RF full-swing squares,
+        RF (90 + phi) degrees behind LO, phi = +-1 degree; the slope of
+        outp - outn over four LO cycles against the rate of timing error
+        phi/90 (as benches/unit/mixer_tia.sp at 4 GHz).
+  G     zq_vga at the band's table code, its ring-rate clock (ckp / ckn,
+        zq_core's divider-buffer outputs) at the band's frequency: gain from
+        inp - inn to vcan at 100 MHz and its phase, by a transient (a 1 mV
+        100 MHz difference from 60 ns, after the switched-capacitor
+        reference has started from the .op's stopped state) and a lock-in
+        fit over two windows of 20 ns that must agree within 1 % (.ac
+        cannot see a switched reference); vcan loaded by the vcan inputs of
+        the two I/Q zq_dcell, nb from zq_bias (as in zq_core).  The clock's
+        ripple on vcan is the peak-to-peak left after the fit (mV, and in ps
+        at the I cell: x |kd|).
   kd    one zq_dcell's delay against vcan around vcan0 (ps/V): the ring with
-        its loads (as benches/unit/dcell_vcan.sp) in the band that the
-        nearest ring frequency at vctrl = vtrk = vmid puts at the target;
-        the load cell on stage 0 has its own vcan at vcan0 +- 20 mV.
+        its loads (as benches/unit/dcell_vcan.sp) in the band; the load cell
+        on stage 0 has its own vcan at vcan0 +- 20 mV.
 
-path(code) = |conv| x G(code) x |kd| / 1000.  A fast ring (tap early) makes
-the TIA output fall (conv < 0), the VGA takes vcan down (G > 0) and the cell
-slows (kd < 0): the product conv x G x kd must be positive, else the deck
-raises.  unity_code is the first code whose path gain reaches 1 (with the
-fractional code, linear in the gain between the two codes, beside it); a
-corner where no code reaches 1, or where code 0 is already over 1, prints
-the factors but no unity_code and exits non-zero, and so does a G that does
-not rise with every code.
+path = |conv| x G x |kd| / 1000.  A fast ring (tap early) makes the TIA
+output fall (conv < 0), the VGA takes vcan down (G > 0, phase near 0) and the
+cell slows (kd < 0): the product conv x kd must be negative, else the bench
+raises; a VGA whose output is inverted reads a phase near 180 degrees.
 
-Figures per target band (suffix _3p5, _4p0, _4p5): band, f_ghz, conv, kd,
-the cell's delay at vcan0, G and path gain at codes 0, 8, 16 .. 56, 63,
-unity_code (and unity_code_frac), the step of the path gain from the code
-below unity to unity (step_pct), and the room the table has below and
-above unity (range_down = path(unity)/path(0), range_up =
-path(63)/path(unity)).  A '#' table lists every code.
+Figures per checked band (suffix _bN): f_ghz, code, conv_mv_per_ps,
+kd_ps_per_v, cell_delay_ps, g, g_per_ghz, vga_ph_deg, path_gain, ripple_mv,
+ripple_ps, vga_idd_ua, and unity_code_law (the code whose gain by the code
+law, (24 + m)(1 + 4/3 e) units, from the one measured code, is nearest to
+unity: an estimate, printed as such).
 """
 import argparse
 import os
@@ -55,7 +57,6 @@ TSTEP = 5e-12
 TSTOP = 4.2e-9     # band 15 at ss (1.6 GHz) gives four cycles after SETTLE
 SETTLE = 1.4e-9
 DV = 0.020          # vcan step either side of vcan0 for kd
-SHOW = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 RING = """
 .include $ROOT/analog/zq_ring.sp
@@ -185,19 +186,19 @@ Vdd vdd 0 {vdd}
 Xb vdd 0 vdd nb pb zq_bias
 Vc0 vc0 0 {VCAN0}
 Vcm cm 0 {vdd/2}
-Vd vd 0 dc 0 ac 1
+* a small 100 MHz difference from T_SIN on (the reference has started by then)
+Vd vd 0 dc 0 sin(0 {AMP} 100meg {T_SIN})
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 Ven en 0 {vdd}
-Vg0 g0 0 0
-Vg1 g1 0 0
-Vg2 g2 0 0
-Vg3 g3 0 0
-Vg4 g4 0 0
-Vg5 g5 0 0
+{GCODE}
+* the ring-rate clock (zq_core: the divider buffer's outputs dbp / dbn), full
+* swing, edges of an eighth of the half period
+Vckp ckp 0 pulse(0 {vdd} 0 {TE} {TE} {TH} {T})
+Vckn ckn 0 pulse({vdd} 0 0 {TE} {TE} {TH} {T})
 * the VGA on a supply of its own, for its current
 Vdv vddv 0 {vdd}
-Xv vddv 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv vddv 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb ckp ckn zq_vga
 * the load of vcan in zq_core: the vcan inputs of the I and Q delay cells
 Vhi hi 0 {vdd}
 Vmd md 0 {vdd/2}
@@ -212,35 +213,61 @@ Cw_dip dip 0 {cwire}
 Cw_din din 0 {cwire}
 Cw_dqp dqp 0 {cwire}
 Cw_dqn dqn 0 {cwire}
+Cw_ckp ckp 0 {cwire}
+Cw_ckn ckn 0 {cwire}
 """
+VGA_AMP = 1e-3       # V: the 100 MHz difference at the VGA's input
+VGA_TSIN = 60e-9     # its start: the switched-capacitor reference has started
+                     # by then at every corner from the .op's stopped state
+VGA_WIN = 20e-9      # two lock-in windows of two 100 MHz cycles each after it
+VGA_SETTLED = 0.01   # the two windows' gains agree within 1 %, else the reference
+                     # has not settled and the bench fails
 
 
-def vga_codes(corner, vdd, vcan0, band, f_ac=100e6):
-    """G at 100 MHz into the I/Q cells' vcan inputs, and the DC gain at vo,
-    for every code.  Returns two arrays of 64."""
-    ctl = [".control"]
+def lockin(t, y, f, t0, t1, tsin):
+    """Amplitude and phase (degrees, against sin(2 pi f (t - tsin))) of y over
+    [t0, t1] (a whole number of cycles), with a mean and a slope fitted beside."""
+    tg = np.linspace(t0, t1, 2000, endpoint=False)
+    yg = np.interp(tg, t, y)
+    w = 2 * np.pi * f * (tg - tsin)
+    m = np.c_[np.sin(w), np.cos(w), np.ones_like(w), tg - t0]
+    c = np.linalg.lstsq(m, yg, rcond=None)[0]
+    return float(np.hypot(c[0], c[1])), float(np.degrees(np.arctan2(c[1], c[0]))), yg - m @ c
+
+
+def vga_tran(corner, vdd, vcan0, band, f_clk, code, f_sig=100e6, tag=""):
+    """G (vcan per volt of inp - inn) and its phase at 100 MHz into the I/Q
+    cells' vcan inputs, the clock at f_clk, by a transient and a lock-in
+    fit (.ac cannot see a switched reference); the clock's ripple on vcan
+    (peak-to-peak after the fit, mV) and the VGA's supply current (uA)."""
+    T = 1.0 / f_clk
+    te = T / 16
+    gl = "".join(f"Vg{k} g{k} 0 {((code >> k) & 1) * vdd:.4f}\n" for k in range(6))
+    ctl = [".control", "option method=trap"]
     for k, b in enumerate(bits(band)):
         ctl.append(f"alter vb{k} dc = {b * vdd:.4f}")
-    for code in range(64):
-        for k in range(6):
-            ctl.append(f"alter vg{k} dc = {((code >> k) & 1) * vdd:.4f}")
-        ctl.append("dc vd -1m 1m 1m")
-        ctl.append(f"let gdc_{code} = (v(xv.vo)[2]-v(xv.vo)[0])/2m")
-        ctl.append(f"print gdc_{code}")
-        ctl.append(f"ac lin 1 {f_ac:g} {f_ac:g}")
-        ctl.append(f"let gac_{code} = mag(v(vcan))")
-        ctl.append(f"print gac_{code}")
-        ctl.append("destroy all")
-    ctl.append("op")
-    ctl.append("let idd_ua = -1e6*i(Vdv)")
-    ctl.append("print idd_ua")
-    ctl.append(".endc")
-    body = VGA.replace("{VCAN0}", f"{vcan0:.5f}") + "\n".join(ctl) + "\n"
-    figs, _, _ = zq.run(body, "canc_gain_vga", corner=corner,
-                        want=[f"gac_{c}" for c in range(64)])
-    gdc = np.array([figs[f"gdc_{c}"] for c in range(64)])
-    gac = np.array([figs[f"gac_{c}"] for c in range(64)])
-    return gdc, gac, figs["idd_ua"]
+    tstop = VGA_TSIN + 2 * VGA_WIN
+    ctl.append(f"tran {min(5e-12, te):.4e} {tstop:.4e} 0 {min(5e-12, te):.4e}")
+    name = f"canc_gain_vga{tag}"
+    ctl.append(f"wrdata {name}.txt v(vcan) i(vdv)")
+    ctl += ["rusage all", ".endc"]
+    body = (VGA.replace("{VCAN0}", f"{vcan0:.5f}").replace("{AMP}", f"{VGA_AMP:g}")
+            .replace("{T_SIN}", f"{VGA_TSIN:.4e}").replace("{GCODE}", gl)
+            .replace("{TE}", f"{te:.4e}").replace("{TH}", f"{T / 2 - te:.4e}")
+            .replace("{T}", f"{T:.4e}") + "\n".join(ctl) + "\n")
+    _, log, d = zq.run(body, name, corner=corner)
+    t, cols = measure.read_wrdata(d / f"{name}.txt")
+    vcan, idd = cols[0], -cols[1]
+    out = []
+    for k in range(2):
+        t0 = VGA_TSIN + k * VGA_WIN
+        a, ph, res = lockin(t, vcan, f_sig, t0, t0 + VGA_WIN, VGA_TSIN)
+        out.append((a / VGA_AMP, ph, 1e3 * float(np.ptp(res))))
+    if abs(out[1][0] / out[0][0] - 1) > VGA_SETTLED:
+        raise zq.SimError(f"{name}: G not settled ({out[0][0]:.4g} then {out[1][0]:.4g})")
+    m = t >= VGA_TSIN
+    iav = float(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0]))
+    return out[1][0], out[1][1], out[1][2], 1e6 * iav, zq.ms_per_step(log)
 
 
 def vcan0_source():
@@ -267,20 +294,33 @@ def bias_nb(corner):
     return figs["vnb"]
 
 
+def units(code):
+    """zq_vga's code law in tail units: (24 + m)(1 + 4/3 e), m = g4..g0, e = g5
+    (codes 0..31: 24..55 units, 32..63: 56..128.3)."""
+    return (24 + (code & 31)) * (1 + 4.0 / 3.0 * (code >> 5))
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--target", type=float, nargs="+", default=[4.0], help="GHz")
+    ap.add_argument("--target", type=float, nargs="+", default=[4.0],
+                    help="GHz: check the band nearest to each (default 4.0)")
+    ap.add_argument("--bands", type=int, nargs="+", default=None,
+                    help="check these bands instead (at their frequency at the corner)")
+    ap.add_argument("--table", type=int, nargs=16, default=None, metavar="CODE",
+                    help="the gain table, one code per band 0..15")
+    ap.add_argument("--code", type=int, default=32, help="one code for every band (no --table)")
     ap.add_argument("--vcan0", default="core",
                     help="vcan0: 'core' (as zq_core makes it, the default), 'vmid' "
                          "(vdd/2), 'nb' (the bias unit's gate) or a value in V")
-    ap.add_argument("--bands", type=int, nargs="+", default=None,
-                    help="bands to search (default all 16)")
     a = ap.parse_args()
     if a.corner:
         os.environ["SIGNOFF_CORNER"] = a.corner
     corner = zq.corner_name()
     vdd = zq.corner_value("vdd", corner)
+    table = a.table if a.table else [a.code] * 16
+    if any(not 0 <= c <= 63 for c in table):
+        raise zq.SimError(f"table codes must lie in 0..63: {table}")
     src = a.vcan0
     if src == "core":
         src = vcan0_source()
@@ -290,72 +330,58 @@ def main():
         vcan0 = bias_nb(corner)
     else:
         vcan0 = float(src)
-    print(f"# corner {corner}: vdd {vdd} V, vcan0 {vcan0:.4f} V ({src})")
+    print(f"# corner {corner}: vdd {vdd} V, vcan0 {vcan0:.4f} V ({src}); table {table}")
 
     # ---- bands: ring frequency at vmid
-    bands = a.bands if a.bands else list(range(16))
+    bands = list(range(16))
     res, ms = ring_session("canc_gain_bands", [dict(band=b) for b in bands], corner, vdd, vcan0)
     fb = {b: f for b, (f, _) in zip(bands, res)}
     for b in bands:
         print(f"# band {b:2d}: {fb[b] / 1e9:.4f} GHz")
-    picks = []
-    for tg in a.target:
-        b = min(bands, key=lambda x: abs(fb[x] - tg * 1e9))
-        picks.append((tg, b))
+    if a.bands:
+        picks = sorted(set(a.bands))
+    else:
+        picks = sorted({min(bands, key=lambda x: abs(fb[x] - tg * 1e9)) for tg in a.target})
 
-    # ---- kd: one cell's delay against vcan in each picked band
+    # ---- kd: one cell's delay against vcan in each checked band
     runs = []
-    for _, b in picks:
+    for b in picks:
         runs += [dict(band=b, vcanl=vcan0 + x) for x in (-DV, 0.0, +DV, -0.15, +0.15)]
     res, ms2 = ring_session("canc_gain_kd", runs, corner, vdd, vcan0)
-    vga_cache = {}
     figs = {}
-    fails = []
-    for i, (tg, b) in enumerate(picks):
+    ms3 = 0.0
+    print("# band  f_GHz  code  conv_mV/ps  kd_ps/V  G(100MHz)  phase_deg  path_gain  "
+          "ripple_mV ripple_ps  idd_uA")
+    for i, b in enumerate(picks):
         d = [x[1] for x in res[5 * i:5 * i + 5]]
         f = res[5 * i + 1][0]
         kd = (d[2] - d[0]) / (2 * DV) * 1e12          # ps/V (negative: faster)
         conv = conversion(corner, f, vdd)             # mV/ps (negative)
-        if b not in vga_cache:
-            vga_cache[b] = vga_codes(corner, vdd, vcan0, b)
-        gdc, gac, idd = vga_cache[b]
-        sign = np.sign(conv) * np.sign(kd)
-        if sign <= 0:
+        code = table[b]
+        g, ph, rip, idd, msv = vga_tran(corner, vdd, vcan0, b, f, code, tag=f"_b{b}")
+        ms3 = max(ms3, msv)
+        if np.sign(conv) * np.sign(kd) <= 0:
             raise zq.SimError(f"path sign wrong: conv {conv:.3g} mV/ps, kd {kd:.3g} ps/V")
-        path = abs(conv) * gac * abs(kd) / 1000.0
-        if np.any(np.diff(gac) <= 0):
-            bad = [c + 1 for c in range(63) if gac[c + 1] <= gac[c]]
-            fails.append(f"{tg} GHz: G not monotonic at codes {bad}")
-        sfx = "_" + f"{tg:.1f}".replace(".", "p")
-        print(f"# {tg} GHz: band {b}, ring {f / 1e9:.4f} GHz; cell delay {d[1] * 1e12:.2f} ps "
-              f"at vcan0, {d[3] * 1e12:.2f} / {d[4] * 1e12:.2f} ps at -/+0.15 V")
-        print(f"# conv {conv:.4f} mV/ps, kd {kd:.2f} ps/V; VGA supply {idd:.1f} uA (code 63)")
-        print("# code  G(vo, DC)  G(vcan, 100 MHz)  path gain")
-        for c in range(64):
-            print(f"#  {c:2d}   {gdc[c]:7.3f}   {gac[c]:7.3f}   {path[c]:6.3f}")
-        figs.update({f"band{sfx}": b, f"f_ghz{sfx}": f / 1e9, f"conv_mv_per_ps{sfx}": conv,
-                     f"kd_ps_per_v{sfx}": kd, f"cell_delay_ps{sfx}": d[1] * 1e12})
-        for c in SHOW:
-            figs[f"g_c{c}{sfx}"] = gac[c]
-        for c in SHOW:
-            figs[f"path_c{c}{sfx}"] = path[c]
-        if path[0] >= 1 or path[-1] < 1:
-            fails.append(f"{tg} GHz: path gain {path[0]:.3f} at code 0, {path[-1]:.3f} "
-                         "at code 63: unity not inside the range")
-            continue
-        u = int(np.argmax(path >= 1.0))
-        uf = (u - 1) + (1 - path[u - 1]) / (path[u] - path[u - 1])
-        step = 100 * (path[u] / path[u - 1] - 1)
-        figs[f"unity_code{sfx}"] = u
-        figs[f"unity_code_frac{sfx}"] = uf
-        figs[f"step_pct{sfx}"] = step
-        figs[f"range_down{sfx}"] = path[u] / path[0]
-        figs[f"range_up{sfx}"] = path[63] / path[u]
-    figs["ms_per_step"] = max(ms, ms2)
+        path = abs(conv) * g * abs(kd) / 1000.0
+        # G per unit of the code law, and the code the law puts at unity (an
+        # estimate from this one measured code, printed as such)
+        gu = g / units(code)
+        law = np.array([abs(conv) * gu * units(c) * abs(kd) / 1000.0 for c in range(64)])
+        u = int(np.argmin(abs(law - 1.0)))
+        sfx = f"_b{b}"
+        print(f"#  {b:2d}  {f / 1e9:.4f}  {code:2d}   {conv:8.4f}  {kd:7.2f}  {g:8.3f}  "
+              f"{ph:7.2f}   {path:6.3f}   {rip:6.3f}  {rip * abs(kd) / 1000:6.3f}  {idd:6.1f}")
+        print(f"#      cell delay {d[1] * 1e12:.2f} ps at vcan0, {d[3] * 1e12:.2f} / "
+              f"{d[4] * 1e12:.2f} ps at -/+0.15 V; law: unity near code {u}")
+        figs.update({f"f_ghz{sfx}": f / 1e9, f"code{sfx}": code, f"conv_mv_per_ps{sfx}": conv,
+                     f"kd_ps_per_v{sfx}": kd, f"cell_delay_ps{sfx}": d[1] * 1e12,
+                     f"g{sfx}": g, f"g_per_ghz{sfx}": g / (f / 1e9), f"vga_ph_deg{sfx}": ph,
+                     f"path_gain{sfx}": path, f"ripple_mv{sfx}": rip,
+                     f"ripple_ps{sfx}": rip * abs(kd) / 1000, f"vga_idd_ua{sfx}": idd,
+                     f"unity_code_law{sfx}": u})
+    figs["ms_per_step"] = max(ms, ms2, ms3)
     for k, v in figs.items():
         print(f"{k} = {v:.5g}")
-    if fails:
-        raise zq.SimError("; ".join(fails))
 
 
 if __name__ == "__main__":

@@ -45,7 +45,7 @@ PORTS = {
     "zq_mixer": "lop lon rfp rfn ifp ifn vss",
     "zq_tia": "vdd vss inp inn outp outn nb",
     "zq_oscan": "vdd vss vp vn ip in nb",
-    "zq_vga": "vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb",
+    "zq_vga": "vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn",
     "zq_iqbuf": "vdd vss inp inn outp outn dt0 dt1 dt2 dt3 dt4 dt5 sk0 sk1 sk2 sk3 sk4",
     "zq_xorpd": "vdd vss ip in qp qn sel swap outp outn",
     "zq_dutydet": "vdd vss inp inn swap outp outn",

@@ -25,27 +25,27 @@ Vg5 g5 0 {vdd}
 Xm1 lop lon rf rf ip1 in1 0 zq_mixer
 Xt1 vdd 0 ip1 in1 op1 on1 nb zq_tia
 Xo1 vdd 0 op1 on1 ip1 in1 nb zq_oscan
-Xv1 vdd 0 op1 on1 vcan1 vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv1 vdd 0 op1 on1 vcan1 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl1 vcan1 0 5f
 Xm2 lop lon rf rf ip2 in2 0 zq_mixer
 Xt2 vdd 0 ip2 in2 op2 on2 nb zq_tia
 Xo2 vdd 0 op2 on2 ip2 in2 nb zq_oscan
-Xv2 vdd 0 op2 on2 vcan2 vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv2 vdd 0 op2 on2 vcan2 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl2 vcan2 0 5f
 Xm3 lop lon rf rf ip3 in3 0 zq_mixer
 Xt3 vdd 0 ip3 in3 op3 on3 nb zq_tia
 Xo3 vdd 0 op3 on3 ip3 in3 nb zq_oscan
-Xv3 vdd 0 op3 on3 vcan3 vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv3 vdd 0 op3 on3 vcan3 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl3 vcan3 0 5f
 Xm4 lop lon rf rf ip4 in4 0 zq_mixer
 Xt4 vdd 0 ip4 in4 op4 on4 nb zq_tia
 Xo4 vdd 0 op4 on4 ip4 in4 nb zq_oscan
-Xv4 vdd 0 op4 on4 vcan4 vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv4 vdd 0 op4 on4 vcan4 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl4 vcan4 0 5f
 Xm5 lop lon rf rf ip5 in5 0 zq_mixer
 Xt5 vdd 0 ip5 in5 op5 on5 nb zq_tia
 Xo5 vdd 0 op5 on5 ip5 in5 nb zq_oscan
-Xv5 vdd 0 op5 on5 vcan5 vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv5 vdd 0 op5 on5 vcan5 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl5 vcan5 0 5f
 .control
 op

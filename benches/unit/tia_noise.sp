@@ -26,7 +26,7 @@ Vg2 g2 0 0
 Vg3 g3 0 0
 Vg4 g4 0 0
 Vg5 g5 0 {vdd}
-Xv vdd 0 op on vcan vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv vdd 0 op on vcan vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl vcan 0 5f
 Cw_ip ip 0 {cwire}
 Cw_in in 0 {cwire}

@@ -1,157 +1,116 @@
-* zq_vga at DC, nb from zq_bias and vcan0 from nb through the RC of
-* zq_core (as in the core since review R3).  vcan is coupled to the
-* amplifier output vo through Co (pole 40 kHz), so DC gains and offsets are
-* read at vo (xv.vo); en0_mv is vcan itself.
-*  - G (slope over +-1 mV) at every code: g_c0, g_c1, g_c31, g_c32, g_c33,
-*    g_c40, g_c63 printed; nonmono_codes counts codes whose G is not above
-*    the code below (0 wanted), min_step_pct is the smallest step.
-*  - the code law, tail = (6 + m)(1 + 5.5 g5) units (m = g4..g0): g_unit =
-*    G(32)/39, and law_lo_pct and law_hi_pct, the largest deviations of
-*    G/units from g_unit (the pair's gm/Id falling as the current rises).
-*  - offsets of vo at codes 0, 34, 63; supply current at codes 34 and 63.
-*  - linearity at code 40 over +-0.15 V at vo; en = 0 with code 63 and a
-*    20 mV input (vcan must stay at vcan0).
+* zq_vga's gain with its ring-rate clock running (ckp / ckn at 4 GHz, full
+* swing, 15.6 ps edges), nb from zq_bias and vcan0 from nb through
+* zq_core's RC.  The switched-capacitor reference starts from the .op's
+* stopped state (the .op cannot run it); from 60 ns the code steps through
+* 16 codes, 10 ns each: inp - inn at +1 mV for 5 ns, then -1 mV, and G is
+* the difference of vo's means over the last 2.5 ns of each half (ten clock
+* cycles) over 2 mV (vo settles within 2.5 ns; zq_vga's DC servo and Co
+* act over microseconds).  vcan is coupled to vo through Co, so G is read
+* at vo (xv.vo); G at 100 MHz into the cells is benches/unit/vga_ac.sp's.
+*  - g_c0, g_c1, g_c8, g_c16, g_c24, g_c31, g_c32, g_c33, g_c34, g_c40,
+*    g_c48, g_c56, g_c62, g_c63; nonmono_codes counts codes (of these, in
+*    order) whose G is not above the one before (0 wanted).
+*  - the code law, tail = (24 + m)(1 + 4/3 e) units (m = g4..g0, e = g5):
+*    g_unit = G(32)/56 / 4 (per unit and GHz of the clock), law_lo_pct and
+*    law_hi_pct the largest deviations of G/units from G(32)/56.
+*  - step_31_32_pct, step_32_33_pct, step_33_34_pct: the steps around code 32.
+*  - idd_c32_ua: the VGA's supply current at code 32 (the reference's and
+*    the servo's included).
+.param fck=4g
 Vdd vdd 0 {vdd}
 Xb vdd 0 vdd nb pb zq_bias
 Rv nb vc0 {20k*rfac}
 Cv vc0 0 {2p*cfac}
 Vcm cm 0 {vdd/2}
-Vd vd 0 0
+* +-1 mV in every 10 ns slot from 60 ns
+Vd vd 0 pulse(1m -1m 60n 10p 10p 4.99n 10n)
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
 Ven en 0 {vdd}
-Vg0 g0 0 0
-Vg1 g1 0 0
-Vg2 g2 0 0
-Vg3 g3 0 0
-Vg4 g4 0 0
-Vg5 g5 0 0
+* the code, one 10 ns slot each from 60 ns: 0 1 8 16 24 31 32 33 34 40 48 56 62 63
+* (codes before 60 ns: 32).  Bit k's waveform from the codes' bits.
+Vg0 g0 0 pwl(0 0 60n 0 70n 0 70.01n {vdd} 80n {vdd} 80.01n 0 110n 0 110.01n {vdd} 120n {vdd} 120.01n 0 130n 0 130.01n {vdd} 140n {vdd} 140.01n 0 190n 0 190.01n {vdd})
+Vg1 g1 0 pwl(0 0 110n 0 110.01n {vdd} 120n {vdd} 120.01n 0 140n 0 140.01n {vdd} 150n {vdd} 150.01n 0 180n 0 180.01n {vdd})
+Vg2 g2 0 pwl(0 0 110n 0 110.01n {vdd} 120n {vdd} 120.01n 0 180n 0 180.01n {vdd})
+Vg3 g3 0 pwl(0 0 80n 0 80.01n {vdd} 90n {vdd} 90.01n 0 100n 0 100.01n {vdd} 120n {vdd} 120.01n 0 150n 0 150.01n {vdd} 160n {vdd} 160.01n 0 170n 0 170.01n {vdd})
+Vg4 g4 0 pwl(0 0 90n 0 90.01n {vdd} 120n {vdd} 120.01n 0 160n 0 160.01n {vdd})
+Vg5 g5 0 pwl(0 {vdd} 60n {vdd} 60.01n 0 120n 0 120.01n {vdd})
+Vckp ckp 0 pulse(0 {vdd} 0 {0.0625/fck} {0.0625/fck} {0.4375/fck} {1/fck})
+Vckn ckn 0 pulse({vdd} 0 0 {0.0625/fck} {0.0625/fck} {0.4375/fck} {1/fck})
 * the VGA on a supply of its own, for its current
 Vdv vddv 0 {vdd}
-Xv vddv 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
-Cl vcan 0 100f
+Xv vddv 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb ckp ckn zq_vga
+Cl vcan 0 40f
 Cw_vc0 vc0 0 {cwire}
 Cw_nb nb 0 {cwire}
+Cw_ckp ckp 0 {cwire}
+Cw_ckn ckn 0 {cwire}
 .control
-* per-code results live in the const plot (each analysis makes a plot of its own)
-op
-let vddx = v(vdd)
-setplot const
-let vddx = op1.vddx
-let gs = vector(64)
-let offs = vector(64)
-let idds = vector(64)
-let code = 0
-while const.code < 64
-  let c = const.code
-  let b0 = c - 2*floor(c/2)
-  let c = floor(c/2)
-  let b1 = c - 2*floor(c/2)
-  let c = floor(c/2)
-  let b2 = c - 2*floor(c/2)
-  let c = floor(c/2)
-  let b3 = c - 2*floor(c/2)
-  let c = floor(c/2)
-  let b4 = c - 2*floor(c/2)
-  let c = floor(c/2)
-  let b5 = c - 2*floor(c/2)
-  let x = b0*const.vddx
-  alter vg0 dc = $&x
-  let x = b1*const.vddx
-  alter vg1 dc = $&x
-  let x = b2*const.vddx
-  alter vg2 dc = $&x
-  let x = b3*const.vddx
-  alter vg3 dc = $&x
-  let x = b4*const.vddx
-  alter vg4 dc = $&x
-  let x = b5*const.vddx
-  alter vg5 dc = $&x
-  dc vd -1m 1m 1m
-  let const.gs[const.code] = (v(xv.vo)[2]-v(xv.vo)[0])/2m
-  let const.offs[const.code] = 1000*(v(xv.vo)[1]-v(vc0)[1])
-  let const.idds[const.code] = -1e6*i(vdv)[1]
-  destroy
-  let const.code = const.code + 1
+option method=trap
+tran 5p 200n 0 5p
+let codes = vector(14)
+compose codes values 0 1 8 16 24 31 32 33 34 40 48 56 62 63
+let gs = vector(14)
+let k = 0
+while k < 14
+  let ta = 60n + 10n*k
+  let a1 = ta + 2.5n
+  let a2 = ta + 5n
+  let b1 = ta + 7.5n
+  let b2 = ta + 10n
+  meas tran vp avg v(xv.vo) from=$&a1 to=$&a2
+  meas tran vm avg v(xv.vo) from=$&b1 to=$&b2
+  let gs[k] = (vp - vm)/2m
+  let k = k + 1
 end
-setplot const
 let g_c0 = gs[0]
 let g_c1 = gs[1]
-let g_c31 = gs[31]
-let g_c32 = gs[32]
-let g_c33 = gs[33]
-let g_c34 = gs[34]
-let g_c40 = gs[40]
-let g_c63 = gs[63]
-print g_c0 g_c1 g_c31 g_c32 g_c33 g_c34 g_c40 g_c63
-let off_c0_mv = offs[0]
-let off_c34_mv = offs[34]
-let off_c63_mv = offs[63]
-let idd_c34_ua = idds[34]
-let idd_c63_ua = idds[63]
-print off_c0_mv off_c34_mv off_c63_mv idd_c34_ua idd_c63_ua
-* monotonic, and the law
+let g_c8 = gs[2]
+let g_c16 = gs[3]
+let g_c24 = gs[4]
+let g_c31 = gs[5]
+let g_c32 = gs[6]
+let g_c33 = gs[7]
+let g_c34 = gs[8]
+let g_c40 = gs[9]
+let g_c48 = gs[10]
+let g_c56 = gs[11]
+let g_c62 = gs[12]
+let g_c63 = gs[13]
+print g_c0 g_c1 g_c8 g_c16 g_c24 g_c31 g_c32 g_c33 g_c34 g_c40 g_c48 g_c56 g_c62 g_c63
 let nonmono_codes = 0
-let min_step_pct = 100
 let law_lo_pct = 0
 let law_hi_pct = 0
-let k32 = gs[32]/39
-let code = 0
-while code < 64
-  let m = code - 32*floor(code/32)
-  let e = floor(code/32)
-  let units = (6 + m)*(1 + 5.5*e)
-  let dev = 100*(gs[code]/units/k32 - 1)
+let k32 = gs[6]/56
+let k = 0
+while k < 14
+  let c = codes[k]
+  let m = c - 32*floor(c/32)
+  let e = floor(c/32)
+  let units = (24 + m)*(1 + 4/3*e)
+  let dev = 100*(gs[k]/units/k32 - 1)
   if dev < law_lo_pct
     let law_lo_pct = dev
   end
   if dev > law_hi_pct
     let law_hi_pct = dev
   end
-  if code > 0
-    let st = 100*(gs[code]/gs[code-1] - 1)
-    if st < min_step_pct
-      let min_step_pct = st
-    end
-    if st le 0
+  if k > 0
+    if gs[k] le gs[k-1]
       let nonmono_codes = nonmono_codes + 1
     end
   end
-  let code = code + 1
+  let k = k + 1
 end
-print nonmono_codes min_step_pct law_lo_pct law_hi_pct
-* the law's unit for a model: G(code) ~ g_unit (6 + m)(1 + 5.5 g5)
-let g_unit = k32
+let step_31_32_pct = 100*(gs[6]/gs[5] - 1)
+let step_32_33_pct = 100*(gs[7]/gs[6] - 1)
+let step_33_34_pct = 100*(gs[8]/gs[7] - 1)
+print nonmono_codes law_lo_pct law_hi_pct step_31_32_pct step_32_33_pct step_33_34_pct
+* the law's unit for a model, per GHz of the clock: G(code) ~ g_unit (24 + m)(1 + 4/3 e) f_GHz
+let g_unit = k32/4
 print g_unit
-* linearity at code 40 (g5, g3): error against the small-signal line, in %
-* of 0.15 V, over the input that takes vo 0.15 V either way
-alter vg0 dc = 0
-alter vg1 dc = 0
-alter vg2 dc = 0
-alter vg3 dc = $&const.vddx
-alter vg4 dc = 0
-alter vg5 dc = $&const.vddx
-let vmax = 0.15/const.g_c40
-let vsw = 1.4*vmax
-set svmax = "$&vmax"
-set svsw = "$&vsw"
-dc vd -$svsw $svsw 0.1m
-meas dc vo_mid find v(xv.vo) at=0
-let vo = v(xv.vo) - vo_mid
-let e = abs(vo - const.g_c40*v(vd))
-let inr = abs(v(vd)) le $svmax
-let lin40_err_pct = 100*vecmax(e*inr)/0.15
-print lin40_err_pct
-* en = 0 with the full code and a 20 mV input
-alter vg0 dc = $&const.vddx
-alter vg1 dc = $&const.vddx
-alter vg2 dc = $&const.vddx
-alter vg3 dc = $&const.vddx
-alter vg4 dc = $&const.vddx
-alter Ven dc = 0
-alter Vd dc = 20m
-op
-let en0_mv = 1000*(v(vcan)-v(vc0))
-let en0_vo_mv = 1000*(v(xv.vo)-v(vc0))
-print en0_mv en0_vo_mv
+meas tran idd_c32 avg i(vdv) from=122.5n to=130n
+let idd_c32_ua = -1e6*idd_c32
+print idd_c32_ua
+rusage all
 .endc

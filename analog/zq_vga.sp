@@ -72,7 +72,8 @@ Nva2 dva dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(
 Nvb2 vint dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo mirror output
 Nvt tv nbl vss vss nmos_lvt L=160n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ SERVO_TAIL
 Cint vint vss {2p*cfac}
-Rc vint s {33k*rfac}
+Nca d1 vint vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ SERVO_OUT
+Ncb s vcan0 vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ the servo's reference sink
 * OUT_COMMENT
 Co vo x {2p*cfac}
 Nen x en vcan vss nmos_lvt L=20n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ SWITCH_N

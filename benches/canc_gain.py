@@ -20,7 +20,7 @@ band's ring frequency at the corner:
   G     zq_vga at the band's table code, its ring-rate clock (ckp / ckn,
         zq_core's divider-buffer outputs) at the band's frequency: gain from
         inp - inn to vcan at 100 MHz and its phase, by a transient (a 1 mV
-        100 MHz difference from 60 ns, after the switched-capacitor
+        100 MHz difference from 110 ns, after the switched-capacitor
         reference has started from the .op's stopped state) and a lock-in
         fit over two windows of 20 ns that must agree within 1 % (.ac
         cannot see a switched reference); vcan loaded by the vcan inputs of
@@ -217,7 +217,7 @@ Cw_ckp ckp 0 {cwire}
 Cw_ckn ckn 0 {cwire}
 """
 VGA_AMP = 1e-3       # V: the 100 MHz difference at the VGA's input
-VGA_TSIN = 60e-9     # its start: the switched-capacitor reference has started
+VGA_TSIN = 110e-9    # its start: the switched-capacitor reference has started
                      # by then at every corner from the .op's stopped state
 VGA_WIN = 20e-9      # two lock-in windows of two 100 MHz cycles each after it
 VGA_SETTLED = 0.01   # the two windows' gains agree within 1 %, else the reference

@@ -142,7 +142,7 @@ RANGES = {
     "P_XOR_K1": ("det", 0.1, 2.0),            # V per unit duty difference (~ vdd)
     "P_DDET_K": ("det", 0.2, 4.0),            # V per unit duty error (~ 2 vdd)
     "CANC_CONV_ABS": ("cancel", 1e7, 1e11),   # |V at the TIA per s of timing error|
-    "P_VGA_GU": ("cancel", 0.02, 2.0),         # V/V a tail unit (gain = G_u (6 + m)(1 + 5.5 e))
+    "P_VGA_GU": ("cancel", 0.005, 0.5),        # V/V a tail unit and GHz of the ring (gain = G_u (24 + m)(1 + 4/3 e) f/GHz)
     "P_CANC_FHP": ("cancel", 0.5e6, 50e6),
 }
 

@@ -10,8 +10,10 @@
 //   v_tia   = K_conv x                              (mixer and TIA, V per s)
 //   v_hp    = high-pass of v_tia at f_hp            (oscan's proportional gm)
 //   vcan    = vcan0 + cancel_en G(code) v_hp        (VGA, G per code)
-//   G(code) = G_u (6 + m)(1 + 5.5 e)               (zq_vga's floating-point code:
-//             m = vga_gain[4:0], e = vga_gain[5]; G_u from benches/unit/vga_gain.sp)
+//   G(code) = G_u (24 + m)(1 + 4/3 e) f/1 GHz       (zq_vga's code: m = vga_gain[4:0],
+//             e = vga_gain[5]; its unit current comes from a switched-capacitor
+//             reference clocked by the ring, so G is in proportion to the ring's
+//             frequency f; G_u per unit and GHz from benches/unit/vga_gain.sp)
 //   t_corr  = K_dc (vcan - vcan0)                   (delay cell, s per V)
 //   path gain = K_conv G(code) K_dc                 (1 is full cancellation)
 // Observables only: the loop does not see the path (vcan drives delay cells
@@ -29,11 +31,11 @@ module zq_cancel_m import zq_params::*; #(
   output real        t_corr_s,
   output real        path_gain
 );
-  real x, f_rep, v_tia, v_tia_old, v_hp, dt, a_rep, a_hp, g;
+  real x, f_rep, v_tia, v_tia_old, v_hp, dt, a_rep, a_hp, g, f_set;
   logic [5:0] gain_set;                // the code g and path_gain were computed at
   logic       gain_ok, out_off;        // g set once; vcan_v and t_corr_s set with cancel_en = 0
   initial begin
-    gain_ok = 1'b0; out_off = 1'b0;
+    gain_ok = 1'b0; out_off = 1'b0; f_set = 0.0;
     dt = DT_PS * 1e-12;
     a_rep = 1.0 - $exp(-dt * 2.0 * 3.14159265358979 * P_F_POLE_F);
     a_hp = $exp(-dt * 2.0 * 3.14159265358979 * P_CANC_FHP);
@@ -52,10 +54,11 @@ module zq_cancel_m import zq_params::*; #(
     end
     // the outputs (each the same number when its inputs stay: computed
     // only when they move)
-    if (!gain_ok || vga_gain !== gain_set) begin
-      g = P_VGA_GU * (6.0 + vga_gain[4:0]) * (vga_gain[5] ? 6.5 : 1.0);
+    if (!gain_ok || vga_gain !== gain_set || (f_hz > 0.0 && f_hz != f_set)) begin
+      g = P_VGA_GU * (24.0 + vga_gain[4:0]) * (vga_gain[5] ? 7.0 / 3.0 : 1.0) * f_hz / 1e9;
       path_gain = P_CANC_CONV * g * P_DCELL_K;
       gain_set = vga_gain;
+      f_set = f_hz;
       gain_ok = 1'b1;
     end
     if (!(out_off && cancel_en === 1'b0)) begin

@@ -1,13 +1,71 @@
-* HEADER
+* zq_vga: gain stage of the cancellation path (design review R6, S1, S2,
+* DR-4, DR-7).  vcan = vcan0 + G x (inp - inn) in the path's band.
+* G = gm x Rf: gm of a weak-inversion NMOS pair whose tail is steered from
+* binary-weighted current units by the code; the pair's current, folded to
+* one side by a PMOS mirror, flows into the virtual ground s of a two-stage
+* amplifier whose feedback resistor Rf sets its output vo.  The units copy a
+* Delta-Vgs reference whose resistor is a switched capacitor clocked by the
+* ring (ckp / ckn, in zq_core the divider buffer's outputs dbp / dbn), so
+* G = ln 8 x 2 Csc f_clk x Rf x (unit ratio): in proportion to the ring's
+* frequency and to rfac x cfac, the inverse of the conversion's 1 / (R Cf),
+* and the path gain conversion x G x the cell's ps/V becomes a ratio of like
+* quantities (review S2).  A DC servo holds vo's mean at vcan0; vcan follows
+* vo through Co and rests at vcan0; en switches Co's precharged far plate
+* onto vcan (DR-4).
+* Code: tail = (24 + m)(1 + 4/3 e) units, m = g4..g0, e = g5 (24..128.3).
+* Figures at tt / ss / ff, nb from zq_bias, vcan0 from nb through zq_core's
+* RC, clock 4 GHz (benches/unit/vga_gain.sp):
+*   G at codes 0 / 31 / 32 / 33 / 34 / 63 (at vo): 5.25 / 11.57 / 11.77 /
+*   12.23 / 12.69 / 25.24, 6.92 / 14.75 / 15.06 / 15.62 / 16.18 / 30.96,
+*   4.00 / 8.89 / 9.04 / 9.40 / 9.76 / 19.68; the 14 codes printed rise in
+*   order (nonmono_codes 0); steps 31-32 / 32-33 / 33-34: 1.8 / 3.9 / 3.7,
+*   2.1 / 3.7 / 3.6, 1.7 / 4.0 / 3.8 %; G per unit within -6.5..+4.0 /
+*   -10.3..+7.2 / -5.0..+3.2 % of code 32's; code 63 / code 0 = 4.8 / 4.5 /
+*   4.9; g_unit (G per unit and GHz) 0.0526 / 0.0672 / 0.0404; supply at
+*   code 32 110 / 125 / 115 uA; vo's range (incremental gain within 10 % of
+*   its small-signal value, a +-30 mV input ramp at code 32) 0.150..0.560 /
+*   0.121..0.531 / 0.209..0.505 V, +190 / -219, +154 / -256, +141 / -156 mV
+*   about vcan0; the reference's start-up from the .op's stopped state (the
+*   supply current at 95 %) 57.5 / 54.2 / 54.1 ns.
+* Into the I/Q cells' vcan inputs at 4 GHz (benches/unit/vga_ac.sp, tt):
+*   G at 100 MHz 11.61 at code 32, phase -4.6 degrees (-5.1 at code 0, -4.6
+*   at code 63); at 400 MHz 1.005 x the 100 MHz gain (no peaking there);
+*   the clock's ripple on vcan 0.031 mV peak-to-peak; with the clock stopped
+*   G at 100 MHz falls to 0.22 (1.9 % of running) within 150 ns.
+* In proportion to the clock (transients at code 32, lock-in at 100 MHz,
+*   docs/notes/zq_vga-sc-reference-proportionality.md, 19.7 fF and Rf 22 k
+*   then): G / f 3.93 / 3.88 / 3.91 per GHz at 2 / 4 / 6 GHz at tt, 2.29 /
+*   2.27 / 2.30 at ff, 3.79 / 3.54 / 3.00 at ss (the ring reaches 4.83 GHz
+*   at most at ss).
+* The path with one code (32) in every band (benches/canc_gain.py --target
+*   3.5 4.0 4.5 --code 32): path gain 0.998 / 0.969 / 0.937 at tt (bands 7,
+*   5, 3; 3.52 / 3.90 / 4.37 GHz), 0.763 / 0.736 / 0.657 at ss (bands 3, 2,
+*   0; 3.60 / 3.88 / 4.56 GHz), 1.070 / 1.039 / 1.010 at ff (bands 14, 10,
+*   7; 3.46 / 3.95 / 4.42 GHz); the VGA's phase at 100 MHz -4.6 to -4.7 /
+*   -6.7 / -3.5 to -3.6 degrees; the clock's ripple on vcan at most 0.015 mV,
+*   0.001 ps at the I cell.
+* Mismatch (mmsig = 15 mV, 24 copies each with its own zq_bias, code 32,
+*   benches/unit/vga_mm.sp, tt): vo's DC at the .op (the servo's
+*   equilibrium) -5.1 mV mean, 5.3 mV sigma, 16.6 mV at most; the offset the
+*   servo takes out (vo's move when the reference starts) 30 mV sigma, 66 at
+*   most; G 11.53 mean, 14.7 at most, and one copy at 1.9 at 120-130 ns
+*   (docs/notes/zq_vga-startup-mismatch.md).
 * Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 .subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 * input pair: inp drains into s directly, inn through the mirror, so that
 * inp - inn > 0 pulls current out of s and raises vo and vcan
-Nia d1 inn t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ PAIR_A
+Nia d1 inn t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ weak inversion at the middle codes (78 nA a fin at code 32, 4 GHz, tt), so gm follows the tail current; L=40n x 192 fins for matching (its offset is multiplied by G and taken by the servo) and little capacitance at s and d1
 Nib s inp t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ twin of Nia
-Npa d1 d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ MIRROR_A
+Npa d1 d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror diode; 48 fins for matching, L=80n: at L=160n its capacitance at d1 cost 0.8 degree at 100 MHz at ss (docs/notes/zq_vga-corner-spread-density.md)
 Npb s d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror output into s
-* TAIL_COMMENT
+* tail: mantissa m = g4..g0 (0..31), exponent e = g5: tail = (24 + m)(1 + 4/3 e)
+* units, codes 0..31 give 24..55 units, codes 32..63 give 56..128.3: every step
+* at most 1/24 (4.2 %), 1.8 % from code 31 to 32, 5.3 x from code 0 to 63.
+* Bank A (gate nbl) carries the weights in 6-fin units, bank B (gate nbb, on
+* with g5) 4/3 of them in 8-fin units; leg i of both banks drains into u_i,
+* switched onto t by g_i with half the legs' fins (the same drop in every leg).
+* Sources at L=160n: with L=1280n (0.17 uA a fin) they left saturation as t
+* fell at the higher clock rates (docs/notes/zq_vga-sc-reference-proportionality.md).
 Nufa uf nbl vss vss nmos_lvt L=160n nfin=144 delvtrand={mmsig*sqrt(2/144)*agauss(0,1,1)} $ bank A fixed part, 24 units of 6 fins
 Nufb uf nbb vss vss nmos_lvt L=160n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ bank B fixed part, 24 units of 8 fins (4/3 of an A unit each)
 Nsf t vdd uf vss nmos_lvt L=20n nfin=168 delvtrand={mmsig*sqrt(2/168)*agauss(0,1,1)} $ series device of the fixed part (gate at vdd): the same drop as a switched leg, half the legs' fins
@@ -26,22 +84,29 @@ Ns3 t g3 u3 vss nmos_lvt L=20n nfin=56 delvtrand={mmsig*sqrt(2/56)*agauss(0,1,1)
 Nu4a u4 nbl vss vss nmos_lvt L=160n nfin=96 delvtrand={mmsig*sqrt(2/96)*agauss(0,1,1)} $ bank A, bit 4: 16 unit(s)
 Nu4b u4 nbb vss vss nmos_lvt L=160n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ bank B, bit 4: 16 x 4/3 units
 Ns4 t g4 u4 vss nmos_lvt L=20n nfin=112 delvtrand={mmsig*sqrt(2/112)*agauss(0,1,1)} $ bit 4 switch, half the fins of both banks' legs
-* REF_COMMENT
-Nr1 nr nr vss vss nmos_lvt L=640n nfin=96 delvtrand={mmsig*sqrt(2/96)*agauss(0,1,1)} $ NR1
-Nr2 pm nr rp vss nmos_lvt L=640n nfin=768 delvtrand={mmsig*sqrt(2/768)*agauss(0,1,1)} $ NR2
-* SC_COMMENT
-Nsa1 xa ckp rp vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ SW
+* unit current: a Delta-Vgs cell (Nr1 : Nr2 = 1 : 8) whose resistor is the
+* switched capacitor below: iref = Delta-Vgs x 2 Csc f_clk, so the pair's
+* gm = itail / (n VT) and G = gm Rf hold ln(8) x 2 Csc f_clk x Rf x (unit
+* ratio): in proportion to the ring's frequency and to Rf Csc (rfac x cfac),
+* which cancels the conversion's 1/(R Cf) (review S2).
+Nr1 nr nr vss vss nmos_lvt L=640n nfin=96 delvtrand={mmsig*sqrt(2/96)*agauss(0,1,1)} $ 1 x side, diode; L=640n: moderate inversion, so Delta-Vgs rises with the current (66 / 74 / 82 mV at 2 / 4 / 6 GHz, tt, 19.7 fF) and cancels the input pair's falling gm/I; at L=40n DIBL made it fall instead
+Nr2 pm nr rp vss nmos_lvt L=640n nfin=768 delvtrand={mmsig*sqrt(2/768)*agauss(0,1,1)} $ 8 x side; its source rp carries Delta-Vgs onto the switched capacitor
+* the switched capacitor: Csa and Csb take turns, each charged from rp for
+* half a clock period and emptied to vss for the other half: 2 Csc of charge
+* a period (a 1 / (2 Csc f) resistor); Cs smooths rp; with the clock stopped
+* no DC path is left and the current falls to the start-up stack's.
+Nsa1 xa ckp rp vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap a onto rp while ckp is high; 6 fins settle 9.85 fF within the half period up to 6 GHz (12 fins for 19.7 fF drew a current in proportion to f within 1.2 % over 1-6 GHz with rp held)
 Nsa2 xa ckn vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap a to vss while ckn is high
 Nsb1 xb ckn rp vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap b onto rp while ckn is high
 Nsb2 xb ckp vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap b to vss while ckp is high
 Csa xa vss {CSC*cfac}
 Csb xb vss {CSC*cfac}
 Cs rp vss {1p*cfac}
-Nq1 pm pm vdd vdd pmos_lvt L=1280n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ NQ1
+Nq1 pm pm vdd vdd pmos_lvt L=1280n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ mirror diode, iref plus the start-up current; L=1280n x 64 fins: moderate inversion
 Nq2 nr pm vdd vdd pmos_lvt L=1280n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ mirror into the 1 x side
-Nq3 nbl pm vdd vdd pmos_lvt L=1280n nfin=256 delvtrand={mmsig*sqrt(2/256)*agauss(0,1,1)} $ NQ3
-Nbl nbl nbl vss vss nmos_lvt L=160n nfin=384 delvtrand={mmsig*sqrt(2/384)*agauss(0,1,1)} $ NBL
-Nst pm nb sst vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ NST
+Nq3 nbl pm vdd vdd pmos_lvt L=1280n nfin=256 delvtrand={mmsig*sqrt(2/256)*agauss(0,1,1)} $ 4 x copy of iref into the tail diode
+Nbl nbl nbl vss vss nmos_lvt L=160n nfin=384 delvtrand={mmsig*sqrt(2/384)*agauss(0,1,1)} $ tail diode, 64 units of 6 fins: a unit carries iref / 16
+Nst pm nb sst vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ start-up: a stack of four at nb sinks a few tens of nA from the mirror diode, so the zero-current state cannot hold (a stack of two, 0.10 uA, was 2 % of iref at 2 GHz)
 Nst2 sst nb sst2 vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ second of the stack
 Nst3 sst2 nb sst3 vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ third of the stack
 Nst4 sst3 nb vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ fourth of the stack
@@ -63,24 +128,35 @@ Cc vo zc {4f*cfac}
 Rz zc o2 {12k*rfac}
 Rf vo s {33k*rfac}
 Cf vo s {2f*cfac}
-* SERVO_COMMENT
+* DC servo on vo: vo through a 1 MHz RC (Rsl, Csl) into a 5-transistor OTA
+* against vcan0, integrating on Cint (vint); vint drives Nca, a sink into
+* the mirror's diode side, against Ncb at vcan0 into s: vo above vcan0
+* raises vint, the mirror sources more into s and vo falls.  At DC it holds
+* vo at vcan0 plus the OTA's own offset, whatever the offsets of the pair,
+* the mirror and the TIA (review S1, DR-7).
 Rsl vo vf {1meg*rfac}
 Csl vf vss {160f*cfac}
-Nva dva vf tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ SERVO_PAIR
+Nva dva vf tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo OTA input (vo's side); 64 fins L=160n for its offset, which sets vo's DC
 Nvb vint vcan0 tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ twin of Nva
 Nva2 dva dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo mirror diode; 64 fins for its offset
 Nvb2 vint dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo mirror output
-Nvt tv nb vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ SERVO_TAIL
+Nvt tv nb vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ servo OTA tail from nb (zq_bias, on without the clock, so the .op and a stopped ring keep the servo alive; from nbl it had no current at the .op: docs/notes/zq_vga-servo-integrator-load.md)
 Cint vint vss {2p*cfac}
-Nca d1 vint vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ SERVO_OUT
+Nca d1 vint vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ servo output: vint's gate only, no resistor on the integrator (33 k to s took its gain to 0.06: docs/notes/zq_vga-servo-integrator-load.md)
 Ncb s vcan0 vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ the servo's reference sink
-* OUT_COMMENT
+* output: vcan follows vo through Co and rests at vr (Ro; vr is vcan0
+* through Rr, Cr, so vcan0, the ring's strongest leg, carries no signal
+* current).  The VGA runs whatever en is.  en = 0: the series switch from
+* Co's far plate x to vcan is open, the shunt holds vcan at vr and x rests at
+* vr through the precharge switch and Rxp (100 ns), so Co holds vo - vr;
+* en = 1 closes the series switch and opens the other two: vcan moves by the
+* switches' charge only (review DR-4).
 Co vo x {2p*cfac}
-Nen x en vcan vss nmos_lvt L=20n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ SWITCH_N
-Npen x enb vcan vdd pmos_lvt L=20n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ SWITCH_P
-Nsh vcan enb vr vss nmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ SHUNT
+Nen x en vcan vss nmos_lvt L=20n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ series switch, NMOS half; 32 + 32 fins: with 24 + 24 its resistance on the cells' gate load cost 0.45 degree at 100 MHz at ss
+Npen x enb vcan vdd pmos_lvt L=20n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ series switch, PMOS half
+Nsh vcan enb vr vss nmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ en = 0: vcan to vr (2 + 2 fins: little gate load on vcan)
 Npsh vcan en vr vdd pmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ shunt's PMOS half
-Npc x enb xp vss nmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ PRECHARGE
+Npc x enb xp vss nmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ en = 0: x to vr through Rxp
 Nppc x en xp vdd pmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ precharge switch's PMOS half
 Rxp xp vr {50k*rfac}
 Nip enb en vdd vdd pmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter

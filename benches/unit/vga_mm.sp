@@ -12,9 +12,7 @@
 *    out, its own included).
 *  - G of each copy from +-1 mV of input over 120-130 ns at vo (g_mean,
 *    g_sigma_pct, g_min, g_max).
-*  - DR-4: en rises at 400 ns (Co's far plate precharged to vr through
-*    50 k while en = 0, vcan held at vr); vcan's step from 399 ns to 500 ns
-*    (en_step_mean_mv, en_step_sigma_mv, en_step_max_mv: the largest |step|).
+*  The enable step with mismatch is benches/unit/vga_en.sp's.
 .param mmsig=15m
 .param fck=4g
 Vdd vdd 0 {vdd}
@@ -23,7 +21,7 @@ Vcm cm 0 {vdd/2}
 Bd vd 0 V = time < 120n ? 0 : time < 125n ? 1m : time < 130n ? -1m : 0
 Ep inp cm vd 0 0.5
 En inn cm vd 0 -0.5
-Ven en 0 pwl(0 0 400n 0 400.05n {vdd})
+Ven en 0 {vdd}
 Vg5 g5 0 {vdd}
 Vckp ckp 0 pulse(0 {vdd} 0 {0.0625/fck} {0.0625/fck} {0.4375/fck} {1/fck})
 Vckn ckn 0 pulse({vdd} 0 0 {0.0625/fck} {0.0625/fck} {0.4375/fck} {1/fck})
@@ -204,202 +202,129 @@ let oop[23] = v(xv23.vo) - v(vc0)
 setplot const
 let oop = op1.oop
 setplot op1
-tran 5p 500n 0 5p
+tran 20p 132n 0 20p
 let gs = vector(24)
 let opn = vector(24)
-let st = vector(24)
 meas tran vp0 avg v(xv0.vo) from=122.5n to=125n
 meas tran vm0 avg v(xv0.vo) from=127.5n to=130n
 meas tran vz0 avg v(xv0.vo) from=110n to=120n
-meas tran e00 find v(vcan0) at=399n
-meas tran e10 find v(vcan0) at=500n
 let gs[0] = (vp0 - vm0)/2m
 let opn[0] = 1000*(vz0 - v(vc0)[0]) - 1000*const.oop[0]
-let st[0] = 1000*(e10 - e00)
 meas tran vp1 avg v(xv1.vo) from=122.5n to=125n
 meas tran vm1 avg v(xv1.vo) from=127.5n to=130n
 meas tran vz1 avg v(xv1.vo) from=110n to=120n
-meas tran e01 find v(vcan1) at=399n
-meas tran e11 find v(vcan1) at=500n
 let gs[1] = (vp1 - vm1)/2m
 let opn[1] = 1000*(vz1 - v(vc0)[0]) - 1000*const.oop[1]
-let st[1] = 1000*(e11 - e01)
 meas tran vp2 avg v(xv2.vo) from=122.5n to=125n
 meas tran vm2 avg v(xv2.vo) from=127.5n to=130n
 meas tran vz2 avg v(xv2.vo) from=110n to=120n
-meas tran e02 find v(vcan2) at=399n
-meas tran e12 find v(vcan2) at=500n
 let gs[2] = (vp2 - vm2)/2m
 let opn[2] = 1000*(vz2 - v(vc0)[0]) - 1000*const.oop[2]
-let st[2] = 1000*(e12 - e02)
 meas tran vp3 avg v(xv3.vo) from=122.5n to=125n
 meas tran vm3 avg v(xv3.vo) from=127.5n to=130n
 meas tran vz3 avg v(xv3.vo) from=110n to=120n
-meas tran e03 find v(vcan3) at=399n
-meas tran e13 find v(vcan3) at=500n
 let gs[3] = (vp3 - vm3)/2m
 let opn[3] = 1000*(vz3 - v(vc0)[0]) - 1000*const.oop[3]
-let st[3] = 1000*(e13 - e03)
 meas tran vp4 avg v(xv4.vo) from=122.5n to=125n
 meas tran vm4 avg v(xv4.vo) from=127.5n to=130n
 meas tran vz4 avg v(xv4.vo) from=110n to=120n
-meas tran e04 find v(vcan4) at=399n
-meas tran e14 find v(vcan4) at=500n
 let gs[4] = (vp4 - vm4)/2m
 let opn[4] = 1000*(vz4 - v(vc0)[0]) - 1000*const.oop[4]
-let st[4] = 1000*(e14 - e04)
 meas tran vp5 avg v(xv5.vo) from=122.5n to=125n
 meas tran vm5 avg v(xv5.vo) from=127.5n to=130n
 meas tran vz5 avg v(xv5.vo) from=110n to=120n
-meas tran e05 find v(vcan5) at=399n
-meas tran e15 find v(vcan5) at=500n
 let gs[5] = (vp5 - vm5)/2m
 let opn[5] = 1000*(vz5 - v(vc0)[0]) - 1000*const.oop[5]
-let st[5] = 1000*(e15 - e05)
 meas tran vp6 avg v(xv6.vo) from=122.5n to=125n
 meas tran vm6 avg v(xv6.vo) from=127.5n to=130n
 meas tran vz6 avg v(xv6.vo) from=110n to=120n
-meas tran e06 find v(vcan6) at=399n
-meas tran e16 find v(vcan6) at=500n
 let gs[6] = (vp6 - vm6)/2m
 let opn[6] = 1000*(vz6 - v(vc0)[0]) - 1000*const.oop[6]
-let st[6] = 1000*(e16 - e06)
 meas tran vp7 avg v(xv7.vo) from=122.5n to=125n
 meas tran vm7 avg v(xv7.vo) from=127.5n to=130n
 meas tran vz7 avg v(xv7.vo) from=110n to=120n
-meas tran e07 find v(vcan7) at=399n
-meas tran e17 find v(vcan7) at=500n
 let gs[7] = (vp7 - vm7)/2m
 let opn[7] = 1000*(vz7 - v(vc0)[0]) - 1000*const.oop[7]
-let st[7] = 1000*(e17 - e07)
 meas tran vp8 avg v(xv8.vo) from=122.5n to=125n
 meas tran vm8 avg v(xv8.vo) from=127.5n to=130n
 meas tran vz8 avg v(xv8.vo) from=110n to=120n
-meas tran e08 find v(vcan8) at=399n
-meas tran e18 find v(vcan8) at=500n
 let gs[8] = (vp8 - vm8)/2m
 let opn[8] = 1000*(vz8 - v(vc0)[0]) - 1000*const.oop[8]
-let st[8] = 1000*(e18 - e08)
 meas tran vp9 avg v(xv9.vo) from=122.5n to=125n
 meas tran vm9 avg v(xv9.vo) from=127.5n to=130n
 meas tran vz9 avg v(xv9.vo) from=110n to=120n
-meas tran e09 find v(vcan9) at=399n
-meas tran e19 find v(vcan9) at=500n
 let gs[9] = (vp9 - vm9)/2m
 let opn[9] = 1000*(vz9 - v(vc0)[0]) - 1000*const.oop[9]
-let st[9] = 1000*(e19 - e09)
 meas tran vp10 avg v(xv10.vo) from=122.5n to=125n
 meas tran vm10 avg v(xv10.vo) from=127.5n to=130n
 meas tran vz10 avg v(xv10.vo) from=110n to=120n
-meas tran e010 find v(vcan10) at=399n
-meas tran e110 find v(vcan10) at=500n
 let gs[10] = (vp10 - vm10)/2m
 let opn[10] = 1000*(vz10 - v(vc0)[0]) - 1000*const.oop[10]
-let st[10] = 1000*(e110 - e010)
 meas tran vp11 avg v(xv11.vo) from=122.5n to=125n
 meas tran vm11 avg v(xv11.vo) from=127.5n to=130n
 meas tran vz11 avg v(xv11.vo) from=110n to=120n
-meas tran e011 find v(vcan11) at=399n
-meas tran e111 find v(vcan11) at=500n
 let gs[11] = (vp11 - vm11)/2m
 let opn[11] = 1000*(vz11 - v(vc0)[0]) - 1000*const.oop[11]
-let st[11] = 1000*(e111 - e011)
 meas tran vp12 avg v(xv12.vo) from=122.5n to=125n
 meas tran vm12 avg v(xv12.vo) from=127.5n to=130n
 meas tran vz12 avg v(xv12.vo) from=110n to=120n
-meas tran e012 find v(vcan12) at=399n
-meas tran e112 find v(vcan12) at=500n
 let gs[12] = (vp12 - vm12)/2m
 let opn[12] = 1000*(vz12 - v(vc0)[0]) - 1000*const.oop[12]
-let st[12] = 1000*(e112 - e012)
 meas tran vp13 avg v(xv13.vo) from=122.5n to=125n
 meas tran vm13 avg v(xv13.vo) from=127.5n to=130n
 meas tran vz13 avg v(xv13.vo) from=110n to=120n
-meas tran e013 find v(vcan13) at=399n
-meas tran e113 find v(vcan13) at=500n
 let gs[13] = (vp13 - vm13)/2m
 let opn[13] = 1000*(vz13 - v(vc0)[0]) - 1000*const.oop[13]
-let st[13] = 1000*(e113 - e013)
 meas tran vp14 avg v(xv14.vo) from=122.5n to=125n
 meas tran vm14 avg v(xv14.vo) from=127.5n to=130n
 meas tran vz14 avg v(xv14.vo) from=110n to=120n
-meas tran e014 find v(vcan14) at=399n
-meas tran e114 find v(vcan14) at=500n
 let gs[14] = (vp14 - vm14)/2m
 let opn[14] = 1000*(vz14 - v(vc0)[0]) - 1000*const.oop[14]
-let st[14] = 1000*(e114 - e014)
 meas tran vp15 avg v(xv15.vo) from=122.5n to=125n
 meas tran vm15 avg v(xv15.vo) from=127.5n to=130n
 meas tran vz15 avg v(xv15.vo) from=110n to=120n
-meas tran e015 find v(vcan15) at=399n
-meas tran e115 find v(vcan15) at=500n
 let gs[15] = (vp15 - vm15)/2m
 let opn[15] = 1000*(vz15 - v(vc0)[0]) - 1000*const.oop[15]
-let st[15] = 1000*(e115 - e015)
 meas tran vp16 avg v(xv16.vo) from=122.5n to=125n
 meas tran vm16 avg v(xv16.vo) from=127.5n to=130n
 meas tran vz16 avg v(xv16.vo) from=110n to=120n
-meas tran e016 find v(vcan16) at=399n
-meas tran e116 find v(vcan16) at=500n
 let gs[16] = (vp16 - vm16)/2m
 let opn[16] = 1000*(vz16 - v(vc0)[0]) - 1000*const.oop[16]
-let st[16] = 1000*(e116 - e016)
 meas tran vp17 avg v(xv17.vo) from=122.5n to=125n
 meas tran vm17 avg v(xv17.vo) from=127.5n to=130n
 meas tran vz17 avg v(xv17.vo) from=110n to=120n
-meas tran e017 find v(vcan17) at=399n
-meas tran e117 find v(vcan17) at=500n
 let gs[17] = (vp17 - vm17)/2m
 let opn[17] = 1000*(vz17 - v(vc0)[0]) - 1000*const.oop[17]
-let st[17] = 1000*(e117 - e017)
 meas tran vp18 avg v(xv18.vo) from=122.5n to=125n
 meas tran vm18 avg v(xv18.vo) from=127.5n to=130n
 meas tran vz18 avg v(xv18.vo) from=110n to=120n
-meas tran e018 find v(vcan18) at=399n
-meas tran e118 find v(vcan18) at=500n
 let gs[18] = (vp18 - vm18)/2m
 let opn[18] = 1000*(vz18 - v(vc0)[0]) - 1000*const.oop[18]
-let st[18] = 1000*(e118 - e018)
 meas tran vp19 avg v(xv19.vo) from=122.5n to=125n
 meas tran vm19 avg v(xv19.vo) from=127.5n to=130n
 meas tran vz19 avg v(xv19.vo) from=110n to=120n
-meas tran e019 find v(vcan19) at=399n
-meas tran e119 find v(vcan19) at=500n
 let gs[19] = (vp19 - vm19)/2m
 let opn[19] = 1000*(vz19 - v(vc0)[0]) - 1000*const.oop[19]
-let st[19] = 1000*(e119 - e019)
 meas tran vp20 avg v(xv20.vo) from=122.5n to=125n
 meas tran vm20 avg v(xv20.vo) from=127.5n to=130n
 meas tran vz20 avg v(xv20.vo) from=110n to=120n
-meas tran e020 find v(vcan20) at=399n
-meas tran e120 find v(vcan20) at=500n
 let gs[20] = (vp20 - vm20)/2m
 let opn[20] = 1000*(vz20 - v(vc0)[0]) - 1000*const.oop[20]
-let st[20] = 1000*(e120 - e020)
 meas tran vp21 avg v(xv21.vo) from=122.5n to=125n
 meas tran vm21 avg v(xv21.vo) from=127.5n to=130n
 meas tran vz21 avg v(xv21.vo) from=110n to=120n
-meas tran e021 find v(vcan21) at=399n
-meas tran e121 find v(vcan21) at=500n
 let gs[21] = (vp21 - vm21)/2m
 let opn[21] = 1000*(vz21 - v(vc0)[0]) - 1000*const.oop[21]
-let st[21] = 1000*(e121 - e021)
 meas tran vp22 avg v(xv22.vo) from=122.5n to=125n
 meas tran vm22 avg v(xv22.vo) from=127.5n to=130n
 meas tran vz22 avg v(xv22.vo) from=110n to=120n
-meas tran e022 find v(vcan22) at=399n
-meas tran e122 find v(vcan22) at=500n
 let gs[22] = (vp22 - vm22)/2m
 let opn[22] = 1000*(vz22 - v(vc0)[0]) - 1000*const.oop[22]
-let st[22] = 1000*(e122 - e022)
 meas tran vp23 avg v(xv23.vo) from=122.5n to=125n
 meas tran vm23 avg v(xv23.vo) from=127.5n to=130n
 meas tran vz23 avg v(xv23.vo) from=110n to=120n
-meas tran e023 find v(vcan23) at=399n
-meas tran e123 find v(vcan23) at=500n
 let gs[23] = (vp23 - vm23)/2m
 let opn[23] = 1000*(vz23 - v(vc0)[0]) - 1000*const.oop[23]
-let st[23] = 1000*(e123 - e023)
 let os = 1000*const.oop
 let g_mean = mean(gs)
 let g_sigma_pct = 100*sqrt(mean((gs-g_mean)*(gs-g_mean)))/g_mean
@@ -411,12 +336,8 @@ let off_max_mv = vecmax(abs(os))
 let o_mean = mean(opn)
 let open_sigma_mv = sqrt(mean((opn-o_mean)*(opn-o_mean)))
 let open_max_mv = vecmax(abs(opn))
-let en_step_mean_mv = mean(st)
-let en_step_sigma_mv = sqrt(mean((st-en_step_mean_mv)*(st-en_step_mean_mv)))
-let en_step_max_mv = vecmax(abs(st))
 print g_mean g_sigma_pct g_min g_max
 print off_mean_mv off_sigma_mv off_max_mv o_mean open_sigma_mv open_max_mv
-print en_step_mean_mv en_step_sigma_mv en_step_max_mv
-print os opn st
+print os opn
 rusage all
 .endc

@@ -32,11 +32,12 @@
 *   at code 63); at 400 MHz 1.005 x the 100 MHz gain (no peaking there);
 *   the clock's ripple on vcan 0.031 mV peak-to-peak; with the clock stopped
 *   G at 100 MHz falls to 0.22 (1.9 % of running) within 150 ns.
-* In proportion to the clock (transients at code 32, lock-in at 100 MHz,
-*   docs/notes/zq_vga-sc-reference-proportionality.md, 19.7 fF and Rf 22 k
-*   then): G / f 3.93 / 3.88 / 3.91 per GHz at 2 / 4 / 6 GHz at tt, 2.29 /
-*   2.27 / 2.30 at ff, 3.79 / 3.54 / 3.00 at ss (the ring reaches 4.83 GHz
-*   at most at ss).
+* In proportion to the clock (benches/unit/vga_fclk.sp, code 32, the clock
+*   at 2 / 3 / 4 / 5 / 6 GHz in one transient): G per GHz 3.004 / 2.937 /
+*   2.921 / 2.924 / 2.947 at tt (within 1.95 % of their mean), 3.869 /
+*   3.775 / 3.753 / 3.735 / 3.706 at ss (2.7 %), 2.373 / 2.268 / 2.216 /
+*   2.198 / 2.217 at ff (5.2 %; 1.6 % over 3 to 6 GHz, the ring's range at
+*   ff is 3.0 to 6.7 GHz).
 * The path with one code (32) in every band (benches/canc_gain.py --target
 *   3.5 4.0 4.5 --code 32): path gain 0.998 / 0.969 / 0.937 at tt (bands 7,
 *   5, 3; 3.52 / 3.90 / 4.37 GHz), 0.763 / 0.736 / 0.657 at ss (bands 3, 2,
@@ -45,11 +46,12 @@
 *   -6.7 / -3.5 to -3.6 degrees; the clock's ripple on vcan at most 0.015 mV,
 *   0.001 ps at the I cell.
 * Mismatch (mmsig = 15 mV, 24 copies each with its own zq_bias, code 32,
-*   benches/unit/vga_mm.sp, tt): vo's DC at the .op (the servo's
-*   equilibrium) -5.1 mV mean, 5.3 mV sigma, 16.6 mV at most; the offset the
-*   servo takes out (vo's move when the reference starts) 30 mV sigma, 66 at
-*   most; G 11.53 mean, 14.7 at most, and one copy at 1.9 at 120-130 ns
-*   (docs/notes/zq_vga-startup-mismatch.md).
+*   benches/unit/vga_mm.sp, tt / ss; ff not run): vo's DC at the .op (the
+*   servo's equilibrium) -5.1 / -13.2 mV mean, 5.3 / 6.3 mV sigma, 16.6 /
+*   28.8 mV at most; the offset the servo takes out (vo's move when the
+*   reference starts) 30 / 38 mV sigma, 66 / 83 at most; G 11.53 / 15.07
+*   mean, sigma 20.0 / 5.0 %, 1.92 / 13.56 to 14.7 / 16.32: at tt one copy
+*   read 1.92 at 120-130 ns (docs/notes/zq_vga-startup-mismatch.md).
 * Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 .subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 * input pair: inp drains into s directly, inn through the mirror, so that

@@ -30,3 +30,9 @@ were halved). G / f at code 32 then read 3.934 / 3.876 / 3.914 per GHz at
 from 2 to 4 GHz) and at 6 GHz the reference's mirror runs out of headroom
 (rp fell). The ring does not exceed 4.83 GHz at ss (osc bench), so the
 6 GHz point at ss is outside any band; 2 to 4.5 GHz at ss stays open.
+
+With the final sizes (Csc 9.85 fF, Rf 33 k, 6-fin switches, mirror at
+L=80n; docs/notes/zq_vga-corner-spread-density.md) benches/unit/vga_fclk.sp
+(one transient, the clock at 2 to 6 GHz, code 32) reads G per GHz within
+1.95 % of its mean at tt, 2.7 % at ss (falling 4.2 % from 2 to 6 GHz) and
+5.2 % at ff (2 GHz the high one; 1.6 % over 3 to 6 GHz).

@@ -52,6 +52,10 @@
 *   reference starts) 30 / 38 mV sigma, 66 / 83 at most; G 11.53 / 15.07
 *   mean, sigma 20.0 / 5.0 %, 1.92 / 13.56 to 14.7 / 16.32: at tt one copy
 *   read 1.92 at 120-130 ns (docs/notes/zq_vga-startup-mismatch.md).
+* Enable (DR-4; benches/unit/vga_en.sp, tt, twenty mismatch copies, en at
+*   300 ns): vcan's step 100 ns after en -0.22 mV mean, 1.05 mV sigma,
+*   2.40 mV at most (0.14 ps at the I cell at -60.3 ps/V, the 3.90 GHz band
+*   at tt); ss, ff and the nominal run not run.
 * Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 .subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 * input pair: inp drains into s directly, inn through the mirror, so that

@@ -1,117 +1,126 @@
-* zq_vga: gain stage of the cancellation path (design review R6).
-* vcan = vcan0 + G x (inp - inn) above 40 kHz.  G = gm x Rf, gm being the
-* transconductance of a weak-inversion NMOS pair whose tail is steered from
-* binary-weighted current units by the code (current steering).  The pair's
-* current, folded to one side by a PMOS mirror, flows into the virtual
-* ground s of a two-stage amplifier whose feedback resistor Rf sets its
-* output vo; its other input is vcan0, taken only at a gate.  vcan follows
-* vo through Co and rests at vcan0 through Ro (returned through a local RC,
-* so vcan0, the ring's strongest leg, carries no signal current), so no DC
-* offset (the VGA's own or the TIA's residual, each times G) reaches the
-* delay cells; zq_oscan already removes the path's content below 1 MHz.
-* Code: floating point, m = g4..g0, exponent g5: tail (6 + m)(1 + 5.5 g5)
-* units, 6.5 x per exponent step, monotonic; between codes 24 and 40 G grows
-* 2.76-2.86 x, more than the 2.15 x spread of the conversion (vdd/(R Cf))
-* against the delay cell's ps/V over tt, ss, ff.  A Delta-Vgs reference
-* sets the unit current to n VT ln 8 / Rp, so G = Rf/Rp x ln 8 x (unit
-* ratio) follows neither VT nor the bias current.
-* en = 0 takes the tail's gate bias away (no signal current) and shorts Rf;
-* vcan = vcan0 exactly at DC.  Switching en steps vo by G x (offsets), which
-* reaches vcan through Co and decays with Ro Co = 4 us.
-* Figures (tt / ss / ff, nb from zq_bias, vcan0 = nb, benches/unit/vga_gain.sp):
-* G at codes 0 / 32 / 34 / 40 / 63 = 1.71 / 10.4 / 13.7 / 23.0 / 53.3,
-* 1.92 / 10.2 / 13.3 / 21.7 / 45.0, 1.74 / 10.7 / 14.1 / 23.8 / 56.2;
-* every step positive (smallest 2.2 / 1.2 / 2.3 %); G per unit within
-* -17 / -29 / -15 % of its code-32 value at the top codes (the pair's gm/Id);
-* vo offset at code 34 -13 / -13 / -19 mV; linearity at code 40 over
-* +-0.15 V 0.5 / 2.4 / 0.6 %; en = 0: vcan - vcan0 = 0.  Into the I/Q cells'
-* vcan inputs (benches/unit/vga_ac.sp): -3 dB bandwidth at code 34
-* 2.0 / 1.36 / 2.96 GHz, phase at 100 MHz -6.0 / -8.3 / -4.5 degrees at
-* code 34 (-9.9 / -12.1 / -7.9 at code 0: the mirror's pole at low
-* current), peaking 0.04 dB at most; the path's phase at 100 MHz
-* against the ideal band-pass -10.9 / -14.8 / -8.5 degrees (code 32,
-* benches/unit/canc_ac.sp; -10.0 / -13.8 with the first VGA).  Supply
-* (with the reference's 50 uA) 122 / 119 / 145 uA at code 34, 180 / 175 /
-* 215 uA at code 63.  Mismatch (mmsig = 15 mV, 24 copies with their own
-* zq_bias, code 34, benches/unit/vga_mm.sp): G sigma 6.6 / 4.5 / 7.6 %
-* (11.96 to 16.4 in all), vo offset sigma 48 / 46 / 50 mV, at most 120 mV.
-* Unity path gain (benches/canc_gain.py --target 3.5 4.0 4.5, conversion x
-* G at 100 MHz into the I/Q cells x the cell's ps/V; cells of the working
-* tree at 19:15 UTC, 20 Dec: zq_dcell with the Npi loop leg, vcan0 = nb
-* through zq_vcref): 4.0 GHz band code 33 / 39 / 26 at tt / ss / ff
-* (conversion -1.43 / -0.95 / -2.18 mV/ps, cell -60 / -54 / -55 ps/V);
-* 3.5 GHz bands 32 / 38 / 21, 4.5 GHz bands 35 / 44 / 30.  Room for the
-* table in the 4.0 GHz band: the path gain at code 0 is 1/7.1 / 1/10.6 /
-* 1/5.1 of unity, at code 63 4.4 / 2.2 / 6.4 x unity.
-* Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb
-.subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb
+* zq_vga: gain stage of the cancellation path (design review R6, S1, S2,
+* DR-4, DR-7).  vcan = vcan0 + G x (inp - inn) in the path's band.
+* G = gm x Rf: gm of a weak-inversion NMOS pair whose tail is steered from
+* binary-weighted current units by the code; the pair's current, folded to
+* one side by a PMOS mirror, flows into the virtual ground s of a two-stage
+* amplifier whose feedback resistor Rf sets its output vo.  The units copy a
+* Delta-Vgs reference whose resistor is a switched capacitor clocked by the
+* ring (ckp / ckn, in zq_core the divider buffer's outputs dbp / dbn), so
+* G = ln 8 x 2 Csc f_clk x Rf x (unit ratio): in proportion to the ring's
+* frequency and to rfac x cfac, the inverse of the conversion's 1 / (R Cf),
+* and the path gain conversion x G x the cell's ps/V becomes a ratio of like
+* quantities (review S2).  A DC servo holds vo's mean at vcan0; vcan follows
+* vo through Co and rests at vcan0; en switches Co's precharged far plate
+* onto vcan (DR-4).
+* Code: tail = (24 + m)(1 + 4/3 e) units, m = g4..g0, e = g5 (24..128.3).
+* Figures at tt / ss / ff, nb from zq_bias, vcan0 from nb through zq_core's
+* RC, clock 4 GHz (benches/unit/vga_gain.sp):
+*   G at codes 0 / 31 / 32 / 33 / 34 / 63 (at vo): 5.25 / 11.57 / 11.77 /
+*   12.23 / 12.69 / 25.24, 6.92 / 14.75 / 15.06 / 15.62 / 16.18 / 30.96,
+*   4.00 / 8.89 / 9.04 / 9.40 / 9.76 / 19.68; the 14 codes printed rise in
+*   order (nonmono_codes 0); steps 31-32 / 32-33 / 33-34: 1.8 / 3.9 / 3.7,
+*   2.1 / 3.7 / 3.6, 1.7 / 4.0 / 3.8 %; G per unit within -6.5..+4.0 /
+*   -10.3..+7.2 / -5.0..+3.2 % of code 32's; code 63 / code 0 = 4.8 / 4.5 /
+*   4.9; g_unit (G per unit and GHz) 0.0526 / 0.0672 / 0.0404; supply at
+*   code 32 110 / 125 / 115 uA; vo's range (incremental gain within 10 % of
+*   its small-signal value, a +-30 mV input ramp at code 32) 0.150..0.560 /
+*   0.121..0.531 / 0.209..0.505 V, +190 / -219, +154 / -256, +141 / -156 mV
+*   about vcan0; the reference's start-up from the .op's stopped state (the
+*   supply current at 95 %) 57.5 / 54.2 / 54.1 ns.
+* Into the I/Q cells' vcan inputs at 4 GHz (benches/unit/vga_ac.sp, tt):
+*   G at 100 MHz 11.61 at code 32, phase -4.6 degrees (-5.1 at code 0, -4.6
+*   at code 63); at 400 MHz 1.005 x the 100 MHz gain (no peaking there);
+*   the clock's ripple on vcan 0.031 mV peak-to-peak; with the clock stopped
+*   G at 100 MHz falls to 0.22 (1.9 % of running) within 150 ns.
+* In proportion to the clock (benches/unit/vga_fclk.sp, code 32, the clock
+*   at 2 / 3 / 4 / 5 / 6 GHz in one transient): G per GHz 3.004 / 2.937 /
+*   2.921 / 2.924 / 2.947 at tt (within 1.95 % of their mean), 3.869 /
+*   3.775 / 3.753 / 3.735 / 3.706 at ss (2.7 %), 2.373 / 2.268 / 2.216 /
+*   2.198 / 2.217 at ff (5.2 %; 1.6 % over 3 to 6 GHz, the ring's range at
+*   ff is 3.0 to 6.7 GHz).
+* The path with one code (32) in every band (benches/canc_gain.py --target
+*   3.5 4.0 4.5 --code 32): path gain 0.998 / 0.969 / 0.937 at tt (bands 7,
+*   5, 3; 3.52 / 3.90 / 4.37 GHz), 0.763 / 0.736 / 0.657 at ss (bands 3, 2,
+*   0; 3.60 / 3.88 / 4.56 GHz), 1.070 / 1.039 / 1.010 at ff (bands 14, 10,
+*   7; 3.46 / 3.95 / 4.42 GHz); the VGA's phase at 100 MHz -4.6 to -4.7 /
+*   -6.7 / -3.5 to -3.6 degrees; the clock's ripple on vcan at most 0.015 mV,
+*   0.001 ps at the I cell.
+* Mismatch (mmsig = 15 mV, 24 copies each with its own zq_bias, code 32,
+*   benches/unit/vga_mm.sp, tt / ss; ff not run): vo's DC at the .op (the
+*   servo's equilibrium) -5.1 / -13.2 mV mean, 5.3 / 6.3 mV sigma, 16.6 /
+*   28.8 mV at most; the offset the servo takes out (vo's move when the
+*   reference starts) 30 / 38 mV sigma, 66 / 83 at most; G 11.53 / 15.07
+*   mean, sigma 20.0 / 5.0 %, 1.92 / 13.56 to 14.7 / 16.32: at tt one copy
+*   read 1.92 at 120-130 ns (docs/notes/zq_vga-startup-mismatch.md).
+* Enable (DR-4; benches/unit/vga_en.sp, tt, twenty mismatch copies, en at
+*   300 ns): vcan's step 100 ns after en -0.22 mV mean, 1.05 mV sigma,
+*   2.40 mV at most (0.14 ps at the I cell at -60.3 ps/V, the 3.90 GHz band
+*   at tt); ss, ff and the nominal run not run.
+* Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
+.subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 * input pair: inp drains into s directly, inn through the mirror, so that
-* inp - inn > 0 pulls current out of s and raises vcan
-Nia d1 inn t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ 0.02-0.3 uA/fin from code 0 to 63 (tail 2.5-125 uA): weak inversion up to the unity codes keeps gm proportional to the code's current; L=40n x 192 fins for matching (its offset is multiplied by G); 384 fins put enough capacitance on s to cost 2 degrees at 100 MHz (docs/notes/zq_vga-phase-100mhz.md)
+* inp - inn > 0 pulls current out of s and raises vo and vcan
+Nia d1 inn t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ weak inversion at the middle codes (78 nA a fin at code 32, 4 GHz, tt), so gm follows the tail current; L=40n x 192 fins for matching (its offset is multiplied by G and taken by the servo) and little capacitance at s and d1
 Nib s inp t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ twin of Nia
-Npa d1 d1 vdd vdd pmos_lvt L=160n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror diode, 1-63 uA: 48 fins at L=160n keep d1 within 0.07 V of s (vcan0, 0.37 V) up to the top code at ss, so the mirror's output conductance cannot fold the gain back there (docs/notes/zq_vga-top-codes-fold.md); the large area keeps its mismatch, multiplied by G, small
-Npb s d1 vdd vdd pmos_lvt L=160n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror output into s
-* tail: a floating-point code, mantissa m = g4..g0 (0..31) and exponent g5:
-* tail = (6 + m) x (1 + 5.5 g5) units of about 0.34 uA at tt (2 fins at
-* L=1280n on nbl): codes 0..31 give 6..37 units, codes 32..63 give 39..240
-* (6.5 x per exponent step; G(32)/G(31) = 39/37 keeps it monotonic).
-* Between codes 24 and 40 the gain grows 2.8 x (the law's 3.0 x less the
-* pair's compression), more than the 2.15 x over which the path's other two
-* factors spread over tt, ss and ff: unity falls inside 24..40 at every
-* corner, with room both ways for the per-band table (benches/canc_gain.py).
-* Bank A (gate nbv, on with en) carries the weights in 2-fin units, bank B
-* (gate nbb, on with g5) 5.5 x as much in 11-fin units; leg i of both banks
-* drains into u_i, switched onto t by g_i.  Switch fins = the leg's fins in
-* both banks: the same drop in every leg.  All sources L=1280n: saturated
-* at the tail's 0.14-0.27 V, and small enough units.
-Nufa uf nbv vss vss nmos_lvt L=1280n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ bank A fixed part, 6 units: G at code 0 is 6/39 of G at code 32
-Nufb uf nbb vss vss nmos_lvt L=1280n nfin=66 delvtrand={mmsig*sqrt(2/66)*agauss(0,1,1)} $ bank B fixed part, 5.5 x 6 units
-Nsf t en uf vss nmos_lvt L=20n nfin=78 delvtrand={mmsig*sqrt(2/78)*agauss(0,1,1)} $ series device of the fixed part (gate at en): the same drop as a switched leg
-Nu0a u0 nbv vss vss nmos_lvt L=1280n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ bank A, bit 0: 1 unit(s)
-Nu0b u0 nbb vss vss nmos_lvt L=1280n nfin=11 delvtrand={mmsig*sqrt(2/11)*agauss(0,1,1)} $ bank B, bit 0: 5.5 x 1 units
-Ns0 t g0 u0 vss nmos_lvt L=20n nfin=13 delvtrand={mmsig*sqrt(2/13)*agauss(0,1,1)} $ bit 0 switch, fins of both banks' legs
-Nu1a u1 nbv vss vss nmos_lvt L=1280n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ bank A, bit 1: 2 unit(s)
-Nu1b u1 nbb vss vss nmos_lvt L=1280n nfin=22 delvtrand={mmsig*sqrt(2/22)*agauss(0,1,1)} $ bank B, bit 1: 5.5 x 2 units
-Ns1 t g1 u1 vss nmos_lvt L=20n nfin=26 delvtrand={mmsig*sqrt(2/26)*agauss(0,1,1)} $ bit 1 switch, fins of both banks' legs
-Nu2a u2 nbv vss vss nmos_lvt L=1280n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ bank A, bit 2: 4 unit(s)
-Nu2b u2 nbb vss vss nmos_lvt L=1280n nfin=44 delvtrand={mmsig*sqrt(2/44)*agauss(0,1,1)} $ bank B, bit 2: 5.5 x 4 units
-Ns2 t g2 u2 vss nmos_lvt L=20n nfin=52 delvtrand={mmsig*sqrt(2/52)*agauss(0,1,1)} $ bit 2 switch, fins of both banks' legs
-Nu3a u3 nbv vss vss nmos_lvt L=1280n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ bank A, bit 3: 8 unit(s)
-Nu3b u3 nbb vss vss nmos_lvt L=1280n nfin=88 delvtrand={mmsig*sqrt(2/88)*agauss(0,1,1)} $ bank B, bit 3: 5.5 x 8 units
-Ns3 t g3 u3 vss nmos_lvt L=20n nfin=104 delvtrand={mmsig*sqrt(2/104)*agauss(0,1,1)} $ bit 3 switch, fins of both banks' legs
-Nu4a u4 nbv vss vss nmos_lvt L=1280n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ bank A, bit 4: 16 unit(s)
-Nu4b u4 nbb vss vss nmos_lvt L=1280n nfin=176 delvtrand={mmsig*sqrt(2/176)*agauss(0,1,1)} $ bank B, bit 4: 5.5 x 16 units
-Ns4 t g4 u4 vss nmos_lvt L=20n nfin=208 delvtrand={mmsig*sqrt(2/208)*agauss(0,1,1)} $ bit 4 switch, fins of both banks' legs
-* tail reference: a weak-inversion Delta-Vgs cell (1 : 8 pair, Rp) makes
-* iref = n VT ln(8) / Rp, 8.0 / 8.5 / 9.3 uA at tt / ss / ff, so the pair's
-* gm = itail / (n VT) and G = gm Rf hold Rf/Rp x ln(8) x (unit ratio): G
-* follows neither VT nor the bias current (nb from zq_bias gave G 14 % lower
-* at ss and 10 % higher at ff than at tt, docs/notes/zq_vga-gain-corners.md;
-* with mismatch zq_bias's current spreads 43 % sigma, which moved the first
-* VGA's G by 42 %).  Mirrored x 4 into a diode of the tail's geometry (nbl,
-* L=1280n) that the code units copy.  Sizes for matching: G's sigma with
-* mmsig = 15 mV is 6.6 / 4.5 / 7.6 % at tt / ss / ff, 24 copies each with
-* its own zq_bias, code 34 (benches/unit/vga_mm.sp; about 31 % with
-* 16/128-fin pairs and 4-fin mirrors, docs/notes/zq_vga-reference-mismatch.md).
-Nr1 nr nr vss vss nmos_lvt L=40n nfin=256 delvtrand={mmsig*sqrt(2/256)*agauss(0,1,1)} $ 1 x side, diode: about 0.03 uA/fin, deep weak inversion; 256 and 2048 fins put sigma(Delta-Vgs) near 1.4 mV, 2.5 % of iref
-Nr2 pm nr rp vss nmos_lvt L=40n nfin=2048 delvtrand={mmsig*sqrt(2/2048)*agauss(0,1,1)} $ 8 x side: Delta-Vgs = n VT ln(8) across Rp, 56 / 71 / 52 mV at tt / ss / ff; its drain (pm) stays 0.21 V or more above rp, so it stays saturated at ss
-Rp rp vss {7.0k*rfac}
-Nq1 pm pm vdd vdd pmos_lvt L=1280n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ mirror diode, iref plus the start-up current; L=1280n x 64 fins: moderate inversion, and Vsg small enough (0.38 V at ss) for Nr2's drain
+Npa d1 d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror diode; 48 fins for matching, L=80n: at L=160n its capacitance at d1 cost 0.8 degree at 100 MHz at ss (docs/notes/zq_vga-corner-spread-density.md)
+Npb s d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror output into s
+* tail: mantissa m = g4..g0 (0..31), exponent e = g5: tail = (24 + m)(1 + 4/3 e)
+* units, codes 0..31 give 24..55 units, codes 32..63 give 56..128.3: every step
+* at most 1/24 (4.2 %), 1.8 % from code 31 to 32, 5.3 x from code 0 to 63.
+* Bank A (gate nbl) carries the weights in 6-fin units, bank B (gate nbb, on
+* with g5) 4/3 of them in 8-fin units; leg i of both banks drains into u_i,
+* switched onto t by g_i with half the legs' fins (the same drop in every leg).
+* Sources at L=160n: with L=1280n (0.17 uA a fin) they left saturation as t
+* fell at the higher clock rates (docs/notes/zq_vga-sc-reference-proportionality.md).
+Nufa uf nbl vss vss nmos_lvt L=160n nfin=144 delvtrand={mmsig*sqrt(2/144)*agauss(0,1,1)} $ bank A fixed part, 24 units of 6 fins
+Nufb uf nbb vss vss nmos_lvt L=160n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ bank B fixed part, 24 units of 8 fins (4/3 of an A unit each)
+Nsf t vdd uf vss nmos_lvt L=20n nfin=168 delvtrand={mmsig*sqrt(2/168)*agauss(0,1,1)} $ series device of the fixed part (gate at vdd): the same drop as a switched leg, half the legs' fins
+Nu0a u0 nbl vss vss nmos_lvt L=160n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ bank A, bit 0: 1 unit(s)
+Nu0b u0 nbb vss vss nmos_lvt L=160n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ bank B, bit 0: 1 x 4/3 units
+Ns0 t g0 u0 vss nmos_lvt L=20n nfin=7 delvtrand={mmsig*sqrt(2/7)*agauss(0,1,1)} $ bit 0 switch, half the fins of both banks' legs
+Nu1a u1 nbl vss vss nmos_lvt L=160n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,1)} $ bank A, bit 1: 2 unit(s)
+Nu1b u1 nbb vss vss nmos_lvt L=160n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ bank B, bit 1: 2 x 4/3 units
+Ns1 t g1 u1 vss nmos_lvt L=20n nfin=14 delvtrand={mmsig*sqrt(2/14)*agauss(0,1,1)} $ bit 1 switch, half the fins of both banks' legs
+Nu2a u2 nbl vss vss nmos_lvt L=160n nfin=24 delvtrand={mmsig*sqrt(2/24)*agauss(0,1,1)} $ bank A, bit 2: 4 unit(s)
+Nu2b u2 nbb vss vss nmos_lvt L=160n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ bank B, bit 2: 4 x 4/3 units
+Ns2 t g2 u2 vss nmos_lvt L=20n nfin=28 delvtrand={mmsig*sqrt(2/28)*agauss(0,1,1)} $ bit 2 switch, half the fins of both banks' legs
+Nu3a u3 nbl vss vss nmos_lvt L=160n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ bank A, bit 3: 8 unit(s)
+Nu3b u3 nbb vss vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ bank B, bit 3: 8 x 4/3 units
+Ns3 t g3 u3 vss nmos_lvt L=20n nfin=56 delvtrand={mmsig*sqrt(2/56)*agauss(0,1,1)} $ bit 3 switch, half the fins of both banks' legs
+Nu4a u4 nbl vss vss nmos_lvt L=160n nfin=96 delvtrand={mmsig*sqrt(2/96)*agauss(0,1,1)} $ bank A, bit 4: 16 unit(s)
+Nu4b u4 nbb vss vss nmos_lvt L=160n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ bank B, bit 4: 16 x 4/3 units
+Ns4 t g4 u4 vss nmos_lvt L=20n nfin=112 delvtrand={mmsig*sqrt(2/112)*agauss(0,1,1)} $ bit 4 switch, half the fins of both banks' legs
+* unit current: a Delta-Vgs cell (Nr1 : Nr2 = 1 : 8) whose resistor is the
+* switched capacitor below: iref = Delta-Vgs x 2 Csc f_clk, so the pair's
+* gm = itail / (n VT) and G = gm Rf hold ln(8) x 2 Csc f_clk x Rf x (unit
+* ratio): in proportion to the ring's frequency and to Rf Csc (rfac x cfac),
+* which cancels the conversion's 1/(R Cf) (review S2).
+Nr1 nr nr vss vss nmos_lvt L=640n nfin=96 delvtrand={mmsig*sqrt(2/96)*agauss(0,1,1)} $ 1 x side, diode; L=640n: moderate inversion, so Delta-Vgs rises with the current (66 / 74 / 82 mV at 2 / 4 / 6 GHz, tt, 19.7 fF) and cancels the input pair's falling gm/I; at L=40n DIBL made it fall instead
+Nr2 pm nr rp vss nmos_lvt L=640n nfin=768 delvtrand={mmsig*sqrt(2/768)*agauss(0,1,1)} $ 8 x side; its source rp carries Delta-Vgs onto the switched capacitor
+* the switched capacitor: Csa and Csb take turns, each charged from rp for
+* half a clock period and emptied to vss for the other half: 2 Csc of charge
+* a period (a 1 / (2 Csc f) resistor); Cs smooths rp; with the clock stopped
+* no DC path is left and the current falls to the start-up stack's.
+Nsa1 xa ckp rp vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap a onto rp while ckp is high; 6 fins settle 9.85 fF within the half period up to 6 GHz (12 fins for 19.7 fF drew a current in proportion to f within 1.2 % over 1-6 GHz with rp held)
+Nsa2 xa ckn vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap a to vss while ckn is high
+Nsb1 xb ckn rp vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap b onto rp while ckn is high
+Nsb2 xb ckp vss vss nmos_lvt L=20n nfin=6 delvtrand={mmsig*sqrt(2/6)*agauss(0,1,1)} $ cap b to vss while ckp is high
+Csa xa vss {CSC*cfac}
+Csb xb vss {CSC*cfac}
+Cs rp vss {1p*cfac}
+Nq1 pm pm vdd vdd pmos_lvt L=1280n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ mirror diode, iref plus the start-up current; L=1280n x 64 fins: moderate inversion
 Nq2 nr pm vdd vdd pmos_lvt L=1280n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ mirror into the 1 x side
-Nq3 nbl pm vdd vdd pmos_lvt L=1280n nfin=256 delvtrand={mmsig*sqrt(2/256)*agauss(0,1,1)} $ 4 x copy of iref into the tail diode: four times the fins halve its copy error
-Nbl nbl nbl vss vss nmos_lvt L=1280n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ tail diode, 96 units: a 2-fin unit carries (iref + start-up)/24, about 0.34 uA at tt; 192 fins so that its own offset moves the tail little
-Nst pm nb sst vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ start-up: sinks 0.10 / 0.10 / 0.13 uA from the mirror diode (two in series at nb, 1.3 % of iref), so the zero-current state cannot hold
-Nst2 sst nb vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ second of the series pair
-* enable: nbv = nbl when en = 1, vss when en = 0; nbb = nbv when g5 = 1, vss when g5 = 0
-Nen nbl en nbv vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ pass gate: carries no DC current, minimum size
-Ndis nbv enb vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ en = 0: tail gates to ground
-Nip enb en vdd vdd pmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
-Nin enb en vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
-Nex nbv g5 nbb vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ exponent pass gate: no DC current, minimum size
+Nq3 nbl pm vdd vdd pmos_lvt L=1280n nfin=256 delvtrand={mmsig*sqrt(2/256)*agauss(0,1,1)} $ 4 x copy of iref into the tail diode
+Nbl nbl nbl vss vss nmos_lvt L=160n nfin=384 delvtrand={mmsig*sqrt(2/384)*agauss(0,1,1)} $ tail diode, 64 units of 6 fins: a unit carries iref / 16
+Nst pm nb sst vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ start-up: a stack of four at nb sinks a few tens of nA from the mirror diode, so the zero-current state cannot hold (a stack of two, 0.10 uA, was 2 % of iref at 2 GHz)
+Nst2 sst nb sst2 vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ second of the stack
+Nst3 sst2 nb sst3 vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ third of the stack
+Nst4 sst3 nb vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ fourth of the stack
+* exponent: nbb = nbl when g5 = 1, vss when g5 = 0
+Nex nbl g5 nbb vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ exponent pass gate: no DC current, minimum size
 Nexd nbb g5b vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ g5 = 0: bank B gates to ground
 Nxp g5b g5 vdd vdd pmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ g5 inverter
 Nxn g5b g5 vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ g5 inverter
-Nsh vo enb s vss nmos_lvt L=20n nfin=4 delvtrand={mmsig*sqrt(2/4)*agauss(0,1,1)} $ en = 0: shorts Rf (a few k against 44k), so leakage into s cannot move vo (with the first VGA 0.2 uA at ss, 105 C put 7.5 mV on vo without it); now vo - vcan0 = 0.5 / 1.0 / 0.4 mV at en = 0 (vga_gain)
 * output amplifier, stage 1: s (-) on the diode side, vcan0 (+) on the output side
 Noa o1 s to vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ 10 uA: weak inversion, gm about 0.3 mS; Cc = 4 fF, Rz = 12 k and Cf = 2 fF keep the loop free of peaking into the I/Q cells' vcan load (benches/unit/vga_ac.sp)
 Nob o2 vcan0 to vss nmos_lvt L=20n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ twin of Noa
@@ -123,24 +132,47 @@ Nps vo o2 vdd vdd pmos_lvt L=40n nfin=12 delvtrand={mmsig*sqrt(2/12)*agauss(0,1,
 Nns vo nb vss vss nmos_lvt L=40n nfin=8 delvtrand={mmsig*sqrt(2/8)*agauss(0,1,1)} $ four bias units: 40 uA sink
 Cc vo zc {4f*cfac}
 Rz zc o2 {12k*rfac}
-Rf vo s {44k*rfac}
-* output coupling (see the header); Ro carries only the AC current (0.15 V /
-* 2 M = 75 nA).  It returns into a local node vr (Cr, and Rr to vcan0), not
-* into vcan0 itself: vcan0 is nb through 400 k and 1 pF (zq_vcref) and is the
-* ring's strongest leg, so Ro's current at 10 MHz would put vcan / 125 on it
-* (a path from the cancellation back into the ring's frequency); through
-* Rr Cr (80 kHz) it is 125 x smaller again.  DC: vcan = vr = vcan0.
-* Cf across Rf keeps the amplifier's loop stable against the capacitance at s
-Co vo vcan {2p*cfac}
+Rf vo s {33k*rfac}
+Cf vo s {2f*cfac}
+* DC servo on vo: vo through a 1 MHz RC (Rsl, Csl) into a 5-transistor OTA
+* against vcan0, integrating on Cint (vint); vint drives Nca, a sink into
+* the mirror's diode side, against Ncb at vcan0 into s: vo above vcan0
+* raises vint, the mirror sources more into s and vo falls.  At DC it holds
+* vo at vcan0 plus the OTA's own offset, whatever the offsets of the pair,
+* the mirror and the TIA (review S1, DR-7).
+Rsl vo vf {1meg*rfac}
+Csl vf vss {160f*cfac}
+Nva dva vf tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo OTA input (vo's side); 64 fins L=160n for its offset, which sets vo's DC
+Nvb vint vcan0 tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ twin of Nva
+Nva2 dva dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo mirror diode; 64 fins for its offset
+Nvb2 vint dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo mirror output
+Nvt tv nb vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ servo OTA tail from nb (zq_bias, on without the clock, so the .op and a stopped ring keep the servo alive; from nbl it had no current at the .op: docs/notes/zq_vga-servo-integrator-load.md)
+Cint vint vss {2p*cfac}
+Nca d1 vint vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ servo output: vint's gate only, no resistor on the integrator (33 k to s took its gain to 0.06: docs/notes/zq_vga-servo-integrator-load.md)
+Ncb s vcan0 vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ the servo's reference sink
+* output: vcan follows vo through Co and rests at vr (Ro; vr is vcan0
+* through Rr, Cr, so vcan0, the ring's strongest leg, carries no signal
+* current).  The VGA runs whatever en is.  en = 0: the series switch from
+* Co's far plate x to vcan is open, the shunt holds vcan at vr and x rests at
+* vr through the precharge switch and Rxp (100 ns), so Co holds vo - vr;
+* en = 1 closes the series switch and opens the other two: vcan moves by the
+* switches' charge only (review DR-4).
+Co vo x {2p*cfac}
+Nen x en vcan vss nmos_lvt L=20n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ series switch, NMOS half; 32 + 32 fins: with 24 + 24 its resistance on the cells' gate load cost 0.45 degree at 100 MHz at ss
+Npen x enb vcan vdd pmos_lvt L=20n nfin=32 delvtrand={mmsig*sqrt(2/32)*agauss(0,1,1)} $ series switch, PMOS half
+Nsh vcan enb vr vss nmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ en = 0: vcan to vr (2 + 2 fins: little gate load on vcan)
+Npsh vcan en vr vdd pmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ shunt's PMOS half
+Npc x enb xp vss nmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ en = 0: x to vr through Rxp
+Nppc x en xp vdd pmos_lvt L=20n nfin=2 delvtrand={mmsig*sqrt(2/2)*agauss(0,1,1)} $ precharge switch's PMOS half
+Rxp xp vr {50k*rfac}
+Nip enb en vdd vdd pmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
+Nin enb en vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ enable inverter
 Ro vcan vr {2meg*rfac}
 Rr vr vcan0 {1meg*rfac}
 Cr vr vss {2p*cfac}
-Cf vo s {2f*cfac}
 Cw_t t vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_s s vss {cwire}
-Cw_nbv nbv vss {cwire}
-Cw_enb enb vss {cwire}
 Cw_o1 o1 vss {cwire}
 Cw_o2 o2 vss {cwire}
 Cw_vo vo vss {cwire}
@@ -156,8 +188,20 @@ Cw_uf uf vss {cwire}
 Cw_nr nr vss {cwire}
 Cw_pm pm vss {cwire}
 Cw_rp rp vss {cwire}
+Cw_xa xa vss {cwire}
+Cw_xb xb vss {cwire}
 Cw_nbl nbl vss {cwire}
 Cw_sst sst vss {cwire}
+Cw_sst2 sst2 vss {cwire}
+Cw_sst3 sst3 vss {cwire}
 Cw_nbb nbb vss {cwire}
 Cw_g5b g5b vss {cwire}
+Cw_vf vf vss {cwire}
+Cw_dva dva vss {cwire}
+Cw_tv tv vss {cwire}
+Cw_vint vint vss {cwire}
+Cw_x x vss {cwire}
+Cw_xp xp vss {cwire}
+Cw_enb enb vss {cwire}
+.param CSC=9.85f
 .ends zq_vga

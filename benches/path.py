@@ -208,8 +208,8 @@ def read_ring(path, r, vdd, what):
     span = t[sel][-1] - t[sel][0]
     # a voltage source's current is the current into its + node from the
     # circuit: the mixer's output into ifp is +i(vifp)
-    res["i_dc"] = float(np.trapz((ip - inn)[sel], t[sel]) / span)
-    res["i_cm"] = float(np.trapz((ip + inn)[sel] / 2, t[sel]) / span)
+    res["i_dc"] = float(np.trapezoid((ip - inn)[sel], t[sel]) / span)
+    res["i_cm"] = float(np.trapezoid((ip + inn)[sel] / 2, t[sel]) / span)
     return res
 
 
@@ -617,10 +617,54 @@ wrdata {name}.txt v(vcan)-v(vcan0) v(top)-v(ton)
     A = np.column_stack([np.cos(w * tt), np.sin(w * tt), np.ones_like(tt), tt - tt[0]])
     coef, *_ = np.linalg.lstsq(A, y, rcond=None)
     vcan_ph = complex(coef[0], -coef[1])          # y = Re(V e^{jwt})
+    cd, *_ = np.linalg.lstsq(A, vd[sel], rcond=None)
+    vd_ph = complex(cd[0], -cd[1])
     # the tap's accumulated timing error: x = integral of delta / (T/4) dt,
     # delta = DMOD sin(w t): x = -DMOD cos(w t) / (w T/4)
     x_ph = complex(-DMOD / (w * T / 4), 0.0)
-    return vcan_ph / x_ph, figs, zq.ms_per_step(log)
+    ref = {n: figs[f"e_{n}"] for n in VGA_REF_NODES}
+    return vcan_ph / x_ph, vd_ph / x_ph, ref, zq.ms_per_step(log)
+
+
+
+def path_range(corner, vddq, nort, name="path_range"):
+    """vrep's range at an operating point: an extra differential current
+    swept into the TIA's inputs (the loop closed through the Norton
+    source); vrep's extremes while the TIA's output difference stays within
+    3 mV of its value with none (the integrator still linear)."""
+    body = nort.lines().replace("{VDDQ}", f"{vddq:.5f}") + \
+        "Gx tian tiap vsw 0 1\nVsw vsw 0 0\n.option rshunt=1e12\n.control\n" + \
+        "dc vsw -2m 2m 10u\n" + f"wrdata {name}.txt v(vrep) v(top)-v(ton)\n.endc\n"
+    _, _, d = op_run(body, name, corner)
+    sw, (vr, vd) = measure.read_wrdata(d / f"{name}.txt")
+    return vrep_range(sw, vr, vd)
+
+
+def path_noise(corner, vddq, nort, conv, name="path_noise"):
+    """The path's own timing noise, ps rms: .noise of the TIA's output
+    difference from 100 kHz to 125 MHz at the operating point (the mixer
+    static: LO high, RF at vdd / 2, each IF node on one resistor and its
+    switch, as in operation; the replica loop closed through the Norton's
+    slope), over the conversion |conv| (V per s of timing error): the
+    noise at the I/Q cells at unity path gain.  The VGA's own noise is not
+    in it (0.04 / 0.08 / 0.03 ps at tt / ss / ff by
+    benches/unit/path_noise.sp's breakdown with the resistor-referenced
+    VGA; a switched reference has no .op)."""
+    body = nort.lines().replace("{VDDQ}", f"{vddq:.5f}")
+    body = "\n".join(l for l in body.splitlines() if not re.match(r"(Rnp|Rnn|Vifp)\b", l))
+    body += STATIC_MIXER.replace("{VDDQ_2}", f"{vddq / 2:.5f}").replace("{VDDQ}", f"{vddq:.5f}")
+    body += "Iac tian tiap DC 0 AC 1\n"
+    ctl = """.option rshunt=1e12
+.control
+op
+noise v(top,ton) Iac dec 40 1e5 125e6
+setplot noise2
+let vn = onoise_total
+print vn
+.endc
+"""
+    figs, _, _ = op_run(body + ctl, name, corner, want=("vn",))
+    return figs["vn"] / abs(conv)
 
 
 DSUP = 0.005             # V: vddring either side of its level for the supply sensitivity
@@ -688,15 +732,119 @@ class RingAt:
         return self.ring.run([dict(r, vctrl=self.vctrl) for r in runs], name)
 
 
+def use(v, center, lo, hi):
+    """How much of a node's range its level takes, from the center toward
+    the end on its side (0 at the center, 1 at the end)."""
+    if v >= center:
+        return (v - center) / (hi - center) if hi > center else math.inf
+    return (center - v) / (center - lo) if center > lo else math.inf
+
+
 def run_bench(args):
     """Every stage at the process's corner: the figures."""
-    raise zq.SimError("not written yet")
+    corner = zq.corner_name()
+    vdd = zq.corner_value("vdd", corner)
+    figs = {}
+    ms = []
+    log = lambda *a: print(*a, file=sys.stderr)   # noqa: E731
+    table = vga_table()
+
+    # 1. levels and rings
+    nb, vcan0, vif = bias_levels(corner, vdd)
+    ring = Ring(corner, vdd, vcan0, vif)
+    bands = args.bands if args.bands else list(range(16))
+    sweep, m = ring_sweep(ring, bands)
+    ms.append(m)
+    pk = picks(sweep)
+    for b in bands:
+        r = sweep[b]
+        log(f"# band {b:2d}: {r['f'] / 1e9:.4f} GHz, I cell {r['d0'] * 1e12:.2f} ps, kd "
+            f"{r['kd'] * 1e12:.2f} ps/V, mixer {r['i_dc'] * 1e6:+.2f} uA at vrep = vcan0")
+    for tg, b in pk.items():
+        figs[f"band_{tg:.1f}".replace(".", "p")] = b
+    figs["vcan0_v"] = vcan0
+
+    # 2. the operating point at each pick (and the quiet rail +-5 % at 4.0 GHz)
+    uses = []
+    ops = {}
+    for tg, b in pk.items():
+        cases = [(vdd, sweep[b])] + ([(0.95 * vdd, None), (1.05 * vdd, None)] if tg == 4.0 else [])
+        for vq, first in cases:
+            vc0q, vifq = (vcan0, vif) if first is not None else bias_levels(corner, vq)[1:]
+            rq = ring if first is not None else Ring(corner, vq, vc0q, vifq)
+            op, nort, _ = dc_closure(rq, corner, b, vq, vifq, first=first, log=log)
+            lo, hi = path_range(corner, vq, nort, name=f"path_range_b{b}_{int(round(vq * 1000))}")
+            u = use(op["v(vrep)"], vc0q, lo, hi)
+            tag = f"b{b}_{int(round(100 * vq / vdd))}"
+            log(f"# {tg} GHz band {b}, quiet rail {vq:.4f} V: vrep {op['v(vrep)']:.4f} V "
+                f"({1000 * (op['v(vrep)'] - vc0q):+.1f} mV from vcan0), range {lo:.3f}-{hi:.3f} V, "
+                f"use {100 * u:.1f} %; TIA out {1000 * (op['v(top)'] - op['v(ton)']):+.2f} mV; mixer "
+                f"{nort.i_dc * 1e6:+.3f} uA at the null, {sweep[b]['i_dc'] * 1e6 if first else float('nan'):+.2f} uA "
+                "at vrep = vcan0")
+            figs[f"vrep_mv_{tag}"] = 1000 * (op["v(vrep)"] - vc0q)
+            figs[f"vrep_use_{tag}"] = u
+            uses.append(u)
+            ops[(b, vq)] = (op, nort, vc0q, lo, hi)
+    b4 = pk[4.0]
+    op4, nort4 = ops[(b4, vdd)][:2]
+
+    # 3. mismatch at the 4.0 GHz pick
+    mm = mm_copies(corner, vdd, nort4, table[b4], args.seeds, nb)
+    vr = np.array([c["vrep"] - c["vcan0"] for c in mm])
+    vdm = np.array([c["top"] - c["ton"] for c in mm])
+    vom = np.array([c["xvga_vo"] - c["vcan0"] for c in mm])
+    mm_use = [use(c["vrep"], c["vcan0"], c["vrep_lo"], c["vrep_hi"]) for c in mm]
+    figs.update(mm_vrep_mean_mv=1000 * vr.mean(), mm_vrep_sigma_mv=1000 * vr.std(ddof=1),
+                mm_vrep_use_max=max(mm_use), mm_tia_out_sigma_mv=1000 * vdm.std(ddof=1),
+                mm_tia_out_max_mv=1000 * np.abs(vdm).max(),
+                mm_vo_sigma_mv=1000 * vom.std(ddof=1), mm_vo_max_mv=1000 * np.abs(vom).max())
+    # the worst case: the extreme pick or rail, shifted by the seeds' mean
+    # and 3 sigma of their spread
+    nominal_mm = op4["v(vrep)"] - vcan0
+    worst = []
+    for (b, vq), (op, nort, vc0q, lo, hi) in ops.items():
+        for sgn in (+1, -1):
+            v = op["v(vrep)"] + (vr.mean() - nominal_mm) + sgn * 3 * vr.std(ddof=1)
+            worst.append(use(v, vc0q, lo, hi))
+    figs["dc_use_3sigma"] = max(worst)
+    uses += mm_use
+
+    # 4. gain and phase at 100 MHz, every band, the table's code
+    gains, phases = [], []
+    ref_ic = None
+    for b in bands:
+        f = sweep[b]["f"]
+        td = mixer_null(corner, f, vdd, vif)
+        P, conv, ref, m = gain_run(corner, f, table[b], vdd, nb, td, ref_ic=ref_ic,
+                                   name=f"path_gain_b{b}")
+        ms.append(m)
+        ref_ic = {n: v for n, v in ref.items() if n in ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb")}
+        pg = P * sweep[b]["kd"]
+        g, ph = abs(pg), math.degrees(math.atan2(pg.imag, pg.real))
+        gains.append(g)
+        phases.append(ph)
+        log(f"# band {b:2d} ({f / 1e9:.3f} GHz), code {table[b]}: path gain {g:.3f}, phase "
+            f"{ph:+.1f} deg; conversion {abs(conv) * 1e-9:.3f} mV/ps ({math.degrees(math.atan2(conv.imag, conv.real)):+.1f} deg)")
+        figs[f"gain_b{b}"] = g
+        figs[f"phase_b{b}"] = ph
+        if b == b4:
+            conv4 = abs(conv)
+    figs.update(gain_min=min(gains), gain_max=max(gains),
+                phase_max_deg=max(abs(x) for x in phases))
+
+    # 5. noise (R8)
+    figs["noise_ps"] = path_noise(corner, vdd, nort4, conv4) * 1e12
+    figs["dc_use_max"] = max(uses)
+    figs["ms_per_step"] = max(ms)
+    return figs
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
     ap.add_argument("--seeds", type=int, default=NSEEDS)
+    ap.add_argument("--bands", type=int, nargs="*", default=None,
+                    help="the bands whose gain is checked (default all 16)")
     args = ap.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner

@@ -59,7 +59,7 @@ Xt vdd 0 ip in op on nb zq_tia
 Xo vdd 0 op on ip in nb vrep zq_oscan
 Xr1 vdd 0 vdd lo r1p r1n vc0 vc0 vrep 0 lo lo lo lo zq_dcell k=4
 Xr2 vdd 0 r1p r1n r2p r2n vc0 vc0 vrep 0 lo lo lo lo zq_dcell k=4
-Xv vdd 0 op on vcan vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv vdd 0 op on vcan vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl vcan 0 5f
 Cw_ip ip 0 {cwire}
 Cw_in in 0 {cwire}

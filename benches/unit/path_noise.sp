@@ -1,3 +1,10 @@
+* Note (after zq_vga's switched-capacitor reference, clocked by the ring):
+* an .op or .ac cannot run that reference, so the VGA here (its clock held,
+* ckp = vdd, ckn = 0) has almost no tail current, and the g100 and the
+* VGA's share below no longer describe it; the figures quoted in zq_mixer's
+* and zq_tia's headers are from the resistor-referenced VGA.  The path
+* bench (benches/path.py) takes the path's noise at the TIA's output over
+* the conversion instead.
 * Timing noise that the cancellation path adds at the I/Q cells, 100 kHz to
 * 125 MHz at 4.0 GHz (the architecture's jitter budget gives the path 0.8 ps
 * rms), with its breakdown by source.  One circuit, three analyses:
@@ -62,7 +69,7 @@ Vg2 g2 0 0
 Vg3 g3 0 0
 Vg4 g4 0 0
 Vg5 g5 0 {vdd}
-Xv vdd 0 op on vcan vc0 g0 g1 g2 g3 g4 g5 en nb zq_vga
+Xv vdd 0 op on vcan vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl vcan 0 5f
 Cw_lop lop 0 {cwire}
 Cw_lon lon 0 {cwire}

@@ -39,6 +39,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import zq  # noqa: E402
+import path  # noqa: E402
 
 FREF = 250e6
 N = 16                      # 4.0 GHz: divide by 2 x 8
@@ -62,19 +63,24 @@ CORE_WARM = 1e-9            # after the kick, the ring at full swing and its fre
 CORE_R0 = 1.0e-9            # the offsets pre-run's window (from CORE_KICK + CORE_WARM)
 # start_op: zq_core's instances whose operating point starts the core runs
 # (the pump's and the cancellation path's cells), and the nodes kept from it
-OP_CELLS = ("rm1", "rm2", "cm", "xvcr", "xbias", "xpfd", "xcp", "xcpa", "xtrk",
-            "xmix", "xtia", "xosc", "xvga")
-OP_NETS = ("nb", "pb", "up", "upb", "dn", "dnb", "dum", "vmid", "vtrk", "vcan0",
-           "tiap", "tian", "top", "ton", "vcan")
-OP_INSIDE = ("xbias", "xvcr", "xpfd", "xcp", "xcpa", "xtrk", "xtia", "xosc", "xvga")
+# (the cancellation path's cells start at the path's own operating point,
+# benches/path.py's core_path_op: the mixer's mean current from RF runs, the
+# replica at the mixer's null)
+OP_CELLS = ("rm1", "rm2", "cm", "xvcr", "xbias", "xpfd", "xcp", "xcpa", "xtrk")
+OP_NETS = ("nb", "pb", "up", "upb", "dn", "dnb", "dum", "vmid", "vtrk", "vcan0")
+OP_INSIDE = ("xbias", "xvcr", "xpfd", "xcp", "xcpa", "xtrk")
 
 
 def bits(code, n):
     return [(code >> i) & 1 for i in range(n)]
 
 
-def core_levels(band, gain=32, divn=N):
-    """Every input of zq_core at its level in the core runs (volts)."""
+def core_levels(band, gain=None, divn=N):
+    """Every input of zq_core at its level in the core runs (volts); the
+    VGA's code is the logic's reset table's entry for the band unless
+    gain is given."""
+    if gain is None:
+        gain = path.vga_table()[band]
     vdd, vring = zq.corner_value("vdd"), zq.corner_value("vddring")
     s0, s1 = DIVSEL[divn]
     levels = {"vdd": vdd, "vddring": vring, "bias_en": vdd, "cp_en": vdd, "hold_trk": vdd,
@@ -110,30 +116,22 @@ def core_lines():
     return lines
 
 
-def start_op(band, vctrl, guess=None, gain=32):
+def start_op(band, vctrl, guess=None, gain=None):
     """The operating point that starts the core runs, by one .op of the
-    pump's and the cancellation path's cells as zq_core wires them (its
-    netlist's lines, OP_CELLS): zq_bias, zq_vcref, zq_pfd (in its reset
-    state: ref and fb low), zq_cp (enabled), zq_cpamp, zq_trk (held) and
-    zq_core's vmid divider, with vctrl a source at the filter's precharge;
-    and zq_mixer with no RF difference and its LO switched one way, zq_tia,
-    zq_oscan and zq_vga at the gain code (enabled).  Its nodes precharge the
-    same nodes of zq_core, so the pump's replica loop, its amplifier, the
-    bias, the TIA and the canceller's slow integrator start where they rest
-    instead of at 0 V, and the PFD in its reset state (no pulse before the
-    first edge).  (Before, two .op decks ran zq_bias and zq_vcref each.)
+    pump's cells as zq_core wires them (its netlist's lines, OP_CELLS):
+    zq_bias, zq_vcref, zq_pfd (in its reset state: ref and fb low), zq_cp
+    (enabled), zq_cpamp, zq_trk (held) and zq_core's vmid divider, with
+    vctrl a source at the filter's precharge.  Its nodes precharge the same
+    nodes of zq_core, so the pump's replica loop, its amplifier and the bias
+    start where they rest instead of at 0 V, and the PFD in its reset state
+    (no pulse before the first edge).  The cancellation path starts at its
+    own operating point (core_in_lock: benches/path.py's core_path_op).
     guess: an operating point at a nearby vctrl, as .nodeset.  Returns the
     nodes named in OP_NETS and those inside OP_INSIDE, by their names in
     zq_core."""
     levels = core_levels(band, gain)
     levels.update({"ref": 0.0, "fb": 0.0, "vctrl": vctrl})
     keep = [l for l in core_lines() if l.split()[0].lower() in OP_CELLS]
-    # the mixer with no RF difference (both RF inputs at vdd / 2 from a
-    # source of their own: on vmid they moved it by 0.4 mV) and its LO
-    # switched one way (the cancellation path's rest with no discriminator
-    # output); in zq_core its inputs come from the ring's tap cells
-    keep = [(f"Xmix vdd vss vrf vrf {' '.join(l.split()[5:])}"
-             if l.split()[0].lower() == "xmix" else l) for l in keep]
     vdd = levels["vdd"]
     nodeset = {"xpfd.yu": vdd, "xpfd.yd": vdd}
     nodeset.update(guess or {})
@@ -147,21 +145,19 @@ op
 print all
 .endc
 """
-    cells = ["zq_bias", "zq_vcref", "zq_pfd", "zq_cp", "zq_cpamp", "zq_trk",
-             "zq_mixer", "zq_tia", "zq_oscan", "zq_vga"]
+    cells = ["zq_bias", "zq_vcref", "zq_pfd", "zq_cp", "zq_cpamp", "zq_trk"]
     figs, log, d = zq.run(body, "loop_start_op", cells=cells)
     op = {n: v for n, v in figs.items()
           if n in OP_NETS or n.split(".")[0] in OP_INSIDE and "." in n}
-    if not {"vcan0", "nb", "vtrk", "vmid", "xcp.g", "top", "ton", "vcan"} <= set(op):
-        raise zq.SimError("start_op: the operating point lacks vcan0, nb, vtrk, vmid, xcp.g, "
-                          "top, ton or vcan")
+    if not {"vcan0", "nb", "vtrk", "vmid", "xcp.g"} <= set(op):
+        raise zq.SimError("start_op: the operating point lacks vcan0, nb, vtrk, vmid or xcp.g")
     if max(op.get("up", vdd), op.get("dn", vdd)) > 0.1 * vdd:
         raise zq.SimError(f"start_op: the PFD is not in its reset state (up {op.get('up')}, "
                           f"dn {op.get('dn')})")
     return op
 
 
-def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=32, divn=N):
+def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N):
     """zq_core from t = 0 at its own operating point: every input at its
     level from the start (and in .ic), every node of rest (start_op's, with
     the pre-runs' corrections) at its value in .ic, the loop filter at
@@ -360,6 +356,10 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
     c1_c2 = float(p["P_C1"]) / float(p["P_C2"])
     op = start_op(band, vctrl_lock)
     rest = dict(op)
+    # the cancellation path at its operating point (the replica at the
+    # mixer's null, from RF runs of the ring at this vctrl: benches/path.py)
+    rest.update(path.core_path_op(zq.corner_name(), band, vctrl_lock, path.vga_table()[band],
+                                  log=lambda *a: print(*a, file=sys.stderr)))
     # at rest vcan0 and vtrk sit this far from nb and vmid (leakage through
     # zq_vcref's switch, zq_trk's output through its hold switch)
     d_can, d_trk = op["vcan0"] - op["nb"], op["vtrk"] - op["vmid"]

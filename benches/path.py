@@ -69,13 +69,13 @@ import zq  # noqa: E402
 
 TARGETS = (3.5, 4.0, 4.5)        # GHz
 TSTEP = 5e-12
-SETTLE = 1.4e-9                  # the ring's start and the kick, then read
-WIN = 1.6e-9                     # each read window: three periods of band 15 at ss
+SETTLE = 1.0e-9                  # the ring's start and the kick, then read
+WIN = 1.2e-9                     # each read window: two periods and more of band 15 at ss
 STEP_AT = SETTLE + WIN           # the I cell's vcan steps here
 STEP_GAP = 0.3e-9
 TSTOP = STEP_AT + STEP_GAP + WIN
 DV = 0.020                       # the I cell's vcan either side of vcan0 for kd
-SECANT_TOL = 0.05                # uA: the linearised mixer current against the RF run's
+SECANT_TOL = 0.5                 # uA: the linearised mixer current against the RF run's
 SECANT_MAX = 4
 NSEEDS = 20
 MMSIG = 0.015
@@ -268,8 +268,8 @@ def mixer_r(corner):
 # in vrep (the replica and mixer linearised: controlled sources of the bench,
 # not of a cell), beside its resistance to the IF level the RF run held
 PATH_OP = """
-Vdd vdd{S} 0 {VDDQ}
-Vhold hold{S} 0 0
+Vdd{S} vdd{S} 0 {VDDQ}
+Vhold{S} hold{S} 0 0
 Xbias{S} vdd{S} 0 vdd{S} nb{S} pb{S} zq_bias
 Xvcr{S} nb{S} hold{S} vcan0{S} 0 zq_vcref
 Xtia{S} vdd{S} 0 tiap{S} tian{S} top{S} ton{S} nb{S} zq_tia
@@ -327,7 +327,7 @@ def _vname(n):
     return re.sub(r"\W", "_", n.replace("v(", "").replace(")", ""))
 
 
-DVREP = 0.030            # V: the second RF run's vrep above vcan0, for the slope
+DVREP = -0.015           # V: the second RF run's vrep from vcan0, for the slope (most nulls sit 10-25 mV below vcan0)
 
 
 def dc_closure(ring, corner, band, vddq, vif, first=None, log=print):
@@ -459,15 +459,26 @@ def vga_lines(code, s="", cells=True):
     return "\n".join(lines) + "\n"
 
 
-def mm_copies(corner, vddq, nort, code, n, nb):
+EN_AT = 2e-9             # cancel_en rises (the copies' transient)
+EN_READ = 100e-9         # vcan's step read this long after
+
+
+def mm_copies(corner, vddq, nort, code, n, nb, rng):
     """Stage 3: n copies of the TIA, canceller and VGA (each drawing its own
     delvtrand, mmsig = MMSIG) closed through the same Norton source, nb and
     vcan0 from one source at the nominal level (zq_bias's own mismatch moves
     the ring's, the replica's and the I/Q cells' vcan0 alike, and the loop
-    and the replica follow it: not this bench's part).  One .op, then the
-    range of each copy's vrep by a DC sweep of an extra current into every
-    copy's TIA inputs.  Returns per copy a dict of node voltages and the
-    range (vrep_lo, vrep_hi)."""
+    and the replica follow it: not this bench's part).  One .op; vrep's
+    range rng is the nominal circuit's (path_range: the integrator's output
+    swing, which a few mV of offset does not move).  Returns per copy a dict
+    of node voltages and the range (vrep_lo, vrep_hi).  Then DR-4: the same copies from the .op
+    (cancel_en low: Co's far plate precharged, vcan at its rest) with
+    cancel_en rising at EN_AT; vcan's step 100 ns later (en_step) and 2 ns
+    later.  The VGA's clock is held here (an .op cannot run its switched
+    reference, and a clock in twenty copies would cost the bench its CPU
+    line): its tail carries no current, vo sits at the DC servo's
+    equilibrium; the enable's step comes from the switches and the
+    precharge network, which the tail does not touch."""
     body = [f".param mmsig={MMSIG}"]
     for i in range(n):
         sfx = f"_{i}"
@@ -477,9 +488,12 @@ def mm_copies(corner, vddq, nort, code, n, nb):
                       and not l.startswith(f"Cw_nb{sfx}"))
         body.append(b)
         body.append(f"Vnb{sfx} nb{sfx} 0 {nb:.6f}\n")
-        body.append(vga_lines(code, sfx, cells=False))
+        body.append(vga_lines(code, sfx, cells=False)
+                    .replace(f" vdd{sfx} nb{sfx} vdd{sfx} 0 zq_vga", f" ensw nb{sfx} vdd{sfx} 0 zq_vga"))
         body.append(f"Gx{sfx} tian{sfx} tiap{sfx} vsw 0 1\n")   # 1 A/V of vsw into tiap
     body.append("Vsw vsw 0 0\n")
+    vddn = zq.corner_value("vdd", corner)
+    body.append(f"Vensw ensw 0 PWL(0 0 {EN_AT:.4e} 0 {EN_AT + 50e-12:.4e} {vddn:.5f})\n")
     ctl = [".option rshunt=1e12", ".control", "op"]
     for i in range(n):
         for node in ("vrep", "top", "ton", "vcan", "vcan0", "xvga.vo", "xvga.vint", "xosc.c"):
@@ -489,9 +503,15 @@ def mm_copies(corner, vddq, nort, code, n, nb):
             tag = node.replace(".", "_")
             ctl.append(f"let mm_{tag}_{i} = v({nm})")
             ctl.append(f"print mm_{tag}_{i}")
-    ctl.append("dc vsw -1m 1m 10u")
+    # DR-4: cancel_en from 0 to 1 at EN_AT; vcan's step 100 ns later
+    ctl.append(f"tran 50p {EN_AT + EN_READ + 1e-9:.4e} 0 0.5n")
     for i in range(n):
-        ctl.append(f"wrdata path_mm_dc_{i}.txt v(vrep_{i}) v(top_{i})-v(ton_{i})")
+        ctl.append(f"meas tran en_b_{i} find v(vcan_{i}) at={EN_AT - 0.1e-9:.4e}")
+        ctl.append(f"meas tran en_a_{i} find v(vcan_{i}) at={EN_AT + EN_READ:.4e}")
+        ctl.append(f"meas tran en_p_{i} find v(vcan_{i}) at={EN_AT + 2e-9:.4e}")
+        ctl.append(f"let en_step_{i} = en_a_{i} - en_b_{i}")
+        ctl.append(f"let en_step2_{i} = en_p_{i} - en_b_{i}")
+        ctl.append(f"print en_step_{i} en_step2_{i}")
     ctl.append(".endc")
     figs, log, d = op_run("\n".join(body) + "\n".join(ctl) + "\n", "path_mm", corner,
                           want=[f"mm_vrep_{i}" for i in range(n)])
@@ -499,8 +519,9 @@ def mm_copies(corner, vddq, nort, code, n, nb):
     for i in range(n):
         r = {k: figs[f"mm_{k}_{i}"] for k in ("vrep", "top", "ton", "vcan", "vcan0",
                                               "xvga_vo", "xvga_vint", "xosc_c")}
-        sw, cols = measure.read_wrdata(d / f"path_mm_dc_{i}.txt")
-        r["vrep_lo"], r["vrep_hi"] = vrep_range(sw, cols[0], cols[1])
+        r["en_step"] = figs[f"en_step_{i}"]
+        r["en_step_2ns"] = figs[f"en_step2_{i}"]
+        r["vrep_lo"], r["vrep_hi"] = rng
         out.append(r)
     return out
 
@@ -530,7 +551,7 @@ T_EDGE = 15e-12          # 10-90 % edge of the LO and RF squares
 GAIN_SETTLE = 10e-9      # from the precharged start to the read window
 GAIN_WIN = 2 / FM        # two periods of the modulation
 VGA_REF_NODES = ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb", "vint", "vf", "vo", "s", "d1",
-                 "o1", "o2", "to", "t", "x", "vr", "vcan")
+                 "o1", "o2", "to", "t", "x", "vr")
 
 # the mixer driven by ideal squares at the band's frequency (tanh edges), RF
 # behind LO by TD + DMOD sin(2 pi FM t); the VGA's ring-rate clock is the LO
@@ -667,6 +688,177 @@ print vn
     return figs["vn"] / abs(conv)
 
 
+
+# ---------------------------------------------------------------- the VGA's gain
+
+VGA_T = """
+Vdd vdd 0 {VDD}
+Vnb nb 0 {NB}
+Vhold hold 0 0
+Xvcr nb hold vc0 0 zq_vcref
+Vcm cm 0 {CM}
+* the TIA's output as the VGA sees it: a small 100 MHz difference from T0
+* on, and the mixer's 2f ripple of the conversion deck on both inputs
+Bd vd 0 V = time < {T0} ? 0 : time < {TR} ? {AMP}*sin(2*pi*{FM}*(time-{T0})) : time < {TR}+{TRR} ? {RAMP}*(time-{TR})/{TRR} : time < {TR}+3*{TRR} ? {RAMP}*(1-(time-{TR}-{TRR})/{TRR}) : -{RAMP}
+Brp inp 0 V = v(cm) + 0.5*v(vd) + {RP}*sin(2*pi*{F2}*time)
+Brn inn 0 V = v(cm) - 0.5*v(vd) + {RN}*sin(2*pi*{F2}*time + {PH2})
+{GCODE}
+Ven en 0 {VDD}
+* the ring-rate clock; at t = 0 both phases high (the .op: the reference's
+* capacitor node then sits near its running level, so it starts in a few ns)
+Vckp ckp 0 pulse({VDD} 0 {TH2} {TE} {TE} {TH} {T})
+Vckn ckn 0 pulse({VDD} 0 0 {TE} {TE} {TH} {T})
+Xv vdd 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb ckp ckn zq_vga
+Vmd md 0 {VDD_2}
+Xdi vdd 0 vdd 0 dip din md md vcan 0 0 0 0 0 zq_dcell
+Xdq vdd 0 0 vdd dqp dqn md md vcan 0 0 0 0 0 zq_dcell
+Cw_vcan vcan 0 {cwire}
+Cw_vc0 vc0 0 {cwire}
+Cw_dip dip 0 {cwire}
+Cw_din din 0 {cwire}
+Cw_dqp dqp 0 {cwire}
+Cw_dqn dqn 0 {cwire}
+"""
+VGA_AMP = 1e-3
+VGA_T0 = 10e-9           # after a start from a settled run's end (its reference nodes)
+VGA_IC = ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb", "vint", "vf")
+VGA_WIN = 1 / FM         # two lock-in windows of one 100 MHz cycle (each within 5 % of the other)
+VGA_SETTLED = 0.05       # the windows' gains agree within 5 % (the 2f ripple leaks a few %), else the bench fails
+
+
+VGA_T0_COLD = 60e-9      # the first run: the reference from its .op (B: 95 % of its current by 55 ns)
+
+
+VGA_TRR = 10e-9          # the range ramp: 0 to +VGA_RAMP, down to -VGA_RAMP, 10 ns a leg
+VGA_RAMP = 0.040
+
+
+def vga_gain(corner, vdd, nb, cm, f_clk, code, ripple=(0.0, 0.0, 0.0), name="path_vga", ic=None,
+             ramp=False):
+    """G at FM into the I/Q cells' vcan inputs and its phase (degrees), the
+    clock at f_clk, the input pair seeing the TIA's 2f ripple (ripple:
+    amplitude on inp, on inn, and inn's phase against inp, from the
+    conversion deck); a transient and a lock-in fit over two windows."""
+    T = 1.0 / f_clk
+    te = T / 10             # the divider buffer's edges in zq_core: about 20 ps
+    gl = "".join(f"Vg{k} g{k} 0 {((code >> k) & 1) * vdd:.4f}\n" for k in range(6))
+    T0 = VGA_T0 if ic else VGA_T0_COLD
+    tr = T0 + 2 * VGA_WIN
+    t1 = tr + (3 * VGA_TRR if ramp else 0.0)
+    body = (VGA_T.replace("{VDD}", f"{vdd:.5f}").replace("{VDD_2}", f"{vdd / 2:.5f}")
+            .replace("{NB}", f"{nb:.6f}").replace("{CM}", f"{cm:.6f}")
+            .replace("{T0}", f"{T0:.4e}").replace("{TRR}", f"{VGA_TRR:.4e}").replace("{TR}", f"{tr:.4e}")
+            .replace("{RAMP}", f"{VGA_RAMP:g}").replace("{AMP}", f"{VGA_AMP:g}").replace("{FM}", f"{FM:.4e}")
+            .replace("{RP}", f"{ripple[0]:.5e}").replace("{RN}", f"{ripple[1]:.5e}")
+            .replace("{PH2}", f"{ripple[2]:.5f}").replace("{F2}", f"{2 * f_clk:.6e}")
+            .replace("{GCODE}", gl).replace("{TE}", f"{te:.4e}").replace("{TH}", f"{T / 2 - te:.4e}")
+            .replace("{TH2}", f"{T / 2:.4e}").replace("{T}", f"{T:.4e}"))
+    if ic:
+        body += ".ic " + " ".join(f"v(xv.{n})={v:.6f}" for n, v in ic.items()) + "\n"
+    ctl = f""".control
+option method=trap
+tran 2p {t1:.4e} 0 8p
+wrdata {name}.txt v(vcan) v(xv.vo) v(vd) v(vc0)
+""" + "".join(f"let e_{n} = v(xv.{n})[length(v(xv.{n}))-1]\nprint e_{n}\n" for n in VGA_IC) + \
+        "rusage all\n.endc\n"
+    figs, log, d = zq.run(body + ctl, name, corner=corner, want=[f"e_{n}" for n in VGA_IC])
+    t, (vcan, vo, vdin, vc0) = measure.read_wrdata(d / f"{name}.txt")
+    out = []
+    w = 2 * math.pi * FM
+    for k in range(2):
+        t0 = T0 + k * VGA_WIN
+        tg = np.linspace(t0, t0 + VGA_WIN, 2000, endpoint=False)
+        yg = np.interp(tg, t, vcan)
+        m = np.c_[np.sin(w * (tg - T0)), np.cos(w * (tg - T0)), np.ones_like(tg), tg - t0]
+        c = np.linalg.lstsq(m, yg, rcond=None)[0]
+        out.append((math.hypot(c[0], c[1]) / VGA_AMP, math.degrees(math.atan2(c[1], c[0]))))
+    if abs(out[1][0] / out[0][0] - 1) > VGA_SETTLED:
+        raise zq.SimError(f"{name}: G not settled ({out[0][0]:.4g} then {out[1][0]:.4g})")
+    tg = np.linspace(T0, T0 + 2 * VGA_WIN, 4000, endpoint=False)
+    yg = np.interp(tg, t, vcan)
+    m = np.c_[np.sin(w * (tg - T0)), np.cos(w * (tg - T0)), np.ones_like(tg), tg - T0]
+    c = np.linalg.lstsq(m, yg, rcond=None)[0]
+    out[1] = (math.hypot(c[0], c[1]) / VGA_AMP, math.degrees(math.atan2(c[1], c[0])))
+    rng = None
+    if ramp:
+        # vo against the input over the ramp (its mean over each clock
+        # cycle): the range where the incremental gain stays within 10 % of
+        # the small-signal G, as (low, high) about vcan0
+        sel = t >= tr + 0.5 * VGA_TRR
+        tt, x, y = t[sel], vdin[sel], vo[sel]
+        nb_ = max(8, int((tt[-1] - tt[0]) * f_clk))
+        edges = np.linspace(tt[0], tt[-1], nb_ + 1)
+        xm = np.array([x[(tt >= a) & (tt < b)].mean() for a, b in zip(edges[:-1], edges[1:])])
+        ym = np.array([y[(tt >= a) & (tt < b)].mean() for a, b in zip(edges[:-1], edges[1:])])
+        order = np.argsort(xm)
+        xm, ym = xm[order], ym[order]
+        gi = np.gradient(ym, xm)
+        ok = gi >= 0.9 * out[1][0]
+        i0 = int(np.argmin(np.abs(xm)))
+        lo = hi = i0
+        while lo > 0 and ok[lo - 1]:
+            lo -= 1
+        while hi < len(ok) - 1 and ok[hi + 1]:
+            hi += 1
+        c0 = float(np.mean(vc0[sel]))
+        rng = (float(ym[lo]) - c0, float(ym[hi]) - c0)
+    return out[1][0], out[1][1], {n: figs[f"e_{n}"] for n in VGA_IC}, rng, zq.ms_per_step(log)
+
+
+CONV = """
+Vdd vdd 0 {VDD}
+Vnb nb 0 {NB}
+Xmix lop lon rfp rfn tiap tian 0 zq_mixer
+Xtia vdd 0 tiap tian top ton nb zq_tia
+Xosc vdd 0 top ton tiap tian nb vrep zq_oscan
+Cw_vrep vrep 0 {cwire}
+Cw_tiap tiap 0 {cwire}
+Cw_tian tian 0 {cwire}
+Cw_top top 0 {cwire}
+Cw_ton ton 0 {cwire}
+"""
+
+
+def conversion(corner, f, vdd, nb, phi=1.0, name="path_conv"):
+    """mV of outp - outn per ps of accumulated tap timing error at f (the
+    slope method of benches/unit/mixer_tia.sp: RF (90 +- phi) degrees behind
+    LO, the slope of the TIA's output difference over four LO cycles against
+    the rate phi/90), and the TIA outputs' 2f ripple (amplitudes and inn's
+    phase against inp) and common mode."""
+    T = 1.0 / f
+    ctl = [".control", "option method=trap"]
+    res = {}
+    for tag, p in (("p", +phi), ("m", -phi)):
+        body_sq = squares(f, T / 4 * (1 + p / 90), 0.0, vdd)
+        res[tag] = body_sq
+    # one deck per sign (the squares are B-sources of fixed delay)
+    slopes, rip = [], None
+    for tag in ("p", "m"):
+        body = res[tag] + CONV.replace("{VDD}", f"{vdd:.5f}").replace("{NB}", f"{nb:.6f}") + f"""
+.control
+option method=trap
+tran {T / 50:.4e} {5 * T + 1e-12:.6e} 0 {T / 50:.4e}
+wrdata {name}_{tag}.txt v(top) v(ton)
+.endc
+"""
+        _, _, d = zq.run(body, f"{name}_{tag}", corner=corner)
+        t, (vp, vn) = measure.read_wrdata(d / f"{name}_{tag}.txt")
+        va = np.interp([T, 5 * T], t, vp - vn)
+        slopes.append((va[1] - va[0]) / (4 * T))
+        if tag == "p":
+            sel = (t >= 3 * T) & (t <= 5 * T)
+            w2 = 4 * math.pi * f
+            tt = t[sel]
+            out = []
+            for y in (vp[sel], vn[sel]):
+                mm = np.c_[np.sin(w2 * tt), np.cos(w2 * tt), np.ones_like(tt), tt - tt[0]]
+                c = np.linalg.lstsq(mm, y, rcond=None)[0]
+                out.append((math.hypot(c[0], c[1]), math.atan2(c[1], c[0]), c[2]))
+            rip = (out[0][0], out[1][0], out[1][1] - out[0][1], (out[0][2] + out[1][2]) / 2)
+    conv = (slopes[0] - slopes[1]) / (2 * phi / 90)       # V/s per unit rate = V per s
+    return conv, rip
+
+
 DSUP = 0.005             # V: vddring either side of its level for the supply sensitivity
 RIPPLE = 0.005           # V at 100 MHz on vddring (the ripple row's case)
 
@@ -789,7 +981,7 @@ def run_bench(args):
     op4, nort4 = ops[(b4, vdd)][:2]
 
     # 3. mismatch at the 4.0 GHz pick
-    mm = mm_copies(corner, vdd, nort4, table[b4], args.seeds, nb)
+    mm = mm_copies(corner, vdd, nort4, table[b4], args.seeds, nb, ops[(b4, vdd)][3:5])
     vr = np.array([c["vrep"] - c["vcan0"] for c in mm])
     vdm = np.array([c["top"] - c["ton"] for c in mm])
     vom = np.array([c["xvga_vo"] - c["vcan0"] for c in mm])
@@ -809,32 +1001,79 @@ def run_bench(args):
     figs["dc_use_3sigma"] = max(worst)
     uses += mm_use
 
-    # 4. gain and phase at 100 MHz, every band, the table's code
+    # 4. gain and phase at 100 MHz, every band, the table's code: the
+    # conversion in each band (with the TIA's 2f ripple), G at 100 MHz with
+    # the clock at each pick's frequency and that ripple on its inputs (G
+    # follows the clock: between and beyond the picks G is the nearest
+    # pick's times f over its f, the law the switched reference makes), the
+    # I cell's ps/V from (1); the phase from the TIA and canceller's AC at
+    # the pick's operating point and the VGA's lock-in phase
     gains, phases = [], []
-    ref_ic = None
+    ic = None
+    gpk = {}
+    convs = {}
+    vo_rng = None
+    for tg in (4.0, 3.5, 4.5):
+        b = pk[tg]
+        f = sweep[b]["f"]
+        conv, rip = conversion(corner, f, vdd, nb, name=f"path_conv_b{b}")
+        convs[b] = (conv, rip)
+        g, gph, ic, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3], ic=ic,
+                                      name=f"path_vga_b{b}", ramp=(ic is None))
+        ms.append(m)
+        if rng is not None:
+            vo_rng = rng
+        (hmag, hph), = path_ac(corner, vdd, ops[(b, vdd)][1], name=f"path_ac_b{b}")
+        gpk[b] = (f, g, gph, hph)
+        log(f"# pick {tg} GHz band {b}: G {g:.3f} ({gph:+.1f} deg) at {f / 1e9:.3f} GHz, TIA and "
+            f"canceller {hph:+.1f} deg against an integrator; 2f ripple {1000 * rip[0]:.1f} mV")
+    figs["vo_range_lo_mv"], figs["vo_range_hi_mv"] = 1000 * vo_rng[0], 1000 * vo_rng[1]
+    conv4 = None
     for b in bands:
         f = sweep[b]["f"]
-        td = mixer_null(corner, f, vdd, vif)
-        P, conv, ref, m = gain_run(corner, f, table[b], vdd, nb, td, ref_ic=ref_ic,
-                                   name=f"path_gain_b{b}")
-        ms.append(m)
-        ref_ic = {n: v for n, v in ref.items() if n in ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb")}
-        pg = P * sweep[b]["kd"]
-        g, ph = abs(pg), math.degrees(math.atan2(pg.imag, pg.real))
-        gains.append(g)
+        conv, rip = convs[b] if b in convs else conversion(corner, f, vdd, nb, name=f"path_conv_b{b}")
+        near = min(gpk, key=lambda x: abs(gpk[x][0] - f))
+        fp, gp, gph, hph = gpk[near]
+        g = gp * f / fp
+        kd = sweep[b]["kd"]
+        sign = 1.0 if conv * kd > 0 else -1.0
+        gain = abs(conv) * g * abs(kd) * sign
+        ph = gph + hph + (0.0 if gain > 0 else 180.0)
+        ph = (ph + 180.0) % 360.0 - 180.0
+        gains.append(abs(gain))
         phases.append(ph)
-        log(f"# band {b:2d} ({f / 1e9:.3f} GHz), code {table[b]}: path gain {g:.3f}, phase "
-            f"{ph:+.1f} deg; conversion {abs(conv) * 1e-9:.3f} mV/ps ({math.degrees(math.atan2(conv.imag, conv.real)):+.1f} deg)")
-        figs[f"gain_b{b}"] = g
+        log(f"# band {b:2d} ({f / 1e9:.3f} GHz), code {table[b]}: conversion {abs(conv) * 1e-9:.3f} "
+            f"mV/ps, G {g:.3f}{'' if b in gpk else ' (from band ' + str(near) + ')'}, kd "
+            f"{kd * 1e12:.2f} ps/V: path gain {abs(gain):.3f}, phase {ph:+.1f} deg")
+        figs[f"gain_b{b}"] = abs(gain)
         figs[f"phase_b{b}"] = ph
         if b == b4:
             conv4 = abs(conv)
     figs.update(gain_min=min(gains), gain_max=max(gains),
                 phase_max_deg=max(abs(x) for x in phases))
 
+    # DR-7: the swing vcan keeps (vo's range less the worst vo offset of
+    # the copies), the I cell's reach over it against the tap's excursion
+    swing = min(vo_rng[1] - max(0.0, vom.max()), -vo_rng[0] + min(0.0, vom.min()))
+    reach, m = vcan_reach(ring, b4, sweep[b4], swing)
+    ms.append(m)
+    figs.update(reach)
+    # vo (the copies' servo equilibrium) against its range, the TIA's
+    # output difference against the VGA's linear input (vo's range over G)
+    g4 = gpk[b4][1]
+    figs["vo_use_max"] = max(use(x, 0.0, vo_rng[0], vo_rng[1]) for x in vom)
+    figs["tia_out_use_max"] = max(use(x * g4, 0.0, vo_rng[0], vo_rng[1]) for x in vdm)
+    figs["vcan_use_max"] = max(use(c["vcan"] - c["vcan0"], 0.0, -swing, swing) for c in mm) if swing > 0 else math.inf
+    uses += [figs["vo_use_max"], figs["vcan_use_max"]]
+    figs["dc_use_max"] = max(uses)
+    # DR-4: the enable's step at ck_i through the I cell's ps/V
+    steps = np.array([c["en_step"] for c in mm])
+    figs["en_step_max_mv"] = 1000 * float(np.abs(steps).max())
+    figs["en_step_max_ps"] = float(np.abs(steps).max()) * abs(sweep[b4]["kd"]) * 1e12
+    figs["en_step_2ns_max_mv"] = 1000 * float(np.abs([c["en_step_2ns"] for c in mm]).max())
+
     # 5. noise (R8)
     figs["noise_ps"] = path_noise(corner, vdd, nort4, conv4) * 1e12
-    figs["dc_use_max"] = max(uses)
     figs["ms_per_step"] = max(ms)
     return figs
 

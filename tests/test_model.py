@@ -5,7 +5,9 @@ Cases (tests/cases/model_*):
                            long waveforms thinned (every 12th point of the
                            filter's hold transient, every 4th of the tracking
                            sweep); its pump entry re-recorded at tt with the
-                           sweeps at rfac 0.8 and 1.2 (2026-12-20)
+                           sweeps at rfac 0.8 and 1.2 (2026-12-20); its
+                           cancel entry re-recorded at tt with the 540 ohm
+                           mixer and the ring-clocked VGA (2026-12-21)
   model_cp_failed.json     the pump's run recorded as failed
   model_cp_range.json      pump currents 20 times too large (600 uA), at the
                            rfac ends too

@@ -44,3 +44,28 @@ def test_table_is_the_logic_reset_table():
     assert len(codes) == 16 and all(0 <= c <= 63 for c in codes)
     text = (ROOT / "rtl" / "zq_regs.sv").read_text()
     assert "VGA_TABLE_RESET[6*i +: 6]" in text
+
+
+def test_table_is_the_generators():
+    """rtl/zq_regs.sv's generated block is what model/vga_table.py writes
+    from the model (its --check exits 1 on any difference), and the
+    generator reads no corner's parameter set."""
+    p = subprocess.run([sys.executable, str(ROOT / "model" / "vga_table.py"), "--check"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    src = (ROOT / "model" / "vga_table.py").read_text()
+    assert "model/params" not in src and "zq_params" not in src
+
+
+def test_table_check_catches_a_hand_edit(tmp_path, monkeypatch):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("vga_table", ROOT / "model" / "vga_table.py")
+    vt = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(vt)
+    regs = tmp_path / "zq_regs.sv"
+    regs.write_text((ROOT / "rtl" / "zq_regs.sv").read_text().replace("6'd", "6'd1", 1))
+    monkeypatch.setattr(vt, "REGS", regs)
+    monkeypatch.setattr(sys, "argv", ["vga_table.py", "--check"])
+    with pytest.raises(SystemExit) as e:
+        vt.main()
+    assert e.value.code == 1

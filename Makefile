@@ -4,6 +4,8 @@
 #   make test   the tests, then signoff (PASS or OPEN), then the pending list
 #   make sim BENCH=osc CORNER=tt   one bench at one corner while designing
 #   make model  the model bench at tt (fits, lock from reset at x14/16/18)
+#   make path   the cancellation path bench at tt (operating point, gain, enable step)
+#   make table  the VGA gain table from the model (model/vga_table.py into rtl/zq_regs.sv)
 #   make logic  the logic's reset test and self-checking bench (Icarus)
 #   make flow   the logic's OpenROAD flow and DRC deck (the flow bench)
 #   make gl     the flow's gate-level netlist through the logic's benches
@@ -12,7 +14,7 @@ CORNER  ?= tt
 BENCH   ?= loop
 CONFIG  := signoff/zapquadclock.toml
 
-.PHONY: setup lock test pytest signoff pending sim osc plots model logic flow gl clean
+.PHONY: setup lock test pytest signoff pending sim osc plots model path table logic flow gl clean
 
 # Python packages the benches, model and tests import (ngspice, signoff and
 # the ASAP7 kit come with the machine).
@@ -51,6 +53,12 @@ plots: setup
 
 model: setup
 	$(PY) benches/model.py --corner tt
+
+path: setup
+	$(PY) benches/path.py --corner tt
+
+table:
+	$(PY) model/vga_table.py
 
 logic:
 	$(PY) benches/logic.py

@@ -32,13 +32,19 @@ zq_dcell.  Every figure below is measured by an ngspice run at the corner
            seed): each node against its range for every copy, at the
            4.0 GHz pick.
 4. gain    for every band, the table's code (rtl/zq_regs.sv's generated
-           reset table): conversion (zq_mixer + zq_tia + zq_oscan, full-swing
-           squares at the band's frequency, as benches/canc_gain.py), G at
-           100 MHz into the I/Q cells' vcan with the clock at the band's
-           frequency (a transient and a lock-in fit), kd from (1): path
-           gain = |conv| x G x |kd| and its phase at 100 MHz against exact
-           cancellation (the TIA, canceller and VGA, the sign included: a
-           path of the wrong sign reads 180 degrees).
+           reset table): the conversion in the band (zq_mixer + zq_tia +
+           zq_oscan, full-swing squares at the band's frequency, the slope
+           method of benches/unit/mixer_tia.sp) with the TIA's 2f ripple; G
+           at 100 MHz into the I/Q cells' vcan inputs with the clock at each
+           pick's frequency and that ripple on its inputs (a transient and a
+           lock-in fit: .ac cannot run the switched reference); in the other
+           bands the nearest pick's G times the band's f over the pick's and
+           the band's tail units over the pick's (the reference's and the
+           code's laws); kd from (1).  Path gain = |conv| x G x |kd|; its
+           phase at 100 MHz against exact cancellation from the TIA and
+           canceller's AC at the pick's operating point and the VGA's
+           lock-in phase, the sign included (a path of the wrong sign reads
+           180 degrees).
 5. range   DR-7: the ring's supply sensitivity at the 4.0 GHz pick (two runs
            5 mV either side of vddring) gives the tap excursion for 5 mV at
            100 MHz; the I cell's delay at vcan0 +- the swing vcan keeps
@@ -68,9 +74,11 @@ import measure  # noqa: E402
 import zq  # noqa: E402
 
 TARGETS = (3.5, 4.0, 4.5)        # GHz
-TSTEP = 5e-12
+TSTEP = 5e-12                    # the rings' step; 4 ps at ff (5 ps stops ngspice there about
+                                 # once a nanosecond: docs/notes/pfd-step-size.md)
+TSTEP_FF = 4e-12
 SETTLE = 1.0e-9                  # the ring's start and the kick, then read
-WIN = 1.2e-9                     # each read window: two periods and more of band 15 at ss
+WIN = 1.8e-9                     # each read window: three periods and more of band 15 at ss (1.9 GHz)
 STEP_AT = SETTLE + WIN           # the I cell's vcan steps here
 STEP_GAP = 0.3e-9
 TSTOP = STEP_AT + STEP_GAP + WIN
@@ -143,7 +151,7 @@ class Ring:
     def __init__(self, corner, vdd, vcan0, vif):
         self.corner, self.vdd, self.vcan0, self.vif = corner, vdd, vcan0, vif
 
-    def body(self, runs, name):
+    def body(self, runs, name, step=None):
         ctl = [".control", "option method=trap"]
         for i, r in enumerate(runs):
             for k, b in enumerate(bits(r["band"])):
@@ -156,7 +164,8 @@ class Ring:
             v0, v1 = r.get("vcl", (self.vcan0 - DV, self.vcan0 + DV))
             ctl.append(f"alter @vcl[pwl] = [ 0 {v0:.5f} {STEP_AT:.4e} {v0:.5f} "
                        f"{STEP_AT + 50e-12:.4e} {v1:.5f} ]")
-            ctl.append(f"tran {TSTEP:g} {r.get('tstop', TSTOP):.4e} 0 {TSTEP:g}")
+            ts = step or (TSTEP_FF if self.corner == "ff" else TSTEP)
+            ctl.append(f"tran {ts:g} {r.get('tstop', TSTOP):.4e} 0 {ts:g}")
             ctl.append(f"wrdata {name}_{i}.txt v(p0)-v(n0) v(dip)-v(din) v(tapp)-v(tapn) "
                        "i(vifp) i(vifn)")
             ctl.append("destroy all")
@@ -171,8 +180,19 @@ class Ring:
         return zq.parents("zq_ring", "zq_rdelay") + src + "\n".join(ctl) + "\n"
 
     def run(self, runs, name):
-        """Per run: read_ring's figures; and ngspice's ms a time point."""
-        _, log, d = zq.run(self.body(runs, name), name, corner=self.corner)
+        """Per run: read_ring's figures; and ngspice's ms a time point.  A
+        session that ngspice stops with "timestep too small" (this kit's
+        model at a fast edge that a long step reaches) runs once more with
+        3/4 of the step."""
+        try:
+            _, log, d = zq.run(self.body(runs, name), name, corner=self.corner)
+        except zq.SimError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            ts = 0.75 * (TSTEP_FF if self.corner == "ff" else TSTEP)
+            print(f"# {name}: stopped at a fast edge; again with {ts * 1e12:.1f} ps steps", file=sys.stderr)
+            _, log, d = zq.run(self.body(runs, name + "_short", step=ts), name + "_short", corner=self.corner)
+            name = name + "_short"
         return [read_ring(d / f"{name}_{i}.txt", r, self.vdd, f"{name} run {i}")
                 for i, r in enumerate(runs)], zq.ms_per_step(log)
 
@@ -720,7 +740,8 @@ Cw_dqp dqp 0 {cwire}
 Cw_dqn dqn 0 {cwire}
 """
 VGA_AMP = 1e-3
-VGA_T0 = 10e-9           # after a start from a settled run's end (its reference nodes)
+VGA_T0 = 15e-9           # after a start from a settled run's end (its reference nodes)
+VGA_T0_RETRY = 40e-9     # once more when that start's rate was too far
 VGA_IC = ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb", "vint", "vf")
 VGA_WIN = 1 / FM         # two lock-in windows of one 100 MHz cycle (each within 5 % of the other)
 VGA_SETTLED = 0.05       # the windows' gains agree within 5 % (the 2f ripple leaks a few %), else the bench fails
@@ -734,7 +755,7 @@ VGA_RAMP = 0.040
 
 
 def vga_gain(corner, vdd, nb, cm, f_clk, code, ripple=(0.0, 0.0, 0.0), name="path_vga", ic=None,
-             ramp=False):
+             ramp=False, t0=None):
     """G at FM into the I/Q cells' vcan inputs and its phase (degrees), the
     clock at f_clk, the input pair seeing the TIA's 2f ripple (ripple:
     amplitude on inp, on inn, and inn's phase against inp, from the
@@ -742,7 +763,7 @@ def vga_gain(corner, vdd, nb, cm, f_clk, code, ripple=(0.0, 0.0, 0.0), name="pat
     T = 1.0 / f_clk
     te = T / 10             # the divider buffer's edges in zq_core: about 20 ps
     gl = "".join(f"Vg{k} g{k} 0 {((code >> k) & 1) * vdd:.4f}\n" for k in range(6))
-    T0 = VGA_T0 if ic else VGA_T0_COLD
+    T0 = t0 if t0 else (VGA_T0 if ic else VGA_T0_COLD)
     tr = T0 + 2 * VGA_WIN
     t1 = tr + (3 * VGA_TRR if ramp else 0.0)
     body = (VGA_T.replace("{VDD}", f"{vdd:.5f}").replace("{VDD_2}", f"{vdd / 2:.5f}")
@@ -924,6 +945,11 @@ class RingAt:
         return self.ring.run([dict(r, vctrl=self.vctrl) for r in runs], name)
 
 
+def code_units(code):
+    """zq_vga's code law: tail units (24 + m)(1 + 4/3 e), m = code[4:0], e = code[5]."""
+    return (24 + (code & 31)) * (1 + 4.0 / 3.0 * ((code >> 5) & 1))
+
+
 def use(v, center, lo, hi):
     """How much of a node's range its level takes, from the center toward
     the end on its side (0 at the center, 1 at the end)."""
@@ -1018,8 +1044,18 @@ def run_bench(args):
         f = sweep[b]["f"]
         conv, rip = conversion(corner, f, vdd, nb, name=f"path_conv_b{b}")
         convs[b] = (conv, rip)
-        g, gph, ic, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3], ic=ic,
-                                      name=f"path_vga_b{b}", ramp=(ic is None))
+        try:
+            g, gph, ic_b, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
+                                            ic=ic, name=f"path_vga_b{b}", ramp=(ic is None))
+        except zq.SimError as e:
+            if ic is None or "not settled" not in str(e):
+                raise
+            # a larger step of the clock's rate from the 4.0 GHz pick's state
+            log(f"# {e}: again with {VGA_T0_RETRY * 1e9:.0f} ns to settle")
+            g, gph, ic_b, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
+                                            ic=ic, name=f"path_vga2_b{b}", t0=VGA_T0_RETRY)
+        if ic is None:
+            ic = ic_b          # the 4.0 GHz pick's settled state starts the other two
         ms.append(m)
         if rng is not None:
             vo_rng = rng
@@ -1034,7 +1070,9 @@ def run_bench(args):
         conv, rip = convs[b] if b in convs else conversion(corner, f, vdd, nb, name=f"path_conv_b{b}")
         near = min(gpk, key=lambda x: abs(gpk[x][0] - f))
         fp, gp, gph, hph = gpk[near]
-        g = gp * f / fp
+        # the nearest pick's G, times f over its f (the reference's law) and
+        # the band's tail units over the pick's (the code law)
+        g = gp * f / fp * code_units(table[b]) / code_units(table[near])
         kd = sweep[b]["kd"]
         sign = 1.0 if conv * kd > 0 else -1.0
         gain = abs(conv) * g * abs(kd) * sign

@@ -23,20 +23,23 @@ not know its corner.  What is left at a corner (the supply, the mixer's
 switch efficiency, the cell's relative sensitivity) is what the path bench
 (benches/path.py) measures against the +-20 % of unity at every corner.
 
-The design point (typical process, nominal supply, 3.9 GHz: the path bench's
-figures of the blocks as designed, runs of 2026-12-21, the I cell loaded
-by zq_iqbuf as in zq_core):
-
-    K_conv = 2.74e9 V/s   (2.74 mV/ps: zq_mixer of 540 ohm and zq_tia)
-    G_u    = 0.0452       (zq_vga: 9.86 at code 32, 56 units, 3.9 GHz, with
-                           the TIA's 2f ripple on its inputs)
-    k_dc   = 0.190 / V    (the I cell: 48.6 ps/V at 3.9 GHz)
-
-Each band's entry is the code whose law, units x P_U, comes nearest to 1 (in
-ratio).  Nothing in the model depends on the band, so every band gets the
-same code; the table stays one register a band so that a band can be trimmed
-by a write.  This script reads only the constants above: no corner's
-parameter set and no corner's run.
+The band's share is not quite nothing: the delay cell's relative
+sensitivity (its ps/V times the ring's frequency) grows from the fast bands
+to the slow ones, 0.143 / V in band 0 to 0.232 / V in band 15 (more of a
+slow band's delay is the band capacitor's charge, which the vcan leg's
+current sets), so the model's K_dc x f is a per-band design value, and so
+is P_U.  The design point (typical process, nominal supply), from the path
+bench's run of 2026-12-21 at the typical corner with code 18 (42 tail
+units) in every band (benches/path.py, its "band N ... path gain" lines;
+the conversion 2.66 to 2.82 mV/ps, the VGA's gain per unit and GHz 0.044 to
+0.050 with the TIA's 2f ripple on its inputs, the I cell's ps/V loaded by
+zq_iqbuf): P_U[b] below, the path gain per tail unit in band b.  Each
+band's entry is the code whose units x P_U[b] comes nearest to 1 (in
+ratio).  The corners move the whole table together (ss about 0.85 to 0.93
+of the typical, ff 0.95 to 1.04, by the same bench), which no table can
+know; the path bench checks every band at every corner against +-20 %.
+This script reads only the constants below: no corner's parameter set and
+no run's files.
 """
 import argparse
 import math
@@ -47,9 +50,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 REGS = ROOT / "rtl" / "zq_regs.sv"
 
-K_CONV = 2.74e9        # V per s of timing error
-G_U = 0.0452           # VGA gain per tail unit and GHz of the ring
-K_DC = 0.190           # the delay cell's s/V times the ring's frequency (1/V)
+# the path gain per tail unit in bands 0..15 at the design point (above)
+P_U = [0.855101 / 42, 0.921445 / 42, 0.953599 / 42, 1.00459 / 42, 1.04423 / 42, 1.08508 / 42,
+       1.10632 / 42, 1.11386 / 42, 1.13421 / 42, 1.16431 / 42, 1.19267 / 42, 1.19901 / 42,
+       1.2261 / 42, 1.24323 / 42, 1.24979 / 42, 1.2607 / 42]
 
 
 def units(code):
@@ -57,17 +61,15 @@ def units(code):
     return (24 + m) * (1 + 4.0 / 3.0 * e)
 
 
-def path_gain(code, f_hz):
-    """The model's path gain at a code and ring frequency."""
-    return K_CONV * G_U * units(code) * (f_hz / 1e9) * (K_DC / f_hz)
+def path_gain(code, band):
+    """The model's path gain at a code in a band."""
+    return P_U[band] * units(code)
 
 
 def table():
-    """Sixteen codes, band 0 first: the code nearest unity (in ratio) at
-    each band; the model's gain does not depend on the frequency, so the
-    band's frequency is any (4 GHz is taken)."""
-    best = min(range(64), key=lambda c: abs(math.log(path_gain(c, 4e9))))
-    return [best] * 16
+    """Sixteen codes, band 0 first: the code nearest unity (in ratio) in
+    each band."""
+    return [min(range(64), key=lambda c: abs(math.log(path_gain(c, b)))) for b in range(16)]
 
 
 def block(codes):
@@ -95,7 +97,7 @@ def main():
     codes = table()
     new = pat.sub(lambda m: block(codes), text)
     for b, c in enumerate(codes):
-        print(f"band {b:2d}: code {c:2d} ({units(c):.1f} units), model path gain {path_gain(c, 4e9):.3f}")
+        print(f"band {b:2d}: code {c:2d} ({units(c):.1f} units), model path gain {path_gain(c, b):.3f}")
     if a.check:
         if new != text:
             print("error: rtl/zq_regs.sv's table differs from the model's: rerun model/vga_table.py",

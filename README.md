@@ -17,13 +17,13 @@ detectors and comparators deliver I, Ib, Q, Qb to the PHY's receivers.
            |  \    ^ dum          | vctrl_f      TRK --vtrk-->    p0  p1  p2  p3
            |   \  CPAMP           |                               |   |   |   |
         LOCKWIN \                 +--> RDELAY (tap buffer,  <-----|---+   |   |
-           |     \                     2 x DCELL m=4, ~T/4)       |       |   |
+           |     \                     2 x DCELL m=4, vcan=vrep)  |       |   |
            v      \                       |tap    |delayed        |       |   |
          inwin     \                      +-> MIXER <-+           |       |   |
                     \                         | current           |       |   |
                      \                  TIA (C feedback) <- OSCAN |       |   |
-                      \                       | phase             |       |   |
-                       \                VGA (gain code, enable)   |       |   |
+                      \                       | phase    (vrep ^) |       |   |
+                       \                VGA (code, enable, clock) |       |   |
                         \                     | vcan              |       |   |
                          \         DCELL_I <--+--> DCELL_Q <------|-------+   |
                           \           |               |           |           |
@@ -33,6 +33,9 @@ detectors and comparators deliver I, Ib, Q, Qb to the PHY's receivers.
                               \            -> SACOMP x 2 -> logic |           |
                                +------------------ fb <---------- DIV789 <---+
   BIAS (constant gm) feeds every block; VCREF (nb filtered below 1 MHz) is vcan0.
+  OSCAN's slow integrator drives the replica's vcan legs (vrep): the replica sits
+  at the mixer's null. The VGA's unit current comes from a capacitor switched at
+  the ring's rate (the divider buffer's outputs), so its gain follows the ring.
   LOGIC (rtl/, clocked by ref; fb clocks its counter and watchdog): sequencer,
   band search, lock and loss of lock, registers, I/Q correction, cancel-off bit;
   drives band, divider ratio, hold, hold_trk, pump enable, gain code, trims,
@@ -47,9 +50,11 @@ in analog/, one hand-written subcircuit each; zq_ring, zq_rdelay and zq_core
 are the parents. The logic is synthesisable SystemVerilog in rtl/ (top
 zq_logic); real-number models of every block are in model/, fitted at each
 corner by the model bench (the committed sets in model/params/ are generated
-by `benches/model.py --write-params model/params`; they are of 2026-12-21,
-made before the model bench read the ring on every stage's edges, which moves
-the ring's band frequencies by at most 0.04 %: docs/notes/model-fit-cpu.md).
+by `benches/model.py --write-params model/params`; they were refitted on
+2026-12-21 at 19:00 UTC with the cancellation path of issue "The cancellation
+path at its null, with a gain that holds over corners"). The VGA's gain table
+(one entry a band, the logic's reset values in rtl/zq_regs.sv) is generated
+by `python3 model/vga_table.py` from the model's path gain.
 
 ## Results
 

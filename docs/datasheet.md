@@ -28,8 +28,8 @@ benches/model.py; the committed sets model/params/{tt,ss,ff}/ are generated).
 | hold_trk | in | holds the slow tracking vtrk at vmid; released only after lock |
 | cp_en | in | charge pump on |
 | div_rstb | in | divider reset, active low |
-| cancel_en | in | cancellation on (0: vcan held at vcan0) |
-| g0..g5 | in | cancellation gain code (the per-band table) |
+| cancel_en | in | cancellation on: closes the switch from the VGA's coupling capacitor (precharged while off) onto vcan; 0: vcan rests at vcan0 |
+| g0..g5 | in | cancellation gain code (the per-band table): tail (24 + m)(1 + 4/3 e) units, m = g4..g0, e = g5 |
 | dti0..5, ski0..4, dtq0..5, skq0..4 | in | duty (code 32 nominal) and skew (code 16 nominal) trims of I and Q |
 | det_sel | in | zq_xorpd: 0 mean skew (XOR/XNOR), 1 edge mismatch (I.Qb against Ib.Q) |
 | det_swap | in | both detectors' input swap (review R7) |
@@ -84,14 +84,21 @@ registered and valid from the next edge.
 | 0x02 | STATUS | 0..7 | locked, lol, band_done, cal_done, cal_fail, osc_fail, ref_lost, ready; lol, osc_fail and ref_lost are sticky (write 1 to clear), the others live | r / w1c | 0 |
 | 0x03-0x06 | TRIM_DT_I, TRIM_SK_I, TRIM_DT_Q, TRIM_SK_Q | 5:0, 4:0, 5:0, 4:0 | read: the code applied; write: override value | rw | 32, 16, 32, 16 |
 | 0x07 | SEQ | 3:0 | sequencer state | r | 0 |
-| 0x10-0x1F | VGA_TABLE[0..15] | 5:0 | vga_gain for each band | rw | 32 |
+| 0x10-0x1F | VGA_TABLE[0..15] | 5:0 | vga_gain for each band | rw | the generated table: 25, 22, 20, 18, 16, 15, 14, 14, 13, 12, 11, 11, 10, 10, 10, 9 |
 
 A CTRL write that changes div_sel or manual_band clears lock and ready and
 restarts the sequence from band search, also during a search (a write of the
-same value does not restart). VGA_TABLE's reset value 32 is near unity path
-gain at tt (unity at code 33 in the 4.0 GHz band, 39 at ss, 26 at ff:
-benches/canc_gain.py); the per-band table fitted from the model comes with the
-issue "The cancellation path at its null, with a gain that holds over corners".
+same value does not restart). VGA_TABLE's reset values are the table that
+model/vga_table.py writes into rtl/zq_regs.sv from the model's path gain
+(conversion x VGA gain x the delay cell's ps/V): with the VGA's unit current
+from a capacitor switched at the ring's rate, the gain follows the ring's
+frequency and the cell's ps/V its period, so the product per tail unit is
+nearly the same in every band, and R and C cancel (the conversion follows
+1 / (Rmixer Cf), the VGA's gain Csc Rf); what is left by band is the delay
+cell's relative sensitivity, larger in the slow bands, so the table runs
+from code 25 (49 tail units) in band 0 to code 9 (33 units) in band 15, and
+no corner enters it (the chip does not know its corner). The path bench
+checks it in every band at every corner.
 
 ### Sequence
 Lengths in reference cycles (4 ns), from the logic bench on the tt model at

@@ -1116,15 +1116,50 @@ def run_bench(args):
     return figs
 
 
+def phase_check(band=5, f=3.9e9, limit=15.0):
+    """The path's sign and phase at 100 MHz from the VGA's side alone: the
+    conversion at f (its sign), the VGA's lock-in phase with its clock at f
+    and the table's code of the band (the short own test of the planted
+    fault tests/faults/vga_polarity.patch).  Prints the figures; a phase
+    over limit, or a conversion of the wrong sign, is a failure (exit 1)."""
+    corner = zq.corner_name()
+    vdd = zq.corner_value("vdd", corner)
+    nb, vcan0, vif = bias_levels(corner, vdd)
+    conv, rip = conversion(corner, f, vdd, nb, name="path_chk_conv")
+    g, gph, _, _, m = vga_gain(corner, vdd, nb, rip[3], f, vga_table()[band], ripple=rip[:3],
+                               name="path_chk_vga")
+    ph = (gph + (0.0 if conv < 0 else 180.0) + 180.0) % 360.0 - 180.0
+    print(f"conv_mv_per_ps = {conv * 1e-9:.5g}")
+    print(f"vga_gain = {g:.5g}")
+    print(f"vga_phase_deg = {gph:.5g}")
+    print(f"path_phase_deg = {ph:.5g}")
+    if abs(ph) > limit:
+        msg = (f"PATH PHASE {ph:.1f} degrees at 100 MHz (at most {limit:g}): the path corrects "
+               "the wrong way")
+        print(msg)
+        print(f"error: {msg}", file=sys.stderr)
+        sys.exit(1)
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--phase-check", action="store_true",
+                    help="only the VGA's sign and phase at 100 MHz at 3.9 GHz (the planted "
+                         "fault's short test)")
     ap.add_argument("--seeds", type=int, default=NSEEDS)
     ap.add_argument("--bands", type=int, nargs="*", default=None,
                     help="the bands whose gain is checked (default all 16)")
     args = ap.parse_args()
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
+    if args.phase_check:
+        try:
+            phase_check()
+        except (zq.SimError, measure.MeasureError) as e:
+            print(f"error: {e}", file=sys.stderr)
+            sys.exit(2)
+        return
     try:
         figs = run_bench(args)
     except (zq.SimError, measure.MeasureError) as e:

@@ -34,6 +34,17 @@ run folder /work/scratch/pb/tt/path_noise, not committed).**
    were for the other slope) and the integrator saturated, so that run
    shows nothing; not repeated.
 
+4. A divided vrep (c to the replica's legs through 30 k, to a local vdd/2
+   divider of 20 k + 20 k through 10 k: a quarter of c's noise and of the
+   loop's gain), Cq 140 pF (pole about 150 kHz): 2.70 mV (1.0 ps).
+5. The same at an eighth (70 k and 10 k), Cq 100 pF / 200 pF: 2.35 / 2.15 mV
+   (0.86 / 0.79 ps; the path without the delay loop is 1.86 mV, 0.68 ps).
+   Not taken: the loop's unity gain (about 40 kHz at tt, 60 at ff) then sits
+   within 1.5 to 2 x of the filter's pole, and a divider to vdd/2 needs c at
+   0.70 V at ss (vcan0 there is 45 mV above vdd/2), over its swing: the
+   divider must return to a buffered copy of nb, which this issue did not
+   build.
+
 **Fix (not made in this issue).** vrep's noise must be some 10 times lower
 from the loop's unity gain to the pole: a delay loop some 50 times slower
 (a few kHz: the replica's null drifts only with temperature and supply)

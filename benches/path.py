@@ -49,12 +49,16 @@ zq_dcell.  Every figure below is measured by an ngspice run at the corner
            5 mV either side of vddring) gives the tap excursion for 5 mV at
            100 MHz; the I cell's delay at vcan0 +- the swing vcan keeps
            (the VGA's output range less the worst vo offset of (3)).
-6. noise   .noise of the path at its operating point: vcan's noise from
-           100 kHz to 125 MHz times |kd|, ps rms (R8's line 0.8 ps).
-7. enable  DR-4: cancel_en switched on at t = EN_AT in a deck of the ring,
-           the replica, mixer, TIA, canceller, VGA and the I cell into
-           zq_iqbuf (no loop), started at the .op of (2); ck_i's edges
-           against a run with cancel_en held off: the step after 100 ns.
+6. noise   .noise of the path at the 4.0 GHz pick's operating point (the
+           mixer static, the delay loop closed through the Norton's slope):
+           the TIA's output difference from 100 kHz to 125 MHz over the
+           conversion, ps rms at the I/Q cells at unity path gain (R8's line
+           0.8 ps; the VGA's own share left out).
+7. enable  DR-4: in the twenty copies of (3), cancel_en rising at EN_AT
+           from the .op (Co's far plate precharged), the VGA's clock held;
+           vcan's step 100 ns later times the I cell's |kd|, ps.
+   --phase-check: only the conversion's sign and the VGA's lock-in phase at
+           3.9 GHz with the table's code (the planted fault's short test).
 
 Bad input is an error with its reason, never a figure: a ring that does
 not oscillate, an .op that does not converge, a secant that does not close,
@@ -87,7 +91,6 @@ SECANT_TOL = 0.5                 # uA: the linearised mixer current against the 
 SECANT_MAX = 4
 NSEEDS = 20
 MMSIG = 0.015
-USE_MAX = 2.0 / 3.0
 
 
 def bits(code, n=4):
@@ -510,8 +513,6 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
         body.append(f"Vnb{sfx} nb{sfx} 0 {nb:.6f}\n")
         body.append(vga_lines(code, sfx, cells=False)
                     .replace(f" vdd{sfx} nb{sfx} vdd{sfx} 0 zq_vga", f" ensw nb{sfx} vdd{sfx} 0 zq_vga"))
-        body.append(f"Gx{sfx} tian{sfx} tiap{sfx} vsw 0 1\n")   # 1 A/V of vsw into tiap
-    body.append("Vsw vsw 0 0\n")
     vddn = zq.corner_value("vdd", corner)
     body.append(f"Vensw ensw 0 PWL(0 0 {EN_AT:.4e} 0 {EN_AT + 50e-12:.4e} {vddn:.5f})\n")
     ctl = [".option rshunt=1e12", ".control", "op"]
@@ -566,15 +567,10 @@ def vrep_range(isw, vrep, vd, tol=0.003):
 # ---------------------------------------------------------------- the gain
 
 FM = 100e6               # the modulation: the path's gain and phase at 100 MHz
-DMOD = 0.5e-12           # peak of the RF's delay modulation (s): a small signal
 T_EDGE = 15e-12          # 10-90 % edge of the LO and RF squares
-GAIN_SETTLE = 10e-9      # from the precharged start to the read window
-GAIN_WIN = 2 / FM        # two periods of the modulation
-VGA_REF_NODES = ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb", "vint", "vf", "vo", "s", "d1",
-                 "o1", "o2", "to", "t", "x", "vr")
 
 # the mixer driven by ideal squares at the band's frequency (tanh edges), RF
-# behind LO by TD + DMOD sin(2 pi FM t); the VGA's ring-rate clock is the LO
+# behind LO by TD + DM sin(2 pi FM t) (the conversion deck takes DM = 0)
 SQUARES = """
 Blop lop 0 V = {VDDQ}*0.5*(1+tanh({K}*sin(2*pi*{F}*time)))
 Blon lon 0 V = {VDDQ}*0.5*(1-tanh({K}*sin(2*pi*{F}*time)))
@@ -588,84 +584,6 @@ def squares(f, td, dm, vddq):
     return (SQUARES.replace("{VDDQ}", f"{vddq:.5f}").replace("{K}", f"{k:.4f}")
             .replace("{F}", f"{f:.6e}").replace("{TD}", f"{td:.6e}").replace("{DM}", f"{dm:.4e}")
             .replace("{FM}", f"{FM:.4e}"))
-
-
-def mixer_null(corner, f, vddq, vif):
-    """The RF delay at which the mixer's mean output (IF held at vif) is
-    zero, by two short runs (T/4 and T/4 + 2 ps) and a line (s)."""
-    T = 1 / f
-    tds = (T / 4, T / 4 + 2e-12)
-    runs = []
-    for i, td in enumerate(tds):
-        body = squares(f, td, 0.0, vddq) + f"""
-Xmix lop lon rfp rfn ifp ifn 0 zq_mixer
-Vifp ifp 0 {vif:.6f}
-Vifn ifn 0 {vif:.6f}
-.control
-option method=trap
-tran {T / 60:.4e} {6 * T:.6e}
-meas tran ip avg i(vifp) from={2 * T:.6e} to={6 * T:.6e}
-meas tran in avg i(vifn) from={2 * T:.6e} to={6 * T:.6e}
-let idc = ip - in
-print idc
-.endc
-"""
-        figs, _, _ = zq.run(body, f"path_null_{int(f / 1e6)}_{i}", corner=corner, want=("idc",))
-        runs.append(figs["idc"])
-    slope = (runs[1] - runs[0]) / (tds[1] - tds[0])
-    if slope >= 0:
-        raise zq.SimError(f"mixer at {f / 1e9:.3f} GHz: its mean current does not fall as RF lags")
-    return tds[0] - runs[0] / slope
-
-
-def gain_run(corner, f, code, vddq, nb, td, ref_ic=None, name="path_gain"):
-    """The path's gain at FM: the mixer (squares at f, RF's delay modulated
-    about its null td), zq_tia, zq_oscan, zq_vga at code into the I/Q cells'
-    vcan inputs, nb and vcan0 as zq_core makes them.  Returns (gain, phase
-    in degrees, the VGA's nodes at the end for the next run's start)."""
-    T = 1 / f
-    body = squares(f, td, DMOD, vddq) + f"""
-Vdd vdd 0 {vddq:.5f}
-Vnb nb 0 {nb:.6f}
-Vhold hold 0 0
-Xvcr nb hold vcan0 0 zq_vcref
-Xmix lop lon rfp rfn tiap tian 0 zq_mixer
-Xtia vdd 0 tiap tian top ton nb zq_tia
-Xosc vdd 0 top ton tiap tian nb vrep zq_oscan
-Cw_vrep vrep 0 {{cwire}}
-Cw_tiap tiap 0 {{cwire}}
-Cw_tian tian 0 {{cwire}}
-Cw_top top 0 {{cwire}}
-Cw_ton ton 0 {{cwire}}
-Cw_vcan0 vcan0 0 {{cwire}}
-""" + vga_lines(code).replace("vdd ", "vdd ").replace(" vdd 0 zq_vga", " lop lon zq_vga")
-    ic = ""
-    if ref_ic:
-        ic = ".ic " + " ".join(f"v(xvga.{n})={v:.6f}" for n, v in ref_ic.items()) + "\n"
-    t1 = GAIN_SETTLE + GAIN_WIN
-    ctl = f"""{ic}.control
-option method=trap
-tran {min(T / 40, 5e-12):.4e} {t1:.6e} 0 {min(T / 40, 5e-12):.4e}
-wrdata {name}.txt v(vcan)-v(vcan0) v(top)-v(ton)
-""" + "".join(f"let e_{n} = v(xvga.{n})[length(v(xvga.{n}))-1]\nprint e_{n}\n" for n in VGA_REF_NODES) + \
-        "rusage all\n.endc\n"
-    figs, log, d = zq.run(body + ctl, name, corner=corner, want=[f"e_{n}" for n in VGA_REF_NODES])
-    t, (vc, vd) = measure.read_wrdata(d / f"{name}.txt")
-    sel = t >= GAIN_SETTLE
-    tt, y = t[sel], vc[sel]
-    # lock-in: y = a cos + b sin + c0 + c1 t, least squares over the window
-    w = 2 * math.pi * FM
-    A = np.column_stack([np.cos(w * tt), np.sin(w * tt), np.ones_like(tt), tt - tt[0]])
-    coef, *_ = np.linalg.lstsq(A, y, rcond=None)
-    vcan_ph = complex(coef[0], -coef[1])          # y = Re(V e^{jwt})
-    cd, *_ = np.linalg.lstsq(A, vd[sel], rcond=None)
-    vd_ph = complex(cd[0], -cd[1])
-    # the tap's accumulated timing error: x = integral of delta / (T/4) dt,
-    # delta = DMOD sin(w t): x = -DMOD cos(w t) / (w T/4)
-    x_ph = complex(-DMOD / (w * T / 4), 0.0)
-    ref = {n: figs[f"e_{n}"] for n in VGA_REF_NODES}
-    return vcan_ph / x_ph, vd_ph / x_ph, ref, zq.ms_per_step(log)
-
 
 
 def path_range(corner, vddq, nort, name="path_range"):
@@ -841,21 +759,16 @@ Cw_ton ton 0 {cwire}
 
 
 def conversion(corner, f, vdd, nb, phi=1.0, name="path_conv"):
-    """mV of outp - outn per ps of accumulated tap timing error at f (the
+    """V of outp - outn per s of accumulated tap timing error at f (the
     slope method of benches/unit/mixer_tia.sp: RF (90 +- phi) degrees behind
     LO, the slope of the TIA's output difference over four LO cycles against
     the rate phi/90), and the TIA outputs' 2f ripple (amplitudes and inn's
     phase against inp) and common mode."""
     T = 1.0 / f
-    ctl = [".control", "option method=trap"]
-    res = {}
-    for tag, p in (("p", +phi), ("m", -phi)):
-        body_sq = squares(f, T / 4 * (1 + p / 90), 0.0, vdd)
-        res[tag] = body_sq
     # one deck per sign (the squares are B-sources of fixed delay)
     slopes, rip = [], None
-    for tag in ("p", "m"):
-        body = res[tag] + CONV.replace("{VDD}", f"{vdd:.5f}").replace("{NB}", f"{nb:.6f}") + f"""
+    for tag, p in (("p", +phi), ("m", -phi)):
+        body = squares(f, T / 4 * (1 + p / 90), 0.0, vdd) + CONV.replace("{VDD}", f"{vdd:.5f}").replace("{NB}", f"{nb:.6f}") + f"""
 .control
 option method=trap
 tran {T / 50:.4e} {5 * T + 1e-12:.6e} 0 {T / 50:.4e}

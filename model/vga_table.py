@@ -12,12 +12,12 @@ The model (model/zq_cancel_m.sv) writes the path gain as
 K_conv: the mixer and TIA, V at the TIA per s of the tap's accumulated
 timing error; G: the VGA, whose unit current comes from a capacitor switched
 at the ring's rate f, so its gain follows f; K_dc: one delay cell's s per V
-of vcan, which follows the cell's delay, i.e. the ring's period.  f cancels:
-the path gain per tail unit,
+of vcan, which follows the cell's delay, i.e. the ring's period.  f cancels
+to first order: the path gain per tail unit,
 
     P_U = K_conv G_u k_dc / 1 GHz,
 
-is the same in every band.  R and C cancel too (G follows Csc x Rf, the
+would be the same in every band if k_dc were.  R and C cancel too (G follows Csc x Rf, the
 conversion 1 / (Rmixer x Cf)), so no corner enters the table: the chip does
 not know its corner.  What is left at a corner (the supply, the mixer's
 switch efficiency, the cell's relative sensitivity) is what the path bench

@@ -502,19 +502,35 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
     line): its tail carries no current, vo sits at the DC servo's
     equilibrium; the enable's step comes from the switches and the
     precharge network, which the tail does not touch."""
-    body = [f".param mmsig={MMSIG}"]
-    for i in range(n):
+    def copy(i):
         sfx = f"_{i}"
         b = nort.lines(sfx).replace("{VDDQ}", f"{vddq:.5f}")
         # nb from a source; no zq_bias in the copies
         b = "\n".join(l for l in b.splitlines() if not l.startswith(f"Xbias{sfx}")
                       and not l.startswith(f"Cw_nb{sfx}"))
-        body.append(b)
-        body.append(f"Vnb{sfx} nb{sfx} 0 {nb:.6f}\n")
-        body.append(vga_lines(code, sfx, cells=False)
-                    .replace(f" vdd{sfx} nb{sfx} vdd{sfx} 0 zq_vga", f" ensw nb{sfx} vdd{sfx} 0 zq_vga"))
+        return [b, f"Vnb{sfx} nb{sfx} 0 {nb:.6f}\n",
+                vga_lines(code, sfx, cells=False)
+                .replace(f" vdd{sfx} nb{sfx} vdd{sfx} 0 zq_vga", f" ensw nb{sfx} vdd{sfx} 0 zq_vga")]
     vddn = zq.corner_value("vdd", corner)
-    body.append(f"Vensw ensw 0 PWL(0 0 {EN_AT:.4e} 0 {EN_AT + 50e-12:.4e} {vddn:.5f})\n")
+    ensw = f"Vensw ensw 0 PWL(0 0 {EN_AT:.4e} 0 {EN_AT + 50e-12:.4e} {vddn:.5f})\n"
+    # every copy's nodes start Newton at one nominal copy's operating point
+    # (mmsig = 0, one .op): without it the twenty copies' .op at ff found no
+    # solution (NaN from the first iterate; docs/notes/path-mm-op-nodeset.md)
+    nom = copy(0) + [ensw]
+    figs, _, _ = op_run(".param mmsig=0\n" + "\n".join(nom) + ".option rshunt=1e12\n"
+                        ".control\nop\nprint all\n.endc\n", "path_mm_nominal", corner)
+    start = {k: v for k, v in figs.items()
+             if "#" not in k and not re.match(r"(vdd|nb|hold|vifp|ensw)(_0)?$", k)
+             and re.search(r"_0(\.|$)", k)}
+    if not {"vrep_0", "top_0", "xvga_0.vo"} <= set(start):
+        raise zq.SimError("path_mm_nominal: the nominal copy's .op lacks vrep, top or the VGA's vo")
+    body = [f".param mmsig={MMSIG}"]
+    for i in range(n):
+        body += copy(i)
+    body.append(ensw)
+    sets = ["v(%s)=%.6f" % (re.sub(r"_0(?=\.|$)", f"_{i}", k), v) for i in range(n)
+            for k, v in sorted(start.items())]
+    body += [".nodeset " + " ".join(sets[j:j + 8]) + "\n" for j in range(0, len(sets), 8)]
     ctl = [".option rshunt=1e12", ".control", "op"]
     for i in range(n):
         for node in ("vrep", "top", "ton", "vcan", "vcan0", "xvga.vo", "xvga.vint", "xosc.c"):

@@ -29,8 +29,9 @@ zq_dcell.  Every figure below is measured by an ngspice run at the corner
            (the canceller's state), the VGA's vo, vcan.
 3. mm      the same .op with NSEEDS copies of zq_tia, zq_oscan and zq_vga in
            one deck, each drawing its own delvtrand (mmsig = 15 mV, a fixed
-           seed): each node against its range for every copy, at the
-           4.0 GHz pick.
+           seed), every copy's nodes started by .nodeset at one copy's .op
+           with no mismatch: each node against its range for every copy, at
+           the 4.0 GHz pick.
 4. gain    for every band, the table's code (rtl/zq_regs.sv's generated
            reset table): the conversion in the band (zq_mixer + zq_tia +
            zq_oscan, full-swing squares at the band's frequency, the slope
@@ -491,7 +492,8 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
     delvtrand, mmsig = MMSIG) closed through the same Norton source, nb and
     vcan0 from one source at the nominal level (zq_bias's own mismatch moves
     the ring's, the replica's and the I/Q cells' vcan0 alike, and the loop
-    and the replica follow it: not this bench's part).  One .op; vrep's
+    and the replica follow it: not this bench's part).  One .op, its nodes
+    started at one copy's .op with no mismatch; vrep's
     range rng is the nominal circuit's (path_range: the integrator's output
     swing, which a few mV of offset does not move).  Returns per copy a dict
     of node voltages and the range (vrep_lo, vrep_hi).  Then DR-4: the same copies from the .op
@@ -520,8 +522,8 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
     figs, _, _ = op_run(".param mmsig=0\n" + "\n".join(nom) + ".option rshunt=1e12\n"
                         ".control\nop\nprint all\n.endc\n", "path_mm_nominal", corner)
     start = {k: v for k, v in figs.items()
-             if "#" not in k and not re.match(r"(vdd|nb|hold|vifp|ensw)(_0)?$", k)
-             and re.search(r"_0(\.|$)", k)}
+             if "#" not in k and re.search(r"_0(\.|$)", k)
+             and not re.match(r"(vdd|nb|hold|vifp)_0$", k)}    # sources' nodes left out
     if not {"vrep_0", "top_0", "xvga_0.vo"} <= set(start):
         raise zq.SimError("path_mm_nominal: the nominal copy's .op lacks vrep, top or the VGA's vo")
     body = [f".param mmsig={MMSIG}"]

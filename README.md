@@ -277,7 +277,8 @@ Sum of the benches' CPU minutes: 253.0.
 That .ci/run (a clean clone of commit b38ebde, CI=true, empty HOME) passed
 with SIGNOFF OPEN: the spec check was OPEN (26 of 34 items passed; the misses
 are flow_drc, 32 markers of the platform's DRC deck, 28 of them inside the
-platform's own cells and power-grid vias and 4 placed by the routing; the
+platform's own cells and power-grid vias and 4 placed by the routing, by
+the marker database of the CI run of fa5cd42, which gave the same count; the
 path's noise at every corner and the I cell's reach at ss and ff; and the
 five rows whose benches come later, each on signoff/pending) and the three
 planted faults were caught in 197 s in all (bandsearch_farther by the logic

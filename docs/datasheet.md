@@ -68,8 +68,11 @@ deck 32 markers (flow_drc, on signoff/pending); all from the CI run of
 b38ebde. Of the 32, 28 sit inside the platform's TIEHIx1, TIELOx1 and
 DFFASRHQNx1 and the power grid's vias and 4 are placed by the routing, by
 the marker database of the CI run of fa5cd42 (the same count; the logic's
-per-band VGA table reset values changed its placement). The routed netlist passes the reset test and the 15 cases of
-the self-checking bench in Icarus (make gl on the CI run's netlist).
+per-band VGA table reset values changed its placement). The routed netlist
+of the CI run of ccc1cd1 passed the reset test and the 15 cases of the
+self-checking bench in Icarus (make gl, 2026-12-21); the netlist routed
+since the VGA table got its per-band reset values has not been run through
+make gl.
 
 ### Registers
 A write takes effect at the ref edge with reg_en = reg_we = 1; read data is

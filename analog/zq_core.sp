@@ -40,7 +40,7 @@ Cm vmid vss {1p*cfac}
 * the VGA's reference, so the I/Q cells match the ring's stages when
 * cancellation is off): the bias unit's gate nb filtered below 1 MHz, Rv
 * shorted in hold (zq_vcref; review R3)
-Xvcr nb hold vcan0 vss zq_vcref
+Xvcr nb hold vcan0 vss vdd zq_vcref
 
 Xbias vdd vss bias_en nb pb zq_bias
 Xpfd vdd vss ref fb up upb dn dnb zq_pfd
@@ -63,7 +63,7 @@ Xdiv789 vdd vss d2q div_rstb s0 s1 fb zq_div789
 Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vcan0 vrep b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn tiap tian vss zq_mixer
 Xtia vdd vss tiap tian top ton nb zq_tia
-Xosc vdd vss top ton tiap tian nb vrep zq_oscan
+Xosc vdd vss top ton tiap tian nb vrep vcan0 zq_oscan
 Xvga vdd vss top ton vcan vcan0 g0 g1 g2 g3 g4 g5 cancel_en nb dbp dbn zq_vga
 
 * I and Q delay cells (stage 0 and stage 2 loads) and output buffers

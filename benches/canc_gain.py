@@ -143,7 +143,7 @@ Vmp rfpx rfp 0
 Vmn rfnx rfn 0
 Xm lop lon rfp rfn ip in 0 zq_mixer
 Xt vdd 0 ip in op on nb zq_tia
-Xo vdd 0 op on ip in nb vrep zq_oscan
+Xo vdd 0 op on ip in nb vrep nb zq_oscan
 Cw_lop lop 0 {cwire}
 Cw_lon lon 0 {cwire}
 Cw_rfp rfp 0 {cwire}

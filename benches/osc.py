@@ -144,7 +144,7 @@ Vt vtrk 0 {vdd/2}
 * the ring through the loads and vcan0 as it does in the core
 Xb vddq 0 vddq nb pb zq_bias
 Vh hold 0 {HOLDSRC}
-Xvcr nb hold vcb 0 zq_vcref
+Xvcr nb hold vcb 0 vddq zq_vcref
 Cw_nb nb 0 {cwire}
 Cw_pb pb 0 {cwire}
 Vcan vcan0 vcb 0
@@ -172,7 +172,7 @@ XL0 vddq 0 p0 n0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
 Xrd vddq 0 p1 n1 lp1 ln1 rdp rdn vc vtrk vcan0 vcan0 b0 b1 b2 b3 zq_rdelay
 Xmix lp1 ln1 rdp rdn tiap tian 0 zq_mixer
 Xtia vddq 0 tiap tian top ton nb zq_tia
-Xosc vddq 0 top ton tiap tian nb vrepo zq_oscan
+Xosc vddq 0 top ton tiap tian nb vrepo vcan0 zq_oscan
 Cw_rdp rdp 0 {cwire}
 Cw_rdn rdn 0 {cwire}
 Cw_tiap tiap 0 {cwire}

@@ -50,20 +50,31 @@ zq_dcell.  Every figure below is measured by an ngspice run at the corner
            5 mV either side of vddring) gives the tap excursion for 5 mV at
            100 MHz; the I cell's delay at vcan0 +- the swing vcan keeps
            (the VGA's output range less the worst vo offset of (3)).
-6. noise   .noise of the path at the 4.0 GHz pick's operating point (the
-           mixer static, the delay loop closed through the Norton's slope):
-           the TIA's output difference from 100 kHz to 125 MHz over the
-           conversion, ps rms at the I/Q cells at unity path gain (R8's line
-           0.8 ps; the VGA's own share left out).
-7. enable  DR-4: in the twenty copies of (3), cancel_en rising at EN_AT
+6. noise   .noise of vcan at the 4.0 GHz pick's operating point (the mixer
+           static, the delay loop closed through the Norton's slope, the
+           VGA at the table's code with its switched capacitor as its mean
+           resistance), 100 kHz to 125 MHz, over the conversion and the
+           VGA's gain at 100 MHz: ps rms at the I/Q cells at unity path gain
+           (R8's line 0.8 ps), by source (T1: the bias, zq_vcref, Rf and Cq,
+           the canceller's proportional pair, the integrator, the TIA, the
+           mixer, the VGA, the rest) and where its spectrum peaks.
+   enable  DR-4, in the twenty copies of (3): cancel_en rising at EN_AT
            from the .op (Co's far plate precharged), the VGA's clock held;
            vcan's step 100 ns later times the I cell's |kd|, ps.
+7. settle  T5: the delay loop from the end of band search to cancellation
+           on (the logic's reset wait, rtl/zq_regs.sv's CANC_WAIT_RESET) and
+           1 us more, a transient of the TIA, canceller and bias with the
+           mixer's Norton source moved into the 4.0 GHz pick's: from the
+           loop's power-up state (vrep at vcan0) and from the neighbour
+           band's null (its ring runs: a ring that does not oscillate is an
+           error); vp - vn against the VGA's input range (vo's range over G).
    --phase-check: only the conversion's sign and the VGA's lock-in phase at
            3.9 GHz with the table's code (the planted fault's short test).
 
 Bad input is an error with its reason, never a figure: a ring that does
 not oscillate, an .op that does not converge, a secant that does not close,
-a missing figure (exit 1).
+a noise run that wrote no output, a transient that stopped early, a
+missing figure (exit 1).
 """
 import argparse
 import math
@@ -289,19 +300,23 @@ def mixer_r(corner):
 
 # zq_bias, zq_vcref (hold low), zq_tia and zq_oscan as zq_core wires them;
 # the mixer as a Norton source per IF node: the RF run's mean current, linear
-# in vrep (the replica and mixer linearised: controlled sources of the bench,
-# not of a cell), beside its resistance to the IF level the RF run held
+# in vrep - vcan0 (the replica's vcan legs against the ring's, which rest at
+# vcan0: a level both share moves ring and replica alike, and within the
+# loop's band the loop holds the ring's frequency and the replica follows
+# vctrl_f; the replica and mixer linearised: controlled sources of the
+# bench, not of a cell), beside its resistance to the IF level the RF run
+# held
 PATH_OP = """
 Vdd{S} vdd{S} 0 {VDDQ}
 Vhold{S} hold{S} 0 0
 Xbias{S} vdd{S} 0 vdd{S} nb{S} pb{S} zq_bias
-Xvcr{S} nb{S} hold{S} vcan0{S} 0 zq_vcref
+Xvcr{S} nb{S} hold{S} vcan0{S} 0 vdd{S} zq_vcref
 Xtia{S} vdd{S} 0 tiap{S} tian{S} top{S} ton{S} nb{S} zq_tia
-Xosc{S} vdd{S} 0 top{S} ton{S} tiap{S} tian{S} nb{S} vrep{S} zq_oscan
+Xosc{S} vdd{S} 0 top{S} ton{S} tiap{S} tian{S} nb{S} vrep{S} vcan0{S} zq_oscan
 Inp{S} 0 tiap{S} DC {IP0}
 Inn{S} 0 tian{S} DC {IN0}
-Gnp{S} 0 tiap{S} vrep{S} 0 {KP}
-Gnn{S} 0 tian{S} vrep{S} 0 {KN}
+Gnp{S} 0 tiap{S} vrep{S} vcan0{S} {KP}
+Gnn{S} 0 tian{S} vrep{S} vcan0{S} {KN}
 Rnp{S} tiap{S} vifp{S} {RM}
 Rnn{S} tian{S} vifp{S} {RM}
 Vifp{S} vifp{S} 0 {VIF}
@@ -317,18 +332,21 @@ Cw_vrep{S} vrep{S} 0 {cwire}
 
 class Norton:
     """The mixer's output as the .op sees it: per IF node i = i0 + k (vrep -
-    v0) into the node, and RM to vif.  i_dc is ifp - ifn, i_cm their mean."""
+    v0) into the node, and RM to vif.  i_dc is ifp - ifn, i_cm their mean.
+    The deck's sources take vrep - vcan0 against v0 - vc0, vc0 the vcan0 of
+    the RF runs (the .op's vcan0 equals it within microvolts)."""
 
-    def __init__(self, v0, i_dc, i_cm, k, rm, vif):
+    def __init__(self, v0, i_dc, i_cm, k, rm, vif, vc0):
         self.v0, self.i_dc, self.i_cm, self.k, self.rm, self.vif = v0, i_dc, i_cm, k, rm, vif
+        self.vc0 = vc0
 
     def predict(self, vrep):
         return self.i_dc + self.k * (vrep - self.v0)
 
     def lines(self, s=""):
         kp, kn = self.k / 2, -self.k / 2
-        ip0 = self.i_cm + self.i_dc / 2 - kp * self.v0
-        in0 = self.i_cm - self.i_dc / 2 - kn * self.v0
+        ip0 = self.i_cm + self.i_dc / 2 - kp * (self.v0 - self.vc0)
+        in0 = self.i_cm - self.i_dc / 2 - kn * (self.v0 - self.vc0)
         return (PATH_OP.replace("{S}", s).replace("{IP0}", f"{ip0:.6e}").replace("{IN0}", f"{in0:.6e}")
                 .replace("{KP}", f"{kp:.6e}").replace("{KN}", f"{kn:.6e}")
                 .replace("{RM}", f"{self.rm:.3f}").replace("{VIF}", f"{self.vif:.6f}"))
@@ -372,7 +390,7 @@ def dc_closure(ring, corner, band, vddq, vif, first=None, log=print):
                           "the delay loop's sign is wrong")
     rm = mixer_r(corner)
     hist = [(v0, a["i_dc"]), (v0 + DVREP, b["i_dc"])]
-    nort = Norton(v0 + DVREP, b["i_dc"], b["i_cm"], k, rm, vif)
+    nort = Norton(v0 + DVREP, b["i_dc"], b["i_cm"], k, rm, vif, v0)
     for it in range(SECANT_MAX):
         op = path_op(corner, vddq, nort, name=f"path_op_b{band}_{int(round(vddq * 1000))}_{it}")
         v = op["v(vrep)"]
@@ -382,10 +400,10 @@ def dc_closure(ring, corner, band, vddq, vif, first=None, log=print):
         log(f"# band {band}, quiet rail {vddq:.4f} V: secant {it}: vrep {v:.4f} V, mixer "
             f"{r['i_dc'] * 1e6:.3f} uA against {pred * 1e6:.3f} uA linearised")
         if abs(r["i_dc"] - pred) < SECANT_TOL * 1e-6:
-            return op, Norton(v, r["i_dc"], r["i_cm"], nort.k, rm, vif), hist
+            return op, Norton(v, r["i_dc"], r["i_cm"], nort.k, rm, vif, v0), hist
         if abs(v - nort.v0) > 1e-6:
             k = (r["i_dc"] - nort.i_dc) / (v - nort.v0)
-        nort = Norton(v, r["i_dc"], r["i_cm"], k, rm, vif)
+        nort = Norton(v, r["i_dc"], r["i_cm"], k, rm, vif, v0)
     raise zq.SimError(f"band {band}: the secant did not close in {SECANT_MAX} runs "
                       f"(history {[(round(x, 4), round(y * 1e6, 3)) for x, y in hist]})")
 
@@ -397,7 +415,7 @@ def bias_levels(corner, vddq):
     zq_vcref, zq_tia and zq_oscan with the mixer as its resistance to vdd/2
     and no current (the replica loop open: vrep on a source at nb's level is
     not needed, the integrator's output drives only vrep's gates)."""
-    nort = Norton(0.0, 0.0, 0.0, 0.0, mixer_r(corner), vddq / 2)
+    nort = Norton(0.0, 0.0, 0.0, 0.0, mixer_r(corner), vddq / 2, 0.0)
     op = path_op(corner, vddq, nort, name="path_levels",
                  show=("v(nb)", "v(vcan0)", "v(tiap)", "v(tian)"))
     return op["v(nb)"], op["v(vcan0)"], (op["v(tiap)"] + op["v(tian)"]) / 2
@@ -617,32 +635,202 @@ def path_range(corner, vddq, nort, name="path_range"):
     return vrep_range(sw, vr, vd)
 
 
-def path_noise(corner, vddq, nort, conv, name="path_noise"):
-    """The path's own timing noise, ps rms: .noise of the TIA's output
-    difference from 100 kHz to 125 MHz at the operating point (the mixer
-    static: LO high, RF at vdd / 2, each IF node on one resistor and its
-    switch, as in operation; the replica loop closed through the Norton's
-    slope), over the conversion |conv| (V per s of timing error): the
-    noise at the I/Q cells at unity path gain.  The VGA's own noise is not
-    in it (0.04 / 0.08 / 0.03 ps at tt / ss / ff by
-    benches/unit/path_noise.sp's breakdown with the resistor-referenced
-    VGA; a switched reference has no .op)."""
+# the path's noise by source: each device of the noise deck in one group, by
+# its instance and, inside zq_oscan, by its part; a device that no group
+# names is "rest" (the sum of every device's part must equal the total)
+NOISE_GROUPS = (
+    ("bias", lambda i, d: i == "xbias"),
+    ("vcref", lambda i, d: i == "xvcr"),
+    ("rf_cq", lambda i, d: i == "xosc" and d == "rf"),
+    ("oscan_prop", lambda i, d: i == "xosc" and d in ("np1", "np2", "npt", "ra1", "ra2", "rb1", "rb2",
+                                                        "rdcp", "rdcn")),
+    ("integrator", lambda i, d: i == "xosc"),
+    ("tia", lambda i, d: i == "xtia"),
+    ("mixer", lambda i, d: i == "xmix"),
+    ("vga", lambda i, d: i == "xvga"),
+)
+NOISE_GENS = r"_(id|1overf|corl|igb|igbd|igbs|igd|igs|rd|rg|rs|thermal)$"
+NOISE_F = (1e5, 125e6)   # the jitter row's band
+
+
+def noise_groups(path):
+    """The integrated noise plot's `print all` (V^2 under sqrnoise): the
+    total and each group's share, from the devices' own totals."""
+    tot, parts = None, {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*onoise_total(\S*)\s*=\s*(\S+)", line)
+        if not m:
+            continue
+        key, val = m.group(1), float(m.group(2))
+        if key == "":
+            tot = val
+        elif re.match(r"_[a-z]\.[\w.]+$", key) and not re.search(NOISE_GENS, key):
+            parts[key[1:]] = val
+    if tot is None or not parts:
+        raise zq.SimError(f"{path.name}: the noise run wrote no onoise_total")
+    out = {g: 0.0 for g, _ in NOISE_GROUPS}
+    out["rest"] = 0.0
+    for dev, v in parts.items():
+        w = dev.split(".")
+        inst, name = (w[1], w[-1]) if len(w) >= 3 else ("", w[-1])
+        g = next((g for g, f in NOISE_GROUPS if f(inst, name)), "rest")
+        out[g] += v
+    if abs(sum(out.values()) - tot) > 1e-3 * tot:
+        raise zq.SimError(f"{path.name}: the devices' noise adds to {sum(out.values()):.4g} V^2, "
+                          f"not the total {tot:.4g}")
+    return tot, out
+
+
+def path_noise(corner, vddq, nort, conv, code, f_clk, name="path_noise"):
+    """The path's own timing noise at the I/Q cells, ps rms, and its parts
+    by source: .noise of vcan from 100 kHz to 125 MHz at the operating point
+    (the mixer static: LO high, RF at vdd / 2, each IF node on one resistor
+    and its switch, as in operation; the replica loop closed through the
+    Norton's slope; the VGA at the table's code into the I/Q cells' vcan
+    inputs), over |conv| x G, G the same deck's gain from the TIA's output
+    difference to vcan at 100 MHz: the noise at the I/Q cells at unity path
+    gain.  An .op cannot run the VGA's switched-capacitor reference, so the
+    deck holds its clock low (every switch open) and puts the capacitors'
+    mean resistance at f_clk, 1 / (2 Csc f_clk), from its node rp to vss: the
+    same unit current; the reference's own switching noise is not in it.
+    Returns (ps, {group: ps}, peak MHz, peak fs/sqrt(Hz))."""
     body = nort.lines().replace("{VDDQ}", f"{vddq:.5f}")
     body = "\n".join(l for l in body.splitlines() if not re.match(r"(Rnp|Rnn|Vifp)\b", l))
     body += STATIC_MIXER.replace("{VDDQ_2}", f"{vddq / 2:.5f}").replace("{VDDQ}", f"{vddq:.5f}")
+    body += vga_lines(code).replace(" vdd nb vdd 0 zq_vga", " vdd nb 0 0 zq_vga")
+    csc = vga_csc() * zq.corner_value("cfac", corner)
+    body += f"Rsceq xvga.rp 0 {1 / (2 * csc * f_clk):.4e}\n"
     body += "Iac tian tiap DC 0 AC 1\n"
-    ctl = """.option rshunt=1e12
+    ctl = f""".option rshunt=1e12
 .control
 op
-noise v(top,ton) Iac dec 40 1e5 125e6
-setplot noise2
-let vn = onoise_total
-print vn
+ac lin 1 {FM:g} {FM:g}
+let g_ac = mag(v(vcan)/(v(top)-v(ton)))
+print g_ac
+set sqrnoise
+noise v(vcan) Iac dec 40 {NOISE_F[0]:g} {NOISE_F[1]:g} 1
+print all > {name}_total.txt
+let vn2 = onoise_total
+print vn2
+setplot noise1
+wrdata {name}_spec.txt onoise_spectrum
 .endc
 """
-    figs, _, _ = op_run(body + ctl, name, corner, want=("vn",))
-    return figs["vn"] / abs(conv)
+    figs, _, d = op_run(body + ctl, name, corner, want=("g_ac", "vn2"))
+    if not (d / f"{name}_total.txt").exists() or not (d / f"{name}_spec.txt").exists():
+        raise zq.SimError(f"{name}: the noise run wrote no output")
+    tot, parts = noise_groups(d / f"{name}_total.txt")
+    ref = abs(conv) * figs["g_ac"]                          # V at vcan per s at the cells
+    f, (sp,) = measure.read_wrdata(d / f"{name}_spec.txt")
+    if len(f) < 10 or not np.all(np.isfinite(sp)):
+        raise zq.SimError(f"{name}: the noise spectrum is missing or not finite")
+    k = int(np.argmax(sp))
+    return (math.sqrt(tot) / ref, {g: math.sqrt(v) / ref for g, v in parts.items()},
+            f[k] / 1e6, math.sqrt(sp[k]) / ref * 1e15)
 
+
+def vga_csc():
+    """zq_vga's switched capacitor CSC (its .param line), F."""
+    m = re.search(r"\.param\s+CSC\s*=\s*([\d.]+)f", (zq.ROOT / "analog" / "zq_vga.sp").read_text())
+    if not m:
+        raise zq.SimError("analog/zq_vga.sp: no .param CSC=...f line")
+    return float(m.group(1)) * 1e-15
+
+
+# the band change (review T5): the path at a band's operating point, the
+# mixer's Norton source moved over 1 ns from T_BAND to another band's (the
+# last band change of band search), the delay loop settling; sw, a PWL
+# source (its corners are breakpoints), weighs the two: the .op sees sw = 0
+BAND_STEP = """
+Vsw sw 0 PWL(0 0 {TB} 0 {TB1} 1)
+Bnp 0 tiap I = (1-v(sw))*({IPA} + {KPA}*(v(vrep)-v(vcan0))) + v(sw)*({IPB} + {KPB}*(v(vrep)-v(vcan0)))
+Bnn 0 tian I = (1-v(sw))*({INA} + {KNA}*(v(vrep)-v(vcan0))) + v(sw)*({INB} + {KNB}*(v(vrep)-v(vcan0)))
+"""
+T_BAND = 0.1e-6          # the band changes here
+SETTLE_AFTER = 1e-6      # vp - vn read again this long after cancellation on
+
+
+def canc_wait_s():
+    """The logic's wait from the last band change to cancellation on, s:
+    rtl/zq_seq.sv's reset value of CANC_WAIT (in units of 256 reference
+    cycles of 4 ns)."""
+    text = (zq.ROOT / "rtl" / "zq_regs.sv").read_text() + (zq.ROOT / "rtl" / "zq_seq.sv").read_text()
+    m = re.search(r"CANC_WAIT_RESET\s*=\s*8'd(\d+)", text)
+    if not m:
+        raise zq.SimError("rtl/: no CANC_WAIT_RESET = 8'dN (the wait before cancellation on)")
+    return int(m.group(1)) * 256 * 4e-9
+
+
+def band_settle(corner, vddq, nort_a, nort_b, t_on, name="path_settle"):
+    """vp - vn from the band change (band a's operating point, band b's
+    mixer from T_BAND) to t_on after it and SETTLE_AFTER more: (vp - vn at
+    t_on, at t_on + SETTLE_AFTER, its largest magnitude, vrep - vcan0 just
+    before the change and at the end), V."""
+    def coeffs(n):
+        kp, kn = n.k / 2, -n.k / 2
+        return (n.i_cm + n.i_dc / 2 - kp * (n.v0 - n.vc0), kp,
+                n.i_cm - n.i_dc / 2 - kn * (n.v0 - n.vc0), kn)
+    ipa, kpa, ina, kna = coeffs(nort_a)
+    ipb, kpb, inb, knb = coeffs(nort_b)
+    body = nort_a.lines().replace("{VDDQ}", f"{vddq:.5f}")
+    body = "\n".join(l for l in body.splitlines() if not re.match(r"(Inp|Inn|Gnp|Gnn)\b", l)) + "\n"
+    body += (BAND_STEP.replace("{TB}", f"{T_BAND:.4e}").replace("{TB1}", f"{T_BAND + 1e-9:.4e}")
+             .replace("{IPA}", f"{ipa:.6e}").replace("{KPA}", f"{kpa:.6e}")
+             .replace("{INA}", f"{ina:.6e}").replace("{KNA}", f"{kna:.6e}")
+             .replace("{IPB}", f"{ipb:.6e}").replace("{KPB}", f"{kpb:.6e}")
+             .replace("{INB}", f"{inb:.6e}").replace("{KNB}", f"{knb:.6e}"))
+    t_end = T_BAND + t_on + SETTLE_AFTER
+    ctl = f""".option rshunt=1e12
+.control
+option method=gear
+tran 1n {t_end:.4e} 0 20n
+wrdata {name}.txt v(top)-v(ton) v(vrep)-v(vcan0)
+rusage all
+.endc
+"""
+    _, log, d = op_run(body + ctl, name, corner)
+    t, (vd, vr) = measure.read_wrdata(d / f"{name}.txt")
+    if t[-1] < t_end * (1 - 1e-6):
+        raise zq.SimError(f"{name}: the transient stopped at {t[-1] * 1e6:.3f} us of {t_end * 1e6:.3f}")
+    at = lambda x: float(np.interp(x, t, vd))            # noqa: E731
+    before = float(np.interp(T_BAND * 0.99, t, vr))
+    return (at(T_BAND + t_on), at(T_BAND + t_on + SETTLE_AFTER), float(np.abs(vd).max()),
+            before, float(vr[-1]), zq.ms_per_step(log))
+
+
+def settle_stage(ring, corner, vdd, vif, sweep, b4, nort4, t_on, vin, log=print):
+    """Stage 7 (T5): the delay loop from the end of band search into the
+    4.0 GHz pick b4, two cases: (start) the loop still at its power-up state,
+    vrep at vcan0 (band search and lock take about 2 us of its tens of us),
+    and (band) the last band change, from the neighbour whose mixer current
+    at vrep = vcan0 differs most from b4's, settled at that band's null (its
+    operating point by RF runs and the secant: its ring must oscillate).
+    Each a transient of band_settle with the logic's wait t_on.  vin: the
+    VGA's input range (low, high), V.  Returns (figures, ms a time point)."""
+    nbrs = [b for b in (b4 - 1, b4 + 1) if b in sweep]
+    if not nbrs:
+        raise zq.SimError(f"band {b4}: no neighbour band in the sweep for the band change")
+    bn = max(nbrs, key=lambda b: abs(sweep[b]["i_dc"] - sweep[b4]["i_dc"]))
+    _, nort_n, _ = dc_closure(ring, corner, bn, vdd, vif, first=sweep[bn], log=log)
+    start = Norton(nort4.vc0, 0.0, nort4.i_cm, nort4.k, nort4.rm, nort4.vif, nort4.vc0)
+    null = lambda n: n.v0 - n.vc0 - n.i_dc / n.k         # noqa: E731  vrep - vcan0 where the mixer's current is 0
+    figs = dict(settle_band_from=bn, settle_wait_us=t_on * 1e6, settle_vin_lo_mv=1000 * vin[0],
+                settle_vin_hi_mv=1000 * vin[1])
+    uses, ms = [], []
+    for tag, na in (("start", start), ("band", nort_n)):
+        v_on, v_1us, v_max, vr0, vr1, m = band_settle(corner, vdd, na, nort4, t_on, name=f"path_settle_{tag}")
+        ms.append(m)
+        u_on, u_1us = use(v_on, 0.0, *vin), use(v_1us, 0.0, *vin)
+        uses += [u_on, u_1us]
+        log(f"# settle ({tag}) into band {b4}: null {1000 * null(na):+.2f} -> {1000 * null(nort4):+.2f} mV "
+            f"(vrep - vcan0 {1000 * vr0:+.2f} -> {1000 * vr1:+.2f} mV); vp - vn {1000 * v_on:+.3f} mV at "
+            f"cancellation on ({t_on * 1e6:.1f} us), {1000 * v_1us:+.3f} mV 1 us later, at most "
+            f"{1000 * v_max:.1f} mV; the VGA's input range {1000 * vin[0]:+.2f} .. {1000 * vin[1]:+.2f} mV")
+        figs.update({f"settle_{tag}_step_mv": 1000 * (null(nort4) - null(na)),
+                     f"settle_{tag}_vd_on_mv": 1000 * v_on, f"settle_{tag}_vd_1us_mv": 1000 * v_1us,
+                     f"settle_{tag}_vd_max_mv": 1000 * v_max})
+    figs["settle_use_max"] = max(uses)
+    return figs, max(ms)
 
 
 # ---------------------------------------------------------------- the VGA's gain
@@ -651,7 +839,7 @@ VGA_T = """
 Vdd vdd 0 {VDD}
 Vnb nb 0 {NB}
 Vhold hold 0 0
-Xvcr nb hold vc0 0 zq_vcref
+Xvcr nb hold vc0 0 vdd zq_vcref
 Vcm cm 0 {CM}
 * the TIA's output as the VGA sees it: a small 100 MHz difference from T0
 * on, and the mixer's 2f ripple of the conversion deck on both inputs
@@ -767,7 +955,7 @@ Vdd vdd 0 {VDD}
 Vnb nb 0 {NB}
 Xmix lop lon rfp rfn tiap tian 0 zq_mixer
 Xtia vdd 0 tiap tian top ton nb zq_tia
-Xosc vdd 0 top ton tiap tian nb vrep zq_oscan
+Xosc vdd 0 top ton tiap tian nb vrep nb zq_oscan
 Cw_vrep vrep 0 {cwire}
 Cw_tiap tiap 0 {cwire}
 Cw_tian tian 0 {cwire}
@@ -1041,8 +1229,19 @@ def run_bench(args):
     figs["en_step_max_ps"] = float(np.abs(steps).max()) * abs(sweep[b4]["kd"]) * 1e12
     figs["en_step_2ns_max_mv"] = 1000 * float(np.abs([c["en_step_2ns"] for c in mm]).max())
 
-    # 5. noise (R8)
-    figs["noise_ps"] = path_noise(corner, vdd, nort4, conv4) * 1e12
+    # 6. noise (R8, T1): the total and its parts by source
+    nz, parts, fpk, dpk = path_noise(corner, vdd, nort4, conv4, table[b4], sweep[b4]["f"])
+    figs["noise_ps"] = nz * 1e12
+    for g, v in parts.items():
+        figs[f"noise_{g}_ps"] = v * 1e12
+    figs["noise_peak_mhz"], figs["noise_peak_fs_rthz"] = fpk, dpk
+
+    # 7. the band change (T5): vp - vn at cancellation on and 1 us later
+    # against the VGA's input range (vo's range over G)
+    st, m = settle_stage(ring, corner, vdd, vif, sweep, b4, nort4, canc_wait_s(),
+                         (vo_rng[0] / g4, vo_rng[1] / g4), log=log)
+    ms.append(m)
+    figs.update(st)
     figs["ms_per_step"] = max(ms)
     return figs
 

@@ -44,7 +44,10 @@ PORTS = {
     "zq_div789": "vdd vss clk rstb s0 s1 out",
     "zq_mixer": "lop lon rfp rfn ifp ifn vss",
     "zq_tia": "vdd vss inp inn outp outn nb",
-    "zq_oscan": "vdd vss vp vn ip in nb vrep",
+    # vcan0 added by the issue on the path's noise (review T1): the delay
+    # loop's references return to the ring's rest level; the architecture's
+    # table does not list it yet
+    "zq_oscan": "vdd vss vp vn ip in nb vrep vcan0",
     "zq_vga": "vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn",
     "zq_iqbuf": "vdd vss inp inn outp outn dt0 dt1 dt2 dt3 dt4 dt5 sk0 sk1 sk2 sk3 sk4",
     "zq_xorpd": "vdd vss ip in qp qn sel swap outp outn",
@@ -53,7 +56,7 @@ PORTS = {
     "zq_sacomp": "vdd vss inp inn clk swap q",
     # a leaf cell added by review R3 (the architecture's table gains its row
     # with the issue that adds it)
-    "zq_vcref": "nb hold vcan0 vss",
+    "zq_vcref": "nb hold vcan0 vss vdd",       # vdd for its follower (review T1); not in the table yet
 }
 
 # XSPICE code models (ngspice manual, chapter "Behavioral Modeling"): digital

@@ -69,3 +69,61 @@ def test_table_check_catches_a_hand_edit(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as e:
         vt.main()
     assert e.value.code == 1
+
+
+def test_noise_run_that_wrote_no_output_is_an_error(tmp_path, monkeypatch):
+    """A .noise run whose integrated plot was not written (or was written
+    empty) is an error naming it, never a zero."""
+    with pytest.raises(zq.SimError, match="wrote no onoise_total"):
+        path.noise_groups(CASES / "empty.txt")
+
+    def no_files(body, name, corner, want=(), cells=None):
+        return {"g_ac": 10.0, "vn2": 1e-6}, "", tmp_path
+    monkeypatch.setattr(path, "op_run", no_files)
+    nort = path.Norton(0.36, 0.0, 0.0, 2e-3, 540.0, 0.35, 0.37)
+    with pytest.raises(zq.SimError, match="wrote no output"):
+        path.path_noise("tt", 0.7, nort, 2.7e9, 18, 4e9, name="nonoise")
+
+
+def test_noise_parts_must_add_to_the_total(tmp_path):
+    """Each device lands in one group, and the groups must add to the
+    total: a device total missing from the listing is an error."""
+    f = tmp_path / "total.txt"
+    f.write_text("onoise_total = 1.0e-3\nonoise_total_r.xosc.rf = 2.0e-4\n"
+                 "onoise_total_r.xosc.rf_thermal = 2.0e-4\nonoise_total_n.xmix.n1 = 3.0e-4\n"
+                 "onoise_total_n.xmix.n1_id = 3.0e-4\n")
+    with pytest.raises(zq.SimError, match="not the total"):
+        path.noise_groups(f)
+    f.write_text("onoise_total = 5.0e-4\nonoise_total_r.xosc.rf = 2.0e-4\n"
+                 "onoise_total_n.xmix.n1 = 3.0e-4\nonoise_total_n.xmix.n1_id = 3.0e-4\n")
+    tot, parts = path.noise_groups(f)
+    assert tot == 5.0e-4 and parts["rf_cq"] == 2.0e-4 and parts["mixer"] == 3.0e-4
+
+
+def test_band_change_whose_ring_does_not_oscillate_is_an_error():
+    """The settle stage's ring runs (the neighbour band's operating point)
+    read a ring that does not oscillate as an error, and no figure comes."""
+    class StoppedRing:
+        corner, vdd, vcan0, vif = "tt", 0.7, 0.37, 0.35
+
+        def run(self, runs, name):
+            return [path.read_ring(CASES / "path_rf_stopped.txt", r, 0.7, f"{name} run {i}")
+                    for i, r in enumerate(runs)], 1.0
+    sweep = {4: {"i_dc": 1e-6}, 5: {"i_dc": 5e-6}, 6: {"i_dc": 2e-6}}
+    nort = path.Norton(0.36, 0.0, 0.0, 2e-3, 540.0, 0.35, 0.37)
+    with pytest.raises(zq.SimError, match="does not oscillate"):
+        path.settle_stage(StoppedRing(), "tt", 0.7, 0.35, sweep, 5, nort, 100e-6, (-0.01, 0.01),
+                          log=lambda *a: None)
+
+
+@pytest.mark.parametrize("reason", ["the noise run wrote no output", "does not oscillate"])
+def test_bench_exits_non_zero_and_prints_no_figure(monkeypatch, capsys, reason):
+    def failing(*a, **k):
+        raise zq.SimError(f"path_settle: {reason}")
+    monkeypatch.setattr(path, "run_bench", failing)
+    monkeypatch.setattr(sys, "argv", ["path.py", "--corner", "tt"])
+    with pytest.raises(SystemExit) as e:
+        path.main()
+    out = capsys.readouterr()
+    assert e.value.code == 1 and reason in out.err
+    assert " = " not in out.out

@@ -11,7 +11,7 @@
 * Poles: s^2 + gp/C s + gp/C wi = 0, 7.0 and 0.5 MHz, Q 0.27 (no peaking).
 * Sign: vp - vn = -x of the TIA; current into ip = 4.4u (vp - vn + z) is
 * negative feedback on x (the sign the lead set).
-.subckt zq_oscan vdd vss vp vn ip in nb vrep
+.subckt zq_oscan vdd vss vp vn ip in nb vrep vcan0
 * vrep (the transistor cell's integrator output, on the replica's vcan legs)
 * rests at nb here: this stand-in keeps its integrator on the TIA's inputs
 Evrep vrep vss nb vss 1

@@ -29,7 +29,7 @@ Xrd vdd 0 p1 n1 tapp tapn rdp rdn vc vmid vmid vrep b0 b1 b2 b3 zq_rdelay
 Vmx tiapx tiap 0
 Xmix tapp tapn rdp rdn tiapx tian 0 zq_mixer
 Xtia vdd 0 tiap tian top ton vdd zq_tia
-Xosc vdd 0 top ton tiap tian vdd vrep zq_oscan
+Xosc vdd 0 top ton tiap tian vdd vrep vdd zq_oscan
 Xvga vdd 0 top ton vcan vmid 0 0 0 0 0 g5 vdd vdd 0 0 zq_vga
 .option method=trap
 .tran 5p 1200n 0 5p

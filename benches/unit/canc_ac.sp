@@ -6,7 +6,7 @@
 * vrep); zq_vga at code 32 drives vcan into 5 fF.  vrep drives the vcan
 * inputs of two idle k=4 zq_dcell (the replica's load).  The replica and
 * the mixer in operation are linearised (a bench may use controlled
-* sources, a cell may not): a differential current gmix (vrep - nb) into
+* sources, a cell may not): a differential current gmix (vrep - vcan0) into
 * ip/in, gmix the slope of the mixer's mean current against vrep at the
 * null of benches/unit/replica_loop_rf.sp in the corner's 4.0 GHz band
 * (picked below from vdd).  Plus a DC current i0 (the mixer's DC at
@@ -16,7 +16,7 @@
 * delay loop broken for AC at the linearised source's control (a 1 MH
 * inductor keeps it closed at DC): its TIA response is the one without the
 * delay loop (the high-pass pole f_hp, from the -3 dB point of the
-* transimpedance), and -v(vrep2) for 1 V at the break is the loop gain:
+* transimpedance), and -(vrep2 - vcan0) for 1 V at the break is the loop gain:
 * the delay loop's unity-gain frequency f_u and phase margin.
 * Figures: f_hp_mhz, rt_kohm (the transimpedance below the pole), f_u_mhz,
 * pm_deg, ratio_hp_u = f_hp/f_u (>= 10 wanted), peak_db (the largest
@@ -50,13 +50,15 @@ Vg4 g4 0 0
 Vg5 g5 0 {vdd}
 Vlo lo 0 0
 Vkd kdn 0 {kdps}
+* vcan0 as zq_core makes it (the replica loop's references return to it)
+Xvcr nb 0 vcz 0 vdd zq_vcref
 * copy 1: the delay loop closed
 Xm lop lon rf rf ip in 0 zq_mixer
 Iin in ip dc 0 ac 0.5
-Gp 0 ip vrep nb {gmix/2}
-Gn in 0 vrep nb {gmix/2}
+Gp 0 ip vrep vcz {gmix/2}
+Gn in 0 vrep vcz {gmix/2}
 Xt vdd 0 ip in op on nb zq_tia
-Xo vdd 0 op on ip in nb vrep zq_oscan
+Xo vdd 0 op on ip in nb vrep vcz zq_oscan
 Xr1 vdd 0 vdd lo r1p r1n vc0 vc0 vrep 0 lo lo lo lo zq_dcell k=4
 Xr2 vdd 0 r1p r1n r2p r2n vc0 vc0 vrep 0 lo lo lo lo zq_dcell k=4
 Xv vdd 0 op on vcan vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
@@ -71,16 +73,19 @@ Cw_r1p r1p 0 {cwire}
 Cw_r1n r1n 0 {cwire}
 Cw_r2p r2p 0 {cwire}
 Cw_r2n r2n 0 {cwire}
-* copy 2: the delay loop broken for AC at the source's control z
+* copy 2 (its own vcan0): the delay loop broken for AC at the source's
+* control z, which follows vrep2 - vcan0 only at DC
 Xm2 lop lon rf rf ip2 in2 0 zq_mixer
 Iin2 in2 ip2 dc 0 ac 0.5
-Gp2 0 ip2 z nb {gmix/2}
-Gn2 in2 0 z nb {gmix/2}
-Lbrk vrep2 z 1e6
+Xvcr2 nb 0 vcz2 0 vdd zq_vcref
+Ed2 d2 0 vrep2 vcz2 1
+Gp2 0 ip2 z 0 {gmix/2}
+Gn2 in2 0 z 0 {gmix/2}
+Lbrk d2 z 1e6
 Cbrk z zt 1
 Vt zt 0 dc 0 ac 0
 Xt2 vdd 0 ip2 in2 op2 on2 nb zq_tia
-Xo2 vdd 0 op2 on2 ip2 in2 nb vrep2 zq_oscan
+Xo2 vdd 0 op2 on2 ip2 in2 nb vrep2 vcz2 zq_oscan
 Xr3 vdd 0 vdd lo r3p r3n vc0 vc0 vrep2 0 lo lo lo lo zq_dcell k=4
 Xr4 vdd 0 r3p r3n r4p r4n vc0 vc0 vrep2 0 lo lo lo lo zq_dcell k=4
 Cw_ip2 ip2 0 {cwire}
@@ -142,12 +147,12 @@ let k_mv_per_ua_ns = ndplat*2*pi*1e-9*1e3*1e-6
 print hf_peak_tia_db hf_peak_db k_mv_per_ua_ns
 set fhps = "$&f_hp"
 destroy all
-* the loop gain at the break: 1 V in at zt, L = -v(vrep2)
+* the loop gain at the break: 1 V in at zt, L = -(vrep2 - vcan0)
 alter iin2 ac = 0
 alter iin ac = 0
 alter vt ac = 1
 ac dec 50 1e3 1e9
-let lg = -v(vrep2)
+let lg = -v(d2)
 let ldb = db(lg)
 meas ac f_u when ldb=0 fall=1
 let lph = 180/pi*cph(lg)
@@ -161,14 +166,14 @@ destroy all
 alter vt ac = 0
 alter iin ac = 0.5
 * noise of vrep and of the integrator's output c over 5-125 MHz, loop closed
-noise v(vrep) iin dec 50 5e6 125e6
+noise v(vrep,vcz) iin dec 50 5e6 125e6
 setplot noise2
 let noise_vrep_uv = onoise_total*1e6
 let fs_vrep = onoise_total*1e3*$kds
 print noise_vrep_uv fs_vrep
 setplot const
 destroy all
-noise v(xo.c) iin dec 50 5e6 125e6
+noise v(xo.c,vcz) iin dec 50 5e6 125e6
 setplot noise2
 let noise_c_uv = onoise_total*1e6
 let fs_c = onoise_total*1e3*$kds

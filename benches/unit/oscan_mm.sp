@@ -32,7 +32,7 @@ Vg4 g4 0 0
 Vg5 g5 0 {vdd}
 Xm1 lop lon rf rf ip1 in1 0 zq_mixer
 Xt1 vdd 0 ip1 in1 op1 on1 nb zq_tia
-Xo1 vdd 0 op1 on1 ip1 in1 nb vrep1 zq_oscan
+Xo1 vdd 0 op1 on1 ip1 in1 nb vrep1 nb zq_oscan
 Gp1 0 ip1 vrep1 nb {gnom/2}
 Gn1 in1 0 vrep1 nb {gnom/2}
 Cw_vrep1 vrep1 0 {cwire}
@@ -40,7 +40,7 @@ Xv1 vdd 0 op1 on1 vcan1 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl1 vcan1 0 5f
 Xm2 lop lon rf rf ip2 in2 0 zq_mixer
 Xt2 vdd 0 ip2 in2 op2 on2 nb zq_tia
-Xo2 vdd 0 op2 on2 ip2 in2 nb vrep2 zq_oscan
+Xo2 vdd 0 op2 on2 ip2 in2 nb vrep2 nb zq_oscan
 Gp2 0 ip2 vrep2 nb {gnom/2}
 Gn2 in2 0 vrep2 nb {gnom/2}
 Cw_vrep2 vrep2 0 {cwire}
@@ -48,7 +48,7 @@ Xv2 vdd 0 op2 on2 vcan2 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl2 vcan2 0 5f
 Xm3 lop lon rf rf ip3 in3 0 zq_mixer
 Xt3 vdd 0 ip3 in3 op3 on3 nb zq_tia
-Xo3 vdd 0 op3 on3 ip3 in3 nb vrep3 zq_oscan
+Xo3 vdd 0 op3 on3 ip3 in3 nb vrep3 nb zq_oscan
 Gp3 0 ip3 vrep3 nb {gnom/2}
 Gn3 in3 0 vrep3 nb {gnom/2}
 Cw_vrep3 vrep3 0 {cwire}
@@ -56,7 +56,7 @@ Xv3 vdd 0 op3 on3 vcan3 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl3 vcan3 0 5f
 Xm4 lop lon rf rf ip4 in4 0 zq_mixer
 Xt4 vdd 0 ip4 in4 op4 on4 nb zq_tia
-Xo4 vdd 0 op4 on4 ip4 in4 nb vrep4 zq_oscan
+Xo4 vdd 0 op4 on4 ip4 in4 nb vrep4 nb zq_oscan
 Gp4 0 ip4 vrep4 nb {gnom/2}
 Gn4 in4 0 vrep4 nb {gnom/2}
 Cw_vrep4 vrep4 0 {cwire}
@@ -64,7 +64,7 @@ Xv4 vdd 0 op4 on4 vcan4 vc0 g0 g1 g2 g3 g4 g5 en nb vdd 0 zq_vga
 Cl4 vcan4 0 5f
 Xm5 lop lon rf rf ip5 in5 0 zq_mixer
 Xt5 vdd 0 ip5 in5 op5 on5 nb zq_tia
-Xo5 vdd 0 op5 on5 ip5 in5 nb vrep5 zq_oscan
+Xo5 vdd 0 op5 on5 ip5 in5 nb vrep5 nb zq_oscan
 Gp5 0 ip5 vrep5 nb {gnom/2}
 Gn5 in5 0 vrep5 nb {gnom/2}
 Cw_vrep5 vrep5 0 {cwire}

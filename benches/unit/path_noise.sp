@@ -60,7 +60,7 @@ Xm lop lon rfp rfn ip in 0 zq_mixer
 Iacp 0 ip dc 0 ac 0.5
 Iacn in 0 dc 0 ac 0.5
 Xt vdd 0 ip in op on nb zq_tia
-Xo vdd 0 op on ip in nb vrep zq_oscan
+Xo vdd 0 op on ip in nb vrep nb zq_oscan
 Cw_vrep vrep 0 {cwire}
 Ven en 0 {vdd}
 Vg0 g0 0 0

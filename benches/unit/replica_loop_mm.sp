@@ -36,7 +36,7 @@ Vt vtrk 0 {vdd/2}
 * PLL here the ring's frequency would follow it, so the bias is held
 * nominal and the seeds show the path's own mismatch
 Vnb nb 0 {vdd < 0.69 ? 0.3771 : (vdd > 0.72 ? 0.3644 : 0.3693)}
-Xvcr nb 0 vcan0 0 zq_vcref
+Xvcr nb 0 vcan0 0 vddq zq_vcref
 Cw_vcan0 vcan0 0 {cwire}
 * vrep: vcan0 plus the offset under test
 Vrep vrep vcan0 0
@@ -84,7 +84,7 @@ Xmb lopb lonb rfb rfb ipb inb 0 zq_mixer
 Gpb 0 ipb vrepb nbb {gnom/2}
 Gnb inb 0 vrepb nbb {gnom/2}
 Xtb vddb 0 ipb inb opb onb nbb zq_tia
-Xob vddb 0 opb onb ipb inb nbb vrepb zq_oscan
+Xob vddb 0 opb onb ipb inb nbb vrepb nbb zq_oscan
 Vgn gn 0 {gnom}
 Cw_ipb ipb 0 {cwire}
 Cw_inb inb 0 {cwire}

@@ -15,7 +15,7 @@ Vc vc 0 {vdd/2}
 Vt vtrk 0 {vdd/2}
 * vcan0 as zq_core makes it: the bias unit's gate nb through zq_vcref (review R3)
 Xb vddq 0 vddq nb pb zq_bias
-Xvcr nb 0 vcan0 0 zq_vcref
+Xvcr nb 0 vcan0 0 vddq zq_vcref
 Cw_nb nb 0 {cwire}
 Cw_pb pb 0 {cwire}
 Cw_vcan0 vcan0 0 {cwire}

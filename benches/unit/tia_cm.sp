@@ -13,7 +13,7 @@ Xm lop lon rf rf ip in 0 zq_mixer
 Iacp 0 ip dc 0 ac 0.5
 Iacn 0 in dc 0 ac 0.5
 Xt vdd 0 ip in op on nb zq_tia
-Xo vdd 0 op on ip in nb vrep zq_oscan
+Xo vdd 0 op on ip in nb vrep nb zq_oscan
 Cw_ip ip 0 {cwire}
 Cw_in in 0 {cwire}
 Cw_op op 0 {cwire}

@@ -23,7 +23,7 @@ Vrf rf 0 {vdd/2}
 Xm lop lon rf rf ip in 0 zq_mixer
 Iacp 0 ip dc 0 ac 1
 Xt vdd 0 ip in op on nb zq_tia
-Xo vdd 0 op on ip in nb vrep zq_oscan
+Xo vdd 0 op on ip in nb vrep nb zq_oscan
 Ven en 0 {vdd}
 Vg0 g0 0 0
 Vg1 g1 0 0

@@ -39,7 +39,8 @@ Cm vmid vss {1p*cfac}
 * vcan0, the rest level of every vcan leg (ring, divider buffer, replica, and
 * the VGA's reference, so the I/Q cells match the ring's stages when
 * cancellation is off): the bias unit's gate nb filtered below 1 MHz, Rv
-* shorted in hold (zq_vcref; review R3)
+* shorted in hold, and buffered (zq_vcref; review R3, T1): zq_oscan's
+* references hang on it
 Xvcr nb hold vcan0 vss vdd zq_vcref
 
 Xbias vdd vss bias_en nb pb zq_bias
@@ -59,7 +60,8 @@ Xdiv2 vdd vss dbp div_rstb d2q d2qb zq_div2
 Xdiv789 vdd vss d2q div_rstb s0 s1 fb zq_div789
 
 * discriminator and cancellation path (quiet rail); zq_rdelay is a unit tap
-* buffer and two zq_dcell with k=4
+* buffer and two zq_dcell with k=4; zq_oscan's delay loop sets vrep against
+* vcan0 (review T1)
 Xrd vdd vss p1 n1 tapp tapn rdp rdn vctrl_f vtrk vcan0 vrep b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn tiap tian vss zq_mixer
 Xtia vdd vss tiap tian top ton nb zq_tia

@@ -60,3 +60,18 @@ figure given; "pending" names the part that will show it.
 | the release of hold_trk is a frequency step that drops inwin after lock | not in this issue | open |
 | zq_lpf's header derived R1 and C1 from a 29.6 uA pump | analog/zq_lpf.sp's header redone for 40.8 / 36.1 / 49.7 uA at tt / ss / ff with the netlist's R1, C1, C2 (fc by the simple formula 6.9 / 5.1 / 7.5 MHz; arithmetic) beside the model bench's crossover over the window, the ratios and the R, C spread (rows loop_fc_low, loop_fc_high, loop_pm in the CI run of fbb1334) | fixed |
 | loop.py's copied C1/C2, two .ops for one start, the nearest-edge label | benches/loop_core.py: C1/C2 from the fitted model of the same run (P_C1 / P_C2), one .op of the pump's and the path's cells (start_op), the label "ck_i's rising edge nearest the reference's, signed" | fixed |
+
+## Findings of the review of the third landing
+
+| finding | what shows it | state |
+|---|---|---|
+| T1 most of the path's noise is the bias's, through Ci2 | zq_oscan's Ci2 and Cq return to vcan0, which zq_vcref now buffers (a follower, so vcan0 is stiff enough to carry them), and the integrator reads the ladder taps (the delay loop six times slower, Ci 30 pF, Rf 5 k, Cq 200 pF: kT/Cq lowered, the integral slowed without a larger resistor); the path bench's Norton source follows vrep - vcan0. The path bench prints the noise by source at every corner (README's results, rows path_noise; docs/datasheet.md's table): CIRUN_NOISE. Attempts and the start-up cost of a larger vcan0 filter: docs/notes/path-noise-delay-loop-references.md | CIRUN_T1_STATE |
+| T2 at tt the ripple row is decided by the path's operating point | the issue "Supply ripple on the whole transistor loop at every corner, and an acquisition that cannot hang" (the ripple run's path from the core's own RF runs closed to 20 nA, vp - vn against the VGA's input range) | open |
+| T3 the jitter row fails at tt and ss on the path alone | the path's part after T1 is in the path bench (above); the budget by source comes with the issue "The jitter budget by source" | open (budget not built) |
+| T4 the ripple bench as planned does not fit | the issue "Supply ripple on the whole transistor loop at every corner, and an acquisition that cannot hang"; the locked rows now put the logic's flow first (copied with this issue) | open |
+| T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv waits CANC_WAIT (rtl/zq_regs.sv, reset value CANC_WAIT_RESET) from the end of band search, and never before lock, before cancel_en rises; the I/Q correction after it. The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: CIRUN_SETTLE (row path_settle_use). The logic bench's case canc_wait; the model bench's canc_tau_us and canc_wait_tau per corner. benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | CIRUN_T5_STATE |
+| smaller: the architecture's port table misses vrep and ckp/ckn | the cells and tests/test_netlist.py carry them; this issue adds vcan0 to zq_oscan and vdd to zq_vcref (T1); the shared architecture is not the project's to edit | open (named in the closing note) |
+| smaller: DR-8's amplification is about 300 below the pole | docs/notes/path-noise-replica-loop.md; the path bench's noise by source (T1) | shown |
+| smaller: flow_drc out of reach with the platform's deck | the locked limits mark it out_of_reach (copied with this issue); signoff/pending says so with its best figure; the markers placed by the routing come with the issue "The logic's DRC, files that read as a chip team's, and a release-ready sign-off" | out of reach (locked); routing markers open |
+| smaller: no fault moves a row of the model | not in this issue | open |
+| smaller: the cells' headers have grown into notebooks | zq_oscan's and zq_vcref's headers are one line now; the rest with the issue "The logic's DRC, files that read as a chip team's, and a release-ready sign-off" | open |

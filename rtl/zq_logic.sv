@@ -74,6 +74,7 @@ module zq_logic (
   // registers
   logic       start, cancel_off, manual_band, trim_ovr, reg_restart;
   logic [3:0] band_man;
+  logic [7:0] canc_wait;
   logic [5:0] ovr_dt_i, ovr_dt_q;
   logic [4:0] ovr_sk_i, ovr_sk_q;
   logic       band_done, cal_done, osc_fail_set, ref_lost_set, lol_set;
@@ -86,7 +87,7 @@ module zq_logic (
     .reg_en(reg_en), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata),
     .start(start), .cancel_off(cancel_off), .div_sel(div_sel), .manual_band(manual_band),
-    .trim_ovr(trim_ovr), .band_man(band_man),
+    .trim_ovr(trim_ovr), .band_man(band_man), .canc_wait(canc_wait),
     .ovr_dt_i(ovr_dt_i), .ovr_sk_i(ovr_sk_i), .ovr_dt_q(ovr_dt_q), .ovr_sk_q(ovr_sk_q),
     .restart(reg_restart), .band(band), .vga_gain(vga_gain),
     .locked(lock), .band_done(band_done), .cal_done(cal_done), .cal_fail(iq_fail),
@@ -100,7 +101,7 @@ module zq_logic (
   zq_seq u_seq (
     .refclk(refclk), .rst_n(rst_ref_n),
     .start(start), .cancel_off(cancel_off), .manual_band(manual_band), .trim_ovr(trim_ovr),
-    .band_man(band_man), .reg_restart(reg_restart),
+    .canc_wait(canc_wait), .band_man(band_man), .reg_restart(reg_restart),
     .fb_bin(fb_bin), .trk_hi(th2), .trk_lo(tl2), .lost_r(lost_r),
     .lock(lock_q), .lol(lol), .bs_done(bs_done), .iq_done(iq_done),
     .bias_en(bias_en), .kick(kick), .hold(hold_q), .hold_trk(hold_trk_q), .cp_en(cp_en_q),

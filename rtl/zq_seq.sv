@@ -12,7 +12,9 @@
 //  START    1, or while start = 0   CTRL.start = 0 holds here
 //  SEARCH   337 (zq_bandsearch)     vctrl, vtrk held at vmid (257 if band 15 is fast enough)
 //  ACQ      until lock              hold = 0, cp_en = 1, tracking still held
-//  TRK      16                      hold_trk = 0 (only after lock)
+//  TRK      16, and until the wait  hold_trk = 0 (only after lock); on to CANCEL
+//                                    once canc_wait x 256 ref cycles have passed
+//                                    since band search ended (the last band change)
 //  CANCEL   64                      cancel_en = !cancel_off, vga_gain = table[band]
 //  CAL      1440 (zq_iqcal)         skipped with CTRL.trim_ovr = 1
 //  READY    -                       ready = 1
@@ -24,6 +26,13 @@
 // START to READY, a search included), loss of lock (ACQ to READY), trk_hi or
 // trk_lo while tracking runs (TRK to READY).  ref lost (lost_r) from any
 // state: REFWAIT.  Each restart clears lock and ready (arm = 0).
+// The wait before cancellation (review T5): the slow delay loop of the
+// cancellation path needs about 5 time constants after the last band change
+// to bring the replica back to the mixer's null; cwt counts ref cycles from
+// band search's end (ACQ entered) and restarts with the sequence, so
+// cancel_en rises only after both lock (TRK) and the wait; canc_wait = 0 is
+// no wait.  The wait holds whatever cancel_off is (cancel_off only keeps
+// cancel_en low).
 // Outputs are registered, decoded from the next state: no glitch reaches the
 // core.
 module zq_seq (
@@ -34,6 +43,7 @@ module zq_seq (
   input  logic        cancel_off,
   input  logic        manual_band,
   input  logic        trim_ovr,
+  input  logic [7:0]  canc_wait,   // units of 256 ref cycles
   input  logic [3:0]  band_man,
   input  logic        reg_restart,
   // core and detectors (synchronised)
@@ -82,10 +92,13 @@ module zq_seq (
   logic        kick2;          // second kick given
   logic [11:0] fb_mark;
   logic        fb_seen, tracking, running, restart_req;
+  logic [15:0] cwt;            // ref cycles since band search ended (saturates)
+  logic        wait_done;
 
   assign fb_seen  = ((fb_bin - fb_mark) >= 12'(FB_EDGES));
   assign tracking = (state == TRK) || (state == CANCEL) || (state == CAL) || (state == READY);
   assign running  = (state >= START) && (state <= READY);
+  assign wait_done = (cwt[15:8] >= canc_wait);
   assign restart_req = running && (reg_restart ||
                        (lol && state >= ACQ) || (tracking && (trk_hi || trk_lo)));
 
@@ -112,7 +125,10 @@ module zq_seq (
         START:   if (start) begin nstate = manual_band ? ACQ : SEARCH; ntmr = '0; end
         SEARCH:  if (bs_done) begin nstate = ACQ; ntmr = '0; end
         ACQ:     if (lock) begin nstate = TRK; ntmr = '0; end
-        TRK:     if (tmr == 7'(T_TRK - 1)) begin nstate = CANCEL; ntmr = '0; end
+        TRK:     if (tmr == 7'(T_TRK - 1)) begin
+                   if (wait_done) begin nstate = CANCEL; ntmr = '0; end
+                   else ntmr = tmr;          // the wait since band search
+                 end
         CANCEL:  if (tmr == 7'(T_CANCEL - 1)) begin
                    nstate = trim_ovr ? READY : CAL; ntmr = '0;
                  end
@@ -135,6 +151,7 @@ module zq_seq (
     if (!rst_n) begin
       state        <= OFF;
       tmr          <= '0;
+      cwt          <= '0;
       kick2        <= 1'b0;
       fb_mark      <= '0;
       bias_en      <= 1'b0;
@@ -156,6 +173,8 @@ module zq_seq (
     end else begin
       state        <= nstate;
       tmr          <= ntmr;
+      if (!(nstate >= ACQ && nstate <= READY)) cwt <= '0;
+      else if (cwt != 16'hFFFF) cwt <= cwt + 1'b1;
       osc_fail_set <= (state == WAITFB) && kick2 && !fb_seen && (tmr == 7'(T_WAITFB - 2));
       ref_lost_set <= (nstate == REFWAIT) && (state != REFWAIT);
       lol_set      <= lol && (state >= ACQ) && running && !lost_r;

@@ -39,6 +39,20 @@
 //   start_hold            CTRL.start = 0 written right after reset: the
 //                         sequence waits before band search (500 ref cycles);
 //                         start = 1 lets it go on to ready (second plan review)
+//   canc_wait             the wait before cancellation (review T5): with
+//                         CANC_WAIT at its reset value (read back), cancel_en
+//                         rises that many x 256 ref cycles after band search
+//                         ends, not before; then with 8 written, a div_sel
+//                         write during the wait restarts it from the new band
+//                         search's end, where 4 written during the new wait
+//                         is honoured; then cancel_off = 1: cancel_en stays
+//                         low and ready comes
+// Every other case writes CANC_WAIT = 1 (1.024 us) right after reset, so that
+// the reset value's wait (about 100 us) is run once, in canc_wait.  In every
+// case: cancel_en rises only with lock, at least 16 ref cycles after lock
+// and CANC_WAIT x 256 ref cycles after the last band change, and the I/Q
+// correction starts at least 64 ref cycles after cancel_en rose (with
+// cancel_off = 1, with cancel_en low).
 // Every case also fails on a model assertion (dut_m.assert_fail).  Output:
 // one line per case ("case NAME: pass" or "case NAME: MISS ..." with every
 // failed check), then "failures = N" (failed checks) and the failing cases
@@ -87,6 +101,9 @@ module zq_logic_tb #(
   integer failures = 0, case_miss = 0, cyc = 0;
   string  cur = "", failed_cases = "";
   integer n_search = 0;          // band searches started (zq_bandsearch start pulses)
+  // ref cycles (cyc) of: the last band change, lock's last rise, cancel_en's
+  // last rise, band search's last end (the cycle after its done); rises of cancel_en
+  integer cyc_band = 0, cyc_lock = 0, cyc_cancel = -1, cyc_bsd = -1, n_cancel_rise = 0;
   integer n_lock_fall = 0;       // falling edges of lock
   integer n_trk_early = 0;       // ref cycles with hold_trk = 0 while lock = 0, 3 in a row
   integer trk_run = 0;
@@ -95,6 +112,7 @@ module zq_logic_tb #(
   always @(posedge refclk) begin
     cyc++;
     if (dut.u_bs.start) n_search++;
+    if (dut.u_bs.done) cyc_bsd = cyc;     // the cycle after band search's last edge
     // second plan review, case 5: tracking runs only after lock (lock falls
     // one cycle before the sequencer's restart raises hold_trk again)
     if (rst_n && hold_trk === 1'b0 && lock !== 1'b1) begin
@@ -103,6 +121,36 @@ module zq_logic_tb #(
     end else trk_run = 0;
   end
   always @(negedge lock) if (rst_n) n_lock_fall++;
+
+  // ------------------------------------------------------------------ the wait before cancellation
+  // CANC_WAIT as last written (cw_cur; -1 until written or read back) and
+  // CTRL.cancel_off (coff_cur), both kept by reg_wr; checked at every rise of
+  // cancel_en and at every start of the I/Q correction
+  integer cw_cur = -1, wait_code = 1;     // wait_code: written by start_run (-1: none)
+  logic   coff_cur = 1'b0;
+  logic [3:0] st_prev = '0;
+  always @(band) cyc_band = cyc;
+  always @(posedge lock) cyc_lock = cyc;
+  always @(posedge cancel_en) if (rst_n) begin
+    n_cancel_rise++;
+    cyc_cancel = cyc;
+    if (lock !== 1'b1) miss("cancel_en rose with lock = 0");
+    else if (cyc - cyc_lock < 16) miss($sformatf("cancel_en rose %0d ref cycles after lock (16 at least)", cyc - cyc_lock));
+    if (cw_cur >= 0 && cyc - cyc_band < 256 * cw_cur)
+      miss($sformatf("cancel_en rose %0d ref cycles after the last band change, CANC_WAIT %0d (%0d cycles)",
+                     cyc - cyc_band, cw_cur, 256 * cw_cur));
+    if (coff_cur) miss("cancel_en rose with cancel_off = 1");
+  end
+  always @(posedge refclk) begin
+    if (rst_n && dut.seq_state == 4'd9 && st_prev != 4'd9) begin   // CAL begins
+      if (coff_cur) begin
+        if (cancel_en !== 1'b0) miss("I/Q correction with cancel_en = 1 and cancel_off = 1");
+      end else if (cancel_en !== 1'b1 || cyc_cancel < 0 || cyc - cyc_cancel < 64)
+        miss($sformatf("I/Q correction began with cancel_en %b, %0d ref cycles after it rose",
+                       cancel_en, cyc - cyc_cancel));
+    end
+    st_prev = dut.seq_state;
+  end
   real t_bs_start = -1, t_bs_done = -1;   // the last band search's start and end
   integer bs_c_t0 = -1, bs_c_nb = -1;     // the last step's two counts, as decided
   always @(posedge refclk) begin
@@ -151,6 +199,17 @@ module zq_logic_tb #(
     n_search = 0;
     n_lock_fall = 0;
     n_trk_early = 0;
+    cw_cur = -1;
+    coff_cur = 1'b0;
+    cyc_cancel = -1;
+    cyc_bsd = -1;
+    n_cancel_rise = 0;
+    // the short wait of the cases that do not test it (canc_wait sets
+    // wait_code itself); the register block leaves reset 2 cycles after rst_n
+    if (wait_code >= 0) begin
+      wait_cycles(3);
+      reg_wr(5'h08, 8'(wait_code));
+    end
   endtask
 
   task automatic reg_wr(input logic [4:0] a, input logic [7:0] d);
@@ -158,6 +217,8 @@ module zq_logic_tb #(
     reg_en = 1'b1; reg_we = 1'b1; reg_addr = a; reg_wdata = d;
     @(negedge refclk);
     reg_en = 1'b0; reg_we = 1'b0;
+    if (a == 5'h08) cw_cur = d;
+    if (a == 5'h00) coff_cur = d[1];
   endtask
 
   task automatic reg_rd(input logic [4:0] a, output logic [7:0] d);
@@ -506,12 +567,90 @@ module zq_logic_tb #(
     check_model();
   endtask
 
+  // from the end of band search (cyc_bsd) to cancel_en's rise: cw x 256 ref
+  // cycles (+2), no rise before (waits at most 2000 cycles more for it)
+  task automatic wait_cancel(input integer cw, input string what, output bit ok);
+    integer c0;
+    ok = 1'b0;
+    c0 = cyc_bsd;
+    for (int i = 0; i < 256 * cw + 2000; i++) begin
+      @(posedge refclk);
+      if (cancel_en === 1'b1) begin ok = 1'b1; break; end
+    end
+    if (!ok) begin
+      miss($sformatf("%s: no cancel_en within %0d ref cycles of band search's end", what, 256 * cw + 2000));
+      return;
+    end
+    $display("  cancel_en %s: %0d ref cycles after band search ended (CANC_WAIT %0d: %0d), %0d after lock",
+             what, cyc_cancel - c0, cw, 256 * cw, cyc_cancel - cyc_lock);
+    if (c0 < 0 || cyc_cancel - c0 < 256 * cw || cyc_cancel - c0 > 256 * cw + 2)
+      miss($sformatf("%s: cancel_en %0d ref cycles after band search ended, expected %0d to %0d",
+                     what, cyc_cancel - c0, 256 * cw, 256 * cw + 2));
+  endtask
+
+  task automatic case_canc_wait();
+    bit ok;
+    logic [7:0] d;
+    integer cw0, s0;
+    // 1. the reset value, read back through the register port
+    wait_code = -1;
+    start_run(2'b01, 4000.0);
+    wait_code = 1;
+    wait_cycles(3);
+    reg_rd(5'h08, d);
+    cw0 = d;
+    cw_cur = cw0;
+    $display("  CANC_WAIT reset value %0d (%0.3f us)", cw0, cw0 * 256 * tref_ps * 1e-6);
+    if (cw0 == 0) miss("CANC_WAIT resets to 0: no wait");
+    for (int i = 0; i < 2000 && cyc_bsd < 0; i++) @(posedge refclk);
+    wait_cancel(cw0, "at the reset value", ok);
+    if (!ok) return;
+    if (n_lock_fall != 0 || n_search != 1) miss("lock fell or a restart during the wait");
+    wait_ready(4000, ok);
+    if (!ok) begin miss("no ready after cancel_en"); return; end
+    check_codes("after the reset value's wait");
+    check_model();
+    // 2. a shorter wait written, and a restart during it
+    wait_code = 8;
+    start_run(2'b01, 4000.0);
+    wait_code = 1;
+    reg_rd(5'h08, d);
+    if (d !== 8'd8) miss($sformatf("CANC_WAIT reads %0d after writing 8", d));
+    for (int i = 0; i < 2000 && cyc_bsd < 0; i++) @(posedge refclk);
+    wait_cycles(1000);
+    if (lock !== 1'b1 || cancel_en !== 1'b0 || dut.seq_state !== 4'd7)
+      miss($sformatf("1000 ref cycles into the wait: lock %b cancel_en %b state %0d (7 expected)",
+                     lock, cancel_en, dut.seq_state));
+    s0 = n_search;
+    cyc_bsd = -1;
+    reg_wr(5'h00, 8'b0000_1001);           // start = 1, div_sel = 10 (x18): a restart
+    for (int i = 0; i < 2000 && cyc_bsd < 0; i++) @(posedge refclk);
+    if (n_search != s0 + 1) miss("no band search after the div_sel write");
+    wait_cycles(500);
+    reg_wr(5'h08, 8'd4);                   // shorter, during the new wait
+    wait_cancel(4, "after a restart and 4 written", ok);
+    if (!ok) return;
+    if (n_cancel_rise != 1) miss($sformatf("cancel_en rose %0d times, once expected", n_cancel_rise));
+    wait_ready(4000, ok);
+    if (!ok) begin miss("no ready after the restart"); return; end
+    check_freq(18.0);
+    check_model();
+    // 3. cancel_off = 1: no cancellation, the sequence goes on to ready
+    start_run(2'b01, 4000.0);
+    reg_wr(5'h00, 8'b0000_0111);           // start = 1, cancel_off = 1, div_sel = 01 kept
+    wait_ready(6000, ok);
+    if (!ok) begin miss("no ready with cancel_off = 1"); return; end
+    if (n_cancel_rise != 0 || cancel_en !== 1'b0) miss("cancel_en rose with cancel_off = 1");
+    check_status(8'b1000_1101, 8'b1000_1101, "locked, band_done, cal_done, ready with cancel_off = 1");
+    check_model();
+  endtask
+
   // ------------------------------------------------------------------ runner
-  string names [15];   // filled at the start of the run (no race with a declaration's initialiser)
+  string names [16];   // filled at the start of the run (no race with a declaration's initialiser)
   task automatic fill_names();
     names = '{"lock14", "lock16", "lock18", "band_lo", "band_hi", "cal_stuck",
                         "ref_stop", "divsel_search", "step_lol", "trk_hi", "trk_lo", "cmp_offset",
-                        "fb_jitter", "vddring_step", "start_hold"};
+                        "fb_jitter", "vddring_step", "start_hold", "canc_wait"};
   endtask
 
   task automatic run_case(input string name);
@@ -536,6 +675,7 @@ module zq_logic_tb #(
     else if (name == "fb_jitter") case_fb_jitter();
     else if (name == "vddring_step") case_vddring_step();
     else if (name == "start_hold") case_start_hold();
+    else if (name == "canc_wait") case_canc_wait();
     else miss("unknown case name");
     if (case_miss == 0) $display("case %s: pass (%0.1f us simulated)", name, ($realtime - t0) * 1e-6);
     else begin

@@ -29,7 +29,9 @@ both that and a run by hand).  Steps:
       iqbuf    benches/model/iq_trim.sp: duty and skew steps per code
       det      benches/model/det_gain.sp, a run a case: the detectors' gains
       cancel   benches/unit/mixer_tia.sp, vga_gain.sp, canc_ac.sp: conversion,
-               VGA gain per code, high-pass corner (and the ring runs' vcan leg)
+               VGA gain per code, high-pass corner (and the ring runs' vcan leg);
+               the slow delay loop's unity gain f_u (canc_ac's f_u_mhz), for
+               its time constant tau = 1 / (2 pi f_u)
     Every parameter is checked against a physical range (RANGES); a failed
     block run or a parameter out of its range exits non-zero naming the block.
     The set is written as zq_params.svh into the run folder (never read from
@@ -44,8 +46,19 @@ both that and a run by hand).  Steps:
     with the run folder first (and only) on -I: from reset at x14, x16 and x18
     with the worst band-search residual, twice a rate (worst_residual) ->
     lock_us (row lock_time); DR-1's sweep, DR-2's temperature ramp and the
-    second plan review's case 3 (both at x18, ramps of --ramp-us); every run
-    side by side.
+    second plan review's case 3 (both at x18, ramps of --ramp-us); the wait
+    before cancellation (review T5): a run at x16 from reset with CANC_WAIT
+    at its reset value until the I/Q correction begins, compiled at a 200 ps
+    model step (the logic bench's; the wait is about 100 us after lock):
+    cancel_on_us (cancel_en's rise from reset release), cancel_band_us (from
+    the last band change, at least canc_wait_us), and in the same run the
+    release of hold_trk after lock (second review of the plan, smaller
+    points): fb's largest phase error from the release to cancel_en
+    (trk_release_pe_ps, against the lock window) and inwin's falls
+    (trk_release_inwin_drops); every run side by side.
+    Printed with the fit: canc_tau_us (the delay loop's 1 / (2 pi f_u)),
+    canc_wait_us (CANC_WAIT_RESET of rtl/zq_regs.sv x 256 ref cycles) and
+    canc_wait_tau (their ratio; about 5 wanted at the slowest corner).
 Last, cpu_min and procs_max (zq.cpu_figures(): the CPU minutes of every
 ngspice and Icarus process of the bench, the most of them at once) and
 fit_cpu_min (the fit's share).  The planted divider fault is aimed at
@@ -88,6 +101,8 @@ VDDRINGS = (0.665, 0.700, 0.735)         # the ring rail's spread over the corne
 DVCAN = 0.15                             # vcan0 offset of the ring's vcan leg runs (osc's dvcan)
 RING_STOP = 2.6e-9                       # the ring runs' length (kick at 10 ps), read by ring_freq
 RING_SETTLE = 1.0e-9                     # from here on (docs/notes/model-fit-cpu.md)
+CANC_WAIT_UNIT = 256                     # ref cycles a CANC_WAIT step (rtl/zq_regs.sv)
+CANCEL_DT_PS = 200.0                     # the cancel run's model step (the logic bench's)
 
 
 class FitError(RuntimeError):
@@ -144,6 +159,7 @@ RANGES = {
     "CANC_CONV_ABS": ("cancel", 1e7, 1e11),   # |V at the TIA per s of timing error|
     "P_VGA_GU": ("cancel", 0.005, 0.5),        # V/V a tail unit and GHz of the ring (gain = G_u (24 + m)(1 + 4/3 e) f/GHz)
     "P_CANC_FHP": ("cancel", 0.5e6, 50e6),
+    "CANC_FU": ("cancel", 1e3, 5e6),          # the slow delay loop's unity gain, Hz
 }
 
 
@@ -777,7 +793,7 @@ def fit_det(raw, cv):
 def measure_cancel(corner, cv, run):
     """benches/unit's mixer_tia, vga_gain and canc_ac decks, side by side."""
     decks = (("mixer_tia", ("conv1_mv_per_ps",)), ("vga_gain", ("g_unit", "g_c32")),
-             ("canc_ac", ("f_hp_mhz",)))
+             ("canc_ac", ("f_hp_mhz", "f_u_mhz")))
 
     def one(item):
         deck, want = item
@@ -798,7 +814,8 @@ def fit_cancel(raw, cv):
     conv = raw["conv1_mv_per_ps"] * 1e-3 / 1e-12
     return dict(P_CANC_CONV=conv, CANC_CONV_ABS=abs(conv),
                 P_VGA_GU=raw["g_unit"],
-                P_CANC_FHP=raw["f_hp_mhz"] * 1e6)
+                P_CANC_FHP=raw["f_hp_mhz"] * 1e6,
+                CANC_FU=raw["f_u_mhz"] * 1e6)
 
 
 BLOCKS = (("ring", measure_ring, fit_ring), ("div", measure_div, fit_div),
@@ -1120,13 +1137,16 @@ def rtl_sources(rundir, log=print, rtl_dir=None):
     return [str(f) for f in rtl]
 
 
-def compile_tb(params_dir, rundir, log=print, rtl_dir=None):
+def compile_tb(params_dir, rundir, log=print, rtl_dir=None, dt_ps=None):
     """iverilog -g2012 with params_dir first (and only) on -I; rtl_dir: the
-    logic from elsewhere (a patched copy in a test), else rtl/."""
-    out = Path(rundir) / "zq_model_tb.vvp"
+    logic from elsewhere (a patched copy in a test), else rtl/; dt_ps: the
+    model's time step (default zq_core_m's), then zq_model_tb_DTps.vvp."""
+    out = Path(rundir) / ("zq_model_tb.vvp" if dt_ps is None else f"zq_model_tb_{dt_ps:g}ps.vvp")
     srcs = [str(zq.ROOT / "tb" / "zq_model_tb.sv")] + sorted(str(f) for f in MODEL.glob("*.sv")) \
         + rtl_sources(rundir, log, rtl_dir)
     cmd = ["iverilog", "-g2012", "-I", str(params_dir), "-o", str(out)] + srcs
+    if dt_ps is not None:
+        cmd[2:2] = [f"-Pzq_model_tb.DT_PS={dt_ps:g}"]
     p = zq.run_slot(cmd, capture_output=True, text=True)
     if p.returncode != 0:
         raise FitError("model", f"iverilog failed: {(p.stdout + p.stderr)[:800]}")
@@ -1153,6 +1173,34 @@ def lock_run(vvp, rundir, n, scale, name, extra=None):
     figs, asserts, text = run_tb(vvp, args, name, rundir)
     ok = "lock_at_us" in figs and figs.get("assert_fail", 1) == 0 and figs.get("lock_final") == 1
     return ok, figs, asserts
+
+
+def canc_wait_reset(rtl_dir=None):
+    """CANC_WAIT's reset value, the localparam CANC_WAIT_RESET of
+    rtl/zq_regs.sv (units of CANC_WAIT_UNIT ref cycles)."""
+    text = (Path(rtl_dir or zq.ROOT / "rtl") / "zq_regs.sv").read_text()
+    m = re.search(r"localparam\s+logic\s*\[7:0\]\s*CANC_WAIT_RESET\s*=\s*8'd(\d+)\s*;", text)
+    if not m:
+        raise FitError("logic", "rtl/zq_regs.sv: no localparam CANC_WAIT_RESET = 8'dN")
+    return int(m.group(1))
+
+
+def canc_figures(p, rtl_dir=None):
+    """Review T5 from the fit: the slow delay loop's time constant, the
+    wait of CANC_WAIT's reset value and their ratio."""
+    tau_us = 1e6 / (2 * math.pi * p["CANC_FU"])
+    wait_us = canc_wait_reset(rtl_dir) * CANC_WAIT_UNIT / FREF * 1e6
+    return dict(canc_tau_us=tau_us, canc_wait_us=wait_us, canc_wait_tau=wait_us / tau_us)
+
+
+def cancel_run(vvp, rundir, n, scale, name, wait_us, extra=None):
+    """From reset until the I/Q correction begins after cancel_en has risen
+    (zq_model_tb's cancel scenario): its figures (cancel_on_us, cancel_band_us,
+    cancel_lock_us, cal_after_cancel_us, cancel_rises, canc_wait_code)."""
+    args = {"scenario": "cancel", "rate": n, "ring_step_pct": f"{(scale - 1) * 100:.5f}",
+            "t_max_us": f"{wait_us + LOCK_T_MAX_US:.3f}"}
+    args.update(extra or {})
+    return run_tb(vvp, args, name, rundir)
 
 
 def step_response(params_dir, rate, step_ps, t_us=1.0, settle_us=0.5, vctrl_v=None,
@@ -1312,6 +1360,11 @@ def main(argv=None):
           f"{p['P_LW_NEG_S'] * 1e12:.0f} ps; reset {p['P_TRST_UP_S'] * 1e12:.1f} ps; "
           f"trk flags: {p.get('TRK_FLAGS')}")
     figs.update(loop_figures(p, corner))
+    try:
+        figs.update(canc_figures(p))
+    except FitError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     if a.fit_only:
         figs.update(zq.cpu_figures())
         for k, v in figs.items():
@@ -1319,6 +1372,7 @@ def main(argv=None):
         return 0
     try:
         vvp = compile_tb(rundir, rundir)
+        vvp_c = compile_tb(rundir, rundir, dt_ps=CANCEL_DT_PS)
         # every Icarus run side by side (the two 50 us ramps first, the
         # longest): lock from reset at each rate, the target where band
         # search's choice is worst, at a count tie too; DR-1's points; DR-2's
@@ -1332,7 +1386,9 @@ def main(argv=None):
         jobs = [("dr2", lambda: ramp_run(vvp, rundir, 18, 1.0, "dr2_ramp", 0.0, 105.0,
                                          p["P_VDDRING"], p["P_VDDRING"], a.ramp_us)),
                 ("case3", lambda: ramp_run(vvp, rundir, 18, 1.0, "case3_ramp", 0.0, 105.0,
-                                           0.735, 0.665, a.ramp_us))]
+                                           0.735, 0.665, a.ramp_us)),
+                ("cancel", lambda: cancel_run(vvp_c, rundir, 16, 1.0, "cancel16",
+                                              figs["canc_wait_us"]))]
         for (n, robust), (s, b, v, m) in cases.items():
             jobs.append(((n, robust), lambda n=n, s=s, tag="" if robust else "_tie":
                          lock_run(vvp, rundir, n, s, f"lock_{n}{tag}")))
@@ -1395,6 +1451,38 @@ def main(argv=None):
                         case3_lock_final=f["lock_final"],
                         case3_assert_fail=f["assert_fail"],
                         case3_vtrk_min_v=f["ramp_vtrk_min_v"], case3_vtrk_max_v=f["ramp_vtrk_max_v"])
+        # review T5: cancel_en after lock and the wait from the last band change
+        f, asserts, _ = done["cancel"]
+        for x in asserts[:3]:
+            print(f"# cancel: {x}")
+        want = ("canc_wait_code", "cancel_on_us", "cancel_band_us", "cancel_search_us", "cancel_lock_us",
+                "cal_after_cancel_us", "cancel_rises")
+        if "canc_wait_code" in f and int(f["canc_wait_code"]) != canc_wait_reset():
+            raise FitError("model", f"cancel run: CANC_WAIT reads {int(f['canc_wait_code'])}, "
+                                    f"CANC_WAIT_RESET is {canc_wait_reset()}")
+        if any(k not in f for k in want):
+            # no lock, or no I/Q correction after cancel_en within the run:
+            # no timing figures (lock_time carries a lock that never came)
+            print(f"# cancel: the I/Q correction never began after cancel_en within the run "
+                  f"({f.get('t_end_us', float('nan')):.1f} us): no cancel figures")
+            figs["cancel_rises"] = 0
+        else:
+            print(f"# cancel (x16, {CANCEL_DT_PS:g} ps step): cancel_en {f['cancel_search_us']:.3f} us after "
+                  f"band search's end, {f['cancel_band_us']:.3f} us after the last band change (wait "
+                  f"{figs['canc_wait_us']:.3f} us, {figs['canc_wait_tau']:.2f} tau of the delay loop), "
+                  f"{f['cancel_lock_us']:.3f} us after lock; the I/Q correction "
+                  f"{f['cal_after_cancel_us']:.3f} us after it; {int(f['cancel_rises'])} rise(s), "
+                  f"{int(f.get('assert_fail', -1))} model assertion(s); from hold_trk's release to "
+                  f"cancel_en fb's phase error at most {f.get('trk_release_pe_ps', float('nan')):.2f} ps "
+                  f"(lock window +{p['P_LW_POS_S'] * 1e12:.1f} / -{p['P_LW_NEG_S'] * 1e12:.1f} ps), inwin "
+                  f"fell {int(f.get('trk_release_inwin_drops', -1))} time(s)")
+            figs.update(cancel_on_us=f["cancel_on_us"], cancel_band_us=f["cancel_band_us"],
+                        cancel_search_us=f["cancel_search_us"],
+                        cal_after_cancel_us=f["cal_after_cancel_us"],
+                        cancel_rises=f["cancel_rises"])
+            for k in ("trk_release_pe_ps", "trk_release_inwin_drops"):
+                if k in f:
+                    figs[k] = f[k]
     except FitError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

@@ -3,8 +3,13 @@
 // zq_model_tb: the logic (rtl/zq_logic.sv) with the real-number core model
 // (model/zq_core_m.sv) from reset, for benches/model.py.
 //
+// Parameter DT_PS: the model's time step (zq_core_m's, 50 ps by default);
+// benches/model.py compiles the cancel scenario at 200 ps (the logic bench's
+// step) so that its 100 us after lock cost about a quarter of the CPU.
+//
 // Plusargs (all optional):
-//   +scenario=lock|ramp|step   lock: from reset until lock, then +hold_us more
+//   +scenario=lock|ramp|step|cancel
+//                              lock: from reset until lock, then +hold_us more
 //                              ramp: from reset; after lock and +ramp_start_us
 //                                    temp_c and vddring_v go linearly from
 //                                    (+temp0, +vring0) to (+temp1, +vring1) over
@@ -12,13 +17,30 @@
 //                              step: no logic; the core started locked in
 //                                    +band with vctrl at +vctrl, the reference
 //                                    stepped by +step_ps after +settle_us
+//                              cancel: from reset (CANC_WAIT read back through
+//                                    the register port, or +canc_wait=N written
+//                                    right after reset) until the I/Q correction
+//                                    begins after cancel_en has risen (review T5):
+//                                    canc_wait_code, cancel_on_us (from reset
+//                                    release), cancel_band_us (from the last band
+//                                    change), cancel_search_us (from band search's
+//                                    end: CANC_WAIT x 256 ref cycles; the last
+//                                    step may keep the band it tried, so the
+//                                    last change can be a step earlier),
+//                                    cancel_lock_us (from lock),
+//                                    trk_release_pe_ps (fb's largest phase
+//                                    error from hold_trk's release to cancel_en),
+//                                    trk_release_inwin_drops (inwin's falls then),
+//                                    cal_after_cancel_us, cancel_rises
 //   +rate=14|16|18             the rate straps (div_sel's reset value)
 //   +ring_step_pct=X           a static offset of the ring's frequency from t = 0
 //                              (benches/model.py places the target with it)
 //   +t_max_us=X                the run's end at the latest
 // Printed lines ("name = value") are read by benches/model.py; every model
 // assertion prints its own line and is counted in assert_fail.
-module zq_model_tb import zq_params::*; ;
+module zq_model_tb import zq_params::*; #(
+  parameter real DT_PS = 50.0          // the model's time step
+);
   localparam real TREF_PS = 4000.0;
 
   // ------------------------------------------------------------ stimulus
@@ -80,7 +102,7 @@ module zq_model_tb import zq_params::*; ;
     .fb(fb), .inwin(inwin), .trk_hi(trk_hi), .trk_lo(trk_lo), .cmp_quad(cmp_quad),
     .cmp_duty(cmp_duty));
 
-  zq_core_m dut_m (
+  zq_core_m #(.DT_PS(DT_PS)) dut_m (
     .refclk(refclk), .bias_en(bias_en), .kick(kick), .band(band), .div_sel(div_sel),
     .hold(hold), .hold_trk(hold_trk), .cp_en(cp_en), .div_rstb(div_rstb),
     .cancel_en(cancel_en), .vga_gain(vga_gain), .dt_i(dt_i), .sk_i(sk_i), .dt_q(dt_q),
@@ -134,6 +156,36 @@ module zq_model_tb import zq_params::*; ;
              $realtime * 1e-6, dut_m.temp_c, dut_m.vddring_v, dut_m.vctrl_v, dut_m.vtrk_v, trk_hi, trk_lo);
   end
   always @(band) if (lock_seen) n_band_change = n_band_change + 1;
+  // cancel scenario: the last band change, cancel_en's rises, the I/Q
+  // correction's start (sequencer state CAL = 9)
+  real    t_band = 0.0, t_cancel = -1.0, t_band_at_cancel = 0.0, t_cal = -1.0;
+  real    t_bsd = -1.0, t_bsd_at_cancel = -1.0;   // band search's end (the edge after its done)
+  integer n_cancel_rise = 0;
+  always @(band) t_band = $realtime;
+  always @(posedge cancel_en) if (rst_n === 1'b1) begin
+    n_cancel_rise = n_cancel_rise + 1;
+    if (t_cancel < 0.0) begin
+      t_cancel = $realtime;
+      t_band_at_cancel = t_band;
+      t_bsd_at_cancel = t_bsd;
+    end
+  end
+  // the release of hold_trk after lock (second review of the plan, its
+  // smaller points: a frequency step that may drop inwin): fb's largest
+  // phase error from the release to cancel_en's rise, and inwin's drops
+  logic   trk_rel = 1'b0;
+  real    pe_trk_max = 0.0;
+  integer n_inwin_drop_trk = 0;
+  always @(negedge hold_trk) if (lock_seen) trk_rel = 1'b1;
+  always @(dut_m.pair) if (trk_rel && t_cancel < 0.0) begin
+    if (dut_m.e_s > pe_trk_max) pe_trk_max = dut_m.e_s;
+    if (-dut_m.e_s > pe_trk_max) pe_trk_max = -dut_m.e_s;
+  end
+  always @(negedge inwin) if (trk_rel && t_cancel < 0.0) n_inwin_drop_trk = n_inwin_drop_trk + 1;
+  always @(posedge refclk) begin
+    if (t_cal < 0.0 && u_logic.seq_state == 4'd9) t_cal = $realtime;
+    if (u_logic.u_bs.done) t_bsd = $realtime;
+  end
   always @(posedge refclk) if (watch_ramp) begin
     if (dut_m.vtrk_v < vtrk_min) vtrk_min = dut_m.vtrk_v;
     if (dut_m.vtrk_v > vtrk_max) vtrk_max = dut_m.vtrk_v;
@@ -159,7 +211,7 @@ module zq_model_tb import zq_params::*; ;
   integer r;
   real    x, t_max_us, hold_us, ramp_us, ramp_start_us, temp0, temp1, vring0, vring1;
   real    vctrl0, settle_us, t_us, f_target, ring_step;
-  integer nstep, k;
+  integer nstep, k, cw;
 
   task automatic finish_run();
     $display("assert_fail = %0d", dut_m.assert_fail);
@@ -239,6 +291,29 @@ module zq_model_tb import zq_params::*; ;
     t_rst = 100000.0;
     #(t_rst);
     rst_n = 1'b1;
+    if (scenario == "cancel") begin
+      repeat (4) @(negedge refclk);                // the register block leaves reset
+      if ($value$plusargs("canc_wait=%d", cw)) begin
+        reg_en = 1'b1; reg_we = 1'b1; reg_addr = 5'h08; reg_wdata = cw;
+        @(negedge refclk);
+        reg_we = 1'b0;
+      end
+      reg_en = 1'b1; reg_addr = 5'h08;
+      @(negedge refclk);
+      reg_en = 1'b0;
+      $display("canc_wait_code = %0d", reg_rdata);
+      wait (t_cal >= 0.0);
+      #(TREF_PS);
+      $display("cancel_on_us = %0.4f", (t_cancel - t_rst) * 1e-6);
+      $display("cancel_band_us = %0.4f", (t_cancel - t_band_at_cancel) * 1e-6);
+      $display("cancel_search_us = %0.4f", (t_cancel - t_bsd_at_cancel) * 1e-6);
+      $display("cancel_lock_us = %0.4f", (t_cancel - t_lock) * 1e-6);
+      $display("cal_after_cancel_us = %0.4f", (t_cal - t_cancel) * 1e-6);
+      $display("cancel_rises = %0d", n_cancel_rise);
+      $display("trk_release_pe_ps = %0.3f", pe_trk_max * 1e12);
+      $display("trk_release_inwin_drops = %0d", n_inwin_drop_trk);
+      finish_run();
+    end
     wait (lock_seen);
     if (scenario == "lock") begin
       #(hold_us * 1e6);

@@ -54,7 +54,7 @@ ready; to the core every input of zq_core above (band as b3..b0, div_sel as
 s1 s0, vga_gain as g5..g0, dt_i, sk_i, dt_q, sk_q); from the core fb, inwin,
 trk_hi, trk_lo, cmp_quad, cmp_duty. fb clocks a Gray counter and the
 watchdog; everything else runs on ref (inwin and fb's count are sampled on
-ref's falling edge). Synthesis (yosys, read_slang): 2261 cells, 422
+ref's falling edge). Synthesis (yosys, read_slang): 2376 cells, 446
 flip-flops, no latches (tests/test_logic.py). Its OpenROAD flow (flow/, the
 flow bench: the kit's stock asap7 platform with LVT cells, synthesis at the
 slow corner, ref at 4000 ps and fb at 1960 ps with their crossings bounded,
@@ -89,6 +89,7 @@ registered and valid from the next edge.
 | 0x02 | STATUS | 0..7 | locked, lol, band_done, cal_done, cal_fail, osc_fail, ref_lost, ready; lol, osc_fail and ref_lost are sticky (write 1 to clear), the others live | r / w1c | 0 |
 | 0x03-0x06 | TRIM_DT_I, TRIM_SK_I, TRIM_DT_Q, TRIM_SK_Q | 5:0, 4:0, 5:0, 4:0 | read: the code applied; write: override value | rw | 32, 16, 32, 16 |
 | 0x07 | SEQ | 3:0 | sequencer state | r | 0 |
+| 0x08 | CANC_WAIT | 7:0 | the wait from band search's end (the last band change) to cancellation on, in units of 256 ref cycles (1.024 us); 0: no wait | rw | 100 (102.4 us) |
 | 0x10-0x1F | VGA_TABLE[0..15] | 5:0 | vga_gain for each band | rw | the generated table: 25, 22, 20, 18, 16, 15, 14, 14, 13, 12, 11, 11, 10, 10, 10, 9 |
 
 A CTRL write that changes div_sel or manual_band clears lock and ready and
@@ -105,6 +106,31 @@ from code 25 (49 tail units) in band 0 to code 9 (33 units) in band 15, and
 no corner enters it (the chip does not know its corner). The path bench
 checks it in every band at every corner.
 
+CANC_WAIT (review T5): after a band change the cancellation path's slow
+delay loop needs about 5 of its time constants to bring the replica back to
+the mixer's null (vp - vn within the VGA's input range); cancel_en rises only
+after both lock and CANC_WAIT x 256 ref cycles counted from the end of band
+search, and the I/Q correction starts 64 cycles after it. Any restart (a
+div_sel or manual band write, loss of lock, trk_hi or trk_lo, ref lost)
+restarts the wait. A write takes effect at once, also during a wait. The
+wait holds with cancel_off = 1 too (cancel_off only keeps cancel_en low), so
+that clearing cancel_off later never enables an unsettled path. The reset
+value is the localparam CANC_WAIT_RESET of rtl/zq_regs.sv, set from the
+delay loop's slowest corner; the model bench prints the loop's time
+constant (canc_tau_us = 1 / (2 pi f_u), f_u from benches/unit/canc_ac.sp),
+the reset value's wait (canc_wait_us) and their ratio (canc_wait_tau) at
+each corner. By hand on the delay loop as it stands (model bench, commit
+9312585, 2026-12-22): tau 0.480 / 0.976 / 0.317 us at tt / ss / ff, so the
+reset value's 102.4 us is 213 / 105 / 323 tau; with the slower loop of review
+T1 (about 10 / 20 / 7 us) it would be about 10 / 5.1 / 15 tau. In the same
+runs (x16 from reset, the RTL with the fitted models at a 200 ps step)
+cancel_en rises 102.400 us after band search's end at every corner (102.404
+/ 102.724 / 102.404 us after the last band change, which at ss was the
+search's next-to-last step; 101.85 / 101.93 / 101.89 us after lock), the I/Q
+correction 0.26 us after it; from hold_trk's release to cancel_en fb's phase
+error stays within 14.8 / 22.7 / 7.5 ps of the reference (the lock window
++-20 / +-36 / +20 -12 ps) and inwin never falls.
+
 ### Sequence
 Lengths in reference cycles (4 ns), from the logic bench on the tt model at
 x16 (tb/zq_logic_tb.sv, run by benches/logic.py):
@@ -118,14 +144,16 @@ x16 (tb/zq_logic_tb.sv, run by benches/logic.py):
 | START | held while CTRL.start = 0 | 1 |
 | band search | successive approximation: two steps of 16 + 32 cycles, then steps of 16 + 64, then the nearer of the two bracketing bands by their counts | 337 (257 if band 15 is already fast enough) |
 | ACQ | hold released, pump on, tracking held; lock after 32 falling-edge samples of inwin in a row | 139 measured (logic bench by hand, 2026-12-21: band search to 359, lock at 498) |
-| TRK | hold_trk released (only after lock) | 16 |
+| TRK | hold_trk released (only after lock); then held until CANC_WAIT x 256 cycles have passed since band search ended | 16, and until band search's end + CANC_WAIT x 256 (25600 at the reset value) |
 | CANCEL | cancel_en, vga_gain = VGA_TABLE[band] (unless cancel_off) | 64 |
 | I/Q correction | duty of I (dutydet), then dt_q until rising and falling edges match (xorpd sel = 1), then skew (sel = 0); each search straight and with det_swap set and the decision inverted, the mean of the two codes kept; a search ending at a code's end sets cal_fail and leaves the codes at mid | 1440 |
 | ready | | |
 
 Lock time from reset release, band search included, in the fitted models
 with the worst band-search residual (bench model, row lock_time): see
-README.md's results (lock_us, about 2 us at every corner). Restarts: a div_sel
+README.md's results (lock_us, about 2 us at every corner). ready follows
+band search's end by CANC_WAIT x 256 + 64 + 1440 cycles at the least: about
+110 us after reset release at the reset value. Restarts: a div_sel
 write, trk_hi or trk_lo, and ref's return 64 cycles after the watchdog
 (clocked by fb, 8 fb cycles without a ref count) saw it stop; a stopped ref
 clears lock and ready at once, turns the pump off and asserts hold and
@@ -264,8 +292,8 @@ The operating point (vrep from vcan0, mV; its share of vrep's range) at each pic
   excursion at ss (DR-7; the path bench).
 - The VGA's reference needs about 55 ns from a stopped ring, and one of 24
   mismatch copies started slowly (docs/notes/zq_vga-startup-mismatch.md);
-  the reference runs from the ring's start, about 2 us before the logic
-  enables cancellation after lock (the model bench's lock_time), which no
+  the reference runs from the ring's start, about 100 us before the logic
+  enables cancellation (CANC_WAIT's reset value after band search), which no
   run has shown with that copy yet.
 - The logic's I/Q correction swaps the detector only (det_swap) and inverts
   the decision; swapping detector and comparator together, as the

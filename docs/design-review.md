@@ -60,3 +60,9 @@ figure given; "pending" names the part that will show it.
 | the release of hold_trk is a frequency step that drops inwin after lock | not in this issue | open |
 | zq_lpf's header derived R1 and C1 from a 29.6 uA pump | analog/zq_lpf.sp's header redone for 40.8 / 36.1 / 49.7 uA at tt / ss / ff with the netlist's R1, C1, C2 (fc by the simple formula 6.9 / 5.1 / 7.5 MHz; arithmetic) beside the model bench's crossover over the window, the ratios and the R, C spread (rows loop_fc_low, loop_fc_high, loop_pm in the CI run of fbb1334) | fixed |
 | loop.py's copied C1/C2, two .ops for one start, the nearest-edge label | benches/loop_core.py: C1/C2 from the fitted model of the same run (P_C1 / P_C2), one .op of the pump's and the path's cells (start_op), the label "ck_i's rising edge nearest the reference's, signed" | fixed |
+
+## Findings of the review of the third landing
+
+| finding | what shows it | state |
+|---|---|---|
+| T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv and rtl/zq_regs.sv: CANC_WAIT (0x08, units of 256 ref cycles, reset CANC_WAIT_RESET = 100, 102.4 us): cancel_en rises only after lock and CANC_WAIT x 256 ref cycles from band search's end (the last band change), the I/Q correction 64 cycles after it; every restart restarts the wait. Logic bench case canc_wait (the reset value: 25600 cycles from band search's end; a div_sel write during the wait restarts it; a shorter value written during the wait honoured; cancel_off keeps cancel_en low and ready comes) and the same checks in every case (failures = 0). The model bench prints canc_tau_us, canc_wait_us, canc_wait_tau and cancel_on_us, cancel_band_us per corner: tau 0.480 / 0.976 / 0.317 us and cancel_en 102.400 us after band search's end at tt / ss / ff (by hand, 2026-12-22; docs/notes/cancel-before-delay-loop.md). The reset value waits for the path's designer (about 5 tau at the slowest corner of the slower loop); vp - vn at cancellation-on and at the first decision in a transient from the last band change is not shown | open (the reset value's final setting; the path's transient) |

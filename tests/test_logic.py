@@ -134,3 +134,47 @@ def test_gate_level_run_without_a_netlist_fails():
     assert r.returncode != 0
     assert "no gate-level netlist" in r.stderr
     assert "failures =" not in r.stdout
+
+
+def _regs_header():
+    """rtl/zq_regs.sv's register map: {address: name} from its header."""
+    text = (ROOT / "rtl" / "zq_regs.sv").read_text()
+    head = text[:text.index("module zq_regs")]
+    return {int(a, 16): n for a, n in
+            re.findall(r"^//\s+0x([0-9A-F]{2})(?:\s+to\s+0x[0-9A-F]{2})?\s+(\w+)", head, re.M)}
+
+
+def test_register_map_of_the_rtl_and_the_datasheet():
+    """The register map: rtl/zq_regs.sv's header, its read and write decode
+    and the datasheet's register table name the same addresses; CANC_WAIT
+    (review T5) at 0x08, 8 bits, its reset value CANC_WAIT_RESET the same in
+    the datasheet."""
+    regs = (ROOT / "rtl" / "zq_regs.sv").read_text()
+    hdr = _regs_header()
+    assert hdr == {0x00: "CTRL", 0x01: "BAND", 0x02: "STATUS", 0x03: "TRIM_DT_I",
+                   0x04: "TRIM_SK_I", 0x05: "TRIM_DT_Q", 0x06: "TRIM_SK_Q", 0x07: "SEQ",
+                   0x08: "CANC_WAIT", 0x10: "VGA_TABLE"}, hdr
+    body = regs[regs.index("module zq_regs"):]
+    # every single address of the header is decoded for reads (VGA_TABLE by reg_addr[4])
+    for a in (a for a in hdr if a < 0x10):
+        assert re.search(rf"5'h{a:02x}: reg_rdata <=", body), f"address 0x{a:02X} not read"
+    assert re.search(r"5'h08: canc_wait <= reg_wdata;", body)
+    assert re.search(r"5'h08: reg_rdata <= canc_wait;", body)
+    m = re.search(r"localparam logic \[7:0\] CANC_WAIT_RESET = 8'd(\d+);", regs)
+    assert m, "rtl/zq_regs.sv: no CANC_WAIT_RESET"
+    reset = int(m.group(1))
+    assert re.search(r"canc_wait\s+<= CANC_WAIT_RESET;", body)
+    ds = (ROOT / "docs" / "datasheet.md").read_text()
+    names = {}
+    for a, b, n in re.findall(r"^\| 0x([0-9A-F]{2})(?:-0x([0-9A-F]{2}))? \| ([\w, \[\].]+?) \|", ds, re.M):
+        each = [x.split("[")[0].strip() for x in n.split(",")]
+        lo = int(a, 16)
+        hi = int(b, 16) if b else lo
+        if len(each) == hi - lo + 1:          # one name an address (TRIM_*)
+            names.update({lo + i: x for i, x in enumerate(each)})
+        else:                                 # one name for the range (VGA_TABLE[0..15])
+            names[lo] = each[0]
+    assert names == hdr, names
+    row = next(l for l in ds.splitlines() if l.startswith("| 0x08 | CANC_WAIT |"))
+    assert row.split("|")[6].strip().startswith(str(reset)), row
+

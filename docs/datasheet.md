@@ -70,9 +70,15 @@ DFFASRHQNx1 and the power grid's vias and 4 are placed by the routing, by
 the marker database of the CI run of fa5cd42 (the same count; the logic's
 per-band VGA table reset values changed its placement). The routed netlist
 of the CI run of ccc1cd1 passed the reset test and the 15 cases of the
-self-checking bench in Icarus (make gl, 2026-12-21); the netlist routed
-since the VGA table got its per-band reset values has not been run through
-make gl.
+self-checking bench in Icarus (make gl, 2026-12-21). With CANC_WAIT
+(review T5; 24 more flip-flops), the flow by hand on commit 5b8c184
+(2026-12-22): setup slack 0.1526 / 0.2546 ns, hold slack 0.0284 / 0.0099 ns
+at the slow / fast corner, the router's check 0, the deck 43 markers: the
+same 28 inside the platform's masters and the grid's vias, and 15 in the
+top cell placed by this layout (GATE.S.1 11 at one spot, a FILLERxp5
+between two output BUFx2 at x 12.19 to 12.28 um, y 31.30 to 31.61 um; M4.S.3
+4 at two spots); its routed netlist passed the reset test and the 16 cases
+of the self-checking bench (make gl).
 
 ### Registers
 A write takes effect at the ref edge with reg_en = reg_we = 1; read data is

@@ -69,7 +69,7 @@ figure given; "pending" names the part that will show it.
 | T2 at tt the ripple row is decided by the path's operating point | the issue "Supply ripple on the whole transistor loop at every corner, and an acquisition that cannot hang" (the ripple run's path from the core's own RF runs closed to 20 nA, vp - vn against the VGA's input range) | open |
 | T3 the jitter row fails at tt and ss on the path alone | the path's part after T1 is in the path bench (above); the budget by source comes with the issue "The jitter budget by source" | open (budget not built) |
 | T4 the ripple bench as planned does not fit | the issue "Supply ripple on the whole transistor loop at every corner, and an acquisition that cannot hang"; the locked rows now put the logic's flow first (copied with this issue) | open |
-| T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv waits CANC_WAIT (rtl/zq_regs.sv, reset value CANC_WAIT_RESET) from the end of band search, and never before lock, before cancel_en rises; the I/Q correction after it. The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: CIRUN_SETTLE (row path_settle_use). The logic bench's case canc_wait; the model bench's canc_tau_us and canc_wait_tau per corner. benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | CIRUN_T5_STATE |
+| T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv and rtl/zq_regs.sv: CANC_WAIT (0x08, units of 256 ref cycles, reset CANC_WAIT_RESET = 100, 102.4 us): cancel_en rises only after lock and CANC_WAIT x 256 ref cycles from band search's end (the last band change), the I/Q correction 64 cycles after it; every restart restarts the wait. Logic bench case canc_wait (the reset value: 25600 cycles from band search's end; a div_sel write during the wait restarts it; a shorter value written during the wait honoured; cancel_off keeps cancel_en low and ready comes) and the same checks in every case (failures = 0). The model bench prints canc_tau_us (from canc_ac's f_u), canc_wait_us, canc_wait_tau and cancel_on_us per corner (README's results). The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: CIRUN_SETTLE (row path_settle_use). benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | CIRUN_T5_STATE |
 | smaller: the architecture's port table misses vrep and ckp/ckn | the cells and tests/test_netlist.py carry them; this issue adds vcan0 to zq_oscan and vdd to zq_vcref (T1); the shared architecture is not the project's to edit | open (named in the closing note) |
 | smaller: DR-8's amplification is about 300 below the pole | docs/notes/path-noise-replica-loop.md; the path bench's noise by source (T1) | shown |
 | smaller: flow_drc out of reach with the platform's deck | the locked limits mark it out_of_reach (copied with this issue); signoff/pending says so with its best figure; the markers placed by the routing come with the issue "The logic's DRC, files that read as a chip team's, and a release-ready sign-off" | out of reach (locked); routing markers open |

@@ -197,19 +197,61 @@ class Ring:
     def run(self, runs, name):
         """Per run: read_ring's figures; and ngspice's ms a time point.  A
         session that ngspice stops with "timestep too small" (this kit's
-        model at a fast edge that a long step reaches) runs once more with
-        3/4 of the step."""
+        model at a fast edge that a long step reaches; ngspice goes on with
+        the session's next run) runs again the runs whose waveforms stop
+        short, with RETRY_STEPS of the step, each shorter step once."""
+        base = TSTEP_FF if self.corner == "ff" else TSTEP
         try:
             _, log, d = zq.run(self.body(runs, name), name, corner=self.corner)
+            return [read_ring(d / f"{name}_{i}.txt", r, self.vdd, f"{name} run {i}")
+                    for i, r in enumerate(runs)], zq.ms_per_step(log)
         except zq.SimError as e:
             if "timestep too small" not in str(e).lower():
                 raise
-            ts = 0.75 * (TSTEP_FF if self.corner == "ff" else TSTEP)
-            print(f"# {name}: stopped at a fast edge; again with {ts * 1e12:.1f} ps steps", file=sys.stderr)
-            _, log, d = zq.run(self.body(runs, name + "_short", step=ts), name + "_short", corner=self.corner)
-            name = name + "_short"
-        return [read_ring(d / f"{name}_{i}.txt", r, self.vdd, f"{name} run {i}")
-                for i, r in enumerate(runs)], zq.ms_per_step(log)
+            d = zq.rundir(name)
+        files = {i: d / f"{name}_{i}.txt" for i in range(len(runs))}
+        ms = []
+        try:
+            ms.append(zq.ms_per_step((d / f"{name}.log").read_text()))
+        except (OSError, zq.SimError):
+            pass                 # the stopped session's timing, when it printed one
+        for k, frac in enumerate(RETRY_STEPS):
+            short = [i for i, r in enumerate(runs) if not _complete(files[i], r.get("tstop", TSTOP))]
+            if not short:
+                break
+            ts = frac * base
+            nm = f"{name}_short{k}"
+            print(f"# {name}: runs {short} stopped at a fast edge; again with {ts * 1e12:.2f} ps steps",
+                  file=sys.stderr)
+            try:
+                _, log, d2 = zq.run(self.body([runs[i] for i in short], nm, step=ts), nm, corner=self.corner)
+                ms.append(zq.ms_per_step(log))
+            except zq.SimError as e:
+                if "timestep too small" not in str(e).lower():
+                    raise
+                d2 = zq.rundir(nm)
+            for j, i in enumerate(short):
+                files[i] = d2 / f"{nm}_{j}.txt"
+        short = [i for i, r in enumerate(runs) if not _complete(files[i], r.get("tstop", TSTOP))]
+        if short:
+            raise zq.SimError(f"{name}: runs {short} stopped at a fast edge at every step down to "
+                              f"{RETRY_STEPS[-1] * base * 1e12:.2f} ps")
+        return [read_ring(files[i], r, self.vdd, f"{name} run {i}") for i, r in enumerate(runs)], \
+            max(ms) if ms else float("nan")
+
+
+RETRY_STEPS = (0.75, 0.6, 0.5)   # of the step, for the runs a session's stop cut short
+
+
+def _complete(path, tstop):
+    """The waveform file reaches the run's end (a stopped run's is cut)."""
+    if not path.exists():
+        return False
+    try:
+        t, _ = measure.read_wrdata(path)
+    except measure.MeasureError:
+        return False
+    return len(t) > 10 and t[-1] >= tstop * (1 - 1e-6)
 
 
 def read_ring(path, r, vdd, what):
@@ -872,6 +914,7 @@ VGA_SETTLED = 0.05       # the windows' gains agree within 5 % (the 2f ripple le
 
 
 VGA_T0_COLD = 60e-9      # the first run: the reference from its .op (B: 95 % of its current by 55 ns)
+VGA_T0_COLD_RETRY = 120e-9   # once more when the first run's windows disagree (at ff, 3.96 GHz: 5.54 then 5.26)
 
 
 VGA_TRR = 10e-9          # the range ramp: 0 to +VGA_RAMP, down to -VGA_RAMP, 10 ns a leg
@@ -1167,12 +1210,14 @@ def run_bench(args):
             g, gph, ic_b, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
                                             ic=ic, name=f"path_vga_b{b}", ramp=(ic is None))
         except zq.SimError as e:
-            if ic is None or "not settled" not in str(e):
+            if "not settled" not in str(e):
                 raise
-            # a larger step of the clock's rate from the 4.0 GHz pick's state
-            log(f"# {e}: again with {VGA_T0_RETRY * 1e9:.0f} ns to settle")
+            # a larger step of the clock's rate from the 4.0 GHz pick's
+            # state, or a cold start whose reference was still rising
+            t0 = VGA_T0_RETRY if ic is not None else VGA_T0_COLD_RETRY
+            log(f"# {e}: again with {t0 * 1e9:.0f} ns to settle")
             g, gph, ic_b, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
-                                            ic=ic, name=f"path_vga2_b{b}", t0=VGA_T0_RETRY)
+                                            ic=ic, name=f"path_vga2_b{b}", t0=t0, ramp=(ic is None))
         if ic is None:
             ic = ic_b          # the 4.0 GHz pick's settled state starts the other two
         ms.append(m)

@@ -1,35 +1,67 @@
 * zq_vga: gain stage of the cancellation path (design review R6, S1, S2,
 * DR-4, DR-7).  vcan = vcan0 + G x (inp - inn) in the path's band.
-* G = a x gm x Rf: a = 1/2, a resistive attenuator at the pair's gates (so
-* the pair's linear range, in the TIA's output, is twice its own: the I and
-* Q paths have two delay cells on vcan, DR-7, and G is halved to keep the
-* gain table); gm of a weak-inversion NMOS pair whose tail is steered from
+* G = gm x Rf: gm of a weak-inversion NMOS pair whose tail is steered from
 * binary-weighted current units by the code; the pair's current, folded to
 * one side by a PMOS mirror, flows into the virtual ground s of a two-stage
 * amplifier whose feedback resistor Rf sets its output vo.  The units copy a
 * Delta-Vgs reference whose resistor is a switched capacitor clocked by the
 * ring (ckp / ckn, in zq_core the divider buffer's outputs dbp / dbn), so
-* G = a x ln 8 x 2 Csc f_clk x Rf x (unit ratio): in proportion to the ring's
+* G = ln 8 x 2 Csc f_clk x Rf x (unit ratio): in proportion to the ring's
 * frequency and to rfac x cfac, the inverse of the conversion's 1 / (R Cf),
-* and the path gain conversion x G x the path's ps/V becomes a ratio of like
+* and the path gain conversion x G x the cell's ps/V becomes a ratio of like
 * quantities (review S2).  A DC servo holds vo's mean at vcan0; vcan follows
 * vo through Co and rests at vcan0; en switches Co's precharged far plate
 * onto vcan (DR-4).
 * Code: tail = (24 + m)(1 + 4/3 e) units, m = g4..g0, e = g5 (24..128.3).
-* Hazard: the TIA's 2f ripple is differential and compresses the pair; the
-* attenuator halves it.  Figures: the path bench, the unit decks vga_*.sp,
-* the datasheet; history in docs/notes/zq_vga-*.md.
+* Figures at tt / ss / ff, nb from zq_bias, vcan0 from nb through zq_core's
+* RC, clock 4 GHz (benches/unit/vga_gain.sp):
+*   G at codes 0 / 31 / 32 / 33 / 34 / 63 (at vo): 5.25 / 11.57 / 11.77 /
+*   12.23 / 12.69 / 25.24, 6.92 / 14.75 / 15.06 / 15.62 / 16.18 / 30.96,
+*   4.00 / 8.89 / 9.04 / 9.40 / 9.76 / 19.68; the 14 codes printed rise in
+*   order (nonmono_codes 0); steps 31-32 / 32-33 / 33-34: 1.8 / 3.9 / 3.7,
+*   2.1 / 3.7 / 3.6, 1.7 / 4.0 / 3.8 %; G per unit within -6.5..+4.0 /
+*   -10.3..+7.2 / -5.0..+3.2 % of code 32's; code 63 / code 0 = 4.8 / 4.5 /
+*   4.9; g_unit (G per unit and GHz) 0.0526 / 0.0672 / 0.0404; supply at
+*   code 32 110 / 125 / 115 uA; vo's range (incremental gain within 10 % of
+*   its small-signal value, a +-30 mV input ramp at code 32) 0.150..0.560 /
+*   0.121..0.531 / 0.209..0.505 V, +190 / -219, +154 / -256, +141 / -156 mV
+*   about vcan0; the reference's start-up from the .op's stopped state (the
+*   supply current at 95 %) 57.5 / 54.2 / 54.1 ns.
+* Into the I/Q cells' vcan inputs at 4 GHz (benches/unit/vga_ac.sp, tt):
+*   G at 100 MHz 11.61 at code 32, phase -4.6 degrees (-5.1 at code 0, -4.6
+*   at code 63); at 400 MHz 1.005 x the 100 MHz gain (no peaking there);
+*   the clock's ripple on vcan 0.031 mV peak-to-peak; with the clock stopped
+*   G at 100 MHz falls to 0.22 (1.9 % of running) within 150 ns.
+* In proportion to the clock (benches/unit/vga_fclk.sp, code 32, the clock
+*   at 2 / 3 / 4 / 5 / 6 GHz in one transient): G per GHz 3.004 / 2.937 /
+*   2.921 / 2.924 / 2.947 at tt (within 1.95 % of their mean), 3.869 /
+*   3.775 / 3.753 / 3.735 / 3.706 at ss (2.7 %), 2.373 / 2.268 / 2.216 /
+*   2.198 / 2.217 at ff (5.2 %; 1.6 % over 3 to 6 GHz, the ring's range at
+*   ff is 3.0 to 6.7 GHz).
+* The path with one code (32) in every band (benches/canc_gain.py --target
+*   3.5 4.0 4.5 --code 32): path gain 0.998 / 0.969 / 0.937 at tt (bands 7,
+*   5, 3; 3.52 / 3.90 / 4.37 GHz), 0.763 / 0.736 / 0.657 at ss (bands 3, 2,
+*   0; 3.60 / 3.88 / 4.56 GHz), 1.070 / 1.039 / 1.010 at ff (bands 14, 10,
+*   7; 3.46 / 3.95 / 4.42 GHz); the VGA's phase at 100 MHz -4.6 to -4.7 /
+*   -6.7 / -3.5 to -3.6 degrees; the clock's ripple on vcan at most 0.015 mV,
+*   0.001 ps at the I cell.
+* Mismatch (mmsig = 15 mV, 24 copies each with its own zq_bias, code 32,
+*   benches/unit/vga_mm.sp, tt / ss; ff not run): vo's DC at the .op (the
+*   servo's equilibrium) -5.1 / -13.2 mV mean, 5.3 / 6.3 mV sigma, 16.6 /
+*   28.8 mV at most; the offset the servo takes out (vo's move when the
+*   reference starts) 30 / 38 mV sigma, 66 / 83 at most; G 11.53 / 15.07
+*   mean, sigma 20.0 / 5.0 %, 1.92 / 13.56 to 14.7 / 16.32: at tt one copy
+*   read 1.92 at 120-130 ns (docs/notes/zq_vga-startup-mismatch.md).
+* Enable (DR-4; benches/unit/vga_en.sp, tt, twenty mismatch copies, en at
+*   300 ns): vcan's step 100 ns after en -0.22 mV mean, 1.05 mV sigma,
+*   2.40 mV at most (0.14 ps at the I cell at -60.3 ps/V, the 3.90 GHz band
+*   at tt); ss, ff and the nominal run not run.
 * Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 .subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
-* the attenuator: half of inp - inn reaches the pair's gates (Rsh = 2 Ra, a
-* ratio that no corner moves); the common mode passes with no current
-Rai inn ga {RA*rfac}
-Rbi inp gb {RA*rfac}
-Rsh ga gb {2*RA*rfac}
-* input pair: gb (inp) drains into s directly, ga (inn) through the mirror,
-* so that inp - inn > 0 pulls current out of s and raises vo and vcan
-Nia d1 ga t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ weak inversion at the middle codes (78 nA a fin at code 32, 4 GHz, tt), so gm follows the tail current; L=40n x 192 fins for matching (its offset is multiplied by G and taken by the servo) and little capacitance at s and d1
-Nib s gb t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ twin of Nia
+* input pair: inp drains into s directly, inn through the mirror, so that
+* inp - inn > 0 pulls current out of s and raises vo and vcan
+Nia d1 inn t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ weak inversion at the middle codes (78 nA a fin at code 32, 4 GHz, tt), so gm follows the tail current; L=40n x 192 fins for matching (its offset is multiplied by G and taken by the servo) and little capacitance at s and d1
+Nib s inp t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ twin of Nia
 Npa d1 d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror diode; 48 fins for matching, L=80n: at L=160n its capacitance at d1 cost 0.8 degree at 100 MHz at ss (docs/notes/zq_vga-corner-spread-density.md)
 Npb s d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror output into s
 * tail: mantissa m = g4..g0 (0..31), exponent e = g5: tail = (24 + m)(1 + 4/3 e)
@@ -139,8 +171,6 @@ Ro vcan vr {2meg*rfac}
 Rr vr vcan0 {1meg*rfac}
 Cr vr vss {2p*cfac}
 Cw_t t vss {cwire}
-Cw_ga ga vss {cwire}
-Cw_gb gb vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_s s vss {cwire}
 Cw_o1 o1 vss {cwire}
@@ -174,8 +204,4 @@ Cw_x x vss {cwire}
 Cw_xp xp vss {cwire}
 Cw_enb enb vss {cwire}
 .param CSC=9.85f
-* Ra: with the pair's gate capacitance a pole of a few GHz (the 2f ripple
-* falls further; its phase at 100 MHz counts in the path's 15 degrees); the
-* TIA sees 4 Ra across its outputs
-.param RA=6k
 .ends zq_vga

@@ -163,9 +163,8 @@ Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
 * the loads, on the quiet rail, as zq_core has them: one k=1 zq_dcell input
 * on every stage.  Stages 0, 2 and 3 drive a bare cell: in zq_core the I and
 * Q cells (their zq_iqbuf and receivers behind) and the divider buffer (the
-* dividers behind) loaded the ring the same to 0.01 % (runs of the ring with
-* zq_core's loads, docs/notes/osc-deck-core-loads.md, before each I/Q path
-* took a second cell behind its first; the ring still sees one cell input).  Stage 1 drives
+* dividers behind) load the ring the same to 0.01 % (runs of the ring with
+* zq_core's loads, docs/notes/osc-deck-core-loads.md).  Stage 1 drives
 * zq_rdelay with the mixer, TIA and offset canceller it drives, as in
 * zq_core: its tap cell, loaded by a k=4 cell and the mixer's LO, makes the
 * ring 0.34 / 0.47 / 0.19 % faster at tt / ss / ff than a bare cell did.

@@ -130,10 +130,8 @@ Vb1 b1 0 {B1}
 Vb2 b2 0 {B2}
 Vb3 b3 0 {B3}
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
-* stage 0: the I path (two cells in series, both on its own vcan) into
-* zq_iqbuf at mid codes, as in zq_core
-XI vddq 0 p0 n0 di1p di1n vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
-XI2 vddq 0 di1p di1n dip din vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
+* stage 0: the I cell (its own vcan) into zq_iqbuf at mid codes, as in zq_core
+XI vddq 0 p0 n0 dip din vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
 Vmd vmd 0 {vdd/2}
 Vhi hi 0 {vdd}
 XBI vddq 0 dip din cki ckib 0 0 0 0 0 hi 0 0 0 0 hi zq_iqbuf
@@ -143,14 +141,12 @@ Xrd vddq 0 p1 n1 tapp tapn rdp rdn vc vtrk vcan0 vrep b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn ifp ifn 0 zq_mixer
 Vifp ifp 0 {VIF}
 Vifn ifn 0 {VIF}
-* stage 2: the Q path's first cell (its second cell's input as its load);
-* stage 3: the divider buffer
-XQ vddq 0 p2 n2 dq1p dq1n vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
-XQ2 vddq 0 dq1p dq1n dqp dqn vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
+* stage 2: the Q cell; stage 3: the divider buffer
+XQ vddq 0 p2 n2 dqp dqn vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XD vddq 0 p3 n3 dbp dbn vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 """
 RING += "".join(f"Cw_{n} {n} 0 {{cwire}}\n" for n in
-                "p0 n0 p1 n1 p2 n2 p3 n3 di1p di1n dip din cki ckib tapp tapn rdp rdn dq1p dq1n dqp dqn dbp dbn".split())
+                "p0 n0 p1 n1 p2 n2 p3 n3 dip din cki ckib tapp tapn rdp rdn dqp dqn dbp dbn".split())
 
 
 class Ring:
@@ -466,9 +462,7 @@ def path_ac(corner, vddq, nort, freqs=(100e6,), name="path_ac"):
 VGA_OP = """
 Xvga{S} vdd{S} 0 top{S} ton{S} vcan{S} vcan0{S} {G} vdd{S} nb{S} vdd{S} 0 zq_vga
 Xdi{S} vdd{S} 0 vdd{S} 0 dip{S} din{S} vmd{S} vmd{S} vcan{S} 0 0 0 0 0 zq_dcell
-Xdi2{S} vdd{S} 0 dip{S} din{S} di2p{S} di2n{S} vmd{S} vmd{S} vcan{S} 0 0 0 0 0 zq_dcell
 Xdq{S} vdd{S} 0 0 vdd{S} dqp{S} dqn{S} vmd{S} vmd{S} vcan{S} 0 0 0 0 0 zq_dcell
-Xdq2{S} vdd{S} 0 dqp{S} dqn{S} dq2p{S} dq2n{S} vmd{S} vmd{S} vcan{S} 0 0 0 0 0 zq_dcell
 Rmd1{S} vdd{S} vmd{S} {1k*rfac}
 Rmd2{S} vmd{S} 0 {1k*rfac}
 Cw_vcan{S} vcan{S} 0 {cwire}
@@ -476,10 +470,6 @@ Cw_dip{S} dip{S} 0 {cwire}
 Cw_din{S} din{S} 0 {cwire}
 Cw_dqp{S} dqp{S} 0 {cwire}
 Cw_dqn{S} dqn{S} 0 {cwire}
-Cw_di2p{S} di2p{S} 0 {cwire}
-Cw_di2n{S} di2n{S} 0 {cwire}
-Cw_dq2p{S} dq2p{S} 0 {cwire}
-Cw_dq2n{S} dq2n{S} 0 {cwire}
 """
 
 
@@ -677,19 +667,13 @@ Vckn ckn 0 pulse({VDD} 0 0 {TE} {TE} {TH} {T})
 Xv vdd 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb ckp ckn zq_vga
 Vmd md 0 {VDD_2}
 Xdi vdd 0 vdd 0 dip din md md vcan 0 0 0 0 0 zq_dcell
-Xdi2 vdd 0 dip din di2p di2n md md vcan 0 0 0 0 0 zq_dcell
 Xdq vdd 0 0 vdd dqp dqn md md vcan 0 0 0 0 0 zq_dcell
-Xdq2 vdd 0 dqp dqn dq2p dq2n md md vcan 0 0 0 0 0 zq_dcell
 Cw_vcan vcan 0 {cwire}
 Cw_vc0 vc0 0 {cwire}
 Cw_dip dip 0 {cwire}
 Cw_din din 0 {cwire}
 Cw_dqp dqp 0 {cwire}
 Cw_dqn dqn 0 {cwire}
-Cw_di2p di2p 0 {cwire}
-Cw_di2n di2n 0 {cwire}
-Cw_dq2p dq2p 0 {cwire}
-Cw_dq2n dq2n 0 {cwire}
 """
 VGA_AMP = 1e-3
 VGA_T0 = 15e-9           # after a start from a settled run's end (its reference nodes)

@@ -1,4 +1,4 @@
-* zq_vga into the vcan inputs of the I and Q paths' zq_dcell (as in zq_core), nb
+* zq_vga into the vcan inputs of the I and Q zq_dcell (as in zq_core), nb
 * from zq_bias, vcan0 from nb through zq_core's RC, its ring-rate clock
 * (ckp / ckn, 4 GHz, full swing, 15.6 ps edges).  .ac cannot see the
 * switched-capacitor reference, so this is a transient with lock-in fits
@@ -37,14 +37,11 @@ Vckb ckb 0 pulse({vdd} 0 0 {0.0625/fck} {0.0625/fck} {0.4375/fck} {1/fck})
 Bckp ckp 0 V = time < 210n ? v(cka) : v(vdd)
 Bckn ckn 0 V = time < 210n ? v(ckb) : 0
 Xv vdd 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb ckp ckn zq_vga
-* the load of vcan in zq_core: the vcan inputs of the I and Q paths' four
-* delay cells
+* the load of vcan in zq_core: the vcan inputs of the I and Q delay cells
 Vhi hi 0 {vdd}
 Vmd md 0 {vdd/2}
 Xdi vdd 0 hi 0 dip din md md vcan 0 0 0 0 0 zq_dcell
-Xdi2 vdd 0 dip din di2p di2n md md vcan 0 0 0 0 0 zq_dcell
 Xdq vdd 0 0 hi dqp dqn md md vcan 0 0 0 0 0 zq_dcell
-Xdq2 vdd 0 dqp dqn dq2p dq2n md md vcan 0 0 0 0 0 zq_dcell
 Cw_vc0 vc0 0 {cwire}
 Cw_nb nb 0 {cwire}
 Cw_vcan vcan 0 {cwire}
@@ -52,10 +49,6 @@ Cw_dip dip 0 {cwire}
 Cw_din din 0 {cwire}
 Cw_dqp dqp 0 {cwire}
 Cw_dqn dqn 0 {cwire}
-Cw_di2p di2p 0 {cwire}
-Cw_di2n di2n 0 {cwire}
-Cw_dq2p dq2p 0 {cwire}
-Cw_dq2n dq2n 0 {cwire}
 Cw_ckp ckp 0 {cwire}
 Cw_ckn ckn 0 {cwire}
 .control

@@ -16,7 +16,7 @@ figure given; "pending" names the part that will show it.
 | DR-4 TIA and a pure gm-C canceller peak | benches/unit/canc_ac.sp with the slow delay loop closed (the replica and mixer as a measured controlled source): high-pass pole 6.96 / 5.51 / 9.04 MHz, the delay loop's unity gain 21 / 34 / 18 times under it, peaking 0.55 / 0.34 / 0.60 dB at tt / ss / ff (lead's runs of 2026-12-21). The enable step: zq_vga keeps running whatever cancel_en is, and cancel_en closes a switch from its coupling capacitor's far plate (precharged while off) onto vcan; the path bench's twenty mismatch copies step vcan by at most 0.13 mV 100 ns after cancel_en rises, 0.005 ps at the I cell (row path_enable_step, CI run of b38ebde). The copies run with the VGA's clock held (its tail off; the step comes from the switches and the precharge network), not in a deck of ring, path and I cell: that deck's 110 ns cost more than the bench's CPU line | shown (CI run of b38ebde); the ring-path-I-cell deck not run |
 | DR-5 XOR detector sees only the mean skew | tests/test_measure.py::test_quad_dr5_duty_mismatch_splits_the_edges; zq_xorpd sel = 1; rtl/zq_iqcal.sv matches Q's edges (sel = 1) before the skew (sel = 0). The iq bench printing both edges per seed comes with the issue "I/Q correction with mismatch at every corner" | measurement and logic shown; iq bench pending |
 | DR-6 comparator offset with per-decision swap | zq_xorpd and zq_dutydet have a swap port (review R7). The logic's swapped pass sets det_swap only and inverts the decision: with det_swap and cmp_swap both set the two inversions cancel and the comparator's offset stays in the mean (docs/notes/iqcal-swap-both.md; the model's equations agree). This departs from the architecture's wording ("both det_swap and cmp_swap set"), which does not remove the comparator's offset. Logic bench case cmp_offset: +-40 mV on both comparators, codes within 0.001 % of duty of each other | shown in the logic bench; the iq bench with mismatch seeds is pending |
-| DR-7 one delay cell cannot reach the excursion | the path bench's vcan_ratio (row path_vcan_reach): the I cell's reach over vcan0 +- the swing vcan keeps (the VGA's linear range, where its gain is within 10 % of small-signal, less the copies' worst vo offset) over 1.5 x the tap excursion from the ring's supply sensitivity at the 4.0 GHz pick: 16.6 / 0.61 / 0.85 at tt / ss / ff in the CI run of b38ebde (ss: the ring moves 39 %/V, 3.10 ps for 5 mV at 100 MHz, and the cell reaches 2.82 ps on its fast side over +141 mV; ff: the VGA's linear range narrowed to -70 / +91 mV by the TIA's 2f ripple leaves 43 mV of swing) | open at ss and ff (signoff/pending path_vcan_reach) |
+| DR-7 one delay cell cannot reach the excursion | the path bench's vcan_ratio (row path_vcan_reach): the I cell's reach over vcan0 +- the swing vcan keeps (the VGA's linear range, where its gain is within 10 % of small-signal, less the copies' worst vo offset) over 1.5 x the tap excursion from the ring's supply sensitivity at the 4.0 GHz pick: 16.6 / 0.61 / 0.85 at tt / ss / ff in the CI run of b38ebde (ss: the ring moves 39 %/V, 3.10 ps for 5 mV at 100 MHz, and the cell reaches 2.82 ps on its fast side over +141 mV; ff: the VGA's linear range narrowed to -70 / +91 mV by the TIA's 2f ripple leaves 43 mV of swing); two cells on vcan in each I/Q path with the VGA's gain halved (6a3d6df, reverted) gave 25.6 / 1.23 / 2.68 but path gains of 1.47-1.78 / 1.12-1.34 / 1.48-1.85 with the one table: the path's ps/V grew 2.4 to 3.7 times with band and corner (docs/notes/dcell-two-cell-path-gain.md) | open at ss and ff (signoff/pending path_vcan_reach) |
 | DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells, now held at the mixer's null by the slow delay loop (its vcan legs on vrep), so its distance from T/4 no longer matters. New: below the high-pass pole the replica's delay noise reaches the output amplified about 300 times, not 4 (docs/notes/path-noise-replica-loop.md): vrep's own noise dominates the path's noise; budget.py comes with the budget | open (path_noise; budget pending) |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
 | DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334 (osc at 6.69 ms a time point at tt): osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes. In the CI run of ccc1cd1, on the machine at 11.85 ms a time point for the same osc decks: only the logic bench within its line; make test 46.2 minutes. In the CI run of 04753a0 (9.34 ms): osc, model and logic within their lines, loop 25.0 / 25.0 / 26.9, flow 46.1; make test 42.4 minutes (review S5 below) | open (the loop bench, the flow, the benches' CPU against the machine's speed; signoff/pending) |

@@ -13,6 +13,9 @@
 * vo through Co and rests at vcan0; en switches Co's precharged far plate
 * onto vcan (DR-4).
 * Code: tail = (24 + m)(1 + 4/3 e) units, m = g4..g0, e = g5 (24..128.3).
+* The figures below were measured before the input RC of review DR-7: it
+* adds about 3 to 5 degrees of lag at 100 MHz (the path bench prints the
+* path's phase) and leaves G without the TIA's ripple as it was.
 * Figures at tt / ss / ff, nb from zq_bias, vcan0 from nb through zq_core's
 * RC, clock 4 GHz (benches/unit/vga_gain.sp):
 *   G at codes 0 / 31 / 32 / 33 / 34 / 63 (at vo): 5.25 / 11.57 / 11.77 /
@@ -58,10 +61,18 @@
 *   at tt); ss, ff and the nominal run not run.
 * Ports: vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
 .subckt zq_vga vdd vss inp inn vcan vcan0 g0 g1 g2 g3 g4 g5 en nb ckp ckn
+* input filter: the TIA's 2f ripple (up to about 110 mV differential at
+* ff) compresses the pair and eats vo's linear range (review DR-7); a
+* first-order RC on each gate, pole near 1.8 GHz at tt (1.3 GHz at ss,
+* 2.5 GHz at ff): a third of the ripple at 8 GHz, 3 to 4 degrees at 100 MHz
+Rfp inp inpf {2k*rfac} $ no DC current (gates): its noise, 6 nV/sqrt(Hz), is small against the TIA's output noise
+Rfn inn innf {2k*rfac} $ twin of Rfp
+Cfp inpf vss {45f*cfac} $ with Rfp: the pole above
+Cfn innf vss {45f*cfac} $ twin of Cfp
 * input pair: inp drains into s directly, inn through the mirror, so that
 * inp - inn > 0 pulls current out of s and raises vo and vcan
-Nia d1 inn t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ weak inversion at the middle codes (78 nA a fin at code 32, 4 GHz, tt), so gm follows the tail current; L=40n x 192 fins for matching (its offset is multiplied by G and taken by the servo) and little capacitance at s and d1
-Nib s inp t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ twin of Nia
+Nia d1 innf t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ weak inversion at the middle codes (78 nA a fin at code 32, 4 GHz, tt), so gm follows the tail current; L=40n x 192 fins for matching (its offset is multiplied by G and taken by the servo) and little capacitance at s and d1
+Nib s inpf t vss nmos_lvt L=40n nfin=192 delvtrand={mmsig*sqrt(2/192)*agauss(0,1,1)} $ twin of Nia
 Npa d1 d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror diode; 48 fins for matching, L=80n: at L=160n its capacitance at d1 cost 0.8 degree at 100 MHz at ss (docs/notes/zq_vga-corner-spread-density.md)
 Npb s d1 vdd vdd pmos_lvt L=80n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ mirror output into s
 * tail: mantissa m = g4..g0 (0..31), exponent e = g5: tail = (24 + m)(1 + 4/3 e)
@@ -170,6 +181,8 @@ Nin enb en vss vss nmos_lvt L=20n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1
 Ro vcan vr {2meg*rfac}
 Rr vr vcan0 {1meg*rfac}
 Cr vr vss {2p*cfac}
+Cw_inpf inpf vss {cwire}
+Cw_innf innf vss {cwire}
 Cw_t t vss {cwire}
 Cw_d1 d1 vss {cwire}
 Cw_s s vss {cwire}

@@ -32,10 +32,14 @@ detectors and comparators deliver I, Ib, Q, Qb to the PHY's receivers.
                              \       \___ XORPD, DUTYDET          |         DIV2
                               \            -> SACOMP x 2 -> logic |           |
                                +------------------ fb <---------- DIV789 <---+
-  BIAS (constant gm) feeds every block; VCREF (nb filtered below 1 MHz) is vcan0.
-  OSCAN's slow integrator drives the replica's vcan legs (vrep): the replica sits
-  at the mixer's null. The VGA's unit current comes from a capacitor switched at
-  the ring's rate (the divider buffer's outputs), so its gain follows the ring.
+  BIAS (constant gm) feeds every block; VCREF (nb filtered below 1 MHz, then a
+  follower) is vcan0. OSCAN's slow integrator drives the replica's vcan legs
+  (vrep) against vcan0: the replica sits at the mixer's null, and what moves
+  vcan0 moves the ring's legs and the replica's alike. The VGA's unit current
+  comes from a capacitor switched at the ring's rate (the divider buffer's
+  outputs), so its gain follows the ring; an RC at its input takes the TIA's
+  2f ripple off its pair. The logic turns cancellation on CANC_WAIT after band
+  search (102.4 us at reset), once the slow delay loop has settled.
   LOGIC (rtl/, clocked by ref; fb clocks its counter and watchdog): sequencer,
   band search, lock and loss of lock, registers, I/Q correction, cancel-off bit;
   drives band, divider ratio, hold, hold_trk, pump enable, gain code, trims,
@@ -233,21 +237,25 @@ wires it at each corner. Its operating point is found from the circuit, not
 from a precharge: short RF runs of the ring with its four loads, the
 replica and the mixer (the mixer's outputs held at the TIA's input level)
 give the mixer's mean current; the TIA, the canceller and the VGA are then
-solved by .op with that current as a Norton source that is linear in vrep,
-and a secant over the RF runs closes the slow delay loop (zq_oscan's
-integrator holds the replica at the mixer's null through the replica's vcan
-legs, review S1). Every node is printed against its range at the 3.5, 4.0
+solved by .op with that current as a Norton source that is linear in
+vrep - vcan0, and a secant over the RF runs closes the slow delay loop
+(zq_oscan's integrator holds the replica at the mixer's null through the
+replica's vcan legs, review S1). Every node is printed against its range at the 3.5, 4.0
 and 4.5 GHz picks, with the quiet rail at +-5 % and in twenty mismatch
 copies. The path's gain and phase at 100 MHz are checked in all sixteen
 bands with the logic's table (model/vga_table.py, one table for every
 corner: the VGA's unit current comes from a capacitor switched at the
 ring's rate, so its gain follows the ring and R and C cancel, review S2);
 the enable step (review DR-4), the I cell's reach over the swing vcan keeps
-(DR-7) and the path's noise (R8) close it. The loop bench's whole-core runs
-start the path at the same operating point. Its figures are in the results
-table above (rows path_*); the path's noise (2.6 to 4.3 ps against 0.8: the
-delay loop's own noise through the replica, docs/notes/path-noise-replica-loop.md),
-the reach at ss and ff and the bench's CPU minutes are on signoff/pending.
+(DR-7), the path's noise by source (R8, T1: .noise of vcan with the VGA at
+its code, each device in a group: the bias, zq_vcref, Rf and Cq, the
+canceller's proportional pair, the integrator, the TIA, the mixer, the VGA)
+and the delay loop's settling from the end of band search to the logic's
+wait before cancellation turns on (T5: from the loop's power-up state and
+from the last band change, vp - vn against the VGA's input range) close it.
+The loop bench's whole-core runs start the path at the same operating
+point. Its figures are in the results table above (rows path_*) and the
+noise by source in docs/datasheet.md; CIRUN_PATH_PENDING
 
 ## Run times
 

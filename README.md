@@ -255,7 +255,7 @@ wait before cancellation turns on (T5: from the loop's power-up state and
 from the last band change, vp - vn against the VGA's input range) close it.
 The loop bench's whole-core runs start the path at the same operating
 point. Its figures are in the results table above (rows path_*) and the
-noise by source in docs/datasheet.md; CIRUN_PATH_PENDING
+noise by source in docs/datasheet.md. The path's noise at ss (0.97 ps against 0.8, the mixer's own 0.81) and the I cell's reach at ss (0.61) are on signoff/pending with their attempts (path bench runs of 2026-12-22 on the cells of db17593).
 
 ## Run times
 

@@ -739,7 +739,10 @@ def path_noise(corner, vddq, nort, conv, code, f_clk, name="path_noise"):
     body = nort.lines().replace("{VDDQ}", f"{vddq:.5f}")
     body = "\n".join(l for l in body.splitlines() if not re.match(r"(Rnp|Rnn|Vifp)\b", l))
     body += STATIC_MIXER.replace("{VDDQ_2}", f"{vddq / 2:.5f}").replace("{VDDQ}", f"{vddq:.5f}")
-    body += vga_lines(code).replace(" vdd nb vdd 0 zq_vga", " vdd nb 0 0 zq_vga")
+    vl = vga_lines(code)
+    if " vdd nb vdd 0 zq_vga" not in vl:
+        raise zq.SimError("path_noise: the VGA's instance line is not VGA_OP's (en, nb, ckp, ckn)")
+    body += vl.replace(" vdd nb vdd 0 zq_vga", " vdd nb 0 0 zq_vga")
     csc = vga_csc() * zq.corner_value("cfac", corner)
     body += f"Rsceq xvga.rp 0 {1 / (2 * csc * f_clk):.4e}\n"
     body += "Iac tian tiap DC 0 AC 1\n"

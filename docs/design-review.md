@@ -57,7 +57,7 @@ figure given; "pending" names the part that will show it.
 | the model's lock_frequency assertion keeps the old div_sel for a write just before hold rises | not in this issue | open |
 | VGA_TABLE resets to one code, right only at tt | the cancellation path's issue (one table for all corners, S2) | open |
 | the VGA's own offset and G x the TIA's residual on vo; its enable transient overlaps the I/Q calibration | the cancellation path's issue | open |
-| the release of hold_trk is a frequency step that drops inwin after lock | not in this issue | open |
+| the release of hold_trk is a frequency step that drops inwin after lock | the model bench's cancel run (from reset to the I/Q correction, review T5) prints trk_release_pe_ps, fb's largest phase error from hold_trk's release to cancel_en, and trk_release_inwin_drops (README's results); a whole-core run of the release not run | shown in the model; the whole-core run open |
 | zq_lpf's header derived R1 and C1 from a 29.6 uA pump | analog/zq_lpf.sp's header redone for 40.8 / 36.1 / 49.7 uA at tt / ss / ff with the netlist's R1, C1, C2 (fc by the simple formula 6.9 / 5.1 / 7.5 MHz; arithmetic) beside the model bench's crossover over the window, the ratios and the R, C spread (rows loop_fc_low, loop_fc_high, loop_pm in the CI run of fbb1334) | fixed |
 | loop.py's copied C1/C2, two .ops for one start, the nearest-edge label | benches/loop_core.py: C1/C2 from the fitted model of the same run (P_C1 / P_C2), one .op of the pump's and the path's cells (start_op), the label "ck_i's rising edge nearest the reference's, signed" | fixed |
 

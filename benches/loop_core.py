@@ -19,9 +19,9 @@ from t = 0, with uic, at STEP = 5 ps largest step, STEP_FF = 4 ps at ff):
  4. start_op at vctrl moved by the ring's error over k_fit (from the last
     operating point as .nodeset); pre-run "set" there (4.2 ns), which also
     times fb's first edge.
- 5. start_op at the final precharge, from the frequency fitted against
-    vctrl and vcan0's offset over the three pre-runs; ref_delay (zq_pfd
-    alone, 1.2 ns).
+ 5. start_op at the final precharge, from the frequency against vctrl
+    (the fitted ring's gain k_fit) and vcan0's offset (its gain fitted over
+    the three pre-runs); ref_delay (zq_pfd alone, 1.2 ns).
  6. The ten cycles' run (44.4 ns), the reference CORE_OFFSET ahead of fb:
     the ring's own cycles (stage 3, differential) between consecutive fb
     rising edges (rows core_count_min, core_count_max), fb's lag behind
@@ -366,14 +366,24 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
 
     def op_at(v):
         # the operating point at the next precharge (from the last as its
-        # guess); vcan0 and vtrk keep the levels the pre-runs set them to
-        return {n: x for n, x in start_op(band, v, guess=op).items() if n not in ("vcan0", "vtrk")}
+        # guess); vcan0 (with zq_vcref's nf) and vtrk keep the levels the
+        # pre-runs set them to
+        return {n: x for n, x in start_op(band, v, guess=op).items()
+                if n not in ("vcan0", "xvcr.nf", "vtrk")}
+
+    def set_vcan0(v):
+        # vcan0 is zq_vcref's follower output: its filtered input nf, which
+        # settles through 400 kohm, moves with it, or the follower pulls
+        # vcan0 back to where nf starts within nanoseconds
+        if "xvcr.nf" in rest:
+            rest["xvcr.nf"] += v - rest["vcan0"]
+        rest["vcan0"] = v
 
     def settle(r):
         # the next run starts vcan0 and vtrk lower by their offsets from nb
         # and vmid, and C2 lower than C1 by the jump (core_body): each then
         # sits at its rest level once the ring runs, as in lock
-        rest["vcan0"] -= r["vcan0_err"] - d_can
+        set_vcan0(rest["vcan0"] - (r["vcan0_err"] - d_can))
         rest["vtrk"] -= r["vtrk_err"] - d_trk
         return r["jump"]
     # a short first run reads the offsets (vcan0's, about 4 mV, moves the
@@ -388,17 +398,27 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
     rb = pre_run(band, vctrl_b, "set", rest, c1_c2, jump)
     jump = settle(rb)
     # the ring's frequency against its two slow inputs, from the three runs:
-    # f = f0 + Kv (vctrl's mean) + Kc (vcan0's offset from its rest); a few
-    # tenths of a mV left on vcan0 move the ring as much as the step in vctrl
-    # between the last two runs (Kc is some 7 times Kv), so a secant in vctrl
-    # alone was off by half
+    # f = f0 + Kv (vctrl's mean) + Kc (vcan0's offset from its rest), with Kv
+    # the fitted ring's (k_fit): vcan0 is zq_vcref's follower, its offset now
+    # settles with nb and moves little between the runs, so a fit of Kv as
+    # well was ill-conditioned (Kv 0.76 against the fit's 1.45 GHz/V at ss);
+    # a few tenths of a mV left on vcan0 move the ring as much as the step in
+    # vctrl between the last two runs (Kc is some 7 times Kv), so a secant in
+    # vctrl alone was off by half
     runs = (r0, ra, rb)
-    a = np.array([[1.0, r["vctrl"], r["vcan0_err"] - d_can] for r in runs])
-    if abs(np.linalg.det(a[1:, 1:] - a[0, 1:])) < 1e-9:
-        raise zq.SimError("core pre-runs: vctrl and vcan0's offset do not separate")
-    f0, k, kc = np.linalg.solve(a, [r["f"] for r in runs])
+    a = np.array([[1.0, r["vcan0_err"] - d_can] for r in runs])
+    y = np.array([r["f"] - k_fit * r["vctrl"] for r in runs])
+    if np.ptp(a[:, 1]) < 1e-6:
+        kc = 0.0                 # vcan0's offset the same in every run: f0 alone
+        f0 = float(np.mean(y))
+    else:
+        (f0, kc), *_ = np.linalg.lstsq(a, y, rcond=None)
+    k = k_fit
     if k <= 0:
         raise zq.SimError(f"core oscillator gain {k:.3g} Hz/V is not positive in band {band}")
+    print("# core pre-runs (f GHz, vctrl V, vcan0 - nb mV): " + "; ".join(
+        f"{r['f'] / 1e9:.6f} {r['vctrl']:.5f} {1e3 * r['vcan0_err']:+.4f}" for r in runs)
+        + f"; Kv {k / 1e9:.3f} GHz/V (fitted ring), Kc {kc / 1e9:.3f} GHz/V", file=sys.stderr)
     fb_pre, t_fb0 = rb["f"], rb["t_fb"]
     # the ten cycles start with vcan0 at its rest (settle): the precharge
     # moves by what vctrl's mean has to move
@@ -412,7 +432,7 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
     def at_v0(key):
         x = rb["vctrl"] + (vctrl0 - vctrl_b)
         return rb[key] + (rb[key] - ra[key]) / (rb["vctrl"] - ra["vctrl"]) * (x - rb["vctrl"])
-    rest["vcan0"] = at_v0("nb") + d_can - at_v0("vcan0_jump")
+    set_vcan0(at_v0("nb") + d_can - at_v0("vcan0_jump"))
     jump = at_v0("jump")
     # fb's first edge at the final precharge: the two timed runs' edges,
     # along the line in their frequencies, at 4 GHz (the ring runs from

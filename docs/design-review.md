@@ -13,13 +13,13 @@ figure given; "pending" names the part that will show it.
 | DR-1 band search lands a step off; rule | rtl/zq_bandsearch.sv: successive approximation (two coarse steps over 32 reference cycles, two over 64, each after 16 cycles' settling), then the nearer of the two bracketing bands by their counts; the logic bench's cases band_lo and band_hi land in the nearer band at both ends of the band range (the planted fault "farther band" fails them). The model bench sweeps the target over two bands in 0.25 % steps from reset with the RTL at every corner and prints the points locked and the worst vctrl margin (dr1_locked, dr1_total, dr1_margin_v in README.md's results); the osc bench's hold_margin_pct uses the same rule | shown (CI run in README.md) |
 | DR-2 temperature drift beyond the window | zq_trk and the vtrk leg (benches/unit/trk_ugf.sp: unity gain 9.6 / 6.8 / 11.9 kHz); the osc bench's hold_margin_pct (row temp_hold); the model bench's 0 to 105 C ramp at x18 from a band searched at 0 C keeps lock at every corner (dr2_lock_held). The model's fit also shows that the re-tuned ring is now 3 to 4 % faster hot at tt and ss, so the drift runs the other way from the review's case | shown (CI run in README.md) |
 | DR-3 lock judged by ref-clocked logic | zq_lockwin (benches/unit/lockwin_hold.sp); rtl/zq_lockdet.sv samples inwin on ref's falling edge, lock after 32 in a row, loss of lock only on a cycle slip or more than 2 counts (977 ppm) off over 2048 cycles; rtl/zq_fbcount.sv (Gray counter clocked by fb); rtl/zq_watchdog.sv (fb-clocked). Logic bench cases: fb_jitter (fb +-10 ps for 100 us, no loss of lock), step_lol (0.2 % step with the loop open: loss of lock, relock), ref_stop (lock and ready low within 100 ns, relock through band search), vddring_step (a 20 mV step in lock keeps the band). The loop bench's settling run detects lock with this RTL in d_cosim | shown (logic bench failures = 0, CI run) |
-| DR-4 TIA and a pure gm-C canceller peak | benches/unit/canc_ac.sp with the slow delay loop closed (the replica and mixer as a measured controlled source): high-pass pole 6.96 / 5.51 / 9.04 MHz, the delay loop's unity gain 21 / 34 / 18 times under it, peaking 0.55 / 0.34 / 0.60 dB at tt / ss / ff (lead's runs of 2026-12-21). The enable step: zq_vga keeps running whatever cancel_en is, and cancel_en closes a switch from its coupling capacitor's far plate (precharged while off) onto vcan; the path bench's twenty mismatch copies step vcan by at most 0.13 mV 100 ns after cancel_en rises, 0.005 ps at the I cell (row path_enable_step, CI run of b38ebde). The copies run with the VGA's clock held (its tail off; the step comes from the switches and the precharge network), not in a deck of ring, path and I cell: that deck's 110 ns cost more than the bench's CPU line | shown (CI run of b38ebde); the ring-path-I-cell deck not run |
+| DR-4 TIA and a pure gm-C canceller peak | benches/unit/canc_ac.sp with the slow delay loop closed (the replica and mixer as a measured controlled source): with the slow delay loop of review T1 (its integrator on the ladder taps, vrep's filter at 160 kHz, every reference on the buffered vcan0): high-pass pole 7.34 / 5.71 / 9.63 MHz, the delay loop's unity gain 17.1 / 8.5 / 25.6 kHz (more than 300 times under it), peaking 0.66 / 0.46 / 0.70 dB at tt / ss / ff (runs of 2026-12-22 on the cells of b033fbe; 6.96 / 5.51 / 9.04 MHz and 0.55 / 0.34 / 0.60 dB with the loop before). The enable step: zq_vga keeps running whatever cancel_en is, and cancel_en closes a switch from its coupling capacitor's far plate (precharged while off) onto vcan; the path bench's twenty mismatch copies step vcan by at most 0.14 mV 100 ns after cancel_en rises, 0.006 ps at the I cell (row path_enable_step, CI run of 1f5ed4e). The copies run with the VGA's clock held (its tail off; the step comes from the switches and the precharge network), not in a deck of ring, path and I cell: that deck's 110 ns cost more than the bench's CPU line | shown (CI run of 1f5ed4e); the ring-path-I-cell deck not run |
 | DR-5 XOR detector sees only the mean skew | tests/test_measure.py::test_quad_dr5_duty_mismatch_splits_the_edges; zq_xorpd sel = 1; rtl/zq_iqcal.sv matches Q's edges (sel = 1) before the skew (sel = 0). The iq bench printing both edges per seed comes with the issue "I/Q correction with mismatch at every corner" | measurement and logic shown; iq bench pending |
 | DR-6 comparator offset with per-decision swap | zq_xorpd and zq_dutydet have a swap port (review R7). The logic's swapped pass sets det_swap only and inverts the decision: with det_swap and cmp_swap both set the two inversions cancel and the comparator's offset stays in the mean (docs/notes/iqcal-swap-both.md; the model's equations agree). This departs from the architecture's wording ("both det_swap and cmp_swap set"), which does not remove the comparator's offset. Logic bench case cmp_offset: +-40 mV on both comparators, codes within 0.001 % of duty of each other | shown in the logic bench; the iq bench with mismatch seeds is pending |
-| DR-7 one delay cell cannot reach the excursion | the path bench's vcan_ratio (row path_vcan_reach): the I cell's reach over vcan0 +- the swing vcan keeps (the VGA's linear range, where its gain is within 10 % of small-signal, less the copies' worst vo offset) over 1.5 x the tap excursion from the ring's supply sensitivity at the 4.0 GHz pick: 16.6 / 0.61 / 0.85 at tt / ss / ff in the CI run of b38ebde (ss: the ring moves 39 %/V, 3.10 ps for 5 mV at 100 MHz, and the cell reaches 2.82 ps on its fast side over +141 mV; ff: the VGA's linear range narrowed to -70 / +91 mV by the TIA's 2f ripple leaves 43 mV of swing); two cells on vcan in each I/Q path with the VGA's gain halved (6a3d6df, reverted) gave 25.6 / 1.23 / 2.68 but path gains of 1.47-1.78 / 1.12-1.34 / 1.48-1.85 with the one table: the path's ps/V grew 2.4 to 3.7 times with band and corner (docs/notes/dcell-two-cell-path-gain.md) | open at ss and ff (signoff/pending path_vcan_reach) |
-| DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells, now held at the mixer's null by the slow delay loop (its vcan legs on vrep), so its distance from T/4 no longer matters. New: below the high-pass pole the replica's delay noise reaches the output amplified about 300 times, not 4 (docs/notes/path-noise-replica-loop.md): vrep's own noise dominates the path's noise; budget.py comes with the budget | open (path_noise; budget pending) |
+| DR-7 one delay cell cannot reach the excursion | the path bench's vcan_ratio (row path_vcan_reach): the I cell's reach over vcan0 +- the swing vcan keeps (the VGA's linear range, where its gain is within 10 % of small-signal, less the copies' worst vo offset) over 1.5 x the tap excursion from the ring's supply sensitivity at the 4.0 GHz pick. An RC at the VGA's input (2 k, 45 fF a gate) takes the TIA's 2f ripple off its pair: at ff vo's range -87 / +108 mV, 25.6 / 0.61 / 1.05 at tt / ss / ff in the CI run of 1f5ed4e (16.6 / 0.61 / 0.85 in that of b38ebde). At ss one cell's vcan leg saturates on its fast side (2.81 ps over +142 mV against 1.5 x 3.08 ps): two cells on vcan in each I/Q path (6a3d6df, reverted) met the reach but the path's ps/V grew 2.4 to 3.7 times with band and corner, so the one table's gain failed (docs/notes/dcell-two-cell-path-gain.md); the I/Q cells resting below vcan0 reach at best 0.89 to 0.97 at ss by ring runs (docs/notes/zq_vga-input-rc-reach.md) | met at tt and ff; open at ss (signoff/pending path_vcan_reach) |
+| DR-8 quarter-period replica noisier than the ring | zq_rdelay with k = 4 cells, now held at the mixer's null by the slow delay loop (its vcan legs on vrep), so its distance from T/4 no longer matters. New: below the high-pass pole the replica's delay noise reaches the output amplified about 300 times, not 4 (docs/notes/path-noise-replica-loop.md). With the delay loop's references on vcan0 (review T1) the bias and zq_vcref reach ring and replica alike and drop out of the path's noise; the delay loop's own parts are 0.21 + 0.21 ps at tt (CI run of 1f5ed4e). budget.py and the replica-to-ring ratio come with the budget | the delay loop's part shown; budget pending |
 | DR-9 ring latched in common mode | the osc bench starts the ring from power-up in bands 0 and 15 at both window ends (start_ns_max); benches/unit/ring_latch.sp with vcan0 from the bias: the ring leaves the latched state 0.17 / 0.23 / 0.27 ns after release | shown |
-| DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334 (osc at 6.69 ms a time point at tt): osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes. In the CI run of ccc1cd1, on the machine at 11.85 ms a time point for the same osc decks: only the logic bench within its line; make test 46.2 minutes. In the CI run of 04753a0 (9.34 ms): osc, model and logic within their lines, loop 25.0 / 25.0 / 26.9, flow 46.1; make test 42.4 minutes (review S5 below) | open (the loop bench, the flow, the benches' CPU against the machine's speed; signoff/pending) |
+| DR-10 benches too slow for CI | every bench prints its ms a time point, CPU minutes and largest number of processes at once; README.md's "Run times" gives them from the CI run, with each bench's wall minutes. In the CI run of fbb1334 (osc at 6.69 ms a time point at tt): osc, model and logic within their CPU lines, the loop bench at tt and ss within 25 CPU minutes, at ff 30.2; the flow bench 40.8 against 15; make test 49.6 minutes. In the CI run of ccc1cd1, on the machine at 11.85 ms a time point for the same osc decks: only the logic bench within its line; make test 46.2 minutes. In the CI run of 04753a0 (9.34 ms): osc, model and logic within their lines, loop 25.0 / 25.0 / 26.9, flow 46.1; make test 42.4 minutes (review S5 below). In the CI run of 1f5ed4e (3.85 ms a time point at tt): every bench but the flow within its CPU line (osc 2.8 to 3.4, model 4.9 to 5.3, loop 9.3 to 9.7, path 3.5 to 4.7, logic 1.2; the flow 16.4 against 15); make test 14.9 minutes | open (the flow, and the benches' CPU against the machine's speed; signoff/pending flow-bench-time, bench-cpu-spread) |
 
 ## Cases of the second review (issue 4)
 
@@ -40,16 +40,16 @@ figure given; "pending" names the part that will show it.
 | R3 the ring's strongest leg follows the quiet rail | new leaf cell zq_vcref: vcan0 = the bias unit's nb through 400 kohm / 1 pF (pole 0.29 to 0.54 MHz), shorted in hold (benches/unit/bias_vcref.sp); the osc bench prints the ring's sensitivity to vdd beside vddring's: -4.3 / -3.3 / -4.3 %/V within 4 ns of a step, 36.7 / 56.8 / 23.9 %/V settled (nb itself moves with vdd) | fast path met; settled sensitivity over 30 %/V at tt and ss (open) |
 | R4 dividers checked only to 5 GHz | benches/unit/div2_max.sp: zq_div2 at 7.9 GHz into zq_div789 at 3.95 GHz divides by 2 and by 18 at tt, ss, ff; benches/unit/div789.sp: 7, 8, 9 exact at 2.25 and 3.95 GHz; no circuit change was needed. The ring's top (band 0, window top) is 5.72 / 4.79 / 6.62 GHz | shown |
 | R5 zq_pfd's header describes a reset delay that is not there | zq_pfd has an inverter pair with gate-capacitor loads between the NAND and the reset driver (12.2 / 16.3 / 9.7 ps); reset pulse 37.6 / 48.6 / 31.1 ps (benches/unit/pfd_reset.sp); without it 25.4 / 32.3 / 21.4 ps. The header says what is there | shown |
-| R6 the cancellation gain cannot reach unity at ss | zq_vga's code law (24 + m)(1 + 4/3 e) tail units, 4.2 % steps at most, 5.3 x from code 0 to 63, on a reference switched at the ring's rate (S2); the path bench's gain rows: 0.834 to 1.061 in every band at every corner with the one table (CI run of b38ebde) | met (CI run of b38ebde) |
+| R6 the cancellation gain cannot reach unity at ss | zq_vga's code law (24 + m)(1 + 4/3 e) tail units, 4.2 % steps at most, 5.3 x from code 0 to 63, on a reference switched at the ring's rate (S2); the path bench's gain rows: 0.827 to 1.097 in every band at every corner with the one table (CI run of 1f5ed4e; 0.834 to 1.061 in that of b38ebde, before the VGA's input RC) | met (CI run of 1f5ed4e) |
 | R7 the detectors have no input swap | zq_xorpd (a mux ahead of each gate input) and zq_dutydet (a mux on each inverter input) have swap; benches/unit/xorpd_swap.sp and dutydet_swap.sp with mismatch (15 mV, seed 11): the straight-and-swapped mean leaves at most 0.7 mV of up to 3.9 mV (xorpd, sel 0), 0.11 mV (sel 1) and 0.33 mV (dutydet) | shown |
-| R8 the cancellation path and R1 eat the jitter budget | the path's part: the mixer at 540 ohm and a quieter TIA bring the path without the delay loop to 0.68 / 1.00 / 0.48 ps (benches/unit/path_noise.sp, noise helper's runs of 2026-12-21; docs/notes/path-noise-ss-floor.md); with the slow delay loop closed the path bench's .noise reads 4.15 / 4.33 / 2.63 ps at tt / ss / ff (row path_noise, CI run of b38ebde): vrep's noise through the replica (docs/notes/path-noise-replica-loop.md). R1's part comes with the budget bench | open (signoff/pending path_noise; budget) |
+| R8 the cancellation path and R1 eat the jitter budget | the path's part: the mixer at 540 ohm and a quieter TIA bring the path without the delay loop to 0.68 / 1.00 / 0.48 ps (benches/unit/path_noise.sp, noise helper's runs of 2026-12-21; docs/notes/path-noise-ss-floor.md); with the slow delay loop closed the path bench's .noise read 4.15 / 4.33 / 2.63 ps at tt / ss / ff (CI run of b38ebde), and after review T1's fix 0.71 / 0.97 / 0.46 ps with the VGA's share in it (row path_noise, CI run of 1f5ed4e; by source in docs/datasheet.md): the mixer's 0.81 ps at ss is over the line alone. R1's part comes with the budget bench | met at tt and ff; open at ss (signoff/pending path_noise); budget open |
 
 ## Findings of the review of the second landing
 
 | finding | what shows it | state |
 |---|---|---|
-| S1 the cancellation path sits at its rail | the DC removed at its source: zq_oscan's slow integrator drives the replica's vcan legs (vrep), so the replica sits at the mixer's null whatever the corner, band, quiet rail or mismatch (Rbp's current injection is gone). The path bench: the mixer's mean current from short RF runs of the ring, replica and mixer with its outputs held at the TIA's input level, the TIA, canceller and VGA by .op through a Norton source closed by a secant; in the CI run of b38ebde vrep sits -14 to +9 mV from vcan0 at tt and ss and -21 to -27 mV at ff (picks and the quiet rail +-5 %), the worst case with the twenty copies' mean and 3 sigma takes 5 / 9 / 9 % of vrep's range (row path_dc_3sigma); every node's largest share of its range is 0.22 / 0.11 / 0.39 (row path_dc_use: vo, which the DC servo holds within 28 mV of vcan0 against a linear range that the TIA's 2f ripple narrows to -70 / +91 mV at ff). The loop bench's whole core starts the path at that point (benches/path.py core_path_op) | met (CI run of b38ebde) |
-| S2 one gain table cannot hold the path gain across corners | zq_vga's unit current from a capacitor switched at the ring's rate (the divider buffer's outputs), so G follows Csc x Rf x f and the path gain is a ratio of like quantities (R, C and the band's frequency cancel); one table for every corner from model/vga_table.py (per band: the delay cell's relative sensitivity grows in the slow bands; codes 25 to 9), the logic's reset values; the path bench checks all 16 bands at every corner at the band's frequency there: path gain 0.998-1.022 / 0.834-0.972 / 0.953-1.061 and phase within 3.0 / 7.7 / 1.1 degrees at tt / ss / ff (rows path_gain_low, path_gain_high, path_phase, CI run of b38ebde); the planted VGA-polarity fault reads about 180 degrees (175 by a scratch run of the VGA's deck at tt) | met (CI run of b38ebde) |
+| S1 the cancellation path sits at its rail | the DC removed at its source: zq_oscan's slow integrator drives the replica's vcan legs (vrep), so the replica sits at the mixer's null whatever the corner, band, quiet rail or mismatch (Rbp's current injection is gone). The path bench: the mixer's mean current from short RF runs of the ring, replica and mixer with its outputs held at the TIA's input level, the TIA, canceller and VGA by .op through a Norton source closed by a secant; in the CI run of 1f5ed4e vrep sits -14 to +9 mV from vcan0 at tt and ss and -21 to -28 mV at ff (picks and the quiet rail +-5 %), the worst case with the twenty copies' mean and 3 sigma takes 8 / 18 / 12 % of vrep's range (row path_dc_3sigma); every node's largest share of its range is 0.25 / 0.15 / 0.42 (row path_dc_use: vo, which the DC servo holds within 37 mV of vcan0 against a linear range of -87 / +108 mV at ff with the VGA's input RC). The loop bench's whole core starts the path at that point (benches/path.py core_path_op) | met (CI run of 1f5ed4e) |
+| S2 one gain table cannot hold the path gain across corners | zq_vga's unit current from a capacitor switched at the ring's rate (the divider buffer's outputs), so G follows Csc x Rf x f and the path gain is a ratio of like quantities (R, C and the band's frequency cancel); one table for every corner from model/vga_table.py (per band: the delay cell's relative sensitivity grows in the slow bands; codes 25 to 9), the logic's reset values; the path bench checks all 16 bands at every corner at the band's frequency there: path gain 1.034-1.097 / 0.827-0.986 / 0.957-1.092 and phase within 6.4 / 12.3 / 1.7 degrees at tt / ss / ff (rows path_gain_low, path_gain_high, path_phase, CI run of 1f5ed4e; the VGA's input RC adds 3 to 5 degrees); the planted VGA-polarity fault reads 171.7 degrees (benches/path.py --phase-check at tt on a patched copy, 2026-12-22; the faults check of the same CI run caught it) | met (CI run of 1f5ed4e) |
 | S3 the I/Q trims cannot hold the error plus the comparator's offset at ff | the issue "I/Q correction with mismatch at every corner" | open |
 | S4 acquisition can hang with no flag | the issue "Supply ripple on the whole transistor core at every corner, and an acquisition that cannot hang" | open |
 | S5 CI has no room for the benches to come | README.md's run-time table from the CI run of 04753a0: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py; the flow's routers hold four, one a thread); each bench prints its CPU minutes and largest number of processes at once. CI run of fbb1334 (osc 6.69 ms a time point at tt): osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: docs/notes/pfd-step-size.md), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md), make test 49.6 minutes (45). Since then the loop bench's step is compared over 200 ns and the core at ff runs in 4 ps steps (19.1 / 18.6 / 23.3 at fbb1334's ms a time point, docs/notes/loop-bench-cpu.md) and the flow's routers run on four threads. CI run of ccc1cd1, the machine at 11.85 ms a time point for the same osc decks: osc 8.6 to 9.9, model 11.8 to 12.9, loop 29.1 to 30.9, logic 2.7, flow 42.9 CPU and 29.8 wall minutes; the faults 1.3 minutes; make test 46.2 minutes, the DRC deck's one-core tail last (docs/notes/make-test-time.md). CI run of 04753a0 (same code but comments; 9.34 ms a time point): osc 7.2 to 7.9, model 9.0 to 9.6, loop 25.0 / 25.0 / 26.9, logic 2.5, flow 46.1 CPU and 31.2 wall minutes, CPU sum 175.6; the faults 1.3 minutes; make test 42.4 minutes | open (the loop bench at every corner and the flow over their CPU lines; the lines and make test hold only on the machine's faster runs; signoff/pending) |
@@ -65,11 +65,11 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| T1 most of the path's noise is the bias's, through Ci2 | zq_oscan's Ci2 and Cq return to vcan0, which zq_vcref now buffers (a follower, so vcan0 is stiff enough to carry them), and the integrator reads the ladder taps (the delay loop six times slower, Ci 30 pF, Rf 5 k, Cq 200 pF: kT/Cq lowered, the integral slowed without a larger resistor); the path bench's Norton source follows vrep - vcan0. The path bench prints the noise by source at every corner (README's results, rows path_noise; docs/datasheet.md's table): 0.71 / 0.97 / 0.46 ps at tt / ss / ff, the bias and zq_vcref under 0.01 ps, Rf and Cq 0.20 / 0.21 / 0.14, the integrator 0.20 / 0.22 / 0.14, the mixer 0.58 / 0.81 / 0.38 (path bench runs of 2026-12-22 on the cells of db17593). Attempts and the start-up cost of a larger vcan0 filter: docs/notes/path-noise-delay-loop-references.md | fixed at tt and ff; ss open (the mixer's floor, signoff/pending path_noise) |
+| T1 most of the path's noise is the bias's, through Ci2 | zq_oscan's Ci2 and Cq return to vcan0, which zq_vcref now buffers (a follower, so vcan0 is stiff enough to carry them), and the integrator reads the ladder taps (the delay loop six times slower, Ci 30 pF, Rf 5 k, Cq 200 pF: kT/Cq lowered, the integral slowed without a larger resistor); the path bench's Norton source follows vrep - vcan0. The path bench prints the noise by source at every corner (README's results, rows path_noise; docs/datasheet.md's table): 0.71 / 0.97 / 0.46 ps at tt / ss / ff, the bias and zq_vcref under 0.01 ps, Rf and Cq 0.21 / 0.21 / 0.14, the integrator 0.21 / 0.22 / 0.13, the TIA 0.25 / 0.37 / 0.15, the mixer 0.58 / 0.81 / 0.38 (CI run of 1f5ed4e). Attempts and the start-up cost of a larger vcan0 filter: docs/notes/path-noise-delay-loop-references.md | fixed at tt and ff; ss open (the mixer's floor, signoff/pending path_noise) |
 | T2 at tt the ripple row is decided by the path's operating point | the issue "Supply ripple on the whole transistor loop at every corner, and an acquisition that cannot hang" (the ripple run's path from the core's own RF runs closed to 20 nA, vp - vn against the VGA's input range) | open |
 | T3 the jitter row fails at tt and ss on the path alone | the path's part after T1 is in the path bench (above); the budget by source comes with the issue "The jitter budget by source" | open (budget not built) |
 | T4 the ripple bench as planned does not fit | the issue "Supply ripple on the whole transistor loop at every corner, and an acquisition that cannot hang"; the locked rows now put the logic's flow first (copied with this issue) | open |
-| T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv and rtl/zq_regs.sv: CANC_WAIT (0x08, units of 256 ref cycles, reset CANC_WAIT_RESET = 100, 102.4 us): cancel_en rises only after lock and CANC_WAIT x 256 ref cycles from band search's end (the last band change), the I/Q correction 64 cycles after it; every restart restarts the wait. Logic bench case canc_wait (the reset value: 25600 cycles from band search's end; a div_sel write during the wait restarts it; a shorter value written during the wait honoured; cancel_off keeps cancel_en low and ready comes) and the same checks in every case (failures = 0). The model bench prints canc_tau_us (from canc_ac's f_u), canc_wait_us, canc_wait_tau and cancel_on_us per corner (README's results). The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: vp - vn -0.95 / -2.98 / -0.56 mV at cancellation on from the power-up state, at most 0.14 of the VGA's input range (path bench runs of 2026-12-22 on the cells of db17593) (row path_settle_use). benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | fixed |
+| T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv and rtl/zq_regs.sv: CANC_WAIT (0x08, units of 256 ref cycles, reset CANC_WAIT_RESET = 100, 102.4 us): cancel_en rises only after lock and CANC_WAIT x 256 ref cycles from band search's end (the last band change), the I/Q correction 64 cycles after it; every restart restarts the wait. Logic bench case canc_wait (the reset value: 25600 cycles from band search's end; a div_sel write during the wait restarts it; a shorter value written during the wait honoured; cancel_off keeps cancel_en low and ready comes) and the same checks in every case (failures = 0). The model bench prints canc_tau_us (from canc_ac's f_u), canc_wait_us, canc_wait_tau and cancel_on_us per corner (README's results). The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: vp - vn -0.95 / -2.98 / -0.56 mV at cancellation on from the power-up state, at most 0.14 of the VGA's input range (CI run of 1f5ed4e) (row path_settle_use). benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | fixed |
 | smaller: the architecture's port table misses vrep and ckp/ckn | the cells and tests/test_netlist.py carry them; this issue adds vcan0 to zq_oscan and vdd to zq_vcref (T1); the shared architecture is not the project's to edit | open (named in the closing note) |
 | smaller: DR-8's amplification is about 300 below the pole | docs/notes/path-noise-replica-loop.md; the path bench's noise by source (T1) | shown |
 | smaller: flow_drc out of reach with the platform's deck | the locked limits mark it out_of_reach (copied with this issue); signoff/pending says so with its best figure; the markers placed by the routing come with the issue "The logic's DRC, files that read as a chip team's, and a release-ready sign-off" | out of reach (locked); routing markers open |

@@ -401,7 +401,7 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
     # f = f0 + Kv (vctrl's mean) + Kc (vcan0's offset from its rest), with Kv
     # the fitted ring's (k_fit): vcan0 is zq_vcref's follower, its offset now
     # settles with nb and moves little between the runs, so a fit of Kv as
-    # well was ill-conditioned (Kv 0.76 against the fit's 1.45 GHz/V at ss);
+    # well was ill-conditioned (Kv 0.76 against the fitted ring's 1.68 GHz/V at ss);
     # a few tenths of a mV left on vcan0 move the ring as much as the step in
     # vctrl between the last two runs (Kc is some 7 times Kv), so a secant in
     # vctrl alone was off by half

@@ -13,7 +13,9 @@ Definitions (architecture, section "Benches", paragraph "Measurements"):
 - frequency is the number of whole periods over the time between the first
   and the last rising crossing in a window;
 - peak-to-peak jitter is the spread of the edge times after the least-squares
-  straight line of edge time against edge index is removed;
+  straight line of edge time against edge index is removed; under a supply
+  ripple (pp_jitter_ripple) the line is fitted together with a sine at the
+  ripple's frequency over whole ripple periods and only the line removed;
 - duty is the high time over the period, over whole cycles (rising crossing
   to rising crossing);
 - quadrature error is t(Q) - t(I) - T/4, rising and falling edges separately;
@@ -170,6 +172,64 @@ def pp_jitter(edge_times):
     slope = np.dot(kc, ec) / np.dot(kc, kc)
     res = ec - slope * kc
     return float(res.max() - res.min())
+
+
+RippleJitter = namedtuple("RippleJitter", "pp amp phase amp_first amp_second periods n")
+
+
+def _line_sine(e, k, w):
+    """Least squares of edge times e against a + b k + c cos(w e) + s sin(w e)
+    (k and e about their centres): (b, c, s, residual without the line)."""
+    kc, ec = k - k.mean(), e - e.mean()
+    x = e - e[0]
+    m = np.c_[np.ones_like(kc), kc, np.cos(w * x), np.sin(w * x)]
+    coef, *_ = np.linalg.lstsq(m, ec, rcond=None)
+    return coef, ec - coef[0] - coef[1] * kc
+
+
+def pp_jitter_ripple(edge_times, f_ripple, min_periods=5):
+    """Peak-to-peak jitter of edge times (s) under a supply ripple at
+    f_ripple (Hz), as the architecture defines it: the best straight line
+    against edge index fitted together with a sine at f_ripple, and only the
+    line removed (a line alone takes part of a sine that is odd about the
+    record's centre: docs/notes/measure-line-fit-ripple-bias.md).  The
+    record is cut to the largest whole number of ripple periods from its
+    first edge, which must be at least min_periods.  Returns RippleJitter:
+    pp (s), the fitted sine's amplitude (s) and phase (rad, of
+    cos(w (t - e0) + phase)), the amplitude fitted over each half of the
+    record alone (the halves' agreement shows a settled run), the periods
+    used and the number of edges."""
+    e = np.asarray(edge_times, dtype=float)
+    if e.ndim != 1 or e.size < 3:
+        raise MeasureError(f"ripple jitter: {e.size} edges, need at least 3")
+    if not np.all(np.isfinite(e)):
+        raise MeasureError("ripple jitter: NaN edge times")
+    if np.any(np.diff(e) <= 0):
+        raise MeasureError("ripple jitter: edge times not increasing")
+    if not (f_ripple > 0 and math.isfinite(f_ripple)):
+        raise MeasureError(f"ripple jitter: ripple frequency {f_ripple} is not a positive number")
+    periods = int(math.floor((e[-1] - e[0]) * f_ripple * (1 + 1e-9)))
+    if periods < min_periods:
+        raise MeasureError(f"ripple jitter: the record spans {(e[-1] - e[0]) * f_ripple:.2f} "
+                           f"ripple periods, need {min_periods} whole ones")
+    e = e[e <= e[0] + periods / f_ripple * (1 + 1e-9)]
+    step = np.diff(e)
+    if step.size >= 2 and (step.max() > 1.5 * np.median(step) or step.min() < 0.5 * np.median(step)):
+        raise MeasureError("ripple jitter: the edge record has a gap or a doubled edge "
+                           f"(periods {step.min() * 1e12:.2f} to {step.max() * 1e12:.2f} ps)")
+    w = 2 * math.pi * f_ripple
+    k = np.arange(e.size, dtype=float)
+    coef, res = _line_sine(e, k, w)
+    amp = math.hypot(coef[2], coef[3])
+    phase = math.atan2(-coef[3], coef[2])
+    halves = []
+    for sel in (e <= e[0] + 0.5 * periods / f_ripple, e >= e[0] + 0.5 * periods / f_ripple):
+        if sel.sum() < 8:
+            raise MeasureError("ripple jitter: fewer than 8 edges in a half of the record")
+        c, _ = _line_sine(e[sel], k[sel], w)
+        halves.append(math.hypot(c[2], c[3]))
+    return RippleJitter(float(res.max() - res.min()), amp, phase, halves[0], halves[1],
+                        periods, int(e.size))
 
 
 def duty(t, v, level, t0=None, t1=None):

@@ -208,6 +208,63 @@ def test_pp_jitter_line_fit_reads_an_odd_sine_high():
     assert odd == pytest.approx(2.148e-12, abs=0.002e-12)
 
 
+# the odd sine that docs/notes/measure-line-fit-ripple-bias.md replaced: a
+# sine from phase 0 over ten whole ripple periods, eight edges a period
+ODD_K = np.arange(8 * 10 + 1)
+ODD_F = 1 / (8 * 250e-12)
+
+
+def test_pp_jitter_ripple_reads_the_odd_sine_exactly():
+    """The joint fit (line and sine at the ripple's frequency, only the line
+    removed) reads the odd sine that a line alone reads 2.15 A as 2 A."""
+    e = ODD_K * 250e-12 + 1e-12 * np.sin(2 * np.pi * ODD_K / 8)
+    r = m.pp_jitter_ripple(e, ODD_F)
+    assert r.pp == pytest.approx(2e-12, abs=0.001e-12)
+    assert r.amp == pytest.approx(1e-12, rel=1e-3)
+    assert r.periods == 10 and r.n == 81
+    assert r.amp_first == pytest.approx(r.amp_second, rel=1e-3)
+
+
+@pytest.mark.parametrize("ppm", [-2000, 1000])
+def test_pp_jitter_ripple_with_a_frequency_offset(ppm):
+    """Edges 1000 to 2000 ppm off the ripple's multiple: the line takes the
+    offset and the sine's amplitude stays A, whatever its phase; pp is the
+    spread of the sine where the edges sample it (eight a period: 2 A when
+    an edge sits on each peak, down to 2 A cos(pi / 8) between)."""
+    T = 250e-12 * (1 + ppm * 1e-6)
+    for ph in (0.0, 0.7, 2.0):
+        s = 1e-12 * np.sin(2 * np.pi * ODD_K * T * ODD_F + ph)
+        r = m.pp_jitter_ripple(3e-9 + ODD_K * T + s, ODD_F)
+        assert r.amp == pytest.approx(1e-12, rel=1e-3)
+        assert r.pp == pytest.approx(np.ptp(s[:r.n]), abs=0.01e-12)
+
+
+def test_pp_jitter_ripple_unsettled_halves_differ():
+    """A sine whose amplitude grows over the record: the halves' fitted
+    amplitudes tell it."""
+    e = ODD_K * 250e-12 + 1e-12 * (0.5 + ODD_K / 80) * np.sin(2 * np.pi * ODD_K / 8)
+    r = m.pp_jitter_ripple(e, ODD_F)
+    assert r.amp_second > 1.5 * r.amp_first
+
+
+def _garbled():
+    e = ODD_K * 250e-12 + 1e-12 * np.sin(2 * np.pi * ODD_K / 8)
+    return {
+        "missing edge": np.delete(e, 40),
+        "doubled edge": np.insert(e, 40, e[40] + 1e-13),
+        "NaN": np.where(ODD_K == 33, np.nan, e),
+        "backwards": np.r_[e[:20], e[19] - 1e-12, e[21:]],
+        "four periods": e[:8 * 4 + 1],
+        "empty": e[:0],
+    }
+
+
+@pytest.mark.parametrize("what", list(_garbled()))
+def test_pp_jitter_ripple_garbled_record_is_an_error(what):
+    with pytest.raises(m.MeasureError):
+        m.pp_jitter_ripple(_garbled()[what], ODD_F)
+
+
 def test_reads_wrdata_singlescale_and_header(tmp_path):
     f = tmp_path / "w.txt"
     t = np.arange(0, 3e-9, 1e-12)

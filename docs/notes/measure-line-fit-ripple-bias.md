@@ -24,3 +24,12 @@ centre, 2.00 A with a peak there (same numpy check). suppression_db (the ratio
 with cancellation off and on) is hurt only where cancellation shifts the
 residual ripple's phase. Centre the window on a ripple peak, or use more
 periods.
+
+**Second fix (the architecture's measurement).** The architecture now defines
+the ripple's jitter with the line fitted together with a sine at the ripple's
+frequency, and only the line removed: benches/measure.py pp_jitter_ripple.
+The odd sine above comes back as a test and reads 2.000 A with the joint fit
+(`test_pp_jitter_ripple_reads_the_odd_sine_exactly`); with the edges 1000 to
+2000 ppm off the ripple's multiple the fitted amplitude stays A at any phase;
+a record with a missing or doubled edge, a NaN, a time running backwards or
+fewer than five whole ripple periods is an error (tests/test_measure.py).

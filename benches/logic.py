@@ -46,8 +46,9 @@ import zq  # noqa: E402  (the machine-wide process slots)
 TB = ROOT / "tb" / "zq_logic_tb.sv"
 RESET_TB = ROOT / "tb" / "zq_logic_reset_tb.sv"
 DT_PS = 200.0
-# the cases that simulate longest (about 135, 108, 100, 100, 40, 25, 18, 16 us)
-LONGEST = ("canc_wait", "fb_jitter", "trk_hi", "trk_lo", "step_lol", "vddring_step", "ref_stop", "cmp_offset")
+# the cases that simulate longest (about 135, 108, 100, 100, 40, 36, 27, 25, 18, 16 us)
+LONGEST = ("canc_wait", "fb_jitter", "trk_hi", "trk_lo", "step_lol", "acq_timeout", "divsel_hold",
+           "vddring_step", "ref_stop", "cmp_offset")
 
 
 class BenchError(RuntimeError):
@@ -184,7 +185,8 @@ def main():
             # searches' pass codes only for a case that failed
             if l.startswith(("case ", "  MISS", "ASSERT FAIL", "  lock ", "  band search ended",
                              "  trk_", "  relocked", "  loss of lock", "  ready again",
-                             "  ref cycles from", "  cancel_en ", "  CANC_WAIT")) \
+                             "  ref cycles from", "  cancel_en ", "  CANC_WAIT", "  acq ",
+                             "  div_sel ")) \
                     or "codes dt_i" in l or "while loop_open = 1" in l \
                     or (l.startswith("  iqcal") and n != 0):
                 print(l)

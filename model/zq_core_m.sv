@@ -21,7 +21,12 @@
 //                   lock rule), the mean ring frequency over every further 64
 //                   cycles, while the loop stays closed (hold = 0, cp_en = 1,
 //                   loop_open = 0), is rate x f_ref
-//                   within 1000 ppm (rate 14/16/18 from div_sel)
+//                   within 1000 ppm (rate 14/16/18 from div_sel); a change
+//                   of div_sel starts it over (lock_m, its 64-cycle window
+//                   and reference counts cleared), as the loop closing does:
+//                   the logic raises hold a cycle after a div_sel write, so
+//                   a window closing in between would compare the old
+//                   rate's ring with the new rate
 //   band_range      band is a number 0..15 (no X or Z) while bias is on
 //   code_range      div_sel is 00, 01 or 10 and every trim and gain code is a
 //                   number while bias is on
@@ -222,8 +227,12 @@ module zq_core_m import zq_params::*; #(
   // leaves a static phase error, and the logic keeps lock through it).
   logic   closed_lock = 1'b0;           // lock_m reached since the loop last closed
   integer n_chk = 0;
+  logic [1:0] div_sel_chk = 2'b01;      // the div_sel the check's state belongs to
   always @(negedge refclk) begin
-    if (!(cp_en === 1'b1 && hold === 1'b0 && loop_open == 0)) begin
+    if (div_sel !== div_sel_chk || !(cp_en === 1'b1 && hold === 1'b0 && loop_open == 0)) begin
+      div_sel_chk = div_sel;
+      n_chk = 0;
+      n_ref0 = n_ref;
       run_len = 0;
       lock_m = 1'b0;
       closed_lock = 1'b0;

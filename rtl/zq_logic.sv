@@ -77,7 +77,8 @@ module zq_logic (
   logic [7:0] canc_wait;
   logic [5:0] ovr_dt_i, ovr_dt_q;
   logic [4:0] ovr_sk_i, ovr_sk_q;
-  logic       band_done, cal_done, osc_fail_set, ref_lost_set, lol_set;
+  logic       band_done, cal_done, osc_fail_set, ref_lost_set, lol_set, acq_fail_set;
+  logic [2:0] acq_n;
   logic [3:0] seq_state;
   logic       lock_q, ready_q;
   logic       iq_fail;
@@ -92,6 +93,7 @@ module zq_logic (
     .restart(reg_restart), .band(band), .vga_gain(vga_gain),
     .locked(lock), .band_done(band_done), .cal_done(cal_done), .cal_fail(iq_fail),
     .ready(ready), .lol_set(lol_set), .osc_fail_set(osc_fail_set), .ref_lost_set(ref_lost_set),
+    .acq_fail_set(acq_fail_set), .acq_tries(acq_n),
     .dt_i(dt_i), .sk_i(sk_i), .dt_q(dt_q), .sk_q(sk_q), .seq_state(seq_state));
 
   // sequencer
@@ -109,7 +111,8 @@ module zq_logic (
     .ld_arm(ld_arm), .bs_start(bs_start), .bs_abort(bs_abort),
     .iq_start(iq_start), .iq_abort(iq_abort), .use_man(use_man), .man_q(man_q),
     .band_done(band_done), .cal_done(cal_done), .osc_fail_set(osc_fail_set),
-    .ref_lost_set(ref_lost_set), .lol_set(lol_set), .state(seq_state));
+    .ref_lost_set(ref_lost_set), .lol_set(lol_set), .acq_fail_set(acq_fail_set),
+    .acq_n(acq_n), .state(seq_state));
 
   zq_bandsearch u_bs (
     .refclk(refclk), .rst_n(rst_ref_n), .start(bs_start), .abort(bs_abort),

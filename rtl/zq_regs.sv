@@ -25,6 +25,7 @@
 //                  5     osc_fail       r/w1c  no fb edges after the second kick (sticky)
 //                  6     ref_lost       r/w1c  the watchdog saw ref stop (sticky)
 //                  7     ready          r   ready output
+//                        (STATUS is full: acquisition's flag is in ACQ_STAT, 0x09)
 //  0x03  TRIM_DT_I 5:0   r: dt_i applied; w: override value (reset 32)
 //  0x04  TRIM_SK_I 4:0   r: sk_i applied; w: override value (reset 16)
 //  0x05  TRIM_DT_Q 5:0   r: dt_q applied; w: override value (reset 32)
@@ -33,6 +34,10 @@
 //  0x08  CANC_WAIT 7:0   rw  CANC_WAIT_RESET  the wait from band search's end to
 //                                       cancellation on, in units of 256 ref cycles
 //                                       (1.024 us); 0: no wait (review T5)
+//  0x09  ACQ_STAT  0     acq_fail       r/w1c  4 acquisitions in a row timed out (sticky;
+//                                       review S4); the retries go on
+//                  3:1   acq_tries      r   ACQ time-outs in a row since the last lock
+//                                       or register restart (saturates at 7)
 //  0x10 to 0x1F  VGA_TABLE[0..15]  5:0  rw  vga_gain for band 0..15 (reset: the
 //                                          table below, one entry a band)
 module zq_regs (
@@ -69,6 +74,8 @@ module zq_regs (
   input  logic       lol_set,
   input  logic       osc_fail_set,
   input  logic       ref_lost_set,
+  input  logic       acq_fail_set,
+  input  logic [2:0] acq_tries,
   input  logic [5:0] dt_i,
   input  logic [4:0] sk_i,
   input  logic [5:0] dt_q,
@@ -85,7 +92,7 @@ module zq_regs (
     6'd14, 6'd14, 6'd15, 6'd16, 6'd18, 6'd20, 6'd22, 6'd25};
   // ---- end of the generated table ----
   logic [5:0] vga_tab [16];
-  logic       lol_st, osc_st, lost_st, loaded;
+  logic       lol_st, osc_st, lost_st, acq_st, loaded;
   logic [1:0] div_q, rate_fix, wdiv;
   logic       wr, rd;
 
@@ -115,6 +122,7 @@ module zq_regs (
       lol_st      <= 1'b0;
       osc_st      <= 1'b0;
       lost_st     <= 1'b0;
+      acq_st      <= 1'b0;
       reg_rdata   <= 8'h00;
       for (int i = 0; i < 16; i++) vga_tab[i] <= VGA_TABLE_RESET[6*i +: 6];
     end else begin
@@ -129,9 +137,11 @@ module zq_regs (
         if (reg_wdata[5]) osc_st  <= 1'b0;
         if (reg_wdata[6]) lost_st <= 1'b0;
       end
+      if (wr && reg_addr == 5'h09 && reg_wdata[0]) acq_st <= 1'b0;
       if (lol_set)      lol_st  <= 1'b1;
       if (osc_fail_set) osc_st  <= 1'b1;
       if (ref_lost_set) lost_st <= 1'b1;
+      if (acq_fail_set) acq_st  <= 1'b1;
       if (wr) begin
         case (reg_addr)
           5'h00: begin
@@ -166,6 +176,7 @@ module zq_regs (
           5'h06: reg_rdata <= {3'b000, sk_q};
           5'h07: reg_rdata <= {4'h0, seq_state};
           5'h08: reg_rdata <= canc_wait;
+          5'h09: reg_rdata <= {4'h0, acq_tries, acq_st};
           default: reg_rdata <= reg_addr[4] ? {2'b00, vga_tab[reg_addr[3:0]]} : 8'h00;
         endcase
       end

@@ -47,6 +47,21 @@
 //                         search's end, where 4 written during the new wait
 //                         is honoured; then cancel_off = 1: cancel_en stays
 //                         low and ready comes
+//   acq_timeout           fb's edges +-100 ps from reset (review S4: inwin,
+//                         +-20 ps, chatters and lock never comes): each ACQ
+//                         times out after 1024 ref cycles and restarts from
+//                         band search; ACQ_STAT.acq_fail (sticky) after the
+//                         4th time-out in a row, not before; the retries go
+//                         on, a cleared flag comes back at the next time-out;
+//                         fb clean again: lock and ready, the try count
+//                         cleared, the flag kept until written 1; no model
+//                         assertion
+//   divsel_hold           a div_sel write (x16 -> x18) just before hold rises:
+//                         in ready, timed so that the model's lock_frequency
+//                         window closes between the write and hold's rise;
+//                         then (a second reset) at band search's end, in
+//                         ACQ's first cycles: one restart each, lock at x18,
+//                         no model assertion
 // Every other case writes CANC_WAIT = 1 (1.024 us) right after reset, so that
 // the reset value's wait (about 100 us) is run once, in canc_wait.  In every
 // case: cancel_en rises only with lock, at least 16 ref cycles after lock
@@ -108,6 +123,19 @@ module zq_logic_tb #(
   integer n_trk_early = 0;       // ref cycles with hold_trk = 0 while lock = 0, 3 in a row
   integer trk_run = 0;
   real t_rel = 0, t_lock = -1;
+  // ACQ (state 6) left for RESTART (11) with no restart asked: the time-outs,
+  // and the ref cycles each ACQ lasted (shortest and longest of them)
+  integer n_acq_to = 0, acq_c0 = 0, acq_len_min = 0, acq_len_max = 0;
+  logic [3:0] st_acq = '0;
+  always @(posedge refclk) begin
+    if (dut.seq_state == 4'd6 && st_acq != 4'd6) acq_c0 = cyc;
+    if (st_acq == 4'd6 && dut.seq_state == 4'd11) begin
+      if (n_acq_to == 0 || cyc - acq_c0 < acq_len_min) acq_len_min = cyc - acq_c0;
+      if (n_acq_to == 0 || cyc - acq_c0 > acq_len_max) acq_len_max = cyc - acq_c0;
+      n_acq_to++;
+    end
+    st_acq = dut.seq_state;
+  end
 
   always @(posedge refclk) begin
     cyc++;
@@ -204,6 +232,7 @@ module zq_logic_tb #(
     cyc_cancel = -1;
     cyc_bsd = -1;
     n_cancel_rise = 0;
+    n_acq_to = 0;
     // the short wait of the cases that do not test it (canc_wait sets
     // wait_code itself); the register block leaves reset 2 cycles after rst_n
     if (wait_code >= 0) begin
@@ -645,12 +674,125 @@ module zq_logic_tb #(
     check_model();
   endtask
 
+  // ACQ_STAT (0x09): acq_fail (bit 0) and the time-outs in a row (3:1)
+  task automatic check_acq(input integer fail_want, input integer tries_want, input string what);
+    logic [7:0] d;
+    reg_rd(5'h09, d);
+    $display("  acq %s: ACQ_STAT acq_fail %0d, acq_tries %0d", what, d[0], d[3:1]);
+    if (d[0] !== 1'(fail_want) || d[3:1] !== 3'(tries_want))
+      miss($sformatf("%s: ACQ_STAT acq_fail %0d acq_tries %0d, expected %0d and %0d",
+                     what, d[0], d[3:1], fail_want, tries_want));
+  endtask
+
+  task automatic wait_timeouts(input integer n, output bit ok);
+    ok = 1'b0;
+    for (int i = 0; i < 2000 * n + 4000; i++) begin
+      @(posedge refclk);
+      if (n_acq_to >= n) begin ok = 1'b1; break; end
+    end
+    if (!ok) miss($sformatf("%0d ACQ time-outs expected, %0d seen (state %0d)", n, n_acq_to, dut.seq_state));
+    wait_cycles(4);                        // acq_fail_set and the register block
+  endtask
+
+  // review S4: lock never comes; the time-out restarts, the flag after 4 tries
+  task automatic case_acq_timeout();
+    bit ok;
+    start_run(2'b01, 4000.0);
+    // fb's edges uniform in +-100 ps: inwin (+-20 ps) holds a cycle with a
+    // probability of about 0.2, 32 in a row about 1e-22
+    dut_m.fb_jitter_ps = 100.0;
+    wait_timeouts(3, ok);
+    if (!ok) return;
+    check_acq(0, 3, "after 3 time-outs");
+    wait_timeouts(4, ok);
+    if (!ok) return;
+    check_acq(1, 4, "after 4 time-outs");
+    // the retries go on: a 5th band search, the flag cleared during it comes
+    // back at its time-out
+    for (int i = 0; i < 2000 && n_search < 5; i++) @(posedge refclk);
+    if (n_search != 5) miss($sformatf("no 5th band search after the flag (%0d)", n_search));
+    reg_wr(5'h09, 8'h01);                  // write 1 to clear
+    check_acq(0, 4, "cleared during the 5th try");
+    wait_timeouts(5, ok);
+    if (!ok) return;
+    check_acq(1, 5, "after 5 time-outs");
+    $display("  acq time-outs %0d, each ACQ %0d to %0d ref cycles, band searches %0d, lock rose %0s",
+             n_acq_to, acq_len_min, acq_len_max, n_search, (t_lock < 0) ? "never" : "(yes)");
+    if (acq_len_min != 1024 || acq_len_max != 1024)
+      miss($sformatf("ACQ lasted %0d to %0d ref cycles, 1024 expected", acq_len_min, acq_len_max));
+    if (n_search != n_acq_to + 1) miss($sformatf("%0d band searches for %0d time-outs", n_search, n_acq_to));
+    if (t_lock >= 0 || ready === 1'b1) miss("lock or ready came with fb +-100 ps");
+    // fb clean again (the 6th band search runs): lock, ready, the count
+    // cleared, the flag sticky until written 1
+    dut_m.fb_jitter_ps = 0.0;
+    wait_ready(6000, ok);
+    if (!ok) begin miss("no ready with fb clean again"); return; end
+    $display("  acq ready again after %0d time-outs and %0d band searches", n_acq_to, n_search);
+    if (n_acq_to > 6) miss($sformatf("%0d time-outs: the try with fb clean timed out", n_acq_to));
+    check_freq(16.0);
+    check_acq(1, 0, "in ready");
+    reg_wr(5'h09, 8'h01);
+    check_acq(0, 0, "written 1 in ready");
+    check_status(8'b1000_0001, 8'b1000_0011, "locked, no lol, ready");
+    check_model();
+  endtask
+
+  // a div_sel write just before hold rises (review S4's smaller points): the
+  // model's lock_frequency state must not carry the old rate's window
+  task automatic case_divsel_hold();
+    bit ok;
+    integer s0, c0;
+    // 1. in ready: the write when the model's 64-cycle window is at 62 (the
+    // posedge's view); it reaches 64 at the negedge after the write's edge,
+    // with hold still 0 (the sequencer raises it at the next edge)
+    run_to_ready(2'b01, 4000.0, 6000, ok);
+    if (!ok) return;
+    s0 = n_search;
+    ok = 1'b0;
+    for (int i = 0; i < 200; i++) begin
+      @(posedge refclk);
+      if (dut_m.closed_lock === 1'b1 && dut_m.n_chk == 62) begin ok = 1'b1; break; end
+    end
+    if (!ok) begin miss("the model's lock_frequency window not seen at 62 of 64"); return; end
+    fork
+      reg_wr(5'h00, 8'b0000_1001);         // start = 1, div_sel = 10 (x18)
+      begin
+        @(div_sel);
+        c0 = cyc;
+        @(posedge hold);
+        $display("  div_sel 01 -> 10 with the model's window at 63 of 64 cycles; hold rose %0d ref cycle(s) later",
+                 cyc - c0);
+      end
+    join
+    wait_ready(6000, ok);
+    if (!ok) begin miss("no ready after the write in ready"); return; end
+    if (n_search != s0 + 1) miss($sformatf("%0d band searches after the write, 1 expected", n_search - s0));
+    check_freq(18.0);
+    check_model();
+    // 2. at band search's end: the write in ACQ's first cycle
+    start_run(2'b01, 4000.0);
+    ok = 1'b0;
+    for (int i = 0; i < 2000; i++) begin
+      @(posedge refclk);
+      if (dut.u_bs.done) begin ok = 1'b1; break; end
+    end
+    if (!ok) begin miss("band search did not end"); return; end
+    reg_wr(5'h00, 8'b0000_1001);
+    $display("  div_sel 01 -> 10 at band search's end, hold %b at the write", hold);
+    wait_ready(6000, ok);
+    if (!ok) begin miss("no ready after the write at band search's end"); return; end
+    if (n_search != 2) miss($sformatf("%0d band searches, 2 expected", n_search));
+    check_freq(18.0);
+    check_model();
+  endtask
+
   // ------------------------------------------------------------------ runner
-  string names [16];   // filled at the start of the run (no race with a declaration's initialiser)
+  string names [18];   // filled at the start of the run (no race with a declaration's initialiser)
   task automatic fill_names();
     names = '{"lock14", "lock16", "lock18", "band_lo", "band_hi", "cal_stuck",
                         "ref_stop", "divsel_search", "step_lol", "trk_hi", "trk_lo", "cmp_offset",
-                        "fb_jitter", "vddring_step", "start_hold", "canc_wait"};
+                        "fb_jitter", "vddring_step", "start_hold", "canc_wait", "acq_timeout",
+                        "divsel_hold"};
   endtask
 
   task automatic run_case(input string name);
@@ -676,6 +818,8 @@ module zq_logic_tb #(
     else if (name == "vddring_step") case_vddring_step();
     else if (name == "start_hold") case_start_hold();
     else if (name == "canc_wait") case_canc_wait();
+    else if (name == "acq_timeout") case_acq_timeout();
+    else if (name == "divsel_hold") case_divsel_hold();
     else miss("unknown case name");
     if (case_miss == 0) $display("case %s: pass (%0.1f us simulated)", name, ($realtime - t0) * 1e-6);
     else begin

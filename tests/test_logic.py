@@ -148,18 +148,21 @@ def test_register_map_of_the_rtl_and_the_datasheet():
     """The register map: rtl/zq_regs.sv's header, its read and write decode
     and the datasheet's register table name the same addresses; CANC_WAIT
     (review T5) at 0x08, 8 bits, its reset value CANC_WAIT_RESET the same in
-    the datasheet."""
+    the datasheet; ACQ_STAT (review S4) at 0x09, acq_fail write-1-to-clear."""
     regs = (ROOT / "rtl" / "zq_regs.sv").read_text()
     hdr = _regs_header()
     assert hdr == {0x00: "CTRL", 0x01: "BAND", 0x02: "STATUS", 0x03: "TRIM_DT_I",
                    0x04: "TRIM_SK_I", 0x05: "TRIM_DT_Q", 0x06: "TRIM_SK_Q", 0x07: "SEQ",
-                   0x08: "CANC_WAIT", 0x10: "VGA_TABLE"}, hdr
+                   0x08: "CANC_WAIT", 0x09: "ACQ_STAT", 0x10: "VGA_TABLE"}, hdr
     body = regs[regs.index("module zq_regs"):]
     # every single address of the header is decoded for reads (VGA_TABLE by reg_addr[4])
     for a in (a for a in hdr if a < 0x10):
         assert re.search(rf"5'h{a:02x}: reg_rdata <=", body), f"address 0x{a:02X} not read"
     assert re.search(r"5'h08: canc_wait <= reg_wdata;", body)
     assert re.search(r"5'h08: reg_rdata <= canc_wait;", body)
+    # ACQ_STAT (review S4): acq_fail at bit 0, write 1 to clear
+    assert re.search(r"5'h09: reg_rdata <= \{4'h0, acq_tries, acq_st\};", body)
+    assert re.search(r"reg_addr == 5'h09 && reg_wdata\[0\]\) acq_st <= 1'b0;", body)
     m = re.search(r"localparam logic \[7:0\] CANC_WAIT_RESET = 8'd(\d+);", regs)
     assert m, "rtl/zq_regs.sv: no CANC_WAIT_RESET"
     reset = int(m.group(1))

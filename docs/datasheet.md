@@ -92,10 +92,12 @@ registered and valid from the next edge.
 | | | 4 | manual_band | rw | 0 |
 | | | 5 | trim_ovr (codes from TRIM, no I/Q correction) | rw | 0 |
 | 0x01 | BAND | 3:0 | read: band applied; write: manual band (with manual_band = 1 a write restarts) | rw | 8 |
-| 0x02 | STATUS | 0..7 | locked, lol, band_done, cal_done, cal_fail, osc_fail, ref_lost, ready; lol, osc_fail and ref_lost are sticky (write 1 to clear), the others live | r / w1c | 0 |
+| 0x02 | STATUS | 0..7 | locked, lol, band_done, cal_done, cal_fail, osc_fail, ref_lost, ready; lol, osc_fail and ref_lost are sticky (write 1 to clear), the others live; STATUS is full, so acquisition's time-out flag is in ACQ_STAT (0x09) | r / w1c | 0 |
 | 0x03-0x06 | TRIM_DT_I, TRIM_SK_I, TRIM_DT_Q, TRIM_SK_Q | 5:0, 4:0, 5:0, 4:0 | read: the code applied; write: override value | rw | 32, 16, 32, 16 |
 | 0x07 | SEQ | 3:0 | sequencer state | r | 0 |
 | 0x08 | CANC_WAIT | 7:0 | the wait from band search's end (the last band change) to cancellation on, in units of 256 ref cycles (1.024 us); 0: no wait | rw | 100 (102.4 us) |
+| 0x09 | ACQ_STAT | 0 | acq_fail: 4 acquisitions in a row timed out (sticky, write 1 to clear; the retries go on) | r / w1c | 0 |
+| | | 3:1 | acq_tries: ACQ time-outs in a row since the last lock or register restart (saturates at 7) | r | 0 |
 | 0x10-0x1F | VGA_TABLE[0..15] | 5:0 | vga_gain for each band | rw | the generated table: 25, 22, 20, 18, 16, 15, 14, 14, 13, 12, 11, 11, 10, 10, 10, 9 |
 
 A CTRL write that changes div_sel or manual_band clears lock and ready and
@@ -149,7 +151,7 @@ x16 (tb/zq_logic_tb.sv, run by benches/logic.py):
 | WAITFB | until 4 fb edges; none in 100 ns: kick again, then osc_fail | at most 25 |
 | START | held while CTRL.start = 0 | 1 |
 | band search | successive approximation: two steps of 16 + 32 cycles, then steps of 16 + 64, then the nearer of the two bracketing bands by their counts | 337 (257 if band 15 is already fast enough) |
-| ACQ | hold released, pump on, tracking held; lock after 32 falling-edge samples of inwin in a row | 139 measured (logic bench by hand, 2026-12-21: band search to 359, lock at 498) |
+| ACQ | hold released, pump on, tracking held; lock after 32 falling-edge samples of inwin in a row; no lock within 1024 cycles (4.1 us): restart from band search | 139 measured (logic bench by hand, 2026-12-21: band search to 359, lock at 498); at most 1024 |
 | TRK | hold_trk released (only after lock); then held until CANC_WAIT x 256 cycles have passed since band search ended | 16, and until band search's end + CANC_WAIT x 256 (25600 at the reset value) |
 | CANCEL | cancel_en, vga_gain = VGA_TABLE[band] (unless cancel_off) | 64 |
 | I/Q correction | duty of I (dutydet), then dt_q until rising and falling edges match (xorpd sel = 1), then skew (sel = 0); each search straight and with det_swap set and the decision inverted, the mean of the two codes kept; a search ending at a code's end sets cal_fail and leaves the codes at mid | 1440 |
@@ -165,6 +167,16 @@ write, trk_hi or trk_lo, and ref's return 64 cycles after the watchdog
 clears lock and ready at once, turns the pump off and asserts hold and
 hold_trk. Loss of lock only on a cycle slip or an fb count more than 2
 counts (977 ppm) off over 2048 reference cycles.
+
+Acquisition's time-out (review S4): a static phase offset beyond the lock
+window (the pump's mismatch) makes inwin chatter so that lock never comes.
+ACQ lasts at most 1024 reference cycles (4.1 us, about 6 times the slowest
+acquisition of the fitted models, about 0.7 us); then the sequence restarts
+from band search. The 4th time-out in a row (about 22 us at x16) sets
+ACQ_STAT.acq_fail, sticky until written 1; the retries go on after it (the
+cause may pass with temperature or supply; CTRL.start = 0 stops them at the
+next START), and each further time-out sets the flag again. Lock and a
+register restart clear the count of tries (ACQ_STAT.acq_tries).
 
 ## Results
 The figures are those of the signoff run recorded in README.md's results

@@ -51,10 +51,10 @@ figure given; "pending" names the part that will show it.
 | S1 the cancellation path sits at its rail | the DC removed at its source: zq_oscan's slow integrator drives the replica's vcan legs (vrep), so the replica sits at the mixer's null whatever the corner, band, quiet rail or mismatch (Rbp's current injection is gone). The path bench: the mixer's mean current from short RF runs of the ring, replica and mixer with its outputs held at the TIA's input level, the TIA, canceller and VGA by .op through a Norton source closed by a secant; in the CI run of 1f5ed4e vrep sits -14 to +9 mV from vcan0 at tt and ss and -21 to -28 mV at ff (picks and the quiet rail +-5 %), the worst case with the twenty copies' mean and 3 sigma takes 8 / 18 / 12 % of vrep's range (row path_dc_3sigma); every node's largest share of its range is 0.25 / 0.15 / 0.42 (row path_dc_use: vo, which the DC servo holds within 37 mV of vcan0 against a linear range of -87 / +108 mV at ff with the VGA's input RC). The loop bench's whole core starts the path at that point (benches/path.py core_path_op) | met (CI run of 1f5ed4e) |
 | S2 one gain table cannot hold the path gain across corners | zq_vga's unit current from a capacitor switched at the ring's rate (the divider buffer's outputs), so G follows Csc x Rf x f and the path gain is a ratio of like quantities (R, C and the band's frequency cancel); one table for every corner from model/vga_table.py (per band: the delay cell's relative sensitivity grows in the slow bands; codes 25 to 9), the logic's reset values; the path bench checks all 16 bands at every corner at the band's frequency there: path gain 1.034-1.097 / 0.827-0.986 / 0.957-1.092 and phase within 6.4 / 12.3 / 1.7 degrees at tt / ss / ff (rows path_gain_low, path_gain_high, path_phase, CI run of 1f5ed4e; the VGA's input RC adds 3 to 5 degrees); the planted VGA-polarity fault reads 171.7 degrees (benches/path.py --phase-check at tt on a patched copy, 2026-12-22; the faults check of the same CI run caught it) | met (CI run of 1f5ed4e) |
 | S3 the I/Q trims cannot hold the error plus the comparator's offset at ff | the issue "I/Q correction with mismatch at every corner" | open |
-| S4 acquisition can hang with no flag | the issue "Supply ripple on the whole transistor core at every corner, and an acquisition that cannot hang" | open |
+| S4 acquisition can hang with no flag | the logic's half: ACQ times out after 1024 ref cycles (about 6 times the slowest acquisition of the fitted models) and restarts from band search; the 4th time-out in a row sets ACQ_STAT.acq_fail (sticky, write 1 to clear), the retries go on (rtl/zq_seq.sv, rtl/zq_regs.sv; docs/notes/acq-timeout.md). The logic bench's case acq_timeout (fb +-100 ps from reset, so lock never comes): five time-outs of 1024 cycles each, six band searches, acq_fail 0 after 3 and 1 after 4, cleared during the 5th try and set again at its end, then with fb clean lock and ready, the count 0 and the flag kept until written 1, no model assertion. The pump's offset over mismatch seeds at every corner comes with the spur bench | logic's half shown (case acq_timeout); the pump's offset open |
 | S5 CI has no room for the benches to come | README.md's run-time table from the CI run of 04753a0: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py; the flow's routers hold four, one a thread); each bench prints its CPU minutes and largest number of processes at once. CI run of fbb1334 (osc 6.69 ms a time point at tt): osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: docs/notes/pfd-step-size.md), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md), make test 49.6 minutes (45). Since then the loop bench's step is compared over 200 ns and the core at ff runs in 4 ps steps (19.1 / 18.6 / 23.3 at fbb1334's ms a time point, docs/notes/loop-bench-cpu.md) and the flow's routers run on four threads. CI run of ccc1cd1, the machine at 11.85 ms a time point for the same osc decks: osc 8.6 to 9.9, model 11.8 to 12.9, loop 29.1 to 30.9, logic 2.7, flow 42.9 CPU and 29.8 wall minutes; the faults 1.3 minutes; make test 46.2 minutes, the DRC deck's one-core tail last (docs/notes/make-test-time.md). CI run of 04753a0 (same code but comments; 9.34 ms a time point): osc 7.2 to 7.9, model 9.0 to 9.6, loop 25.0 / 25.0 / 26.9, logic 2.5, flow 46.1 CPU and 31.2 wall minutes, CPU sum 175.6; the faults 1.3 minutes; make test 42.4 minutes | open (the loop bench at every corner and the flow over their CPU lines; the lines and make test hold only on the machine's faster runs; signoff/pending) |
 | the core run's ring-cycle count aliases | benches/loop_core.py counts the ring's own rising edges (stage 3, differential) between consecutive fb rising edges, and fails when fb's first edge lands more than a quarter ring cycle from where the start placed it; 16 ring cycles in each of the ten at tt, ss and ff in the CI run of fbb1334 (rows core_count_min, core_count_max) | fixed |
-| the model's lock_frequency assertion keeps the old div_sel for a write just before hold rises | not in this issue | open |
+| the model's lock_frequency assertion keeps the old div_sel for a write just before hold rises | model/zq_core_m.sv clears the check's state (lock_m, closed_lock, its 64-cycle window and reference counts) on any change of div_sel. The logic bench's case divsel_hold: a write x16 -> x18 in ready timed so that the model's window closes at the negedge between the write and hold's rise (hold rose 1 ref cycle later), and a write at band search's end: one restart each, lock at x18, no assertion; on the model before the fix the first write fired lock_frequency (ring 4.0 GHz against 4.5 GHz, -111112 ppm) | fixed |
 | VGA_TABLE resets to one code, right only at tt | the cancellation path's issue (one table for all corners, S2) | open |
 | the VGA's own offset and G x the TIA's residual on vo; its enable transient overlaps the I/Q calibration | the cancellation path's issue | open |
 | the release of hold_trk is a frequency step that drops inwin after lock | the model bench's cancel run (from reset to the I/Q correction, review T5) prints trk_release_pe_ps, fb's largest phase error from hold_trk's release to cancel_en, and trk_release_inwin_drops (README's results); a whole-core run of the release not run | shown in the model; the whole-core run open |

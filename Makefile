@@ -5,6 +5,9 @@
 #   make sim BENCH=osc CORNER=tt   one bench at one corner while designing
 #   make model  the model bench at tt (fits, lock from reset at x14/16/18)
 #   make path   the cancellation path bench at tt (operating point, gain, enable step)
+#   make ripple the ripple bench at tt (5 mV at 100 MHz on vddring, with its floor run)
+#   make ripple-off  the ripple bench with cancel_en = 0 at tt, ss and ff (no row judges it;
+#               its pp_i_off_ps is recorded in the datasheet)
 #   make table  the VGA gain table from the model (model/vga_table.py into rtl/zq_regs.sv)
 #   make logic  the logic's reset test and self-checking bench (Icarus)
 #   make flow   the logic's OpenROAD flow and DRC deck (the flow bench)
@@ -14,7 +17,7 @@ CORNER  ?= tt
 BENCH   ?= loop
 CONFIG  := signoff/zapquadclock.toml
 
-.PHONY: setup lock test pytest signoff pending sim osc plots model path table logic flow gl clean
+.PHONY: setup lock test pytest signoff pending sim osc plots model path ripple ripple-off table logic flow gl clean
 
 # Python packages the benches, model and tests import (ngspice, signoff and
 # the ASAP7 kit come with the machine).
@@ -56,6 +59,12 @@ model: setup
 
 path: setup
 	$(PY) benches/path.py --corner tt
+
+ripple: setup
+	$(PY) benches/ripple.py --corner tt
+
+ripple-off: setup
+	mkdir -p runs; for c in tt ss ff; do $(PY) benches/ripple.py --corner $$c --off --no-floor > runs/ripple-off-$$c.txt || exit 1; done
 
 table:
 	$(PY) model/vga_table.py

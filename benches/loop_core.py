@@ -157,7 +157,7 @@ print all
     return op
 
 
-def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N):
+def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N, deck=None):
     """zq_core from t = 0 at its own operating point: every input at its
     level from the start (and in .ic), every node of rest (start_op's, with
     the pre-runs' corrections) at its value in .ic, the loop filter at
@@ -171,21 +171,31 @@ def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N):
     own node (C2) starts this much below vctrl0 (pre_run: what comes onto
     it after t = 0; C2 then shares it with C1 through R1, over R1 C2 =
     8 ns).  In lock C2 and C1 sit at the same voltage: so they do after
-    that step."""
+    that step.  deck (the ripple bench's): "sub", a subcircuit in the place
+    of zq_core with its ports, defined by "defs"; "vddring", the ring
+    supply's source in the place of its level; "extra", lines added (its
+    step pacing); "save", the control lines in the place of the wrdata
+    lines."""
+    deck = deck or {}
     levels = core_levels(band, gain, divn)
     lpf = lpf_precharge_nodes(set())
     ic = dict(rest)
     ic.update({n: vctrl0 - (jump if n == "vctrl" else 0.0) for n in lpf})
     ics = " ".join(f"v(xcore.{n})={v:.6f}" for n, v in sorted(ic.items()))
     ics += " " + " ".join(f"v({n})={v:.5f}" for n, v in levels.items() if v != 0)
-    src = "".join(f"V{n} {n} 0 {v:.5f}\n" for n, v in levels.items())
+    src = "".join(f"V{n} {n} 0 {deck['vddring'] if n == 'vddring' and 'vddring' in deck else f'{v:.5f}'}\n"
+                  for n, v in levels.items())
     k0 = CORE_KICK
     # the reference through 1 kohm onto 5 fF, the edge of an input buffer
     # (ideal pulse corners on the PFD's gates stop ngspice more often:
     # docs/notes/pfd-step-size.md)
     ref = "0" if t_ref is None else \
         f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
-    body = "$RECEIVER\n" + zq.parents("zq_ring", "zq_rdelay", "zq_core") + src + f"""
+    save = deck.get("save", """let ringd = v(xcore.p3) - v(xcore.n3)
+wrdata core_fast.txt v(ck_i) ringd
+wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vvdd) i(vvddring) v(xcore.vcan) v(xcore.vmid) v(xcore.vtrk) v(xcore.top) v(xcore.ton) v(xcore.xlpf.nc1) v(xcore.vcan0) v(xcore.nb)""")
+    body = "$RECEIVER\n" + zq.parents("zq_ring", "zq_rdelay", "zq_core") + deck.get("defs", "") \
+        + src + f"""
 Vref refi 0 {ref}
 Rref refi ref 1k
 Cref ref 0 5f
@@ -195,15 +205,13 @@ Vcclk cmp_clk 0 PULSE(0 {{vdd}} 6n 20p 20p 7.98n 16n)
 Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_rstb cancel_en
 + g0 g1 g2 g3 g4 g5 dti0 dti1 dti2 dti3 dti4 dti5 ski0 ski1 ski2 ski3 ski4
 + dtq0 dtq1 dtq2 dtq3 dtq4 dtq5 skq0 skq1 skq2 skq3 skq4 det_sel det_swap cmp_clk cmp_swap
-+ ck_i ck_ib ck_q ck_qb fb inwin trk_hi trk_lo cmp_quad cmp_duty zq_core
-.ic {ics}
++ ck_i ck_ib ck_q ck_qb fb inwin trk_hi trk_lo cmp_quad cmp_duty {deck.get("sub", "zq_core")}
+{deck.get("extra", "")}.ic {ics}
 .option method=trap rshunt=1e10
 .tran {core_step():.3e} {tstop:.4e} 0 {core_step():.3e} uic
 .control
 run
-let ringd = v(xcore.p3) - v(xcore.n3)
-wrdata core_fast.txt v(ck_i) ringd
-wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vvdd) i(vvddring) v(xcore.vcan) v(xcore.vmid) v(xcore.vtrk) v(xcore.top) v(xcore.ton) v(xcore.xlpf.nc1) v(xcore.vcan0) v(xcore.nb)
+{save}
 rusage all
 .endc
 """
@@ -270,7 +278,7 @@ print d_ref
     return figs["d_ref"]
 
 
-def pre_run(band, vctrl0, tag, rest, c1_c2, jump=0.0, tstop=None):
+def pre_run(band, vctrl0, tag, rest, c1_c2, jump=0.0, tstop=None, deck=None):
     """zq_core as in the ten cycles' run up to the reference's first edge,
     with no reference (core_body with rest as its start).  Returns a dict:
     the ring's frequency (stage 3, differential) and vctrl's mean over the
@@ -286,8 +294,8 @@ def pre_run(band, vctrl0, tag, rest, c1_c2, jump=0.0, tstop=None):
     shorter run, whose window ends there (no fb edge)."""
     short = tstop is not None
     tstop = tstop or CORE_REL + 0.7e-9     # fb's first edge comes 0.33 to 0.38 ns after release
-    body, leaf = core_body(band, vctrl0, tstop, None, rest, jump=jump)
-    figs, log, d = run_core(body, f"loop_pre_{tag}", leaf)
+    body, leaf = core_body(band, vctrl0, tstop, None, rest, jump=jump, deck=deck)
+    figs, log, d = run_core(body, f"{(deck or {}).get('prefix', 'loop')}_pre_{tag}", leaf)
     t, (ck, ringd) = measure.read_wrdata(d / "core_fast.txt")
     ts, cols = measure.read_wrdata(d / "core_slow.txt")
     vctrl, vmid, vtrk, vc1, vcan0, nb = (cols[i] for i in (0, 7, 8, 11, 12, 13))
@@ -332,34 +340,20 @@ def lpf_precharge_nodes(behav):
 
 # ---------------------------------------------------------------- core in lock
 
-def core_in_lock(band, vctrl_lock, k_fit, p):
-    """Ten reference cycles of the whole transistor zq_core started in lock
-    with the reference CORE_OFFSET ahead of fb.  band, vctrl_lock: the
-    settling run's band and locked vctrl; k_fit: the slope of the ring's
-    fitted table there (Hz/V); p: the fitted model's parameters of the same
-    run (model.fit), of which the filter's P_C1 and P_C2.
-    The start: the pump's and the path's operating point (start_op) at
-    each precharge,
-    and three pre-runs (pre_run: the same deck up to the reference's first
-    edge, with no reference): a short one at vctrl_lock that reads the slow
-    nodes' offsets; one at the same vctrl started without them; one at that
-    corrected by k_fit, which also times fb's first edge.  Each gives the
-    ring's frequency, vctrl's mean and vcan0's offset over the window before
-    the ten cycles; the precharge is then corrected once more along the
-    core's own gains from the three.
-    Figures: the start, measured in the ten cycles' run over the pre-runs'
-    window before the reference's first edge (the ring's frequency, C2
-    against C1, vcan0 against nb); the ring's own cycles (stage 3,
-    differential) between consecutive fb rising edges; fb's lag behind each
-    reference edge; vctrl's mean over the ten cycles against its precharge;
-    C1's voltage step (the pump's correction) and its sign; the power."""
-    c1_c2 = float(p["P_C1"]) / float(p["P_C2"])
+def start_in_lock(band, vctrl_lock, k_fit, c1_c2, deck=None, offset=CORE_OFFSET,
+                  path_tol=path.SECANT_TOL, path_nmax=path.SECANT_MAX):
+    """The whole core's start in lock (core_in_lock's, and the ripple
+    bench's with its own deck): the pump's and the path's operating point,
+    the three pre-runs and the final precharge; the reference's first edge
+    offset ahead of fb's.  Returns dict(vctrl0, rest, jump, t_ref, runs
+    (the three pre-runs' figures), k, kc, fb_pre)."""
     op = start_op(band, vctrl_lock)
     rest = dict(op)
     # the cancellation path at its operating point (the replica at the
     # mixer's null, from RF runs of the ring at this vctrl: benches/path.py)
     rest.update(path.core_path_op(zq.corner_name(), band, vctrl_lock, path.vga_table()[band],
-                                  log=lambda *a: print(*a, file=sys.stderr)))
+                                  log=lambda *a: print(*a, file=sys.stderr), tol=path_tol,
+                                  nmax=path_nmax))
     # at rest vcan0 and vtrk sit this far from nb and vmid (leakage through
     # zq_vcref's switch, zq_trk's output through its hold switch)
     d_can, d_trk = op["vcan0"] - op["nb"], op["vtrk"] - op["vmid"]
@@ -389,13 +383,13 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
     # a short first run reads the offsets (vcan0's, about 4 mV, moves the
     # ring by about 1.5 %); the next two start without most of them
     r0 = pre_run(band, vctrl_lock, "offsets", rest, c1_c2,
-                 tstop=CORE_KICK + CORE_WARM + CORE_R0)
+                 tstop=CORE_KICK + CORE_WARM + CORE_R0, deck=deck)
     jump = settle(r0)
-    ra = pre_run(band, vctrl_lock, "a", rest, c1_c2, jump)
+    ra = pre_run(band, vctrl_lock, "a", rest, c1_c2, jump, deck=deck)
     jump = settle(ra)
     vctrl_b = vctrl_lock + (N * FREF - ra["f"]) / k_fit
     rest.update(op_at(vctrl_b))
-    rb = pre_run(band, vctrl_b, "set", rest, c1_c2, jump)
+    rb = pre_run(band, vctrl_b, "set", rest, c1_c2, jump, deck=deck)
     jump = settle(rb)
     # the ring's frequency against its two slow inputs, from the three runs:
     # f = f0 + Kv (vctrl's mean) + Kc (vcan0's offset from its rest), with Kv
@@ -446,7 +440,36 @@ def core_in_lock(band, vctrl_lock, k_fit, p):
     # the reference's source leads by CORE_OFFSET and the delay of its
     # 1 kohm / 5 fF into the PFD, so ref itself leads fb's first edge by
     # CORE_OFFSET (offset0 is measured there)
-    t_ref = t_fb0 - CORE_OFFSET - ref_delay()
+    t_ref = t_fb0 - offset - ref_delay()
+    return dict(vctrl0=vctrl0, rest=rest, jump=jump, t_ref=t_ref, runs=runs, k=k, kc=kc,
+                fb_pre=fb_pre)
+
+
+def core_in_lock(band, vctrl_lock, k_fit, p):
+    """Ten reference cycles of the whole transistor zq_core started in lock
+    with the reference CORE_OFFSET ahead of fb.  band, vctrl_lock: the
+    settling run's band and locked vctrl; k_fit: the slope of the ring's
+    fitted table there (Hz/V); p: the fitted model's parameters of the same
+    run (model.fit), of which the filter's P_C1 and P_C2.
+    The start: the pump's and the path's operating point (start_op) at
+    each precharge,
+    and three pre-runs (pre_run: the same deck up to the reference's first
+    edge, with no reference): a short one at vctrl_lock that reads the slow
+    nodes' offsets; one at the same vctrl started without them; one at that
+    corrected by k_fit, which also times fb's first edge.  Each gives the
+    ring's frequency, vctrl's mean and vcan0's offset over the window before
+    the ten cycles; the precharge is then corrected once more along the
+    core's own gains from the three.
+    Figures: the start, measured in the ten cycles' run over the pre-runs'
+    window before the reference's first edge (the ring's frequency, C2
+    against C1, vcan0 against nb); the ring's own cycles (stage 3,
+    differential) between consecutive fb rising edges; fb's lag behind each
+    reference edge; vctrl's mean over the ten cycles against its precharge;
+    C1's voltage step (the pump's correction) and its sign; the power."""
+    c1_c2 = float(p["P_C1"]) / float(p["P_C2"])
+    st = start_in_lock(band, vctrl_lock, k_fit, c1_c2)
+    vctrl0, rest, jump, t_ref = st["vctrl0"], st["rest"], st["jump"], st["t_ref"]
+    runs, k, kc, fb_pre = st["runs"], st["k"], st["kc"], st["fb_pre"]
     tstop = t_ref + CORE_CYCLES / FREF + 0.5e-9     # room for fb's last edge when it lags
     body, leaf = core_body(band, vctrl0, tstop, t_ref, rest, jump=jump)
     figs, log, d = run_core(body, "loop_core", leaf)

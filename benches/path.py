@@ -414,7 +414,7 @@ def _vname(n):
 DVREP = -0.015           # V: the second RF run's vrep from vcan0, for the slope (most nulls sit 10-25 mV below vcan0)
 
 
-def dc_closure(ring, corner, band, vddq, vif, first=None, log=print):
+def dc_closure(ring, corner, band, vddq, vif, first=None, log=print, tol=SECANT_TOL, nmax=SECANT_MAX):
     """The path's operating point at a band: RF runs (vrep as the unknown)
     and .op's of the TIA and canceller closed through the Norton source, by
     a secant.  first: the band's sweep run (vrep = vcan0, quiet rail at
@@ -433,7 +433,7 @@ def dc_closure(ring, corner, band, vddq, vif, first=None, log=print):
     rm = mixer_r(corner)
     hist = [(v0, a["i_dc"]), (v0 + DVREP, b["i_dc"])]
     nort = Norton(v0 + DVREP, b["i_dc"], b["i_cm"], k, rm, vif, v0)
-    for it in range(SECANT_MAX):
+    for it in range(nmax):
         op = path_op(corner, vddq, nort, name=f"path_op_b{band}_{int(round(vddq * 1000))}_{it}")
         v = op["v(vrep)"]
         (r,), _ = ring.run([dict(short, vrep=v)], f"path_rf_b{band}_{int(round(vddq * 1000))}_{it}")
@@ -441,12 +441,12 @@ def dc_closure(ring, corner, band, vddq, vif, first=None, log=print):
         hist.append((v, r["i_dc"]))
         log(f"# band {band}, quiet rail {vddq:.4f} V: secant {it}: vrep {v:.4f} V, mixer "
             f"{r['i_dc'] * 1e6:.3f} uA against {pred * 1e6:.3f} uA linearised")
-        if abs(r["i_dc"] - pred) < SECANT_TOL * 1e-6:
+        if abs(r["i_dc"] - pred) < tol * 1e-6:
             return op, Norton(v, r["i_dc"], r["i_cm"], nort.k, rm, vif, v0), hist
         if abs(v - nort.v0) > 1e-6:
             k = (r["i_dc"] - nort.i_dc) / (v - nort.v0)
         nort = Norton(v, r["i_dc"], r["i_cm"], k, rm, vif, v0)
-    raise zq.SimError(f"band {band}: the secant did not close in {SECANT_MAX} runs "
+    raise zq.SimError(f"band {band}: the secant did not close to {tol:g} uA in {nmax} runs "
                       f"(history {[(round(x, 4), round(y * 1e6, 3)) for x, y in hist]})")
 
 
@@ -1077,18 +1077,19 @@ PATH_NODES = ("tiap", "tian", "top", "ton", "vrep", "vcan")
 PATH_INSIDE = ("xtia", "xosc", "xvga")
 
 
-def core_path_op(corner, band, vctrl, code, log=print):
+def core_path_op(corner, band, vctrl, code, log=print, tol=SECANT_TOL, nmax=SECANT_MAX):
     """The path's operating point for a whole-core run (the loop bench; the
     ripple bench): the secant's closure at the band and vctrl (vtrk at
     vdd/2, the quiet rail at vdd), then one .op of the TIA, canceller and
-    VGA at the code with every node printed.  Returns {node: V} under
+    VGA at the code with every node printed (tol, nmax: dc_closure's; the
+    ripple bench closes to 0.02 uA, review T2).  Returns {node: V} under
     zq_core's names (PATH_NODES and the nodes inside PATH_INSIDE)."""
     vdd = zq.corner_value("vdd", corner)
     nb, vcan0, vif = bias_levels(corner, vdd)
     ring = Ring(corner, vdd, vcan0, vif)
     (first,), _ = ring.run([dict(band=band, vctrl=vctrl, tstop=STEP_AT)], "path_core_rf0")
     ring_v = RingAt(ring, vctrl)
-    _, nort, _ = dc_closure(ring_v, corner, band, vdd, vif, first=first, log=log)
+    _, nort, _ = dc_closure(ring_v, corner, band, vdd, vif, first=first, log=log, tol=tol, nmax=nmax)
     body = nort.lines().replace("{VDDQ}", f"{vdd:.5f}") + vga_lines(code) + \
         ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n"
     figs, _, _ = op_run(body, "path_core_op", corner)

@@ -330,7 +330,7 @@ def run_bench(args):
     figs.update(zq.cpu_figures())
     for kk, v in figs.items():
         print(f"{kk} = {v:.6g}")
-    if not settled:
+    if abs(figs["sine_i_halves"] - 1) > SETTLED or abs(figs["sine_tap_halves"] - 1) > SETTLED:
         print(f"# not settled: the fitted sine's amplitude in the window's halves differs by more than "
               f"{100 * SETTLED:.0f} % (ck_i {figs['sine_i_halves']:.3f}, tap {figs['sine_tap_halves']:.3f})")
     if not shown:

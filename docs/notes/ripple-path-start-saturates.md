@@ -28,7 +28,15 @@ second stable state, or only recovers too slowly, is not yet known.
 **Fix.** Not found yet. The ripple bench prints vp - vn over the window
 and gives no suppression_db while it is beyond VPN_MAX_MV or the fitted
 sine's amplitude differs between the window's halves; row ripple stays on
-signoff/pending. Next: the TIA and canceller alone from the .op with a
-mixer current step of the size the ring's start gives (does it come back?),
-and the core's start with the mixer's RF input held until the ring has
-started.
+signoff/pending. A likely cause, not yet run: the mixer's mean current moves by about
+2.5 uA for 1 mV of vrep (the secant's two runs at tt: +0.247 uA at 0.3594 V,
+-0.003 uA at 0.3593 V), and the canceller's proportional pair (the
+high-pass) has a 5 uA tail: a null in the core a few mV-equivalent away
+from the path bench's ring deck (vctrl_f, vtrk, vcan0 and the stage loads
+differ slightly) is more than the pair can take, and the TIA integrates the
+rest to a rail while the delay loop (tau about 9 us) has not moved.
+Next: close the path in the core deck itself, as the review's T2 asks ("from
+the core's own RF runs"): short pre-runs of the cut deck with the TIA's
+inputs held at their level, the mixer's mean current read there, and vrep
+(with Cq's plate and the integrator's output) moved by a secant until it is
+within 20 nA.

@@ -78,10 +78,6 @@ DET_WIRES = ("xop", "xon", "ddp", "ddn")
 PACE_K = 0.12                # benches/loop.py: a pacing step is about PACE_K / f
 
 
-def bits(code, n):
-    return [(code >> i) & 1 for i in range(n)]
-
-
 # ---------------------------------------------------------------- 1. band
 
 def logic_band(fs):

@@ -29,7 +29,7 @@
 // (lost_r) from any state: REFWAIT.  Each restart clears lock and ready (arm = 0).
 // ACQ's time-out (review S4): lock may never come (a static phase offset
 // beyond the lock window makes inwin chatter).  acq_n counts time-outs in a
-// row (saturating at 7, read in ACQ_STATUS); lock and a register restart
+// row (saturating at 7, read in ACQ_STAT, 0x09); lock and a register restart
 // clear it.  The ACQ_TRIES-th time-out in a row, and every later one, pulses
 // acq_fail_set (the sticky acq_fail).  Retries go on after the flag: the
 // cause may pass (temperature, supply), and CTRL.start = 0 stops them at the

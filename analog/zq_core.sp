@@ -8,12 +8,12 @@
 * Discriminator: ring stage 1 -> zq_rdelay (unit tap buffer, 2 cells k=4)
 * -> zq_mixer (tap on LO, delayed tap on RF) -> zq_tia with zq_oscan ->
 * zq_vga -> vcan of the I and Q delay cells.
-* Outputs: stage 0 -> I delay cell -> zq_iqbuf -> ck_i/ck_ib ; stage 2 -> Q
-* delay cell -> zq_iqbuf -> ck_q/ck_qb ; each drives one INVx8_ASAP7_75t_L
+* Outputs: stage 0 -> I buffer cell -> I delay cell -> zq_iqbuf -> ck_i/ck_ib ;
+* stage 2 -> Q buffer cell -> Q delay cell -> zq_iqbuf -> ck_q/ck_qb ; each drives one INVx8_ASAP7_75t_L
 * through 20 fF (the PHY's receivers).  zq_xorpd and zq_dutydet read the
 * outputs; two zq_sacomp give cmp_quad and cmp_duty to the logic.
-* Every ring stage drives exactly one m=1 zq_dcell input (I cell, tap
-* buffer, Q cell, divider buffer), so the four stage loads are nearly equal:
+* Every ring stage drives exactly one m=1 zq_dcell input (I buffer, tap
+* buffer, Q buffer, divider buffer), so the four stage loads are nearly equal:
 * what each of those cells drives moves the ring by up to 0.5 % (the tap
 * buffer's k=4 cell and mixer most; docs/notes/osc-deck-core-loads.md), and
 * the osc bench's deck has stage 1's load as here.
@@ -68,9 +68,17 @@ Xtia vdd vss tiap tian top ton nb zq_tia
 Xosc vdd vss top ton tiap tian nb vrep vcan0 zq_oscan
 Xvga vdd vss top ton vcan vcan0 g0 g1 g2 g3 g4 g5 cancel_en nb dbp dbn zq_vga
 
-* I and Q delay cells (stage 0 and stage 2 loads) and output buffers
-Xdi vdd vss p0 n0 dip din vctrl_f vtrk vcan vss b0 b1 b2 b3 zq_dcell
-Xdq vdd vss p2 n2 dqp dqn vctrl_f vtrk vcan vss b0 b1 b2 b3 zq_dcell
+* I and Q buffer cells (the stage 0 and stage 2 loads), at vcan0 like the
+* divider buffer: a delay cell's input capacitance moves with its vcan, so
+* the I and Q cells hung on the ring moved it by -82 kHz/mV of vcan at tt,
+* a loop back through the discriminator that ran the path to a rail in the
+* whole core (docs/notes/ripple-path-start-saturates.md); behind a buffer,
+* 0.2 kHz/mV (path.py's ring runs)
+Xbfi vdd vss p0 n0 bip bin vctrl_f vtrk vcan0 vss b0 b1 b2 b3 zq_dcell
+Xbfq vdd vss p2 n2 bqp bqn vctrl_f vtrk vcan0 vss b0 b1 b2 b3 zq_dcell
+* I and Q delay cells, on vcan, and output buffers
+Xdi vdd vss bip bin dip din vctrl_f vtrk vcan vss b0 b1 b2 b3 zq_dcell
+Xdq vdd vss bqp bqn dqp dqn vctrl_f vtrk vcan vss b0 b1 b2 b3 zq_dcell
 Xbi vdd vss dip din ck_i ck_ib dti0 dti1 dti2 dti3 dti4 dti5 ski0 ski1 ski2 ski3 ski4 zq_iqbuf
 Xbq vdd vss dqp dqn ck_q ck_qb dtq0 dtq1 dtq2 dtq3 dtq4 dtq5 skq0 skq1 skq2 skq3 skq4 zq_iqbuf
 
@@ -125,6 +133,10 @@ Cw_tian tian vss {cwire}
 Cw_top top vss {cwire}
 Cw_ton ton vss {cwire}
 Cw_vcan vcan vss {cwire}
+Cw_bip bip vss {cwire}
+Cw_bin bin vss {cwire}
+Cw_bqp bqp vss {cwire}
+Cw_bqn bqn vss {cwire}
 Cw_dip dip vss {cwire}
 Cw_din din vss {cwire}
 Cw_dqp dqp vss {cwire}

@@ -72,14 +72,15 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
-XL0 vddq 0 p0 n0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
+XB0 vddq 0 p0 n0 bp0 bn0 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
+XL0 vddq 0 bp0 bn0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
 XL1 vddq 0 p1 n1 lp1 ln1 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XL2 vddq 0 p2 n2 lp2 ln2 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XL3 vddq 0 p3 n3 lp3 ln3 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XLL vddq 0 lp0 ln0 llp lln vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 """
 RING += "".join(f"Cw_{n} {n} 0 {{cwire}}\n" for n in
-                "p0 n0 p1 n1 p2 n2 p3 n3 lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 llp lln".split())
+                "p0 n0 p1 n1 p2 n2 p3 n3 bp0 bn0 lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 llp lln".split())
 
 
 def bits(band):

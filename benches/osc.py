@@ -161,14 +161,20 @@ Vb2 b2 0 0
 Vb3 b3 0 0
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
 * the loads, on the quiet rail, as zq_core has them: one k=1 zq_dcell input
-* on every stage.  Stages 0, 2 and 3 drive a bare cell: in zq_core the I and
-* Q cells (their zq_iqbuf and receivers behind) and the divider buffer (the
-* dividers behind) load the ring the same to 0.01 % (runs of the ring with
-* zq_core's loads, docs/notes/osc-deck-core-loads.md).  Stage 1 drives
-* zq_rdelay with the mixer, TIA and offset canceller it drives, as in
+* on every stage.  Stages 2 and 3 drive a bare cell: in zq_core the Q buffer
+* cell (the Q cell, zq_iqbuf and receivers behind) and the divider buffer
+* (the dividers behind) load the ring the same to 0.01 % (runs of the ring
+* with zq_core's loads, docs/notes/osc-deck-core-loads.md); stage 0 drives
+* the I buffer cell with the I cell behind it, whose vcan the vcan runs
+* move.  Stage 1 drives zq_rdelay with the mixer, TIA and offset canceller it drives, as in
 * zq_core: its tap cell, loaded by a k=4 cell and the mixer's LO, makes the
 * ring 0.34 / 0.47 / 0.19 % faster at tt / ss / ff than a bare cell did.
-XL0 vddq 0 p0 n0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
+* stage 0: the I buffer cell at vcan0, as in zq_core, and behind it the I
+* cell on its own vcan (vcanl), whose delay the vcan runs read
+XB0 vddq 0 p0 n0 bp0 bn0 vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
+XL0 vddq 0 bp0 bn0 lp0 ln0 vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
+Cw_bp0 bp0 0 {cwire}
+Cw_bn0 bn0 0 {cwire}
 Xrd vddq 0 p1 n1 lp1 ln1 rdp rdn vc vtrk vcan0 vcan0 b0 b1 b2 b3 zq_rdelay
 Xmix lp1 ln1 rdp rdn tiap tian 0 zq_mixer
 Xtia vddq 0 tiap tian top ton nb zq_tia
@@ -255,7 +261,7 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", c
         ctl.append(f"tran {TSTEP:g} {stops[i]:g} 0 {TSTEP:g}")
         vecs = "v(p0,n0) v(p1,n1) v(p2,n2) v(p3,n3) i(vring)"
         if "dvcanl" in r:
-            vecs += " v(lp0,ln0)"
+            vecs += " v(lp0,ln0) v(bp0,bn0)"
         ctl.append(f"wrdata w{i}.txt {vecs}")
         ctl.append("destroy all")
     ctl += ["rusage all", ".endc"]
@@ -378,10 +384,11 @@ def ring_power(t, cols, vddring, settle=SETTLE):
 
 
 def cell_delay(t, cols, settle=SETTLE):
-    """Delay of the load cell on stage 0 (v(p0,n0) to v(lp0,ln0)), both edges."""
+    """Delay of the I cell behind stage 0's buffer (v(bp0,bn0) to
+    v(lp0,ln0)), both edges."""
     ds = []
     for rising in (True, False):
-        ti = crossings(t, cols[0], rising)
+        ti = crossings(t, cols[6], rising)
         to = crossings(t, cols[5], rising)
         for x in ti[ti >= settle][:-1]:
             nxt = to[to > x]

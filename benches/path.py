@@ -141,8 +141,10 @@ Vb1 b1 0 {B1}
 Vb2 b2 0 {B2}
 Vb3 b3 0 {B3}
 Xr vddring 0 vc vtrk vcan0 kick b0 b1 b2 b3 p0 n0 p1 n1 p2 n2 p3 n3 zq_ring
-* stage 0: the I cell (its own vcan) into zq_iqbuf at mid codes, as in zq_core
-XI vddq 0 p0 n0 dip din vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
+* stage 0: the I buffer cell (at vcan0) and behind it the I cell (its own
+* vcan) into zq_iqbuf at mid codes, as in zq_core
+XIB vddq 0 p0 n0 bip bin vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
+XI vddq 0 bip bin dip din vc vtrk vcanl 0 b0 b1 b2 b3 zq_dcell
 Vmd vmd 0 {vdd/2}
 Vhi hi 0 {vdd}
 XBI vddq 0 dip din cki ckib 0 0 0 0 0 hi 0 0 0 0 hi zq_iqbuf
@@ -152,12 +154,13 @@ Xrd vddq 0 p1 n1 tapp tapn rdp rdn vc vtrk vcan0 vrep b0 b1 b2 b3 zq_rdelay
 Xmix tapp tapn rdp rdn ifp ifn 0 zq_mixer
 Vifp ifp 0 {VIF}
 Vifn ifn 0 {VIF}
-* stage 2: the Q cell; stage 3: the divider buffer
+* stage 2: the Q buffer cell (the Q cell behind it left out: the buffer
+* keeps it off the ring); stage 3: the divider buffer
 XQ vddq 0 p2 n2 dqp dqn vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 XD vddq 0 p3 n3 dbp dbn vc vtrk vcan0 0 b0 b1 b2 b3 zq_dcell
 """
 RING += "".join(f"Cw_{n} {n} 0 {{cwire}}\n" for n in
-                "p0 n0 p1 n1 p2 n2 p3 n3 dip din cki ckib tapp tapn rdp rdn dqp dqn dbp dbn".split())
+                "p0 n0 p1 n1 p2 n2 p3 n3 bip bin dip din cki ckib tapp tapn rdp rdn dqp dqn dbp dbn".split())
 
 
 class Ring:

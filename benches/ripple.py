@@ -3,12 +3,16 @@
 bench "ripple"; design review T2, T4).
 
     python3 benches/ripple.py [--corner tt] [--off] [--floor | --no-floor]
+    python3 benches/ripple.py --analyse DIR   # judge a run folder, no simulation
 
 The deck: zq_core with the detectors and comparators (zq_xorpd, zq_dutydet,
 two zq_sacomp) cut to the capacitance they present at ck_i, ck_ib, ck_q and
 ck_qb (measured here, printed); the Q delay cell on its real buffer and
-receivers stays as the ring's stage-2 load.  Every figure comes from runs
-of this bench at the corner; it reads nothing of another bench.
+receivers stays behind the ring's stage-2 buffer cell.  Probes (probe_core):
+zero-volt sources in series with the mixer's outputs, and reset switches
+across the TIA's inputs and outputs until T_RESET, while the ring starts.
+Every figure comes from runs of this bench at the corner; it reads nothing
+of another bench.
  1. band     the sixteen bands' frequencies from short ring runs (vctrl =
              vtrk = vdd/2, benches/path.py's ring with zq_core's stage
              loads), the band chosen by the logic's rule (zq_bandsearch:
@@ -16,11 +20,15 @@ of this bench at the corner; it reads nothing of another bench.
              bracketing bands by counts).
  2. vctrl    a second ring run in that band gives the ring's gain; the
              first precharge at 4.0 GHz along it.
- 3. start    the cancellation path at its operating point from its own RF
-             runs closed to PATH_TOL (20 nA of the mixer's mean current,
-             review T2), the pump's operating point and three pre-runs of
-             the cut deck that set vctrl for 4.0 GHz (benches/loop_core.py
-             start_in_lock), the reference's first edge on fb's.
+ 3. start    the pump's operating point and three pre-runs of the cut
+             deck that set vctrl for 4.0 GHz (benches/loop_core.py
+             start_in_lock), the reference's first edge on fb's; the
+             cancellation path's first guess from benches/path.py's RF
+             runs (the mixer held at the TIA's input level), then closed
+             in this deck (close_in_core): runs of the deck in lock to one
+             reference cycle after the reference's second edge, vrep by a
+             secant until the mixer's mean current over that cycle is
+             within PATH_TOL (20 nA, review T2).
  4. run      from t = 0 in lock, cancellation on with the table's code,
              5 mV at 100 MHz on vddring from its crest (a cosine: the
              ring's phase goes as a sine from zero, so no step into the
@@ -65,7 +73,8 @@ A_RIPPLE = 5e-3              # V amplitude (the specification's reading: 10 mV p
 F_TARGET = loop_core.N * loop_core.FREF
 T_SETTLE = 60e-9             # from t = 0 to the window (six ripple periods)
 WIN_PERIODS = 5              # whole ripple periods in the window
-STEP_IN = 1.0 / (200 * F_TARGET)   # 200 steps a ring cycle inside the window
+STEP_IN = 1.0 / (215 * F_TARGET)   # 200 steps a ring cycle inside the window: the paced step
+                                   # lands about 7 % long (187 a cycle for 1 / (200 f), CI run of d72b7a6)
 PATH_TOL = 0.02              # uA: the path's closure (review T2)
 PATH_NMAX = 8
 SETTLED = 0.15               # the halves' fitted amplitudes within 15 % of each other
@@ -116,7 +125,7 @@ def detector_load(corner, vdd):
         t0 = 1e-9 + k * 1e-9
         src.append(f"V{n} {n} 0 PWL(0 0 {t0:.4e} 0 {t0 + 30e-12:.4e} {vdd:.5f})")
     lines = [l for l in loop_core.core_lines() if l.split()[0].lower() in DETECTORS]
-    body = f"Vdd vdd 0 {vdd:.5f}\nVss vss 0 0\n" + "\n".join(src) + f"""
+    body = f"Vdd vdd 0 {vdd:.5f}\nVss vss 0 0\n" + "\n".join(src) + """
 Vsel det_sel 0 0
 Vsw det_swap 0 0
 Vcs cmp_swap 0 0
@@ -160,6 +169,176 @@ def cut_core(cload):
     return "\n".join(out) + "\n"
 
 
+T_RESET = loop_core.CORE_KICK + loop_core.CORE_WARM   # the TIA's reset opens here
+G_RESET = 0.1                # S: the reset switches across the TIA's inputs and outputs
+CLOSE_DV = -4e-3             # V: the second closure run's vrep step (about 9 uA of the mixer at tt)
+CLOSE_CYCLES = 3             # reference cycles of a closure run after the reference's first edge
+
+
+def probe_core(defs):
+    """The cut deck's start and probes: zero-volt sources in series with the
+    mixer's outputs (its current), and reset switches across the TIA's
+    inputs and outputs until T_RESET, so the integrator starts from zero
+    once the ring runs (from the .ic the ring is still, and the mixer's
+    still output put 160 mV on vp - vn within 0.2 ns)."""
+    out, seen = [], set()
+    for line in defs.splitlines():
+        w = line.split()
+        if w and w[0].lower() == "xmix":
+            if w[5:7] != ["tiap", "tian"]:
+                raise zq.SimError(f"probe_core: Xmix's outputs are not tiap tian: {line}")
+            w[5:7] = ["mxp", "mxn"]
+            line = " ".join(w) + "\nVmxp mxp tiap 0\nVmxn mxn tian 0"
+            seen.add("xmix")
+        elif w and w[0].lower() == ".ends":
+            out += ["* the TIA's reset: closed from t = 0, open from T_RESET",
+                    f"Vtrs trs vss PWL(0 1 {T_RESET:.4e} 1 {T_RESET + 50e-12:.4e} 0)",
+                    f"Btrso top ton I=v(trs)*{G_RESET:g}*(v(top)-v(ton))",
+                    f"Btrsi tiap tian I=v(trs)*{G_RESET:g}*(v(tiap)-v(tian))"]
+            seen.add("ends")
+        out.append(line)
+    if seen != {"xmix", "ends"}:
+        raise zq.SimError(f"probe_core: the deck lacks {{'xmix', 'ends'}} - {seen}")
+    return "\n".join(out) + "\n"
+
+
+def at_vrep(rest, v):
+    """rest with vrep at v and the canceller's integrator output c moved
+    with it (Rf carries no DC)."""
+    r = dict(rest)
+    r["xosc.c"] = rest["xosc.c"] + (v - rest["vrep"])
+    r["vrep"] = v
+    return r
+
+
+def close_run(band, st, deck, vrep, tag):
+    """One closure run: the ripple deck itself (probe_core's, no ripple) from
+    the start in lock with the reference, vrep started at the level given
+    (Cq holds it: the delay loop moves it by microvolts in the run), to
+    CLOSE_CYCLES reference cycles after the reference's first edge: the
+    mixer's mean output current ifp - ifn over the last cycle (whole
+    reference cycles, so the ring's mean frequency is the reference's),
+    taken back to the TIA's input difference at the .op through the mixer's
+    resistance (A); per cycle, the ring's frequency and the means of vcan0
+    and vctrl (settle_start's)."""
+    rest = at_vrep(st["rest"], vrep)
+    d = dict(deck)
+    d["save"] = ("let tapd = v(xcore.p0) - v(xcore.n0)\nlet vin = v(xcore.tiap) - v(xcore.tian)\n"
+                 "let vpn = v(xcore.top) - v(xcore.ton)\n"
+                 "wrdata close.txt tapd vin vpn i(v.xcore.vmxp) i(v.xcore.vmxn) v(xcore.vcan0) v(xcore.vctrl)")
+    cyc = [st["t_ref"] + k / loop_core.FREF for k in range(CLOSE_CYCLES + 1)]
+    t1 = float(f"{cyc[-1]:.4e}")      # as the deck's .tran writes it
+    cyc[-1] = t1
+    body, leaf = loop_core.core_body(band, st["vctrl0"], t1, st["t_ref"], rest, jump=st["jump"], deck=d)
+    _, log, dd = loop_core.run_core(body, f"ripple_close_{tag}", leaf)
+    t, (tapd, vin, vpn, ip, inn, vcan0, vctrl) = measure.read_wrdata(dd / "close.txt")
+    vdd = zq.corner_value("vdd")
+    if t[-1] < t1 * (1 - 1e-6) or np.ptp(tapd[t >= cyc[0]]) < 0.6 * vdd:
+        raise zq.SimError(f"ripple_close_{tag}: the ring does not oscillate or the run stopped early")
+
+    def mean(v, a, b):
+        sel = (t >= a) & (t <= b)
+        return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    a, b = cyc[-2], cyc[-1]
+    vin0 = rest["tiap"] - rest["tian"]
+    i_dc = mean(ip - inn, a, b) + (mean(vin, a, b) - vin0) / path.mixer_r(zq.corner_name())
+    cycles = [dict(f=measure.frequency(t, tapd, 0.0, x, y), vcan0=mean(vcan0, x, y),
+                   vctrl=mean(vctrl, x, y)) for x, y in zip(cyc[:-1], cyc[1:])]
+    return dict(vrep=vrep, i_dc=i_dc, vin_mv=1e3 * (mean(vin, a, b) - vin0), vpn_mv=1e3 * mean(vpn, a, b),
+                f=cycles[-1]["f"], cycles=cycles, ms=zq.ms_per_step(log))
+
+
+def settle_start(band, st, r, log=print):
+    """The start moved so that the deck sits where it settles (in place):
+    vcan0 relaxes over the first tens of ns after the ring's start (at tt
+    by about 0.25 mV with a time constant near 8 ns: 1200 ppm of the ring
+    through vcan0's legs, which the loop then pulls back through vctrl,
+    and the replica on vctrl_f lags it), so from the closure run r's three
+    reference cycles: vcan0's final level by a geometric fit of its three
+    cycle means (no correction when they do not fall geometrically), its
+    .ic (with the path's nodes that rest on it: vrep, the integrator's c,
+    x, y and vcan; not zq_vcref's filtered input nf, which sets the level
+    the follower pulls vcan0 to) lowered by what was left above that level
+    at the ring's start, and vctrl's precharge moved so the ring runs at
+    4.0 GHz with vcan0 there (Kv and Kc from start_in_lock's pre-runs).
+    Returns the figures of the move."""
+    m = [c["vcan0"] for c in r["cycles"]]
+    d1, d2 = m[1] - m[0], m[2] - m[1]
+    ratio = d2 / d1 if d1 != 0 else math.nan
+    if not (0.0 < ratio < 0.9):
+        log(f"# settle: vcan0's cycle means {[round(1e3 * x, 4) for x in m]} mV do not fall "
+            f"geometrically (ratio {ratio:.3g}): vcan0 left as it starts")
+        v_inf, excess = m[2], 0.0
+    else:
+        v_inf = m[2] + d2 * ratio / (1 - ratio)
+        # the first cycle's mean sits half a cycle after the reference's
+        # first edge; back to the ring's start (CORE_KICK + CORE_WARM)
+        back = (st["t_ref"] + 0.5 / loop_core.FREF - T_RESET) * loop_core.FREF
+        excess = (m[0] - v_inf) / ratio ** back
+    rest = st["rest"]
+    for n in ("vcan0", "vrep", "xosc.c", "xosc.x", "xosc.y", "vcan"):
+        if n in rest:
+            rest[n] -= excess
+    last = r["cycles"][-1]
+    f_final = last["f"] + st["kc"] * (v_inf - last["vcan0"])
+    vctrl0 = st["vctrl0"] + (F_TARGET - f_final) / st["k"]
+    op = loop_core.start_op(band, vctrl0, guess={n: v for n, v in rest.items()
+                                                 if n in loop_core.OP_NETS or "." in n})
+    rest.update({n: v for n, v in op.items() if n not in ("vcan0", "xvcr.nf", "vtrk")})
+    out = dict(settle_vcan0_inf_mv=1e3 * v_inf, settle_vcan0_excess_mv=1e3 * excess,
+               settle_vctrl_move_mv=1e3 * (vctrl0 - st["vctrl0"]), settle_f_last_ghz=last["f"] / 1e9)
+    st["vctrl0"] = vctrl0
+    log(f"# settle: vcan0 cycle means {[round(1e3 * x, 4) for x in m]} mV, to {1e3 * v_inf:.4f} mV "
+        f"(ratio {ratio:.3f} a cycle), its .ic lowered {1e3 * excess:.4f} mV; the ring "
+        f"{last['f'] / 1e9:.6f} GHz in the last cycle, vctrl's precharge moved "
+        f"{out['settle_vctrl_move_mv']:+.4f} mV")
+    return out
+
+
+def close_in_core(band, st, deck, tol=PATH_TOL * 1e-6, nmax=PATH_NMAX, log=print, k=None, tag=""):
+    """The path's closure in this deck (review T2, "from the core's own RF
+    runs"): closure runs (close_run), vrep by a secant until the mixer's
+    mean current is within tol; st's rest then takes that vrep and the
+    canceller's integrator output c (Rf carries no DC) moved with it.
+    (The mixer's mean current with the TIA in the loop is not the one with
+    its outputs held at the TIA's input level, as the path bench's RF runs
+    hold them: at tt 11 uA apart, docs/notes/ripple-path-start-saturates.md.)
+    Returns the runs' history."""
+    rest = st["rest"]
+    v0 = rest["vrep"]
+    if k is None:
+        with ThreadPoolExecutor(2) as ex:
+            hist = list(ex.map(lambda x: close_run(band, st, deck, x[0], x[1]),
+                               [(v0, f"{tag}0"), (v0 + CLOSE_DV, f"{tag}1")]))
+    else:                        # the slope known: one run, then Newton steps with it
+        hist = [close_run(band, st, deck, v0, f"{tag}0")]
+
+    def show(r):
+        log(f"# closure: vrep {r['vrep']:.5f} V, mixer {r['i_dc'] * 1e6:+.3f} uA (TIA input "
+            f"{r['vin_mv']:+.3f} mV, vp - vn {r['vpn_mv']:+.1f} mV), ring {r['f'] / 1e9:.5f} GHz")
+    if len(hist) > 1:
+        show(hist[0])
+    for it in range(nmax + 1):
+        show(hist[-1])
+        best = min(hist, key=lambda r: abs(r["i_dc"]))
+        if abs(best["i_dc"]) < tol:
+            break
+        if it == nmax:
+            raise zq.SimError(f"closure: the mixer's current not within {tol * 1e6:g} uA in {nmax} "
+                              f"secant runs ({[(round(r['vrep'], 5), round(r['i_dc'] * 1e6, 3)) for r in hist]})")
+        q = hist[-1]
+        if len(hist) > 1:
+            p = hist[-2]
+            k = (q["i_dc"] - p["i_dc"]) / (q["vrep"] - p["vrep"])
+        if k <= 0:
+            raise zq.SimError(f"closure: the mixer's current falls with vrep ({k * 1e3:.3g} uA/mV)")
+        hist.append(close_run(band, st, deck, q["vrep"] - q["i_dc"] / k, f"{tag}s{it}"))
+    st["rest"] = at_vrep(rest, best["vrep"])
+    if len(hist) > 1:
+        st["close_k"] = k if k is not None else (hist[1]["i_dc"] - hist[0]["i_dc"]) / (hist[1]["vrep"] - hist[0]["vrep"])
+    return hist
+
+
 def pace(t0, t1, tmax):
     """Step pacing (benches/loop.py pace_lines' way): tmax before t0, STEP_IN
     from t0 to t1, falling into the window at a tenth a step."""
@@ -179,7 +358,8 @@ Cp2 pc2 0 1p
 SAVE = """let tapd = v(xcore.p0) - v(xcore.n0)
 let vpn = v(xcore.top) - v(xcore.ton)
 wrdata rip_fast.txt tapd v(ck_i)
-wrdata rip_slow.txt v(xcore.vcan) v(xcore.vrep) v(xcore.vcan0) vpn v(xcore.vctrl) v(vddring)"""
+let imix = i(v.xcore.vmxp) - i(v.xcore.vmxn)
+wrdata rip_slow.txt v(xcore.vcan) v(xcore.vrep) v(xcore.vcan0) vpn v(xcore.vctrl) v(vddring) imix"""
 
 
 # ---------------------------------------------------------------- the runs
@@ -205,19 +385,42 @@ def main_run(tag, band, st, deck, ripple, t1):
     if ripple:                           # the crest at t = 0 in .ic as well
         body = body.replace(f"v(vddring)={vring:.5f}", f"v(vddring)={vring + A_RIPPLE:.5f}")
     figs, log, dd = loop_core.run_core(body, f"ripple_{tag}", leaf)
-    t, (tapd, cki) = measure.read_wrdata(dd / "rip_fast.txt")
-    ts, slow = measure.read_wrdata(dd / "rip_slow.txt")
-    if t[-1] < t1 * (1 - 1e-6):
-        raise zq.SimError(f"ripple_{tag}: the run stopped at {t[-1] * 1e9:.3f} ns of {t1 * 1e9:.3f}")
+    e_tap, e_i, slow, n_win = read_run(dd, t1, f"ripple_{tag}")
+    return e_tap, e_i, slow, zq.ms_per_step(log), n_win
+
+
+def read_run(dd, t1, what):
+    """A run's waveform files (rip_fast.txt, rip_slow.txt in dd): the
+    edges of the tap and of ck_i, the slow waveforms and the time points in
+    the window.  A run that stopped early, a ring that does not oscillate
+    after the settling, or edges over fewer than WIN_PERIODS whole ripple
+    periods in the window are errors."""
+    for f in ("rip_fast.txt", "rip_slow.txt"):
+        if not (Path(dd) / f).exists():
+            raise zq.SimError(f"{what}: no {f} in {dd}")
+    t, cols = measure.read_wrdata(Path(dd) / "rip_fast.txt")
+    if len(cols) != 2:
+        raise zq.SimError(f"{what}: rip_fast.txt has {len(cols)} waveforms, expected 2 (tap, ck_i)")
+    tapd, cki = cols
+    ts, slow = measure.read_wrdata(Path(dd) / "rip_slow.txt")
+    if len(slow) != 7:
+        raise zq.SimError(f"{what}: rip_slow.txt has {len(slow)} waveforms, expected 7")
+    if t[-1] < t1 * (1 - 1e-6) or ts[-1] < t1 * (1 - 1e-6):
+        raise zq.SimError(f"{what}: the run stopped at {min(t[-1], ts[-1]) * 1e9:.3f} ns of {t1 * 1e9:.3f}")
     vdd = zq.corner_value("vdd")
     late = t >= T_SETTLE
     if np.ptp(tapd[late]) < 0.6 * vdd or np.ptp(cki[late]) < 0.6 * vdd:
-        raise zq.SimError(f"ripple_{tag}: the ring does not oscillate (tap or ck_i flat)")
+        raise zq.SimError(f"{what}: the ring does not oscillate after the settling (tap or ck_i flat)")
     e_tap = measure.crossings(t, tapd, 0.0, "rise")
     e_i = measure.crossings(t, cki, vdd / 2, "rise")
-    win = (t >= T_SETTLE) & (t <= t1)
-    n_win = int(np.sum(win))
-    return e_tap, e_i, (ts, slow), zq.ms_per_step(log), n_win
+    for name, e in (("the tap", e_tap), ("ck_i", e_i)):
+        w = e[(e >= T_SETTLE) & (e <= t1)]
+        span = (w[-1] - w[0]) if len(w) > 1 else 0.0
+        if span * F_RIPPLE < WIN_PERIODS * (1 - 1e-9):
+            raise zq.SimError(f"{what}: {name}'s edges after the settling cover {span * F_RIPPLE:.2f} "
+                              f"ripple periods, fewer than {WIN_PERIODS} whole ones")
+    n_win = int(np.sum((t >= T_SETTLE) & (t <= t1)))
+    return e_tap, e_i, (ts, slow), n_win
 
 
 def analyse(tag, e_tap, e_i, slow, t1, log):
@@ -226,7 +429,7 @@ def analyse(tag, e_tap, e_i, slow, t1, log):
     e_i = e_i[(e_i >= T_SETTLE) & (e_i <= t1)]
     jt = measure.pp_jitter_ripple(e_tap, F_RIPPLE, WIN_PERIODS)
     ji = measure.pp_jitter_ripple(e_i, F_RIPPLE, WIN_PERIODS)
-    ts, (vcan, vrep, vcan0, vpn, vctrl, vring) = slow
+    ts, (vcan, vrep, vcan0, vpn, vctrl, vring, imix) = slow
     w = (ts >= T_SETTLE) & (ts <= t1)
     half = T_SETTLE + (t1 - T_SETTLE) / 2
     a, b = w & (ts < half), w & (ts >= half)
@@ -242,6 +445,7 @@ def analyse(tag, e_tap, e_i, slow, t1, log):
         f"vcan{tag}_drift_mv": 1e3 * drift(vcan - vcan0), f"vrep{tag}_drift_mv": 1e3 * drift(vrep - vcan0),
         f"vcan{tag}_mean_mv": 1e3 * float(np.mean((vcan - vcan0)[w])),
         f"vctrl{tag}_drift_mv": 1e3 * drift(vctrl),
+        f"mixer{tag}_mean_na": 1e9 * float(np.trapezoid(imix[w], ts[w]) / (ts[w][-1] - ts[w][0])),
         f"edges{tag}": ji.n,
     }
     # the path's gain and phase at 100 MHz: the I cell's share (I's sine
@@ -284,15 +488,29 @@ def run_bench(args):
     cload = detector_load(corner, vdd)
     for n, c in cload.items():
         figs[f"cdet_{n}_ff"] = c * 1e15
-    deck = dict(sub="zq_core_rip", defs=cut_core(cload), prefix="ripple")
+    deck = dict(sub="zq_core_rip", defs=probe_core(cut_core(cload)), prefix="ripple")
     lpf = (zq.ROOT / "analog" / "zq_lpf.sp").read_text()
     c1 = float(re.search(r"^C1 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
     c2 = float(re.search(r"^C2 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
-    st = loop_core.start_in_lock(band, vctrl1, k, c1 / c2, deck=deck, offset=0.0,
-                                 path_tol=PATH_TOL, path_nmax=PATH_NMAX)
+    # the path's first guess from the path bench's RF runs (the mixer held
+    # at the TIA's input level), closed to 20 nA in this deck by close_in_core
+    st = loop_core.start_in_lock(band, vctrl1, k, c1 / c2, deck=deck, offset=0.0)
     figs["vctrl0_v"] = st["vctrl0"]
     figs["start_pre_err_ppm"] = (st["fb_pre"] / F_TARGET - 1) * 1e6
     ms = [r["ms_per_step"] for r in st["runs"]]
+    v_rf = st["rest"]["vrep"]
+    hist = close_in_core(band, st, deck, log=log)
+    best = min(hist, key=lambda r: abs(r["i_dc"]))
+    figs["close_mixer_first_ua"] = hist[0]["i_dc"] * 1e6
+    # vcan0 and vctrl where the deck settles, then the path closed again there
+    figs.update(settle_start(band, st, best, log=log))
+    hist2 = close_in_core(band, st, deck, log=log, k=st["close_k"], tag="b")
+    ms += [r["ms"] for r in hist + hist2]
+    best = min(hist2, key=lambda r: abs(r["i_dc"]))
+    figs.update(close_runs=len(hist) + len(hist2), close_mixer_na=best["i_dc"] * 1e9,
+                close_vrep_move_mv=1e3 * (st["rest"]["vrep"] - v_rf),
+                close_ring_ghz=best["f"] / 1e9,
+                close_ring_first_ghz=best["cycles"][0]["f"] / 1e9)
     # 4. the runs: the ripple, and at tt the floor, side by side
     runs = [("", True)] + ([("_floor", False)] if args.floor else [])
     with ThreadPoolExecutor(len(runs)) as ex:
@@ -303,41 +521,60 @@ def run_bench(args):
         ms.append(m)
         figs.update(analyse(tag, e_tap, e_i, slow, t1, log))
         figs[f"steps_a_cycle{tag}"] = n_win / ((t1 - T_SETTLE) * F_TARGET)
+    figs["ms_per_step"] = max(ms)
+    figs["bench_s"] = time.time() - t_start
+    figs.update(zq.cpu_figures())
+    return verdict(figs, args.off)
+
+
+def verdict(figs, off):
+    """Print the figures, and the suppression only where the run has
+    settled, the path is in range (not with cancellation off) and the
+    ripple shows above the floor (where there is one)."""
     pt, pi = figs["pp_tap_ps"], figs["pp_i_ps"]
     if pi <= 0:
         raise zq.SimError("pp_i_ps is zero: no edge spread at ck_i")
+    if off:
+        figs["pp_i_off_ps"] = pi
     sup = 20 * math.log10(pt / pi)
-    settled = abs(figs["sine_i_halves"] - 1) <= SETTLED and abs(figs["sine_tap_halves"] - 1) <= SETTLED
+    halves = abs(figs["sine_i_halves"] - 1) <= SETTLED and abs(figs["sine_tap_halves"] - 1) <= SETTLED
     # the VGA's input over the window: beyond VPN_MAX the path is not
     # cancelling (a saturated TIA or VGA), whatever the edges read
-    in_range = max(abs(figs["vpn_min_mv"]), abs(figs["vpn_max_mv"])) <= VPN_MAX_MV
+    in_range = off or max(abs(figs["vpn_min_mv"]), abs(figs["vpn_max_mv"])) <= VPN_MAX_MV
     figs["vpn_in_range"] = int(in_range)
-    if not in_range:
-        print(f"# the path is out of range: vp - vn {figs['vpn_min_mv']:+.1f} .. {figs['vpn_max_mv']:+.1f} mV "
-              f"over the window against +-{VPN_MAX_MV:g} mV (vcan {figs['vcan_mean_mv']:+.1f} mV from vcan0)")
-    settled = settled and in_range
+    settled = halves and in_range
     figs["settled"] = int(settled)
     shown = True
     if "pp_tap_floor_ps" in figs:
         shown = pt > FLOOR_X * figs["pp_tap_floor_ps"]
         figs["shown"] = int(shown)
-    figs["ms_per_step"] = max(ms)
-    figs["bench_s"] = time.time() - t_start
-    figs.update(zq.cpu_figures())
     for kk, v in figs.items():
         print(f"{kk} = {v:.6g}")
-    if abs(figs["sine_i_halves"] - 1) > SETTLED or abs(figs["sine_tap_halves"] - 1) > SETTLED:
+    if not in_range:
+        print(f"# the path is out of range: vp - vn {figs['vpn_min_mv']:+.1f} .. {figs['vpn_max_mv']:+.1f} mV "
+              f"over the window against +-{VPN_MAX_MV:g} mV (vcan {figs['vcan_mean_mv']:+.1f} mV from vcan0)")
+    if not halves:
         print(f"# not settled: the fitted sine's amplitude in the window's halves differs by more than "
               f"{100 * SETTLED:.0f} % (ck_i {figs['sine_i_halves']:.3f}, tap {figs['sine_tap_halves']:.3f})")
     if not shown:
         print(f"# not shown: the tap's jitter {pt:.3f} ps is within {FLOOR_X:g} x its floor "
               f"{figs['pp_tap_floor_ps']:.3f} ps")
-    name = "suppression_off_db" if args.off else "suppression_db"
+    name = "suppression_off_db" if off else "suppression_db"
     if settled and shown:
         print(f"{name} = {sup:.6g}")
     else:
         print(f"# {name} would read {sup:.3f} dB: not printed as a figure")
     return 0
+
+
+def analyse_dir(dd, off):
+    """--analyse: a run folder's waveforms (rip_fast.txt, rip_slow.txt) read
+    and judged as the bench judges its own run, no simulation."""
+    t1 = T_SETTLE + WIN_PERIODS / F_RIPPLE + 2 / F_TARGET + 0.2e-9
+    e_tap, e_i, slow, n_win = read_run(dd, t1, str(dd))
+    figs = analyse("", e_tap, e_i, slow, t1, None)
+    figs["steps_a_cycle"] = n_win / ((t1 - T_SETTLE) * F_TARGET)
+    return verdict(figs, off)
 
 
 def main():
@@ -346,6 +583,8 @@ def main():
     ap.add_argument("--off", action="store_true", help="cancel_en = 0 (make ripple-off)")
     ap.add_argument("--floor", dest="floor", action="store_true", default=None)
     ap.add_argument("--no-floor", dest="floor", action="store_false")
+    ap.add_argument("--analyse", metavar="DIR", default=None,
+                    help="judge a run folder's rip_fast.txt and rip_slow.txt, no simulation")
     a = ap.parse_args()
     if a.corner:
         import os
@@ -353,6 +592,8 @@ def main():
     if a.floor is None:
         a.floor = zq.corner_name() == "tt"
     try:
+        if a.analyse:
+            return analyse_dir(Path(a.analyse), a.off)
         return run_bench(a)
     except (zq.SimError, measure.MeasureError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -40,3 +40,49 @@ the core's own RF runs"): short pre-runs of the cut deck with the TIA's
 inputs held at their level, the mixer's mean current read there, and vrep
 (with Cq's plate and the integrator's output) moved by a secant until it is
 within 20 nA.
+
+## Second attempt: the path closed in the deck itself (runs by hand, 2026-12-22)
+
+The note's next step, run. Runs of the cut deck with the mixer's outputs on
+sources at the TIA's input level (as the path bench's RF runs hold them)
+put the null 1.3 mV below the path bench's (2.3 uA/mV). But the same deck
+with the TIA in the loop and zero-volt sources reading the mixer's current
+read +11 to +14 uA at that vrep: the mixer's mean current is not the same
+with the TIA's input as a virtual ground (31 mV of LO ripple on it) as with
+the input on a source. So the closure runs are now the deck itself in lock
+(benches/ripple.py close_run: vrep only moved in the .ic, the TIA's reset
+until the ring runs) and the secant closes within 20 nA in four runs. A
+variant that held the replica's vcan input on a source from vss read 4.4 uA
+apart from the deck (the source kept vcan0's ripple off the replica); one
+from vcan0 pulled vcan0 4 mV down at the start. Even closed, vp - vn still
+ran away: the cause was the I and Q cells' loading of the ring,
+docs/notes/iq-cells-load-the-ring.md (fixed by buffer cells).
+
+## Third attempt: the deck's own slow start (runs by hand, 2026-12-22)
+
+With the buffers and the closure, the ring in the closure's window ran at
+3.9965 GHz, not 4.0: vcan0 jumps at the ring's start and its follower pulls
+it back over about 8 ns (at tt 0.26 mV, 1200 ppm of the ring through the
+vcan0 legs), which the pre-runs, 2 ns long, do not see; the loop pulls the
+ring back over the window through vctrl, and the replica, on vctrl_f behind
+a 1 MHz filter, lags: the mixer's mean current moved -1 uA over 50 ns and
+vp - vn left the VGA's range. The bench's fast null (a bench-only delay
+loop sped up to 3 ns, from the mixer's probes onto vrep and the
+integrator) pulled vcan0 17 mV down when its current returned to vcan0,
+and still 1.5 mV from ground; dropped. What is kept (settle_start): vcan0's
+final level from a geometric fit of its means over the closure run's three
+reference cycles, its .ic (not zq_vcref's nf, which sets the level it is
+pulled to: moving nf with it moved the target too) lowered by the excess,
+vctrl's precharge moved for 4.0 GHz at that level, and the path closed
+again. At tt the ring then runs within 110 ppm of 4.0 GHz over 100 ns
+(down to -1000 ppm before) and vctrl moves 0.2 mV (2.1 mV before), but the
+mixer's mean current still moves from +0.24 to -0.6 uA over 90 ns (cause
+not found: not vcan0, vctrl, vrep or vcan, which the run prints), so vp - vn
+goes from +31 to -40 mV and vcan to -300 mV: still beyond the VGA's range.
+
+**State.** Row ripple stays on signoff/pending with this bench's figures;
+three attempts recorded (this note and iq-cells-load-the-ring.md). A
+steady start to 20 nA over 100 ns asks the deck's slow nodes to sit within
+tens of microvolts of where they settle; what is left to try: a closure
+whose criterion is vp - vn steady over a longer run, and the slow drift's
+cause traced node by node.

@@ -221,9 +221,10 @@ def session(name, runs, corner, cv, tstop=TUNE_STOP, power_up=False, extra="", c
     vtrk (V, default vdd/2); dvring (step of vddring) and dvdd (step of the
     quiet rail vddq: the loads and the bias that makes vcan0); temp; dvcan
     (offset of vcan0 at every ring stage and load, from its level made by
-    the bias), dvcanl (offset of the stage-0 load's vcan alone), vcan (vcan0
-    forced to this absolute level instead); tstop (this run's length, else
-    the session's).  Returns the waveform arrays per run and ms/step.
+    the bias), dvcanl (offset of the I cell's vcan alone, behind stage 0's
+    buffer), vcan (vcan0 forced to this absolute level instead); tstop
+    (this run's length, else the session's).  Returns the waveform arrays
+    per run and ms/step.
 
     ngspice sometimes stops a fast transient with "Timestep too small" (the
     fastest bands at ff).  Such a run is never read: its waveform is short,

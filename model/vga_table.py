@@ -38,8 +38,12 @@ band's entry is the code whose units x P_U[b] comes nearest to 1 (in
 ratio).  The corners move the whole table together (ss about 0.85 to 0.93
 of the typical, ff 0.95 to 1.04, by the same bench), which no table can
 know; the path bench checks every band at every corner against +-20 %.
-This script reads only the constants below: no corner's parameter set and
-no run's files.
+The I and Q buffer cells (docs/notes/iq-cells-load-the-ring.md) came after
+that run: with them the path bench at tt read the table's gains 0.995 to
+1.071 (1.034 to 1.097 before), about 3 % lower; the table was kept (every
+corner within +-20 %, ss's lowest 0.803, the path bench by hand on
+2026-12-22). This script reads only the constants below: no corner's
+parameter set and no run's files.
 """
 import argparse
 import math

@@ -66,9 +66,9 @@ figure given; "pending" names the part that will show it.
 | finding | what shows it | state |
 |---|---|---|
 | T1 most of the path's noise is the bias's, through Ci2 | zq_oscan's Ci2 and Cq return to vcan0, which zq_vcref now buffers (a follower, so vcan0 is stiff enough to carry them), and the integrator reads the ladder taps (the delay loop six times slower, Ci 30 pF, Rf 5 k, Cq 200 pF: kT/Cq lowered, the integral slowed without a larger resistor); the path bench's Norton source follows vrep - vcan0. The path bench prints the noise by source at every corner (README's results, rows path_noise; docs/datasheet.md's table): 0.71 / 0.97 / 0.46 ps at tt / ss / ff, the bias and zq_vcref under 0.01 ps, Rf and Cq 0.21 / 0.21 / 0.14, the integrator 0.21 / 0.22 / 0.13, the TIA 0.25 / 0.37 / 0.15, the mixer 0.58 / 0.81 / 0.38 (CI run of 1f5ed4e). Attempts and the start-up cost of a larger vcan0 filter: docs/notes/path-noise-delay-loop-references.md | fixed at tt and ff; ss open (the mixer's floor, signoff/pending path_noise) |
-| T2 at tt the ripple row is decided by the path's operating point | benches/ripple.py: the path from the bench's own RF runs closed to 20 nA (PATH_TOL; 11 nA at tt by hand), vp - vn printed over the window with a bound; from the whole core's start the TIA still runs to a rail within 20 ns (docs/notes/ripple-path-start-saturates.md), so no suppression_db yet | open |
+| T2 at tt the ripple row is decided by the path's operating point | benches/ripple.py: the path closed in the bench's own deck (close_run: runs of the deck in lock, vrep by a secant until the mixer's mean current over a reference cycle is within 20 nA; the path bench's held RF runs were 11 to 14 uA off with the TIA in the loop), vcan0 and vctrl moved to where the deck settles (settle_start), vp - vn printed over the window against a bound; the CI run of 67f6d99: closed to 0.7 / 10.7 / 4.1 nA at tt / ss / ff, but the mixer's mean current drifts over the window (-362 / -68 / -626 nA) and vp - vn leaves the range (-79..+20 / -43..+27 / -137..+41 mV), so no suppression_db; on the way the bench found the I and Q cells moving the ring through vcan (docs/notes/iq-cells-load-the-ring.md, fixed by buffer cells); three attempts in docs/notes/ripple-path-start-saturates.md | open (row ripple pending) |
 | T3 the jitter row fails at tt and ss on the path alone | the path's part after T1 is in the path bench (above); the budget by source comes with the issue "The jitter budget by source" | open (budget not built) |
-| T4 the ripple bench as planned does not fit | benches/ripple.py: the detectors and comparators cut to their input loads (measured, printed as cdet_*_ff), 50 steps a cycle to the window and 200 inside it by step pacing, five whole periods with the line and sine fitted jointly (benches/measure.py pp_jitter_ripple, tests/test_measure.py), cancellation off as make ripple-off; its CPU minutes from the CI run of this issue's commit (README's run-time table) | open |
+| T4 the ripple bench as planned does not fit | benches/ripple.py: the detectors and comparators cut to their input loads (measured, printed as cdet_*_ff), 50 steps a cycle to the window and 201.5 inside it by step pacing (steps_a_cycle, CI run of 67f6d99), five whole periods with the line and sine fitted jointly (benches/measure.py pp_jitter_ripple, tests/test_measure.py), cancellation off as make ripple-off; CPU in the CI run of 67f6d99: 38.2 / 20.2 / 28.2 minutes at tt / ss / ff against 20 (ripple-bench-time pending); make test 36.6 min of 60 | open (the CPU line) |
 | T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv and rtl/zq_regs.sv: CANC_WAIT (0x08, units of 256 ref cycles, reset CANC_WAIT_RESET = 100, 102.4 us): cancel_en rises only after lock and CANC_WAIT x 256 ref cycles from band search's end (the last band change), the I/Q correction 64 cycles after it; every restart restarts the wait. Logic bench case canc_wait (the reset value: 25600 cycles from band search's end; a div_sel write during the wait restarts it; a shorter value written during the wait honoured; cancel_off keeps cancel_en low and ready comes) and the same checks in every case (failures = 0). The model bench prints canc_tau_us (from canc_ac's f_u), canc_wait_us, canc_wait_tau and cancel_on_us per corner (README's results). The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: vp - vn -0.95 / -2.98 / -0.56 mV at cancellation on from the power-up state, at most 0.14 of the VGA's input range (CI run of 1f5ed4e) (row path_settle_use). benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | fixed |
 | smaller: the architecture's port table misses vrep and ckp/ckn | the cells and tests/test_netlist.py carry them; this issue adds vcan0 to zq_oscan and vdd to zq_vcref (T1); the shared architecture is not the project's to edit | open (named in the closing note) |
 | smaller: DR-8's amplification is about 300 below the pole | docs/notes/path-noise-replica-loop.md; the path bench's noise by source (T1) | shown |

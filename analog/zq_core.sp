@@ -9,7 +9,8 @@
 * -> zq_mixer (tap on LO, delayed tap on RF) -> zq_tia with zq_oscan ->
 * zq_vga -> vcan of the I and Q delay cells.
 * Outputs: stage 0 -> I buffer cell -> I delay cell -> zq_iqbuf -> ck_i/ck_ib ;
-* stage 2 -> Q buffer cell -> Q delay cell -> zq_iqbuf -> ck_q/ck_qb ; each drives one INVx8_ASAP7_75t_L
+* stage 2 -> Q buffer cell -> Q delay cell -> zq_iqbuf -> ck_q/ck_qb ; each
+* drives one INVx8_ASAP7_75t_L
 * through 20 fF (the PHY's receivers).  zq_xorpd and zq_dutydet read the
 * outputs; two zq_sacomp give cmp_quad and cmp_duty to the logic.
 * Every ring stage drives exactly one m=1 zq_dcell input (I buffer, tap
@@ -72,7 +73,7 @@ Xvga vdd vss top ton vcan vcan0 g0 g1 g2 g3 g4 g5 cancel_en nb dbp dbn zq_vga
 * divider buffer: a delay cell's input capacitance moves with its vcan, so
 * the I and Q cells hung on the ring moved it by -82 kHz/mV of vcan at tt,
 * a loop back through the discriminator that ran the path to a rail in the
-* whole core (docs/notes/ripple-path-start-saturates.md); behind a buffer,
+* whole core (docs/notes/iq-cells-load-the-ring.md); behind a buffer,
 * 0.2 kHz/mV (path.py's ring runs)
 Xbfi vdd vss p0 n0 bip bin vctrl_f vtrk vcan0 vss b0 b1 b2 b3 zq_dcell
 Xbfq vdd vss p2 n2 bqp bqn vctrl_f vtrk vcan0 vss b0 b1 b2 b3 zq_dcell

@@ -25,10 +25,12 @@ of another bench.
              start_in_lock), the reference's first edge on fb's; the
              cancellation path's first guess from benches/path.py's RF
              runs (the mixer held at the TIA's input level), then closed
-             in this deck (close_in_core): runs of the deck in lock to one
-             reference cycle after the reference's second edge, vrep by a
-             secant until the mixer's mean current over that cycle is
-             within PATH_TOL (20 nA, review T2).
+             in this deck (close_in_core): runs of the deck in lock over
+             CLOSE_CYCLES reference cycles, vrep by a secant until the
+             mixer's mean current over the last cycle is within PATH_TOL
+             (20 nA, review T2); vcan0's .ic and vctrl's precharge moved to
+             where the deck settles (settle_start), and the path closed
+             again there.
  4. run      from t = 0 in lock, cancellation on with the table's code,
              5 mV at 100 MHz on vddring from its crest (a cosine: the
              ring's phase goes as a sine from zero, so no step into the

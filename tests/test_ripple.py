@@ -15,10 +15,9 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=", re.M)
 
 
-def analyse(case):
+def analyse(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "ripple.py"), "--corner", "tt",
-                           "--analyse", str(CASES / case)], capture_output=True, text=True,
-                          timeout=120)
+                           "--analyse", str(folder)], capture_output=True, text=True, timeout=120)
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -26,7 +25,7 @@ def analyse(case):
     ("ripple_short", "fewer than 5 whole ones"),
 ])
 def test_bad_run_exits_non_zero_with_its_reason_and_no_figure(case, reason):
-    p = analyse(case)
+    p = analyse(CASES / case)
     assert p.returncode == 1, p.stdout + p.stderr
     assert reason in p.stderr
     assert not FIGURE.search(p.stdout), p.stdout
@@ -34,8 +33,7 @@ def test_bad_run_exits_non_zero_with_its_reason_and_no_figure(case, reason):
 
 def test_missing_waveform_is_an_error(tmp_path):
     (tmp_path / "rip_fast.txt").write_text((CASES / "ripple_short" / "rip_fast.txt").read_text())
-    p = subprocess.run([sys.executable, str(ROOT / "benches" / "ripple.py"), "--corner", "tt",
-                        "--analyse", str(tmp_path)], capture_output=True, text=True, timeout=120)
+    p = analyse(tmp_path)
     assert p.returncode == 1
     assert "no rip_slow.txt" in p.stderr
     assert not FIGURE.search(p.stdout)

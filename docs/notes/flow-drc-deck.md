@@ -20,13 +20,9 @@ for each place.
 Each marker's box from the report database (6_drc.lyrdb) was laid on the
 final GDS (the shapes under it, the cell or via master each belongs to, in
 the cell's own frame) and on the final DEF read with the LEFs (the net of
-each route shape). The markers reported inside a master were checked by the
-deck itself on a probe layout holding only one upright and one mirrored
-instance of each of those masters (TIEHIx1, TIELOx1, DFFASRHQNx1, AO211x2,
-AND3x1, OR3x1, AOI21x1, OAI21x1 and the flow's via masters), 5 um apart: the
-deck marks the masters that carry markers in the CI run with the same
-markers when they stand alone, and AND3x1, OR3x1, AOI21x1 and OAI21x1 with
-none.
+each route shape). The deck's markers inside the platform's masters, with
+the masters standing alone, are in the note "Flow: the platform's
+standard-cell masters standing alone under its own DRC deck".
 
 | rule | markers | where | cause | whose |
 |---|---|---|---|---|

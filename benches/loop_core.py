@@ -157,6 +157,12 @@ print all
     return op
 
 
+# the whole-core runs' waveforms (pre_run and core_in_lock read them)
+CORE_SAVE = """let ringd = v(xcore.p3) - v(xcore.n3)
+wrdata core_fast.txt v(ck_i) ringd
+wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vvdd) i(vvddring) v(xcore.vcan) v(xcore.vmid) v(xcore.vtrk) v(xcore.top) v(xcore.ton) v(xcore.xlpf.nc1) v(xcore.vcan0) v(xcore.nb)"""
+
+
 def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N, deck=None):
     """zq_core from t = 0 at its own operating point: every input at its
     level from the start (and in .ic), every node of rest (start_op's, with
@@ -175,8 +181,10 @@ def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N, dec
     of zq_core with its ports, defined by "defs"; "vddring", the ring
     supply's source in the place of its level; "extra", lines added (its
     step pacing); "save", the control lines in the place of the wrdata
-    lines."""
+    lines (CORE_SAVE); "step", the run's one time step (default
+    core_step())."""
     deck = deck or {}
+    h = deck.get("step") or core_step()
     levels = core_levels(band, gain, divn)
     lpf = lpf_precharge_nodes(set())
     ic = dict(rest)
@@ -191,9 +199,7 @@ def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N, dec
     # docs/notes/pfd-step-size.md)
     ref = "0" if t_ref is None else \
         f"PULSE(0 {{vdd}} {t_ref - 10e-12:.5e} 20p 20p 1.98n 4n)"
-    save = deck.get("save", """let ringd = v(xcore.p3) - v(xcore.n3)
-wrdata core_fast.txt v(ck_i) ringd
-wrdata core_slow.txt v(xcore.vctrl) v(ref) v(fb) v(inwin) i(vvdd) i(vvddring) v(xcore.vcan) v(xcore.vmid) v(xcore.vtrk) v(xcore.top) v(xcore.ton) v(xcore.xlpf.nc1) v(xcore.vcan0) v(xcore.nb)""")
+    save = deck.get("save", CORE_SAVE)
     body = "$RECEIVER\n" + zq.parents("zq_ring", "zq_rdelay", "zq_core") + deck.get("defs", "") \
         + src + f"""
 Vref refi 0 {ref}
@@ -208,7 +214,7 @@ Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_r
 + ck_i ck_ib ck_q ck_qb fb inwin trk_hi trk_lo cmp_quad cmp_duty {deck.get("sub", "zq_core")}
 {deck.get("extra", "")}.ic {ics}
 .option method=trap rshunt=1e10
-.tran {core_step():.3e} {tstop:.4e} 0 {core_step():.3e} uic
+.tran {h:.3e} {tstop:.4e} 0 {h:.3e} uic
 .control
 run
 {save}

@@ -174,20 +174,23 @@ def pp_jitter(edge_times):
     return float(res.max() - res.min())
 
 
-RippleJitter = namedtuple("RippleJitter", "pp amp phase amp_first amp_second periods n")
+RippleJitter = namedtuple("RippleJitter", "pp amp phase amp_first amp_second periods n "
+                          "resid_pp z z_first z_second")
 
 
-def _line_sine(e, k, w):
-    """Least squares of edge times e against a + b k + c cos(w e) + s sin(w e)
-    (k and e about their centres): (b, c, s, residual without the line)."""
+def _line_sine(e, k, w, x0=None):
+    """Least squares of edge times e against a + b k + c cos(w x) + s sin(w x),
+    x = e - x0 (x0 the first edge unless given; k and e about their
+    centres): (a, b, c, s), the residual without the line, and the residual
+    without the line and the sine."""
     kc, ec = k - k.mean(), e - e.mean()
-    x = e - e[0]
+    x = e - (e[0] if x0 is None else x0)
     m = np.c_[np.ones_like(kc), kc, np.cos(w * x), np.sin(w * x)]
     coef, *_ = np.linalg.lstsq(m, ec, rcond=None)
-    return coef, ec - coef[0] - coef[1] * kc
+    return coef, ec - coef[0] - coef[1] * kc, ec - m @ coef
 
 
-def pp_jitter_ripple(edge_times, f_ripple, min_periods=5):
+def pp_jitter_ripple(edge_times, f_ripple, min_periods=5, origin=None):
     """Peak-to-peak jitter of edge times (s) under a supply ripple at
     f_ripple (Hz), as the architecture defines it: the best straight line
     against edge index fitted together with a sine at f_ripple, and only the
@@ -198,7 +201,11 @@ def pp_jitter_ripple(edge_times, f_ripple, min_periods=5):
     pp (s), the fitted sine's amplitude (s) and phase (rad, of
     cos(w (t - e0) + phase)), the amplitude fitted over each half of the
     record alone (the halves' agreement shows a settled run), the periods
-    used and the number of edges."""
+    used and the number of edges; the residual's pp once the sine is removed
+    as well (the record's own floor); the sine as a phasor z = c - j s of
+    cos(w (t - origin)) over the record and over each half (origin: the
+    first edge unless given, the same for all three, so that two records'
+    phasors with one origin compare)."""
     e = np.asarray(edge_times, dtype=float)
     if e.ndim != 1 or e.size < 3:
         raise MeasureError(f"ripple jitter: {e.size} edges, need at least 3")
@@ -219,17 +226,20 @@ def pp_jitter_ripple(edge_times, f_ripple, min_periods=5):
                            f"(periods {step.min() * 1e12:.2f} to {step.max() * 1e12:.2f} ps)")
     w = 2 * math.pi * f_ripple
     k = np.arange(e.size, dtype=float)
-    coef, res = _line_sine(e, k, w)
+    x0 = e[0] if origin is None else float(origin)
+    coef, res, rest = _line_sine(e, k, w, x0)
     amp = math.hypot(coef[2], coef[3])
     phase = math.atan2(-coef[3], coef[2])
-    halves = []
+    halves, zs = [], []
     for sel in (e <= e[0] + 0.5 * periods / f_ripple, e >= e[0] + 0.5 * periods / f_ripple):
         if sel.sum() < 8:
             raise MeasureError("ripple jitter: fewer than 8 edges in a half of the record")
-        c, _ = _line_sine(e[sel], k[sel], w)
+        c, _, _ = _line_sine(e[sel], k[sel], w, x0)
         halves.append(math.hypot(c[2], c[3]))
+        zs.append(complex(c[2], -c[3]))
     return RippleJitter(float(res.max() - res.min()), amp, phase, halves[0], halves[1],
-                        periods, int(e.size))
+                        periods, int(e.size), float(rest.max() - rest.min()),
+                        complex(coef[2], -coef[3]), zs[0], zs[1])
 
 
 def duty(t, v, level, t0=None, t1=None):

@@ -166,8 +166,11 @@ RING += "".join(f"Cw_{n} {n} 0 {{cwire}}\n" for n in
 class Ring:
     """One ngspice session of ring runs at the corner."""
 
-    def __init__(self, corner, vdd, vcan0, vif):
+    def __init__(self, corner, vdd, vcan0, vif, step=None):
         self.corner, self.vdd, self.vcan0, self.vif = corner, vdd, vcan0, vif
+        # one time step for every run of the session (the ripple bench's);
+        # None: the bench's TSTEP (TSTEP_FF at ff)
+        self.step = step
 
     def body(self, runs, name, step=None):
         ctl = [".control", "option method=trap"]
@@ -182,7 +185,7 @@ class Ring:
             v0, v1 = r.get("vcl", (self.vcan0 - DV, self.vcan0 + DV))
             ctl.append(f"alter @vcl[pwl] = [ 0 {v0:.5f} {STEP_AT:.4e} {v0:.5f} "
                        f"{STEP_AT + 50e-12:.4e} {v1:.5f} ]")
-            ts = step or (TSTEP_FF if self.corner == "ff" else TSTEP)
+            ts = step or self.base_step()
             ctl.append(f"tran {ts:g} {r.get('tstop', TSTOP):.4e} 0 {ts:g}")
             ctl.append(f"wrdata {name}_{i}.txt v(p0)-v(n0) v(dip)-v(din) v(tapp)-v(tapn) "
                        "i(vifp) i(vifn)")
@@ -197,19 +200,23 @@ class Ring:
                .replace("{B0}", "0").replace("{B1}", "0").replace("{B2}", "0").replace("{B3}", "0"))
         return zq.parents("zq_ring", "zq_rdelay") + src + "\n".join(ctl) + "\n"
 
+    def base_step(self):
+        return self.step or (TSTEP_FF if self.corner == "ff" else TSTEP)
+
     def run(self, runs, name):
         """Per run: read_ring's figures; and ngspice's ms a time point.  A
         session that ngspice stops with "timestep too small" (this kit's
         model at a fast edge that a long step reaches; ngspice goes on with
         the session's next run) runs again the runs whose waveforms stop
-        short, with RETRY_STEPS of the step, each shorter step once."""
-        base = TSTEP_FF if self.corner == "ff" else TSTEP
+        short, with RETRY_STEPS of the step, each shorter step once (not
+        when the session has one step of its own: then it is an error)."""
+        base = self.base_step()
         try:
             _, log, d = zq.run(self.body(runs, name), name, corner=self.corner)
             return [read_ring(d / f"{name}_{i}.txt", r, self.vdd, f"{name} run {i}")
                     for i, r in enumerate(runs)], zq.ms_per_step(log)
         except zq.SimError as e:
-            if "timestep too small" not in str(e).lower():
+            if "timestep too small" not in str(e).lower() or self.step:
                 raise
             d = zq.rundir(name)
         files = {i: d / f"{name}_{i}.txt" for i in range(len(runs))}
@@ -1080,16 +1087,17 @@ PATH_NODES = ("tiap", "tian", "top", "ton", "vrep", "vcan")
 PATH_INSIDE = ("xtia", "xosc", "xvga")
 
 
-def core_path_op(corner, band, vctrl, code, log=print, tol=SECANT_TOL, nmax=SECANT_MAX):
+def core_path_op(corner, band, vctrl, code, log=print, tol=SECANT_TOL, nmax=SECANT_MAX, step=None):
     """The path's operating point for a whole-core run (the loop bench; the
     ripple bench): the secant's closure at the band and vctrl (vtrk at
     vdd/2, the quiet rail at vdd), then one .op of the TIA, canceller and
     VGA at the code with every node printed (tol, nmax: dc_closure's; the
-    ripple bench closes to 0.02 uA, review T2).  Returns {node: V} under
+    ripple bench closes to 0.02 uA, review T2; step: the ring runs' one
+    time step, the ripple bench's).  Returns {node: V} under
     zq_core's names (PATH_NODES and the nodes inside PATH_INSIDE)."""
     vdd = zq.corner_value("vdd", corner)
     nb, vcan0, vif = bias_levels(corner, vdd)
-    ring = Ring(corner, vdd, vcan0, vif)
+    ring = Ring(corner, vdd, vcan0, vif, step=step)
     (first,), _ = ring.run([dict(band=band, vctrl=vctrl, tstop=STEP_AT)], "path_core_rf0")
     ring_v = RingAt(ring, vctrl)
     _, nort, _ = dc_closure(ring_v, corner, band, vdd, vif, first=first, log=log, tol=tol, nmax=nmax)

@@ -1,61 +1,85 @@
 #!/usr/bin/env python3
 """Supply ripple on the whole transistor loop (row ripple; architecture,
-bench "ripple"; design review T2, T4).
+bench "ripple"; design review T2, T4, U1, U2, U3, U5, U7).
 
-    python3 benches/ripple.py [--corner tt] [--off] [--floor | --no-floor]
-    python3 benches/ripple.py --analyse DIR   # judge a run folder, no simulation
+    python3 benches/ripple.py [--corner tt] [--off]
+    python3 benches/ripple.py --analyse DIR   # judge a main run's folder, no simulation
 
 The deck: zq_core with the detectors and comparators (zq_xorpd, zq_dutydet,
-two zq_sacomp) cut to the capacitance they present at ck_i, ck_ib, ck_q and
-ck_qb (measured here, printed); the Q delay cell on its real buffer and
-receivers stays behind the ring's stage-2 buffer cell.  Probes (probe_core):
-zero-volt sources in series with the mixer's outputs, and reset switches
-across the TIA's inputs and outputs until T_RESET, while the ring starts.
-Every figure comes from runs of this bench at the corner; it reads nothing
-of another bench.
- 1. band     the sixteen bands' frequencies from short ring runs (vctrl =
-             vtrk = vdd/2, benches/path.py's ring with zq_core's stage
-             loads), the band chosen by the logic's rule (zq_bandsearch:
-             counts of fb over 32 and 64 reference cycles, the nearer of the
-             bracketing bands by counts).
- 2. vctrl    a second ring run in that band gives the ring's gain; the
-             first precharge at 4.0 GHz along it.
- 3. start    the pump's operating point and three pre-runs of the cut
-             deck that set vctrl for 4.0 GHz (benches/loop_core.py
-             start_in_lock), the reference's first edge on fb's; the
-             cancellation path's first guess from benches/path.py's RF
-             runs (the mixer held at the TIA's input level), then closed
-             in this deck (close_in_core): runs of the deck in lock over
-             CLOSE_CYCLES reference cycles, vrep by a secant until the
-             mixer's mean current over the last cycle is within PATH_TOL
-             (20 nA, review T2); vcan0's .ic and vctrl's precharge moved to
-             where the deck settles (settle_start), and the path closed
-             again there.
- 4. run      from t = 0 in lock, cancellation on with the table's code,
-             5 mV at 100 MHz on vddring from its crest (a cosine: the
-             ring's phase goes as a sine from zero, so no step into the
-             path's high-pass); 50 steps a ring cycle to the window, 200
-             inside it (the step paced, benches/loop.py pace_lines), the
-             window WIN_PERIODS whole ripple periods from T_SETTLE.
- 5. measure  edge times at the ring tap that feeds the I path (stage 0,
+two zq_sacomp) cut to the capacitance they present at ck_i and ck_ib, and
+the Q buffer (zq_iqbuf) and its receivers cut to the capacitance the buffer
+presents at the Q delay cell's outputs (both measured here, printed); the Q
+delay cell stays on its real buffer cell, the ring's stage-2 load, and on
+vcan.  Probes: zero-volt sources in series with the mixer's outputs (its
+current) and with the pump's output (its charge a reference cycle).
+Every run of the deck, and every ring run, takes one time step STEP from
+t = 0 (review U1: a step that changes moves the simulated ring by about
+2000 ppm and the mixer's null by about 1 uA).  Every figure comes from runs
+of this bench at the corner; it reads nothing of another bench.
+ 1. band     the band chosen by the logic's rule (zq_bandsearch: counts
+             of fb over 32 and 64 reference cycles, the nearer of the
+             bracketing bands by counts) from short ring runs of the bands
+             it visits (vctrl = vtrk = vdd/2, benches/path.py's ring with
+             zq_core's stage loads, at STEP); a second ring run in the band
+             gives the ring's gain Kv.
+ 2. path     the VGA alone with a 4 GHz clock (benches/path.py vga_gain):
+             its gain G, its linear input (vo's range over G, the path
+             bench's measure) and its nodes at the end of a clocked run, the
+             state the deck starts it in (review U5); the TIA and
+             canceller's high-pass (benches/unit/canc_ac.sp): its time
+             constant and transimpedance.
+ 3. warm     the operating point of the pump and bias (benches/loop_core.py
+             start_op: zq_vcref's filtered input at nb, review U2) and of
+             the path (benches/path.py core_path_op), then the deck from
+             power-up: the ring starts by itself at its kick, the divider is
+             released, the reference's first edge on fb's; no reset on the
+             TIA (review U7).  It ends on a low plateau of the reference.
+ 4. closure  runs of the deck restarted from an earlier run's last point
+             (restart: every node of the deck whose name has no '#' at its
+             last value in .ic, without uic, the reference shifted by the
+             elapsed time modulo its period: the fast states come
+             settled), with the slow states set from their own DC
+             conditions: zq_vcref's filtered input at nb's running mean,
+             the replica's filtered control vctrl_f at vctrl's mean, C1 and
+             C2 moved together for 4.0 GHz, vrep (with the integrator's
+             output) at the mixer's null, the reference's edge at the
+             equilibrium lag the deck measures (the pump's net charge a
+             cycle zero, review U3), and vp - vn at the high-pass's
+             equilibrium.  Three runs from the warm run's end (a base, vrep
+             moved, the lag moved) give the mixer's current, the pump's
+             charge and the ring's frequency against them; a fourth from
+             the base's end at the solution checks it.  Each prints vctrl's,
+             vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
+ 5. run      from the check run's end with its residuals taken out: 5 mV
+             at 100 MHz on vddring from its crest at t = 0 (a cosine: the
+             ring's phase goes as a sine from zero), cancellation on with
+             the table's code, T_SETTLE, then WIN_PERIODS whole ripple
+             periods.
+ 6. measure  edge times at the ring tap that feeds the I path (stage 0,
              differential, rising) and at ck_i (vdd/2, rising), the line
              fitted with a sine at 100 MHz and only the line removed
              (benches/measure.py pp_jitter_ripple): pp_tap_ps, pp_i_ps,
-             suppression_db; the fitted sine's amplitude in the window's two
-             halves (settled when they agree within SETTLED), the path's
-             nodes' drift over the window, vp - vn (the TIA's outputs, the
-             VGA's input) over the window, and the path's gain and phase at
-             100 MHz from the two fitted sines (the I cell's share against
-             the tap's).
-At tt (or with --floor) the same run with no ripple prints pp_tap_floor_ps
-and pp_i_floor_ps; a suppression whose tap jitter is within 3 x its floor
-is printed as not shown.  --off: cancel_en = 0 (make ripple-off).
-Bad input is an error with its reason and no figure (exit 1): a ring that
-does not oscillate, fewer than WIN_PERIODS whole ripple periods after the
-settling, a run that stopped early, a missing waveform.
+             suppression_db; the floor (tt): the tap's residual after its
+             line and its sine are removed, in the same run; what shows the
+             run steady: the mixer's mean current in the window's halves
+             (within PATH_TOL of each other), vp - vn's mean against a third
+             of the VGA's linear input, vcan0's means in the halves (within
+             VCAN0_TOL), fb's lag a reference edge less the ripple's own
+             100 MHz (flat within LAG_TOL), the path's gain from the two
+             fitted sines in each half (within GAIN_TOL); vp - vn's and the
+             mixer's means over each whole ripple period from the start.
+A suppression is printed only when the run shows itself steady and, where
+there is a floor, the tap's jitter is over FLOOR_X times it; otherwise the
+bench prints what it would read and why it is not shown.  --off: cancel_en
+= 0 (make ripple-off; the path's checks then do not apply).
+Bad input is an error with its reason and no figure (exit 1): a run whose
+step is not the same throughout, a ring that does not oscillate, fewer than
+WIN_PERIODS whole ripple periods after the settling, a run that stopped
+early, a missing waveform.
 """
 import argparse
 import math
+import os
 import re
 import sys
 import time
@@ -72,31 +96,57 @@ import zq  # noqa: E402
 
 F_RIPPLE = 100e6
 A_RIPPLE = 5e-3              # V amplitude (the specification's reading: 10 mV peak to peak)
-F_TARGET = loop_core.N * loop_core.FREF
-T_SETTLE = 60e-9             # from t = 0 to the window (six ripple periods)
+FREF = loop_core.FREF
+F_TARGET = loop_core.N * FREF
+STEP = 2e-12                 # the one time step of every run (125 a ring cycle at 4 GHz): the
+                             # deck's own floor at tt under a third of the tap's pp (review U1)
+T_SETTLE = 5e-9              # the main run: from its restart to the window
 WIN_PERIODS = 5              # whole ripple periods in the window
-STEP_IN = 1.0 / (215 * F_TARGET)   # 200 steps a ring cycle inside the window: the paced step
-                                   # lands about 7 % long (187 a cycle for 1 / (200 f), CI run of d72b7a6)
-PATH_TOL = 0.02              # uA: the path's closure (review T2)
-PATH_NMAX = 8
-SETTLED = 0.15               # the halves' fitted amplitudes within 15 % of each other
-VPN_MAX_MV = 30.0            # the VGA's input range about its centre: vo's range (about +-150 mV
-                             # at code 32, zq_vga's ramp) over its gain (about 12): +-12 mV; 30 mV
-                             # is well beyond it (a bound for a path plainly out of range)
+T1 = T_SETTLE + WIN_PERIODS / F_RIPPLE + 2 / F_TARGET + 0.2e-9
+PATH_TOL = 20e-9             # A: the closure, and the mixer's mean in the window's halves (T2, U3)
+VCAN0_TOL = 10e-6            # V: vcan0's means in the window's halves (U2)
+LAG_TOL = 1e-12              # s: fb's lag a reference edge, flat over the window (U3)
+GAIN_TOL = 0.02              # the path's gain from the fitted sines, the halves (U5)
+VPN_SHARE = 1 / 3            # vp - vn's mean within this share of the VGA's linear input (U4)
 FLOOR_X = 3.0                # a tap jitter within 3 x its floor shows nothing
+STEP_BLOCK = 1e-9            # the step check: the largest step in each block of this length
+STEP_FILL = 0.9              # ... at least this share of STEP, and never over it
 DETECTORS = ("xxor", "xdd", "xcq", "xcd")
 DET_WIRES = ("xop", "xon", "ddp", "ddn")
-PACE_K = 0.12                # benches/loop.py: a pacing step is about PACE_K / f
+Q_CUT = ("xbq", "xrq", "xrqb", "crq", "crqb", "cw_rq", "cw_rqb")
+T_PLATEAU = 3e-9             # runs end this long after a reference edge: its low plateau, the PFD idle
+W_CYCLES = 2                 # the warm run: reference cycles after its first edge
+CL_CYCLES = 16               # ring cycles a reference cycle: a run's last reference cycle; a
+                             # closure run holds two reference edges (about 1 and 5 ns after its
+                             # start) and ends T_PLATEAU after the second
+DV_REP = 0.3e-3              # V: the closure's vrep step (about 0.7 uA of the mixer at tt)
+D_LAG = 3e-12                # s: the closure's lag step
+CLOSE_MAX = 4                # check runs after the first closure triple
+VPN_CLOSE = 0.5e-3           # V: a check run closes with vp - vn's equilibrium within this of zero,
+RING_TOL = 15e-6             # the ring within this of 4.0 GHz (0.06 ps of lag a reference cycle) ...
+PUMP_TOL = 15e-18            # C: ... and the pump's net charge a cycle within this (about 0.4 ps of lag)
+X_SCALE = np.array([1e-3, 1e-12, 1e-3])    # the moves' units for Broyden's update: mV, ps, mV
+G_HOLD = 0.1                 # S: the warm run's hold across the TIA's inputs
+# nodes the restart leaves to the operating point: the canceller's ladder
+# taps (resistive: solved from the TIA's outputs when those are moved) and
+# the probes' far nodes (a zero-volt source from a node the restart moves)
+IC_SOLVED = ("xcore.xosc.t1", "xcore.xosc.t1b", "xcore.xosc.m", "xcore.cpo", "xcore.mxp", "xcore.mxn")
+# nodes that rest on vcan0 through a capacitor or at its level (Cq, Ci2,
+# the integrator, the VGA's rest network, Co, its servo's filter and its
+# amplifier's inputs): they move with vcan0 when the restart sets it
+ON_VCAN0 = ("xcore.vcan0", "xcore.vrep", "xcore.xosc.x", "xcore.xosc.y", "xcore.vcan",
+            "xcore.xvga.vr", "xcore.xvga.x", "xcore.xvga.vo", "xcore.xvga.vf", "xcore.xvga.s")
 
 
 # ---------------------------------------------------------------- 1. band
 
-def logic_band(fs):
-    """zq_bandsearch's choice from the bands' frequencies (Hz, band 0
+def logic_band(f_of):
+    """zq_bandsearch's choice, f_of(band) the band's frequency (Hz, band 0
     fastest): the count of fb edges over W reference cycles is
-    floor(W f / F_TARGET)."""
+    floor(W f / F_TARGET).  Asks f_of only for the bands the search
+    visits."""
     def cnt(b, w):
-        return int(math.floor(w * fs[b] / F_TARGET))
+        return int(math.floor(w * f_of(b) / F_TARGET))
     r = 0
     t0 = 0
     fast0 = False
@@ -114,13 +164,39 @@ def logic_band(fs):
     return f_ if cnt(f_, 64) + cnt(s_, 64) <= 128 else s_
 
 
+def choose_band(corner, vdd, log):
+    """The band by the logic's rule and the ring's gain there, from ring
+    runs at STEP of the bands the search visits (one run a band, in the
+    order the search asks).  Returns (band, its frequency, Kv, vctrl for
+    4.0 GHz)."""
+    nb, vcan0, vif = path.bias_levels(corner, vdd)
+    ring = path.Ring(corner, vdd, vcan0, vif, step=STEP)
+    fs = {}
+
+    def f_of(b):
+        if b not in fs:
+            (r,), _ = ring.run([dict(band=b, tstop=path.STEP_AT)], f"ripple_ring_b{b}")
+            fs[b] = r["f"]
+        return fs[b]
+    band = logic_band(f_of)
+    f_of(band)
+    log("# bands the search visits (GHz, at the bench's step): "
+        + " ".join(f"{b}:{f / 1e9:.4f}" for b, f in sorted(fs.items())))
+    dv = 0.03
+    (r2,), _ = ring.run([dict(band=band, vctrl=vdd / 2 + dv, tstop=path.STEP_AT)], "ripple_ring_k")
+    k = (r2["f"] - fs[band]) / dv
+    if k <= 0:
+        raise zq.SimError(f"the ring's gain in band {band} is not positive ({k / 1e9:.3g} GHz/V)")
+    return band, fs[band], k, vdd / 2 + (F_TARGET - fs[band]) / k
+
+
 # ---------------------------------------------------------------- the deck
 
 def detector_load(corner, vdd):
-    """The capacitance the detectors and comparators present at each of
-    ck_i, ck_ib, ck_q, ck_qb (F): zq_xorpd and zq_dutydet as zq_core wires
-    them, each input in turn swung 0 -> vdd by a 30 ps ramp, the charge its
-    source delivers over the swing."""
+    """The capacitance the detectors and comparators present at ck_i and
+    ck_ib (F): zq_xorpd and zq_dutydet as zq_core wires them, each output
+    in turn swung 0 -> vdd by a 30 ps ramp, the charge its source delivers
+    over the swing."""
     names = ("ck_i", "ck_ib", "ck_q", "ck_qb")
     src = []
     for k, n in enumerate(names):
@@ -134,332 +210,708 @@ Vcs cmp_swap 0 0
 Vck cmp_clk 0 0
 """ + "\n".join(lines) + "\n" + "".join(f"Cw_{n} {n} vss {{cwire}}\n" for n in DET_WIRES) + \
         ".option method=trap\n.tran 1p 5n 0 2p\n.control\nrun\n"
-    for k, n in enumerate(names):
+    for k, n in enumerate(names[:2]):
         t0 = 1e-9 + k * 1e-9
         body += (f"meas tran q_{n} integ i(v{n}) from={t0 - 20e-12:.4e} to={t0 + 0.8e-9:.4e}\n"
                  f"let c_{n} = -q_{n} / {vdd:.5f}\nprint c_{n}\n")
     body += ".endc\n"
     figs, _, _ = zq.run(body, "ripple_detload", corner=corner,
                         cells=["zq_xorpd", "zq_dutydet", "zq_sacomp"],
-                        want=[f"c_{n}" for n in names])
-    return {n: figs[f"c_{n}"] for n in names}
+                        want=[f"c_{n}" for n in names[:2]])
+    return {n: figs[f"c_{n}"] for n in names[:2]}
 
 
-def cut_core(cload):
+def qbuf_load(corner, vdd):
+    """The capacitance the Q buffer (zq_iqbuf at mid codes, its receivers
+    through 20 fF as in zq_core) presents at each of the Q delay cell's
+    outputs dqp and dqn (F): both swung at once in opposite directions by
+    30 ps ramps, as the cell drives them, the charge each source delivers."""
+    lines = [l for l in loop_core.core_lines() if l.split()[0].lower() in ("xbq", "xrq", "xrqb", "crq", "crqb")]
+    levels = loop_core.core_levels(0)
+    codes = "".join(f"V{n} {n} 0 {levels[n]:.5f}\n" for n in levels if n[:3] in ("dtq", "skq"))
+    t0 = 1e-9
+    body = f"Vdd vdd 0 {vdd:.5f}\nVss vss 0 0\n" + codes + \
+        f"Vp dqp 0 PWL(0 0 {t0:.4e} 0 {t0 + 30e-12:.4e} {vdd:.5f})\n" + \
+        f"Vn dqn 0 PWL(0 {vdd:.5f} {t0:.4e} {vdd:.5f} {t0 + 30e-12:.4e} 0)\n" + \
+        "$RECEIVER\n" + "\n".join(lines) + "\n" + \
+        "".join(f"Cw_{n} {n} vss {{cwire}}\n" for n in ("rq", "rqb")) + \
+        ".option method=trap\n.tran 1p 2.5n 0 2p\n.control\nrun\n" + \
+        f"meas tran q_p integ i(vp) from={t0 - 20e-12:.4e} to={t0 + 1.2e-9:.4e}\n" + \
+        f"meas tran q_n integ i(vn) from={t0 - 20e-12:.4e} to={t0 + 1.2e-9:.4e}\n" + \
+        f"let c_dqp = -q_p / {vdd:.5f}\nlet c_dqn = q_n / {vdd:.5f}\nprint c_dqp c_dqn\n.endc\n"
+    figs, _, _ = zq.run(body, "ripple_qload", corner=corner, cells=["zq_iqbuf"],
+                        want=("c_dqp", "c_dqn"))
+    return {"dqp": figs["c_dqp"], "dqn": figs["c_dqn"]}
+
+
+def cut_core(cload, qload):
     """zq_core as 'zq_core_rip': its netlist's lines less the detectors,
-    comparators and their wires, each output's load in their place, the
-    comparators' outputs tied low through 1 Mohm."""
+    comparators and their wires (their load on ck_i and ck_ib in their
+    place, the comparators' outputs and ck_q, ck_qb tied low through
+    1 Mohm), less the Q buffer and its receivers (their load on dqp, dqn);
+    zero-volt probes in series with the mixer's outputs (Vmxp, Vmxn) and
+    with the pump's output (Vcpo)."""
     text = (zq.ROOT / "analog" / "zq_core.sp").read_text()
     m = re.search(r"^\.subckt zq_core .*?^\.ends zq_core", text, re.M | re.S | re.I)
     if not m:
         raise zq.SimError("analog/zq_core.sp: no zq_core subcircuit")
-    out = []
+    drop = set(DETECTORS) | {f"cw_{n}" for n in DET_WIRES} | set(Q_CUT)
+    out, seen = [], set()
     for line in m.group(0).splitlines():
         w = line.split()
-        if w and w[0].lower() in DETECTORS:
+        name = w[0].lower() if w else ""
+        if name in drop:
+            seen.add(name)
             continue
-        if w and w[0].lower() in {f"cw_{n}" for n in DET_WIRES}:
-            continue
-        if w and w[0].lower() == ".subckt":
+        if name == ".subckt":
             line = line.replace("zq_core", "zq_core_rip", 1)
-        if w and w[0].lower() == ".ends":
-            out.append("* the detectors' and comparators' input loads (detector_load)")
-            out += [f"Cdet_{n} {n} vss {c:.4e}" for n, c in cload.items()]
-            out += ["Rcq cmp_quad vss 1meg", "Rcd cmp_duty vss 1meg"]
-            line = ".ends zq_core_rip"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-T_RESET = loop_core.CORE_KICK + loop_core.CORE_WARM   # the TIA's reset opens here
-G_RESET = 0.1                # S: the reset switches across the TIA's inputs and outputs
-CLOSE_DV = -4e-3             # V: the second closure run's vrep step (about 9 uA of the mixer at tt)
-CLOSE_CYCLES = 3             # reference cycles of a closure run after the reference's first edge
-
-
-def probe_core(defs):
-    """The cut deck's start and probes: zero-volt sources in series with the
-    mixer's outputs (its current), and reset switches across the TIA's
-    inputs and outputs until T_RESET, so the integrator starts from zero
-    once the ring runs (from the .ic the ring is still, and the mixer's
-    still output put 160 mV on vp - vn within 0.2 ns)."""
-    out, seen = [], set()
-    for line in defs.splitlines():
-        w = line.split()
-        if w and w[0].lower() == "xmix":
+        elif name == "xmix":
             if w[5:7] != ["tiap", "tian"]:
-                raise zq.SimError(f"probe_core: Xmix's outputs are not tiap tian: {line}")
+                raise zq.SimError(f"cut_core: Xmix's outputs are not tiap tian: {line}")
             w[5:7] = ["mxp", "mxn"]
             line = " ".join(w) + "\nVmxp mxp tiap 0\nVmxn mxn tian 0"
-            seen.add("xmix")
-        elif w and w[0].lower() == ".ends":
-            out += ["* the TIA's reset: closed from t = 0, open from T_RESET",
-                    f"Vtrs trs vss PWL(0 1 {T_RESET:.4e} 1 {T_RESET + 50e-12:.4e} 0)",
-                    f"Btrso top ton I=v(trs)*{G_RESET:g}*(v(top)-v(ton))",
-                    f"Btrsi tiap tian I=v(trs)*{G_RESET:g}*(v(tiap)-v(tian))"]
-            seen.add("ends")
+            seen.add(name)
+        elif name == "xcp":
+            if w[7] != "vctrl":
+                raise zq.SimError(f"cut_core: Xcp's output is not vctrl: {line}")
+            w[7] = "cpo"
+            line = " ".join(w) + "\nVcpo cpo vctrl 0"
+            seen.add(name)
+        elif name == ".ends":
+            out.append("* the detectors' and comparators' input loads (detector_load), the Q")
+            out.append("* buffer's and its receivers' at the Q delay cell's outputs (qbuf_load)")
+            out += [f"Cdet_{n} {n} vss {c:.4e}" for n, c in cload.items()]
+            out += [f"Cqb_{n} {n} vss {c:.4e}" for n, c in qload.items()]
+            out += ["Rcq cmp_quad vss 1meg", "Rcd cmp_duty vss 1meg",
+                    "Rckq ck_q vss 1meg", "Rckqb ck_qb vss 1meg"]
+            line = ".ends zq_core_rip"
         out.append(line)
-    if seen != {"xmix", "ends"}:
-        raise zq.SimError(f"probe_core: the deck lacks {{'xmix', 'ends'}} - {seen}")
+    want = drop | {"xmix", "xcp"}
+    if not want <= seen:
+        raise zq.SimError(f"cut_core: zq_core lacks {sorted(want - seen)}")
     return "\n".join(out) + "\n"
 
 
-def at_vrep(rest, v):
-    """rest with vrep at v and the canceller's integrator output c moved
-    with it (Rf carries no DC)."""
-    r = dict(rest)
-    r["xosc.c"] = rest["xosc.c"] + (v - rest["vrep"])
-    r["vrep"] = v
-    return r
-
-
-def close_run(band, st, deck, vrep, tag):
-    """One closure run: the ripple deck itself (probe_core's, no ripple) from
-    the start in lock with the reference, vrep started at the level given
-    (Cq holds it: the delay loop moves it by microvolts in the run), to
-    CLOSE_CYCLES reference cycles after the reference's first edge: the
-    mixer's mean output current ifp - ifn over the last cycle (whole
-    reference cycles, so the ring's mean frequency is the reference's),
-    taken back to the TIA's input difference at the .op through the mixer's
-    resistance (A); per cycle, the ring's frequency and the means of vcan0
-    and vctrl (settle_start's)."""
-    rest = at_vrep(st["rest"], vrep)
-    d = dict(deck)
-    d["save"] = ("let tapd = v(xcore.p0) - v(xcore.n0)\nlet vin = v(xcore.tiap) - v(xcore.tian)\n"
-                 "let vpn = v(xcore.top) - v(xcore.ton)\n"
-                 "wrdata close.txt tapd vin vpn i(v.xcore.vmxp) i(v.xcore.vmxn) v(xcore.vcan0) v(xcore.vctrl)")
-    cyc = [st["t_ref"] + k / loop_core.FREF for k in range(CLOSE_CYCLES + 1)]
-    t1 = float(f"{cyc[-1]:.4e}")      # as the deck's .tran writes it
-    cyc[-1] = t1
-    body, leaf = loop_core.core_body(band, st["vctrl0"], t1, st["t_ref"], rest, jump=st["jump"], deck=d)
-    _, log, dd = loop_core.run_core(body, f"ripple_close_{tag}", leaf)
-    t, (tapd, vin, vpn, ip, inn, vcan0, vctrl) = measure.read_wrdata(dd / "close.txt")
-    vdd = zq.corner_value("vdd")
-    if t[-1] < t1 * (1 - 1e-6) or np.ptp(tapd[t >= cyc[0]]) < 0.6 * vdd:
-        raise zq.SimError(f"ripple_close_{tag}: the ring does not oscillate or the run stopped early")
-
-    def mean(v, a, b):
-        sel = (t >= a) & (t <= b)
-        return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
-    a, b = cyc[-2], cyc[-1]
-    vin0 = rest["tiap"] - rest["tian"]
-    i_dc = mean(ip - inn, a, b) + (mean(vin, a, b) - vin0) / path.mixer_r(zq.corner_name())
-    cycles = [dict(f=measure.frequency(t, tapd, 0.0, x, y), vcan0=mean(vcan0, x, y),
-                   vctrl=mean(vctrl, x, y)) for x, y in zip(cyc[:-1], cyc[1:])]
-    return dict(vrep=vrep, i_dc=i_dc, vin_mv=1e3 * (mean(vin, a, b) - vin0), vpn_mv=1e3 * mean(vpn, a, b),
-                f=cycles[-1]["f"], cycles=cycles, ms=zq.ms_per_step(log))
-
-
-def settle_start(band, st, r, log=print):
-    """The start moved so that the deck sits where it settles (in place):
-    vcan0 relaxes over the first tens of ns after the ring's start (at tt
-    by about 0.25 mV with a time constant near 8 ns: 1200 ppm of the ring
-    through vcan0's legs, which the loop then pulls back through vctrl,
-    and the replica on vctrl_f lags it), so from the closure run r's three
-    reference cycles: vcan0's final level by a geometric fit of its three
-    cycle means (no correction when they do not fall geometrically), its
-    .ic (with the path's nodes that rest on it: vrep, the integrator's c,
-    x, y and vcan; not zq_vcref's filtered input nf, which sets the level
-    the follower pulls vcan0 to) lowered by what was left above that level
-    at the ring's start, and vctrl's precharge moved so the ring runs at
-    4.0 GHz with vcan0 there (Kv and Kc from start_in_lock's pre-runs).
-    Returns the figures of the move."""
-    m = [c["vcan0"] for c in r["cycles"]]
-    d1, d2 = m[1] - m[0], m[2] - m[1]
-    ratio = d2 / d1 if d1 != 0 else math.nan
-    if not (0.0 < ratio < 0.9):
-        log(f"# settle: vcan0's cycle means {[round(1e3 * x, 4) for x in m]} mV do not fall "
-            f"geometrically (ratio {ratio:.3g}): vcan0 left as it starts")
-        v_inf, excess = m[2], 0.0
-    else:
-        v_inf = m[2] + d2 * ratio / (1 - ratio)
-        # the first cycle's mean sits half a cycle after the reference's
-        # first edge; back to the ring's start (CORE_KICK + CORE_WARM)
-        back = (st["t_ref"] + 0.5 / loop_core.FREF - T_RESET) * loop_core.FREF
-        excess = (m[0] - v_inf) / ratio ** back
-    rest = st["rest"]
-    for n in ("vcan0", "vrep", "xosc.c", "xosc.x", "xosc.y", "vcan"):
-        if n in rest:
-            rest[n] -= excess
-    last = r["cycles"][-1]
-    f_final = last["f"] + st["kc"] * (v_inf - last["vcan0"])
-    vctrl0 = st["vctrl0"] + (F_TARGET - f_final) / st["k"]
-    op = loop_core.start_op(band, vctrl0, guess={n: v for n, v in rest.items()
-                                                 if n in loop_core.OP_NETS or "." in n})
-    rest.update({n: v for n, v in op.items() if n not in ("vcan0", "xvcr.nf", "vtrk")})
-    out = dict(settle_vcan0_inf_mv=1e3 * v_inf, settle_vcan0_excess_mv=1e3 * excess,
-               settle_vctrl_move_mv=1e3 * (vctrl0 - st["vctrl0"]), settle_f_last_ghz=last["f"] / 1e9)
-    st["vctrl0"] = vctrl0
-    log(f"# settle: vcan0 cycle means {[round(1e3 * x, 4) for x in m]} mV, to {1e3 * v_inf:.4f} mV "
-        f"(ratio {ratio:.3f} a cycle), its .ic lowered {1e3 * excess:.4f} mV; the ring "
-        f"{last['f'] / 1e9:.6f} GHz in the last cycle, vctrl's precharge moved "
-        f"{out['settle_vctrl_move_mv']:+.4f} mV")
-    return out
-
-
-def close_in_core(band, st, deck, tol=PATH_TOL * 1e-6, nmax=PATH_NMAX, log=print, k=None, tag=""):
-    """The path's closure in this deck (review T2, "from the core's own RF
-    runs"): closure runs (close_run), vrep by a secant until the mixer's
-    mean current is within tol; st's rest then takes that vrep and the
-    canceller's integrator output c (Rf carries no DC) moved with it.
-    (The mixer's mean current with the TIA in the loop is not the one with
-    its outputs held at the TIA's input level, as the path bench's RF runs
-    hold them: at tt 11 uA apart, docs/notes/ripple-path-start-saturates.md.)
-    Returns the runs' history."""
-    rest = st["rest"]
-    v0 = rest["vrep"]
-    if k is None:
-        with ThreadPoolExecutor(2) as ex:
-            hist = list(ex.map(lambda x: close_run(band, st, deck, x[0], x[1]),
-                               [(v0, f"{tag}0"), (v0 + CLOSE_DV, f"{tag}1")]))
-    else:                        # the slope known: one run, then Newton steps with it
-        hist = [close_run(band, st, deck, v0, f"{tag}0")]
-
-    def show(r):
-        log(f"# closure: vrep {r['vrep']:.5f} V, mixer {r['i_dc'] * 1e6:+.3f} uA (TIA input "
-            f"{r['vin_mv']:+.3f} mV, vp - vn {r['vpn_mv']:+.1f} mV), ring {r['f'] / 1e9:.5f} GHz")
-    if len(hist) > 1:
-        show(hist[0])
-    for it in range(nmax + 1):
-        show(hist[-1])
-        best = min(hist, key=lambda r: abs(r["i_dc"]))
-        if abs(best["i_dc"]) < tol:
-            break
-        if it == nmax:
-            raise zq.SimError(f"closure: the mixer's current not within {tol * 1e6:g} uA in {nmax} "
-                              f"secant runs ({[(round(r['vrep'], 5), round(r['i_dc'] * 1e6, 3)) for r in hist]})")
-        q = hist[-1]
-        if len(hist) > 1:
-            p = hist[-2]
-            k = (q["i_dc"] - p["i_dc"]) / (q["vrep"] - p["vrep"])
-        if k <= 0:
-            raise zq.SimError(f"closure: the mixer's current falls with vrep ({k * 1e3:.3g} uA/mV)")
-        hist.append(close_run(band, st, deck, q["vrep"] - q["i_dc"] / k, f"{tag}s{it}"))
-    st["rest"] = at_vrep(rest, best["vrep"])
-    if len(hist) > 1:
-        st["close_k"] = k if k is not None else (hist[1]["i_dc"] - hist[0]["i_dc"]) / (hist[1]["vrep"] - hist[0]["vrep"])
-    return hist
-
-
-def pace(t0, t1, tmax):
-    """Step pacing (benches/loop.py pace_lines' way): tmax before t0, STEP_IN
-    from t0 to t1, falling into the window at a tenth a step."""
-    st = f"min({tmax:.4e},{STEP_IN:.4e}+max(0,{t0:.5e}-time)*0.1+max(0,time-{t1:.5e})*0.5)"
-    return f"""* step control: phi integrates the pacing frequency (cycles, 1 pF, scaled 1e-12)
-Bphi 0 phi I=1e-12*{PACE_K}/{st}
-Cphi phi 0 1p
-Bp0 pc0 0 V=sin(6.28318531*v(phi))
-Cp0 pc0 0 1p
-Bp1 pc1 0 V=sin(6.28318531*v(phi)+1.04719755)
-Cp1 pc1 0 1p
-Bp2 pc2 0 V=sin(6.28318531*v(phi)+2.09439510)
-Cp2 pc2 0 1p
-"""
-
-
+# the ripple deck's measured waveforms, every run: the tap (stage 0), ck_i,
+# fb and ref (lags), the loop filter (vctrl, C1's plate, vctrl_f), vcan0 and
+# nb, vp - vn, the mixer's and the pump's currents, vrep, the TIA's input
+# difference, vcan, vddring
+WAVES = ("tapd", "ck_i", "fb", "ref", "vctrl", "nc1", "vctrl_f", "vcan0", "nb", "vpn",
+         "imix", "icp", "vrep", "vin", "vcan", "vddring", "c")
 SAVE = """let tapd = v(xcore.p0) - v(xcore.n0)
 let vpn = v(xcore.top) - v(xcore.ton)
-wrdata rip_fast.txt tapd v(ck_i)
+let vin = v(xcore.tiap) - v(xcore.tian)
 let imix = i(v.xcore.vmxp) - i(v.xcore.vmxn)
-wrdata rip_slow.txt v(xcore.vcan) v(xcore.vrep) v(xcore.vcan0) vpn v(xcore.vctrl) v(vddring) imix"""
+let icp = i(v.xcore.vcpo)
+wrdata rip.txt tapd v(ck_i) v(fb) v(ref) v(xcore.vctrl) v(xcore.xlpf.nc1) v(xcore.vctrl_f) v(xcore.vcan0) v(xcore.nb) vpn imix icp v(xcore.vrep) vin v(xcore.vcan) v(vddring) v(xcore.xosc.c)"""
+
+
+def end_lines(names):
+    """Control lines that print every named node's last value (e<i>)."""
+    out = []
+    for i, n in enumerate(names):
+        out.append(f"let e{i} = v({n})[length(time)-1]")
+        out.append(f"print e{i}")
+    return "\n".join(out)
+
+
+def node_names(band, deck, rest, vctrl0):
+    """The deck's node names without '#' (the devices' internal nodes and
+    branch currents have one), from `display` after two time steps of the
+    same deck; the nodes driven by the deck's own sources left out."""
+    d = dict(deck, save="display")
+    body, leaf = loop_core.core_body(band, vctrl0, 2 * STEP, None, rest, deck=d)
+    _, log, _ = zq.run(body, "ripple_names", cells=leaf)
+    names = []
+    for line in log.splitlines():
+        m = re.match(r"^\s+(\S+)\s+:\s+voltage,", line)
+        if m and "#" not in m.group(1):
+            names.append(m.group(1))
+    sources = set(loop_core.core_levels(band)) | {"refi", "kick", "div_rstb", "cmp_clk", "vss", "0"}
+    names = [n for n in names if n.lower() not in sources]
+    if not any(n.startswith("xcore.") for n in names) or "ref" not in names:
+        raise zq.SimError("ripple_names: display listed no zq_core nodes (or no ref)")
+    return names
 
 
 # ---------------------------------------------------------------- the runs
 
-def main_run(tag, band, st, deck, ripple, t1):
-    """The run from the start in lock to t1: (edges of the tap, of ck_i,
-    slow waveforms, ms a time point)."""
-    d = dict(deck)
+class Run:
+    """One run of the deck: its waveforms, its last point, its reference."""
+
+    def __init__(self, name, dd, names, figs, t_ref, tstop, ms):
+        self.name, self.dd, self.t_ref, self.tstop, self.ms = name, dd, t_ref, tstop, ms
+        self.t, cols = measure.read_wrdata(Path(dd) / "rip.txt")
+        if len(cols) != len(WAVES):
+            raise zq.SimError(f"{name}: rip.txt has {len(cols)} waveforms, expected {len(WAVES)}")
+        self.w = dict(zip(WAVES, cols))
+        check_run(self.t, tstop, name)
+        missing = [i for i in range(len(names)) if f"e{i}" not in figs]
+        if missing:
+            raise zq.SimError(f"{name}: the last point lacks {len(missing)} nodes "
+                              f"(first {names[missing[0]]})")
+        self.end = {n: figs[f"e{i}"] for i, n in enumerate(names)}
+
+
+def check_run(t, tstop, what):
+    """A run that reached tstop with one largest step throughout: in every
+    STEP_BLOCK the largest step is STEP (at least STEP_FILL of it, never
+    over); ngspice shortens steps at edges, never lengthens them."""
+    if len(t) < 3 or t[-1] < tstop - STEP / 2:
+        raise zq.SimError(f"{what}: the run stopped at {t[-1] * 1e9:.3f} ns of {tstop * 1e9:.3f}")
+    dt = np.diff(t)
+    if dt.max() > STEP * (1 + 1e-3):
+        i = int(np.argmax(dt))
+        raise zq.SimError(f"{what}: the step is not the same throughout: {dt[i] * 1e12:.3f} ps at "
+                          f"{t[i] * 1e9:.3f} ns, over the bench's {STEP * 1e12:g} ps")
+    nblk = int(math.floor((t[-1] - t[0]) / STEP_BLOCK))
+    for k in range(nblk):
+        sel = (t[1:] > t[0] + k * STEP_BLOCK) & (t[1:] <= t[0] + (k + 1) * STEP_BLOCK)
+        big = dt[sel].max() if sel.any() else 0.0
+        if big < STEP_FILL * STEP:
+            raise zq.SimError(f"{what}: the step is not the same throughout: the largest step from "
+                              f"{(t[0] + k * STEP_BLOCK) * 1e9:.1f} ns is {big * 1e12:.3f} ps, "
+                              f"the bench's {STEP * 1e12:g} ps")
+
+
+def ctl_lines(names, save):
+    return f"{save}\n{end_lines(names)}\nrusage all"
+
+
+def held(defs):
+    """The warm run's deck: the TIA's inputs held together (G_HOLD across
+    them, differential only), so that the ring's start and the mixer's
+    current at the first guess of vrep, which would take the TIA to a rail,
+    pass it by: its integrator takes no current and its outputs stay
+    balanced; no later run has this."""
+    out = []
+    for line in defs.splitlines():
+        if line.lower().startswith(".ends zq_core_rip"):
+            out += ["* the warm run only: the TIA's inputs held together",
+                    f"Bholdi tiap tian I={G_HOLD:g}*(v(tiap)-v(tian))"]
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+# the warm-up's hold of zq_vcref's filtered input on nb (as its hold switch
+# does in band search): the ring's start kicks nf through the follower's
+# input pair by about 1.7 mV at tt, which its 0.4 us would keep
+HOLD_NF = f"Bholdnf xcore.xvcr.nf 0 I={G_HOLD:g}*(v(xcore.xvcr.nf)-v(xcore.nb))\n"
+
+
+def warm_deck(deck):
+    """The pre-run's and the warm run's deck: the TIA's inputs held (held)
+    and nf on nb (HOLD_NF)."""
+    return dict(deck, defs=held(deck["defs"]), extra=HOLD_NF)
+
+
+def pre_run(band, deck, rest, vctrl0, k):
+    """The deck from power-up with no reference to fb's first edge
+    (loop_core.pre_run): the ring's frequency and that edge's time, moved
+    along the ring's gain k to the vctrl that gives 4.0 GHz.  Returns
+    (vctrl for 4.0 GHz, fb's first edge there, the ring's frequency)."""
+    lpf = (zq.ROOT / "analog" / "zq_lpf.sp").read_text()
+    c1 = float(re.search(r"^C1 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
+    c2 = float(re.search(r"^C2 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
+    r = loop_core.pre_run(band, vctrl0, "p", rest, c1 / c2, deck=warm_deck(deck))
+    v = vctrl0 + (F_TARGET - r["f"]) / k
+    t_fb = loop_core.CORE_KICK + (r["t_fb"] - loop_core.CORE_KICK) * r["f"] / F_TARGET
+    return v, t_fb, r["f"]
+
+
+def warm_run(band, deck, rest, vctrl0, t_fb, names):
+    """The deck from power-up (loop_core.core_body with uic), the TIA's
+    inputs held and nf on nb (warm_deck): the ring's kick, the divider's
+    release, the reference's first edge on fb's first (pre_run), W_CYCLES
+    cycles, to a low plateau of the reference."""
+    t_ref = t_fb
+    tstop = float(f"{t_ref + W_CYCLES / FREF + T_PLATEAU:.4e}")    # as the deck's .tran writes it
+    d = dict(warm_deck(deck), save=ctl_lines(names, SAVE))
+    body, leaf = loop_core.core_body(band, vctrl0, tstop, t_ref, rest, deck=d)
+    figs, log, dd = zq.run(body, "ripple_warm", cells=leaf)
+    return Run("ripple_warm", dd, names, figs, t_ref, tstop, zq.ms_per_step(log))
+
+
+def restart_body(band, deck, ic, t_ref, tstop, vddring=None, off=False):
+    """The deck restarted: every node of ic at its value (.ic without uic:
+    the operating point solves the devices' internal nodes with them
+    held), its sources at their levels with no kick and the divider
+    released, the reference's first rising edge at t_ref, vddring's source
+    (default its level)."""
+    levels = loop_core.core_levels(band)
+    if off:
+        levels["cancel_en"] = 0.0
+    src = "".join(f"V{n} {n} 0 {(vddring if n == 'vddring' and vddring else f'{v:.5f}')}\n"
+                  for n, v in levels.items())
+    if t_ref < 20e-12:
+        raise zq.SimError(f"restart: the reference's first edge at {t_ref * 1e12:.1f} ps, before its ramp")
+    ics = [f"v({n})={v:.7g}" for n, v in sorted(ic.items())]
+    ic_text = "".join(".ic " + " ".join(ics[j:j + 6]) + "\n" for j in range(0, len(ics), 6))
+    return "$RECEIVER\n" + zq.parents("zq_ring", "zq_rdelay", "zq_core") + deck["defs"] + src + f"""
+Vref refi 0 PULSE(0 {{vdd}} {t_ref - 10e-12:.6e} 20p 20p 1.98n 4n)
+Rref refi ref 1k
+Cref ref 0 5f
+Vkick kick 0 0
+Vrst div_rstb 0 {levels['vdd']:.5f}
+Vcclk cmp_clk 0 0
+Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_rstb cancel_en
++ g0 g1 g2 g3 g4 g5 dti0 dti1 dti2 dti3 dti4 dti5 ski0 ski1 ski2 ski3 ski4
++ dtq0 dtq1 dtq2 dtq3 dtq4 dtq5 skq0 skq1 skq2 skq3 skq4 det_sel det_swap cmp_clk cmp_swap
++ ck_i ck_ib ck_q ck_qb fb inwin trk_hi trk_lo cmp_quad cmp_duty {deck['sub']}
+{ic_text}.option method=trap rshunt=1e10
+.tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}
+.control
+run
+"""
+
+
+def restart(name, band, deck, prev, names, moves, tstop=None, vddring=None, off=False, extra_ctl=""):
+    """A run restarted from prev's last point with moves (Moves) applied,
+    to tstop (default: T_PLATEAU after its second reference edge)."""
+    ic, t_ref = moves.apply(prev)
+    if tstop is None:
+        tstop = float(f"{t_ref + 1 / FREF + T_PLATEAU:.4e}")
+    body = restart_body(band, deck, ic, t_ref, tstop, vddring, off) + \
+        ctl_lines(names, SAVE) + "\n" + extra_ctl + ".endc\n"
+    figs, log, dd = zq.run(body, name, cells=zq.leaf_cells())
+    return Run(name, dd, names, figs, t_ref, tstop, zq.ms_per_step(log))
+
+
+class Moves:
+    """What a restart changes of the earlier run's last point.  Every
+    restart: vrep moved (the integrator's output c with it), the lag (the
+    reference's edge later by it), vctrl (C1's plate and vctrl_f moved, C2
+    set on C1: R1 carries no DC), vp - vn set (the TIA's outputs, the VGA's filtered inputs
+    and the Miller nodes, half each way: the integrator's charge; the
+    ladder taps solved by the operating point; its slow part, the line
+    through the last CL_CYCLES ring cycles at the run's end, moved to the
+    value given), and the reference's first edge after the restart (the
+    earlier run's edges shifted by its length modulo the reference's
+    period: every run ends T_PLATEAU after an edge).  With dc (the restarts
+    from the warm run, whose power-up kicked them), the slow states at
+    their DC conditions as well, by means over the last CL_CYCLES ring
+    cycles (vrep and vcan0 carry the ring's kick-back, about 1.5 mV pp at
+    tt, which the instants would put on them): zq_vcref's filtered input nf
+    at nb's mean (it carries no current) with vcan0 and ON_VCAN0 moved as
+    much (the follower's running offset kept), c at vrep's mean (Rf
+    carries no DC), vctrl_f at vctrl's (nor does the filter's Rf).  Later
+    restarts leave them to themselves: set again, each run's own means
+    moved them by tens of microvolts and the ring by hundreds of ppm."""
+
+    def __init__(self, vrep=0.0, lag=0.0, vctrl=0.0, vpn=None, dc=False):
+        self.vrep, self.lag, self.vctrl, self.vpn, self.dc = vrep, lag, vctrl, vpn, dc
+
+    def apply(self, prev):
+        ic = {n: v for n, v in prev.end.items() if n not in IC_SOLVED}
+        s = last_cycle(prev)
+        # dc: nf at nb's running mean, vcan0 and what rests on it and the
+        # follower's tail node moved as much
+        dnf = s["nb"] - prev.end["xcore.xvcr.nf"] if self.dc else 0.0
+        ic["xcore.xvcr.nf"] += dnf
+        for n in ON_VCAN0 + ("xcore.xvcr.s",):
+            if n in ic:
+                ic[n] += dnf
+        # the moves; dc: no DC in Rf (c to vrep) nor in the filter's Rf
+        ic["xcore.vrep"] += self.vrep
+        ic["xcore.xosc.c"] += self.vrep + dnf + ((s["vrep"] - s["c"]) if self.dc else 0.0)
+        for n in ("xcore.xlpf.nc1", "xcore.vctrl_f"):
+            ic[n] += self.vctrl
+        # C2 on C1 (R1 carries no DC; the last pulse's share left on C2
+        # would move the ring in the next run)
+        ic["xcore.vctrl"] = ic["xcore.xlpf.nc1"]
+        if self.dc:
+            ic["xcore.vctrl_f"] = s["vctrl"] + self.vctrl
+        if self.vpn is not None:
+            d = self.vpn - vpn_slow_end(prev)
+            for p, n in (("xcore.top", "xcore.ton"), ("xcore.xvga.inpf", "xcore.xvga.innf"),
+                         ("xcore.xtia.z1", "xcore.xtia.z2")):
+                ic[p] += d / 2
+                ic[n] -= d / 2
+        edge = (prev.t_ref - prev.tstop) % (1 / FREF)
+        if abs(edge - (1 / FREF - T_PLATEAU)) > 0.2e-9:
+            raise zq.SimError(f"{prev.name} ended {(1 / FREF - edge) * 1e9:.3f} ns after a reference edge, "
+                              f"not {T_PLATEAU * 1e9:g}")
+        return ic, edge + self.lag
+
+
+# ---------------------------------------------------------------- reading a run
+
+def mean(t, v, a, b):
+    sel = (t >= a) & (t <= b)
+    if sel.sum() < 3:
+        raise zq.SimError(f"mean: fewer than 3 points from {a * 1e9:.3f} to {b * 1e9:.3f} ns")
+    return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+
+def ring_window(r, t_end, n=CL_CYCLES):
+    """The last n whole ring cycles (tap rising edges) before t_end (CL_CYCLES: the
+    closure run's from its reference edge to its end)."""
+    e = measure.crossings(r.t, r.w["tapd"], 0.0, "rise")
+    e = e[e <= t_end]
+    if len(e) < n + 1:
+        raise zq.SimError(f"{r.name}: fewer than {n} ring cycles before {t_end * 1e9:.2f} ns")
+    return float(e[-n - 1]), float(e[-1])
+
+
+def last_cycle(r):
+    """Means over the run's last CL_CYCLES ring cycles."""
+    a, b = ring_window(r, r.tstop)
+    return {k: mean(r.t, r.w[k], a, b) for k in ("vctrl", "nc1", "vctrl_f", "vcan0", "nb", "vpn", "imix", "vin",
+                                                 "vrep", "c")}
+
+
+def lags(r):
+    """fb's rising edge less the reference's, at each reference edge of
+    the run (s), and those edges' times."""
+    vdd = zq.corner_value("vdd")
+    er = measure.crossings(r.t, r.w["ref"], vdd / 2, "rise")
+    ef = measure.crossings(r.t, r.w["fb"], vdd / 2, "rise")
+    if len(er) == 0 or len(ef) == 0:
+        raise zq.SimError(f"{r.name}: no reference or fb edge")
+    return er, np.array([ef[np.argmin(np.abs(ef - x))] - x for x in er])
+
+
+def closure_figures(r, kv, tau):
+    """A closure run's figures, over the whole reference cycle between its
+    two reference edges (about 1 and 5 ns in): the mixer's mean current,
+    the ring's mean frequency (16 cycles between fb's two rising edges),
+    the pump's net charge at the second edge (its pulse, from 2 ns before
+    the edge to the run's end), fb's lag at the second edge, the slopes a
+    reference cycle of vctrl (C1's plate), vcan0 and vp - vn (lines from
+    the first edge to the end), and vp - vn's equilibrium (its mean plus
+    tau times its slope: the high-pass as one pole)."""
+    er, lg = lags(r)
+    if len(er) < 2 or not 0.3e-9 < er[0] < 2e-9 or er[1] > r.tstop - 2.5e-9:
+        raise zq.SimError(f"{r.name}: its reference edges {[round(x * 1e9, 3) for x in er]} ns are not "
+                          "about 1 and 5 ns in")
+    a, b = float(er[0]), float(er[1])
+    vdd = zq.corner_value("vdd")
+    ef = measure.crossings(r.t, r.w["fb"], vdd / 2, "rise")
+    f0, f1 = (ef[np.argmin(np.abs(ef - x))] for x in (a, b))
+    f = CL_CYCLES / (f1 - f0)
+    sel = r.t >= b - 2e-9
+    q = float(np.trapezoid(r.w["icp"][sel], r.t[sel]))
+    sw = r.t >= a
+
+    def slope(v):
+        return float(np.polyfit(r.t[sw] - a, v[sw], 1)[0])
+    s_vpn = slope(r.w["vpn"])
+    vpn = mean(r.t, r.w["vpn"], a, r.tstop)
+    vpn_end = vpn + s_vpn * (r.tstop - (a + r.tstop) / 2)
+    return dict(i=mean(r.t, r.w["imix"], a, b), q=q, f=f, lag=float(lg[1]),
+                vpn=vpn, vpn_eq=vpn_end + tau * s_vpn, s_vpn=s_vpn / FREF,
+                s_vctrl=slope(r.w["nc1"]) / FREF, s_vcan0=slope(r.w["vcan0"]) / FREF,
+                vcan0=mean(r.t, r.w["vcan0"], a, b))
+
+
+def show_closure(log, name, c, moves):
+    log(f"# {name}: vrep {moves.vrep * 1e3:+.4f} mV, lag {moves.lag * 1e12:+.2f} ps, vctrl "
+        f"{moves.vctrl * 1e3:+.4f} mV -> mixer {c['i'] * 1e9:+.1f} nA, pump {c['q'] * 1e18:+.1f} aC a "
+        f"cycle, ring {(c['f'] / F_TARGET - 1) * 1e6:+.1f} ppm, lag {c['lag'] * 1e12:+.2f} ps; slopes a "
+        f"cycle: vctrl {c['s_vctrl'] * 1e6:+.2f} uV, vcan0 {c['s_vcan0'] * 1e6:+.2f} uV, vp - vn "
+        f"{c['s_vpn'] * 1e3:+.3f} mV (vp - vn {c['vpn'] * 1e3:+.2f} mV, to {c['vpn_eq'] * 1e3:+.2f})")
+
+
+# ---------------------------------------------------------------- the closure
+
+def close_path(band, deck, warm, names, kv, tau, rt, log):
+    """Section 4: the closure triple from the warm run's end, then Newton
+    steps to the path's rest (vp - vn's equilibrium at zero: the delay
+    loop's null, where its integrator stands still, with no mismatch), the
+    pump's zero charge a cycle and 4.0 GHz: the first check run from the
+    warm run's end with the triple's step, each next one from the last
+    one's end with that run's residuals taken out, until closed() (at most
+    CLOSE_MAX runs).  vp - vn's equilibrium moves with the mixer's current
+    through rt, the high-pass's transimpedance: the Newton's first row is
+    rt times the triple's mixer current against vrep and the lag.  From the
+    second check run on, vp - vn starts at its equilibrium (zero: the last
+    run's moved by the step); the first starts from the warm run's TIA,
+    whose inputs were held, and takes the offset the LO's ripple gives the
+    TIA's outputs once they are not.  Returns the last run, its figures,
+    the Jacobian, the runs' history and the transimpedance the triple
+    shows."""
+    tri = [("a", Moves(dc=True)), ("b", Moves(vrep=DV_REP, dc=True)), ("c", Moves(lag=D_LAG, dc=True))]
+    with ThreadPoolExecutor(3) as ex:
+        runs = list(ex.map(lambda x: restart(f"ripple_close_{x[0]}", band, deck, warm, names, x[1]),
+                           tri))
+    cs = [closure_figures(r, kv, tau) for r in runs]
+    for (tag, m), c in zip(tri, cs):
+        show_closure(log, f"closure {tag}", c, m)
+    a, b, c = cs
+    # the Jacobian of (vp - vn's equilibrium, the pump's charge, the ring's
+    # frequency) against (vrep, lag, vctrl): the first two columns from the
+    # triple, the third the ring's gain (vctrl moves the ring, and vctrl_f
+    # the replica with it)
+    j = np.array([[rt * (b["i"] - a["i"]) / DV_REP, rt * (c["i"] - a["i"]) / D_LAG, 0.0],
+                  [(b["q"] - a["q"]) / DV_REP, (c["q"] - a["q"]) / D_LAG, 0.0],
+                  [(b["f"] - a["f"]) / DV_REP, (c["f"] - a["f"]) / D_LAG, kv]])
+    if not (j[0, 0] > 0 and j[1, 1] != 0):
+        raise zq.SimError(f"closure: the mixer's current against vrep ({j[0, 0] / rt * 1e3:.3g} uA/mV) or "
+                          f"the pump's charge against the lag ({j[1, 1]:.3g} C/s) has the wrong sign")
+    rt_seen = (b["vpn_eq"] - a["vpn_eq"]) / (b["i"] - a["i"]) if b["i"] != a["i"] else math.nan
+    # the TIA's outputs jump when its inputs are let go (the LO's ripple on
+    # them, rectified): the base run's vp - vn, a line over its first
+    # nanoseconds back to its start, against the warm run's end
+    ra = runs[0]
+    sel = (ra.t > 0.3e-9) & (ra.t < 2.0e-9)
+    jump = float(np.polyfit(ra.t[sel], ra.w["vpn"][sel], 1)[1]) - vpn_slow_end(warm)
+    log(f"# vp - vn jumps {1e3 * jump:+.2f} mV when the TIA's inputs are let go")
+    hist = [(runs[0], a, tri[0][1])]
+    prev, pc = warm, a
+    for k in range(CLOSE_MAX):
+        # the first step from the triple's base run, whose TIA ran to its
+        # rail: its mixer current to zero (rt times it in vp - vn's place)
+        dx = newton(j, pc, mixer=prev is warm, rt=rt)
+        # the first check run from the warm run: vp - vn set so that it
+        # starts at zero after the jump, and the slow states at their DC
+        # conditions as in the triple; the next from a free TIA: at zero,
+        # the slow states only moved
+        mv = Moves(vrep=dx[0], lag=dx[1], vctrl=dx[2], vpn=-jump if prev is warm else 0.0,
+                   dc=prev is warm)
+        r = restart(f"ripple_close_d{k}", band, deck, prev, names, mv)
+        cf = closure_figures(r, kv, tau)
+        show_closure(log, f"closure d{k}", cf, mv)
+        hist.append((r, cf, mv))
+        if k > 0:
+            j = broyden(j, dx, residual(cf) - residual(pc))
+        prev, pc = r, cf
+        if closed(cf):
+            break
+    else:
+        # not closed: the main run starts from the check run nearest to it
+        # (its residuals in the tolerances' units), and the bench prints
+        # what the window shows
+        r, cf, _ = min(hist[1:], key=lambda h: distance(h[1]))
+        log(f"# closure: not closed in {CLOSE_MAX} check runs; the main run starts from {r.name} "
+            f"(vp - vn to {cf['vpn_eq'] * 1e3:+.2f} mV, ring {(cf['f'] / F_TARGET - 1) * 1e6:+.1f} ppm, "
+            f"pump {cf['q'] * 1e18:+.1f} aC a cycle)")
+        prev, pc = r, cf
+    return prev, pc, j, hist, rt_seen
+
+
+def distance(c):
+    """A check run's residuals against the closure's tolerances."""
+    return math.hypot(c["vpn_eq"] / VPN_CLOSE, (c["f"] / F_TARGET - 1) / RING_TOL, c["q"] / PUMP_TOL)
+
+
+def residual(c):
+    """What the closure takes to zero: vp - vn's equilibrium, the pump's
+    charge a cycle, the ring's frequency less 4.0 GHz."""
+    return np.array([c["vpn_eq"], c["q"], c["f"] - F_TARGET])
+
+
+def broyden(j, dx, dr):
+    """Broyden's update of the Jacobian from one step dx and the change dr
+    it made, in the units X_SCALE (the moves differ by twelve orders)."""
+    js = j * X_SCALE
+    ds = dx / X_SCALE
+    return (js + np.outer(dr - js @ ds, ds) / (ds @ ds)) / X_SCALE
+
+
+def newton(j, c, mixer=False, rt=None):
+    """The moves (vrep, lag, vctrl) that take a run's residuals out (with
+    mixer, the mixer's current in place of vp - vn's equilibrium, times
+    rt)."""
+    r = residual(c)
+    if mixer:
+        r[0] = rt * c["i"]
+    return np.linalg.solve(j, -r)
+
+
+def closed(c):
+    return (abs(c["vpn_eq"]) < VPN_CLOSE and abs(c["f"] / F_TARGET - 1) < RING_TOL
+            and abs(c["q"]) < PUMP_TOL)
+
+
+def vpn_slow_end(r):
+    """vp - vn's slow part at the run's end: the line through its last
+    CL_CYCLES ring cycles: the 2f ripple averages out)."""
+    a, b = ring_window(r, r.tstop)
+    sw = (r.t >= a) & (r.t <= b)
+    c = np.polyfit(r.t[sw] - a, r.w["vpn"][sw], 1)
+    return float(c[1] + c[0] * (r.tstop - a))
+
+
+def high_pass(corner):
+    """The TIA and canceller's high-pass, from benches/unit/canc_ac.sp at
+    the corner: (time constant, transimpedance below the pole)."""
+    body = (zq.ROOT / "benches" / "unit" / "canc_ac.sp").read_text()
+    figs, _, _ = zq.run(body, "ripple_canc_ac", corner=corner, want=("f_hp_mhz", "rt_kohm"))
+    return 1 / (2 * math.pi * figs["f_hp_mhz"] * 1e6), figs["rt_kohm"] * 1e3
+
+
+# ---------------------------------------------------------------- the main run
+
+def main_run(band, deck, prev, names, moves, off, tag="on"):
+    """The run from the check run's end: the ripple on vddring from its
+    crest at t = 0, T_SETTLE and the window."""
     vring = zq.corner_value("vddring")
-    if ripple:
-        d["vddring"] = f"SIN({vring:.5f} {A_RIPPLE:g} {F_RIPPLE:g} 0 0 90)"
-    d["save"] = SAVE
-    d["extra"] = pace(T_SETTLE, t1, loop_core.core_step())
-    body, leaf = loop_core.core_body(band, st["vctrl0"], t1, st["t_ref"], st["rest"],
-                                     jump=st["jump"], deck=d)
-    if d.get("off"):                     # make ripple-off: cancel_en low from t = 0
-        vdd = zq.corner_value("vdd")
-        line = f"Vcancel_en cancel_en 0 {vdd:.5f}"
-        if line not in body:
-            raise zq.SimError("ripple: no cancel_en source in the deck")
-        body = body.replace(line, "Vcancel_en cancel_en 0 0").replace(
-            f" v(cancel_en)={vdd:.5f}", "")
-    if ripple:                           # the crest at t = 0 in .ic as well
-        body = body.replace(f"v(vddring)={vring:.5f}", f"v(vddring)={vring + A_RIPPLE:.5f}")
-    figs, log, dd = loop_core.run_core(body, f"ripple_{tag}", leaf)
-    e_tap, e_i, slow, n_win = read_run(dd, t1, f"ripple_{tag}")
-    return e_tap, e_i, slow, zq.ms_per_step(log), n_win
+    return restart(f"ripple_{tag}", band, deck, prev, names, moves, T1,
+                   vddring=f"SIN({vring:.5f} {A_RIPPLE:g} {F_RIPPLE:g} 0 0 90)", off=off)
 
 
-def read_run(dd, t1, what):
-    """A run's waveform files (rip_fast.txt, rip_slow.txt in dd): the
-    edges of the tap and of ck_i, the slow waveforms and the time points in
-    the window.  A run that stopped early, a ring that does not oscillate
-    after the settling, or edges over fewer than WIN_PERIODS whole ripple
-    periods in the window are errors."""
-    for f in ("rip_fast.txt", "rip_slow.txt"):
-        if not (Path(dd) / f).exists():
-            raise zq.SimError(f"{what}: no {f} in {dd}")
-    t, cols = measure.read_wrdata(Path(dd) / "rip_fast.txt")
-    if len(cols) != 2:
-        raise zq.SimError(f"{what}: rip_fast.txt has {len(cols)} waveforms, expected 2 (tap, ck_i)")
-    tapd, cki = cols
-    ts, slow = measure.read_wrdata(Path(dd) / "rip_slow.txt")
-    if len(slow) != 7:
-        raise zq.SimError(f"{what}: rip_slow.txt has {len(slow)} waveforms, expected 7")
-    if t[-1] < t1 * (1 - 1e-6) or ts[-1] < t1 * (1 - 1e-6):
-        raise zq.SimError(f"{what}: the run stopped at {min(t[-1], ts[-1]) * 1e9:.3f} ns of {t1 * 1e9:.3f}")
+def read_run(dd, what):
+    """A main run's waveforms (rip.txt in dd): the run reached T1 with one
+    step throughout, the tap and ck_i oscillate after the settling, and
+    their edges cover WIN_PERIODS whole ripple periods in the window.
+    Returns (t, waves, tap edges, ck_i edges)."""
+    f = Path(dd) / "rip.txt"
+    if not f.exists():
+        raise zq.SimError(f"{what}: no rip.txt in {dd}")
+    t, cols = measure.read_wrdata(f)
+    if len(cols) != len(WAVES):
+        raise zq.SimError(f"{what}: rip.txt has {len(cols)} waveforms, expected {len(WAVES)}")
+    w = dict(zip(WAVES, cols))
+    check_run(t, T1, what)
     vdd = zq.corner_value("vdd")
     late = t >= T_SETTLE
-    if np.ptp(tapd[late]) < 0.6 * vdd or np.ptp(cki[late]) < 0.6 * vdd:
+    if np.ptp(w["tapd"][late]) < 0.6 * vdd or np.ptp(w["ck_i"][late]) < 0.6 * vdd:
         raise zq.SimError(f"{what}: the ring does not oscillate after the settling (tap or ck_i flat)")
-    e_tap = measure.crossings(t, tapd, 0.0, "rise")
-    e_i = measure.crossings(t, cki, vdd / 2, "rise")
+    e_tap = measure.crossings(t, w["tapd"], 0.0, "rise")
+    e_i = measure.crossings(t, w["ck_i"], vdd / 2, "rise")
     for name, e in (("the tap", e_tap), ("ck_i", e_i)):
-        w = e[(e >= T_SETTLE) & (e <= t1)]
-        span = (w[-1] - w[0]) if len(w) > 1 else 0.0
+        x = e[(e >= T_SETTLE) & (e <= T1)]
+        span = (x[-1] - x[0]) if len(x) > 1 else 0.0
         if span * F_RIPPLE < WIN_PERIODS * (1 - 1e-9):
             raise zq.SimError(f"{what}: {name}'s edges after the settling cover {span * F_RIPPLE:.2f} "
                               f"ripple periods, fewer than {WIN_PERIODS} whole ones")
-    n_win = int(np.sum((t >= T_SETTLE) & (t <= t1)))
-    return e_tap, e_i, (ts, slow), n_win
+    return t, w, e_tap, e_i
 
 
-def analyse(tag, e_tap, e_i, slow, t1, log):
-    """The window's figures of one run."""
-    e_tap = e_tap[(e_tap >= T_SETTLE) & (e_tap <= t1)]
-    e_i = e_i[(e_i >= T_SETTLE) & (e_i <= t1)]
-    jt = measure.pp_jitter_ripple(e_tap, F_RIPPLE, WIN_PERIODS)
-    ji = measure.pp_jitter_ripple(e_i, F_RIPPLE, WIN_PERIODS)
-    ts, (vcan, vrep, vcan0, vpn, vctrl, vring, imix) = slow
-    w = (ts >= T_SETTLE) & (ts <= t1)
-    half = T_SETTLE + (t1 - T_SETTLE) / 2
-    a, b = w & (ts < half), w & (ts >= half)
-
-    def drift(v):
-        return float(np.mean(v[b]) - np.mean(v[a]))
-    out = {
-        f"pp_tap{tag}_ps": jt.pp * 1e12, f"pp_i{tag}_ps": ji.pp * 1e12,
-        f"sine_tap{tag}_ps": jt.amp * 1e12, f"sine_i{tag}_ps": ji.amp * 1e12,
-        f"sine_i{tag}_halves": ji.amp_second / ji.amp_first if ji.amp_first > 0 else math.inf,
-        f"sine_tap{tag}_halves": jt.amp_second / jt.amp_first if jt.amp_first > 0 else math.inf,
-        f"vpn{tag}_min_mv": 1e3 * float(vpn[w].min()), f"vpn{tag}_max_mv": 1e3 * float(vpn[w].max()),
-        f"vcan{tag}_drift_mv": 1e3 * drift(vcan - vcan0), f"vrep{tag}_drift_mv": 1e3 * drift(vrep - vcan0),
-        f"vcan{tag}_mean_mv": 1e3 * float(np.mean((vcan - vcan0)[w])),
-        f"vctrl{tag}_drift_mv": 1e3 * drift(vctrl),
-        f"mixer{tag}_mean_na": 1e9 * float(np.trapezoid(imix[w], ts[w]) / (ts[w][-1] - ts[w][0])),
-        f"edges{tag}": ji.n,
-    }
+def analyse(t, w, e_tap, e_i, log):
+    """The window's figures of a main run."""
+    e_tap = e_tap[(e_tap >= T_SETTLE) & (e_tap <= T1)]
+    e_i = e_i[(e_i >= T_SETTLE) & (e_i <= T1)]
+    # the window: whole ripple periods from the tap's first edge in it; both
+    # records' sines as phasors of one origin, the window's start
+    w0 = float(e_tap[0])
+    jt = measure.pp_jitter_ripple(e_tap, F_RIPPLE, WIN_PERIODS, origin=w0)
+    ji = measure.pp_jitter_ripple(e_i, F_RIPPLE, WIN_PERIODS, origin=w0)
+    w1 = w0 + WIN_PERIODS / F_RIPPLE
+    half = w0 + (w1 - w0) / 2
+    out = {"pp_tap_ps": jt.pp * 1e12, "pp_i_ps": ji.pp * 1e12,
+           "sine_tap_ps": jt.amp * 1e12, "sine_i_ps": ji.amp * 1e12,
+           "pp_tap_resid_ps": jt.resid_pp * 1e12, "pp_i_resid_ps": ji.resid_pp * 1e12,
+           "edges": ji.n}
+    for k, (a, b) in enumerate(((w0, half), (half, w1))):
+        out[f"mixer_h{k + 1}_na"] = 1e9 * mean(t, w["imix"], a, b)
+        out[f"vcan0_h{k + 1}_mv"] = 1e3 * mean(t, w["vcan0"], a, b)
+    out["mixer_halves_na"] = out["mixer_h2_na"] - out["mixer_h1_na"]
+    out["vcan0_halves_uv"] = 1e3 * (out["vcan0_h2_mv"] - out["vcan0_h1_mv"])
+    # vp - vn and the mixer's mean over each whole ripple period from t = 0
+    per = []
+    for k in range(int(math.floor(T1 * F_RIPPLE))):
+        a, b = k / F_RIPPLE, (k + 1) / F_RIPPLE
+        per.append((mean(t, w["vpn"], a, b), mean(t, w["imix"], a, b)))
+    log("# per ripple period from t = 0 (vp - vn mV, mixer nA): " + "; ".join(
+        f"{1e3 * v:+.3f} {1e9 * i:+.1f}" for v, i in per))
+    out["vpn_mean_mv"] = 1e3 * mean(t, w["vpn"], w0, w1)
+    wsel = (t >= w0) & (t <= w1)
+    out["vpn_min_mv"], out["vpn_max_mv"] = 1e3 * float(w["vpn"][wsel].min()), 1e3 * float(w["vpn"][wsel].max())
+    pw = [1e3 * mean(t, w["vpn"], w0 + k / F_RIPPLE, w0 + (k + 1) / F_RIPPLE) for k in range(WIN_PERIODS)]
+    out["vpn_period_min_mv"], out["vpn_period_max_mv"] = min(pw), max(pw)
+    out["vcan_mean_mv"] = 1e3 * mean(t, w["vcan"] - w["vcan0"], w0, w1)
+    out["vrep_drift_uv"] = 1e6 * (mean(t, w["vrep"], half, w1) - mean(t, w["vrep"], w0, half))
+    out["vctrl_drift_uv"] = 1e6 * (mean(t, w["vctrl"], half, w1) - mean(t, w["vctrl"], w0, half))
+    # fb's lag at each reference edge in the window, less a fitted 100 MHz
+    # sine (the ripple's own modulation of the ring's phase, sampled)
+    vdd = zq.corner_value("vdd")
+    er = measure.crossings(t, w["ref"], vdd / 2, "rise")
+    ef = measure.crossings(t, w["fb"], vdd / 2, "rise")
+    er = er[(er >= w0) & (er <= w1)]
+    if len(er) < 8 or len(ef) == 0:
+        raise zq.SimError(f"the window holds {len(er)} reference edges, fewer than 8")
+    lg = np.array([ef[np.argmin(np.abs(ef - x))] - x for x in er])
+    wr = 2 * math.pi * F_RIPPLE
+    m = np.c_[np.ones_like(er), np.cos(wr * er), np.sin(wr * er)]
+    cf, *_ = np.linalg.lstsq(m, lg, rcond=None)
+    flat = lg - cf[1] * np.cos(wr * er) - cf[2] * np.sin(wr * er)
+    out["lag_mean_ps"] = 1e12 * float(np.mean(lg))
+    out["lag_pp_ps"] = 1e12 * float(np.ptp(lg))
+    out["lag_flat_pp_ps"] = 1e12 * float(np.ptp(flat))
     # the path's gain and phase at 100 MHz: the I cell's share (I's sine
     # less the tap's, as phasors) against exact cancellation (minus the
-    # tap's)
-    zt = jt.amp * np.exp(1j * jt.phase)
-    zi = ji.amp * np.exp(1j * ji.phase)
-    if jt.amp > 0:
-        g = (zi - zt) / (-zt)
-        out[f"path_gain{tag}"] = float(abs(g))
-        out[f"path_phase{tag}_deg"] = float(np.degrees(np.angle(g)))
+    # tap's); over the window and over each half
+    for tag, zt, zi in (("", jt.z, ji.z), ("_h1", jt.z_first, ji.z_first), ("_h2", jt.z_second, ji.z_second)):
+        if abs(zt) > 0:
+            g = (zi - zt) / (-zt)
+            out[f"path_gain{tag}"] = float(abs(g))
+            out[f"path_phase{tag}_deg"] = float(np.degrees(np.angle(g)))
+    if "path_gain_h1" in out and "path_gain_h2" in out:
+        out["path_gain_halves"] = out["path_gain_h2"] / out["path_gain_h1"] - 1
     return out
+
+
+def verdict(figs, off, floor):
+    """Print the figures, and the suppression only where the run shows
+    itself steady (not judged with cancellation off) and the ripple shows
+    above the floor (where there is one)."""
+    pt, pi = figs["pp_tap_ps"], figs["pp_i_ps"]
+    if pi <= 0:
+        raise zq.SimError("pp_i_ps is zero: no edge spread at ck_i")
+    if off:
+        figs["pp_i_off_ps"] = pi
+    sup = 20 * math.log10(pt / pi)
+    why = []
+    if not off:
+        lin = figs.get("vga_lin_in_mv")
+        if lin is not None and abs(figs["vpn_mean_mv"]) > VPN_SHARE * lin:
+            why.append(f"vp - vn's mean {figs['vpn_mean_mv']:+.2f} mV is beyond a third of the VGA's "
+                       f"linear input ({lin:.2f} mV)")
+        if abs(figs["mixer_halves_na"]) > PATH_TOL * 1e9:
+            why.append(f"the mixer's mean moved {figs['mixer_halves_na']:+.1f} nA between the window's "
+                       f"halves (within {PATH_TOL * 1e9:g})")
+        if abs(figs.get("path_gain_halves", math.inf)) > GAIN_TOL:
+            why.append(f"the path's gain differs by {100 * figs.get('path_gain_halves', math.inf):+.2f} % "
+                       f"between the halves (within {100 * GAIN_TOL:g} %)")
+    if abs(figs["vcan0_halves_uv"]) > VCAN0_TOL * 1e6:
+        why.append(f"vcan0 moved {figs['vcan0_halves_uv']:+.2f} uV between the halves "
+                   f"(within {VCAN0_TOL * 1e6:g})")
+    if figs["lag_flat_pp_ps"] > LAG_TOL * 1e12:
+        why.append(f"fb's lag moved {figs['lag_flat_pp_ps']:.3f} ps over the window, the ripple's "
+                   f"sine removed (within {LAG_TOL * 1e12:g})")
+    figs["steady"] = int(not why)
+    if floor:
+        figs["pp_tap_floor_ps"] = figs["pp_tap_resid_ps"]
+        figs["pp_i_floor_ps"] = figs["pp_i_resid_ps"]
+        figs["shown"] = int(pt > FLOOR_X * figs["pp_tap_floor_ps"])
+        if not figs["shown"]:
+            why.append(f"the tap's jitter {pt:.4f} ps is within {FLOOR_X:g} x its floor "
+                       f"{figs['pp_tap_floor_ps']:.4f} ps")
+    for kk, v in figs.items():
+        print(f"{kk} = {v:.6g}")
+    name = "suppression_off_db" if off else "suppression_db"
+    for w in why:
+        print(f"# not shown: {w}")
+    if not why:
+        print(f"{name} = {sup:.6g}")
+    else:
+        print(f"# {name} would read {sup:.3f} dB: not printed as a figure")
+    return 0
+
+
+# ---------------------------------------------------------------- the bench
+
+def path_setup(corner, vdd, band, rest, log):
+    """Section 2: the VGA's gain, linear input and clocked state, and the
+    high-pass, side by side."""
+    code = path.vga_table()[band]
+    nb = rest["nb"]
+    cm = (rest["top"] + rest["ton"]) / 2
+    with ThreadPoolExecutor(3) as ex:
+        st = ex.submit(path.vga_gain, corner, vdd, nb, cm, F_TARGET, code, name="ripple_vga")
+        rg = ex.submit(path.vga_gain, corner, vdd, nb, cm, F_TARGET, code, name="ripple_vga_range",
+                       ramp=True)
+        hp = ex.submit(high_pass, corner)
+        g, ph, state, _, ms1 = st.result()
+        g2, _, _, rng, ms2 = rg.result()
+        tau, rt = hp.result()
+    lin = min(abs(rng[0]), abs(rng[1])) / g2
+    log(f"# VGA at code {code}: G {g:.3f} at 100 MHz ({ph:+.1f} deg); vo's range {1e3 * rng[0]:+.1f} .. "
+        f"{1e3 * rng[1]:+.1f} mV, its input {1e3 * rng[0] / g2:+.2f} .. {1e3 * rng[1] / g2:+.2f} mV; "
+        f"high-pass tau {tau * 1e9:.2f} ns, {rt / 1e3:.1f} kohm")
+    return dict(vga_g=g, vga_lin_in_mv=1e3 * lin, hp_tau_ns=tau * 1e9, hp_rt_kohm=rt / 1e3,
+                vga_code=code), state, tau
 
 
 def run_bench(args):
@@ -468,131 +920,80 @@ def run_bench(args):
     t_start = time.time()
     figs = {}
     log = lambda *a: print(*a, file=sys.stderr)   # noqa: E731
-    # the window: WIN_PERIODS whole ripple periods from the first edge after
-    # T_SETTLE, and two ring cycles to spare
-    t1 = T_SETTLE + WIN_PERIODS / F_RIPPLE + 2 / F_TARGET + 0.2e-9
     # 1. band
-    nb, vcan0, vif = path.bias_levels(corner, vdd)
-    ring = path.Ring(corner, vdd, vcan0, vif)
-    res, _ = ring.run([dict(band=b, tstop=path.STEP_AT) for b in range(16)], "ripple_rings")
-    fs = {b: r["f"] for b, r in enumerate(res)}
-    band = logic_band(fs)
-    log("# bands (GHz): " + " ".join(f"{b}:{fs[b] / 1e9:.3f}" for b in range(16)))
-    # 2. the ring's gain in the band
-    dv = 0.03
-    (r2,), _ = ring.run([dict(band=band, vctrl=vdd / 2 + dv, tstop=path.STEP_AT)], "ripple_ring_k")
-    k = (r2["f"] - fs[band]) / dv
-    if k <= 0:
-        raise zq.SimError(f"the ring's gain in band {band} is not positive ({k / 1e9:.3g} GHz/V)")
-    vctrl1 = vdd / 2 + (F_TARGET - fs[band]) / k
-    figs.update(band=band, band_f_ghz=fs[band] / 1e9, kvco_ghz_per_v=k / 1e9, vctrl_guess_v=vctrl1)
-    # 3. the deck and the start
+    band, f_band, k, vctrl1 = choose_band(corner, vdd, log)
+    figs.update(band=band, band_f_ghz=f_band / 1e9, kvco_ghz_per_v=k / 1e9, vctrl_guess_v=vctrl1,
+                step_ps=STEP * 1e12)
+    # the deck
     cload = detector_load(corner, vdd)
-    for n, c in cload.items():
-        figs[f"cdet_{n}_ff"] = c * 1e15
-    deck = dict(sub="zq_core_rip", defs=probe_core(cut_core(cload)), prefix="ripple")
-    lpf = (zq.ROOT / "analog" / "zq_lpf.sp").read_text()
-    c1 = float(re.search(r"^C1 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
-    c2 = float(re.search(r"^C2 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
-    # the path's first guess from the path bench's RF runs (the mixer held
-    # at the TIA's input level), closed to 20 nA in this deck by close_in_core
-    st = loop_core.start_in_lock(band, vctrl1, k, c1 / c2, deck=deck, offset=0.0)
-    figs["vctrl0_v"] = st["vctrl0"]
-    figs["start_pre_err_ppm"] = (st["fb_pre"] / F_TARGET - 1) * 1e6
-    ms = [r["ms_per_step"] for r in st["runs"]]
-    v_rf = st["rest"]["vrep"]
-    hist = close_in_core(band, st, deck, log=log)
-    best = min(hist, key=lambda r: abs(r["i_dc"]))
-    figs["close_mixer_first_ua"] = hist[0]["i_dc"] * 1e6
-    # vcan0 and vctrl where the deck settles, then the path closed again there
-    figs.update(settle_start(band, st, best, log=log))
-    hist2 = close_in_core(band, st, deck, log=log, k=st["close_k"], tag="b")
-    ms += [r["ms"] for r in hist + hist2]
-    best = min(hist2, key=lambda r: abs(r["i_dc"]))
-    figs.update(close_runs=len(hist) + len(hist2), close_mixer_na=best["i_dc"] * 1e9,
-                close_vrep_move_mv=1e3 * (st["rest"]["vrep"] - v_rf),
-                close_ring_ghz=best["f"] / 1e9,
-                close_ring_first_ghz=best["cycles"][0]["f"] / 1e9)
-    # 4. the runs: the ripple, and at tt the floor, side by side
-    runs = [("", True)] + ([("_floor", False)] if args.floor else [])
-    with ThreadPoolExecutor(len(runs)) as ex:
-        futs = {tag: ex.submit(main_run, tag.strip("_") or "on", band, st,
-                               dict(deck, off=args.off), rip, t1) for tag, rip in runs}
-        out = {tag: f.result() for tag, f in futs.items()}
-    for tag, (e_tap, e_i, slow, m, n_win) in out.items():
-        ms.append(m)
-        figs.update(analyse(tag, e_tap, e_i, slow, t1, log))
-        figs[f"steps_a_cycle{tag}"] = n_win / ((t1 - T_SETTLE) * F_TARGET)
+    qload = qbuf_load(corner, vdd)
+    for n, c in list(cload.items()) + list(qload.items()):
+        figs[f"cload_{n}_ff"] = c * 1e15
+    deck = dict(sub="zq_core_rip", defs=cut_core(cload, qload), prefix="ripple", step=STEP)
+    # 3. (first) the operating points: zq_vcref's nf at nb (start_op), the path's
+    rest = dict(loop_core.start_op(band, vctrl1))
+
+    rest.update(path.core_path_op(corner, band, vctrl1, path.vga_table()[band],
+                                  log=log, step=STEP))
+    # 2. the VGA's state and range, the high-pass
+    pf, vga_state, tau = path_setup(corner, vdd, band, rest, log)
+    figs.update(pf)
+    rest.update({f"xvga.{n}": v for n, v in vga_state.items()})
+    names = node_names(band, deck, rest, vctrl1)
+    figs["restart_nodes"] = len(names)
+    # 3. the warm run
+    vctrl2, t_fb, f_pre = pre_run(band, deck, rest, vctrl1, k)
+    figs.update(pre_ring_ghz=f_pre / 1e9, vctrl_warm_v=vctrl2)
+    warm = warm_run(band, deck, rest, vctrl2, t_fb, names)
+    wl = last_cycle(warm)
+    fw = measure.frequency(warm.t, warm.w["tapd"], 0.0, *ring_window(warm, warm.tstop))
+    log(f"# warm run: ring {fw / 1e9:.6f} GHz over its last {CL_CYCLES} cycles (the bands' run "
+        f"{f_band / 1e9:.6f} GHz at vdd/2), vcan0 - nb {1e3 * (wl['vcan0'] - wl['nb']):+.4f} mV, "
+        f"mixer {1e9 * wl['imix']:+.1f} nA")
+    figs.update(warm_ring_ghz=fw / 1e9, warm_mixer_na=1e9 * wl["imix"])
+    # 4. the closure
+    rt = pf["hp_rt_kohm"] * 1e3
+    last, lc, jac, hist, rt_seen = close_path(band, deck, warm, names, k, tau, rt, log)
+    figs.update(closed=int(closed(lc)), close_runs=len(hist) + 2, close_mixer_na=1e9 * lc["i"],
+                close_pump_ac=1e18 * lc["q"],
+                close_ring_ppm=(lc["f"] / F_TARGET - 1) * 1e6, close_lag_ps=1e12 * lc["lag"],
+                close_s_vctrl_uv=1e6 * lc["s_vctrl"], close_s_vcan0_uv=1e6 * lc["s_vcan0"],
+                close_s_vpn_mv=1e3 * lc["s_vpn"], close_k_ua_per_mv=jac[0, 0] * 1e3,
+                close_pump_aa_per_ps=jac[1, 1] * 1e6, close_rt_seen_kohm=rt_seen / 1e3)
+    # 5. the main run: the check run's residuals taken out
+    dx = newton(jac, lc)
+    mv = Moves(vrep=dx[0], lag=dx[1], vctrl=dx[2], vpn=0.0)
+    log(f"# main run's moves: vrep {dx[0] * 1e6:+.2f} uV, lag {dx[1] * 1e12:+.3f} ps, vctrl "
+        f"{dx[2] * 1e6:+.2f} uV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
+    run = main_run(band, deck, last, names, mv, args.off)
+    ms = [warm.ms, run.ms] + [h[0].ms for h in hist]
+    t, w, e_tap, e_i = read_run(run.dd, run.name)
+    figs.update(analyse(t, w, e_tap, e_i, log))
+    figs["ring_window_ghz"] = measure.frequency(t, w["tapd"], 0.0, T_SETTLE, T1) / 1e9
     figs["ms_per_step"] = max(ms)
     figs["bench_s"] = time.time() - t_start
     figs.update(zq.cpu_figures())
-    return verdict(figs, args.off)
-
-
-def verdict(figs, off):
-    """Print the figures, and the suppression only where the run has
-    settled, the path is in range (not with cancellation off) and the
-    ripple shows above the floor (where there is one)."""
-    pt, pi = figs["pp_tap_ps"], figs["pp_i_ps"]
-    if pi <= 0:
-        raise zq.SimError("pp_i_ps is zero: no edge spread at ck_i")
-    if off:
-        figs["pp_i_off_ps"] = pi
-    sup = 20 * math.log10(pt / pi)
-    halves = abs(figs["sine_i_halves"] - 1) <= SETTLED and abs(figs["sine_tap_halves"] - 1) <= SETTLED
-    # the VGA's input over the window: beyond VPN_MAX the path is not
-    # cancelling (a saturated TIA or VGA), whatever the edges read
-    in_range = off or max(abs(figs["vpn_min_mv"]), abs(figs["vpn_max_mv"])) <= VPN_MAX_MV
-    figs["vpn_in_range"] = int(in_range)
-    settled = halves and in_range
-    figs["settled"] = int(settled)
-    shown = True
-    if "pp_tap_floor_ps" in figs:
-        shown = pt > FLOOR_X * figs["pp_tap_floor_ps"]
-        figs["shown"] = int(shown)
-    for kk, v in figs.items():
-        print(f"{kk} = {v:.6g}")
-    if not in_range:
-        print(f"# the path is out of range: vp - vn {figs['vpn_min_mv']:+.1f} .. {figs['vpn_max_mv']:+.1f} mV "
-              f"over the window against +-{VPN_MAX_MV:g} mV (vcan {figs['vcan_mean_mv']:+.1f} mV from vcan0)")
-    if not halves:
-        print(f"# not settled: the fitted sine's amplitude in the window's halves differs by more than "
-              f"{100 * SETTLED:.0f} % (ck_i {figs['sine_i_halves']:.3f}, tap {figs['sine_tap_halves']:.3f})")
-    if not shown:
-        print(f"# not shown: the tap's jitter {pt:.3f} ps is within {FLOOR_X:g} x its floor "
-              f"{figs['pp_tap_floor_ps']:.3f} ps")
-    name = "suppression_off_db" if off else "suppression_db"
-    if settled and shown:
-        print(f"{name} = {sup:.6g}")
-    else:
-        print(f"# {name} would read {sup:.3f} dB: not printed as a figure")
-    return 0
+    return verdict(figs, args.off, floor=corner == "tt" and not args.off)
 
 
 def analyse_dir(dd, off):
-    """--analyse: a run folder's waveforms (rip_fast.txt, rip_slow.txt) read
-    and judged as the bench judges its own run, no simulation."""
-    t1 = T_SETTLE + WIN_PERIODS / F_RIPPLE + 2 / F_TARGET + 0.2e-9
-    e_tap, e_i, slow, n_win = read_run(dd, t1, str(dd))
-    figs = analyse("", e_tap, e_i, slow, t1, None)
-    figs["steps_a_cycle"] = n_win / ((t1 - T_SETTLE) * F_TARGET)
-    return verdict(figs, off)
+    """--analyse: a main run's folder (rip.txt) read and judged as the
+    bench judges its own run, no simulation (the VGA's linear input, which
+    the bench measures, is not judged)."""
+    t, w, e_tap, e_i = read_run(Path(dd), str(dd))
+    figs = analyse(t, w, e_tap, e_i, lambda *a: print(*a, file=sys.stderr))
+    return verdict(figs, off, floor=zq.corner_name() == "tt" and not off)
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--off", action="store_true", help="cancel_en = 0 (make ripple-off)")
-    ap.add_argument("--floor", dest="floor", action="store_true", default=None)
-    ap.add_argument("--no-floor", dest="floor", action="store_false")
     ap.add_argument("--analyse", metavar="DIR", default=None,
-                    help="judge a run folder's rip_fast.txt and rip_slow.txt, no simulation")
+                    help="judge a main run's rip.txt, no simulation")
     a = ap.parse_args()
     if a.corner:
-        import os
         os.environ["SIGNOFF_CORNER"] = a.corner
-    if a.floor is None:
-        a.floor = zq.corner_name() == "tt"
     try:
         if a.analyse:
             return analyse_dir(Path(a.analyse), a.off)

@@ -1,8 +1,10 @@
 """The ripple bench's refusals (benches/ripple.py --analyse, which judges a
-run folder's waveforms as the bench judges its own run): a run whose ring
-does not oscillate, and a run with fewer than five whole ripple periods of
-edges after the settling, exit non-zero with that reason and print no
-figure."""
+main run's folder as the bench judges its own run): a run whose step is
+not the same throughout, a run whose ring does not oscillate, a run with
+fewer than five whole ripple periods of edges after the settling, and a
+folder with no waveform file exit non-zero with that reason and print no
+figure.  The runs are written by tests/cases/make_cases.py (ripple_case)
+into a temporary folder at the bench's own step and length."""
 import re
 import subprocess
 import sys
@@ -11,29 +13,49 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_cases  # noqa: E402
+import ripple  # noqa: E402
+
 FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=", re.M)
 
 
 def analyse(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "ripple.py"), "--corner", "tt",
-                           "--analyse", str(folder)], capture_output=True, text=True, timeout=120)
+                           "--analyse", str(folder)], capture_output=True, text=True, timeout=300)
 
 
-@pytest.mark.parametrize("case, reason", [
-    ("ripple_flat", "does not oscillate"),
-    ("ripple_short", "fewer than 5 whole ones"),
+@pytest.mark.parametrize("kind, reason", [
+    ("paced", "the step is not the same throughout"),
+    ("flat", "does not oscillate"),
+    ("short", "fewer than 5 whole ones"),
 ])
-def test_bad_run_exits_non_zero_with_its_reason_and_no_figure(case, reason):
-    p = analyse(CASES / case)
+def test_bad_run_exits_non_zero_with_its_reason_and_no_figure(tmp_path, kind, reason):
+    d = make_cases.ripple_case(tmp_path / kind, kind, ripple.T1, ripple.STEP, len(ripple.WAVES))
+    p = analyse(d)
     assert p.returncode == 1, p.stdout + p.stderr
-    assert reason in p.stderr
+    assert reason in p.stderr, p.stderr
     assert not FIGURE.search(p.stdout), p.stdout
 
 
 def test_missing_waveform_is_an_error(tmp_path):
-    (tmp_path / "rip_fast.txt").write_text((CASES / "ripple_short" / "rip_fast.txt").read_text())
     p = analyse(tmp_path)
     assert p.returncode == 1
-    assert "no rip_slow.txt" in p.stderr
+    assert "no rip.txt" in p.stderr
     assert not FIGURE.search(p.stdout)
+
+
+def test_a_step_that_changes_mid_run_is_refused():
+    """check_run itself: a record at the bench's step whose steps shorten
+    to 1.25 ps from 5 ns on (the old bench's pacing), and one whose step
+    is longer than the bench's, are refused; the steady one passes."""
+    import numpy as np
+    t = np.arange(0, 20e-9, ripple.STEP)
+    ripple.check_run(t, t[-1], "steady")
+    paced = np.concatenate([np.arange(0, 5e-9, ripple.STEP), np.arange(5e-9, 20e-9, 1.25e-12)])
+    with pytest.raises(ripple.zq.SimError, match="not the same throughout"):
+        ripple.check_run(paced, paced[-1], "paced")
+    long_ = np.arange(0, 20e-9, 5e-12)
+    with pytest.raises(ripple.zq.SimError, match="not the same throughout"):
+        ripple.check_run(long_, long_[-1], "long")

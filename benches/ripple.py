@@ -297,13 +297,14 @@ def cut_core(cload, qload):
 # nb, vp - vn, the mixer's and the pump's currents, vrep, the TIA's input
 # difference, vcan, vddring
 WAVES = ("tapd", "ck_i", "fb", "ref", "vctrl", "nc1", "vctrl_f", "vcan0", "nb", "vpn",
-         "imix", "icp", "vrep", "vin", "vcan", "vddring", "c")
+         "imix", "icp", "vrep", "vin", "vcan", "vddring", "c", "tcm")
 SAVE = """let tapd = v(xcore.p0) - v(xcore.n0)
 let vpn = v(xcore.top) - v(xcore.ton)
 let vin = v(xcore.tiap) - v(xcore.tian)
 let imix = i(v.xcore.vmxp) - i(v.xcore.vmxn)
 let icp = i(v.xcore.vcpo)
-wrdata rip.txt tapd v(ck_i) v(fb) v(ref) v(xcore.vctrl) v(xcore.xlpf.nc1) v(xcore.vctrl_f) v(xcore.vcan0) v(xcore.nb) vpn imix icp v(xcore.vrep) vin v(xcore.vcan) v(vddring) v(xcore.xosc.c)"""
+let tcm = (v(xcore.top) + v(xcore.ton)) / 2
+wrdata rip.txt tapd v(ck_i) v(fb) v(ref) v(xcore.vctrl) v(xcore.xlpf.nc1) v(xcore.vctrl_f) v(xcore.vcan0) v(xcore.nb) vpn imix icp v(xcore.vrep) vin v(xcore.vcan) v(vddring) v(xcore.xosc.c) tcm"""
 
 
 def end_lines(names):
@@ -498,6 +499,10 @@ class Moves:
     restarts leave them to themselves: set again, each run's own means
     moved them by tens of microvolts and the ring by hundreds of ppm."""
 
+    # the VGA's DC state at the earlier run's levels (vga_dc; run_bench
+    # sets the function: corner and code)
+    vga_dc = None
+
     def __init__(self, vrep=0.0, lag=0.0, vctrl=0.0, vpn=None, dc=False):
         self.vrep, self.lag, self.vctrl, self.vpn, self.dc = vrep, lag, vctrl, vpn, dc
 
@@ -521,6 +526,15 @@ class Moves:
         ic["xcore.vctrl"] = ic["xcore.xlpf.nc1"]
         if self.dc:
             ic["xcore.vctrl_f"] = s["vctrl"] + self.vctrl
+        if self.vpn == 0.0 or self.dc:
+            # the VGA at its DC state (its servo, its output network and
+            # its amplifier, at vp - vn zero), its reference's switched
+            # nodes as they ran
+            if Moves.vga_dc is None:
+                raise zq.SimError("Moves: no VGA DC state")
+            for n, v in Moves.vga_dc(s["nb"], ic["xcore.vcan0"], s["tcm"]).items():
+                if n in ic:
+                    ic[n] = v
         if self.vpn is not None:
             d = self.vpn - vpn_slow_end(prev)
             for p, n in (("xcore.top", "xcore.ton"), ("xcore.xvga.inpf", "xcore.xvga.innf"),
@@ -557,7 +571,7 @@ def last_cycle(r):
     """Means over the run's last CL_CYCLES ring cycles."""
     a, b = ring_window(r, r.tstop)
     return {k: mean(r.t, r.w[k], a, b) for k in ("vctrl", "nc1", "vctrl_f", "vcan0", "nb", "vpn", "imix", "vin",
-                                                 "vrep", "c")}
+                                                 "vrep", "c", "tcm")}
 
 
 def lags(r):
@@ -730,6 +744,36 @@ def vpn_slow_end(r):
     sw = (r.t >= a) & (r.t <= b)
     c = np.polyfit(r.t[sw] - a, r.w["vpn"][sw], 1)
     return float(c[1] + c[0] * (r.tstop - a))
+
+
+VGA_SWITCHED = ("rp", "xa", "xb")    # the VGA reference's switched nodes: kept as they ran
+
+
+def vga_dc(corner, code, f_clk, nb, vcan0, cm):
+    """zq_vga's DC state (xcore names): one .op of the VGA at the code with
+    both inputs at cm (vp - vn zero), vcan0 and nb from sources, its clock
+    held with every switch open and its capacitors' mean resistance at
+    f_clk, 1 / (2 Csc f_clk), from rp to vss (the same unit current: an .op
+    cannot run the switched reference, benches/path.py path_noise): the
+    servo's integrator at its equilibrium, vo at vcan0 plus the servo's
+    offset, vcan and Co's far plate at vr, vr at vcan0."""
+    vdd = zq.corner_value("vdd", corner)
+    vl = path.vga_lines(code, cells=False)
+    if " vdd nb vdd 0 zq_vga" not in vl:
+        raise zq.SimError("vga_dc: the VGA's instance line is not path.VGA_OP's (en, nb, ckp, ckn)")
+    csc = path.vga_csc() * zq.corner_value("cfac", corner)
+    body = (f"Vdd vdd 0 {vdd:.5f}\nVtop top 0 {cm:.6f}\nVton ton 0 {cm:.6f}\n"
+            f"Vc0 vcan0 0 {vcan0:.7f}\nVnb nb 0 {nb:.7f}\n"
+            + vl.replace(" vdd nb vdd 0 zq_vga", " vdd nb 0 0 zq_vga")
+            + f"Rsceq xvga.rp 0 {1 / (2 * csc * f_clk):.4e}\n"
+            + ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n")
+    figs, _, _ = path.op_run(body, "ripple_vga_dc", corner)
+    out = {f"xcore.{n}": v for n, v in figs.items()
+           if n.startswith("xvga.") and n.split(".", 1)[1] not in VGA_SWITCHED}
+    if "vcan" not in figs or "xcore.xvga.vint" not in out:
+        raise zq.SimError("vga_dc: the .op lacks vcan or the servo's vint")
+    out["xcore.vcan"] = figs["vcan"]
+    return out
 
 
 def high_pass(corner):
@@ -937,6 +981,8 @@ def run_bench(args):
                                   log=log, step=STEP))
     # 2. the VGA's state and range, the high-pass
     pf, vga_state, tau = path_setup(corner, vdd, band, rest, log)
+    code = path.vga_table()[band]
+    Moves.vga_dc = lambda nb, v0, cm: vga_dc(corner, code, F_TARGET, nb, v0, cm)
     figs.update(pf)
     rest.update({f"xvga.{n}": v for n, v in vga_state.items()})
     names = node_names(band, deck, rest, vctrl1)

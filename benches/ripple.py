@@ -406,31 +406,55 @@ def warm_deck(deck):
     return dict(deck, defs=held(deck["defs"]), extra=HOLD_NF)
 
 
-def pre_run(band, deck, rest, vctrl0, k):
-    """The deck from power-up with no reference to fb's first edge
-    (loop_core.pre_run): the ring's frequency and that edge's time, moved
-    along the ring's gain k to the vctrl that gives 4.0 GHz.  Returns
-    (vctrl for 4.0 GHz, fb's first edge there, the ring's frequency)."""
-    lpf = (zq.ROOT / "analog" / "zq_lpf.sp").read_text()
-    c1 = float(re.search(r"^C1 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
-    c2 = float(re.search(r"^C2 \S+ \S+ \{([\d.]+)p", lpf, re.M).group(1))
-    r = loop_core.pre_run(band, vctrl0, "p", rest, c1 / c2, deck=warm_deck(deck))
-    v = vctrl0 + (F_TARGET - r["f"]) / k
-    t_fb = loop_core.CORE_KICK + (r["t_fb"] - loop_core.CORE_KICK) * r["f"] / F_TARGET
-    return v, t_fb, r["f"]
+T_FREE = 10e-9                # the free run: the ring from power-up with the pump off, no reference
+PFD_CP = ("xcore.up", "xcore.upb", "xcore.dn", "xcore.dnb", "xcore.dum")   # with xpfd., xcp., xcpa.
 
 
-def warm_run(band, deck, rest, vctrl0, t_fb, names):
-    """The deck from power-up (loop_core.core_body with uic), the TIA's
-    inputs held and nf on nb (warm_deck): the ring's kick, the divider's
-    release, the reference's first edge on fb's first (pre_run), W_CYCLES
-    cycles, to a low plateau of the reference."""
-    t_ref = t_fb
-    tstop = float(f"{t_ref + W_CYCLES / FREF + T_PLATEAU:.4e}")    # as the deck's .tran writes it
+def free_run(band, deck, rest, vctrl0, names):
+    """The deck from power-up (loop_core.core_body with uic) with no
+    reference and the pump off (cp_en low), the TIA's inputs held and nf
+    on nb (warm_deck), to T_FREE: the ring starts by itself at its kick,
+    the divider is released, and vcan0 settles from the ring's start."""
     d = dict(warm_deck(deck), save=ctl_lines(names, SAVE))
-    body, leaf = loop_core.core_body(band, vctrl0, tstop, t_ref, rest, deck=d)
-    figs, log, dd = zq.run(body, "ripple_warm", cells=leaf)
-    return Run("ripple_warm", dd, names, figs, t_ref, tstop, zq.ms_per_step(log))
+    body, leaf = loop_core.core_body(band, vctrl0, T_FREE, None, rest, deck=d)
+    vdd = zq.corner_value("vdd")
+    line = f"Vcp_en cp_en 0 {vdd:.5f}"
+    if line not in body or f" v(cp_en)={vdd:.5f}" not in body:
+        raise zq.SimError("free_run: no cp_en source in the deck")
+    body = body.replace(line, "Vcp_en cp_en 0 0").replace(f" v(cp_en)={vdd:.5f}", "")
+    figs, log, dd = zq.run(body, "ripple_free", cells=leaf)
+    return Run("ripple_free", dd, names, figs, None, T_FREE, zq.ms_per_step(log))
+
+
+def warm_run(band, deck, rest, free, k, names):
+    """The free run restarted (its fast states settled) with the pump on
+    (its cells and the PFD at start_op's operating point, the PFD idle),
+    vctrl (C2, C1's plate, vctrl_f) moved by the free run's error over the
+    ring's gain k, and the reference's first edge on fb's next rising edge
+    (its period at 4.0 GHz), the TIA's inputs still held and nf on nb
+    (warm_deck); W_CYCLES cycles more, to a low plateau of the reference.
+    Returns (the run, vctrl's move, the free run's frequency)."""
+    vdd = zq.corner_value("vdd")
+    a, b = ring_window(free, free.tstop)
+    f = measure.frequency(free.t, free.w["tapd"], 0.0, a, b)
+    dv = (F_TARGET - f) / k
+    ic = {n: v for n, v in free.end.items() if n not in IC_SOLVED}
+    for n, v in rest.items():
+        full = f"xcore.{n}"
+        if full in ic and (full in PFD_CP or n.split(".")[0] in ("xpfd", "xcp", "xcpa")):
+            ic[full] = v
+    for n in ("xcore.vctrl", "xcore.xlpf.nc1", "xcore.vctrl_f"):
+        ic[n] += dv
+    ef = measure.crossings(free.t, free.w["fb"], vdd / 2, "rise")
+    if len(ef) < 1:
+        raise zq.SimError("ripple_free: no fb edge, the divider does not run")
+    t_fb = CL_CYCLES / f
+    rem = (ef[-1] + t_fb - free.tstop) * f / F_TARGET
+    t_ref = rem if rem > 0.3e-9 else rem + CL_CYCLES / F_TARGET
+    tstop = float(f"{t_ref + W_CYCLES / FREF + T_PLATEAU:.4e}")
+    body = restart_body(band, warm_deck(deck), ic, t_ref, tstop) + ctl_lines(names, SAVE) + "\n.endc\n"
+    figs, log, dd = zq.run(body, "ripple_warm", cells=zq.leaf_cells())
+    return Run("ripple_warm", dd, names, figs, t_ref, tstop, zq.ms_per_step(log)), dv, f
 
 
 def restart_body(band, deck, ic, t_ref, tstop, vddring=None, off=False):
@@ -438,7 +462,7 @@ def restart_body(band, deck, ic, t_ref, tstop, vddring=None, off=False):
     the operating point solves the devices' internal nodes with them
     held), its sources at their levels with no kick and the divider
     released, the reference's first rising edge at t_ref, vddring's source
-    (default its level)."""
+    (default its level); deck's "extra" lines at the top level."""
     levels = loop_core.core_levels(band)
     if off:
         levels["cancel_en"] = 0.0
@@ -459,7 +483,7 @@ Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_r
 + g0 g1 g2 g3 g4 g5 dti0 dti1 dti2 dti3 dti4 dti5 ski0 ski1 ski2 ski3 ski4
 + dtq0 dtq1 dtq2 dtq3 dtq4 dtq5 skq0 skq1 skq2 skq3 skq4 det_sel det_swap cmp_clk cmp_swap
 + ck_i ck_ib ck_q ck_qb fb inwin trk_hi trk_lo cmp_quad cmp_duty {deck['sub']}
-{ic_text}.option method=trap rshunt=1e10
+{deck.get("extra", "")}{ic_text}.option method=trap rshunt=1e10
 .tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}
 .control
 run
@@ -988,9 +1012,9 @@ def run_bench(args):
     names = node_names(band, deck, rest, vctrl1)
     figs["restart_nodes"] = len(names)
     # 3. the warm run
-    vctrl2, t_fb, f_pre = pre_run(band, deck, rest, vctrl1, k)
-    figs.update(pre_ring_ghz=f_pre / 1e9, vctrl_warm_v=vctrl2)
-    warm = warm_run(band, deck, rest, vctrl2, t_fb, names)
+    free = free_run(band, deck, rest, vctrl1, names)
+    warm, dv_warm, f_free = warm_run(band, deck, rest, free, k, names)
+    figs.update(free_ring_ghz=f_free / 1e9, warm_vctrl_move_mv=1e3 * dv_warm)
     wl = last_cycle(warm)
     fw = measure.frequency(warm.t, warm.w["tapd"], 0.0, *ring_window(warm, warm.tstop))
     log(f"# warm run: ring {fw / 1e9:.6f} GHz over its last {CL_CYCLES} cycles (the bands' run "
@@ -1012,7 +1036,7 @@ def run_bench(args):
     log(f"# main run's moves: vrep {dx[0] * 1e6:+.2f} uV, lag {dx[1] * 1e12:+.3f} ps, vctrl "
         f"{dx[2] * 1e6:+.2f} uV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
     run = main_run(band, deck, last, names, mv, args.off)
-    ms = [warm.ms, run.ms] + [h[0].ms for h in hist]
+    ms = [free.ms, warm.ms, run.ms] + [h[0].ms for h in hist]
     t, w, e_tap, e_i = read_run(run.dd, run.name)
     figs.update(analyse(t, w, e_tap, e_i, log))
     figs["ring_window_ghz"] = measure.frequency(t, w["tapd"], 0.0, T_SETTLE, T1) / 1e9

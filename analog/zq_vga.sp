@@ -145,22 +145,28 @@ Cc vo zc {4f*cfac}
 Rz zc o2 {12k*rfac}
 Rf vo s {33k*rfac}
 Cf vo s {2f*cfac}
-* DC servo on vo: vo through a 1 MHz RC (Rsl, Csl) into a 5-transistor OTA
-* against vcan0, integrating on Cint (vint); vint drives Nca, a sink into
-* the mirror's diode side, against Ncb at vcan0 into s: vo above vcan0
-* raises vint, the mirror sources more into s and vo falls.  At DC it holds
-* vo at vcan0 plus the OTA's own offset, whatever the offsets of the pair,
-* the mirror and the TIA (review S1, DR-7).
+* DC servo on vo: vo through a 2 MHz RC (Rsl, Csl) into a 5-transistor OTA
+* against vcan0, integrating on Cint (vint); vint drives Nca, a degenerated
+* sink out of s, against Ncb, a fixed source into s (from nb through Nbn
+* and Nbq): vo above vcan0 lowers vint, Nca sinks less and vo falls.  At DC it holds vo at vcan0 plus the
+* OTA's own offset, whatever the offsets of the pair, the mirror and the
+* TIA (review S1, DR-7), within Nca's range about Ncb's current, about
+* +-4 uA; the pair's and the mirror's mismatch with the tail at its running
+* current asks up to that (review U4; a 1-fin sink pair gave +2 / -0.2 uA:
+* docs/notes/zq_vga-servo-range.md).  Neither touches the mirror's current.
 Rsl vo vf {1meg*rfac}
-Csl vf vss {160f*cfac}
-Nva dva vf tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo OTA input (vo's side); 64 fins L=160n for its offset, which sets vo's DC
-Nvb vint vcan0 tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ twin of Nva
-Nva2 dva dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo mirror diode; 64 fins for its offset
+Csl vf vss {80f*cfac} $ 2 MHz with Rsl: the servo's loop, faster with Nca's larger gm, keeps its peaking near 1 % (at 1 MHz it read 3 %)
+Nva dva vcan0 tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo OTA input on vcan0 (the diode's side: Nca sinks out of s, so vo up must pull vint down); 64 fins L=160n for its offset, which sets vo's DC
+Nvb vint vf tv vss nmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo OTA input on vo's side, twin of Nva
+Nva2 dva dva vdd vdd pmos_lvt L=160n nfin=128 delvtrand={mmsig*sqrt(2/128)*agauss(0,1,1)} $ servo mirror diode, twice Nvb2: the OTA balances with vf about nVT ln 2 under vcan0, so vo rests 12-14 mV below it, where the output stage keeps its gain at ss (vo 20 mV higher cost 0.25 % of G there) and vo's range is the wider
 Nvb2 vint dva vdd vdd pmos_lvt L=160n nfin=64 delvtrand={mmsig*sqrt(2/64)*agauss(0,1,1)} $ servo mirror output
 Nvt tv nb vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ servo OTA tail from nb (zq_bias, on without the clock, so the .op and a stopped ring keep the servo alive; from nbl it had no current at the .op: docs/notes/zq_vga-servo-integrator-load.md)
-Cint vint vss {2p*cfac}
-Nca d1 vint vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ servo output: vint's gate only, no resistor on the integrator (33 k to s took its gain to 0.06: docs/notes/zq_vga-servo-integrator-load.md)
-Ncb s vcan0 vss vss nmos_lvt L=1280n nfin=1 delvtrand={mmsig*sqrt(2/1)*agauss(0,1,1)} $ the servo's reference sink
+Cint vint vss {14p*cfac} $ with Nca's gm (about 1/(Rca + 1/gm), 25 uS) the servo's corner stays near the 1-fin design's 10-20 kHz
+Nca s vint sca vss nmos_lvt L=160n nfin=16 delvtrand={mmsig*sqrt(2/16)*agauss(0,1,1)} $ servo output: sinks out of s, 16 fins so that vint stays within its swing at ss while Rca sets the current
+Rca sca vss {33k*rfac} $ degeneration: Nca's current near (vint - Vgs) / Rca, its gm about 1/Rca, its mismatch divided by 1 + gm Rca
+Ncb s pr vdd vdd pmos_lvt L=1280n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ the servo's reference source into s, a copy of Nbq: Nca sinks it back at the servo's rest; from nb, not the clocked reference, so a start from a stopped clock finds the servo near its running state
+Nbq pr pr vdd vdd pmos_lvt L=1280n nfin=48 delvtrand={mmsig*sqrt(2/48)*agauss(0,1,1)} $ diode for Ncb; L=1280n x 48 fins for matching
+Nbn pr nb vss vss nmos_lvt L=1280n nfin=28 delvtrand={mmsig*sqrt(2/28)*agauss(0,1,1)} $ sets Ncb's current from nb, about 6 / 5 / 8 uA at tt / ss / ff: the servo's range below its rest (the copies ask up to 4.5 uA at ss)
 * output: vcan follows vo through Co and rests at vr (Ro; vr is vcan0
 * through Rr, Cr, so vcan0, the ring's strongest leg, carries no signal
 * current).  The VGA runs whatever en is.  en = 0: the series switch from
@@ -213,6 +219,8 @@ Cw_vf vf vss {cwire}
 Cw_dva dva vss {cwire}
 Cw_tv tv vss {cwire}
 Cw_vint vint vss {cwire}
+Cw_sca sca vss {cwire}
+Cw_pr pr vss {cwire}
 Cw_x x vss {cwire}
 Cw_xp xp vss {cwire}
 Cw_enb enb vss {cwire}

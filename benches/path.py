@@ -30,8 +30,12 @@ zq_dcell.  Every figure below is measured by an ngspice run at the corner
 3. mm      the same .op with NSEEDS copies of zq_tia, zq_oscan and zq_vga in
            one deck, each drawing its own delvtrand (mmsig = 15 mV, a fixed
            seed), every copy's nodes started by .nodeset at one copy's .op
-           with no mismatch: each node against its range for every copy, at
-           the 4.0 GHz pick.
+           with no mismatch, each VGA's switched capacitor as its mean
+           resistance (its tail at the running current): each node against
+           its range for every copy, at the 4.0 GHz pick; one .ac of every
+           copy at 100 MHz: the copy's VGA gain at its own DC and its path
+           gain (the pick's path gain times the copy's TIA-canceller-VGA
+           response over the nominal copy's: review U4).
 4. gain    for every band, the table's code (rtl/zq_regs.sv's generated
            reset table): the conversion in the band (zq_mixer + zq_tia +
            zq_oscan, full-swing squares at the band's frequency, the slope
@@ -45,7 +49,19 @@ zq_dcell.  Every figure below is measured by an ngspice run at the corner
            phase at 100 MHz against exact cancellation from the TIA and
            canceller's AC at the pick's operating point and the VGA's
            lock-in phase, the sign included (a path of the wrong sign reads
-           180 degrees).
+           180 degrees).  Each pick's VGA transient starts from its own DC
+           state (an .op with its switched capacitor as its mean resistance:
+           the servo at equilibrium, the reference at its running level).
+           U4: the VGA's linear input, each side the narrower of (a) the DC
+           input over which its incremental gain at 100 MHz (its servo at
+           equilibrium) stays within 10 % of its value at zero (an .op and
+           .ac per step of a DC sweep) and (b) the range ramp's (vo within
+           its 10 % range, the servo too slow to act); the copies' DC at
+           vp - vn at 3 sigma against a third of it; and the path's range in
+           mixer current: the mean current that takes vp - vn to a third of
+           it through the TIA and canceller's transresistance at 1 MHz, also
+           as ppm of ring against replica (the pick's RF runs: the mixer's
+           current and the replica's delay per V of vrep).
 5. range   DR-7: the ring's supply sensitivity at the 4.0 GHz pick (two runs
            5 mV either side of vddring) gives the tap excursion for 5 mV at
            100 MHz; the I cell's delay at vcan0 +- the swing vcan keeps
@@ -185,7 +201,7 @@ class Ring:
             ts = step or (TSTEP_FF if self.corner == "ff" else TSTEP)
             ctl.append(f"tran {ts:g} {r.get('tstop', TSTOP):.4e} 0 {ts:g}")
             ctl.append(f"wrdata {name}_{i}.txt v(p0)-v(n0) v(dip)-v(din) v(tapp)-v(tapn) "
-                       "i(vifp) i(vifn)")
+                       "i(vifp) i(vifn) v(rdp)-v(rdn)")
             ctl.append("destroy all")
         ctl += ["rusage all", ".endc"]
         vdd = self.vdd
@@ -259,14 +275,16 @@ def _complete(path, tstop):
 
 def read_ring(path, r, vdd, what):
     """One ring run's waveform file (t, stage 0, the I cell's output, the
-    tap, i(vifp), i(vifn)): dict(f, d_lo, d_hi (the I cell's delay in each
-    window), i_dc (the mixer's mean output current ifp - ifn over whole LO
-    periods of the first window, A), i_cm).  A ring that does not
-    oscillate, or a frequency that moves between the windows, is an error."""
+    tap, i(vifp), i(vifn) and, when written, the replica's output): dict(f,
+    d_lo, d_hi (the I cell's delay in each window), i_dc (the mixer's mean
+    output current ifp - ifn over whole LO periods of the first window, A),
+    i_cm, d_rep (the replica's delay from the tap in the first window, or
+    None)).  A ring that does not oscillate, or a frequency that moves
+    between the windows, is an error."""
     t, cols = measure.read_wrdata(path)
-    if len(cols) != 5:
-        raise zq.SimError(f"{what}: {len(cols)} waveforms, expected 5")
-    vin, vout, vlo, ip, inn = cols
+    if len(cols) not in (5, 6):
+        raise zq.SimError(f"{what}: {len(cols)} waveforms, expected 5 or 6")
+    vin, vout, vlo, ip, inn = cols[:5]
     late = t >= SETTLE
     if not late.any() or np.ptp(vin[late]) < 0.6 * vdd or np.ptp(vout[late]) < 0.6 * vdd:
         raise zq.SimError(f"{what}: the ring does not oscillate")
@@ -290,6 +308,12 @@ def read_ring(path, r, vdd, what):
     # circuit: the mixer's output into ifp is +i(vifp)
     res["i_dc"] = float(np.trapezoid((ip - inn)[sel], t[sel]) / span)
     res["i_cm"] = float(np.trapezoid((ip + inn)[sel] / 2, t[sel]) / span)
+    res["d_rep"] = None
+    if len(cols) == 6:
+        try:
+            res["d_rep"] = cell_delay(t, vlo, cols[5], *wa)
+        except zq.SimError:
+            pass             # too few replica edges: no figure rests on it (dc_closure's k_tau is None)
     return res
 
 
@@ -384,6 +408,7 @@ class Norton:
     def __init__(self, v0, i_dc, i_cm, k, rm, vif, vc0):
         self.v0, self.i_dc, self.i_cm, self.k, self.rm, self.vif = v0, i_dc, i_cm, k, rm, vif
         self.vc0 = vc0
+        self.k_tau = None        # the replica's delay per V of vrep, s/V (dc_closure's, when measured)
 
     def predict(self, vrep):
         return self.i_dc + self.k * (vrep - self.v0)
@@ -417,25 +442,39 @@ def _vname(n):
 DVREP = -0.015           # V: the second RF run's vrep from vcan0, for the slope (most nulls sit 10-25 mV below vcan0)
 
 
-def dc_closure(ring, corner, band, vddq, vif, first=None, log=print, tol=SECANT_TOL, nmax=SECANT_MAX):
+def dc_closure(ring, corner, band, vddq, vif, first=None, log=print, tol=SECANT_TOL, nmax=SECANT_MAX,
+               k0=None):
     """The path's operating point at a band: RF runs (vrep as the unknown)
     and .op's of the TIA and canceller closed through the Norton source, by
     a secant.  first: the band's sweep run (vrep = vcan0, quiet rail at
-    vdd) when vddq is vdd.  Returns (op, norton, history)."""
+    vdd) when vddq is vdd.  k0: the first slope (A/V) when first is None
+    (the same band's slope at another rail: one RF run fewer; the secant
+    then corrects it).  Returns (op, norton, history)."""
     v0 = ring.vcan0
     short = dict(band=band, vddq=vddq, tstop=STEP_AT)
-    runs = [] if first is not None else [dict(short, vrep=v0)]
-    runs.append(dict(short, vrep=v0 + DVREP))
-    res, _ = ring.run(runs, f"path_rf_b{band}_{int(round(vddq * 1000))}")
-    a = first if first is not None else res[0]
-    b = res[-1]
-    k = (b["i_dc"] - a["i_dc"]) / DVREP
+    rm = mixer_r(corner)
+    if first is None and k0 is not None:
+        (a,), _ = ring.run([dict(short, vrep=v0)], f"path_rf_b{band}_{int(round(vddq * 1000))}")
+        k, k_tau = k0, None
+        hist = [(v0, a["i_dc"])]
+        nort = Norton(v0, a["i_dc"], a["i_cm"], k, rm, vif, v0)
+    else:
+        runs = [] if first is not None else [dict(short, vrep=v0)]
+        runs.append(dict(short, vrep=v0 + DVREP))
+        res, _ = ring.run(runs, f"path_rf_b{band}_{int(round(vddq * 1000))}")
+        a = first if first is not None else res[0]
+        b = res[-1]
+        k = (b["i_dc"] - a["i_dc"]) / DVREP
+        # the replica's delay per V of vrep (s/V; None when a run did not
+        # write the replica's output): with k, the mixer's current per s of
+        # replica delay
+        k_tau = ((b["d_rep"] - a["d_rep"]) / DVREP
+                 if a.get("d_rep") is not None and b.get("d_rep") is not None else None)
+        hist = [(v0, a["i_dc"]), (v0 + DVREP, b["i_dc"])]
+        nort = Norton(v0 + DVREP, b["i_dc"], b["i_cm"], k, rm, vif, v0)
     if k <= 0:
         raise zq.SimError(f"band {band}: the mixer's current falls with vrep ({k * 1e6:.2f} uA/V): "
                           "the delay loop's sign is wrong")
-    rm = mixer_r(corner)
-    hist = [(v0, a["i_dc"]), (v0 + DVREP, b["i_dc"])]
-    nort = Norton(v0 + DVREP, b["i_dc"], b["i_cm"], k, rm, vif, v0)
     for it in range(nmax):
         op = path_op(corner, vddq, nort, name=f"path_op_b{band}_{int(round(vddq * 1000))}_{it}")
         v = op["v(vrep)"]
@@ -445,7 +484,9 @@ def dc_closure(ring, corner, band, vddq, vif, first=None, log=print, tol=SECANT_
         log(f"# band {band}, quiet rail {vddq:.4f} V: secant {it}: vrep {v:.4f} V, mixer "
             f"{r['i_dc'] * 1e6:.3f} uA against {pred * 1e6:.3f} uA linearised")
         if abs(r["i_dc"] - pred) < tol * 1e-6:
-            return op, Norton(v, r["i_dc"], r["i_cm"], nort.k, rm, vif, v0), hist
+            out = Norton(v, r["i_dc"], r["i_cm"], nort.k, rm, vif, v0)
+            out.k_tau = k_tau
+            return op, out, hist
         if abs(v - nort.v0) > 1e-6:
             k = (r["i_dc"] - nort.i_dc) / (v - nort.v0)
         nort = Norton(v, r["i_dc"], r["i_cm"], k, rm, vif, v0)
@@ -550,7 +591,7 @@ EN_AT = 2e-9             # cancel_en rises (the copies' transient)
 EN_READ = 100e-9         # vcan's step read this long after
 
 
-def mm_copies(corner, vddq, nort, code, n, nb, rng):
+def mm_copies(corner, vddq, nort, code, n, nb, rng, f_clk):
     """Stage 3: n copies of the TIA, canceller and VGA (each drawing its own
     delvtrand, mmsig = MMSIG) closed through the same Norton source, nb and
     vcan0 from one source at the nominal level (zq_bias's own mismatch moves
@@ -564,18 +605,44 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
     cancel_en rising at EN_AT; vcan's step 100 ns later (en_step) and 2 ns
     later.  The VGA's clock is held here (an .op cannot run its switched
     reference, and a clock in twenty copies would cost the bench its CPU
-    line): its tail carries no current, vo sits at the DC servo's
-    equilibrium; the enable's step comes from the switches and the
-    precharge network, which the tail does not touch."""
+    line), every switch open, and the switched capacitor is replaced by its
+    mean resistance at f_clk, 1 / (2 Csc f_clk), from its node rp to vss,
+    as in the noise stage (review U4; before, the tail carried no current
+    and vo sat where the servo had nothing to take out): the tail carries
+    the running current, the input pair sits at the copy's own DC (vp - vn,
+    the TIA's outputs) and vo at the servo's equilibrium with the pair's and
+    the mirror's offsets; the enable's step comes from the switches and the
+    precharge network.  And one .ac at FM of every
+    copy at once (each its own unit current into its TIA's inputs): hvo,
+    the copy's vo per A of mixer current (TIA, canceller and VGA at the
+    copy's DC), and vd, the TIA's output difference per A.  The VGA's gain
+    is read at vo (en is low at the .op, the enable transient's start; vcan
+    follows vo through Co at FM alike in every copy).  Per copy: g_vga =
+    hvo / vd, g_ratio = g_vga over the nominal copy's, and h_ratio = hvo
+    over the nominal copy's hvo (the same deck at mmsig = 0)."""
+    csc = vga_csc() * zq.corner_value("cfac", corner)
+    rsc = 1 / (2 * csc * f_clk)
+
     def copy(i):
         sfx = f"_{i}"
         b = nort.lines(sfx).replace("{VDDQ}", f"{vddq:.5f}")
         # nb from a source; no zq_bias in the copies
         b = "\n".join(l for l in b.splitlines() if not l.startswith(f"Xbias{sfx}")
                       and not l.startswith(f"Cw_nb{sfx}"))
+        vl = vga_lines(code, sfx, cells=False)
+        if f" vdd{sfx} nb{sfx} vdd{sfx} 0 zq_vga" not in vl:
+            raise zq.SimError("mm_copies: the VGA's instance line is not VGA_OP's (en, nb, ckp, ckn)")
         return [b, f"Vnb{sfx} nb{sfx} 0 {nb:.6f}\n",
-                vga_lines(code, sfx, cells=False)
-                .replace(f" vdd{sfx} nb{sfx} vdd{sfx} 0 zq_vga", f" ensw nb{sfx} vdd{sfx} 0 zq_vga")]
+                vl.replace(f" vdd{sfx} nb{sfx} vdd{sfx} 0 zq_vga", f" ensw nb{sfx} 0 0 zq_vga"),
+                f"Rsceq{sfx} xvga{sfx}.rp 0 {rsc:.4e}\n",
+                f"Iac{sfx} tian{sfx} tiap{sfx} DC 0 AC 1\n"]
+
+    def ac_lines(idx):
+        out = [f"ac lin 1 {FM:g} {FM:g}"]
+        for i in idx:
+            out += [f"let hvo_{i} = mag(v(xvga_{i}.vo))", f"let vd_{i} = mag(v(top_{i})-v(ton_{i}))",
+                    f"print hvo_{i} vd_{i}"]
+        return out
     vddn = zq.corner_value("vdd", corner)
     ensw = f"Vensw ensw 0 PWL(0 0 {EN_AT:.4e} 0 {EN_AT + 50e-12:.4e} {vddn:.5f})\n"
     # every copy's nodes start Newton at one nominal copy's operating point
@@ -583,7 +650,9 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
     # solution (NaN from the first iterate; docs/notes/path-mm-op-nodeset.md)
     nom = copy(0) + [ensw]
     figs, _, _ = op_run(".param mmsig=0\n" + "\n".join(nom) + ".option rshunt=1e12\n"
-                        ".control\nop\nprint all\n.endc\n", "path_mm_nominal", corner)
+                        ".control\nop\nprint all\n" + "\n".join(ac_lines([0])) + "\n.endc\n",
+                        "path_mm_nominal", corner, want=("hvo_0", "vd_0"))
+    hvo_nom, vd_nom = figs.pop("hvo_0"), figs.pop("vd_0")
     start = {k: v for k, v in figs.items()
              if "#" not in k and re.search(r"_0(\.|$)", k)
              and not re.match(r"(vdd|nb|hold|vifp)_0$", k)}    # sources' nodes left out
@@ -605,6 +674,7 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
             tag = node.replace(".", "_")
             ctl.append(f"let mm_{tag}_{i} = v({nm})")
             ctl.append(f"print mm_{tag}_{i}")
+    ctl += ac_lines(range(n))
     # DR-4: cancel_en from 0 to 1 at EN_AT; vcan's step 100 ns later
     ctl.append(f"tran 50p {EN_AT + EN_READ + 1e-9:.4e} 0 0.5n")
     for i in range(n):
@@ -616,11 +686,14 @@ def mm_copies(corner, vddq, nort, code, n, nb, rng):
         ctl.append(f"print en_step_{i} en_step2_{i}")
     ctl.append(".endc")
     figs, log, d = op_run("\n".join(body) + "\n".join(ctl) + "\n", "path_mm", corner,
-                          want=[f"mm_vrep_{i}" for i in range(n)])
+                          want=[f"mm_vrep_{i}" for i in range(n)] + [f"hvo_{i}" for i in range(n)])
     out = []
     for i in range(n):
         r = {k: figs[f"mm_{k}_{i}"] for k in ("vrep", "top", "ton", "vcan", "vcan0",
                                               "xvga_vo", "xvga_vint", "xosc_c")}
+        r["g_vga"] = figs[f"hvo_{i}"] / figs[f"vd_{i}"]
+        r["g_ratio"] = r["g_vga"] / (hvo_nom / vd_nom)
+        r["h_ratio"] = figs[f"hvo_{i}"] / hvo_nom
         r["en_step"] = figs[f"en_step_{i}"]
         r["en_step_2ns"] = figs[f"en_step2_{i}"]
         r["vrep_lo"], r["vrep_hi"] = rng
@@ -648,6 +721,8 @@ def vrep_range(isw, vrep, vd, tol=0.003):
 # ---------------------------------------------------------------- the gain
 
 FM = 100e6               # the modulation: the path's gain and phase at 100 MHz
+RT_F = 1e6               # the TIA and canceller's transresistance for a mean-current error (U4):
+                         # above the delay loop's unity gain (8-26 kHz), under the high-pass (5-10 MHz)
 T_EDGE = 15e-12          # 10-90 % edge of the LO and RF squares
 
 # the mixer driven by ideal squares at the band's frequency (tanh edges), RF
@@ -913,6 +988,8 @@ Cw_dqn dqn 0 {cwire}
 """
 VGA_AMP = 1e-3
 VGA_T0 = 15e-9           # after a start from a settled run's end (its reference nodes)
+VGA_T0_DC = 20e-9        # after a start from the VGA's own DC state (vga_dc_gain): G within 0.1 %
+                         # of its value 100 ns later at tt and ss (G still rises 3 % over the first 15 ns)
 VGA_T0_RETRY = 40e-9     # once more when that start's rate was too far
 VGA_IC = ("rp", "pm", "nr", "nbl", "nbb", "xa", "xb", "vint", "vf")
 VGA_WIN = 1 / FM         # two lock-in windows of one 100 MHz cycle (each within 5 % of the other)
@@ -920,11 +997,96 @@ VGA_SETTLED = 0.05       # the windows' gains agree within 5 % (the 2f ripple le
 
 
 VGA_T0_COLD = 60e-9      # the first run: the reference from its .op (B: 95 % of its current by 55 ns)
-VGA_T0_COLD_RETRY = 120e-9   # once more when the first run's windows disagree (at ff, 3.96 GHz: 5.54 then 5.26)
 
 
 VGA_TRR = 10e-9          # the range ramp: 0 to +VGA_RAMP, down to -VGA_RAMP, 10 ns a leg
 VGA_RAMP = 0.040
+
+# Review U4: the VGA at a DC input difference, its servo at its equilibrium
+# (an .op), its switched capacitor as its mean resistance at the clock's
+# rate (the noise stage's way) so that its tail carries the running
+# current; the incremental gain at FM from the input difference to vo
+VGA_DC = """
+Vdd vdd 0 {VDD}
+Vnb nb 0 {NB}
+Vhold hold 0 0
+Xvcr nb hold vc0 0 vdd zq_vcref
+Vcm cm 0 {CM}
+Vd vd 0 DC 0 AC 1
+Ep inp cm vd 0 0.5
+En inn cm vd 0 -0.5
+{GCODE}
+Ven en 0 {VDD}
+Xv vdd 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb 0 0 zq_vga
+Rsceq xv.rp 0 {RSC}
+Vmd md 0 {VDD_2}
+Xdi vdd 0 vdd 0 dip din md md vcan 0 0 0 0 0 zq_dcell
+Xdq vdd 0 0 vdd dqp dqn md md vcan 0 0 0 0 0 zq_dcell
+Cw_vcan vcan 0 {cwire}
+Cw_vc0 vc0 0 {cwire}
+Cw_dip dip 0 {cwire}
+Cw_din din 0 {cwire}
+Cw_dqp dqp 0 {cwire}
+Cw_dqn dqn 0 {cwire}
+"""
+VGA_DC_MAX = 0.040       # V: the DC input difference swept to +-this
+VGA_DC_STEP = 0.004      # (the gain's crossing of VGA_LIN interpolated: within 0.2 mV of a 2 mV step's)
+VGA_LIN = 0.9            # the linear input: the incremental gain within 10 % of its value at zero
+
+
+def vga_dc_gain(corner, vdd, nb, cm, f_clk, code, name="path_vga_dc", sweep=True):
+    """The VGA's incremental gain at FM against a DC input difference vd
+    (its servo recentring vo, its tail at the running current: VGA_DC), at
+    the code and the clock's rate.  Returns (vd, g, vo - vcan0, vint, the
+    nodes VGA_IC at vd = 0): arrays over -VGA_DC_MAX .. +VGA_DC_MAX; with
+    sweep False only the nodes at vd = 0 (the .op: a VGA transient's start,
+    its servo at equilibrium and its reference at its running level)."""
+    csc = vga_csc() * zq.corner_value("cfac", corner)
+    gl = "".join(f"Vg{k} g{k} 0 {((code >> k) & 1) * vdd:.4f}\n" for k in range(6))
+    body = (VGA_DC.replace("{VDD}", f"{vdd:.5f}").replace("{VDD_2}", f"{vdd / 2:.5f}")
+            .replace("{NB}", f"{nb:.6f}").replace("{CM}", f"{cm:.6f}").replace("{GCODE}", gl)
+            .replace("{RSC}", f"{1 / (2 * csc * f_clk):.4e}"))
+    n = int(round(VGA_DC_MAX / VGA_DC_STEP))
+    vds = [k * VGA_DC_STEP for k in range(-n, n + 1)]
+    ctl = [".option rshunt=1e12", ".control", "op"]
+    ctl += [f"let ic_{m} = v(xv.{m})" for m in VGA_IC if m not in ("xa", "xb")]
+    ctl += [f"print ic_{m}" for m in VGA_IC if m not in ("xa", "xb")]
+    ic_want = [f"ic_{m}" for m in VGA_IC if m not in ("xa", "xb")]
+    if not sweep:
+        figs, _, _ = op_run(body + "\n".join(ctl + [".endc"]) + "\n", name, corner, want=ic_want)
+        return None, None, None, None, {m: figs[f"ic_{m}"] for m in VGA_IC if m not in ("xa", "xb")}
+    ctl += [f"dc vd {-VGA_DC_MAX:g} {VGA_DC_MAX:g} {VGA_DC_STEP:g}",
+            f"wrdata {name}.txt v(xv.vo)-v(vc0) v(xv.vint)"]
+    for k, v in enumerate(vds):
+        ctl += [f"alter vd dc = {v:.5f}", f"ac lin 1 {FM:g} {FM:g}",
+                f"let gdc_{k} = mag(v(xv.vo))", f"print gdc_{k}", "destroy"]
+    ctl.append(".endc")
+    want = [f"gdc_{k}" for k in range(len(vds))] + ic_want
+    figs, _, d = op_run(body + "\n".join(ctl) + "\n", name, corner, want=want)
+    sw, (vo, vint) = measure.read_wrdata(d / f"{name}.txt")
+    g = np.array([figs[f"gdc_{k}"] for k in range(len(vds))])
+    if len(sw) != len(vds):
+        raise zq.SimError(f"{name}: the DC sweep wrote {len(sw)} points, not {len(vds)}")
+    ic = {m: figs[f"ic_{m}"] for m in VGA_IC if m not in ("xa", "xb")}
+    return np.array(vds), g, vo, vint, ic
+
+
+def lin_range(x, y, frac=VGA_LIN):
+    """The contiguous stretch of x about x = 0 where y stays at or above
+    frac of y(0), its ends interpolated linearly: (low, high).  An end that
+    the sweep does not reach is an error (widen it)."""
+    i0 = int(np.argmin(np.abs(x)))
+    lim = frac * y[i0]
+    ends = []
+    for step in (-1, +1):
+        i = i0
+        while 0 <= i + step < len(x) and y[i + step] >= lim:
+            i += step
+        j = i + step
+        if not 0 <= j < len(x):
+            raise zq.SimError("the VGA's gain stays within its linear range over the whole DC sweep: widen it")
+        ends.append(float(x[i] + (x[j] - x[i]) * (y[i] - lim) / (y[i] - y[j])))
+    return ends[0], ends[1]
 
 
 def vga_gain(corner, vdd, nb, cm, f_clk, code, ripple=(0.0, 0.0, 0.0), name="path_vga", ic=None,
@@ -995,7 +1157,8 @@ wrdata {name}.txt v(vcan) v(xv.vo) v(vd) v(vc0)
         while hi < len(ok) - 1 and ok[hi + 1]:
             hi += 1
         c0 = float(np.mean(vc0[sel]))
-        rng = (float(ym[lo]) - c0, float(ym[hi]) - c0)
+        # vo's range about vcan0, and the input difference at its ends
+        rng = (float(ym[lo]) - c0, float(ym[hi]) - c0, float(xm[lo]), float(xm[hi]))
     return out[1][0], out[1][1], {n: figs[f"e_{n}"] for n in VGA_IC}, rng, zq.ms_per_step(log)
 
 
@@ -1061,8 +1224,9 @@ def vcan_reach(ring, band, sweep_run, swing):
     dict of figures (s, 1/V)."""
     vr = zq.corner_value("vddring", ring.corner)
     v0 = ring.vcan0
-    runs = [dict(band=band, vddring=vr + DSUP, vcl=(v0, v0)),
-            dict(band=band, vddring=vr - DSUP, vcl=(v0, v0)),
+    # (the supply runs need only the first window's frequency: they stop there)
+    runs = [dict(band=band, vddring=vr + DSUP, vcl=(v0, v0), tstop=STEP_AT),
+            dict(band=band, vddring=vr - DSUP, vcl=(v0, v0), tstop=STEP_AT),
             dict(band=band, vcl=(v0 - swing, v0 + swing))]
     res, ms = ring.run(runs, f"path_reach_b{band}")
     f0 = sweep_run["f"]
@@ -1159,7 +1323,8 @@ def run_bench(args):
         for vq, first in cases:
             vc0q, vifq = (vcan0, vif) if first is not None else bias_levels(corner, vq)[1:]
             rq = ring if first is not None else Ring(corner, vq, vc0q, vifq)
-            op, nort, _ = dc_closure(rq, corner, b, vq, vifq, first=first, log=log)
+            k0 = None if first is not None else ops[(b, vdd)][1].k      # the same band's slope at vdd
+            op, nort, _ = dc_closure(rq, corner, b, vq, vifq, first=first, log=log, k0=k0)
             lo, hi = path_range(corner, vq, nort, name=f"path_range_b{b}_{int(round(vq * 1000))}")
             u = use(op["v(vrep)"], vc0q, lo, hi)
             tag = f"b{b}_{int(round(100 * vq / vdd))}"
@@ -1176,7 +1341,7 @@ def run_bench(args):
     op4, nort4 = ops[(b4, vdd)][:2]
 
     # 3. mismatch at the 4.0 GHz pick
-    mm = mm_copies(corner, vdd, nort4, table[b4], args.seeds, nb, ops[(b4, vdd)][3:5])
+    mm = mm_copies(corner, vdd, nort4, table[b4], args.seeds, nb, ops[(b4, vdd)][3:5], sweep[b4]["f"])
     vr = np.array([c["vrep"] - c["vcan0"] for c in mm])
     vdm = np.array([c["top"] - c["ton"] for c in mm])
     vom = np.array([c["xvga_vo"] - c["vcan0"] for c in mm])
@@ -1204,37 +1369,74 @@ def run_bench(args):
     # I cell's ps/V from (1); the phase from the TIA and canceller's AC at
     # the pick's operating point and the VGA's lock-in phase
     gains, phases = [], []
-    ic = None
+    # U4: the VGA at the 4.0 GHz pick against a DC input difference (its
+    # servo at equilibrium, its tail at the running current, the input at
+    # the path's operating point): the incremental gain's range
+    cm4 = (op4["v(top)"] + op4["v(ton)"]) / 2
+    vds, gdc, _, _, _ = vga_dc_gain(corner, vdd, nb, cm4, sweep[b4]["f"], table[b4])
+    lin_dc = lin_range(vds, gdc)
     gpk = {}
     convs = {}
-    vo_rng = None
+    vo_rng = vin_ramp = None
     for tg in (4.0, 3.5, 4.5):
         b = pk[tg]
         f = sweep[b]["f"]
         conv, rip = conversion(corner, f, vdd, nb, name=f"path_conv_b{b}")
         convs[b] = (conv, rip)
+        # the VGA from its own DC state at this pick's clock and input level
+        # (its servo at equilibrium with the tail at its running current: a
+        # start from the .op's stopped clock leaves the servo where the tail
+        # was off, vo up to 0.19 V from vcan0 through the windows)
+        ic = vga_dc_gain(corner, vdd, nb, rip[3], f, table[b], name=f"path_vga_op_b{b}", sweep=False)[4]
         try:
-            g, gph, ic_b, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
-                                            ic=ic, name=f"path_vga_b{b}", ramp=(ic is None))
+            g, gph, _, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
+                                         ic=ic, name=f"path_vga_b{b}", ramp=(b == b4), t0=VGA_T0_DC)
         except zq.SimError as e:
             if "not settled" not in str(e):
                 raise
-            # a larger step of the clock's rate from the 4.0 GHz pick's
-            # state, or a cold start whose reference was still rising
-            t0 = VGA_T0_RETRY if ic is not None else VGA_T0_COLD_RETRY
-            log(f"# {e}: again with {t0 * 1e9:.0f} ns to settle")
-            g, gph, ic_b, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
-                                            ic=ic, name=f"path_vga2_b{b}", t0=t0, ramp=(ic is None))
-        if ic is None:
-            ic = ic_b          # the 4.0 GHz pick's settled state starts the other two
+            log(f"# {e}: again with {VGA_T0_RETRY * 1e9:.0f} ns to settle")
+            g, gph, _, rng, m = vga_gain(corner, vdd, nb, rip[3], f, table[b], ripple=rip[:3],
+                                         ic=ic, name=f"path_vga2_b{b}", t0=VGA_T0_RETRY,
+                                         ramp=(b == b4))
         ms.append(m)
         if rng is not None:
-            vo_rng = rng
-        (hmag, hph), = path_ac(corner, vdd, ops[(b, vdd)][1], name=f"path_ac_b{b}")
+            vo_rng, vin_ramp = rng[:2], rng[2:]
+        freqs = (FM, RT_F) if b == b4 else (FM,)
+        hs = path_ac(corner, vdd, ops[(b, vdd)][1], freqs=freqs, name=f"path_ac_b{b}")
+        hph = hs[0][1]
+        if b == b4:
+            rt4 = hs[1][0] / 2     # per A of i_dc = ifp - ifn (Iac: 1 A into tiap, 1 A out of tian)
         gpk[b] = (f, g, gph, hph)
         log(f"# pick {tg} GHz band {b}: G {g:.3f} ({gph:+.1f} deg) at {f / 1e9:.3f} GHz, TIA and "
             f"canceller {hph:+.1f} deg against an integrator; 2f ripple {1000 * rip[0]:.1f} mV")
     figs["vo_range_lo_mv"], figs["vo_range_hi_mv"] = 1000 * vo_rng[0], 1000 * vo_rng[1]
+    # U4: the VGA's linear input, each side the narrower of the DC sweep's
+    # (the servo recentring vo; the input pair's gm falls) and the range
+    # ramp's (vo within its range: the servo too slow to act)
+    lin = (max(lin_dc[0], vin_ramp[0]), min(lin_dc[1], vin_ramp[1]))
+    figs.update(vga_lin_dc_lo_mv=1000 * lin_dc[0], vga_lin_dc_hi_mv=1000 * lin_dc[1],
+                vga_lin_ramp_lo_mv=1000 * vin_ramp[0], vga_lin_ramp_hi_mv=1000 * vin_ramp[1],
+                vga_lin_lo_mv=1000 * lin[0], vga_lin_hi_mv=1000 * lin[1])
+    # the DC at vp - vn over the copies at 3 sigma against a third of it
+    m_, s_ = vdm.mean(), vdm.std(ddof=1)
+    figs.update(mm_tia_out_mean_mv=1000 * m_, mm_tia_out_3s_lo_mv=1000 * (m_ - 3 * s_),
+                mm_tia_out_3s_hi_mv=1000 * (m_ + 3 * s_),
+                tia_out_3sigma_use=max(use(m_ + 3 * s_, 0.0, lin[0] / 3, lin[1] / 3),
+                                       use(m_ - 3 * s_, 0.0, lin[0] / 3, lin[1] / 3)))
+    # the path's range in mixer current: the mean current error i_dc
+    # (ifp - ifn; slower than the high-pass, faster than the delay loop: the
+    # TIA and canceller's transresistance at RT_F) that takes vp - vn to a
+    # third of the linear input, each side; and as ppm of ring against
+    # replica: the replica's delay error that the mixer reads as that
+    # current (the 4.0 GHz pick's RF runs: the mixer's current and the
+    # replica's delay per V of vrep) over a quarter period
+    irng = (lin[0] / 3 / rt4, lin[1] / 3 / rt4)
+    if nort4.k_tau is None or nort4.k_tau == 0:
+        raise zq.SimError(f"band {b4}: the RF runs gave no replica delay per V of vrep")
+    s_per_a = abs(nort4.k_tau / nort4.k)                # s of replica delay per A of mixer current
+    figs.update(canc_rt_kohm=rt4 / 1000, canc_i_range_lo_na=1e9 * irng[0], canc_i_range_hi_na=1e9 * irng[1],
+                mixer_na_per_fs=1e-6 / s_per_a,
+                canc_i_range_ppm=1e6 * min(-irng[0], irng[1]) * s_per_a * 4 * sweep[b4]["f"])
     conv4 = None
     for b in bands:
         f = sweep[b]["f"]
@@ -1260,6 +1462,22 @@ def run_bench(args):
             conv4 = abs(conv)
     figs.update(gain_min=min(gains), gain_max=max(gains),
                 phase_max_deg=max(abs(x) for x in phases))
+    # U4: every copy's VGA gain at its own DC (g_vga, at vo, and over the
+    # nominal copy's) and its path gain at 100 MHz: the 4.0 GHz pick's path
+    # gain times the copy's TIA-canceller-VGA response over the nominal
+    # copy's (one .ac of all copies, mm_copies), at the copy's own DC
+    pg = []
+    for i, c in enumerate(mm):
+        figs[f"mm_g_vga_{i}"] = c["g_vga"]
+        figs[f"mm_g_ratio_{i}"] = c["g_ratio"]
+        figs[f"mm_path_gain_{i}"] = figs[f"gain_b{b4}"] * c["h_ratio"]
+        pg.append(figs[f"mm_path_gain_{i}"])
+    # the part of it that the DC at vp - vn takes alone: the nominal VGA's
+    # incremental gain (the DC sweep) at each copy's vp - vn over its value
+    # at zero
+    comp = np.interp(vdm, vds, gdc) / np.interp(0.0, vds, gdc)
+    figs.update(mm_g_ratio_min=min(c["g_ratio"] for c in mm), mm_path_gain_min=min(pg),
+                mm_path_gain_max=max(pg), mm_dc_gain_loss_max_pct=100 * (1 - float(comp.min())))
 
     # DR-7: the swing vcan keeps (vo's range less the worst vo offset of
     # the copies), the I cell's reach over it against the tap's excursion
@@ -1290,8 +1508,7 @@ def run_bench(args):
 
     # 7. the band change (T5): vp - vn at cancellation on and 1 us later
     # against the VGA's input range (vo's range over G)
-    st, m = settle_stage(ring, corner, vdd, vif, sweep, b4, nort4, canc_wait_s(),
-                         (vo_rng[0] / g4, vo_rng[1] / g4), log=log)
+    st, m = settle_stage(ring, corner, vdd, vif, sweep, b4, nort4, canc_wait_s(), lin, log=log)
     ms.append(m)
     figs.update(st)
     figs["ms_per_step"] = max(ms)
@@ -1308,8 +1525,9 @@ def phase_check(band=5, f=3.9e9, limit=15.0):
     vdd = zq.corner_value("vdd", corner)
     nb, vcan0, vif = bias_levels(corner, vdd)
     conv, rip = conversion(corner, f, vdd, nb, name="path_chk_conv")
+    ic = vga_dc_gain(corner, vdd, nb, rip[3], f, vga_table()[band], name="path_chk_vga_op", sweep=False)[4]
     g, gph, _, _, m = vga_gain(corner, vdd, nb, rip[3], f, vga_table()[band], ripple=rip[:3],
-                               name="path_chk_vga")
+                               name="path_chk_vga", ic=ic, t0=VGA_T0_DC)
     ph = (gph + (0.0 if conv < 0 else 180.0) + 180.0) % 360.0 - 180.0
     print(f"conv_mv_per_ps = {conv * 1e-9:.5g}")
     print(f"vga_gain = {g:.5g}")

@@ -127,3 +127,33 @@ def test_bench_exits_non_zero_and_prints_no_figure(monkeypatch, capsys, reason):
     out = capsys.readouterr()
     assert e.value.code == 1 and reason in out.err
     assert " = " not in out.out
+
+
+def test_linear_input_ends_interpolated():
+    """lin_range: the stretch about zero where the gain stays at or above
+    0.9 of its value there, each end interpolated between sweep points."""
+    import numpy as np
+    x = np.arange(-0.040, 0.0401, 0.004)
+    y = 1.0 - (x / 0.05) ** 2          # 0.9 at +-15.8 mV
+    lo, hi = path.lin_range(x, y)
+    assert abs(lo + 0.0158) < 3e-4 and abs(hi - 0.0158) < 3e-4
+
+
+def test_linear_input_beyond_the_sweep_is_an_error():
+    """A gain that never leaves its 10 % band within the sweep gives no
+    range (an error that says to widen the sweep), never the sweep's end."""
+    import numpy as np
+    x = np.arange(-0.040, 0.0401, 0.004)
+    with pytest.raises(zq.SimError, match="widen"):
+        path.lin_range(x, np.ones_like(x))
+
+
+def test_ring_file_with_the_replica_column(tmp_path):
+    """read_ring takes the replica's output as a sixth column (wrdata's
+    time and value pairs) and still refuses a ring that does not oscillate."""
+    import numpy as np
+    a = np.loadtxt(CASES / "path_rf_stopped.txt", ndmin=2)
+    six = tmp_path / "six.txt"
+    np.savetxt(six, np.c_[a, a[:, 0], a[:, -1]])
+    with pytest.raises(zq.SimError, match="does not oscillate"):
+        path.read_ring(six, {"band": 0}, 0.7, "six columns")

@@ -199,12 +199,16 @@ header or its note in docs/notes/.
 | zq_div2 | divides 7.9 GHz (the ring's top: 5.72 / 4.79 / 6.62 GHz), into zq_div789 at 3.95 GHz by 18 | yes at every corner | div2_max.sp |
 | zq_div789 | ratios 7, 8, 9 at 2.25 and 3.95 GHz; both dividers' power at 4 GHz | exact at every corner; 6.2 / 5.4 / 7.4 uW | div789.sp |
 | zq_mixer + zq_tia | conversion (the mixer at 540 ohm with 24 + 32-fin switches; a TIA with a 4 x first stage) | -2.73 / -1.87 / -4.12 mV per ps | mixer_tia.sp (noise helper's runs of 2026-12-21) |
-| zq_tia, zq_oscan | high-pass pole (5 to 10 MHz); the slow delay loop's unity gain and its ratio to the pole (10 at least); peaking from mixer current to the TIA's output | 6.96 / 5.51 / 9.04 MHz; 0.33 / 0.16 / 0.50 MHz, 21 / 34 / 18 x; 0.55 / 0.34 / 0.60 dB | canc_ac.sp (lead's runs of 2026-12-21) |
-| zq_oscan | vrep's range (the TIA's output within 3 mV of its null) | 0.004-0.662 / 0.031-0.582 / 0.002-0.712 V | canc_ac.sp |
+| zq_tia, zq_oscan | high-pass pole (5 to 10 MHz); the slow delay loop's unity gain and its ratio to the pole (10 at least); peaking from mixer current to the TIA's output | 7.35 / 5.71 / 9.64 MHz; 17.0 / 8.5 / 25.6 kHz, 431 / 673 / 376 x; 0.66 / 0.47 / 0.71 dB | canc_ac.sp (runs of 2026-12-23, branch h/u4) |
+| zq_oscan | vrep's range (the TIA's output within 3 mV of its null) | 0.020-0.567 / 0.082-0.492 / 0.005-0.628 V | canc_ac.sp (runs of 2026-12-23) |
+| zq_oscan | the DC left at vp - vn (the VGA's input) over the path bench's twenty mismatch copies at the 4.0 GHz pick: mean, sigma, at most | -0.00 / -0.13 / +0.04 mV, 0.55 / 0.55 / 0.54 mV, 1.24 / 1.39 / 1.18 mV (26.0 / 25.7 / 26.4 mV sigma before review U4) | benches/path.py (runs of 2026-12-23) |
+| zq_oscan, zq_tia | the path's range in mixer current: the mean current that takes vp - vn to a third of the VGA's linear input (transresistance at 1 MHz 75 / 90 / 56 kohm) | -75..+81 / -74..+48 / -88..+103 nA; 95 / 86 / 79 ppm of ring against replica | benches/path.py (runs of 2026-12-23) |
 | zq_vga | gain at codes 0, 32, 63 with a 4 GHz clock (code law (24 + m)(1 + 4/3 e) units; steps 4.2 % at most) | 5.25, 11.77, 25.24 / 6.92, 15.06, 30.96 / 4.00, 9.04, 19.68 | vga_gain.sp (vga helper's runs of 2026-12-21) |
 | zq_vga | gain per GHz of the clock over 2 to 6 GHz, spread | 1.95 / 2.7 / 5.2 % of the mean | vga_fclk.sp |
 | zq_vga | the table (codes 25 in band 0 down to 9 in band 15) | the path bench's gain rows | benches/path.py |
-| zq_vga | vo's DC under mismatch (24 copies, the DC servo's equilibrium) at tt | -5.1 mV mean, 5.3 mV sigma, 16.6 mV at most | vga_mm.sp |
+| zq_vga | vo's DC under mismatch, the tail at its running current (the path bench's twenty copies, the DC servo's equilibrium) | 24.3 / 23.0 / 22.9 mV from vcan0 at most | benches/path.py (runs of 2026-12-23) |
+| zq_vga | linear input at the 4.0 GHz pick's code: the input difference over which the incremental gain at 100 MHz stays within 10 % of its value at zero, each side the narrower of a DC sweep (servo at equilibrium) and the range ramp | -16.8..+18.2 / -19.9..+13.0 / -14.8..+17.4 mV | benches/path.py (runs of 2026-12-23) |
+| zq_vga | gain at 100 MHz over the path bench's twenty mismatch copies (each at its own DC) against the nominal copy | 0.82..1.30 / 0.89..1.18 / 0.76..1.33 | benches/path.py (runs of 2026-12-23) |
 | zq_rdelay | the mixer's null as vrep - vcan0, bands that 3.5 / 4.0 / 4.5 GHz select (the slow delay loop holds the replica there) | -11.3 to -12.7 / +0.5 to +3.4 / -22.6 to -27.8 mV | replica_loop_rf.sp (lead's runs of 2026-12-21) |
 | zq_iqbuf | duty at codes 0, 32, 63 at 4.5 GHz | 45.1, 49.7, 55.6 / 39.5, 49.3, 61.2 / 47.3, 50.0, 53.5 % | iqbuf_trim.sp |
 | zq_iqbuf | skew range about code 16 | -9.7 to +9.8 / -15.0 to +14.5 / -6.5 to +6.3 ps | iqbuf_trim.sp |
@@ -223,20 +227,26 @@ short RF runs of the ring, the replica and the mixer (its outputs held at
 the TIA's input level), the TIA, the canceller and the VGA by .op through a
 Norton source linear in vrep - vcan0, the slow delay loop closed by a
 secant over the RF runs. The replica then sits at the mixer's null, and vrep, the
-canceller's state, a few per cent into its range (0.004 to 0.66 V at tt);
+canceller's state, a few per cent into its range (0.02 to 0.57 V at tt);
 the VGA's DC servo holds vo within a few tens of mV of vcan0 in twenty
-mismatch copies; vcan rests at vcan0 through Ro. The same point starts the
+mismatch copies, each VGA's tail at its running current (its switched
+capacitor as its mean resistance, review U4), and one .ac of the copies
+gives each its VGA gain and path gain at its own DC; vcan rests at vcan0
+through Ro. The same point starts the
 loop bench's whole-core runs. The gain table (VGA_TABLE's reset values) is
 model/vga_table.py's.
 
-The slow delay loop (review T1) reads the canceller's ladder taps, so it
-runs six times slower than on vp - vn, and returns both its integrator's
+The slow delay loop (review T1, U4) integrates the whole vp - vn through
+48.8 Mohm, so it leaves vp - vn at its OTA's offset (a 2048-fin pair on a
+degenerated mirror) and runs as slowly as the first design did on the
+ladder's taps; it returns both its integrator's
 reference capacitor and vrep's filter capacitor to vcan0; vcan0 is
 zq_vcref's follower output, stiff enough to carry them. The path's own
 noise is then set by the mixer, the TIA, the canceller's proportional pair
 and, at a fifth of the total or less, the delay loop's own parts (Rf and Cq,
 the integrator); the bias and zq_vcref reach the replica and the ring
-alike and drop out. The table below gives each source at every corner. The
+alike and drop out (the bias's 0.03 ps now comes through the VGA's servo
+reference, which it feeds). The table below gives each source at every corner. The
 delay loop's unity gain is 17 / 8.5 / 26 kHz at tt / ss / ff
 (benches/unit/canc_ac.sp, runs of 2026-12-22 on the cells of b033fbe), so
 it needs tens of microseconds to reach the mixer's null from power-up

@@ -75,3 +75,11 @@ figure given; "pending" names the part that will show it.
 | smaller: flow_drc out of reach with the platform's deck | the locked limits mark it out_of_reach (copied with this issue); signoff/pending says so with its best figure; the markers placed by the routing come with the issue "The logic's DRC, files that read as a chip team's, and a release-ready sign-off" | out of reach (locked); routing markers open |
 | smaller: no fault moves a row of the model | not in this issue | open |
 | smaller: the cells' headers have grown into notebooks | zq_oscan's and zq_vcref's headers are one line now; the rest with the issue "The logic's DRC, files that read as a chip team's, and a release-ready sign-off" | open |
+
+## Findings of the review of the fourth landing
+
+| finding | what shows it | state |
+|---|---|---|
+| U4 the delay loop leaves the VGA's input several times beyond its range under mismatch | zq_oscan's integrator reads the whole vp - vn (Rin 48.8 M keeps its rate: canc_ac's unity gain 17.0 / 8.5 / 25.6 kHz, peaking 0.66 / 0.47 / 0.71 dB, high-pass 7.35 / 5.71 / 9.64 MHz), its OTA a 2048-fin L=160n pair on a degenerated mirror with a second stage that copies it and a tail and sink at L=1280n (docs/notes/zq_oscan-dc-at-vga-input.md). The path bench's twenty copies now run with each VGA's tail at its running current and one .ac gives each copy's VGA gain and path gain at its own DC; that showed zq_vga's DC servo out of range (rebuilt: docs/notes/zq_vga-servo-range.md). Path bench, runs of 2026-12-23 on branch h/u4: vp - vn 0.55 / 0.55 / 0.54 mV sigma, 1.24 / 1.39 / 1.18 mV at most (26.0 / 25.7 / 26.4 and 52 to 53 before), mean +- 3 sigma 0.29 / 0.35 / 0.32 of a third of the VGA's linear input (-16.8..+18.2 / -19.9..+13.0 / -14.8..+17.4 mV; row path_dc_vin; the first design read 14.6 / 16.5 at tt / ss with the same bench); the DC takes at most 0.24 / 0.18 / 0.31 % of a copy's VGA gain; the worst copy's path gain 0.843 / 0.807 / 0.792 (row path_copy_gain; the first design 0.040 / 0.014 at tt / ss): at ff under 0.8 by the VGA's own gain mismatch, not the DC; the path's range in mixer current -75..+81 / -74..+48 / -88..+103 nA (95 / 86 / 79 ppm of ring against replica) | fixed for the DC (path_dc_vin met); path_copy_gain open at ff (signoff/pending) |
+| found with U4: the path bench read the VGA's gain before it had settled | each pick's VGA transient starts from its own DC state (docs/notes/path-vga-start-state.md); path_gain_low at ss then reads 0.797 (0.798 for the first design's cells with the same bench), not 0.8035 | open (signoff/pending path_gain_low) |
+| found with U4: the ring sweep's kd moves with the step of a rerun | at tt band 0's ring run stops at a fast edge after a 10 uV change of vcan0 and reruns at 3.75 ps: kd -21.8 against -25.2 ps/V, band 0's path gain 0.855 against 0.995 (docs/notes/path-vga-start-state.md) | open |

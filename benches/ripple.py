@@ -125,7 +125,6 @@ CLOSE_MAX = 4                # check runs after the first closure triple
 VPN_CLOSE = 0.5e-3           # V: a check run closes with vp - vn's equilibrium within this of zero,
 RING_TOL = 15e-6             # the ring within this of 4.0 GHz (0.06 ps of lag a reference cycle) ...
 PUMP_TOL = 15e-18            # C: ... and the pump's net charge a cycle within this (about 0.4 ps of lag)
-X_SCALE = np.array([1e-3, 1e-12, 1e-3])    # the moves' units for Broyden's update: mV, ps, mV
 G_HOLD = 0.1                 # S: the warm run's hold across the TIA's inputs
 # nodes the restart leaves to the operating point: the canceller's ladder
 # taps (resistive: solved from the TIA's outputs when those are moved) and
@@ -527,8 +526,9 @@ class Moves:
     # sets the function: corner and code)
     vga_dc = None
 
-    def __init__(self, vrep=0.0, lag=0.0, vctrl=0.0, vpn=None, dc=False):
+    def __init__(self, vrep=0.0, lag=0.0, vctrl=0.0, vpn=None, dc=False, vctrl_at=None):
         self.vrep, self.lag, self.vctrl, self.vpn, self.dc = vrep, lag, vctrl, vpn, dc
+        self.vctrl_at = vctrl_at
 
     def apply(self, prev):
         ic = {n: v for n, v in prev.end.items() if n not in IC_SOLVED}
@@ -546,7 +546,9 @@ class Moves:
         for n in ("xcore.xlpf.nc1", "xcore.vctrl_f"):
             ic[n] += self.vctrl
         # C2 on C1 (R1 carries no DC; the last pulse's share left on C2
-        # would move the ring in the next run)
+        # would move the ring in the next run); vctrl_at: all three there
+        if self.vctrl_at is not None:
+            ic["xcore.xlpf.nc1"] = ic["xcore.vctrl_f"] = self.vctrl_at
         ic["xcore.vctrl"] = ic["xcore.xlpf.nc1"]
         if self.dc:
             ic["xcore.vctrl_f"] = s["vctrl"] + self.vctrl
@@ -637,14 +639,16 @@ def closure_figures(r, kv, tau):
     vpn = mean(r.t, r.w["vpn"], a, r.tstop)
     vpn_end = vpn + s_vpn * (r.tstop - (a + r.tstop) / 2)
     return dict(i=mean(r.t, r.w["imix"], a, b), q=q, f=f, lag=float(lg[1]),
+                vctrl=mean(r.t, r.w["vctrl"], a, b),
                 vpn=vpn, vpn_eq=vpn_end + tau * s_vpn, s_vpn=s_vpn / FREF,
                 s_vctrl=slope(r.w["nc1"]) / FREF, s_vcan0=slope(r.w["vcan0"]) / FREF,
                 vcan0=mean(r.t, r.w["vcan0"], a, b))
 
 
 def show_closure(log, name, c, moves):
-    log(f"# {name}: vrep {moves.vrep * 1e3:+.4f} mV, lag {moves.lag * 1e12:+.2f} ps, vctrl "
-        f"{moves.vctrl * 1e3:+.4f} mV -> mixer {c['i'] * 1e9:+.1f} nA, pump {c['q'] * 1e18:+.1f} aC a "
+    at = "as it was" if moves.vctrl_at is None else f"at {moves.vctrl_at * 1e3:.4f} mV"
+    log(f"# {name}: vrep {moves.vrep * 1e3:+.4f} mV, the reference {moves.lag * 1e12:+.2f} ps later, "
+        f"vctrl {at} -> mixer {c['i'] * 1e9:+.1f} nA, pump {c['q'] * 1e18:+.1f} aC a "
         f"cycle, ring {(c['f'] / F_TARGET - 1) * 1e6:+.1f} ppm, lag {c['lag'] * 1e12:+.2f} ps; slopes a "
         f"cycle: vctrl {c['s_vctrl'] * 1e6:+.2f} uV, vcan0 {c['s_vcan0'] * 1e6:+.2f} uV, vp - vn "
         f"{c['s_vpn'] * 1e3:+.3f} mV (vp - vn {c['vpn'] * 1e3:+.2f} mV, to {c['vpn_eq'] * 1e3:+.2f})")
@@ -653,21 +657,23 @@ def show_closure(log, name, c, moves):
 # ---------------------------------------------------------------- the closure
 
 def close_path(band, deck, warm, names, kv, tau, rt, log):
-    """Section 4: the closure triple from the warm run's end, then Newton
-    steps to the path's rest (vp - vn's equilibrium at zero: the delay
-    loop's null, where its integrator stands still, with no mismatch), the
-    pump's zero charge a cycle and 4.0 GHz: the first check run from the
-    warm run's end with the triple's step, each next one from the last
-    one's end with that run's residuals taken out, until closed() (at most
-    CLOSE_MAX runs).  vp - vn's equilibrium moves with the mixer's current
-    through rt, the high-pass's transimpedance: the Newton's first row is
-    rt times the triple's mixer current against vrep and the lag.  From the
-    second check run on, vp - vn starts at its equilibrium (zero: the last
-    run's moved by the step); the first starts from the warm run's TIA,
-    whose inputs were held, and takes the offset the LO's ripple gives the
-    TIA's outputs once they are not.  Returns the last run, its figures,
-    the Jacobian, the runs' history and the transimpedance the triple
-    shows."""
+    """Section 4: the closure triple from the warm run's end (a base run,
+    vrep moved, the reference moved), which gives the mixer's current
+    against vrep (k_mix) and the pump's charge against fb's lag (k_pump);
+    then check runs, the first from the warm run's end, each next from the
+    last one's end, until closed() (at most CLOSE_MAX), each taking the
+    last run's three residuals out one by one (steps()): vctrl to where
+    the ring runs at 4.0 GHz, the lag to where the pump's charge is zero,
+    vrep to the path's rest (vp - vn's equilibrium at zero: the delay
+    loop's null, where its integrator stands still, with no mismatch;
+    that equilibrium moves with the mixer's current through rt, the
+    high-pass's transimpedance).  vp - vn starts each check run at zero:
+    from the second on by setting it there, the first from the warm run's
+    TIA, whose inputs were held, by setting it to minus the jump its
+    outputs take when they are let go (the LO's ripple on the inputs,
+    rectified), as the triple's base run shows it.  Returns the last run,
+    its figures, the slopes (k_mix, k_pump), the runs' history and the
+    transimpedance the triple shows."""
     tri = [("a", Moves(dc=True)), ("b", Moves(vrep=DV_REP, dc=True)), ("c", Moves(lag=D_LAG, dc=True))]
     with ThreadPoolExecutor(3) as ex:
         runs = list(ex.map(lambda x: restart(f"ripple_close_{x[0]}", band, deck, warm, names, x[1]),
@@ -676,16 +682,11 @@ def close_path(band, deck, warm, names, kv, tau, rt, log):
     for (tag, m), c in zip(tri, cs):
         show_closure(log, f"closure {tag}", c, m)
     a, b, c = cs
-    # the Jacobian of (vp - vn's equilibrium, the pump's charge, the ring's
-    # frequency) against (vrep, lag, vctrl): the first two columns from the
-    # triple, the third the ring's gain (vctrl moves the ring, and vctrl_f
-    # the replica with it)
-    j = np.array([[rt * (b["i"] - a["i"]) / DV_REP, rt * (c["i"] - a["i"]) / D_LAG, 0.0],
-                  [(b["q"] - a["q"]) / DV_REP, (c["q"] - a["q"]) / D_LAG, 0.0],
-                  [(b["f"] - a["f"]) / DV_REP, (c["f"] - a["f"]) / D_LAG, kv]])
-    if not (j[0, 0] > 0 and j[1, 1] != 0):
-        raise zq.SimError(f"closure: the mixer's current against vrep ({j[0, 0] / rt * 1e3:.3g} uA/mV) or "
-                          f"the pump's charge against the lag ({j[1, 1]:.3g} C/s) has the wrong sign")
+    k_mix = (b["i"] - a["i"]) / DV_REP
+    k_pump = (c["q"] - a["q"]) / (c["lag"] - a["lag"])
+    if not (k_mix > 0 and k_pump > 0):
+        raise zq.SimError(f"closure: the mixer's current against vrep ({k_mix * 1e3:.3g} uA/mV) or the "
+                          f"pump's charge against fb's lag ({k_pump * 1e6:.3g} aC/ps) is not positive")
     rt_seen = (b["vpn_eq"] - a["vpn_eq"]) / (b["i"] - a["i"]) if b["i"] != a["i"] else math.nan
     # the TIA's outputs jump when its inputs are let go (the LO's ripple on
     # them, rectified): the base run's vp - vn, a line over its first
@@ -693,25 +694,20 @@ def close_path(band, deck, warm, names, kv, tau, rt, log):
     ra = runs[0]
     sel = (ra.t > 0.3e-9) & (ra.t < 2.0e-9)
     jump = float(np.polyfit(ra.t[sel], ra.w["vpn"][sel], 1)[1]) - vpn_slow_end(warm)
-    log(f"# vp - vn jumps {1e3 * jump:+.2f} mV when the TIA's inputs are let go")
+    log(f"# vp - vn jumps {1e3 * jump:+.2f} mV when the TIA's inputs are let go; the mixer "
+        f"{k_mix * 1e3:.3f} uA/mV of vrep, the pump {k_pump * 1e6:.1f} aC/ps of fb's lag")
     hist = [(runs[0], a, tri[0][1])]
     prev, pc = warm, a
     for k in range(CLOSE_MAX):
-        # the first step from the triple's base run, whose TIA ran to its
-        # rail: its mixer current to zero (rt times it in vp - vn's place)
-        dx = newton(j, pc, mixer=prev is warm, rt=rt)
         # the first check run from the warm run: vp - vn set so that it
-        # starts at zero after the jump, and the slow states at their DC
-        # conditions as in the triple; the next from a free TIA: at zero,
-        # the slow states only moved
-        mv = Moves(vrep=dx[0], lag=dx[1], vctrl=dx[2], vpn=-jump if prev is warm else 0.0,
-                   dc=prev is warm)
+        # starts at zero after the jump, the slow states at their DC
+        # conditions as in the triple, and the path by its mixer's current
+        # (the base run's TIA ran to its rail); the next from a free TIA
+        mv = steps(pc, kv, k_mix, k_pump, rt, first=prev is warm, jump=jump)
         r = restart(f"ripple_close_d{k}", band, deck, prev, names, mv)
         cf = closure_figures(r, kv, tau)
         show_closure(log, f"closure d{k}", cf, mv)
         hist.append((r, cf, mv))
-        if k > 0:
-            j = broyden(j, dx, residual(cf) - residual(pc))
         prev, pc = r, cf
         if closed(cf):
             break
@@ -724,36 +720,25 @@ def close_path(band, deck, warm, names, kv, tau, rt, log):
             f"(vp - vn to {cf['vpn_eq'] * 1e3:+.2f} mV, ring {(cf['f'] / F_TARGET - 1) * 1e6:+.1f} ppm, "
             f"pump {cf['q'] * 1e18:+.1f} aC a cycle)")
         prev, pc = r, cf
-    return prev, pc, j, hist, rt_seen
+    return prev, pc, (k_mix, k_pump), hist, rt_seen
+
+
+def steps(c, kv, k_mix, k_pump, rt, first=False, jump=0.0):
+    """The moves that take a run's residuals out, one by one: C1, C2 and
+    vctrl_f at vctrl's mean over the run's reference cycle plus the ring's
+    error over its gain kv (the ring follows vctrl's mean, the pump's
+    pulses included); the reference later by fb's lag less its
+    equilibrium (the lag less the pump's charge over k_pump); vrep by vp -
+    vn's equilibrium over rt k_mix (first: by the mixer's current over
+    k_mix), vp - vn started at zero (first: at minus the jump)."""
+    d_rep = -(c["i"] / k_mix if first else c["vpn_eq"] / (rt * k_mix))
+    return Moves(vrep=d_rep, lag=c["q"] / k_pump, vctrl_at=c["vctrl"] + (F_TARGET - c["f"]) / kv,
+                 vpn=-jump if first else 0.0, dc=first)
 
 
 def distance(c):
     """A check run's residuals against the closure's tolerances."""
     return math.hypot(c["vpn_eq"] / VPN_CLOSE, (c["f"] / F_TARGET - 1) / RING_TOL, c["q"] / PUMP_TOL)
-
-
-def residual(c):
-    """What the closure takes to zero: vp - vn's equilibrium, the pump's
-    charge a cycle, the ring's frequency less 4.0 GHz."""
-    return np.array([c["vpn_eq"], c["q"], c["f"] - F_TARGET])
-
-
-def broyden(j, dx, dr):
-    """Broyden's update of the Jacobian from one step dx and the change dr
-    it made, in the units X_SCALE (the moves differ by twelve orders)."""
-    js = j * X_SCALE
-    ds = dx / X_SCALE
-    return (js + np.outer(dr - js @ ds, ds) / (ds @ ds)) / X_SCALE
-
-
-def newton(j, c, mixer=False, rt=None):
-    """The moves (vrep, lag, vctrl) that take a run's residuals out (with
-    mixer, the mixer's current in place of vp - vn's equilibrium, times
-    rt)."""
-    r = residual(c)
-    if mixer:
-        r[0] = rt * c["i"]
-    return np.linalg.solve(j, -r)
 
 
 def closed(c):
@@ -1023,18 +1008,17 @@ def run_bench(args):
     figs.update(warm_ring_ghz=fw / 1e9, warm_mixer_na=1e9 * wl["imix"])
     # 4. the closure
     rt = pf["hp_rt_kohm"] * 1e3
-    last, lc, jac, hist, rt_seen = close_path(band, deck, warm, names, k, tau, rt, log)
+    last, lc, (k_mix, k_pump), hist, rt_seen = close_path(band, deck, warm, names, k, tau, rt, log)
     figs.update(closed=int(closed(lc)), close_runs=len(hist) + 2, close_mixer_na=1e9 * lc["i"],
-                close_pump_ac=1e18 * lc["q"],
+                close_pump_ac=1e18 * lc["q"], close_vpn_eq_mv=1e3 * lc["vpn_eq"],
                 close_ring_ppm=(lc["f"] / F_TARGET - 1) * 1e6, close_lag_ps=1e12 * lc["lag"],
                 close_s_vctrl_uv=1e6 * lc["s_vctrl"], close_s_vcan0_uv=1e6 * lc["s_vcan0"],
-                close_s_vpn_mv=1e3 * lc["s_vpn"], close_k_ua_per_mv=jac[0, 0] * 1e3,
-                close_pump_aa_per_ps=jac[1, 1] * 1e6, close_rt_seen_kohm=rt_seen / 1e3)
-    # 5. the main run: the check run's residuals taken out
-    dx = newton(jac, lc)
-    mv = Moves(vrep=dx[0], lag=dx[1], vctrl=dx[2], vpn=0.0)
-    log(f"# main run's moves: vrep {dx[0] * 1e6:+.2f} uV, lag {dx[1] * 1e12:+.3f} ps, vctrl "
-        f"{dx[2] * 1e6:+.2f} uV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
+                close_s_vpn_mv=1e3 * lc["s_vpn"], close_k_ua_per_mv=k_mix * 1e3,
+                close_pump_ac_per_ps=k_pump * 1e6, close_rt_seen_kohm=rt_seen / 1e3)
+    # 5. the main run: the last check run's residuals taken out
+    mv = steps(lc, k, k_mix, k_pump, rt)
+    log(f"# main run's moves: vrep {mv.vrep * 1e6:+.2f} uV, the reference {mv.lag * 1e12:+.3f} ps later, "
+        f"vctrl at {mv.vctrl_at * 1e3:.4f} mV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
     run = main_run(band, deck, last, names, mv, args.off)
     ms = [free.ms, warm.ms, run.ms] + [h[0].ms for h in hist]
     t, w, e_tap, e_i = read_run(run.dd, run.name)

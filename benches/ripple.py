@@ -421,6 +421,15 @@ def free_run(band, deck, rest, vctrl0, names):
     if line not in body or f" v(cp_en)={vdd:.5f}" not in body:
         raise zq.SimError("free_run: no cp_en source in the deck")
     body = body.replace(line, "Vcp_en cp_en 0 0").replace(f" v(cp_en)={vdd:.5f}", "")
+    # no uic: the operating point solves every node without an .ic (the
+    # ring, the dividers, the buffers) and the devices' own internal nodes
+    # with the others held; with uic they start at 0 V and their charge
+    # kicked nb by 46 mV at tt, which the bias's large gate load kept for
+    # tens of nanoseconds
+    tran = re.search(r"^\.tran .* uic$", body, re.M)
+    if not tran:
+        raise zq.SimError("free_run: no .tran ... uic line in the deck")
+    body = body.replace(tran.group(0), tran.group(0)[:-len(" uic")])
     figs, log, dd = zq.run(body, "ripple_free", cells=leaf)
     return Run("ripple_free", dd, names, figs, None, T_FREE, zq.ms_per_step(log))
 

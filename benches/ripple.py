@@ -501,7 +501,7 @@ run
 def restart(name, band, deck, prev, names, moves, tstop=None, vddring=None, off=False, extra_ctl=""):
     """A run restarted from prev's last point with moves (Moves) applied,
     to tstop (default: T_PLATEAU after its second reference edge)."""
-    ic, t_ref = moves.apply(prev)
+    ic, t_ref = moves.apply(prev, name)
     if tstop is None:
         tstop = float(f"{t_ref + 1 / FREF + T_PLATEAU:.4e}")
     body = restart_body(band, deck, ic, t_ref, tstop, vddring, off) + \
@@ -539,7 +539,7 @@ class Moves:
         self.vrep, self.lag, self.vctrl, self.vpn, self.dc = vrep, lag, vctrl, vpn, dc
         self.vctrl_at = vctrl_at
 
-    def apply(self, prev):
+    def apply(self, prev, name="restart"):
         ic = {n: v for n, v in prev.end.items() if n not in IC_SOLVED}
         s = last_cycle(prev)
         # dc: nf at nb's running mean, vcan0 and what rests on it and the
@@ -567,7 +567,7 @@ class Moves:
             # nodes as they ran
             if Moves.vga_dc is None:
                 raise zq.SimError("Moves: no VGA DC state")
-            for n, v in Moves.vga_dc(s["nb"], ic["xcore.vcan0"], s["tcm"]).items():
+            for n, v in Moves.vga_dc(s["nb"], ic["xcore.vcan0"], s["tcm"], f"{name}_vga_dc").items():
                 if n in ic:
                     ic[n] = v
         if self.vpn is not None:
@@ -767,7 +767,7 @@ def vpn_slow_end(r):
 VGA_SWITCHED = ("rp", "xa", "xb")    # the VGA reference's switched nodes: kept as they ran
 
 
-def vga_dc(corner, code, f_clk, nb, vcan0, cm):
+def vga_dc(corner, code, f_clk, nb, vcan0, cm, name="ripple_vga_dc"):
     """zq_vga's DC state (xcore names): one .op of the VGA at the code with
     both inputs at cm (vp - vn zero), vcan0 and nb from sources, its clock
     held with every switch open and its capacitors' mean resistance at
@@ -785,7 +785,7 @@ def vga_dc(corner, code, f_clk, nb, vcan0, cm):
             + vl.replace(" vdd nb vdd 0 zq_vga", " vdd nb 0 0 zq_vga")
             + f"Rsceq xvga.rp 0 {1 / (2 * csc * f_clk):.4e}\n"
             + ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n")
-    figs, _, _ = path.op_run(body, "ripple_vga_dc", corner)
+    figs, _, _ = path.op_run(body, name, corner)
     out = {f"xcore.{n}": v for n, v in figs.items()
            if n.startswith("xvga.") and n.split(".", 1)[1] not in VGA_SWITCHED}
     if "vcan" not in figs or "xcore.xvga.vint" not in out:
@@ -1000,7 +1000,7 @@ def run_bench(args):
     # 2. the VGA's state and range, the high-pass
     pf, vga_state, tau = path_setup(corner, vdd, band, rest, log)
     code = path.vga_table()[band]
-    Moves.vga_dc = lambda nb, v0, cm: vga_dc(corner, code, F_TARGET, nb, v0, cm)
+    Moves.vga_dc = lambda nb, v0, cm, name: vga_dc(corner, code, F_TARGET, nb, v0, cm, name)
     figs.update(pf)
     rest.update({f"xvga.{n}": v for n, v in vga_state.items()})
     names = node_names(band, deck, rest, vctrl1)

@@ -190,6 +190,21 @@ def _line_sine(e, k, w, x0=None):
     return coef, ec - coef[0] - coef[1] * kc, ec - m @ coef
 
 
+def _half_sine(e, k, w, x0):
+    """The sine at w (as a phasor c - j s of cos(w (t - x0))) fitted over a
+    half of the record, with a line and the sine's second and third
+    harmonics beside it: a half holds no whole number of ripple periods
+    when the record's is odd, so a harmonic of the response (a cell that
+    compresses) would leak into a sine fitted alone."""
+    kc, ec = k - k.mean(), e - e.mean()
+    x = e - x0
+    cols = [np.ones_like(kc), kc]
+    for h in (1, 2, 3):
+        cols += [np.cos(h * w * x), np.sin(h * w * x)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), ec, rcond=None)
+    return complex(coef[2], -coef[3])
+
+
 def pp_jitter_ripple(edge_times, f_ripple, min_periods=5, origin=None):
     """Peak-to-peak jitter of edge times (s) under a supply ripple at
     f_ripple (Hz), as the architecture defines it: the best straight line
@@ -200,8 +215,9 @@ def pp_jitter_ripple(edge_times, f_ripple, min_periods=5, origin=None):
     first edge, which must be at least min_periods.  Returns RippleJitter:
     pp (s), the fitted sine's amplitude (s) and phase (rad, of
     cos(w (t - e0) + phase)), the amplitude fitted over each half of the
-    record alone (the halves' agreement shows a settled run), the periods
-    used and the number of edges; the residual's pp once the sine is removed
+    record alone (with its second and third harmonics beside it: _half_sine;
+    the halves' agreement shows a settled run), the periods used and the
+    number of edges; the residual's pp once the sine is removed
     as well (the record's own floor); the sine as a phasor z = c - j s of
     cos(w (t - origin)) over the record and over each half (origin: the
     first edge unless given, the same for all three, so that two records'
@@ -232,11 +248,11 @@ def pp_jitter_ripple(edge_times, f_ripple, min_periods=5, origin=None):
     phase = math.atan2(-coef[3], coef[2])
     halves, zs = [], []
     for sel in (e <= e[0] + 0.5 * periods / f_ripple, e >= e[0] + 0.5 * periods / f_ripple):
-        if sel.sum() < 8:
-            raise MeasureError("ripple jitter: fewer than 8 edges in a half of the record")
-        c, _, _ = _line_sine(e[sel], k[sel], w, x0)
-        halves.append(math.hypot(c[2], c[3]))
-        zs.append(complex(c[2], -c[3]))
+        if sel.sum() < 16:
+            raise MeasureError("ripple jitter: fewer than 16 edges in a half of the record")
+        c = _half_sine(e[sel], k[sel], w, x0)
+        halves.append(abs(c))
+        zs.append(c)
     return RippleJitter(float(res.max() - res.min()), amp, phase, halves[0], halves[1],
                         periods, int(e.size), float(rest.max() - rest.min()),
                         complex(coef[2], -coef[3]), zs[0], zs[1])

@@ -115,7 +115,7 @@ DETECTORS = ("xxor", "xdd", "xcq", "xcd")
 DET_WIRES = ("xop", "xon", "ddp", "ddn")
 Q_CUT = ("xbq", "xrq", "xrqb", "crq", "crqb", "cw_rq", "cw_rqb")
 T_PLATEAU = 3e-9             # runs end this long after a reference edge: its low plateau, the PFD idle
-W_CYCLES = 2                 # the warm run: reference cycles after its first edge
+W_CYCLES = 1                 # the warm run: reference cycles after its first edge
 CL_CYCLES = 16               # ring cycles a reference cycle: a run's last reference cycle; a
                              # closure run holds two reference edges (about 1 and 5 ns after its
                              # start) and ends T_PLATEAU after the second
@@ -498,12 +498,13 @@ run
 """
 
 
-def restart(name, band, deck, prev, names, moves, tstop=None, vddring=None, off=False, extra_ctl=""):
+def restart(name, band, deck, prev, names, moves, tstop=None, vddring=None, off=False, extra_ctl="",
+            edges=2):
     """A run restarted from prev's last point with moves (Moves) applied,
-    to tstop (default: T_PLATEAU after its second reference edge)."""
+    to tstop (default: T_PLATEAU after its edges-th reference edge)."""
     ic, t_ref = moves.apply(prev, name)
     if tstop is None:
-        tstop = float(f"{t_ref + 1 / FREF + T_PLATEAU:.4e}")
+        tstop = float(f"{t_ref + (edges - 1) / FREF + T_PLATEAU:.4e}")
     body = restart_body(band, deck, ic, t_ref, tstop, vddring, off) + \
         ctl_lines(names, SAVE) + "\n" + extra_ctl + ".endc\n"
     figs, log, dd = zq.run(body, name, cells=zq.leaf_cells())
@@ -621,33 +622,42 @@ def lags(r):
 
 
 def closure_figures(r, kv, tau):
-    """A closure run's figures, over the whole reference cycle between its
-    two reference edges (about 1 and 5 ns in): the mixer's mean current,
-    the ring's mean frequency (16 cycles between fb's two rising edges),
-    the pump's net charge at the second edge (its pulse, from 2 ns before
-    the edge to the run's end), fb's lag at the second edge, the slopes a
-    reference cycle of vctrl (C1's plate), vcan0 and vp - vn (lines from
-    the first edge to the end), and vp - vn's equilibrium (its mean plus
-    tau times its slope: the high-pass as one pole)."""
+    """A closure run's figures.  A check run holds two reference edges
+    (about 1 and 5 ns in): over the whole reference cycle between them the
+    mixer's mean current, the ring's mean frequency (16 cycles between fb's
+    two rising edges) and vctrl's mean; the pump's net charge at the second
+    edge (its pulse, from 2 ns before the edge to the run's end) and fb's
+    lag there.  A triple's run holds one (about 1 ns in): the same over its
+    last 16 ring cycles, the charge over the run, the lag at its edge.
+    Both: the slopes a reference cycle of vctrl (C1's plate), vcan0 and vp
+    - vn (lines from the first edge to the end), and vp - vn's equilibrium
+    (its mean plus tau times its slope: the high-pass as one pole)."""
     er, lg = lags(r)
-    if len(er) < 2 or not 0.3e-9 < er[0] < 2e-9 or er[1] > r.tstop - 2.5e-9:
-        raise zq.SimError(f"{r.name}: its reference edges {[round(x * 1e9, 3) for x in er]} ns are not "
-                          "about 1 and 5 ns in")
-    a, b = float(er[0]), float(er[1])
     vdd = zq.corner_value("vdd")
-    ef = measure.crossings(r.t, r.w["fb"], vdd / 2, "rise")
-    f0, f1 = (ef[np.argmin(np.abs(ef - x))] for x in (a, b))
-    f = CL_CYCLES / (f1 - f0)
-    sel = r.t >= b - 2e-9
+    if not 0.3e-9 < er[0] < 2e-9:
+        raise zq.SimError(f"{r.name}: its first reference edge at {er[0] * 1e9:.3f} ns is not about 1 ns in")
+    if len(er) >= 2 and er[1] < r.tstop - 2.5e-9:
+        a, b = float(er[0]), float(er[1])
+        ef = measure.crossings(r.t, r.w["fb"], vdd / 2, "rise")
+        f0, f1 = (ef[np.argmin(np.abs(ef - x))] for x in (a, b))
+        f = CL_CYCLES / (f1 - f0)
+        sel = r.t >= b - 2e-9
+        lag = float(lg[1])
+    else:
+        a, b = ring_window(r, r.tstop)
+        f = measure.frequency(r.t, r.w["tapd"], 0.0, a, b)
+        sel = r.t >= 0.02e-9
+        lag = float(lg[0])
     q = float(np.trapezoid(r.w["icp"][sel], r.t[sel]))
-    sw = r.t >= a
+    e0 = float(er[0])
+    sw = r.t >= e0
 
     def slope(v):
-        return float(np.polyfit(r.t[sw] - a, v[sw], 1)[0])
+        return float(np.polyfit(r.t[sw] - e0, v[sw], 1)[0])
     s_vpn = slope(r.w["vpn"])
-    vpn = mean(r.t, r.w["vpn"], a, r.tstop)
-    vpn_end = vpn + s_vpn * (r.tstop - (a + r.tstop) / 2)
-    return dict(i=mean(r.t, r.w["imix"], a, b), q=q, f=f, lag=float(lg[1]),
+    vpn = mean(r.t, r.w["vpn"], e0, r.tstop)
+    vpn_end = vpn + s_vpn * (r.tstop - (e0 + r.tstop) / 2)
+    return dict(i=mean(r.t, r.w["imix"], a, b), q=q, f=f, lag=lag,
                 vctrl=mean(r.t, r.w["vctrl"], a, b),
                 vpn=vpn, vpn_eq=vpn_end + tau * s_vpn, s_vpn=s_vpn / FREF,
                 s_vctrl=slope(r.w["nc1"]) / FREF, s_vcan0=slope(r.w["vcan0"]) / FREF,
@@ -685,8 +695,8 @@ def close_path(band, deck, warm, names, kv, tau, rt, log):
     transimpedance the triple shows."""
     tri = [("a", Moves(dc=True)), ("b", Moves(vrep=DV_REP, dc=True)), ("c", Moves(lag=D_LAG, dc=True))]
     with ThreadPoolExecutor(3) as ex:
-        runs = list(ex.map(lambda x: restart(f"ripple_close_{x[0]}", band, deck, warm, names, x[1]),
-                           tri))
+        runs = list(ex.map(lambda x: restart(f"ripple_close_{x[0]}", band, deck, warm, names, x[1],
+                                             edges=1), tri))
     cs = [closure_figures(r, kv, tau) for r in runs]
     for (tag, m), c in zip(tri, cs):
         show_closure(log, f"closure {tag}", c, m)

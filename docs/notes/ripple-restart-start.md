@@ -1,0 +1,69 @@
+# Ripple bench: a steady start by restarts from the deck's own runs
+
+**What failed.** The ripple bench of the CI run of 67f6d99 printed no
+suppression: over its window the mixer's mean current drifted by hundreds of
+nA and vp - vn left the VGA's range at every corner. The review of the
+fourth landing traced it to the deck's start (U1 a time step that changed
+where the window opened, U2 zq_vcref's filtered input started below its
+level, U3 a closure that nulled a transient with the reference away from
+the loop's equilibrium, U5 the VGA's reference from a stopped clock, U7 the
+TIA's reset kicking it when released).
+
+**What the bench does now** (benches/ripple.py, its docstring has the
+steps). Every run, the ring runs for the band included, takes one 2 ps step
+from t = 0. A free run from an operating point (the pump off, no
+reference) settles the ring and vcan0; a warm run restarts it with the pump
+on, vctrl moved for 4.0 GHz and the reference on fb's next edge. Every later
+run restarts from an earlier run's last point: every node without '#' in
+.ic (without uic), the reference shifted by the elapsed time modulo its
+period, and only the slow states moved or set. A closure triple gives the
+mixer's current against vrep and the pump's charge against fb's lag; check
+runs of one reference cycle then take out, one by one, the ring's error
+(vctrl at the cycle's mean plus the error over the ring's gain), the
+pump's charge (the reference moved by it over its slope) and vp - vn's
+equilibrium (vrep, through the high-pass's transimpedance), each printing
+vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
+
+## Attempts, each run by hand at tt unless named (2026-12-23)
+
+1. **The warm run with no hold.** From power-up the TIA ran to +345 mV
+   within 14 ns (the mixer at +8.8 uA at the path bench's vrep), and the
+   restarts carried a saturated TIA. Fix: the warm runs hold the TIA's
+   inputs together (a bench source, differential, in those runs only); no
+   measured run has it. When the inputs are let go the TIA's outputs jump
+   (the LO's ripple on the inputs, rectified): -41 / -23 / -30 mV at tt /
+   ss / ff with the first cells, +13 / +32 / +65 mV with zq_oscan and zq_vga
+   of review U4; the first check run sets vp - vn to minus that jump.
+2. **Slow states set from instants.** Setting the integrator's output c on
+   vrep's last value put the ring's kick-back on vrep (about 1.5 mV pp at
+   tt) into Rf: 190 nA through Cq into vcan0, which then fell 40 to
+   150 uV over 4 ns at every restart. Fix: DC conditions from means over
+   the last 16 ring cycles, and only at the restarts from the warm run;
+   later restarts move only what the closure moves (set again from each
+   run's own means, vcan0 moved by tens of microvolts and the ring by
+   hundreds of ppm from run to run).
+3. **The power-up's kicks.** With uic, zq_vcref's nf rose 1.7 mV from the
+   ring's start (through the follower's input pair) and held it for its
+   0.4 us; with the U4 cells (large L=1280n gates on nb) nb itself rose
+   46 mV and settled over tens of ns, the ring 5 % slow at the warm run's
+   end. Fix: the free run starts from an operating point (no uic) and
+   holds nf on nb (as its hold switch does in band search).
+4. **The closure as one Newton step of three unknowns** (a Jacobian from
+   the triple, Broyden's update): the ring's frequency after a restart
+   moved 100 to 200 ppm more than vctrl's move predicted, the pump's pulse
+   at the first edge moving it as well, and the steps oscillated (tt:
+   -289, -138, -349, -8, -99 ppm). Fix: one-by-one steps, vctrl set at the
+   cycle's mean plus the ring's error (the ring follows vctrl's mean, the
+   pulses included), the lag by the pump's charge, vrep by vp - vn.
+
+## What the runs still show (before the final runs of this issue)
+
+- Under the ripple the PLL moves: at ss the lag a reference edge carries the
+  ripple's 100 MHz, aliased, +-4 ps, and the pump's mean charge is not zero
+  about it (about +50 aC a cycle): vctrl rose 94 to 226 uV between the
+  window's halves and fb's lag, the sine removed, moved 1.9 to 3.7 ps. That
+  is the loop settling under the ripple, not the start.
+- At ss the path's gain in the deck reads 0.52 (the fitted sines: the
+  conversion 1.73 mV/ps, G 11.7, the I cell 25.6 ps/V at vcan's +-82 mV
+  swing): the I cell's vcan leg compresses at ss over that swing, the known
+  miss of row path_vcan_reach (docs/notes/dcell-vcan-authority-ss.md).

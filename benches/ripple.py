@@ -774,11 +774,16 @@ def vpn_slow_end(r):
     return float(c[1] + c[0] * (r.tstop - a))
 
 
-VGA_SWITCHED = ("rp", "xa", "xb")    # the VGA reference's switched nodes: kept as they ran
+# the VGA's switched-capacitor reference (its capacitors, the Delta-Vgs cell,
+# its mirror and the tails' gate lines): kept as they ran from the VGA's own
+# clocked run (review U5); an .op with the capacitors' mean resistance puts
+# them a few percent off, which they take tens of nanoseconds to leave
+VGA_SWITCHED = ("rp", "xa", "xb", "pm", "nr", "nbl", "nbb", "sst", "sst2", "sst3")
 
 
 def vga_dc(corner, code, f_clk, nb, vcan0, cm, name="ripple_vga_dc"):
-    """zq_vga's DC state (xcore names): one .op of the VGA at the code with
+    """zq_vga's DC state (xcore names; its reference's nodes VGA_SWITCHED
+    left out): one .op of the VGA at the code with
     both inputs at cm (vp - vn zero), vcan0 and nb from sources, its clock
     held with every switch open and its capacitors' mean resistance at
     f_clk, 1 / (2 Csc f_clk), from rp to vss (the same unit current: an .op

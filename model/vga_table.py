@@ -25,25 +25,50 @@ switch efficiency, the cell's relative sensitivity) is what the path bench
 
 The band's share is not quite nothing: the delay cell's relative
 sensitivity (its ps/V times the ring's frequency) grows from the fast bands
-to the slow ones, 0.143 / V in band 0 to 0.232 / V in band 15 (more of a
-slow band's delay is the band capacitor's charge, which the vcan leg's
-current sets), so the model's K_dc x f is a per-band design value, and so
-is P_U.  The design point (typical process, nominal supply), from the path
-bench's run of 2026-12-21 at the typical corner with code 18 (42 tail
-units) in every band (benches/path.py, its "band N ... path gain" lines;
-the conversion 2.66 to 2.82 mV/ps, the VGA's gain per unit and GHz 0.044 to
-0.050 with the TIA's 2f ripple on its inputs, the I cell's ps/V loaded by
-zq_iqbuf): P_U[b] below, the path gain per tail unit in band b.  Each
-band's entry is the code whose units x P_U[b] comes nearest to 1 (in
-ratio).  The corners move the whole table together (ss about 0.85 to 0.93
-of the typical, ff 0.95 to 1.04, by the same bench), which no table can
-know; the path bench checks every band at every corner against +-20 %.
-The I and Q buffer cells (docs/notes/iq-cells-load-the-ring.md) came after
-that run: with them the path bench at tt read the table's gains 0.995 to
-1.071 (1.034 to 1.097 before), about 3 % lower; the table was kept (every
-corner within +-20 %, ss's lowest 0.803, the path bench by hand on
-2026-12-22). This script reads only the constants below: no corner's
-parameter set and no run's files.
+to the slow ones, and the fastest band's cell (band 0) has the least, so
+the model's K_dc x f is a per-band design value, and so is P_U.  The
+design point (typical process, nominal supply) is the path bench's run at
+the typical corner by hand on 2026-12-23 on branch h/u4 (benches/path.py,
+its "band N ... path gain" lines, with the previous table: codes 25, 22,
+20, 18, 16, 15, 14, 14, 13, 12, 11, 11, 10, 10, 10, 9): P_U[b] below is
+band b's path gain there over the code's tail units (the path bench scales
+G with the code's units, so the gain per unit is the same at any code).
+Band 0's figure takes the I cell's kd of the ring run's rerun at 3.75 ps
+(-21.8 ps/V; the run at 5 ps stops at a fast edge and read -25.2:
+docs/notes/path-vga-start-state.md); with it band 0 reads 0.933 of tt at
+ss, in line with the other bands (0.87 to 0.93), where with -25.2 it would
+read 0.81.
+
+The target.  The corners move the whole table together and the VGA's
+mismatch moves each copy's gain; neither can the table know.  Relative to
+the typical corner's gain in the same band, the path bench of 2026-12-23
+(branch h/u4, all three corners, twenty mismatch copies) read:
+
+  REL_LO = 0.747  the lowest: ff's worst copy at its 4.0 GHz pick (band
+                  10), 0.760 of the nominal copy, in a band where ff reads
+                  0.984 of tt (row path_copy_gain); the lowest band of a
+                  corner is ss's band 1, 0.870 of tt (row path_gain_low)
+  REL_HI = 1.035  the highest: ff's band 0 (row path_gain_high)
+
+The previous rule aimed each band at 1 (with P_U from an earlier run at
+code 18 in every band, 2026-12-21); on that table the bench of 2026-12-23
+read 0.855 to 1.080 at tt, ss's band 0 0.797 and ff's worst copy 0.792,
+both under the rows' 0.8 with 10 % of room under 1.2: the window was not
+centred.  So each band aims at TARGET,
+the geometric middle of the rows' limits (0.8 and 1.2) over that of
+REL_LO and REL_HI:
+
+  TARGET = sqrt(0.8 x 1.2 / (REL_LO x REL_HI)) = 1.114,
+
+which puts the lowest (REL_LO x TARGET = 0.832) as far in ratio above 0.8
+as the highest (REL_HI x TARGET = 1.153) is under 1.2, 4 % each side,
+about one code step at either end.  A target that centres only the
+corners' band spread (0.870 to 1.035, TARGET 1.032) leaves ff's worst copy
+at about 0.77.  Each band's entry is the code whose units x P_U[b] comes
+nearest to TARGET (in ratio); a code step is at most about 4.2 %.  The
+path bench checks every band and the copies at every corner against the
+rows.  This script reads only the constants below: no corner's parameter
+set and no run's files.
 """
 import argparse
 import math
@@ -54,10 +79,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 REGS = ROOT / "rtl" / "zq_regs.sv"
 
-# the path gain per tail unit in bands 0..15 at the design point (above)
-P_U = [0.855101 / 42, 0.921445 / 42, 0.953599 / 42, 1.00459 / 42, 1.04423 / 42, 1.08508 / 42,
-       1.10632 / 42, 1.11386 / 42, 1.13421 / 42, 1.16431 / 42, 1.19267 / 42, 1.19901 / 42,
-       1.2261 / 42, 1.24323 / 42, 1.24979 / 42, 1.2607 / 42]
+# the path gain per tail unit in bands 0..15 at the design point (above):
+# the band's path gain at tt over its code's tail units
+P_U = [0.854836 / 49, 0.98395 / 46, 1.01462 / 44, 1.01898 / 42, 1.02113 / 40, 1.02881 / 39,
+       1.04807 / 38, 1.07651 / 38, 1.07157 / 37, 1.06829 / 36, 1.05942 / 35, 1.07456 / 35,
+       1.05281 / 34, 1.07503 / 34, 1.07952 / 34, 1.06267 / 33]
+
+# the lowest and highest path gain of a corner or a mismatch copy over the
+# typical corner's in the same band (above), the rows' limits, and the
+# target they centre
+REL_LO = 0.747
+REL_HI = 1.035
+GAIN_LO, GAIN_HI = 0.8, 1.2
+TARGET = math.sqrt(GAIN_LO * GAIN_HI / (REL_LO * REL_HI))
 
 
 def units(code):
@@ -71,9 +105,9 @@ def path_gain(code, band):
 
 
 def table():
-    """Sixteen codes, band 0 first: the code nearest unity (in ratio) in
+    """Sixteen codes, band 0 first: the code nearest TARGET (in ratio) in
     each band."""
-    return [min(range(64), key=lambda c: abs(math.log(path_gain(c, b)))) for b in range(16)]
+    return [min(range(64), key=lambda c: abs(math.log(path_gain(c, b) / TARGET))) for b in range(16)]
 
 
 def block(codes):
@@ -100,6 +134,7 @@ def main():
         sys.exit(1)
     codes = table()
     new = pat.sub(lambda m: block(codes), text)
+    print(f"target {TARGET:.4f} (REL_LO {REL_LO}, REL_HI {REL_HI})")
     for b, c in enumerate(codes):
         print(f"band {b:2d}: code {c:2d} ({units(c):.1f} units), model path gain {path_gain(c, b):.3f}")
     if a.check:

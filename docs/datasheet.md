@@ -98,7 +98,7 @@ registered and valid from the next edge.
 | 0x08 | CANC_WAIT | 7:0 | the wait from band search's end (the last band change) to cancellation on, in units of 256 ref cycles (1.024 us); 0: no wait | rw | 100 (102.4 us) |
 | 0x09 | ACQ_STAT | 0 | acq_fail: 4 acquisitions in a row timed out (sticky, write 1 to clear; the retries go on) | r / w1c | 0 |
 | | | 3:1 | acq_tries: ACQ time-outs in a row since the last lock or register restart (saturates at 7) | r | 0 |
-| 0x10-0x1F | VGA_TABLE[0..15] | 5:0 | vga_gain for each band | rw | the generated table: 25, 22, 20, 18, 16, 15, 14, 14, 13, 12, 11, 11, 10, 10, 10, 9 |
+| 0x10-0x1F | VGA_TABLE[0..15] | 5:0 | vga_gain for each band | rw | the generated table: 35, 28, 24, 22, 20, 18, 16, 15, 14, 14, 13, 12, 12, 11, 11, 11 |
 
 A CTRL write that changes div_sel or manual_band clears lock and ready and
 restarts the sequence from band search, also during a search (a write of the
@@ -110,9 +110,14 @@ frequency and the cell's ps/V its period, so the product per tail unit is
 nearly the same in every band, and R and C cancel (the conversion follows
 1 / (Rmixer Cf), the VGA's gain Csc Rf); what is left by band is the delay
 cell's relative sensitivity, larger in the slow bands, so the table runs
-from code 25 (49 tail units) in band 0 to code 9 (33 units) in band 15, and
-no corner enters it (the chip does not know its corner). The path bench
-checks it in every band at every corner.
+from code 35 (63 tail units) in band 0 to code 11 (35 units) in band 15, and
+no corner enters it (the chip does not know its corner). Each band aims at
+a path gain of 1.114 at the typical corner, not 1: the corners and the
+VGA's mismatch move the gain mostly down (ss 0.87 to 0.93 of tt, ff 0.91
+to 1.04, ff's worst of twenty copies 0.75 of tt's band), and 1.114 puts
+that spread in the middle, in ratio, of 0.8..1.2 (model/vga_table.py's
+docstring; docs/notes/vga-table-target.md). The path bench checks it in
+every band at every corner.
 
 CANC_WAIT (review T5): after a band change the cancellation path's slow
 delay loop needs about 5 of its time constants to bring the replica back to
@@ -201,14 +206,14 @@ header or its note in docs/notes/.
 | zq_mixer + zq_tia | conversion (the mixer at 540 ohm with 24 + 32-fin switches; a TIA with a 4 x first stage) | -2.73 / -1.87 / -4.12 mV per ps | mixer_tia.sp (noise helper's runs of 2026-12-21) |
 | zq_tia, zq_oscan | high-pass pole (5 to 10 MHz); the slow delay loop's unity gain and its ratio to the pole (10 at least); peaking from mixer current to the TIA's output | 7.35 / 5.71 / 9.64 MHz; 17.0 / 8.5 / 25.6 kHz, 431 / 673 / 376 x; 0.66 / 0.47 / 0.71 dB | canc_ac.sp (runs of 2026-12-23, branch h/u4) |
 | zq_oscan | vrep's range (the TIA's output within 3 mV of its null) | 0.020-0.567 / 0.082-0.492 / 0.005-0.628 V | canc_ac.sp (runs of 2026-12-23) |
-| zq_oscan | the DC left at vp - vn (the VGA's input) over the path bench's twenty mismatch copies at the 4.0 GHz pick: mean, sigma, at most | -0.00 / -0.13 / +0.04 mV, 0.55 / 0.55 / 0.54 mV, 1.24 / 1.39 / 1.18 mV (26.0 / 25.7 / 26.4 mV sigma before review U4) | benches/path.py (runs of 2026-12-23) |
-| zq_oscan, zq_tia | the path's range in mixer current: the mean current that takes vp - vn to a third of the VGA's linear input (transresistance at 1 MHz 75 / 90 / 56 kohm) | -75..+81 / -74..+48 / -88..+103 nA; 95 / 86 / 79 ppm of ring against replica | benches/path.py (runs of 2026-12-23) |
+| zq_oscan | the DC left at vp - vn (the VGA's input) over the path bench's twenty mismatch copies at the 4.0 GHz pick: mean, sigma, at most | -0.00 / -0.13 / +0.04 mV, 0.55 / 0.55 / 0.54 mV, 1.24 / 1.39 / 1.18 mV (26.0 / 25.7 / 26.4 mV sigma before review U4) | benches/path.py (runs of 2026-12-23 on branches h/u4 and h/table, the same to these digits) |
+| zq_oscan, zq_tia | the path's range in mixer current: the mean current that takes vp - vn to a third of the VGA's linear input (transresistance at 1 MHz 75 / 90 / 56 kohm) | -75..+81 / -74..+44 / -88..+103 nA; 96 / 79 / 79 ppm of ring against replica | benches/path.py (by hand on 2026-12-23, branch h/table; -74..+48 nA and 86 ppm at ss with the previous table) |
 | zq_vga | gain at codes 0, 32, 63 with a 4 GHz clock (code law (24 + m)(1 + 4/3 e) units; steps 4.2 % at most) | 5.25, 11.77, 25.24 / 6.92, 15.06, 30.96 / 4.00, 9.04, 19.68 | vga_gain.sp (vga helper's runs of 2026-12-21) |
 | zq_vga | gain per GHz of the clock over 2 to 6 GHz, spread | 1.95 / 2.7 / 5.2 % of the mean | vga_fclk.sp |
-| zq_vga | the table (codes 25 in band 0 down to 9 in band 15) | the path bench's gain rows | benches/path.py |
-| zq_vga | vo's DC under mismatch, the tail at its running current (the path bench's twenty copies, the DC servo's equilibrium) | 24.3 / 23.0 / 22.9 mV from vcan0 at most | benches/path.py (runs of 2026-12-23) |
-| zq_vga | linear input at the 4.0 GHz pick's code: the input difference over which the incremental gain at 100 MHz stays within 10 % of its value at zero, each side the narrower of a DC sweep (servo at equilibrium) and the range ramp | -16.8..+18.2 / -19.9..+13.0 / -14.8..+17.4 mV | benches/path.py (runs of 2026-12-23) |
-| zq_vga | gain at 100 MHz over the path bench's twenty mismatch copies (each at its own DC) against the nominal copy | 0.82..1.30 / 0.89..1.18 / 0.76..1.33 | benches/path.py (runs of 2026-12-23) |
+| zq_vga | the table (codes 35 in band 0 down to 11 in band 15, aimed at 1.114 at tt) | path gain 1.093-1.126 / 0.961-1.032 / 1.010-1.136 over the 16 bands | benches/path.py (by hand on 2026-12-23, branch h/table) |
+| zq_vga | vo's DC under mismatch, the tail at its running current (the path bench's twenty copies, the DC servo's equilibrium) | 24.4 / 23.2 / 22.9 mV from vcan0 at most | benches/path.py (by hand on 2026-12-23, branch h/table) |
+| zq_vga | linear input at the 4.0 GHz pick's code: the input difference over which the incremental gain at 100 MHz stays within 10 % of its value at zero, each side the narrower of a DC sweep (servo at equilibrium) and the range ramp | -16.9..+18.2 / -19.9..+11.9 / -14.9..+17.4 mV (codes 18 / 24 / 13) | benches/path.py (by hand on 2026-12-23, branch h/table) |
+| zq_vga | gain at 100 MHz over the path bench's twenty mismatch copies (each at its own DC) against the nominal copy | 0.85..1.26 / 0.89..1.16 / 0.77..1.36 (codes 18 / 24 / 13) | benches/path.py (by hand on 2026-12-23, branch h/table) |
 | zq_rdelay | the mixer's null as vrep - vcan0, bands that 3.5 / 4.0 / 4.5 GHz select (the slow delay loop holds the replica there) | -11.3 to -12.7 / +0.5 to +3.4 / -22.6 to -27.8 mV | replica_loop_rf.sp (lead's runs of 2026-12-21) |
 | zq_iqbuf | duty at codes 0, 32, 63 at 4.5 GHz | 45.1, 49.7, 55.6 / 39.5, 49.3, 61.2 / 47.3, 50.0, 53.5 % | iqbuf_trim.sp |
 | zq_iqbuf | skew range about code 16 | -9.7 to +9.8 / -15.0 to +14.5 / -6.5 to +6.3 ps | iqbuf_trim.sp |
@@ -255,6 +260,50 @@ it needs tens of microseconds to reach the mixer's null from power-up
 band search before cancel_en, and the path bench's settle stage shows vp -
 vn at that moment and 1 us later against the VGA's input range (figures
 settle_* below and in README.md's results).
+
+With the table aimed at 1.114 (codes 35 down to 11; path bench by hand on
+2026-12-23, branch h/table, one run a corner; the generated block
+below is the CI run of 67f6d99 with the previous table, aimed at 1):
+
+| band | code | gain tt | gain ss | gain ff | phase tt | phase ss | phase ff |
+|---|---|---|---|---|---|---|---|
+| 0 | 35 | 1.093 | 1.002 | 1.136 | -6.4 | -12.7 | -1.4 |
+| 1 | 28 | 1.107 | 0.961 | 1.076 | -6.4 | -12.4 | -1.4 |
+| 2 | 24 | 1.101 | 0.983 | 1.069 | -6.4 | -12.4 | -1.4 |
+| 3 | 22 | 1.110 | 1.012 | 1.064 | -6.4 | -12.4 | -1.4 |
+| 4 | 20 | 1.119 | 1.032 | 1.071 | -6.5 | -12.4 | -1.4 |
+| 5 | 18 | 1.104 | 1.019 | 1.010 | -6.5 | -12.4 | -1.4 |
+| 6 | 16 | 1.102 | 1.001 | 1.076 | -6.7 | -12.4 | -1.4 |
+| 7 | 15 | 1.103 | 1.001 | 1.029 | -6.7 | -12.4 | -1.4 |
+| 8 | 14 | 1.099 | 0.994 | 1.038 | -6.7 | -12.4 | -1.4 |
+| 9 | 14 | 1.126 | 0.991 | 1.102 | -6.7 | -12.4 | -1.4 |
+| 10 | 13 | 1.119 | 0.997 | 1.099 | -6.7 | -12.4 | -1.4 |
+| 11 | 12 | 1.104 | 0.972 | 1.083 | -6.7 | -12.4 | -1.4 |
+| 12 | 12 | 1.113 | 0.979 | 1.077 | -6.7 | -12.4 | -1.4 |
+| 13 | 11 | 1.105 | 0.967 | 1.055 | -6.7 | -12.4 | -1.4 |
+| 14 | 11 | 1.110 | 0.966 | 1.075 | -6.7 | -12.4 | -1.4 |
+| 15 | 11 | 1.126 | 0.980 | 1.052 | -6.7 | -12.4 | -1.4 |
+
+| row (limit) | tt | ss | ff |
+|---|---|---|---|
+| path_gain_low: gain_min (min 0.8) | 1.093 | 0.961 | 1.010 |
+| path_gain_high: gain_max (max 1.2) | 1.126 | 1.032 | 1.136 |
+| path_phase: phase_max_deg (max 15) | 6.69 | 12.69 | 1.43 |
+| path_copy_gain: mm_path_gain_min (min 0.8) | 0.941 | 0.873 | 0.843 |
+| the copies' highest path gain (no row) | 1.393 | 1.140 | 1.486 |
+| path_dc_use: dc_use_max (max 0.667) | 0.155 | 0.095 | 0.217 |
+| path_dc_3sigma: dc_use_3sigma (max 0.667) | 0.061 | 0.159 | 0.095 |
+| path_dc_vin: tia_out_3sigma_use (max 1) | 0.293 | 0.383 | 0.321 |
+| path_enable_step: en_step_max_ps (max 2) | 0.0056 | 0.0065 | 0.0043 |
+| path_settle_use: settle_use_max (max 1) | 0.0075 | 0.0467 | 0.0056 |
+| path_vcan_reach: vcan_ratio (min 1) | 20.99 | 0.61 | 2.32 |
+| path_noise: noise_ps (max 0.8) | 0.706 | 0.964 | 0.457 |
+| CPU minutes (cpu_min) | 6.25 | 5.67 | 6.00 |
+
+path_vcan_reach and path_noise at ss are on signoff/pending, and so are
+the CPU minutes, over the bench's line of 5 (path-bench-time; tt and ss ran
+side by side and ff alone, beside other workers' runs, load about 3.5 to
+4.3).
 
 <!-- path: generated by docs/results.py -->
 From the path bench in `signoff run signoff/zapquadclock.toml` on 2026-12-22 (CI run of commit 67f6d99 on a clean clone, 2026-12-22): the path gain (conversion x VGA gain x the I cell's ps/V) and its phase at 100 MHz against exact cancellation, each band at its own frequency at the corner, with the logic's table.

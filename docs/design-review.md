@@ -49,7 +49,7 @@ figure given; "pending" names the part that will show it.
 | finding | what shows it | state |
 |---|---|---|
 | S1 the cancellation path sits at its rail | the DC removed at its source: zq_oscan's slow integrator drives the replica's vcan legs (vrep), so the replica sits at the mixer's null whatever the corner, band, quiet rail or mismatch (Rbp's current injection is gone). The path bench: the mixer's mean current from short RF runs of the ring, replica and mixer with its outputs held at the TIA's input level, the TIA, canceller and VGA by .op through a Norton source closed by a secant; in the CI run of 1f5ed4e vrep sits -14 to +9 mV from vcan0 at tt and ss and -21 to -28 mV at ff (picks and the quiet rail +-5 %), the worst case with the twenty copies' mean and 3 sigma takes 8 / 18 / 12 % of vrep's range (row path_dc_3sigma); every node's largest share of its range is 0.25 / 0.15 / 0.42 (row path_dc_use: vo, which the DC servo holds within 37 mV of vcan0 against a linear range of -87 / +108 mV at ff with the VGA's input RC). The loop bench's whole core starts the path at that point (benches/path.py core_path_op) | met (CI run of 1f5ed4e) |
-| S2 one gain table cannot hold the path gain across corners | zq_vga's unit current from a capacitor switched at the ring's rate (the divider buffer's outputs), so G follows Csc x Rf x f and the path gain is a ratio of like quantities (R, C and the band's frequency cancel); one table for every corner from model/vga_table.py (per band: the delay cell's relative sensitivity grows in the slow bands; codes 25 to 9), the logic's reset values; the path bench checks all 16 bands at every corner at the band's frequency there: path gain 1.034-1.097 / 0.827-0.986 / 0.957-1.092 and phase within 6.4 / 12.3 / 1.7 degrees at tt / ss / ff (rows path_gain_low, path_gain_high, path_phase, CI run of 1f5ed4e; the VGA's input RC adds 3 to 5 degrees); the planted VGA-polarity fault reads 171.7 degrees (benches/path.py --phase-check at tt on a patched copy, 2026-12-22; the faults check of the same CI run caught it) | met (CI run of 1f5ed4e) |
+| S2 one gain table cannot hold the path gain across corners | zq_vga's unit current from a capacitor switched at the ring's rate (the divider buffer's outputs), so G follows Csc x Rf x f and the path gain is a ratio of like quantities (R, C and the band's frequency cancel); one table for every corner from model/vga_table.py (per band: the delay cell's relative sensitivity grows in the slow bands; each band aimed at 1.114 at tt, the middle in ratio of 0.8..1.2 over the corners' and the copies' spread about tt: docs/notes/vga-table-target.md; codes 35 to 11), the logic's reset values; the path bench checks all 16 bands at every corner at the band's frequency there: path gain 1.093-1.126 / 0.961-1.032 / 1.010-1.136 and phase within 6.7 / 12.7 / 1.4 degrees at tt / ss / ff (rows path_gain_low, path_gain_high, path_phase, path bench by hand on 2026-12-23, branch h/table; 1.034-1.097 / 0.827-0.986 / 0.957-1.092 with the table aimed at 1 in the CI run of 1f5ed4e, and 0.797 at ss's band 0 in runs of 2026-12-23 on branch h/u4; the VGA's input RC adds 3 to 5 degrees); the planted VGA-polarity fault reads 171.7 degrees (benches/path.py --phase-check at tt on a patched copy, 2026-12-22; the faults check of the CI run of 1f5ed4e caught it) | met (path bench by hand on 2026-12-23, branch h/table; a CI run to follow) |
 | S3 the I/Q trims cannot hold the error plus the comparator's offset at ff | the issue "I/Q correction with mismatch at every corner" | open |
 | S4 acquisition can hang with no flag | the logic's half: ACQ times out after 1024 ref cycles (about 6 times the slowest acquisition of the fitted models) and restarts from band search; the 4th time-out in a row sets ACQ_STAT.acq_fail (sticky, write 1 to clear), the retries go on (rtl/zq_seq.sv, rtl/zq_regs.sv; docs/notes/acq-timeout.md). The logic bench's case acq_timeout (fb +-100 ps from reset, so lock never comes): five time-outs of 1024 cycles each, six band searches, acq_fail 0 after 3 and 1 after 4, cleared during the 5th try and set again at its end, then with fb clean lock and ready, the count 0 and the flag kept until written 1, no model assertion. The pump's offset over mismatch seeds at every corner comes with the spur bench | logic's half shown (case acq_timeout); the pump's offset open |
 | S5 CI has no room for the benches to come | README.md's run-time table from the CI run of 04753a0: every ngspice and Icarus process of every bench draws from one machine-wide limit of as many processes as cores (benches/zq.py, tests/test_slots.py; the flow's routers hold four, one a thread); each bench prints its CPU minutes and largest number of processes at once. CI run of fbb1334 (osc 6.69 ms a time point at tt): osc 5.4 to 5.8 CPU minutes a corner (8 wanted: short runs read on every stage's edges, docs/notes/osc-bench-cpu-line.md), model 6.9 to 7.3 (12: docs/notes/model-fit-cpu.md), loop 20.4 / 19.7 / 30.2 at tt / ss / ff (25: docs/notes/pfd-step-size.md), logic 1.9 (5), flow 40.8 (15: docs/notes/flow-route-cpu.md), make test 49.6 minutes (45). Since then the loop bench's step is compared over 200 ns and the core at ff runs in 4 ps steps (19.1 / 18.6 / 23.3 at fbb1334's ms a time point, docs/notes/loop-bench-cpu.md) and the flow's routers run on four threads. CI run of ccc1cd1, the machine at 11.85 ms a time point for the same osc decks: osc 8.6 to 9.9, model 11.8 to 12.9, loop 29.1 to 30.9, logic 2.7, flow 42.9 CPU and 29.8 wall minutes; the faults 1.3 minutes; make test 46.2 minutes, the DRC deck's one-core tail last (docs/notes/make-test-time.md). CI run of 04753a0 (same code but comments; 9.34 ms a time point): osc 7.2 to 7.9, model 9.0 to 9.6, loop 25.0 / 25.0 / 26.9, logic 2.5, flow 46.1 CPU and 31.2 wall minutes, CPU sum 175.6; the faults 1.3 minutes; make test 42.4 minutes | open (the loop bench at every corner and the flow over their CPU lines; the lines and make test hold only on the machine's faster runs; signoff/pending) |
@@ -80,6 +80,6 @@ figure given; "pending" names the part that will show it.
 
 | finding | what shows it | state |
 |---|---|---|
-| U4 the delay loop leaves the VGA's input several times beyond its range under mismatch | zq_oscan's integrator reads the whole vp - vn (Rin 48.8 M keeps its rate: canc_ac's unity gain 17.0 / 8.5 / 25.6 kHz, peaking 0.66 / 0.47 / 0.71 dB, high-pass 7.35 / 5.71 / 9.64 MHz), its OTA a 2048-fin L=160n pair on a degenerated mirror with a second stage that copies it and a tail and sink at L=1280n (docs/notes/zq_oscan-dc-at-vga-input.md). The path bench's twenty copies now run with each VGA's tail at its running current and one .ac gives each copy's VGA gain and path gain at its own DC; that showed zq_vga's DC servo out of range (rebuilt: docs/notes/zq_vga-servo-range.md). Path bench, runs of 2026-12-23 on branch h/u4: vp - vn 0.55 / 0.55 / 0.54 mV sigma, 1.24 / 1.39 / 1.18 mV at most (26.0 / 25.7 / 26.4 and 52 to 53 before), mean +- 3 sigma 0.29 / 0.35 / 0.32 of a third of the VGA's linear input (-16.8..+18.2 / -19.9..+13.0 / -14.8..+17.4 mV; row path_dc_vin; the first design read 14.6 / 16.5 at tt / ss with the same bench); the DC takes at most 0.24 / 0.18 / 0.31 % of a copy's VGA gain; the worst copy's path gain 0.843 / 0.807 / 0.792 (row path_copy_gain; the first design 0.040 / 0.014 at tt / ss): at ff under 0.8 by the VGA's own gain mismatch, not the DC; the path's range in mixer current -75..+81 / -74..+48 / -88..+103 nA (95 / 86 / 79 ppm of ring against replica) | fixed for the DC (path_dc_vin met); path_copy_gain open at ff (signoff/pending) |
-| found with U4: the path bench read the VGA's gain before it had settled | each pick's VGA transient starts from its own DC state (docs/notes/path-vga-start-state.md); path_gain_low at ss then reads 0.797 (0.798 for the first design's cells with the same bench), not 0.8035 | open (signoff/pending path_gain_low) |
-| found with U4: the ring sweep's kd moves with the step of a rerun | at tt band 0's ring run stops at a fast edge after a 10 uV change of vcan0 and reruns at 3.75 ps: kd -21.8 against -25.2 ps/V, band 0's path gain 0.855 against 0.995 (docs/notes/path-vga-start-state.md) | open |
+| U4 the delay loop leaves the VGA's input several times beyond its range under mismatch | zq_oscan's integrator reads the whole vp - vn (Rin 48.8 M keeps its rate: canc_ac's unity gain 17.0 / 8.5 / 25.6 kHz, peaking 0.66 / 0.47 / 0.71 dB, high-pass 7.35 / 5.71 / 9.64 MHz), its OTA a 2048-fin L=160n pair on a degenerated mirror with a second stage that copies it and a tail and sink at L=1280n (docs/notes/zq_oscan-dc-at-vga-input.md). The path bench's twenty copies now run with each VGA's tail at its running current and one .ac gives each copy's VGA gain and path gain at its own DC; that showed zq_vga's DC servo out of range (rebuilt: docs/notes/zq_vga-servo-range.md). Path bench, runs of 2026-12-23 on branch h/u4: vp - vn 0.55 / 0.55 / 0.54 mV sigma, 1.24 / 1.39 / 1.18 mV at most (26.0 / 25.7 / 26.4 and 52 to 53 before), mean +- 3 sigma 0.29 / 0.35 / 0.32 of a third of the VGA's linear input (-16.8..+18.2 / -19.9..+13.0 / -14.8..+17.4 mV; row path_dc_vin; the first design read 14.6 / 16.5 at tt / ss with the same bench); the DC takes at most 0.24 / 0.18 / 0.31 % of a copy's VGA gain; the worst copy's path gain 0.843 / 0.807 / 0.792 (row path_copy_gain; the first design 0.040 / 0.014 at tt / ss): at ff under 0.8 by the VGA's own gain mismatch, not the DC; the path's range in mixer current -75..+81 / -74..+48 / -88..+103 nA (95 / 86 / 79 ppm of ring against replica). With the VGA table aimed at 1.114 (docs/notes/vga-table-target.md; path bench by hand on 2026-12-23, branch h/table): the worst copy 0.941 / 0.873 / 0.843, the DC mean +- 3 sigma 0.29 / 0.38 / 0.32 of a third of the VGA's linear input (-16.9..+18.2 / -19.9..+11.9 / -14.9..+17.4 mV) | fixed (path_dc_vin and path_copy_gain met, path bench by hand on 2026-12-23, branch h/table) |
+| found with U4: the path bench read the VGA's gain before it had settled | each pick's VGA transient starts from its own DC state (docs/notes/path-vga-start-state.md); path_gain_low at ss then reads 0.797 (0.798 for the first design's cells with the same bench), not 0.8035; with the VGA table aimed at 1.114 (docs/notes/vga-table-target.md) it reads 0.961 at ss (path bench by hand on 2026-12-23, branch h/table) | fixed (path_gain_low met, same run) |
+| found with U4: the ring sweep's kd moves with the step of a rerun | at tt band 0's ring run stops at a fast edge after a 10 uV change of vcan0 and reruns at 3.75 ps: kd -21.8 against -25.2 ps/V, band 0's path gain 0.855 against 0.995 (docs/notes/path-vga-start-state.md); model/vga_table.py's P_U takes the 3.75 ps reading (with it band 0 at ss reads 0.933 of tt, as the other bands do, 0.87 to 0.93; with -25.2, 0.81), and on the table aimed at 1.114 band 0 at tt would read 1.26 with the 5 ps reading against 1.093 printed (docs/notes/vga-table-target.md) | open |

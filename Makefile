@@ -5,9 +5,10 @@
 #   make sim BENCH=osc CORNER=tt   one bench at one corner while designing
 #   make model  the model bench at tt (fits, lock from reset at x14/16/18)
 #   make path   the cancellation path bench at tt (operating point, gain, enable step)
-#   make ripple the ripple bench at tt (5 mV at 100 MHz on vddring, with its floor run)
-#   make ripple-off  the ripple bench with cancel_en = 0 at tt, ss and ff (no row judges it;
-#               its pp_i_off_ps is recorded in the datasheet)
+#   make ripple the ripple bench at tt (5 mV at 100 MHz on vddring; its floor, the tap's
+#               residual after its line and sine, from the same run)
+#   make ripple-off  the ripple bench with cancel_en = 0 in its main run at tt, ss and ff, side
+#               by side (no row judges it; its pp_i_off_ps is recorded in the datasheet)
 #   make table  the VGA gain table from the model (model/vga_table.py into rtl/zq_regs.sv)
 #   make logic  the logic's reset test and self-checking bench (Icarus)
 #   make flow   the logic's OpenROAD flow and DRC deck (the flow bench)
@@ -64,7 +65,9 @@ ripple: setup
 	$(PY) benches/ripple.py --corner tt
 
 ripple-off: setup
-	mkdir -p runs; for c in tt ss ff; do $(PY) benches/ripple.py --corner $$c --off --no-floor > runs/ripple-off-$$c.txt || exit 1; done
+	mkdir -p runs; pids=""; for c in tt ss ff; do \
+	  $(PY) benches/ripple.py --corner $$c --off > runs/ripple-off-$$c.txt 2> runs/ripple-off-$$c.log & pids="$$pids $$!"; \
+	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; exit $$rc
 
 table:
 	$(PY) model/vga_table.py

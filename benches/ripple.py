@@ -628,7 +628,8 @@ def closure_figures(r, kv, tau):
     two rising edges) and vctrl's mean; the pump's net charge at the second
     edge (its pulse, from 2 ns before the edge to the run's end) and fb's
     lag there.  A triple's run holds one (about 1 ns in): the same over its
-    last 16 ring cycles, the charge over the run, the lag at its edge.
+    last 12 ring cycles (from its edge to its end), the charge over the run,
+    the lag at its edge.
     Both: the slopes a reference cycle of vctrl (C1's plate), vcan0 and vp
     - vn (lines from the first edge to the end), and vp - vn's equilibrium
     (its mean plus tau times its slope: the high-pass as one pole)."""
@@ -644,7 +645,7 @@ def closure_figures(r, kv, tau):
         sel = r.t >= b - 2e-9
         lag = float(lg[1])
     else:
-        a, b = ring_window(r, r.tstop)
+        a, b = ring_window(r, r.tstop, n=12)     # the 12 ring cycles from its edge to its end
         f = measure.frequency(r.t, r.w["tapd"], 0.0, a, b)
         sel = r.t >= 0.02e-9
         lag = float(lg[0])

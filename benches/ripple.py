@@ -562,7 +562,7 @@ class Moves:
         ic["xcore.vctrl"] = ic["xcore.xlpf.nc1"]
         if self.dc:
             ic["xcore.vctrl_f"] = s["vctrl"] + self.vctrl
-        if self.vpn == 0.0 or self.dc:
+        if self.vpn is not None or self.dc:
             # the VGA at its DC state (its servo, its output network and
             # its amplifier, at vp - vn zero), its reference's switched
             # nodes as they ran
@@ -820,12 +820,28 @@ def high_pass(corner):
 
 # ---------------------------------------------------------------- the main run
 
-def main_run(band, deck, prev, names, moves, off, tag="on"):
+def main_run(band, deck, prev, names, moves, off, tag="on", tstop=T1):
     """The run from the check run's end: the ripple on vddring from its
     crest at t = 0, T_SETTLE and the window."""
     vring = zq.corner_value("vddring")
-    return restart(f"ripple_{tag}", band, deck, prev, names, moves, T1,
+    return restart(f"ripple_{tag}", band, deck, prev, names, moves, tstop,
                    vddring=f"SIN({vring:.5f} {A_RIPPLE:g} {F_RIPPLE:g} 0 0 90)", off=off)
+
+
+def ripple_shift(band, deck, last, names, moves, k_mix, lc, rt, off, log):
+    """What the ripple itself does to the path's rest: the main run's first
+    ripple period, a run from the same start (the last check run's end with
+    the same moves), the mixer's mean over it against the mean the check
+    run and the moves give without ripple (the ring's modulation,
+    rectified by the mixer).  The main run then starts vp - vn at rt times
+    that shift, its equilibrium under the ripple, so that the high-pass's
+    22 ns do not carry a settling into the window.  Returns the shift (A)."""
+    r = main_run(band, deck, last, names, moves, off, tag="ripple_period", tstop=1 / F_RIPPLE + 2 * STEP)
+    i_rip = mean(r.t, r.w["imix"], 0.0, 1 / F_RIPPLE)
+    i_pred = lc["i"] + k_mix * moves.vrep
+    log(f"# the ripple's first period: the mixer {i_rip * 1e9:+.1f} nA against {i_pred * 1e9:+.1f} nA without "
+        f"it: vp - vn starts at {rt * (i_rip - i_pred) * 1e3:+.3f} mV")
+    return i_rip - i_pred, r.ms
 
 
 def read_run(dd, what):
@@ -1042,10 +1058,13 @@ def run_bench(args):
                 close_pump_ac_per_ps=k_pump * 1e6, close_rt_seen_kohm=rt_seen / 1e3)
     # 5. the main run: the last check run's residuals taken out
     mv = steps(lc, k, k_mix, k_pump, rt)
+    d_rip, ms_rip = ripple_shift(band, deck, last, names, mv, k_mix, lc, rt, args.off, log)
+    mv.vpn = rt * d_rip
+    figs.update(ripple_mixer_shift_na=1e9 * d_rip, vpn_start_mv=1e3 * mv.vpn)
     log(f"# main run's moves: vrep {mv.vrep * 1e6:+.2f} uV, the reference {mv.lag * 1e12:+.3f} ps later, "
         f"vctrl at {mv.vctrl_at * 1e3:.4f} mV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
     run = main_run(band, deck, last, names, mv, args.off)
-    ms = [free.ms, warm.ms, run.ms] + [h[0].ms for h in hist]
+    ms = [free.ms, warm.ms, run.ms, ms_rip] + [h[0].ms for h in hist]
     t, w, e_tap, e_i = read_run(run.dd, run.name)
     figs.update(analyse(t, w, e_tap, e_i, log))
     figs["ring_window_ghz"] = measure.frequency(t, w["tapd"], 0.0, T_SETTLE, T1) / 1e9

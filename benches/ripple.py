@@ -828,31 +828,6 @@ def main_run(band, deck, prev, names, moves, off, tag="on", tstop=T1):
                    vddring=f"SIN({vring:.5f} {A_RIPPLE:g} {F_RIPPLE:g} 0 0 90)", off=off)
 
 
-def ripple_shift(band, deck, last, names, moves, tau, off, log):
-    """What the ripple itself does to the path's rest: the main run's first
-    ripple period, a run from the same start (the last check run's end with
-    the same moves, vp - vn at zero), vp - vn's slow part over it (a line
-    fitted with a sine at the ripple's frequency and its second harmonic,
-    over the whole period) and its equilibrium, the line's value at the
-    period's middle plus tau times its slope (the high-pass as one pole):
-    the ring's modulation, rectified by the mixer and the TIA, moves it.
-    The main run then starts vp - vn there, so that the high-pass's 22 ns
-    do not carry a settling into the window.  Returns (that equilibrium,
-    the mixer's mean over the period, ms a time point)."""
-    moves = Moves(vrep=moves.vrep, lag=moves.lag, vctrl=moves.vctrl, vpn=0.0, vctrl_at=moves.vctrl_at)
-    t1 = 1 / F_RIPPLE
-    r = main_run(band, deck, last, names, moves, off, tag="ripple_period", tstop=t1 + 2 * STEP)
-    tg = np.linspace(0.0, t1, 4000, endpoint=False)
-    y = np.interp(tg, r.t, r.w["vpn"])
-    w = 2 * math.pi * F_RIPPLE
-    m = np.c_[np.ones_like(tg), tg - t1 / 2, np.cos(w * tg), np.sin(w * tg), np.cos(2 * w * tg),
-              np.sin(2 * w * tg)]
-    c, *_ = np.linalg.lstsq(m, y, rcond=None)
-    v_eq = float(c[0] + tau * c[1])
-    i_rip = mean(r.t, r.w["imix"], 0.0, t1)
-    log(f"# the ripple's first period: vp - vn's slow part {c[0] * 1e3:+.3f} mV, {c[1] * 1e-6:+.3f} mV/ns, "
-        f"to {v_eq * 1e3:+.3f} mV; the mixer {i_rip * 1e9:+.1f} nA")
-    return v_eq, i_rip, r.ms
 def read_run(dd, what):
     """A main run's waveforms (rip.txt in dd): the run reached T1 with one
     step throughout, the tap and ck_i oscillate after the settling, and
@@ -1067,12 +1042,10 @@ def run_bench(args):
                 close_pump_ac_per_ps=k_pump * 1e6, close_rt_seen_kohm=rt_seen / 1e3)
     # 5. the main run: the last check run's residuals taken out
     mv = steps(lc, k, k_mix, k_pump, rt)
-    mv.vpn, i_rip, ms_rip = ripple_shift(band, deck, last, names, mv, tau, args.off, log)
-    figs.update(ripple_period_mixer_na=1e9 * i_rip, vpn_start_mv=1e3 * mv.vpn)
     log(f"# main run's moves: vrep {mv.vrep * 1e6:+.2f} uV, the reference {mv.lag * 1e12:+.3f} ps later, "
         f"vctrl at {mv.vctrl_at * 1e3:.4f} mV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
     run = main_run(band, deck, last, names, mv, args.off)
-    ms = [free.ms, warm.ms, run.ms, ms_rip] + [h[0].ms for h in hist]
+    ms = [free.ms, warm.ms, run.ms] + [h[0].ms for h in hist]
     t, w, e_tap, e_i = read_run(run.dd, run.name)
     figs.update(analyse(t, w, e_tap, e_i, log))
     figs["ring_window_ghz"] = measure.frequency(t, w["tapd"], 0.0, T_SETTLE, T1) / 1e9

@@ -386,8 +386,9 @@ and `signoff` on the PATH), these two commands do all the set-up they need:
 `make sim BENCH=osc CORNER=ss` runs one bench at one corner through
 `signoff sim`; `make plots` redraws the tuning curves at tt; `make model`
 runs the model bench at tt, `make path` the cancellation path bench at tt,
-`make ripple` the ripple bench at tt (with its floor run), `make ripple-off`
-the same with cancellation off at every corner (no row judges it),
+`make ripple` the ripple bench at tt (its floor from the same run),
+`make ripple-off` the same with cancellation off in its main run at every
+corner, side by side (no row judges it),
 `make table` rewrites the logic's VGA gain table from the model
 (model/vga_table.py into rtl/zq_regs.sv), `make logic` the logic's bench (Icarus), `make
 flow` the logic's OpenROAD flow with the DRC deck (the flow bench), and `make

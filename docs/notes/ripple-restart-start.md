@@ -56,6 +56,23 @@ vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
    cycle's mean plus the ring's error (the ring follows vctrl's mean, the
    pulses included), the lag by the pump's charge, vrep by vp - vn.
 
+5. **vp - vn's start in the main run from the mixer's shift under the
+   ripple.** The main runs (vp - vn started at zero, the delay loop's null)
+   show vp - vn's mean over each ripple period walking away: -0.8, -2.2,
+   -3.3, -4.3, -5.0 mV at tt, with the mixer's mean flat near -50 nA. A
+   run of the ripple's first period alone read the mixer 22 nA lower than
+   without ripple at tt (+24 / -168 nA at ss / ff), and the main run started
+   vp - vn at the transimpedance times that (-1.6 / +2.1 / -10.8 mV):
+   vp - vn still walked, from -2.1 to -5.0 mV at tt, and at ff from -10.1
+   back to -4.5 (ripple bench by hand, commit of 2026-12-23 07:48 UTC). The
+   shift is not the mixer's alone.
+6. **vp - vn's start from its own slow part over the ripple's first
+   period** (a line with the sine and its second harmonic): within that
+   period vp - vn's slope is the sine's onset through the high-pass, not
+   its walk: +0.12 / +0.11 / +0.59 mV/ns, +1.8 / +3.1 / +6.9 mV, against a
+   walk toward about -7 mV at tt. Dropped: the main run starts vp - vn at
+   zero.
+
 ## What the runs still show (before the final runs of this issue)
 
 - Under the ripple the PLL moves: at ss the lag a reference edge carries the
@@ -63,7 +80,17 @@ vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
   about it (about +50 aC a cycle): vctrl rose 94 to 226 uV between the
   window's halves and fb's lag, the sine removed, moved 1.9 to 3.7 ps. That
   is the loop settling under the ripple, not the start.
-- At ss the path's gain in the deck reads 0.52 (the fitted sines: the
-  conversion 1.73 mV/ps, G 11.7, the I cell 25.6 ps/V at vcan's +-82 mV
-  swing): the I cell's vcan leg compresses at ss over that swing, the known
-  miss of row path_vcan_reach (docs/notes/dcell-vcan-authority-ss.md).
+- The path's gain in the deck reads about half of what the path bench
+  reads, at every corner: 0.54 at tt (the fitted sines: the conversion
+  2.02 mV/ps, G 8.35, the I cell's share at ck_i 32 ps/V of vcan) and 0.52
+  at ss (1.73 mV/ps, 11.7, 25.6 ps/V), against the path bench's 0.86 to
+  1.08 with the table of that day (ripple bench by hand, 2026-12-23). The
+  path bench takes the conversion from full-swing squares (the ring's tap
+  and replica are not) and the I cell's ps/V at its own output, not at
+  ck_i through zq_iqbuf and its receiver: its model of the path gain reads
+  high by about 1.9 times. The ripple row still sees 4.5 to 6 dB; the path
+  bench's gain rows should be measured as the deck sees them (later work).
+- vp - vn walks through the window by 3 to 4 mV (attempt 5), about 40 ns
+  a tenth: the path's gain fitted over each half of the window then
+  differs by 3 to 18 % (the row's check asks 2 %), and the suppression is
+  printed as not shown.

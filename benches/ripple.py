@@ -122,6 +122,10 @@ CL_CYCLES = 16               # ring cycles a reference cycle: a run's last refer
 DV_REP = 0.3e-3              # V: the closure's vrep step (about 0.7 uA of the mixer at tt)
 D_LAG = 3e-12                # s: the closure's lag step
 CLOSE_MAX = 4                # check runs after the first closure triple
+VPN_STEP = 0.5               # of vp - vn's equilibrium taken out a step: its estimate from one
+                             # reference cycle (its mean plus tau times its slope) ran about 1.5 to
+                             # 2 times the truth, and whole steps swung it from side to side
+                             # (tt: -104, +51, +8 mV in three check runs; the main run's walk)
 VPN_CLOSE = 0.5e-3           # V: a check run closes with vp - vn's equilibrium within this of zero,
 RING_TOL = 15e-6             # the ring within this of 4.0 GHz (0.06 ps of lag a reference cycle) ...
 PUMP_TOL = 15e-18            # C: ... and the pump's net charge a cycle within this (about 0.4 ps of lag)
@@ -749,9 +753,10 @@ def steps(c, kv, k_mix, k_pump, rt, first=False, jump=0.0):
     error over its gain kv (the ring follows vctrl's mean, the pump's
     pulses included); the reference later by fb's lag less its
     equilibrium (the lag less the pump's charge over k_pump); vrep by vp -
-    vn's equilibrium over rt k_mix (first: by the mixer's current over
-    k_mix), vp - vn started at zero (first: at minus the jump)."""
-    d_rep = -(c["i"] / k_mix if first else c["vpn_eq"] / (rt * k_mix))
+    vn's equilibrium over rt k_mix, VPN_STEP of it (first: by the mixer's
+    current over k_mix), vp - vn started at zero (first: at minus the
+    jump)."""
+    d_rep = -(c["i"] / k_mix if first else VPN_STEP * c["vpn_eq"] / (rt * k_mix))
     return Moves(vrep=d_rep, lag=c["q"] / k_pump, vctrl_at=c["vctrl"] + (F_TARGET - c["f"]) / kv,
                  vpn=-jump if first else 0.0, dc=first)
 

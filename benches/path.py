@@ -965,6 +965,18 @@ def settle_stage(ring, corner, vdd, vif, sweep, b4, nort4, t_on, vin, log=print)
 
 # ---------------------------------------------------------------- the VGA's gain
 
+# the VGA decks' load: the I and Q cells' vcan inputs at mid controls
+VGA_LOAD = """Vmd md 0 {VDD_2}
+Xdi vdd 0 vdd 0 dip din md md vcan 0 0 0 0 0 zq_dcell
+Xdq vdd 0 0 vdd dqp dqn md md vcan 0 0 0 0 0 zq_dcell
+Cw_vcan vcan 0 {cwire}
+Cw_vc0 vc0 0 {cwire}
+Cw_dip dip 0 {cwire}
+Cw_din din 0 {cwire}
+Cw_dqp dqp 0 {cwire}
+Cw_dqn dqn 0 {cwire}
+"""
+
 VGA_T = """
 Vdd vdd 0 {VDD}
 Vnb nb 0 {NB}
@@ -983,16 +995,8 @@ Ven en 0 {VDD}
 Vckp ckp 0 pulse({VDD} 0 {TH2} {TE} {TE} {TH} {T})
 Vckn ckn 0 pulse({VDD} 0 0 {TE} {TE} {TH} {T})
 Xv vdd 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb ckp ckn zq_vga
-Vmd md 0 {VDD_2}
-Xdi vdd 0 vdd 0 dip din md md vcan 0 0 0 0 0 zq_dcell
-Xdq vdd 0 0 vdd dqp dqn md md vcan 0 0 0 0 0 zq_dcell
-Cw_vcan vcan 0 {cwire}
-Cw_vc0 vc0 0 {cwire}
-Cw_dip dip 0 {cwire}
-Cw_din din 0 {cwire}
-Cw_dqp dqp 0 {cwire}
-Cw_dqn dqn 0 {cwire}
 """
+VGA_T += VGA_LOAD
 VGA_AMP = 1e-3
 VGA_T0 = 15e-9           # after a start from a settled run's end (its reference nodes)
 VGA_T0_DC = 20e-9        # after a start from the VGA's own DC state (vga_dc_gain): G within 0.1 %
@@ -1026,16 +1030,8 @@ En inn cm vd 0 -0.5
 Ven en 0 {VDD}
 Xv vdd 0 inp inn vcan vc0 g0 g1 g2 g3 g4 g5 en nb 0 0 zq_vga
 Rsceq xv.rp 0 {RSC}
-Vmd md 0 {VDD_2}
-Xdi vdd 0 vdd 0 dip din md md vcan 0 0 0 0 0 zq_dcell
-Xdq vdd 0 0 vdd dqp dqn md md vcan 0 0 0 0 0 zq_dcell
-Cw_vcan vcan 0 {cwire}
-Cw_vc0 vc0 0 {cwire}
-Cw_dip dip 0 {cwire}
-Cw_din din 0 {cwire}
-Cw_dqp dqp 0 {cwire}
-Cw_dqn dqn 0 {cwire}
 """
+VGA_DC += VGA_LOAD
 VGA_DC_MAX = 0.040       # V: the DC input difference swept to +-this
 VGA_DC_STEP = 0.004      # (the gain's crossing of VGA_LIN interpolated: within 0.2 mV of a 2 mV step's)
 VGA_LIN = 0.9            # the linear input: the incremental gain within 10 % of its value at zero

@@ -29,28 +29,33 @@ of this bench at the corner; it reads nothing of another bench.
              canceller's high-pass (benches/unit/canc_ac.sp): its time
              constant and transimpedance.
  3. warm     the operating point of the pump and bias (benches/loop_core.py
-             start_op: zq_vcref's filtered input at nb, review U2) and of
-             the path (benches/path.py core_path_op), then the deck from
-             power-up: the ring starts by itself at its kick, the divider is
-             released, the reference's first edge on fb's; no reset on the
-             TIA (review U7).  It ends on a low plateau of the reference.
- 4. closure  runs of the deck restarted from an earlier run's last point
-             (restart: every node of the deck whose name has no '#' at its
-             last value in .ic, without uic, the reference shifted by the
-             elapsed time modulo its period: the fast states come
-             settled), with the slow states set from their own DC
-             conditions: zq_vcref's filtered input at nb's running mean,
-             the replica's filtered control vctrl_f at vctrl's mean, C1 and
-             C2 moved together for 4.0 GHz, vrep (with the integrator's
-             output) at the mixer's null, the reference's edge at the
-             equilibrium lag the deck measures (the pump's net charge a
-             cycle zero, review U3), and vp - vn at the high-pass's
-             equilibrium.  Three runs from the warm run's end (a base, vrep
-             moved, the lag moved) give the mixer's current, the pump's
-             charge and the ring's frequency against them; a fourth from
-             the base's end at the solution checks it.  Each prints vctrl's,
-             vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
- 5. run      from the check run's end with its residuals taken out: 5 mV
+             start_op) and of the path (benches/path.py core_path_op) as
+             the start; a free run of the deck from an operating point (no
+             uic) with the pump off and no reference, zq_vcref's filtered
+             input held on nb and the TIA's inputs held together (bench
+             sources of the warm-up runs only): the ring starts by itself at
+             its kick and vcan0 settles; then the warm run, the free run
+             restarted with the pump on, vctrl moved for 4.0 GHz and the
+             reference on fb's next edge, to a low plateau of the reference.
+ 4. closure  runs restarted from an earlier run's last point (restart:
+             every node of the deck whose name has no '#' at its last value
+             in .ic, without uic, the reference shifted by the elapsed time
+             modulo its period: the fast states come settled; no reset on
+             the TIA, review U7).  From the warm run the slow states are set
+             at their DC conditions (Moves, dc: nf at nb's running mean,
+             review U2; c at vrep and vctrl_f at vctrl, by means; the VGA's
+             servo, amplifier and output network from an .op of it, its
+             reference as it ran, review U5).  A triple of one reference
+             edge each (a base, vrep moved, the reference moved) gives the
+             mixer's current against vrep and the pump's charge against
+             fb's lag; check runs of two edges then take out, one by one,
+             the ring's error (C1, C2 and vctrl_f at the cycle's mean vctrl
+             plus the error over Kv), the pump's charge (the reference moved
+             by it over its slope: the equilibrium lag, review U3) and vp -
+             vn's equilibrium (vrep, half of it a step), each printing
+             vctrl's, vcan0's and vp - vn's slopes a cycle beside the
+             mixer's mean, until closed() or CLOSE_MAX runs.
+ 5. run      from the last check run's end with its residuals taken out: 5 mV
              at 100 MHz on vddring from its crest at t = 0 (a cosine: the
              ring's phase goes as a sine from zero), cancellation on with
              the table's code, T_SETTLE, then WIN_PERIODS whole ripple
@@ -103,7 +108,7 @@ STEP = 2e-12                 # the one time step of every run (125 a ring cycle 
 T_SETTLE = 5e-9              # the main run: from its restart to the window
 WIN_PERIODS = 5              # whole ripple periods in the window
 T1 = T_SETTLE + WIN_PERIODS / F_RIPPLE + 2 / F_TARGET + 0.2e-9
-PATH_TOL = 20e-9             # A: the closure, and the mixer's mean in the window's halves (T2, U3)
+PATH_TOL = 20e-9             # A: the mixer's mean in the window's halves (T2, U3)
 VCAN0_TOL = 10e-6            # V: vcan0's means in the window's halves (U2)
 LAG_TOL = 1e-12              # s: fb's lag a reference edge, flat over the window (U3)
 GAIN_TOL = 0.02              # the path's gain from the fitted sines, the halves (U5)

@@ -7,7 +7,8 @@ its settling run, with p the fitted model's parameters of the same run
 lpf_precharge_nodes and stop_words serve that run too.
 
 What runs, in one call of core_in_lock (each transient is zq_core powered
-from t = 0, with uic, at STEP = 5 ps largest step, STEP_FF = 4 ps at ff):
+from t = 0 from its operating point with the .ic nodes held (no uic), at
+STEP = 5 ps largest step, STEP_FF = 4 ps at ff):
  1. start_op at the settling run's locked vctrl: one .op of the pump's and
     the cancellation path's cells, wired as in zq_core's netlist.  Its
     nodes precharge zq_core's.
@@ -167,10 +168,12 @@ def core_body(band, vctrl0, tstop, t_ref, rest, jump=0.0, gain=None, divn=N, dec
     """zq_core from t = 0 at its own operating point: every input at its
     level from the start (and in .ic), every node of rest (start_op's, with
     the pre-runs' corrections) at its value in .ic, the loop filter at
-    vctrl0; with uic a capacitor starts with the difference of its nodes'
-    .ic values (a node left out starts at 0 V: zq_cp's Cc to vdd then
-    started 0.7 V off and kept the pump's up current off for 100 ns,
-    docs/notes/core-ten-cycles-start.md).  The ring is kicked at CORE_KICK
+    vctrl0; no uic: the operating point solves every other node with
+    those held (with uic a node left out started at 0 V: zq_cp's Cc to vdd
+    then started 0.7 V off, docs/notes/core-ten-cycles-start.md, and the
+    devices' internal nodes of zq_oscan's and zq_vga's long gates on nb
+    kicked nb by about 46 mV at tt, which the bias kept for tens of
+    nanoseconds: docs/notes/loop-core-start-op.md).  The ring is kicked at CORE_KICK
     and the divider released at CORE_REL; the reference's first rising edge is
     at t_ref (None: no reference, a pre-run; the PFD's dn then stays high
     from fb's first edge and the run is not read past it).  jump: vctrl's
@@ -214,7 +217,7 @@ Xcore vdd vddring 0 ref bias_en kick b0 b1 b2 b3 s0 s1 hold hold_trk cp_en div_r
 + ck_i ck_ib ck_q ck_qb fb inwin trk_hi trk_lo cmp_quad cmp_duty {deck.get("sub", "zq_core")}
 {deck.get("extra", "")}.ic {ics}
 .option method=trap rshunt=1e10
-.tran {h:.3e} {tstop:.4e} 0 {h:.3e} uic
+.tran {h:.3e} {tstop:.4e} 0 {h:.3e}
 .control
 run
 {save}
@@ -254,8 +257,8 @@ def run_core(body, name, leaf):
         RETRIES["core"] += 1
         h = core_step()
         print(f"# {name}: {stop_words(e)}; once more with {h / 2:.2g} s steps", file=sys.stderr)
-        fine = body.replace(f".tran {h:.3e}", f".tran {h / 2:.3e}").replace(
-            f"0 {h:.3e} uic", f"0 {h / 2:.3e} uic")
+        fine = body.replace(f".tran {h:.3e} ", f".tran {h / 2:.3e} ").replace(
+            f" 0 {h:.3e}\n", f" 0 {h / 2:.3e}\n")
         return zq.run(fine, name + "_fine", cells=leaf)
 
 

@@ -59,7 +59,13 @@ of this bench at the corner; it reads nothing of another bench.
              at 100 MHz on vddring from its crest at t = 0 (a cosine: the
              ring's phase goes as a sine from zero), cancellation on with
              the table's code, T_SETTLE, then WIN_PERIODS whole ripple
-             periods.
+             periods.  Before it, a pre-run of the same start for
+             PRE_CYCLES reference cycles (whole ripple periods too) reads
+             the ring's mean frequency and the pump's net charge under the
+             ripple; the main run starts with both taken out (vctrl by the
+             ring's error over Kv, the reference by the charge over the
+             pump's slope), at the loop's equilibrium under the ripple,
+             which it would otherwise settle to across the window.
  6. measure  edge times at the ring tap that feeds the I path (stage 0,
              differential, rising) and at ck_i (vdd/2, rising), the line
              fitted with a sine at 100 MHz and only the line removed
@@ -105,7 +111,8 @@ FREF = loop_core.FREF
 F_TARGET = loop_core.N * FREF
 STEP = 2e-12                 # the one time step of every run (125 a ring cycle at 4 GHz): the
                              # deck's own floor at tt under a third of the tap's pp (review U1)
-T_SETTLE = 5e-9              # the main run: from its restart to the window
+T_SETTLE = 10e-9             # the main run: from its restart to the window, one whole ripple period
+                             # (the mixer takes its level under the ripple over its first period)
 WIN_PERIODS = 5              # whole ripple periods in the window
 T1 = T_SETTLE + WIN_PERIODS / F_RIPPLE + 2 / F_TARGET + 0.2e-9
 PATH_TOL = 20e-9             # A: the mixer's mean in the window's halves (T2, U3)
@@ -114,6 +121,8 @@ LAG_TOL = 1e-12              # s: fb's lag a reference edge, flat over the windo
 GAIN_TOL = 0.02              # the path's gain from the fitted sines, the halves (U5)
 VPN_SHARE = 1 / 3            # vp - vn's mean within this share of the VGA's linear input (U4)
 FLOOR_X = 3.0                # a tap jitter within 3 x its floor shows nothing
+PRE_CYCLES = 5               # the pre-run under the ripple: reference cycles (20 ns, two whole ripple periods)
+PRE_TAIL = 0.6e-9            # s: ... and its run past the last one's edge (the pump's pulse)
 STEP_BLOCK = 1e-9            # the step check: the largest step in each block of this length
 STEP_FILL = 0.9              # ... at least this share of STEP, and never over it
 DETECTORS = ("xxor", "xdd", "xcq", "xcd")
@@ -419,7 +428,7 @@ PFD_CP = ("xcore.up", "xcore.upb", "xcore.dn", "xcore.dnb", "xcore.dum")   # wit
 
 
 def free_run(band, deck, rest, vctrl0, names):
-    """The deck from power-up (loop_core.core_body with uic) with no
+    """The deck from power-up (loop_core.core_body, from its operating point) with no
     reference and the pump off (cp_en low), the TIA's inputs held and nf
     on nb (warm_deck), to T_FREE: the ring starts by itself at its kick,
     the divider is released, and vcan0 settles from the ring's start."""
@@ -430,15 +439,11 @@ def free_run(band, deck, rest, vctrl0, names):
     if line not in body or f" v(cp_en)={vdd:.5f}" not in body:
         raise zq.SimError("free_run: no cp_en source in the deck")
     body = body.replace(line, "Vcp_en cp_en 0 0").replace(f" v(cp_en)={vdd:.5f}", "")
-    # no uic: the operating point solves every node without an .ic (the
-    # ring, the dividers, the buffers) and the devices' own internal nodes
-    # with the others held; with uic they start at 0 V and their charge
-    # kicked nb by 46 mV at tt, which the bias's large gate load kept for
-    # tens of nanoseconds
-    tran = re.search(r"^\.tran .* uic$", body, re.M)
-    if not tran:
-        raise zq.SimError("free_run: no .tran ... uic line in the deck")
-    body = body.replace(tran.group(0), tran.group(0)[:-len(" uic")])
+    # no uic (core_body): the operating point solves every node without an
+    # .ic (the ring, the dividers, the buffers) and the devices' own
+    # internal nodes with the others held
+    if re.search(r"^\.tran .* uic$", body, re.M):
+        raise zq.SimError("free_run: the deck's .tran has uic")
     figs, log, dd = zq.run(body, "ripple_free", cells=leaf)
     return Run("ripple_free", dd, names, figs, None, T_FREE, zq.ms_per_step(log))
 
@@ -508,12 +513,13 @@ run
 
 
 def restart(name, band, deck, prev, names, moves, tstop=None, vddring=None, off=False, extra_ctl="",
-            edges=2):
+            edges=2, tail=T_PLATEAU):
     """A run restarted from prev's last point with moves (Moves) applied,
-    to tstop (default: T_PLATEAU after its edges-th reference edge)."""
+    to tstop (default: tail after its edges-th reference edge; a run that
+    is restarted from ends T_PLATEAU after it)."""
     ic, t_ref = moves.apply(prev, name)
     if tstop is None:
-        tstop = float(f"{t_ref + (edges - 1) / FREF + T_PLATEAU:.4e}")
+        tstop = float(f"{t_ref + (edges - 1) / FREF + tail:.4e}")
     body = restart_body(band, deck, ic, t_ref, tstop, vddring, off) + \
         ctl_lines(names, SAVE) + "\n" + extra_ctl + ".endc\n"
     figs, log, dd = zq.run(body, name, cells=zq.leaf_cells())
@@ -596,10 +602,38 @@ class Moves:
 # ---------------------------------------------------------------- reading a run
 
 def mean(t, v, a, b):
-    sel = (t >= a) & (t <= b)
+    """v's time-weighted mean from a to b exactly, the ends interpolated
+    (the mixer's current carries spikes of hundreds of uA at the ring's
+    edges: a mean from the first point to the last within a..b left a
+    step's share of one out and moved a 10 ns mean by tens of nA)."""
+    sel = (t > a) & (t < b)
     if sel.sum() < 3:
         raise zq.SimError(f"mean: fewer than 3 points from {a * 1e9:.3f} to {b * 1e9:.3f} ns")
-    return float(np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+    tt = np.r_[a, t[sel], b]
+    vv = np.r_[np.interp(a, t, v), v[sel], np.interp(b, t, v)]
+    return float(np.trapezoid(vv, tt) / (b - a))
+
+
+def slow_mean(t, v, w0, w1, a, b, harmonics=3):
+    """v's mean from a to b with the ripple's own signal taken out: its
+    components at the ripple's frequency and harmonics up to the third,
+    projected over the window w0..w1 (whole ripple periods, so the
+    projections are exact for them), removed; then the time-weighted mean
+    over a..b.  A half of a window of five periods holds two and a half:
+    its plain mean takes a share of the sine (at tt the mixer carries about
+    0.1 to 0.2 uA at 100 MHz, the path's own signal)."""
+    sel = (t >= w0) & (t <= w1)
+    if sel.sum() < 3:
+        raise zq.SimError(f"slow_mean: fewer than 3 points from {w0 * 1e9:.3f} to {w1 * 1e9:.3f} ns")
+    tw, vw = t[sel], v[sel]
+    span = tw[-1] - tw[0]
+    wr = 2 * math.pi * F_RIPPLE
+    x = v.astype(float).copy()
+    for h in range(1, harmonics + 1):
+        c = 2 * float(np.trapezoid(vw * np.cos(h * wr * (tw - w0)), tw)) / span
+        d = 2 * float(np.trapezoid(vw * np.sin(h * wr * (tw - w0)), tw)) / span
+        x -= c * np.cos(h * wr * (t - w0)) + d * np.sin(h * wr * (t - w0))
+    return mean(t, x, a, b)
 
 
 def ring_window(r, t_end, n=CL_CYCLES):
@@ -830,6 +864,47 @@ def high_pass(corner):
 
 # ---------------------------------------------------------------- the main run
 
+def ripple_pre(band, deck, prev, names, moves, kv, k_pump, off, log):
+    """Section 5's pre-run: the main run's start (prev with moves, the
+    ripple from its crest at t = 0) for PRE_CYCLES reference cycles, whole
+    ripple periods as well.  Over them, from the first reference edge to
+    the last: the ring's mean frequency (fb's edges), the pump's net charge
+    a cycle (its pulses at the first PRE_CYCLES edges) and the mixer's
+    mean.  Returns the moves of the main run: prev's moves with vctrl at
+    its mean over those cycles plus the ring's error under the ripple over
+    kv (the ring follows vctrl's mean, the pump's pulses included) and the
+    pump's charge under it out of the lag (over k_pump): the loop's
+    equilibrium under the ripple, which it would otherwise settle to in the
+    window."""
+    vring = zq.corner_value("vddring")
+    r = restart("ripple_pre", band, deck, prev, names, moves, edges=PRE_CYCLES + 1, tail=PRE_TAIL,
+                vddring=f"SIN({vring:.5f} {A_RIPPLE:g} {F_RIPPLE:g} 0 0 90)", off=off)
+    er, lg = lags(r)
+    if len(er) < PRE_CYCLES + 1:
+        raise zq.SimError(f"ripple_pre: {len(er)} reference edges, fewer than {PRE_CYCLES + 1}")
+    a, b = float(er[0]), float(er[PRE_CYCLES])
+    vdd = zq.corner_value("vdd")
+    ef = measure.crossings(r.t, r.w["fb"], vdd / 2, "rise")
+    f0, f1 = (ef[np.argmin(np.abs(ef - x))] for x in (a, b))
+    f = PRE_CYCLES * CL_CYCLES / (f1 - f0)
+    sel = (r.t >= a - 2e-9) & (r.t <= b - 2e-9)
+    q = float(np.trapezoid(r.w["icp"][sel], r.t[sel])) / PRE_CYCLES
+    i = mean(r.t, r.w["imix"], a, b)
+    vpn = mean(r.t, r.w["vpn"], a, b)
+    vc = mean(r.t, r.w["vctrl"], a, b)
+    out = Moves(vrep=moves.vrep, lag=moves.lag + q / k_pump,
+                vctrl_at=vc + (F_TARGET - f) / kv, vpn=moves.vpn, dc=moves.dc)
+    log(f"# pre-run under the ripple ({PRE_CYCLES} reference cycles): ring {(f / F_TARGET - 1) * 1e6:+.1f} ppm, "
+        f"pump {q * 1e18:+.1f} aC a cycle, mixer {i * 1e9:+.1f} nA, vp - vn {vpn * 1e3:+.3f} mV, lag "
+        f"{lg[0] * 1e12:+.2f} .. {lg[PRE_CYCLES] * 1e12:+.2f} ps; the main run's reference "
+        f"{q / k_pump * 1e12:+.3f} ps later, vctrl at {out.vctrl_at * 1e3:.4f} mV (its mean "
+        f"{vc * 1e3:.4f}, set {moves.vctrl_at * 1e3:.4f})")
+    figs = dict(pre_ring_ppm=(f / F_TARGET - 1) * 1e6, pre_pump_ac=q * 1e18, pre_mixer_na=i * 1e9,
+                pre_vpn_mv=vpn * 1e3, pre_lag_move_ps=q / k_pump * 1e12,
+                pre_vctrl_move_uv=(out.vctrl_at - moves.vctrl_at) * 1e6)
+    return out, figs, r
+
+
 def main_run(band, deck, prev, names, moves, off, tag="on", tstop=T1):
     """The run from the check run's end: the ripple on vddring from its
     crest at t = 0, T_SETTLE and the window."""
@@ -875,21 +950,31 @@ def analyse(t, w, e_tap, e_i, log):
     w0 = float(e_tap[0])
     jt = measure.pp_jitter_ripple(e_tap, F_RIPPLE, WIN_PERIODS, origin=w0)
     ji = measure.pp_jitter_ripple(e_i, F_RIPPLE, WIN_PERIODS, origin=w0)
-    w1 = w0 + WIN_PERIODS / F_RIPPLE
-    half = w0 + (w1 - w0) / 2
+    # the window's ends and its half on the tap's rising edges: the mixer's
+    # current carries spikes of hundreds of uA at the ring's edges, so a
+    # mean is taken over whole ring cycles (a bound that cuts one moves a
+    # 10 ns mean by about 10 nA)
+    e_all = measure.crossings(t, w["tapd"], 0.0, "rise")
+
+    def snap(x):
+        return float(e_all[np.argmin(np.abs(e_all - x))])
+    w1 = snap(w0 + WIN_PERIODS / F_RIPPLE)
+    half = snap(w0 + WIN_PERIODS / F_RIPPLE / 2)
     out = {"pp_tap_ps": jt.pp * 1e12, "pp_i_ps": ji.pp * 1e12,
            "sine_tap_ps": jt.amp * 1e12, "sine_i_ps": ji.amp * 1e12,
            "pp_tap_resid_ps": jt.resid_pp * 1e12, "pp_i_resid_ps": ji.resid_pp * 1e12,
            "edges": ji.n}
+    # the halves' means with the ripple's own signal taken out (slow_mean)
     for k, (a, b) in enumerate(((w0, half), (half, w1))):
-        out[f"mixer_h{k + 1}_na"] = 1e9 * mean(t, w["imix"], a, b)
-        out[f"vcan0_h{k + 1}_mv"] = 1e3 * mean(t, w["vcan0"], a, b)
+        out[f"mixer_h{k + 1}_na"] = 1e9 * slow_mean(t, w["imix"], w0, w1, a, b)
+        out[f"vcan0_h{k + 1}_mv"] = 1e3 * slow_mean(t, w["vcan0"], w0, w1, a, b)
+        out[f"mixer_h{k + 1}_plain_na"] = 1e9 * mean(t, w["imix"], a, b)
     out["mixer_halves_na"] = out["mixer_h2_na"] - out["mixer_h1_na"]
     out["vcan0_halves_uv"] = 1e3 * (out["vcan0_h2_mv"] - out["vcan0_h1_mv"])
     # vp - vn and the mixer's mean over each whole ripple period from t = 0
     per = []
     for k in range(int(math.floor(T1 * F_RIPPLE))):
-        a, b = k / F_RIPPLE, (k + 1) / F_RIPPLE
+        a, b = snap(k / F_RIPPLE), snap((k + 1) / F_RIPPLE)
         per.append((mean(t, w["vpn"], a, b), mean(t, w["imix"], a, b)))
     log("# per ripple period from t = 0 (vp - vn mV, mixer nA): " + "; ".join(
         f"{1e3 * v:+.3f} {1e9 * i:+.1f}" for v, i in per))
@@ -899,8 +984,10 @@ def analyse(t, w, e_tap, e_i, log):
     pw = [1e3 * mean(t, w["vpn"], w0 + k / F_RIPPLE, w0 + (k + 1) / F_RIPPLE) for k in range(WIN_PERIODS)]
     out["vpn_period_min_mv"], out["vpn_period_max_mv"] = min(pw), max(pw)
     out["vcan_mean_mv"] = 1e3 * mean(t, w["vcan"] - w["vcan0"], w0, w1)
-    out["vrep_drift_uv"] = 1e6 * (mean(t, w["vrep"], half, w1) - mean(t, w["vrep"], w0, half))
-    out["vctrl_drift_uv"] = 1e6 * (mean(t, w["vctrl"], half, w1) - mean(t, w["vctrl"], w0, half))
+    out["vrep_drift_uv"] = 1e6 * (slow_mean(t, w["vrep"], w0, w1, half, w1)
+                                  - slow_mean(t, w["vrep"], w0, w1, w0, half))
+    out["vctrl_drift_uv"] = 1e6 * (slow_mean(t, w["vctrl"], w0, w1, half, w1)
+                                   - slow_mean(t, w["vctrl"], w0, w1, w0, half))
     # fb's lag at each reference edge in the window, less a fitted 100 MHz
     # sine (the ripple's own modulation of the ring's phase, sampled)
     vdd = zq.corner_value("vdd")
@@ -1054,8 +1141,10 @@ def run_bench(args):
     mv = steps(lc, k, k_mix, k_pump, rt)
     log(f"# main run's moves: vrep {mv.vrep * 1e6:+.2f} uV, the reference {mv.lag * 1e12:+.3f} ps later, "
         f"vctrl at {mv.vctrl_at * 1e3:.4f} mV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
+    mv, pre_figs, pre = ripple_pre(band, deck, last, names, mv, k, k_pump, args.off, log)
+    figs.update(pre_figs)
     run = main_run(band, deck, last, names, mv, args.off)
-    ms = [free.ms, warm.ms, run.ms] + [h[0].ms for h in hist]
+    ms = [free.ms, warm.ms, pre.ms, run.ms] + [h[0].ms for h in hist]
     t, w, e_tap, e_i = read_run(run.dd, run.name)
     figs.update(analyse(t, w, e_tap, e_i, log))
     figs["ring_window_ghz"] = measure.frequency(t, w["tapd"], 0.0, T_SETTLE, T1) / 1e9

@@ -174,7 +174,9 @@ def test_core_deck_step_and_its_rerun(monkeypatch, corner, step):
     body, leaf = loop_core.core_body(4, 0.30, 5e-9, None, {"vcan0": 0.30})
     h = loop_core.core_step()
     lines = [l for l in body.splitlines() if l.startswith(".tran")]
-    assert lines == [f".tran {h:.3e} 5.0000e-09 0 {h:.3e} uic"]
+    # no uic: the operating point starts every node left out of .ic
+    # (docs/notes/loop-core-start-op.md)
+    assert lines == [f".tran {h:.3e} 5.0000e-09 0 {h:.3e}"]
     seen = {}
 
     def fake_run(b, name, cells=None):
@@ -184,4 +186,4 @@ def test_core_deck_step_and_its_rerun(monkeypatch, corner, step):
         return {}, "", None
     monkeypatch.setattr(loop_core.zq, "run", fake_run)
     loop_core.run_core(body, "x", leaf)
-    assert seen["x_fine"] == f".tran {h / 2:.3e} 5.0000e-09 0 {h / 2:.3e} uic"
+    assert seen["x_fine"] == f".tran {h / 2:.3e} 5.0000e-09 0 {h / 2:.3e}"

@@ -73,6 +73,29 @@ vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
    walk toward about -7 mV at tt. Dropped: the main run starts vp - vn at
    zero.
 
+7. **The loop's equilibrium under the ripple from a pre-run.** The main
+   runs at tt showed fb's lag, its sine removed, drifting 1.1 to 1.3 ps
+   over the window and vctrl rising 43 to 60 uV between its halves: the
+   PLL settling to the ripple's rectified shift. A pre-run of the main
+   run's start for five reference cycles (20 ns, two whole ripple periods)
+   read the ring -43.2 ppm and the pump +23.5 aC a cycle under the ripple
+   at tt; the main run started with the reference later by the charge
+   over the pump's slope (+0.71 ps) and vctrl moved by the ring's error
+   over Kv from where it was set. Then vp - vn's mean over each ripple
+   period stayed within -0.04 .. +0.33 mV, the mixer's halves 17.7 nA and
+   the path's gain halves -1.6 % (met), but the lag still moved 1.22 ps
+   and vctrl 43 uV (ripple bench by hand at tt, 2026-12-23). vctrl's
+   mean over the pre-run sat 29 uV above where it was set (the pump's
+   pulses), so the move left the ring slow.
+8. **vctrl from the pre-run's mean.** vctrl set at its mean over the
+   pre-run plus the ring's error over Kv (as the check runs do): the lag
+   1.02 ps, vctrl 30 uV, the mixer's halves 22.8 nA, the gain halves
+   -2.4 % (by hand at tt). The mixer's mean over each ripple period read
+   +4, +33, +31, +32, +27 nA: it takes its level under the ripple over the
+   ripple's first period, and the window opened 5 ns in, inside it.
+9. **The window one whole ripple period in** (T_SETTLE 10 ns): see the
+   runs below.
+
 ## What the runs still show (before the final runs of this issue)
 
 - Under the ripple the PLL moves: at ss the lag a reference edge carries the

@@ -1,0 +1,32 @@
+# Loop bench: the whole-core runs start from an operating point, not uic
+
+**What failed.** The CI run of 482461f (the change of review U4 in
+zq_oscan and zq_vga, and the ripple bench's restarts) stopped the loop bench
+at every corner: "loop_core: 10 fb edges from the reference's first, need
+11". The path bench, which has its own decks, had been run by hand after
+the U4 change; the loop bench had not.
+
+**Cause.** loop_core.core_body started zq_core with uic: every node in .ic
+at its operating point, every other node (the devices' own internal nodes
+among them) at 0 V. zq_oscan's new tail and sink (L = 1280n) and zq_vga's
+long gates hang on nb; their internal nodes' charge at t = 0 pushed nb up
+by about 46 mV at tt (0.369 V at the operating point, 0.4165 V 1 ns in, the
+CI run's pre-runs), and the bias took tens of nanoseconds to pull it back.
+The pre-runs then read the ring at 4.23 to 4.58 GHz, the ten cycles' run
+slowed from 4.01 to 3.64 GHz as nb fell, the path's TIA ran to its rail
+(vp - vn -650 mV), and fb fell a whole cycle behind. The ripple bench had
+met the same kick in its free run (docs/notes/ripple-restart-start.md,
+attempt 3) and dropped uic there only.
+
+**Fix.** core_body's .tran has no uic: ngspice solves the operating point
+with the .ic nodes held and releases them at t = 0, so every node left out
+starts where it rests. zq_cp's Cc, which once needed uic's .ic to start
+right (docs/notes/core-ten-cycles-start.md), is solved by the operating
+point as well. The pre-runs still measure the slow nodes' offsets and
+correct them as before.
+
+**Runs.** The loop bench by hand at tt on the fix (2026-12-23,
+`signoff sim signoff/zapquadclock.toml loop --corner tt`): the pre-runs read
+4.0031 / 4.0029 / 4.0054 GHz with vcan0 - nb +0.61 / +0.58 / +0.91 mV;
+every row of the bench met (lock 21.2 ppm, core counts 16 and 16,
+correction 1, power 9.40 mW), 12.7 CPU minutes.

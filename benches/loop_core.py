@@ -8,7 +8,7 @@ lpf_precharge_nodes and stop_words serve that run too.
 
 What runs, in one call of core_in_lock (each transient is zq_core powered
 from t = 0 from its operating point with the .ic nodes held (no uic), at
-STEP = 5 ps largest step, STEP_FF = 4 ps at ff):
+STEP = 5 ps largest step, STEP_FF = 2 ps at ff):
  1. start_op at the settling run's locked vctrl: one .op of the pump's and
     the cancellation path's cells, wired as in zq_core's netlist.  Its
     nodes precharge zq_core's.
@@ -28,8 +28,8 @@ STEP = 5 ps largest step, STEP_FF = 4 ps at ff):
     rising edges (rows core_count_min, core_count_max), fb's lag behind
     each reference edge, the pump's correction over the ten cycles and its
     sign (row core_correction), and the power over them (row power).
-About 11 400 time points at tt and ss, 14 200 at ff (22 600 with 2.5 ps
-steps at ff, before; docs/notes/loop-bench-cpu.md).
+About 11 400 time points at tt and ss, about 28 000 at ff (2 ps; 14 200 at
+4 ps from uic, 22 600 at 2.5 ps before that; docs/notes/loop-bench-cpu.md).
 """
 import re
 import sys
@@ -47,9 +47,12 @@ N = 16                      # 4.0 GHz: divide by 2 x 8
 DIVSEL = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (s0, s1)
 T_MEAS = 200e-9             # the row's window: the 200 ns after lock
 STEP = 5e-12                # 50 steps a cycle at 4 GHz, for the whole-core runs at tt and ss
-STEP_FF = 4e-12             # at ff: 5 ps stops ngspice about once a ns of a core run, at any time
-                            # of it (docs/notes/loop-bench-cpu.md); 4 ps, 62 steps a cycle at
-                            # 4 GHz, ran through (2.5 ps before)
+STEP_FF = 2e-12             # at ff: 5 ps stops ngspice about once a ns of a core run, at any time
+                            # of it (docs/notes/loop-bench-cpu.md); 4 ps ran through from uic,
+                            # but from the operating point stopped three of four runs (at the
+                            # start, the kick and the comparators' first clock: docs/notes/
+                            # loop-core-start-op.md); 2 ps, 125 steps a cycle, the ripple
+                            # bench's step, ran through
 T_REL = 5.0033e-9           # the settling run's divider release (benches/loop.py)
 CORE_REL = 3.5033e-9        # the core runs' divider release, off the time-step grids, after the
                             # ring has started (docs/notes/loop-release-convergence.md; the ring

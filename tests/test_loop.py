@@ -163,9 +163,9 @@ def test_run_lock_runs_side_by_side(monkeypatch, tmp_path):
     assert "cpu_min" in out and "procs_max" in out
 
 
-@pytest.mark.parametrize("corner,step", [("tt", 5e-12), ("ss", 5e-12), ("ff", 4e-12)])
+@pytest.mark.parametrize("corner,step", [("tt", 5e-12), ("ss", 5e-12), ("ff", 2e-12)])
 def test_core_deck_step_and_its_rerun(monkeypatch, corner, step):
-    # the whole-core deck's largest step at each corner (4 ps at ff, 5 ps
+    # the whole-core deck's largest step at each corner (2 ps at ff, 5 ps
     # elsewhere), and the rerun after a stop (loop_core.run_core) finds the
     # .tran line's two step fields and halves both
     import loop_core

@@ -59,3 +59,38 @@ def test_a_step_that_changes_mid_run_is_refused():
     long_ = np.arange(0, 20e-9, 5e-12)
     with pytest.raises(ripple.zq.SimError, match="not the same throughout"):
         ripple.check_run(long_, long_[-1], "long")
+
+
+def test_mean_takes_its_bounds_exactly_over_spiky_samples():
+    # a 4 GHz train of narrow 400 uA spikes on a 30 nA level, sampled at
+    # 2 ps with finer steps at each spike (as ngspice steps at the ring's
+    # edges): the mean over whole ring cycles reads the level plus the
+    # spikes' own mean, wherever the bounds fall between samples
+    import numpy as np
+    period, width, peak, level = 250e-12, 1e-12, 400e-6, 30e-9
+    coarse = np.arange(0, 20e-9, 2e-12)
+    fine = np.concatenate([k * period + np.linspace(-3e-12, 3e-12, 31) for k in range(1, 80)])
+    t = np.unique(np.concatenate([coarse, fine]))
+    v = level + peak * np.maximum(0, 1 - np.abs((t + period / 2) % period - period / 2) / width)
+    want = level + peak * width / period
+    for a in (1.0e-9 + 0.3e-12, 2.25e-9 + 1.1e-12, 5.0e-9 - 0.7e-12):
+        b = a + 40 * period
+        assert ripple.mean(t, v, a, b) == pytest.approx(want, rel=1e-3)
+
+
+def test_slow_mean_takes_out_the_ripples_own_sine_in_each_half():
+    # a level that steps by 10 nA at the window's half under a 200 nA sine
+    # at the ripple's frequency and its second harmonic: over two and a
+    # half periods a plain mean takes a share of the sine, slow_mean reads
+    # each half's level within 0.5 nA
+    import math
+    import numpy as np
+    w0, w1 = 10e-9, 10e-9 + ripple.WIN_PERIODS / ripple.F_RIPPLE
+    half = (w0 + w1) / 2
+    t = np.arange(0, 62e-9, 2e-12)
+    wr = 2 * math.pi * ripple.F_RIPPLE
+    v = np.where(t < half, 5e-9, 15e-9) + 200e-9 * np.sin(wr * (t - w0) + 0.4) + 30e-9 * np.cos(2 * wr * t)
+    plain = ripple.mean(t, v, w0, half)
+    assert abs(plain - 5e-9) > 10e-9
+    assert ripple.slow_mean(t, v, w0, w1, w0, half) == pytest.approx(5e-9, abs=0.5e-9)
+    assert ripple.slow_mean(t, v, w0, w1, half, w1) == pytest.approx(15e-9, abs=0.5e-9)

@@ -283,26 +283,25 @@ noise by source in docs/datasheet.md. The path's noise at ss (0.97 ps against 0.
 
 ## Supply ripple
 
-The ripple bench (benches/ripple.py, row ripple) starts the whole transistor
-loop and the I path in lock at 4.0 GHz from its own runs: the band by the
-logic's rule from short ring runs, vctrl from three pre-runs of its deck
-(zq_core with the detectors and comparators cut to the capacitance they
-present at the outputs, measured and printed), the cancellation path closed
-in the deck itself (runs of the deck in lock, vrep by a secant until the
-mixer's mean current over a reference cycle is within 20 nA), and vcan0 and
-vctrl moved to where the deck settles. It puts 5 mV at 100 MHz on vddring
-from its crest, paces the step to 50 a ring cycle before the window and
-about 200 in it, and reads the tap's and ck_i's edges over five whole ripple
-periods with a straight line and a sine fitted together
-(benches/measure.py pp_jitter_ripple). The bench found that the I and Q
-cells, hung on the ring, moved it through their vcan (a loop back through
-the discriminator); they now sit behind buffer cells. Even so, in the CI run
-of 67f6d99 the mixer's mean current still drifts over the window (-362 /
--68 / -626 nA at tt / ss / ff, closed to 0.7 / 10.7 / 4.1 nA at the start),
-vp - vn leaves the VGA's range (-79 to +20 / -43 to +27 / -137 to +41 mV)
-and the bench prints no suppression_db (at ss it would read 2.2 dB); the row
-stays on signoff/pending with three recorded attempts
-(docs/notes/ripple-path-start-saturates.md, iq-cells-load-the-ring.md).
+The ripple bench (benches/ripple.py, row ripple) runs the whole transistor
+loop and the I path (zq_core with the detectors, comparators and the Q
+buffer cut to the loads they present) at one 2 ps step in every run. It
+starts the loop in lock from its own runs: the band by the logic's rule, a
+free run and a warm run from an operating point, then restarts from each
+run's last point (no reset anywhere), check runs that take out the ring's
+error, the pump's charge and vp - vn's equilibrium one by one, and a
+pre-run under the ripple that sets the main run at the loop's equilibrium
+under it. The main run puts 5 mV at 100 MHz on vddring and reads the tap's
+and ck_i's edges over five whole ripple periods after 10 ns. A suppression
+is printed only where the run shows itself steady: the mixer's mean and
+vcan0's in the window's halves, vp - vn against a third of the VGA's linear
+input, fb's lag flat within 1 ps, and the path's gain from the fitted sines
+equal within 2 % in the halves. In the CI run of bd75ff2 every check holds
+at ss and it prints 6.03 dB; at tt it would read 7.93 dB (above 3 x its
+floor) with fb's lag moving 1.03 ps, and at ff 6.77 dB with the path's gain
+halves 3.4 % apart: not shown, and the row stays on signoff/pending at those
+two corners (docs/notes/ripple-restart-start.md). With cancellation off
+(`make ripple-off`) pp_i reads 3.29 / 8.20 / 5.12 ps at tt / ss / ff.
 
 ## Run times
 
@@ -365,8 +364,8 @@ that ran all of them side by side. The misses are on signoff/pending
 
 Everything not met or not built yet is on signoff/pending, a row each with
 its reason: the rows whose benches come later (jitter budget, I/Q
-correction, spur), the ripple row (its bench is built; the path does not
-yet hold the VGA's range over the window, three attempts recorded), flow_drc (out of reach with the platform's DRC deck, by
+correction, spur), the ripple row at tt and ff (met at ss; at tt and ff the
+run is not yet steady enough to print its figure, attempts recorded), flow_drc (out of reach with the platform's DRC deck, by
 the locked limits: 43 markers, 28 inside the platform's own cells and
 power-grid vias and 15 that the routing placed, the project's to remove
 with a later issue), the cancellation path's noise at ss (the mixer's own)

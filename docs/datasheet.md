@@ -375,29 +375,35 @@ The operating point (vrep from vcan0, mV; its share of vrep's range) at each pic
 
 ### Supply ripple (benches/ripple.py)
 
-From the ripple bench in the CI run of commit 67f6d99 on a clean clone
-(2026-12-22): 5 mV at 100 MHz on vddring, the whole loop and the I path in
-lock at 4.0 GHz, edges over five whole ripple periods after 60 ns; pp after
-the line fitted with a sine. No suppression_db is printed: over the window
-the path is not in range and the fitted sine's amplitude differs between
-the window's halves (row ripple on signoff/pending).
+From the ripple bench in the CI run of commit bd75ff2 on a clean clone
+(2026-12-23; the loop bench's failure at ff in that run does not touch this
+bench's deck): 5 mV at 100 MHz on vddring from its crest, the whole loop and
+the I path in lock at 4.0 GHz, one 2 ps step in every run, the main run
+restarted from the closure's last check run with the loop's equilibrium
+under the ripple from a pre-run, edges over five whole ripple periods after
+10 ns; pp after the line fitted together with a sine. A suppression is
+printed only where the run shows itself steady (the checks below) and, at
+tt, the tap's jitter is above 3 x its floor.
 
-| corner | band | pp_tap ps | pp_i ps | vp - vn over the window mV | mixer's mean over the window nA (closed at the start) | vcan - vcan0 mean mV | steps a ring cycle |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 16.15 | 16.16 | -79.3 .. +19.6 | -362 (0.7) | -258 | 201.5 |
-| ss | 2 | 19.00 | 14.72 | -43.0 .. +27.0 | -68 (10.7) | -138 | 201.5 |
-| ff | 9 | 13.59 | 13.61 | -136.7 .. +41.4 | -626 (4.1) | -235 | 201.5 |
+| corner | band | pp_tap ps | pp_i ps | suppression dB | mixer halves nA (20) | vcan0 halves uV (10) | vp - vn mean mV (third of the VGA's input) | fb's lag flat ps (1) | path gain, halves (2 %) | printed |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 3.268 | 1.312 | 7.93 | -6.3 | -4.0 | +0.45 (4.54) | 1.030 | 0.637, -1.1 % | not shown (lag) |
+| ss | 2 | 8.114 | 4.054 | 6.03 | +2.0 | -2.9 | +0.35 (3.82) | 0.419 | 0.524, +0.0 % | suppression_db = 6.03 |
+| ff | 9 | 5.058 | 2.321 | 6.77 | -6.1 | -5.5 | -0.45 (5.16) | 0.998 | 0.584, +3.4 % | not shown (gain halves) |
 
-The floor at tt (no ripple): pp_tap 15.09 ps, pp_i 15.11 ps, the start's
-own drift, not the ripple's (the fitted sine at the tap 1.64 ps with ripple).
-With cancellation off (`make ripple-off`'s runs: `benches/ripple.py --corner C
---off --no-floor` at tt, ss and ff, run by hand side by side on commit 67f6d99
-plus its docs, 2026-12-22; the same deck with cancel_en = 0 from t = 0):
-pp_i_off 16.98 / 18.60 / 13.34 ps at tt / ss / ff (pp_tap 17.49 / 18.93 /
-13.60 ps); the halves differ as with cancellation on (0.51 / 1.25 / 0.76), so
-these are the start's drift as much as the ripple's. vcan's mean over the
-window read -60 / -21 / -75 mV from vcan0 with cancel_en low, where the VGA
-should hold it at vcan0: not yet looked into.
+The floor at tt: the tap's residual after its line and its sine, same run,
+0.126 ps (pp_i's 0.131 ps), against pp_tap 3.27 ps: above 3 x the floor.
+The ripple's fitted sine at the tap 1.61 / 4.04 / 2.51 ps and at ck_i 0.64 /
+1.97 / 1.04 ps. The path's gain in the deck (0.52 to 0.64) is about half of
+what the path bench reads for the same table (0.96 to 1.14): see
+docs/notes/ripple-restart-start.md.
+
+With cancellation off (`make ripple-off`: `benches/ripple.py --corner C
+--off` at tt, ss and ff side by side, the same deck with cancel_en = 0 from
+the restart, run by hand on commit bd75ff2, 2026-12-23, beside its CI run):
+pp_i_off 3.288 / 8.204 / 5.119 ps at tt / ss / ff (pp_tap 3.271 / 8.179 /
+5.109 ps), suppression_off -0.05 / -0.03 / -0.02 dB (at ff printed as not
+shown: fb's lag moved 1.15 ps).
 
 ### Known gaps
 - Kvco is within +-30 % of its vmid value over the control window (0.75 to
@@ -425,9 +431,10 @@ should hold it at vcan0: not yet looked into.
 - The I cell's reach over the swing vcan keeps is 0.60 of 1.5 x the tap's
   excursion at ss (DR-7; the path bench in the CI run of 67f6d99, with the
   I buffer cell in front of the I cell: 18.99 / 1.78 at tt / ff).
-- Supply ripple (row ripple): the ripple bench gives no suppression figure
-  yet; the path does not hold the VGA's input range over its window (the
-  section "Supply ripple" below).
+- Supply ripple (row ripple): met at ss (6.03 dB), not shown at tt (would
+  read 7.93 dB; fb's lag moves 1.03 ps over the window against 1) and ff
+  (6.77 dB; the path's gain halves differ by 3.4 % against 2): the section
+  "Supply ripple" above.
 - The VGA's reference needs about 55 ns from a stopped ring, and one of 24
   mismatch copies started slowly (docs/notes/zq_vga-startup-mismatch.md);
   the reference runs from the ring's start, about 100 us before the logic

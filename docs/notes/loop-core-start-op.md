@@ -29,4 +29,18 @@ correct them as before.
 `signoff sim signoff/zapquadclock.toml loop --corner tt`): the pre-runs read
 4.0031 / 4.0029 / 4.0054 GHz with vcan0 - nb +0.61 / +0.58 / +0.91 mV;
 every row of the bench met (lock 21.2 ppm, core counts 16 and 16,
-correction 1, power 9.40 mW), 12.7 CPU minutes.
+correction 1, power 9.40 mW), 12.7 CPU minutes; at ss every row met, 13.3
+CPU minutes.
+
+**Then at ff.** From the operating point at 4 ps (STEP_FF, which had run
+through from uic) ngspice stopped three of the four core runs at ff: at
+28.6 ps (node trk_hi, just after the .ic nodes are let go), at 0.52 ns (n0,
+the ring's kick) and at 6.01 ns (xcore.din, the comparators' first clock),
+by hand and in the CI run of bd75ff2. Each reran at 2 ps and ran through,
+but a bench that prints a stop is voided by signoff, so the rows went
+unmeasured at ff. Fix: STEP_FF = 2 ps, the ripple bench's step, from the
+start of every core run at ff.
+The loop bench by hand at ff with 2 ps (2026-12-23): no stop; the pre-runs
+read 4.0094 / 4.0105 / 4.0000 GHz, every row of the bench met (lock 4.9 ppm,
+step agreement 8.1 %, core counts 16 and 16, correction 1, power 13.8 mW),
+14.9 CPU minutes against 25.

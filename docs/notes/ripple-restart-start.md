@@ -93,10 +93,35 @@ vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
    -2.4 % (by hand at tt). The mixer's mean over each ripple period read
    +4, +33, +31, +32, +27 nA: it takes its level under the ripple over the
    ripple's first period, and the window opened 5 ns in, inside it.
-9. **The window one whole ripple period in** (T_SETTLE 10 ns): see the
-   runs below.
+9. **The window one whole ripple period in** (T_SETTLE 10 ns), and the
+   means taken right. The mixer's current carries spikes of up to 450 uA
+   at the ring's edges; a mean from the first sample to the last within
+   its bounds left up to a step of one out, which moved a 10 ns mean by
+   tens of nA (the same run read +83 nA over one period and +23 nA over
+   five). The means now run from bound to bound exactly, the ends
+   interpolated, and the halves' means (two and a half ripple periods
+   each) take the ripple's own signal out first (its first three
+   harmonics over the window's whole periods; the mixer carries the
+   path's 100 MHz signal). tests/test_ripple.py has both. CI run of
+   bd75ff2 (clean clone): the mixer's halves -6.3 / +2.0 / -6.1 nA and
+   vcan0's -4.0 / -2.9 / -5.5 uV at tt / ss / ff, vp - vn's mean over
+   each ripple period within +0.28..+0.54 / +0.32..+0.40 / -1.15..0.00 mV;
+   at ss every check met and suppression_db 6.03 dB printed; at tt fb's
+   lag moves 1.03 ps (7.93 dB not shown), at ff the path's gain halves
+   differ by +3.4 % (6.77 dB not shown).
 
-## What the runs still show (before the final runs of this issue)
+## What the runs still show
+
+- At tt vctrl still rises about 35 uV between the window's halves after
+  the pre-run's move: the loop is still settling under the ripple, and
+  fb's lag moves by just over 1 ps. A second pre-run (3 CPU minutes more,
+  15.2 today against 20) or a longer settling is the next try.
+- At ff vp - vn starts the main run at -1.9 mV and decays to zero with the
+  high-pass through the window: the closure did not close in four check
+  runs at tt and ff (closed = 0), and the path's gain halves differ by
+  3.4 %.
+
+## Before attempts 7 to 9
 
 - Under the ripple the PLL moves: at ss the lag a reference edge carries the
   ripple's 100 MHz, aliased, +-4 ps, and the pump's mean charge is not zero

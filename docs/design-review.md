@@ -85,7 +85,7 @@ figure given; "pending" names the part that will show it.
 | U3 the closure nulls a transient; the reference away from the loop's equilibrium | check runs of two reference edges take out the ring's error, the pump's charge (the reference moved by it over the pump's slope) and vp - vn's equilibrium one by one, printing vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean; a pre-run under the ripple (five reference cycles) sets the main run at the loop's equilibrium under it (attempts 4, 7 and 8). CI run of bd75ff2: fb's lag, the ripple's sine removed, flat within 1.03 / 0.42 / 1.00 ps over the window at tt / ss / ff (within 1: tt over by 0.03 ps; vctrl still rises 35 uV between the halves); measured over the window, not from the closure's last cycle | open (tt; row ripple pending) |
 | U5 the VGA's unit current starts from a stopped clock | the VGA's nodes from its own clocked run (benches/path.py vga_gain, the state kept), its servo and output network from an .op at the running levels, its switched reference as it ran (VGA_SWITCHED). CI run of bd75ff2: the path's gain from the two fitted sines in the window's halves -1.1 / +0.01 / +3.4 % apart at tt / ss / ff (within 2: ff over; vp - vn decays from -1.9 mV through the window at ff, the closure not closed there) | open (ff; row ripple pending) |
 | U7 the TIA's reset kicks it when released | no reset on the TIA: every run restarts from an earlier run's last point (every node without '#' in .ic, no uic, the reference shifted by the elapsed time modulo its period); only the warm-up runs hold the TIA's inputs, and the first check run starts vp - vn at minus the jump they take when let go. CI run of bd75ff2: vp - vn and the mixer's mean over each ripple period from the start printed (at tt +0.17..+0.54 mV and -1.7..+8.1 nA; ss +0.32..+0.51 mV, -0.8..+4.7 nA; ff -1.94..+0.01 mV, -16.1..+3.0 nA) | shown |
-| found with U1 to U7: the loop bench's whole-core runs started with uic | zq_oscan's and zq_vga's long gates on nb (review U4) kicked nb by 46 mV from uic, and the loop bench failed at every corner in the CI run of 482461f; the runs start from an operating point (docs/notes/loop-core-start-op.md), at 2 ps at ff (4 ps stopped three of its four runs there) | fixed (the loop bench by hand at tt, ss and ff; CI run named in the README) |
+| found with U1 to U7: the loop bench's whole-core runs started with uic | zq_oscan's and zq_vga's long gates on nb (review U4) kicked nb by 46 mV from uic, and the loop bench failed at every corner in the CI run of 482461f; the runs start from an operating point (docs/notes/loop-core-start-op.md), at 2 ps at ff (4 ps stopped three of its four runs there) ; CI run of 92b4cb0: every row of the loop bench met at every corner (lock 21.2 / 62.5 / 4.9 ppm, core counts 16 and 16, correction 1), 12.7 / 11.7 / 15.9 CPU minutes; at tt the ten cycles' run now starts 1231 ppm slow (core_start_ppm; -1.3 and -1.7 at ss and ff, +139 at tt before), after a third pre-run at +1340 ppm: the pre-runs' correction along vcan0 is to be looked at | fixed (rows met); the start at tt open |
 | found with U1 to U7: the ripple deck's path gain reads about half the path bench's | the deck's fitted sines give 0.64 / 0.52 / 0.58 at tt / ss / ff (CI run of bd75ff2) against the path bench's 0.96 to 1.14 in the same run: the path bench takes the conversion from full-swing squares and the I cell's ps/V at its own output (docs/notes/ripple-restart-start.md) | open (later work on the path bench's gain rows) |
 | U4 the delay loop leaves the VGA's input several times beyond its range under mismatch | zq_oscan's integrator reads the whole vp - vn (Rin 48.8 M keeps its rate: canc_ac's unity gain 17.0 / 8.5 / 25.6 kHz, peaking 0.66 / 0.47 / 0.71 dB, high-pass 7.35 / 5.71 / 9.64 MHz), its OTA a 2048-fin L=160n pair on a degenerated mirror with a second stage that copies it and a tail and sink at L=1280n (docs/notes/zq_oscan-dc-at-vga-input.md). The path bench's twenty copies now run with each VGA's tail at its running current and one .ac gives each copy's VGA gain and path gain at its own DC; that showed zq_vga's DC servo out of range (rebuilt: docs/notes/zq_vga-servo-range.md). Path bench, runs of 2026-12-23 on branch h/u4: vp - vn 0.55 / 0.55 / 0.54 mV sigma, 1.24 / 1.39 / 1.18 mV at most (26.0 / 25.7 / 26.4 and 52 to 53 before), mean +- 3 sigma 0.29 / 0.35 / 0.32 of a third of the VGA's linear input (-16.8..+18.2 / -19.9..+13.0 / -14.8..+17.4 mV; row path_dc_vin; the first design read 14.6 / 16.5 at tt / ss with the same bench); the DC takes at most 0.24 / 0.18 / 0.31 % of a copy's VGA gain; the worst copy's path gain 0.843 / 0.807 / 0.792 (row path_copy_gain; the first design 0.040 / 0.014 at tt / ss): at ff under 0.8 by the VGA's own gain mismatch, not the DC; the path's range in mixer current -75..+81 / -74..+48 / -88..+103 nA (95 / 86 / 79 ppm of ring against replica). With the VGA table aimed at 1.114 (docs/notes/vga-table-target.md; path bench by hand on 2026-12-23, branch h/table): the worst copy 0.941 / 0.873 / 0.843, the DC mean +- 3 sigma 0.29 / 0.38 / 0.32 of a third of the VGA's linear input (-16.9..+18.2 / -19.9..+11.9 / -14.9..+17.4 mV) | fixed (path_dc_vin and path_copy_gain met, path bench by hand on 2026-12-23, branch h/table) |
 | found with U4: the path bench read the VGA's gain before it had settled | each pick's VGA transient starts from its own DC state (docs/notes/path-vga-start-state.md); path_gain_low at ss then reads 0.797 (0.798 for the first design's cells with the same bench), not 0.8035; with the VGA table aimed at 1.114 (docs/notes/vga-table-target.md) it reads 0.961 at ss (path bench by hand on 2026-12-23, branch h/table) | fixed (path_gain_low met, same run) |

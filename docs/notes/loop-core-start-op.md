@@ -44,3 +44,11 @@ The loop bench by hand at ff with 2 ps (2026-12-23): no stop; the pre-runs
 read 4.0094 / 4.0105 / 4.0000 GHz, every row of the bench met (lock 4.9 ppm,
 step agreement 8.1 %, core counts 16 and 16, correction 1, power 13.8 mW),
 14.9 CPU minutes against 25.
+
+**CI run of 92b4cb0** (clean clone): every row of the loop bench met at tt,
+ss and ff, 12.7 / 11.7 / 15.9 CPU minutes. Open: at tt the ten cycles' run
+starts 1231 ppm slow over the pre-runs' window (core_start_ppm, +139 in the
+CI run of 67f6d99 from uic), after the third pre-run read +1340 ppm; ss and
+ff start within 2 ppm. The counts hold 16, but the final correction along
+the three pre-runs' gains (Kc from vcan0's offsets, which the operating
+point now leaves near +0.6 to +1.0 mV) is to be looked at.

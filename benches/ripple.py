@@ -59,10 +59,11 @@ of this bench at the corner; it reads nothing of another bench.
              at 100 MHz on vddring from its crest at t = 0 (a cosine: the
              ring's phase goes as a sine from zero), cancellation on with
              the table's code, T_SETTLE, then WIN_PERIODS whole ripple
-             periods.  Before it, a pre-run of the same start for
-             PRE_CYCLES reference cycles (whole ripple periods too) reads
-             the ring's mean frequency and the pump's net charge under the
-             ripple; the main run starts with both taken out (vctrl by the
+             periods.  Before it, PRE_RUNS pre-runs of the same start for
+             PRE_CYCLES reference cycles each (whole ripple periods too),
+             each with the last one's moves, read the ring's mean frequency
+             and the pump's net charge under the ripple; the main run
+             starts with both taken out (vctrl by the
              ring's error over Kv, the reference by the charge over the
              pump's slope), at the loop's equilibrium under the ripple,
              which it would otherwise settle to across the window.
@@ -122,6 +123,8 @@ GAIN_TOL = 0.02              # the path's gain from the fitted sines, the halves
 VPN_SHARE = 1 / 3            # vp - vn's mean within this share of the VGA's linear input (U4)
 FLOOR_X = 3.0                # a tap jitter within 3 x its floor shows nothing
 PRE_CYCLES = 5               # the pre-run under the ripple: reference cycles (20 ns, two whole ripple periods)
+PRE_RUNS = 2                 # pre-runs, each from the closure's last check run with the last one's moves
+                             # (one left vctrl rising 35 uV across the window at tt)
 PRE_TAIL = 0.6e-9            # s: ... and its run past the last one's edge (the pump's pulse)
 STEP_BLOCK = 1e-9            # the step check: the largest step in each block of this length
 STEP_FILL = 0.9              # ... at least this share of STEP, and never over it
@@ -864,7 +867,7 @@ def high_pass(corner):
 
 # ---------------------------------------------------------------- the main run
 
-def ripple_pre(band, deck, prev, names, moves, kv, k_pump, off, log):
+def ripple_pre(band, deck, prev, names, moves, kv, k_pump, off, log, n=0):
     """Section 5's pre-run: the main run's start (prev with moves, the
     ripple from its crest at t = 0) for PRE_CYCLES reference cycles, whole
     ripple periods as well.  Over them, from the first reference edge to
@@ -877,7 +880,7 @@ def ripple_pre(band, deck, prev, names, moves, kv, k_pump, off, log):
     equilibrium under the ripple, which it would otherwise settle to in the
     window."""
     vring = zq.corner_value("vddring")
-    r = restart("ripple_pre", band, deck, prev, names, moves, edges=PRE_CYCLES + 1, tail=PRE_TAIL,
+    r = restart(f"ripple_pre{n}", band, deck, prev, names, moves, edges=PRE_CYCLES + 1, tail=PRE_TAIL,
                 vddring=f"SIN({vring:.5f} {A_RIPPLE:g} {F_RIPPLE:g} 0 0 90)", off=off)
     er, lg = lags(r)
     if len(er) < PRE_CYCLES + 1:
@@ -1141,10 +1144,13 @@ def run_bench(args):
     mv = steps(lc, k, k_mix, k_pump, rt)
     log(f"# main run's moves: vrep {mv.vrep * 1e6:+.2f} uV, the reference {mv.lag * 1e12:+.3f} ps later, "
         f"vctrl at {mv.vctrl_at * 1e3:.4f} mV, vp - vn to {mv.vpn * 1e3:+.3f} mV")
-    mv, pre_figs, pre = ripple_pre(band, deck, last, names, mv, k, k_pump, args.off, log)
-    figs.update(pre_figs)
+    pres = []
+    for n in range(PRE_RUNS):
+        mv, pre_figs, pre = ripple_pre(band, deck, last, names, mv, k, k_pump, args.off, log, n)
+        pres.append(pre)
+        figs.update(pre_figs)
     run = main_run(band, deck, last, names, mv, args.off)
-    ms = [free.ms, warm.ms, pre.ms, run.ms] + [h[0].ms for h in hist]
+    ms = [free.ms, warm.ms, run.ms] + [r.ms for r in pres] + [h[0].ms for h in hist]
     t, w, e_tap, e_i = read_run(run.dd, run.name)
     figs.update(analyse(t, w, e_tap, e_i, log))
     figs["ring_window_ghz"] = measure.frequency(t, w["tapd"], 0.0, T_SETTLE, T1) / 1e9

@@ -66,9 +66,9 @@ figure given; "pending" names the part that will show it.
 | finding | what shows it | state |
 |---|---|---|
 | T1 most of the path's noise is the bias's, through Ci2 | zq_oscan's Ci2 and Cq return to vcan0, which zq_vcref now buffers (a follower, so vcan0 is stiff enough to carry them), and the integrator reads the ladder taps (the delay loop six times slower, Ci 30 pF, Rf 5 k, Cq 200 pF: kT/Cq lowered, the integral slowed without a larger resistor); the path bench's Norton source follows vrep - vcan0. The path bench prints the noise by source at every corner (README's results, rows path_noise; docs/datasheet.md's table): 0.71 / 0.97 / 0.46 ps at tt / ss / ff, the bias and zq_vcref under 0.01 ps, Rf and Cq 0.21 / 0.21 / 0.14, the integrator 0.21 / 0.22 / 0.13, the TIA 0.25 / 0.37 / 0.15, the mixer 0.58 / 0.81 / 0.38 (CI run of 1f5ed4e). Attempts and the start-up cost of a larger vcan0 filter: docs/notes/path-noise-delay-loop-references.md | fixed at tt and ff; ss open (the mixer's floor, signoff/pending path_noise) |
-| T2 at tt the ripple row is decided by the path's operating point | benches/ripple.py: the path closed in the bench's own deck by check runs (U3), the main run checked steady before a figure is printed (the mixer's halves, vp - vn against a third of the VGA's linear input, vcan0's halves, fb's lag, the path's gain halves). CI run of bd75ff2: the path in range at every corner (vp - vn's mean +0.45 / +0.35 / -0.45 mV against 4.5 / 3.8 / 5.2 mV); ss prints suppression_db 6.03 dB; tt would read 7.93 dB (lag 1.03 ps) and ff 6.77 dB (gain halves +3.4 %), not shown; the CI run of 67f6d99 before: vp - vn -79..+20 mV at tt | open (row ripple pending at tt and ff) |
+| T2 at tt the ripple row is decided by the path's operating point | benches/ripple.py: the path closed in the bench's own deck by check runs (U3), the main run checked steady before a figure is printed (the mixer's halves, vp - vn against a third of the VGA's linear input, vcan0's halves, fb's lag, the path's gain halves). CI run of bd75ff2: the path in range at every corner (vp - vn's mean +0.45 / +0.35 / -0.45 mV against 4.5 / 3.8 / 5.2 mV); ss prints suppression_db 6.03 dB; tt would read 7.93 dB (lag 1.03 ps) and ff 6.77 dB (gain halves +3.4 %), not shown; with two pre-runs (CI run of 1e8a976) tt prints 7.59 dB and ss 6.12 dB, ff would read 6.63 dB (gain halves +4.8 %), not shown; the CI run of 67f6d99 before: vp - vn -79..+20 mV at tt | open (row ripple pending at ff) |
 | T3 the jitter row fails at tt and ss on the path alone | the path's part after T1 is in the path bench (above); the budget by source comes with the issue "The jitter budget by source" | open (budget not built) |
-| T4 the ripple bench as planned does not fit | benches/ripple.py: the detectors and comparators and the Q buffer with its receivers cut to the loads they present (measured, printed), restarts from the deck's own runs in place of long settling, one 2 ps step, five whole ripple periods with the line and sine fitted jointly; make ripple-off at every corner (no row judges it). CI run of bd75ff2: 15.2 / 14.6 / 15.6 CPU minutes at tt / ss / ff against 20 (38.2 / 20.2 / 28.2 in that of 67f6d99) | fixed |
+| T4 the ripple bench as planned does not fit | benches/ripple.py: the detectors and comparators and the Q buffer with its receivers cut to the loads they present (measured, printed), restarts from the deck's own runs in place of long settling, one 2 ps step, five whole ripple periods with the line and sine fitted jointly; make ripple-off at every corner (no row judges it). CI run of bd75ff2: 15.2 / 14.6 / 15.6 CPU minutes at tt / ss / ff against 20 (38.2 / 20.2 / 28.2 in that of 67f6d99); with the second pre-run 20.3 / 19.7 / 20.9 in the CI run of 1e8a976 | open (ripple-bench-time pending) |
 | T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv and rtl/zq_regs.sv: CANC_WAIT (0x08, units of 256 ref cycles, reset CANC_WAIT_RESET = 100, 102.4 us): cancel_en rises only after lock and CANC_WAIT x 256 ref cycles from band search's end (the last band change), the I/Q correction 64 cycles after it; every restart restarts the wait. Logic bench case canc_wait (the reset value: 25600 cycles from band search's end; a div_sel write during the wait restarts it; a shorter value written during the wait honoured; cancel_off keeps cancel_en low and ready comes) and the same checks in every case (failures = 0). The model bench prints canc_tau_us (from canc_ac's f_u), canc_wait_us, canc_wait_tau and cancel_on_us per corner (README's results). The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: vp - vn -0.95 / -2.98 / -0.56 mV at cancellation on from the power-up state, at most 0.14 of the VGA's input range (CI run of 1f5ed4e) (row path_settle_use). benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | fixed |
 | smaller: the architecture's port table misses vrep and ckp/ckn | the cells and tests/test_netlist.py carry them; this issue adds vcan0 to zq_oscan and vdd to zq_vcref (T1); the shared architecture is not the project's to edit | open (named in the closing note) |
 | smaller: DR-8's amplification is about 300 below the pole | docs/notes/path-noise-replica-loop.md; the path bench's noise by source (T1) | shown |
@@ -82,8 +82,8 @@ figure given; "pending" names the part that will show it.
 |---|---|---|
 | U1 the ripple deck changes its time step where the window opens | benches/ripple.py: one 2 ps step (STEP) from t = 0 in every run, the band's ring runs included; check_run refuses a run whose largest step in any 1 ns block is not STEP (tests/test_ripple.py: a paced run and a step that changes mid-run exit 1 with that reason and no figure). CI run of bd75ff2 (clean clone): the mixer's means in the window's halves -6.3 / +2.0 / -6.1 nA apart at tt / ss / ff (within 20), vp - vn's mean +0.45 / +0.35 / -0.45 mV over the window, within +0.28..+0.54 / +0.32..+0.40 / -1.15..0.00 mV over each ripple period (within +-5); the floor at tt (the tap's residual after its line and sine, same run) 0.126 ps against pp_tap 3.27 ps | shown |
 | U2 zq_vcref's filtered input starts below its steady state | the free and warm runs hold nf on nb; the first restart sets nf at nb's running mean with vcan0 moved as much; later restarts leave it (docs/notes/ripple-restart-start.md, attempts 2 and 3). CI run of bd75ff2: vcan0's means in the window's halves -4.0 / -2.9 / -5.5 uV apart at tt / ss / ff (within 10) | shown |
-| U3 the closure nulls a transient; the reference away from the loop's equilibrium | check runs of two reference edges take out the ring's error, the pump's charge (the reference moved by it over the pump's slope) and vp - vn's equilibrium one by one, printing vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean; a pre-run under the ripple (five reference cycles) sets the main run at the loop's equilibrium under it (attempts 4, 7 and 8). CI run of bd75ff2: fb's lag, the ripple's sine removed, flat within 1.03 / 0.42 / 1.00 ps over the window at tt / ss / ff (within 1: tt over by 0.03 ps; vctrl still rises 35 uV between the halves); measured over the window, not from the closure's last cycle | open (tt; row ripple pending) |
-| U5 the VGA's unit current starts from a stopped clock | the VGA's nodes from its own clocked run (benches/path.py vga_gain, the state kept), its servo and output network from an .op at the running levels, its switched reference as it ran (VGA_SWITCHED). CI run of bd75ff2: the path's gain from the two fitted sines in the window's halves -1.1 / +0.01 / +3.4 % apart at tt / ss / ff (within 2: ff over; vp - vn decays from -1.9 mV through the window at ff, the closure not closed there) | open (ff; row ripple pending) |
+| U3 the closure nulls a transient; the reference away from the loop's equilibrium | check runs of two reference edges take out the ring's error, the pump's charge (the reference moved by it over the pump's slope) and vp - vn's equilibrium one by one, printing vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean; a pre-run under the ripple (five reference cycles) sets the main run at the loop's equilibrium under it (attempts 4, 7 and 8). CI run of bd75ff2: fb's lag, the ripple's sine removed, flat within 1.03 / 0.42 / 1.00 ps over the window at tt / ss / ff (within 1: tt over by 0.03 ps; vctrl still rose 35 uV between the halves); with two pre-runs (CI run of 1e8a976) 0.57 / 0.12 / 0.75 ps; measured over the window, not from the closure's last cycle | shown (CI run of 1e8a976) |
+| U5 the VGA's unit current starts from a stopped clock | the VGA's nodes from its own clocked run (benches/path.py vga_gain, the state kept), its servo and output network from an .op at the running levels, its switched reference as it ran (VGA_SWITCHED). CI run of bd75ff2: the path's gain from the two fitted sines in the window's halves -1.1 / +0.01 / +3.4 % apart at tt / ss / ff (within 2: ff over; vp - vn decays from -1.9 mV through the window at ff, the closure not closed there); CI run of 1e8a976: +0.25 / +0.42 / +4.8 % | open (ff; row ripple pending) |
 | U7 the TIA's reset kicks it when released | no reset on the TIA: every run restarts from an earlier run's last point (every node without '#' in .ic, no uic, the reference shifted by the elapsed time modulo its period); only the warm-up runs hold the TIA's inputs, and the first check run starts vp - vn at minus the jump they take when let go. CI run of bd75ff2: vp - vn and the mixer's mean over each ripple period from the start printed (at tt +0.17..+0.54 mV and -1.7..+8.1 nA; ss +0.32..+0.51 mV, -0.8..+4.7 nA; ff -1.94..+0.01 mV, -16.1..+3.0 nA) | shown |
 | found with U1 to U7: the loop bench's whole-core runs started with uic | zq_oscan's and zq_vga's long gates on nb (review U4) kicked nb by 46 mV from uic, and the loop bench failed at every corner in the CI run of 482461f; the runs start from an operating point (docs/notes/loop-core-start-op.md), at 2 ps at ff (4 ps stopped three of its four runs there) ; CI run of 92b4cb0: every row of the loop bench met at every corner (lock 21.2 / 62.5 / 4.9 ppm, core counts 16 and 16, correction 1), 12.7 / 11.7 / 15.9 CPU minutes; at tt the ten cycles' run now starts 1231 ppm slow (core_start_ppm; -1.3 and -1.7 at ss and ff, +139 at tt before), after a third pre-run at +1340 ppm: the pre-runs' correction along vcan0 is to be looked at | fixed (rows met); the start at tt open |
 | found with U1 to U7: the ripple deck's path gain reads about half the path bench's | the deck's fitted sines give 0.64 / 0.52 / 0.58 at tt / ss / ff (CI run of bd75ff2) against the path bench's 0.96 to 1.14 in the same run: the path bench takes the conversion from full-swing squares and the I cell's ps/V at its own output (docs/notes/ripple-restart-start.md) | open (later work on the path bench's gain rows) |

@@ -109,13 +109,20 @@ vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean.
    at ss every check met and suppression_db 6.03 dB printed; at tt fb's
    lag moves 1.03 ps (7.93 dB not shown), at ff the path's gain halves
    differ by +3.4 % (6.77 dB not shown).
+10. **Two pre-runs**, the second from the closure's last check run with
+   the first one's moves (by hand at tt on 92b4cb0 with PRE_RUNS = 2,
+   2026-12-23): the second read the ring -18.6 ppm and the pump -17.2 aC a
+   cycle (the first -44.9 ppm, +23.3 aC); in the main run vctrl rose 14 uV
+   between the halves (35 with one), fb's lag flat within 0.57 ps, the
+   mixer's halves 3.0 nA, the path's gain halves +0.25 %: every check met,
+   suppression_db = 7.59 dB printed (above 3 x its floor), 17.1 CPU
+   minutes. Kept (PRE_RUNS).
 
 ## What the runs still show
 
-- At tt vctrl still rises about 35 uV between the window's halves after
-  the pre-run's move: the loop is still settling under the ripple, and
-  fb's lag moves by just over 1 ps. A second pre-run (3 CPU minutes more,
-  15.2 today against 20) or a longer settling is the next try.
+- With one pre-run (the CI runs of bd75ff2 and 92b4cb0) vctrl still rose
+  about 35 uV between the window's halves at tt and fb's lag moved 1.03 ps;
+  the second pre-run (attempt 10) takes that out at tt.
 - At ff vp - vn starts the main run at -1.9 mV and decays to zero with the
   high-pass through the window: the closure did not close in four check
   runs at tt and ff (closed = 0), and the path's gain halves differ by

@@ -399,7 +399,7 @@ docs/notes/ripple-restart-start.md. With one pre-run (the CI run of
 92b4cb0) tt read 7.93 dB but not shown (fb's lag moved 1.03 ps).
 
 With cancellation off (`make ripple-off`: `benches/ripple.py --corner C
---off` at tt, ss and ff side by side, the same deck with cancel_en = 0 from
+--off` at tt, ss and ff side by side, the same deck (with one pre-run) with cancel_en = 0 from
 the restart, run by hand on commit bd75ff2, 2026-12-23, beside its CI run):
 pp_i_off 3.288 / 8.204 / 5.119 ps at tt / ss / ff (pp_tap 3.271 / 8.179 /
 5.109 ps), suppression_off -0.05 / -0.03 / -0.02 dB (at ff printed as not

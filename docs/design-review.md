@@ -84,6 +84,7 @@ figure given; "pending" names the part that will show it.
 | U2 zq_vcref's filtered input starts below its steady state | the free and warm runs hold nf on nb; the first restart sets nf at nb's running mean with vcan0 moved as much; later restarts leave it (docs/notes/ripple-restart-start.md, attempts 2 and 3). CI run of bd75ff2: vcan0's means in the window's halves -4.0 / -2.9 / -5.5 uV apart at tt / ss / ff (within 10) | shown |
 | U3 the closure nulls a transient; the reference away from the loop's equilibrium | check runs of two reference edges take out the ring's error, the pump's charge (the reference moved by it over the pump's slope) and vp - vn's equilibrium one by one, printing vctrl's, vcan0's and vp - vn's slopes a cycle beside the mixer's mean; a pre-run under the ripple (five reference cycles) sets the main run at the loop's equilibrium under it (attempts 4, 7 and 8). CI run of bd75ff2: fb's lag, the ripple's sine removed, flat within 1.03 / 0.42 / 1.00 ps over the window at tt / ss / ff (within 1: tt over by 0.03 ps; vctrl still rose 35 uV between the halves); with two pre-runs (CI run of 1e8a976) 0.57 / 0.12 / 0.75 ps; measured over the window, not from the closure's last cycle | shown (CI run of 1e8a976) |
 | U5 the VGA's unit current starts from a stopped clock | the VGA's nodes from its own clocked run (benches/path.py vga_gain, the state kept), its servo and output network from an .op at the running levels, its switched reference as it ran (VGA_SWITCHED). CI run of bd75ff2: the path's gain from the two fitted sines in the window's halves -1.1 / +0.01 / +3.4 % apart at tt / ss / ff (within 2: ff over; vp - vn decays from -1.9 mV through the window at ff, the closure not closed there); CI run of 1e8a976: +0.25 / +0.42 / +4.8 % | open (ff; row ripple pending) |
+| U6 vcan0's own noise reaches the ring through every cell's vcan leg, and nothing cancels it | not in this issue: the budget (the issue "The jitter budget by source") carries vcan0, vctrl, vtrk and nb as sources through the ring's measured gain from each; no run of this project has measured vcan0's share yet | open |
 | U7 the TIA's reset kicks it when released | no reset on the TIA: every run restarts from an earlier run's last point (every node without '#' in .ic, no uic, the reference shifted by the elapsed time modulo its period); only the warm-up runs hold the TIA's inputs, and the first check run starts vp - vn at minus the jump they take when let go. CI run of bd75ff2: vp - vn and the mixer's mean over each ripple period from the start printed (at tt +0.17..+0.54 mV and -1.7..+8.1 nA; ss +0.32..+0.51 mV, -0.8..+4.7 nA; ff -1.94..+0.01 mV, -16.1..+3.0 nA) | shown |
 | found with U1 to U7: the loop bench's whole-core runs started with uic | zq_oscan's and zq_vga's long gates on nb (review U4) kicked nb by 46 mV from uic, and the loop bench failed at every corner in the CI run of 482461f; the runs start from an operating point (docs/notes/loop-core-start-op.md), at 2 ps at ff (4 ps stopped three of its four runs there) ; CI run of 92b4cb0: every row of the loop bench met at every corner (lock 21.2 / 62.5 / 4.9 ppm, core counts 16 and 16, correction 1), 12.7 / 11.7 / 15.9 CPU minutes; at tt the ten cycles' run now starts 1231 ppm slow (core_start_ppm; -1.3 and -1.7 at ss and ff, +139 at tt before), after a third pre-run at +1340 ppm: the pre-runs' correction along vcan0 is to be looked at | fixed (rows met); the start at tt open |
 | found with U1 to U7: the ripple deck's path gain reads about half the path bench's | the deck's fitted sines give 0.64 / 0.52 / 0.58 at tt / ss / ff (CI run of bd75ff2) against the path bench's 0.96 to 1.14 in the same run: the path bench takes the conversion from full-swing squares and the I cell's ps/V at its own output (docs/notes/ripple-restart-start.md) | open (later work on the path bench's gain rows) |

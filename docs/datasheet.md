@@ -415,22 +415,21 @@ shown: fb's lag moved 1.15 ps).
   review R2 wants 3 to 7.5 MHz): 4 % of margin (docs/notes/loop-fc-spread.md).
 - The ring's settled sensitivity to vdd is 37 / 57 / 24 %/V (nb itself moves
   with vdd); within 4 ns of a step it is under 5 %/V.
-- One delay cell's vcan range is 0.85 of 1.5 x the tap excursion at ss
-  (DR-7), and vtrk reaches 15.8 % at ss against the 18 % budget
-  (docs/notes/dcell-vcan-authority-ss.md).
 - zq_bias's unit current spreads with mismatch (43 % sigma over 12 seeds, a
   design run of the vga helper, not kept): its 2-fin core devices; every
   block that mirrors nb follows it. Not fixed yet.
 - zq_iqbuf's duty trim range falls short of +-8 % at tt and ff, and its steps
   exceed 0.25 % at ss (a load-delay trim scales with the corner).
-- The cancellation path's noise is over its 0.8 ps line: 4.2 / 4.3 ps at tt
-  / ss by the path bench, where the slow delay loop's own noise moves the
-  replica's delay and the path amplifies it about 300 times below its
-  high-pass pole (docs/notes/path-noise-replica-loop.md); without that loop
-  0.68 / 1.00 / 0.48 ps (benches/unit/path_noise.sp).
+- The cancellation path's own noise is 0.71 / 0.96 / 0.46 ps at tt / ss / ff
+  by the path bench (row path_noise, CI run of 1e8a976), over its 0.8 ps
+  line at ss, where the mixer alone gives 0.81 ps
+  (docs/notes/path-noise-ss-floor.md).
 - The I cell's reach over the swing vcan keeps is 0.61 of 1.5 x the tap's
-  excursion at ss (DR-7; the path bench in the CI run of 92b4cb0, with the
-  I buffer cell in front of the I cell: 20.99 / 2.32 at tt / ff).
+  excursion at ss (row path_vcan_reach, DR-7; 20.99 / 2.32 at tt / ff; the
+  path bench in the CI run of 1e8a976, with the I buffer cell in front of
+  the I cell). vtrk moves the 4.0 GHz band 16.0 % down at ss against the
+  architecture's 18 % (the model's ss parameters, fitted by benches/model.py
+  on 2026-12-21; docs/notes/dcell-vcan-authority-ss.md).
 - Supply ripple (row ripple): met at tt (7.59 dB) and ss (6.12 dB), not
   shown at ff (would read 6.63 dB; the path's gain halves differ by 4.8 %
   against 2): the section "Supply ripple" above.

@@ -27,3 +27,9 @@ mismatch copies, the conversions and the reach runs.
 checked at every corner (the bench does not know which bands the other
 corners pick). The row stays on signoff/pending (path-bench-time) with its
 figures from the CI run.
+
+**Later.** In the CI run of 1615977 the bench was within its line at every
+corner (4.70 / 4.11 / 4.82 CPU minutes at tt / ss / ff; 5.33 / 4.31 / 5.21
+in that of 1e8a976, the same decks). path-bench-time came off
+signoff/pending; the spread between CI runs stays there under
+bench-cpu-spread.

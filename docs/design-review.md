@@ -68,7 +68,7 @@ figure given; "pending" names the part that will show it.
 | T1 most of the path's noise is the bias's, through Ci2 | zq_oscan's Ci2 and Cq return to vcan0, which zq_vcref now buffers (a follower, so vcan0 is stiff enough to carry them), and the integrator reads the ladder taps (the delay loop six times slower, Ci 30 pF, Rf 5 k, Cq 200 pF: kT/Cq lowered, the integral slowed without a larger resistor); the path bench's Norton source follows vrep - vcan0. The path bench prints the noise by source at every corner (README's results, rows path_noise; docs/datasheet.md's table): 0.71 / 0.97 / 0.46 ps at tt / ss / ff, the bias and zq_vcref under 0.01 ps, Rf and Cq 0.21 / 0.21 / 0.14, the integrator 0.21 / 0.22 / 0.13, the TIA 0.25 / 0.37 / 0.15, the mixer 0.58 / 0.81 / 0.38 (CI run of 1f5ed4e). Attempts and the start-up cost of a larger vcan0 filter: docs/notes/path-noise-delay-loop-references.md | fixed at tt and ff; ss open (the mixer's floor, signoff/pending path_noise) |
 | T2 at tt the ripple row is decided by the path's operating point | benches/ripple.py: the path closed in the bench's own deck by check runs (U3), the main run checked steady before a figure is printed (the mixer's halves, vp - vn against a third of the VGA's linear input, vcan0's halves, fb's lag, the path's gain halves). CI run of bd75ff2: the path in range at every corner (vp - vn's mean +0.45 / +0.35 / -0.45 mV against 4.5 / 3.8 / 5.2 mV); ss prints suppression_db 6.03 dB; tt would read 7.93 dB (lag 1.03 ps) and ff 6.77 dB (gain halves +3.4 %), not shown; with two pre-runs (CI run of 1e8a976) tt prints 7.59 dB and ss 6.12 dB, ff would read 6.63 dB (gain halves +4.8 %), not shown; the CI run of 67f6d99 before: vp - vn -79..+20 mV at tt | open (row ripple pending at ff) |
 | T3 the jitter row fails at tt and ss on the path alone | the path's part after T1 is in the path bench (above); the budget by source comes with the issue "The jitter budget by source" | open (budget not built) |
-| T4 the ripple bench as planned does not fit | benches/ripple.py: the detectors and comparators and the Q buffer with its receivers cut to the loads they present (measured, printed), restarts from the deck's own runs in place of long settling, one 2 ps step, five whole ripple periods with the line and sine fitted jointly; make ripple-off at every corner (no row judges it). CI run of bd75ff2: 15.2 / 14.6 / 15.6 CPU minutes at tt / ss / ff against 20 (38.2 / 20.2 / 28.2 in that of 67f6d99); with the second pre-run 20.3 / 19.7 / 20.9 in the CI run of 1e8a976 and 21.0 / 20.1 / 21.9 in that of 1615977 | open (ripple-bench-time pending) |
+| T4 the ripple bench as planned does not fit | benches/ripple.py: the detectors and comparators and the Q buffer with its receivers cut to the loads they present (measured, printed), restarts from the deck's own runs in place of long settling, one 2 ps step, five whole ripple periods with the line and sine fitted jointly; make ripple-off at every corner (no row judges it). CI run of bd75ff2: 15.2 / 14.6 / 15.6 CPU minutes at tt / ss / ff against 20 (38.2 / 20.2 / 28.2 in that of 67f6d99); with the second pre-run 20.3 / 19.7 / 20.9 in the CI run of 1e8a976 and 21.0 / 20.1 / 21.9 in that of 1615977, 21.0 / 20.1 / 21.8 in that of d5bdb17 | open (ripple-bench-time pending) |
 | T5 cancellation turns on before the delay loop has settled | rtl/zq_seq.sv and rtl/zq_regs.sv: CANC_WAIT (0x08, units of 256 ref cycles, reset CANC_WAIT_RESET = 100, 102.4 us): cancel_en rises only after lock and CANC_WAIT x 256 ref cycles from band search's end (the last band change), the I/Q correction 64 cycles after it; every restart restarts the wait. Logic bench case canc_wait (the reset value: 25600 cycles from band search's end; a div_sel write during the wait restarts it; a shorter value written during the wait honoured; cancel_off keeps cancel_en low and ready comes) and the same checks in every case (failures = 0). The model bench prints canc_tau_us (from canc_ac's f_u), canc_wait_us, canc_wait_tau and cancel_on_us per corner (README's results). The path bench's stage 7 runs the delay loop from the end of band search (from its power-up state, vrep at vcan0, and from the neighbour band's null) to that wait and 1 us more: vp - vn -0.95 / -2.98 / -0.56 mV at cancellation on from the power-up state, at most 0.14 of the VGA's input range (CI run of 1f5ed4e) (row path_settle_use). benches/unit/replica_loop_start.sp from power-up at every corner: within 0.1 mV of the null at 42.6 / 58.7 / 50.9 us (runs of 2026-12-22 on b033fbe's cells) | fixed |
 | smaller: the architecture's port table misses vrep and ckp/ckn | the cells and tests/test_netlist.py carry them; this issue adds vcan0 to zq_oscan and vdd to zq_vcref (T1); the shared architecture is not the project's to edit | open (named in the closing note) |
 | smaller: DR-8's amplification is about 300 below the pole | docs/notes/path-noise-replica-loop.md; the path bench's noise by source (T1) | shown |

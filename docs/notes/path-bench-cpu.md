@@ -28,8 +28,7 @@ checked at every corner (the bench does not know which bands the other
 corners pick). The row stays on signoff/pending (path-bench-time) with its
 figures from the CI run.
 
-**Later.** In the CI run of 1615977 the bench was within its line at every
-corner (4.70 / 4.11 / 4.82 CPU minutes at tt / ss / ff; 5.33 / 4.31 / 5.21
-in that of 1e8a976, the same decks). path-bench-time came off
-signoff/pending; the spread between CI runs stays there under
-bench-cpu-spread.
+**Later.** The same decks took 5.33 / 4.31 / 5.21 CPU minutes at tt / ss /
+ff in the CI run of 1e8a976, 4.70 / 4.11 / 4.82 in that of 1615977 and
+4.45 / 4.08 / 5.08 in that of d5bdb17: within the line in one of three
+runs, so path-bench-time stays on signoff/pending beside bench-cpu-spread.
